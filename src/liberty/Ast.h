@@ -1,0 +1,43 @@
+#pragma once
+/// @file Ast.h
+/// @brief Liberty syntax tree: everything in the file, in order, each node with file and line.
+
+#include <memory>
+#include <string>
+#include <vector>
+
+namespace wulk::liberty::ast {
+
+/// @brief Where a node stands in its source file.
+struct SourceLoc {
+  std::string file;
+  int line = 0;
+  std::string str() const { return file + ", line " + std::to_string(line); }
+};
+
+/// @brief One value as written: a quoted string, a number or a bare word/expression.
+struct Value {
+  enum class Kind { string, number, word } kind = Kind::word;
+  std::string text;    ///< without quotes for strings; as written for numbers and words
+  SourceLoc loc;
+};
+
+/// @brief A simple attribute `name : value ;`, a complex attribute `name (v, ...) ;`
+/// or a group `name (v, ...) { children }`.
+struct Node {
+  enum class Kind { simple_attribute, complex_attribute, group } kind = Kind::simple_attribute;
+  std::string name;
+  std::vector<Value> values;      ///< one value for a simple attribute; the arguments otherwise
+  std::vector<Node> children;     ///< groups only, in file order
+  SourceLoc loc;
+
+  bool isGroup() const { return kind == Kind::group; }
+};
+
+/// @brief A parsed file: normally one top-level `library` group.
+struct File {
+  std::string path;
+  std::vector<Node> top;
+};
+
+}  // namespace wulk::liberty::ast
