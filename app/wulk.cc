@@ -6,6 +6,22 @@
 #include <string>
 #include <vector>
 
+#include "cli/SpefCommand.h"
+#include "cli/StaCheckCommand.h"
+#include "cli/StaLeakageCommand.h"
+#include "cli/StaSpecCheckCommand.h"
+#include "cli/TimedPathCommand.h"
+#include "cli/YosysCheckCommand.h"
+#include "cli/ExtractCommand.h"
+#include "cli/LvsCommand.h"
+#include "cli/GateCommand.h"
+#include "cli/UnmetCommand.h"
+#include "cli/ParseTimeCommand.h"
+#include "cli/LibertyRoundtripCommand.h"
+#include "cli/LibertyCompareCommand.h"
+#include "cli/CharCommand.h"
+#include "cli/CheckCommand.h"
+#include "cli/RunCommand.h"
 #include "util/Error.h"
 
 namespace {
@@ -18,6 +34,22 @@ struct Command {
 
 // Subcommands are added here as modules provide them.
 const Command kCommands[] = {
+    {"run", "the main job: characterise the spec's cells at its corner, write the Liberty and the report", cmdRun},
+    {"check", "judges one gate (kit-median, unseen, leakage, self-check, sta-leakage, sample) on a run folder", cmdCheck},
+    {"timed-path", "gate e: path delay of a cell chain, OpenSTA against ngspice", cmdTimedPath},
+    {"sta-leakage", "OpenSTA report_power leakage (W) of one cell instance held in one state", cmdStaLeakage},
+    {"yosys-check", "gate b: Yosys maps a small design onto the Liberty's cells; OpenSTA reads it", cmdYosysCheck},
+    {"sta-spec-check", "check 6: SDC, derates, limit, wire RC of a timed-path run against the spec", cmdStaSpecCheck},
+    {"spef", "writes the SPEF (and Verilog) of the timed path's chain from the specification", cmdSpef},
+    {"sta-check", "gate a: OpenSTA reads Liberty, Verilog, SPEF, SDF without a word", cmdStaCheck},
+    {"extract", "Magic extraction of a cell layout: netlists with and without parasitics, area", cmdExtract},
+    {"lvs", "Netgen LVS of an extracted cell against the kit schematic; PASS or FAIL with reasons", cmdLvs},
+    {"gate", "judges measured figures (JSON) with an accuracy gate: PASS 0, FAIL 3", cmdGate},
+    {"unmet", "prints the unmet list: spec/unmet.json and the rows saved in a run folder", cmdUnmet},
+    {"parse-time", "wall time to read a Liberty file: Wulk, OpenSTA and Yosys, with verdicts", cmdParseTime},
+    {"liberty-roundtrip", "read, write and re-read a Liberty file; PASS when the models are equal", cmdLibertyRoundtrip},
+    {"liberty-compare", "lists the differences of two Liberty files, with tolerances per kind of number", cmdLibertyCompare},
+    {"char", "ngspice characterisation of cells: leakage, NLDM, pin capacitance, compared with the kit", cmdChar},
     {nullptr, nullptr, nullptr},
 };
 

@@ -30,6 +30,8 @@ struct Node {
   std::vector<Value> values;      ///< one value for a simple attribute; the arguments otherwise
   std::vector<Node> children;     ///< groups only, in file order
   SourceLoc loc;
+  std::vector<std::string> comments;          ///< comments just before the node, each as written
+  std::vector<std::string> closing_comments;  ///< groups only: comments just before the closing '}'
 
   bool isGroup() const { return kind == Kind::group; }
 };
@@ -38,6 +40,7 @@ struct Node {
 struct File {
   std::string path;
   std::vector<Node> top;
+  std::vector<std::string> closing_comments;  ///< comments after the last node
 };
 
 }  // namespace wulk::liberty::ast

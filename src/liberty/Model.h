@@ -19,6 +19,14 @@ namespace wulk::liberty {
 /// @brief Unknown attributes and groups of one group, kept verbatim in file order.
 struct Extras {
   std::vector<ast::Node> nodes;
+  /// Per node, the key of the modelled item it followed in the file ("" = start of the group;
+  /// keys as Writer names them, e.g. "area", "pin(A)", "timing#2"). Nodes without an entry here
+  /// (added later) are written at the end of the group.
+  std::vector<std::string> after;
+  /// Comments as written before the modelled item with this key; "<header>" holds those before
+  /// the group itself, "<close>" those before its closing brace, "<end of file>" (library only)
+  /// those after it.
+  std::map<std::string, std::vector<std::string>> comments;
 };
 
 /// @brief A one- or two-dimensional lookup table (values row-major: index_1 rows, index_2 columns).
@@ -152,6 +160,9 @@ struct Library {
   const Cell *findCell(const std::string &n) const;
   Cell *findCell(const std::string &n);
   std::optional<double> voltageOf(const std::string &voltage_name) const;
+  /// @brief The lu_table_template of that name (tells which index is input_net_transition and
+  /// which total_output_net_capacitance), or nullptr.
+  const LuTableTemplate *findTemplate(const std::string &name) const;
 };
 
 /// @brief Identifies a timing arc. Never a string split later.

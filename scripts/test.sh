@@ -1,0 +1,37 @@
+#!/usr/bin/env bash
+# The test command: builds Wulk, runs every CTest case (unit tests, the main job as a fixture, the
+# sign-off gates and the planted faults), then prints the run's figures and the unmet list.
+set -uo pipefail
+cd "$(dirname "$0")/.."
+bash scripts/build.sh || { echo "build failed"; exit 1; }
+export PDK_ROOT="${PDK_ROOT:-/opt/pdk}"
+build="${WULK_BUILD:-build}"
+jobs="${WULK_JOBS:-$(nproc)}"
+
+( cd "$build" && ctest --output-on-failure -j "$jobs" ) | tee "$build/ctest.out"
+ctest_status=${PIPESTATUS[0]}
+
+run="$build/ci-run"
+echo
+if [ -f "$run/report.md" ]; then
+  echo "=== report of the CTest main-job run ($run/report.md) ==="
+  cat "$run/report.md"
+else
+  echo "=== no report: the main-job run did not finish ($run/report.md missing) ==="
+  ctest_status=1
+fi
+echo
+"$build/wulk" unmet --run "$run" || ctest_status=1
+
+passed=$(grep -Eo '[0-9]+ tests passed|tests passed, [0-9]+ tests failed out of [0-9]+' "$build/ctest.out" | tail -1)
+summary=$(grep -E 'tests passed, [0-9]+ tests failed out of [0-9]+' "$build/ctest.out" | tail -1)
+if [ -n "$summary" ]; then
+  total=$(echo "$summary" | sed -E 's/.*out of ([0-9]+).*/\1/')
+  failed=$(echo "$summary" | sed -E 's/.*passed, ([0-9]+) tests failed.*/\1/')
+  echo
+  echo "ctest: $((total - failed)) passed, $failed failed"
+else
+  echo "ctest printed no summary line"
+  ctest_status=1
+fi
+exit $ctest_status

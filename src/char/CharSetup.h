@@ -1,0 +1,35 @@
+#pragma once
+/// @file CharSetup.h
+/// @brief Everything a characterisation run needs to know besides the cell: simulator, models,
+/// corner, solver tolerances, supplies, thresholds, driver waveform, run folder. SI units.
+
+#include <map>
+#include <string>
+
+#include "char/DriverWaveform.h"
+#include "spice/Measure.h"
+
+namespace wulk::characterisation {
+
+/// @brief Simulator, models and corner for characterisation (SI units throughout).
+struct CharSetup {
+  std::string ngspice = "ngspice";    ///< program name on PATH or path
+  std::string model_lib;              ///< .lib file of the models
+  std::string model_section = "tt";   ///< section in model_lib
+  std::string spinit;                 ///< copied to <run_dir>/.spiceinit (may be empty)
+  double temperature_C = 25.0;
+  double gmin_S = 1e-15;              ///< ngspice option gmin (spec.json ngspice.gmin_S)
+  double abstol_A = 1e-18;            ///< ngspice option abstol for leakage (op); small enough for fA currents
+  double tran_abstol_A = 1e-12;       ///< abstol for transients (ngspice default); 1e-18 stalls the time step
+  std::map<std::string, double> supply_V;   ///< pg_pin name -> volts, e.g. KAPWR 1.8, VGND 0
+  double logic_low_V = 0.0;           ///< input low level
+  double logic_high_V = 1.8;          ///< input high level (the related_power_pin's voltage)
+  spice::Thresholds thresholds;
+  DriverWaveform driver;
+  std::string run_dir;                ///< one per worker; created
+  double settle_s = 8e-9;             ///< time after each input ramp for the output to settle
+  double max_step_s = 1e-12;          ///< largest transient step (further limited to ramp / 20)
+  double start_s = 0.1e-9;            ///< time of the first input ramp
+};
+
+}  // namespace wulk::characterisation

@@ -1,0 +1,46 @@
+#pragma once
+/// @file Leakage.h
+/// @brief Leakage power of a cell in every input state, from ONE ngspice `op` session.
+
+#include <map>
+#include <string>
+#include <vector>
+
+#include "char/CellNetlist.h"
+#include "char/CharSetup.h"
+
+namespace wulk::characterisation {
+
+/// @brief One input state's DC currents and leakage power.
+///
+/// Sign convention: ngspice's branch current i(V) of a voltage source V flows from its + node
+/// through the source to its - node (here ground). A supply feeding the cell therefore has i < 0,
+/// and the power it delivers is -V*i (positive).
+struct LeakageState {
+  std::string when;                                  ///< Liberty when string, e.g. "!A"
+  std::map<std::string, int> inputs;                 ///< input pin -> 0/1
+  std::map<std::string, double> pg_pin_current_A;    ///< ngspice branch current of each pg_pin source
+  std::map<std::string, double> pg_pin_power_W;      ///< -V*i of each pg_pin source
+  std::map<std::string, double> input_current_A;     ///< branch current of each input source
+  double input_power_W = 0.0;                        ///< sum of -V*i of the input sources (not in total)
+  double total_W = 0.0;                              ///< sum of pg_pin_power_W
+  double kcl_sum_A = 0.0;                            ///< sum of all source currents of this copy (should be ~0)
+  double kcl_largest_A = 0.0;                        ///< largest |current| of this copy, to judge kcl_sum_A
+};
+
+/// @brief Leakage of every input state of one cell.
+struct LeakageResult {
+  std::string cell;
+  double gmin_S = 0.0, abstol_A = 0.0, temperature_C = 0.0;
+  std::vector<LeakageState> states;                  ///< input values counted up in binary, first input most significant
+  std::string circuit_path, control_path, output_path;
+};
+
+/// @brief All 2^n input states of `cell` in one session: a copy per state with its own sources,
+/// one `op`, each source's current written with wrdata. Throws wulk::Error on any failure.
+LeakageResult characteriseLeakage(const CharSetup &setup, const CellNetlist &cell);
+
+/// @brief The input states of `inputs` in the order characteriseLeakage uses.
+std::vector<std::map<std::string, int>> inputStates(const std::vector<std::string> &inputs);
+
+}  // namespace wulk::characterisation

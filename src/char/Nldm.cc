@@ -1,0 +1,63 @@
+#include "char/Nldm.h"
+
+#include "char/BoolFunction.h"
+#include "util/Error.h"
+
+namespace wulk::characterisation {
+
+std::string senseFromEdges(spice::Edge r, spice::Edge f, const std::string &what) {
+  if (r == spice::Edge::rise && f == spice::Edge::fall) return "positive_unate";
+  if (r == spice::Edge::fall && f == spice::Edge::rise) return "negative_unate";
+  throw Error(what + ": input rise gave output " + toString(r) + " and input fall gave output " + toString(f) +
+              "; not a unate arc");
+}
+
+NldmResult characteriseNldm(const CharSetup &setup, const CellNetlist &cell, const std::string &related_pin,
+                            const std::string &pin, const std::vector<double> &index_1_s,
+                            const std::vector<double> &index_2_F) {
+  if (index_1_s.empty() || index_2_F.empty())
+    throw Error("NLDM of " + cell.subckt + " " + related_pin + "->" + pin + ": empty index_1 or index_2");
+  NldmResult res;
+  res.related_pin = related_pin;
+  res.pin = pin;
+  res.index_1_s = index_1_s;
+  res.index_2_F = index_2_F;
+  std::vector<SweepPoint> pts;
+  for (double t : index_1_s)
+    for (double c : index_2_F) pts.push_back({t, c});
+  std::string label = "nldm_" + cell.subckt + "_" + related_pin + "-" + pin + "_t" + std::to_string(index_1_s.size()) +
+                      "_" + deckNumber(index_1_s.front()) + "-" + deckNumber(index_1_s.back()) + "s_c" +
+                      std::to_string(index_2_F.size()) + "_" + deckNumber(index_2_F.front()) + "-" +
+                      deckNumber(index_2_F.back()) + "F";
+  res.sweep = runArcSweep(setup, cell, related_pin, pin, pts, label);
+  std::string what = "NLDM of " + cell.subckt + " " + related_pin + "->" + pin;
+  const auto &first = res.sweep.points.front();
+  res.timing_sense = senseFromEdges(first.input_rise.edge.output_edge, first.input_fall.edge.output_edge, what);
+  BoolFunction f(cell.function, "cell " + cell.subckt + " pin " + pin);
+  std::string expected = f.unateness(related_pin, cell.inputs);
+  if (expected != res.timing_sense)
+    throw Error(what + ": measured " + res.timing_sense + ", but function \"" + cell.function + "\" is " + expected);
+  res.cell_rise.name = "cell_rise";
+  res.cell_fall.name = "cell_fall";
+  res.rise_transition.name = "rise_transition";
+  res.fall_transition.name = "fall_transition";
+  for (std::size_t k = 0; k < res.sweep.points.size(); ++k) {
+    const auto &p = res.sweep.points[k];
+    std::string s = senseFromEdges(p.input_rise.edge.output_edge, p.input_fall.edge.output_edge,
+                                   what + " point " + std::to_string(k));
+    if (s != res.timing_sense)
+      throw Error(what + " point " + std::to_string(k) + ": " + s + ", other points " + res.timing_sense);
+    for (const SweepEdge *e : {&p.input_rise, &p.input_fall}) {
+      bool out_rise = e->edge.output_edge == spice::Edge::rise;
+      NldmTable &delay = out_rise ? res.cell_rise : res.cell_fall;
+      NldmTable &tran = out_rise ? res.rise_transition : res.fall_transition;
+      delay.values_s.push_back(e->edge.delay);
+      delay.input_edge.push_back(e->edge.input_edge);
+      tran.values_s.push_back(e->edge.transition);
+      tran.input_edge.push_back(e->edge.input_edge);
+    }
+  }
+  return res;
+}
+
+}  // namespace wulk::characterisation

@@ -1,0 +1,30 @@
+#pragma once
+/// @file UnmetRow.h
+/// @brief One row of the unmet list: a thing of the specification that is not built or that misses.
+
+#include <optional>
+#include <string>
+
+namespace wulk::check {
+
+/// @brief What an unmet row is about.
+enum class UnmetKind { cell, arc, corner, format, fault, figure, gate };
+
+/// @brief The kind's name as written in unmet.json and in the printed list.
+const char *toString(UnmetKind k);
+/// @brief The kind named by `s`, or nothing when `s` names none.
+std::optional<UnmetKind> unmetKindFromString(const std::string &s);
+
+/// @brief One unmet row: kind, the name of the thing, and its reason or measured error.
+struct UnmetRow {
+  UnmetKind kind = UnmetKind::gate;
+  std::string name;
+  std::string reason;
+
+  /// @brief Kind, name and reason equal.
+  bool operator==(const UnmetRow &o) const {
+    return kind == o.kind && name == o.name && reason == o.reason;
+  }
+};
+
+}  // namespace wulk::check

@@ -1,0 +1,111 @@
+#include "cli/CheckCommand.h"
+
+#include <cmath>
+#include <cstdio>
+#include <filesystem>
+#include <iostream>
+
+#include "check/Spec.h"
+#include "flow/GateInputs.h"
+#include "flow/Measurements.h"
+#include "liberty/Compare.h"
+#include "liberty/LibertyIO.h"
+#include "sta/StaLeakage.h"
+#include "util/Error.h"
+#include "util/Kit.h"
+
+namespace {
+
+const char *kUsage =
+    "usage: wulk check <gate> --run DIR [--spec FILE] [--liberty FILE] [--measurements FILE] [--sample FILE]\n"
+    "  gates: kit-median (c), unseen (d), leakage (f), self-check (g), sta-leakage (g),\n"
+    "         sample (the committed sample Liberty against this run's, as models)\n"
+    "  Reads DIR/measurements.json and DIR/<library_name>.lib unless given. Prints every figure and a\n"
+    "  last line 'GATE <name>: PASS|FAIL'. Exit 0 on PASS, 3 on FAIL, 1 when the gate cannot run.\n";
+
+int report(const wulk::check::GateResult &g) {
+  for (const auto &l : g.lines) std::cout << l << "\n";
+  return g.pass ? 0 : 3;
+}
+
+}  // namespace
+
+int cmdCheck(const std::vector<std::string> &args) {
+  if (args.empty()) throw wulk::Error(std::string("no gate named\n") + kUsage);
+  const std::string gate = args[0];
+  std::string run_dir, spec_path = wulk::Spec::defaultPath(), lib_path, meas_path, sample_path;
+  for (std::size_t i = 1; i < args.size(); ++i) {
+    auto value = [&]() -> std::string {
+      if (i + 1 >= args.size()) throw wulk::Error("option " + args[i] + " needs a value");
+      return args[++i];
+    };
+    if (args[i] == "--run") run_dir = value();
+    else if (args[i] == "--spec") spec_path = value();
+    else if (args[i] == "--liberty") lib_path = value();
+    else if (args[i] == "--measurements") meas_path = value();
+    else if (args[i] == "--sample") sample_path = value();
+    else throw wulk::Error("unknown option '" + args[i] + "'\n" + kUsage);
+  }
+  if (run_dir.empty()) throw wulk::Error(std::string("--run DIR is required\n") + kUsage);
+  const wulk::Spec spec = wulk::Spec::load(spec_path);
+  if (lib_path.empty()) lib_path = run_dir + "/" + spec.string("library_name") + ".lib";
+  if (meas_path.empty()) meas_path = run_dir + "/measurements.json";
+  const wulk::flow::Measurements m = wulk::flow::Measurements::load(meas_path);
+  const wulk::liberty::Library written = wulk::liberty::readLibertyFile(lib_path);
+  std::vector<std::string> kinds{"plain"};
+  if (!m.layout.empty()) kinds.push_back("extracted");
+
+  if (gate == "sample") {
+    if (sample_path.empty()) throw wulk::Error("sample: --sample FILE is required");
+    const auto sample = wulk::liberty::readLibertyFile(sample_path);
+    wulk::liberty::Compare::Tolerances tol;
+    tol.time = {spec.number("limits.sample_rel"), 0.0};
+    tol.capacitance = {spec.number("limits.sample_rel"), 0.0};
+    tol.leakage = {spec.number("limits.sample_rel"), 0.0};
+    tol.area = {1e-9, 0.0};
+    tol.index = {1e-9, 0.0};
+    tol.other = {1e-9, 0.0};
+    auto diffs = wulk::liberty::Compare::libraries(sample, written, tol);
+    for (const auto &d : diffs) std::cout << d.str() << "\n";
+    std::cout << "sample " << sample_path << " against " << lib_path << ": " << diffs.size()
+              << " differences beyond the tolerance (relative " << spec.number("limits.sample_rel") << ")\n";
+    std::cout << "GATE sample: " << (diffs.empty() ? "PASS" : "FAIL") << "\n";
+    return diffs.empty() ? 0 : 3;
+  }
+  if (gate == "sta-leakage") {
+    // Gate g: OpenSTA's report_power for one instance held in each state equals Wulk's per-state total.
+    const double rel = spec.number("limits.sta_leakage_rel");
+    const auto totals = wulk::flow::writtenStateLeakage(written);
+    bool pass = true;
+    int n = 0;
+    for (const auto &c : written.cells) {
+      const auto &cm = m.char_results.at(m.model_set).at(kinds.back()).at(c.name);
+      for (const auto &st : cm.leakage) {
+        wulk::sta::StaLeakageQuery q;
+        q.liberty = std::filesystem::absolute(lib_path).string();
+        q.cell = c.name;
+        for (const auto &[p, v] : st.inputs) q.state.emplace_back(p, v);
+        q.run_dir = std::filesystem::absolute(run_dir).string() + "/check_sta_leakage/" + c.name + "_" + st.when;
+        const double sta_W = wulk::sta::StaLeakage::run(q);
+        const double ours_W = totals.at(c.name).at(st.when);
+        const bool ok = std::fabs(sta_W - ours_W) <= rel * std::fabs(ours_W);
+        pass &= ok;
+        ++n;
+        std::printf("%s %s: OpenSTA %.6e W, Wulk %.6e W, %+.4f %% %s\n", c.name.c_str(), st.when.c_str(), sta_W,
+                    ours_W, 100.0 * (sta_W - ours_W) / ours_W, ok ? "ok" : "MISS");
+      }
+    }
+    if (n == 0) throw wulk::Error("sta-leakage: no leakage state to check");
+    std::printf("GATE sta-leakage: %s (%d states, relative tolerance %g)\n", pass ? "PASS" : "FAIL", n, rel);
+    return pass ? 0 : 3;
+  }
+
+  const wulk::Kit kit = wulk::Kit::locate(spec);
+  const auto kit_lib = wulk::liberty::readLibertyFile(kit.file(spec.string("kit.liberty")));
+  const auto g = wulk::flow::judgeRun(spec, kit_lib, written, m, kinds, gate);
+  if (gate == "kit-median") return report(g.kit_median);
+  if (gate == "unseen") return report(g.unseen);
+  if (gate == "leakage") return report(g.leakage);
+  if (gate == "self-check") return report(g.self_check);
+  throw wulk::Error("unknown gate '" + gate + "'\n" + kUsage);
+}

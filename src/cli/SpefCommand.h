@@ -1,0 +1,9 @@
+#pragma once
+/// @file SpefCommand.h
+/// @brief `wulk spef`: writes the SPEF of the timed path's nets (gate e's chain) from the specification.
+
+#include <string>
+#include <vector>
+
+/// @brief Writes the SPEF (and with --verilog the chain's netlist) and returns 0; errors throw.
+int cmdSpef(const std::vector<std::string> &args);

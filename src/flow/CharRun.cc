@@ -1,0 +1,310 @@
+#include "flow/CharRun.h"
+
+#include <algorithm>
+#include <chrono>
+#include <cstdio>
+#include <filesystem>
+#include <mutex>
+
+#include "char/CellNetlist.h"
+#include "char/CharSetup.h"
+#include "char/IndependentCheck.h"
+#include "char/KitHeader.h"
+#include "char/KitSetup.h"
+#include "char/Leakage.h"
+#include "char/Nldm.h"
+#include "char/PinCap.h"
+#include "char/Points.h"
+#include "check/Spec.h"
+#include "layout/CellExtractor.h"
+#include "layout/LvsRunner.h"
+#include "liberty/LibertyIO.h"
+#include "spice/RunStats.h"
+#include "util/Error.h"
+#include "util/Kit.h"
+#include "util/ParallelRunner.h"
+
+namespace wulk::flow {
+
+namespace ch = wulk::characterisation;
+
+std::vector<std::pair<double, double>> unseenPoints(const std::vector<double> &index_1,
+                                                    const std::vector<double> &index_2,
+                                                    const std::vector<std::pair<int, int>> &intervals) {
+  std::vector<std::pair<double, double>> out;
+  for (auto [i, j] : intervals) {
+    if (i < 0 || j < 0 || i + 1 >= static_cast<int>(index_1.size()) || j + 1 >= static_cast<int>(index_2.size()))
+      throw Error("unseen point interval (" + std::to_string(i) + ", " + std::to_string(j) +
+                  ") lies outside the " + std::to_string(index_1.size()) + "x" + std::to_string(index_2.size()) +
+                  " grid");
+    // The arithmetic middle of each interval: where linear interpolation strays furthest from a
+    // curved response.
+    out.emplace_back(0.5 * (index_1[i] + index_1[i + 1]), 0.5 * (index_2[j] + index_2[j + 1]));
+  }
+  return out;
+}
+
+namespace {
+
+std::vector<std::pair<int, int>> intPairs(const Spec &spec, const std::string &key) {
+  std::vector<std::pair<int, int>> out;
+  for (const auto &p : spec.at(key)) {
+    if (!p.is_array() || p.size() != 2 || !p[0].is_number_integer() || !p[1].is_number_integer())
+      throw Error("in " + spec.path() + ": each entry of '" + key + "' must be a pair of whole numbers");
+    out.emplace_back(p[0].get<int>(), p[1].get<int>());
+  }
+  if (out.empty()) throw Error("in " + spec.path() + ": '" + key + "' is empty");
+  return out;
+}
+
+NldmArc toArc(const ch::NldmResult &r) {
+  NldmArc a;
+  a.related_pin = r.related_pin;
+  a.pin = r.pin;
+  a.timing_sense = r.timing_sense;
+  a.index_1_s = r.index_1_s;
+  a.index_2_F = r.index_2_F;
+  for (const ch::NldmTable *t : {&r.cell_rise, &r.cell_fall, &r.rise_transition, &r.fall_transition})
+    a.tables_s[t->name] = t->values_s;
+  return a;
+}
+
+std::string edgeTable(spice::Edge out, bool transition) {
+  if (transition) return out == spice::Edge::rise ? "rise_transition" : "fall_transition";
+  return out == spice::Edge::rise ? "cell_rise" : "cell_fall";
+}
+
+}  // namespace
+
+Measurements measure(const Spec &spec, const Kit &kit, const CharRunOptions &o) {
+  auto t0 = std::chrono::steady_clock::now();
+  auto stats0 = spice::RunStats::current();
+  Measurements m;
+  m.corner = spec.string("corner.name");
+  m.model_set = spec.string("model_set");
+  bool chosen_listed = false;
+  for (const auto &ms : o.model_sets) chosen_listed |= (ms == m.model_set);
+  if (!chosen_listed) throw Error("the spec's model_set '" + m.model_set + "' is not among the model sets measured");
+
+  const std::string kit_lib_path = kit.file(spec.string("kit.liberty"));
+  std::printf("reading kit Liberty %s\n", kit_lib_path.c_str());
+  std::fflush(stdout);
+  const liberty::Library kit_lib = liberty::readLibertyFile(kit_lib_path);
+  const ch::KitHeader header = ch::readKitHeader(kit_lib, o.cells);
+  const std::string kit_spice = kit.file(spec.string("kit.spice"));
+  for (const auto &[cell, path] : o.plain_netlist)
+    if (!std::filesystem::exists(path)) throw Error("plain netlist for " + cell + " not found: " + path);
+
+  std::mutex mu;
+  const bool want_extracted =
+      std::find(o.netlist_kinds.begin(), o.netlist_kinds.end(), "extracted") != o.netlist_kinds.end();
+
+  // Stage 1: layout (extraction with parasitics, device-only extraction, LVS) per cell.
+  if (want_extracted) {
+    std::vector<Job> jobs;
+    for (const auto &cell : o.cells)
+      jobs.push_back({"layout " + cell, [&, cell]() {
+                        const std::string dir = o.run_dir + "/layout/" + cell;
+                        auto ex = layout::extractCell(kit, spec, cell, dir);
+                        auto lvs = layout::runLvs(kit, spec, cell, dir);
+                        LayoutFacts f;
+                        f.area_um2 = ex.area_um2;
+                        f.pex_netlist = ex.pex_netlist;
+                        f.parasitic_caps = static_cast<int>(ex.capacitors);
+                        f.lvs_pass = lvs.verdict.pass();
+                        f.lvs_verdict = lvs.verdict.line();
+                        std::lock_guard<std::mutex> lock(mu);
+                        m.layout[cell] = f;
+                      }});
+    runJobs(jobs, o.workers, "layout");
+  }
+
+  // Stage 2: characterisation, one job per (model set, netlist kind, cell), each in its own folder.
+  std::vector<Job> jobs;
+  for (const auto &ms : o.model_sets)
+    for (const auto &kind : o.netlist_kinds)
+      for (const auto &cell : o.cells) {
+        jobs.push_back({"characterise " + ms + "/" + kind + "/" + cell, [&, ms, kind, cell]() {
+                          const ch::KitCell &kc = header.cell(cell);
+                          std::string netlist_path;
+                          if (kind == "plain") {
+                            auto it = o.plain_netlist.find(cell);
+                            netlist_path = it != o.plain_netlist.end() ? it->second : kit_spice;
+                          } else {
+                            std::lock_guard<std::mutex> lock(mu);
+                            auto it = m.layout.find(cell);
+                            if (it == m.layout.end()) throw Error("no extraction of " + cell);
+                            if (!it->second.lvs_pass)
+                              throw Error("extracted netlist of " + cell + " failed LVS: " + it->second.lvs_verdict);
+                            netlist_path = it->second.pex_netlist;
+                          }
+                          const std::string dir = o.run_dir + "/char/" + ms + "/" + kind + "/" + cell;
+                          ch::CharSetup setup = ch::setupForCell(header, kc, kit, spec, ms, dir);
+                          ch::CellNetlist net = ch::netlistForCell(kc, netlist_path);
+                          CellMeasurement cm;
+                          cm.cell = cell;
+                          cm.netlist_path = netlist_path;
+                          auto leak = ch::characteriseLeakage(setup, net);
+                          for (const auto &s : leak.states) {
+                            LeakageState ls;
+                            ls.when = s.when;
+                            ls.inputs = s.inputs;
+                            ls.pg_pin_power_W = s.pg_pin_power_W;
+                            ls.total_W = s.total_W;
+                            cm.leakage.push_back(ls);
+                          }
+                          for (const auto &arc : kc.arcs) {
+                            auto r = ch::characteriseNldm(setup, net, arc.related_pin, arc.pin, arc.index_1_s,
+                                                          arc.index_2_F);
+                            cm.arcs.push_back(toArc(r));
+                          }
+                          // Pin capacitance at the spec's grid point of the first arc of each input.
+                          const int pi = static_cast<int>(spec.number("pin_capacitance.index_1"));
+                          const int pj = static_cast<int>(spec.number("pin_capacitance.index_2"));
+                          for (const auto &in : kc.inputs) {
+                            for (const auto &arc : kc.arcs) {
+                              if (arc.related_pin != in) continue;
+                              auto pc = ch::characterisePinCap(setup, net, in, arc.pin, arc.index_1_s.at(pi),
+                                                               arc.index_2_F.at(pj));
+                              cm.pin_caps[in] = PinCap{pc.rise_F, pc.fall_F};
+                              break;
+                            }
+                          }
+                          std::lock_guard<std::mutex> lock(mu);
+                          m.char_results[ms][kind][cell] = cm;
+                        }});
+      }
+  runJobs(jobs, o.workers, "characterise");
+
+  // Stage 3: direct runs off the grid (gate d) and independent runs (gate g), with the model set and
+  // netlist kind that the library uses.
+  const std::string lib_kind = want_extracted ? "extracted" : "plain";
+  jobs.clear();
+  auto netFor = [&](const std::string &cell) {
+    return ch::netlistForCell(header.cell(cell), m.char_results.at(m.model_set).at(lib_kind).at(cell).netlist_path);
+  };
+  if (o.unseen) {
+    const auto intervals = intPairs(spec, "unseen.intervals");
+    for (const auto &cell : o.cells)
+      for (const auto &arc : header.cell(cell).arcs)
+        jobs.push_back({"unseen points " + cell + " " + arc.related_pin + "->" + arc.pin, [&, cell, arc, intervals]() {
+                          const std::string dir = o.run_dir + "/unseen/" + cell;
+                          auto setup = ch::setupForCell(header, header.cell(cell), kit, spec, m.model_set, dir);
+                          std::vector<ch::PointRequest> req;
+                          for (auto [x1, x2] : unseenPoints(arc.index_1_s, arc.index_2_F, intervals))
+                            for (auto e : {spice::Edge::rise, spice::Edge::fall}) req.push_back({e, x1, x2});
+                          auto res = ch::runPoints(setup, netFor(cell), arc.related_pin, arc.pin, req,
+                                                   "unseen_" + cell + "_" + arc.related_pin + "-" + arc.pin);
+                          std::vector<DirectPoint> pts;
+                          for (const auto &r : res) {
+                            for (bool tr : {false, true}) {
+                              DirectPoint p;
+                              p.cell = cell;
+                              p.related_pin = arc.related_pin;
+                              p.pin = arc.pin;
+                              p.table = edgeTable(r.output_edge, tr);
+                              p.transition_s = r.request.transition_s;
+                              p.load_F = r.request.load_F;
+                              p.value_s = tr ? r.transition_s : r.delay_s;
+                              pts.push_back(p);
+                            }
+                          }
+                          std::lock_guard<std::mutex> lock(mu);
+                          m.unseen.insert(m.unseen.end(), pts.begin(), pts.end());
+                        }});
+  }
+  if (o.independent) {
+    const auto grid = intPairs(spec, "independent.grid_points");
+    for (const auto &cell : o.cells) {
+      const ch::KitCell &kc = header.cell(cell);
+      for (const auto &arc : kc.arcs)
+        for (auto [i, j] : grid)
+          for (auto e : {spice::Edge::rise, spice::Edge::fall}) {
+            const std::string name = "independent timing " + cell + " " + arc.related_pin + "->" + arc.pin + " [" +
+                                     std::to_string(i) + "," + std::to_string(j) + "] input " + spice::toString(e);
+            jobs.push_back({name, [&, cell, arc, i, j, e]() {
+                              const std::string dir = o.run_dir + "/independent/" + cell + "/timing_" +
+                                                      std::to_string(i) + "_" + std::to_string(j) + "_" +
+                                                      spice::toString(e);
+                              auto setup = ch::setupForCell(header, header.cell(cell), kit, spec, m.model_set, dir);
+                              auto r = ch::independentTiming(setup, netFor(cell), arc.related_pin, arc.pin, e,
+                                                             arc.index_1_s.at(i), arc.index_2_F.at(j));
+                              const std::string at = "[" + std::to_string(i) + "][" + std::to_string(j) + "]";
+                              std::vector<IndependentValue> vals;
+                              for (bool tr : {false, true}) {
+                                IndependentValue v;
+                                v.cell = cell;
+                                v.kind = "table";
+                                v.entry = "pin(" + arc.pin + ")/timing(" + arc.related_pin + ")/" +
+                                          edgeTable(r.output_edge, tr) + at;
+                                v.value = tr ? r.transition_s : r.delay_s;
+                                v.transition_s = arc.index_1_s.at(i);
+                                v.load_F = arc.index_2_F.at(j);
+                                vals.push_back(v);
+                              }
+                              std::lock_guard<std::mutex> lock(mu);
+                              m.independent.insert(m.independent.end(), vals.begin(), vals.end());
+                            }});
+          }
+      for (const auto &state : ch::inputStates(kc.inputs))
+        jobs.push_back({"independent leakage " + cell, [&, cell, state]() {
+                          std::string tag;
+                          for (const auto &[p, v] : state) tag += p + std::to_string(v);
+                          const std::string dir = o.run_dir + "/independent/" + cell + "/leakage_" + tag;
+                          auto setup = ch::setupForCell(header, header.cell(cell), kit, spec, m.model_set, dir);
+                          auto r = ch::independentLeakage(setup, netFor(cell), state);
+                          std::vector<IndependentValue> vals;
+                          for (const auto &[pg, w] : r.power_W) {
+                            IndependentValue v;
+                            v.cell = cell;
+                            v.kind = "leakage_pg_pin";
+                            v.entry = "leakage(" + r.when + ")/" + pg;
+                            v.value = w;
+                            vals.push_back(v);
+                          }
+                          IndependentValue t;
+                          t.cell = cell;
+                          t.kind = "leakage";
+                          t.entry = "leakage(" + r.when + ")";
+                          t.value = r.total_W;
+                          vals.push_back(t);
+                          std::lock_guard<std::mutex> lock(mu);
+                          m.independent.insert(m.independent.end(), vals.begin(), vals.end());
+                        }});
+      const int pi = static_cast<int>(spec.number("pin_capacitance.index_1"));
+      const int pj = static_cast<int>(spec.number("pin_capacitance.index_2"));
+      for (const auto &in : kc.inputs)
+        for (const auto &arc : kc.arcs) {
+          if (arc.related_pin != in) continue;
+          for (auto e : {spice::Edge::rise, spice::Edge::fall})
+            jobs.push_back({"independent capacitance " + cell + " " + in + " " + spice::toString(e),
+                            [&, cell, in, arc, e, pi, pj]() {
+                              const std::string dir = o.run_dir + "/independent/" + cell + "/pincap_" + in + "_" +
+                                                      spice::toString(e);
+                              auto setup = ch::setupForCell(header, header.cell(cell), kit, spec, m.model_set, dir);
+                              auto r = ch::independentPinCap(setup, netFor(cell), in, arc.pin, e,
+                                                             arc.index_1_s.at(pi), arc.index_2_F.at(pj));
+                              IndependentValue v;
+                              v.cell = cell;
+                              v.kind = "capacitance";
+                              v.entry = "pin(" + in + ")/" + (e == spice::Edge::rise ? "rise_capacitance" : "fall_capacitance");
+                              v.value = r.capacitance_F;
+                              v.transition_s = arc.index_1_s.at(pi);
+                              v.load_F = arc.index_2_F.at(pj);
+                              std::lock_guard<std::mutex> lock(mu);
+                              m.independent.push_back(v);
+                            }});
+          break;
+        }
+    }
+  }
+  if (!jobs.empty()) runJobs(jobs, o.workers, "check runs");
+
+  auto stats = spice::RunStats::current();
+  m.ngspice_runs = stats.runs - stats0.runs;
+  m.ngspice_cpu_s = stats.cpu_s - stats0.cpu_s;
+  m.wall_s = std::chrono::duration<double>(std::chrono::steady_clock::now() - t0).count();
+  return m;
+}
+
+}  // namespace wulk::flow

@@ -1,0 +1,276 @@
+#include "flow/GateInputs.h"
+
+#include <cmath>
+#include <regex>
+
+#include "check/Spec.h"
+#include "util/Error.h"
+
+namespace wulk::flow {
+
+using check::TableKind;
+
+namespace {
+
+const liberty::Timing *findTiming(const liberty::Library &lib, const std::string &cell, const std::string &pin,
+                                  const std::string &related) {
+  const liberty::Cell *c = lib.findCell(cell);
+  if (!c) return nullptr;
+  const liberty::Pin *p = c->findPin(pin);
+  if (!p) return nullptr;
+  for (const auto &t : p->timings)
+    if (t.related_pin == related) return &t;
+  return nullptr;
+}
+
+const std::optional<liberty::Table> &tableOf(const liberty::Timing &t, TableKind k) {
+  switch (k) {
+    case TableKind::cell_rise: return t.cell_rise;
+    case TableKind::cell_fall: return t.cell_fall;
+    case TableKind::rise_transition: return t.rise_transition;
+    default: return t.fall_transition;
+  }
+}
+
+double unitSi(const std::optional<liberty::Unit> &u, const std::string &what, const liberty::Library &lib) {
+  if (!u) throw Error("library " + lib.name + " has no " + what);
+  return u->si();
+}
+
+const std::vector<TableKind> kKinds{TableKind::cell_rise, TableKind::cell_fall, TableKind::rise_transition,
+                                    TableKind::fall_transition};
+
+}  // namespace
+
+std::vector<check::KitMedianGate::TablePair> kitMedianPairs(const liberty::Library &kit, const Measurements &m,
+                                                           const std::vector<std::string> &netlist_kinds) {
+  const double tu = unitSi(kit.time_unit, "time_unit", kit);
+  const double cu = unitSi(kit.capacitive_load_unit, "capacitive_load_unit", kit);
+  std::vector<check::KitMedianGate::TablePair> out;
+  auto ms = m.char_results.find(m.model_set);
+  if (ms == m.char_results.end()) throw Error("measurements hold no results for model set " + m.model_set);
+  for (const auto &kind : netlist_kinds) {
+    auto nk = ms->second.find(kind);
+    if (nk == ms->second.end()) throw Error("measurements hold no " + kind + " results for " + m.model_set);
+    for (const auto &[cell, cm] : nk->second)
+      for (const auto &arc : cm.arcs) {
+        const liberty::Timing *kt = findTiming(kit, cell, arc.pin, arc.related_pin);
+        if (!kt) throw Error("kit library has no timing " + cell + "/" + arc.related_pin + "->" + arc.pin);
+        for (TableKind k : kKinds) {
+          const auto &ktab = tableOf(*kt, k);
+          if (!ktab) throw Error("kit library has no " + std::string(check::toString(k)) + " for " + cell);
+          check::KitMedianGate::TablePair p;
+          p.id = {cell, arc.related_pin, arc.pin, k, *check::netlistKindFromString(kind)};
+          p.kit = *ktab;
+          p.ours.template_name = ktab->template_name;
+          for (double x : arc.index_1_s) p.ours.index_1.push_back(x / tu);
+          for (double x : arc.index_2_F) p.ours.index_2.push_back(x / cu);
+          for (double x : arc.tables_s.at(check::toString(k))) p.ours.values.push_back(x / tu);
+          out.push_back(p);
+        }
+      }
+  }
+  return out;
+}
+
+std::vector<check::UnseenPointsGate::Point> unseenGatePoints(const liberty::Library &written, const Measurements &m) {
+  const double tu = unitSi(written.time_unit, "time_unit", written);
+  const double cu = unitSi(written.capacitive_load_unit, "capacitive_load_unit", written);
+  std::vector<check::UnseenPointsGate::Point> out;
+  for (const auto &d : m.unseen) {
+    const liberty::Timing *t = findTiming(written, d.cell, d.pin, d.related_pin);
+    if (!t) continue;  // the arc is not in the written library (it stands on the unmet list)
+    auto k = check::tableKindFromString(d.table);
+    if (!k) throw Error("unseen point names an unknown table '" + d.table + "'");
+    const auto &tab = tableOf(*t, *k);
+    if (!tab) throw Error("written library lacks " + d.table + " of " + d.cell);
+    check::UnseenPointsGate::Point p;
+    p.id = {d.cell, d.related_pin, d.pin, *k, check::NetlistKind::extracted};
+    p.x1 = d.transition_s / tu;
+    p.x2 = d.load_F / cu;
+    p.ours = tab->interpolate(p.x1, p.x2);
+    p.direct = d.value_s / tu;
+    out.push_back(p);
+  }
+  return out;
+}
+
+std::map<std::string, std::map<std::string, double>> writtenStateLeakage(const liberty::Library &written) {
+  const double lu = unitSi(written.leakage_power_unit, "leakage_power_unit", written);
+  std::map<std::string, std::map<std::string, double>> out;
+  for (const auto &c : written.cells)
+    for (const auto &lp : c.leakage_powers) {
+      if (!lp.when) throw Error("cell(" + c.name + "): a leakage_power group has no when");
+      out[c.name][*lp.when] += lp.value * lu;
+    }
+  return out;
+}
+
+namespace {
+
+/// The pg_pin a written leakage group stands for: its related_pg_pin, or the cell's one
+/// backup_power pin for a group without it (LibraryBuilder's encoding).
+std::string groupPgPin(const liberty::Cell &c, const liberty::LeakagePower &lp) {
+  if (lp.related_pg_pin) return *lp.related_pg_pin;
+  std::string backup;
+  for (const auto &pg : c.pg_pins)
+    if (pg.pg_type && *pg.pg_type == "backup_power") {
+      if (!backup.empty()) throw Error("cell(" + c.name + ") has more than one backup_power pg_pin");
+      backup = pg.name;
+    }
+  if (backup.empty())
+    throw Error("cell(" + c.name + "): a leakage_power group without related_pg_pin, and no backup_power pg_pin");
+  return backup;
+}
+
+}  // namespace
+
+void leakageGateEntries(const liberty::Library &written, const liberty::Library &kit, const Measurements &m,
+                        std::vector<check::LeakageGate::PgPinEntry> &pg_pins,
+                        std::vector<check::LeakageGate::StateEntry> &states) {
+  const double lu = unitSi(written.leakage_power_unit, "leakage_power_unit", written);
+  const double klu = unitSi(kit.leakage_power_unit, "leakage_power_unit", kit);
+  const double nW = 1e-9;
+  std::map<std::string, double> indep;   // "cell|entry" -> W
+  for (const auto &v : m.independent)
+    if (v.kind == "leakage_pg_pin") indep[v.cell + "|" + v.entry] = v.value;
+  for (const auto &c : written.cells) {
+    const liberty::Cell *kc = kit.findCell(c.name);
+    if (!kc) throw Error("kit library has no cell " + c.name);
+    std::map<std::string, double> total;
+    for (const auto &lp : c.leakage_powers) {
+      const std::string pg = groupPgPin(c, lp);
+      const std::string key = c.name + "|leakage(" + *lp.when + ")/" + pg;
+      auto it = indep.find(key);
+      if (it == indep.end()) throw Error("no independent leakage run for " + key);
+      pg_pins.push_back({c.name, *lp.when, pg, lp.value * lu / nW, it->second / nW});
+      total[*lp.when] += lp.value * lu;
+    }
+    for (const auto &[when, w] : total) {
+      const liberty::LeakagePower *kl = nullptr;
+      for (const auto &k : kc->leakage_powers)
+        if (k.when && *k.when == when && !k.related_pg_pin) kl = &k;
+      if (!kl) throw Error("kit cell " + c.name + " has no leakage_power for state " + when);
+      states.push_back({c.name, when, w / nW, kl->value * klu / nW});
+    }
+  }
+}
+
+std::vector<check::SelfCheckGate::Entry> selfCheckEntries(const liberty::Library &written, const Measurements &m) {
+  using Q = check::SelfCheckGate::Quantity;
+  const double tu = unitSi(written.time_unit, "time_unit", written);
+  const double cu = unitSi(written.capacitive_load_unit, "capacitive_load_unit", written);
+  const double lu = unitSi(written.leakage_power_unit, "leakage_power_unit", written);
+  std::vector<check::SelfCheckGate::Entry> out;
+  const auto leak = writtenStateLeakage(written);
+  std::map<std::string, std::vector<double>> indep_state_totals;
+  static const std::regex table_re(R"(pin\((\w+)\)/timing\((\w+)\)/(\w+)\[(\d+)\]\[(\d+)\])");
+  static const std::regex pg_re(R"(leakage\((.*)\)/(\w+))");
+  static const std::regex state_re(R"(leakage\((.*)\))");
+  static const std::regex cap_re(R"(pin\((\w+)\)/(rise_capacitance|fall_capacitance))");
+  for (const auto &v : m.independent) {
+    const liberty::Cell *c = written.findCell(v.cell);
+    if (!c) continue;  // the cell is not in the written library (it stands on the unmet list)
+    std::smatch sm;
+    check::SelfCheckGate::Entry e;
+    e.name = "cell(" + v.cell + ")/" + v.entry;
+    if (v.kind == "table" && std::regex_match(v.entry, sm, table_re)) {
+      const liberty::Timing *t = findTiming(written, v.cell, sm[1], sm[2]);
+      if (!t) continue;  // arc left out
+      auto k = check::tableKindFromString(sm[3]);
+      const auto &tab = tableOf(*t, *k);
+      if (!tab) throw Error("written library lacks " + std::string(sm[3]) + " of " + v.cell);
+      std::size_t i = std::stoul(sm[4]), j = std::stoul(sm[5]);
+      // The independent run's point must be the written table's breakpoint.
+      if (std::fabs(tab->index_1.at(i) * tu - v.transition_s) > 1e-6 * v.transition_s ||
+          std::fabs(tab->index_2.at(j) * cu - v.load_F) > 1e-6 * v.load_F)
+        throw Error(e.name + ": the independent run's point is not the written table's breakpoint");
+      e.quantity = Q::time;
+      e.written = tab->at(i, j) * tu;
+      e.rerun = v.value;
+    } else if (v.kind == "leakage_pg_pin" && std::regex_match(v.entry, sm, pg_re)) {
+      const std::string when = sm[1], pg = sm[2];
+      bool found = false;
+      for (const auto &lp : c->leakage_powers) {
+        std::string gpg = lp.related_pg_pin ? *lp.related_pg_pin : std::string();
+        if (!lp.related_pg_pin)
+          for (const auto &p : c->pg_pins)
+            if (p.pg_type && *p.pg_type == "backup_power") gpg = p.name;
+        if (lp.when && *lp.when == when && gpg == pg) {
+          e.written = lp.value * lu;
+          found = true;
+        }
+      }
+      if (!found) continue;  // a pin at 0 V: no group is written, its power is 0 by definition
+      e.quantity = Q::power;
+      e.rerun = v.value;
+    } else if (v.kind == "leakage" && std::regex_match(v.entry, sm, state_re)) {
+      e.quantity = Q::power;
+      auto it = leak.find(v.cell);
+      if (it == leak.end() || !it->second.count(sm[1])) throw Error(e.name + ": no such state in the written library");
+      e.written = it->second.at(sm[1]);
+      e.rerun = v.value;
+      indep_state_totals[v.cell].push_back(v.value);
+    } else if (v.kind == "capacitance" && std::regex_match(v.entry, sm, cap_re)) {
+      const liberty::Pin *p = c->findPin(sm[1]);
+      if (!p) throw Error(e.name + ": no such pin in the written library");
+      const auto &val = sm[2] == "rise_capacitance" ? p->rise_capacitance : p->fall_capacitance;
+      if (!val) throw Error(e.name + ": not written");
+      e.quantity = Q::capacitance;
+      e.written = *val * cu;
+      e.rerun = v.value;
+    } else if (v.kind == "timing_sense" && std::regex_match(v.entry, sm, std::regex(R"(pin\((\w+)\)/timing\((\w+)\)/timing_sense)"))) {
+      const liberty::Timing *t = findTiming(written, v.cell, sm[1], sm[2]);
+      if (!t) continue;
+      e.quantity = Q::timing_sense;
+      e.written_sense = t->timing_sense ? liberty::toString(*t->timing_sense) : "(none)";
+      e.rerun_sense = v.text;
+    } else {
+      throw Error("independent value '" + v.entry + "' of kind '" + v.kind + "' is not understood");
+    }
+    out.push_back(e);
+  }
+  // cell_leakage_power against the mean of the independent state totals.
+  for (const auto &[cell, totals] : indep_state_totals) {
+    const liberty::Cell *c = written.findCell(cell);
+    if (!c->cell_leakage_power) throw Error("cell(" + cell + "): cell_leakage_power not written");
+    check::SelfCheckGate::Entry e;
+    e.name = "cell(" + cell + ")/cell_leakage_power";
+    e.quantity = Q::power;
+    e.written = *c->cell_leakage_power * lu;
+    double s = 0.0;
+    for (double x : totals) s += x;
+    e.rerun = s / totals.size();
+    out.push_back(e);
+  }
+  return out;
+}
+
+RunGates judgeRun(const Spec &spec, const liberty::Library &kit, const liberty::Library &written,
+                  const Measurements &m, const std::vector<std::string> &netlist_kinds, const std::string &which) {
+  RunGates g;
+  const double tu = unitSi(written.time_unit, "time_unit", written);
+  auto want = [&](const char *name) { return which.empty() || which == name; };
+  if (want("kit-median"))
+    g.kit_median = check::KitMedianGate::run(kitMedianPairs(kit, m, netlist_kinds),
+                                             check::KitMedianGate::Limits::fromSpec(spec), tu);
+  if (want("unseen"))
+    g.unseen = check::UnseenPointsGate::run(unseenGatePoints(written, m),
+                                            check::UnseenPointsGate::Limits::fromSpec(spec), tu);
+  if (want("leakage")) {
+    std::vector<check::LeakageGate::PgPinEntry> pg;
+    std::vector<check::LeakageGate::StateEntry> st;
+    leakageGateEntries(written, kit, m, pg, st);
+    g.leakage = check::LeakageGate::run(pg, st, spec.number("limits.leakage_abs_nW"));
+  }
+  if (!want("self-check")) return g;
+  check::SelfCheckGate::Tolerances tol;
+  tol.rel_pct = spec.number("limits.self_check_rel_pct");
+  tol.floor_time_s = spec.number("limits.self_check_floor_time_s");
+  tol.floor_capacitance_F = spec.number("limits.self_check_floor_capacitance_F");
+  tol.floor_power_W = spec.number("limits.self_check_floor_power_W");
+  g.self_check = check::SelfCheckGate::run(selfCheckEntries(written, m), tol);
+  return g;
+}
+
+}  // namespace wulk::flow

@@ -1,0 +1,224 @@
+#include "flow/LibraryBuilder.h"
+
+#include <cmath>
+#include <numeric>
+
+#include "util/Error.h"
+
+namespace wulk::flow {
+
+using liberty::Library;
+
+std::string arcKey(const std::string &cell, const std::string &related_pin, const std::string &pin) {
+  return cell + "/" + related_pin + "/" + pin;
+}
+
+namespace {
+
+double unitSi(const std::optional<liberty::Unit> &u, const char *what, const Library &kit) {
+  if (!u) throw Error("kit library " + kit.name + " has no " + what);
+  return u->si();
+}
+
+liberty::ast::Node simpleString(const std::string &name, const std::string &value) {
+  liberty::ast::Node n;
+  n.kind = liberty::ast::Node::Kind::simple_attribute;
+  n.name = name;
+  liberty::ast::Value v;
+  v.kind = liberty::ast::Value::Kind::string;
+  v.text = value;
+  n.values.push_back(v);
+  return n;
+}
+
+const CellMeasurement &measured(const Measurements &m, const BuildChoice &c, const std::string &cell) {
+  auto ms = m.char_results.find(c.model_set);
+  if (ms == m.char_results.end()) throw Error("measurements hold no results for model set " + c.model_set);
+  auto nk = ms->second.find(c.netlist_kind);
+  if (nk == ms->second.end())
+    throw Error("measurements hold no " + c.netlist_kind + " results for model set " + c.model_set);
+  auto ce = nk->second.find(cell);
+  if (ce == nk->second.end())
+    throw Error("measurements hold no " + c.netlist_kind + "/" + c.model_set + " results for cell " + cell);
+  return ce->second;
+}
+
+/// Kit table of the arc's cell_rise, for its template name; the breakpoints come from the measurement.
+const liberty::Timing *kitTiming(const liberty::Cell &kc, const std::string &pin, const std::string &related) {
+  const liberty::Pin *p = kc.findPin(pin);
+  if (!p) return nullptr;
+  for (const auto &t : p->timings)
+    if (t.related_pin == related) return &t;
+  return nullptr;
+}
+
+liberty::Table makeTable(const std::string &template_name, const NldmArc &arc, const std::string &kind,
+                         double time_unit_s, double cap_unit_F, const std::string &where) {
+  auto it = arc.tables_s.find(kind);
+  if (it == arc.tables_s.end()) throw Error(where + ": measurements hold no " + kind + " table");
+  const auto &v = it->second;
+  if (v.size() != arc.index_1_s.size() * arc.index_2_F.size())
+    throw Error(where + ": " + kind + " has " + std::to_string(v.size()) + " values for a " +
+                std::to_string(arc.index_1_s.size()) + "x" + std::to_string(arc.index_2_F.size()) + " grid");
+  liberty::Table t;
+  t.template_name = template_name;
+  for (double x : arc.index_1_s) t.index_1.push_back(x / time_unit_s);
+  for (double x : arc.index_2_F) t.index_2.push_back(x / cap_unit_F);
+  for (double x : v) {
+    if (!std::isfinite(x)) throw Error(where + ": " + kind + " holds a value that is not a finite number");
+    t.values.push_back(x / time_unit_s);
+  }
+  return t;
+}
+
+}  // namespace
+
+Library buildLibrary(const Library &kit, const Measurements &m, const BuildChoice &choice) {
+  const double time_unit_s = unitSi(kit.time_unit, "time_unit", kit);
+  const double cap_unit_F = unitSi(kit.capacitive_load_unit, "capacitive_load_unit", kit);
+  const double leak_unit_W = unitSi(kit.leakage_power_unit, "leakage_power_unit", kit);
+
+  Library lib;
+  lib.name = choice.library_name;
+  lib.delay_model = "table_lookup";
+  lib.time_unit = kit.time_unit;
+  lib.voltage_unit = kit.voltage_unit;
+  lib.current_unit = kit.current_unit;
+  lib.leakage_power_unit = kit.leakage_power_unit;
+  lib.pulling_resistance_unit = kit.pulling_resistance_unit;
+  lib.capacitive_load_unit = kit.capacitive_load_unit;
+  lib.input_threshold_pct_rise = kit.input_threshold_pct_rise;
+  lib.input_threshold_pct_fall = kit.input_threshold_pct_fall;
+  lib.output_threshold_pct_rise = kit.output_threshold_pct_rise;
+  lib.output_threshold_pct_fall = kit.output_threshold_pct_fall;
+  lib.slew_lower_threshold_pct_rise = kit.slew_lower_threshold_pct_rise;
+  lib.slew_lower_threshold_pct_fall = kit.slew_lower_threshold_pct_fall;
+  lib.slew_upper_threshold_pct_rise = kit.slew_upper_threshold_pct_rise;
+  lib.slew_upper_threshold_pct_fall = kit.slew_upper_threshold_pct_fall;
+  lib.slew_derate_from_library = kit.slew_derate_from_library;
+  lib.nom_process = kit.nom_process;
+  lib.nom_temperature = kit.nom_temperature;
+  lib.nom_voltage = kit.nom_voltage;
+  lib.default_operating_conditions = kit.default_operating_conditions;
+  if (!kit.default_operating_conditions)
+    throw Error("kit library " + kit.name + " has no default_operating_conditions");
+  for (const auto &oc : kit.operating_conditions)
+    if (oc.name == *kit.default_operating_conditions) {
+      liberty::OperatingConditions o = oc;
+      o.extras = {};
+      lib.operating_conditions.push_back(o);
+    }
+  if (lib.operating_conditions.empty())
+    throw Error("kit library " + kit.name + " has no operating_conditions(" + *kit.default_operating_conditions + ")");
+  for (const auto &w : kit.normalized_driver_waveforms) {
+    liberty::NormalizedDriverWaveform d = w;
+    d.extras = {};
+    lib.normalized_driver_waveforms.push_back(d);
+  }
+
+  std::set<std::string> voltage_names, templates;
+  for (const auto &w : lib.normalized_driver_waveforms) templates.insert(w.template_name);
+
+  for (const auto &cell_name : choice.cells) {
+    const liberty::Cell *kc = kit.findCell(cell_name);
+    if (!kc) throw Error("kit library " + kit.name + " has no cell " + cell_name);
+    const CellMeasurement &cm = measured(m, choice, cell_name);
+    auto lay = m.layout.find(cell_name);
+    if (lay == m.layout.end()) throw Error("measurements hold no layout facts for cell " + cell_name);
+
+    liberty::Cell c;
+    c.name = cell_name;
+    c.area = lay->second.area_um2;
+    for (const auto &pg : kc->pg_pins) {
+      liberty::PgPin p = pg;
+      p.extras = {};
+      c.pg_pins.push_back(p);
+      if (p.voltage_name) voltage_names.insert(*p.voltage_name);
+    }
+    for (const char *attr : {"driver_waveform_rise", "driver_waveform_fall"})
+      for (const auto &n : kc->extras.nodes)
+        if (n.name == attr && !n.values.empty()) c.extras.nodes.push_back(simpleString(attr, n.values[0].text));
+
+    for (const auto &kp : kc->pins) {
+      liberty::Pin p;
+      p.name = kp.name;
+      p.direction = kp.direction;
+      p.related_power_pin = kp.related_power_pin;
+      p.related_ground_pin = kp.related_ground_pin;
+      const std::string where = "cell(" + cell_name + ")/pin(" + kp.name + ")";
+      if (kp.direction && *kp.direction == "input") {
+        auto pc = cm.pin_caps.find(kp.name);
+        if (pc == cm.pin_caps.end()) throw Error(where + ": measurements hold no pin capacitance");
+        p.rise_capacitance = pc->second.rise_F / cap_unit_F;
+        p.fall_capacitance = pc->second.fall_F / cap_unit_F;
+        // capacitance: the mean of rise and fall, the charge of a whole cycle over twice the swing.
+        p.capacitance = 0.5 * (*p.rise_capacitance + *p.fall_capacitance);
+      } else {
+        p.function = kp.function;
+        p.power_down_function = kp.power_down_function;
+        for (const auto &arc : cm.arcs) {
+          if (arc.pin != kp.name) continue;
+          if (choice.left_out_arcs.count(arcKey(cell_name, arc.related_pin, arc.pin))) continue;
+          const liberty::Timing *kt = kitTiming(*kc, arc.pin, arc.related_pin);
+          if (!kt || !kt->cell_rise) throw Error(where + ": the kit has no timing group for related_pin " + arc.related_pin);
+          const std::string tw = where + "/timing(related_pin " + arc.related_pin + ")";
+          liberty::Timing t;
+          t.related_pin = arc.related_pin;
+          t.timing_type = "combinational";
+          t.timing_sense = liberty::timingSenseFromString(arc.timing_sense);
+          if (!t.timing_sense) throw Error(tw + ": measured timing_sense '" + arc.timing_sense + "' is not Liberty's");
+          const std::string tpl = kt->cell_rise->template_name;
+          templates.insert(tpl);
+          t.cell_rise = makeTable(tpl, arc, "cell_rise", time_unit_s, cap_unit_F, tw);
+          t.cell_fall = makeTable(tpl, arc, "cell_fall", time_unit_s, cap_unit_F, tw);
+          t.rise_transition = makeTable(tpl, arc, "rise_transition", time_unit_s, cap_unit_F, tw);
+          t.fall_transition = makeTable(tpl, arc, "fall_transition", time_unit_s, cap_unit_F, tw);
+          // The largest load the tables were measured at is the pin's limit; beyond it they extrapolate.
+          p.max_capacitance = arc.index_2_F.back() / cap_unit_F;
+          p.timings.push_back(t);
+        }
+      }
+      c.pins.push_back(p);
+    }
+
+    if (cm.leakage.empty()) throw Error("cell(" + cell_name + "): measurements hold no leakage states");
+    double sum_W = 0.0;
+    for (const auto &st : cm.leakage) {
+      // One group per state and pg_pin. OpenSTA 3.1 drops a group whose related_pg_pin is a
+      // backup_power pin, so the backup pin's share goes into a group without related_pg_pin; the
+      // groups of one state then add up to the state's total in OpenSTA as in the Liberty
+      // Reference Manual's reading (see docs/SPEC.md, "Leakage encoding").
+      for (const auto &[pg, w] : st.pg_pin_power_W) {
+        const liberty::PgPin *kpg = kc->findPgPin(pg);
+        if (!kpg) throw Error("cell(" + cell_name + "): measured pg_pin " + pg + " is not a pg_pin of the kit cell");
+        // A pin at 0 V delivers no power (-V*I = 0 whatever its current): no group for it.
+        if (!kpg->voltage_name) throw Error("cell(" + cell_name + ")/pg_pin(" + pg + ") has no voltage_name in the kit");
+        auto v = kit.voltageOf(*kpg->voltage_name);
+        if (!v) throw Error("kit library " + kit.name + " has no voltage_map entry " + *kpg->voltage_name);
+        if (*v == 0.0) continue;
+        liberty::LeakagePower lp;
+        lp.when = st.when;
+        if (!(kpg->pg_type && *kpg->pg_type == "backup_power")) lp.related_pg_pin = pg;
+        lp.value = w / leak_unit_W;
+        c.leakage_powers.push_back(lp);
+      }
+      sum_W += st.total_W;
+    }
+    // Equal probability of every state: "A Comparative Analysis of Gate Leakage and Performance of
+    // High-K Nanoscale CMOS Logic Gates", Section 4.1, Eq. 3.
+    c.cell_leakage_power = sum_W / cm.leakage.size() / leak_unit_W;
+    lib.cells.push_back(c);
+  }
+
+  for (const auto &[name, v] : kit.voltage_map)
+    if (voltage_names.count(name)) lib.voltage_map.emplace_back(name, v);
+  for (const auto &t : kit.lu_table_templates)
+    if (templates.count(t.name)) {
+      liberty::LuTableTemplate tt = t;
+      tt.extras = {};
+      lib.lu_table_templates.push_back(tt);
+    }
+  return lib;
+}
+
+}  // namespace wulk::flow

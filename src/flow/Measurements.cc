@@ -1,0 +1,50 @@
+#include "flow/Measurements.h"
+
+#include "util/Error.h"
+#include "util/Process.h"
+
+namespace wulk::flow {
+
+NLOHMANN_DEFINE_TYPE_NON_INTRUSIVE(LeakageState, when, inputs, pg_pin_power_W, total_W)
+NLOHMANN_DEFINE_TYPE_NON_INTRUSIVE(NldmArc, related_pin, pin, timing_sense, index_1_s, index_2_F, tables_s)
+NLOHMANN_DEFINE_TYPE_NON_INTRUSIVE(PinCap, rise_F, fall_F)
+NLOHMANN_DEFINE_TYPE_NON_INTRUSIVE(CellMeasurement, cell, netlist_path, leakage, arcs, pin_caps)
+NLOHMANN_DEFINE_TYPE_NON_INTRUSIVE(LayoutFacts, area_um2, lvs_pass, lvs_verdict, pex_netlist, parasitic_caps)
+NLOHMANN_DEFINE_TYPE_NON_INTRUSIVE(DirectPoint, cell, related_pin, pin, table, transition_s, load_F, value_s)
+NLOHMANN_DEFINE_TYPE_NON_INTRUSIVE(IndependentValue, cell, entry, kind, value, text, transition_s, load_F)
+
+void to_json(nlohmann::json &j, const Measurements &m) {
+  j = nlohmann::json{{"corner", m.corner},         {"model_set", m.model_set},
+                     {"char_results", m.char_results}, {"layout", m.layout},
+                     {"unseen", m.unseen},         {"independent", m.independent},
+                     {"ngspice_runs", m.ngspice_runs}, {"ngspice_cpu_s", m.ngspice_cpu_s},
+                     {"wall_s", m.wall_s}};
+}
+
+void from_json(const nlohmann::json &j, Measurements &m) {
+  j.at("corner").get_to(m.corner);
+  j.at("model_set").get_to(m.model_set);
+  j.at("char_results").get_to(m.char_results);
+  j.at("layout").get_to(m.layout);
+  j.at("unseen").get_to(m.unseen);
+  j.at("independent").get_to(m.independent);
+  j.at("ngspice_runs").get_to(m.ngspice_runs);
+  j.at("ngspice_cpu_s").get_to(m.ngspice_cpu_s);
+  j.at("wall_s").get_to(m.wall_s);
+}
+
+void Measurements::save(const std::string &path) const {
+  nlohmann::json j = *this;
+  writeFile(path, j.dump(1) + "\n");
+}
+
+Measurements Measurements::load(const std::string &path) {
+  std::string text = readFile(path);
+  try {
+    return nlohmann::json::parse(text).get<Measurements>();
+  } catch (const nlohmann::json::exception &e) {
+    throw Error("in " + path + ": not a complete measurements file: " + e.what());
+  }
+}
+
+}  // namespace wulk::flow

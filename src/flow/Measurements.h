@@ -1,0 +1,92 @@
+#pragma once
+/// @file Measurements.h
+/// @brief Everything one run measured, in SI units, saved as measurements.json in the run folder so
+/// that building the Liberty and judging the gates can be redone without ngspice.
+
+#include <map>
+#include <nlohmann/json.hpp>
+#include <string>
+#include <vector>
+
+namespace wulk::flow {
+
+/// @brief Leakage of one input state: power per pg_pin (W, sum of -V*I of that pin's source) and total.
+struct LeakageState {
+  std::string when;                           ///< Liberty `when` string, e.g. "!A"
+  std::map<std::string, int> inputs;          ///< pin -> 0/1
+  std::map<std::string, double> pg_pin_power_W;
+  double total_W = 0.0;
+};
+
+/// @brief One combinational arc's four NLDM tables (seconds), on the grid index_1 (s) x index_2 (F).
+struct NldmArc {
+  std::string related_pin, pin;
+  std::string timing_sense;                   ///< as derived from the measured edges
+  std::vector<double> index_1_s, index_2_F;
+  std::map<std::string, std::vector<double>> tables_s;   ///< cell_rise, cell_fall, rise_transition, fall_transition
+};
+
+/// @brief Input pin capacitance (F).
+struct PinCap {
+  double rise_F = 0.0, fall_F = 0.0;
+};
+
+/// @brief What one cell measured with one model set and one netlist.
+struct CellMeasurement {
+  std::string cell;
+  std::string netlist_path;
+  std::vector<LeakageState> leakage;
+  std::vector<NldmArc> arcs;
+  std::map<std::string, PinCap> pin_caps;
+};
+
+/// @brief Layout facts of one cell: area and LVS verdict.
+struct LayoutFacts {
+  double area_um2 = 0.0;
+  bool lvs_pass = false;
+  std::string lvs_verdict;                    ///< the verdict line
+  std::string pex_netlist;                    ///< path of the extracted netlist with parasitic C
+  int parasitic_caps = 0;
+};
+
+/// @brief One direct run at a point off the table grid (unseen-points gate).
+struct DirectPoint {
+  std::string cell, related_pin, pin;
+  std::string table;                          ///< cell_rise, cell_fall, rise_transition, fall_transition
+  double transition_s = 0.0, load_F = 0.0;
+  double value_s = 0.0;                       ///< the direct run's delay or transition
+};
+
+/// @brief An independent ngspice measurement of one written Liberty entry (gate g).
+struct IndependentValue {
+  std::string cell;
+  std::string entry;                          ///< e.g. "pin(X)/timing(A)/cell_rise[3][4]", "leakage(!A)/KAPWR"
+  std::string kind;                           ///< table, leakage, leakage_pg_pin, cell_leakage, capacitance, timing_sense
+  double value = 0.0;                         ///< SI for numbers
+  std::string text;                           ///< for timing_sense
+  double transition_s = 0.0, load_F = 0.0;    ///< for table entries
+};
+
+/// @brief All measurements of a run.
+struct Measurements {
+  std::string corner;
+  std::string model_set;                      ///< the one the library uses
+  /// model set -> netlist kind ("plain", "extracted") -> cell -> measurement
+  std::map<std::string, std::map<std::string, std::map<std::string, CellMeasurement>>> char_results;
+  std::map<std::string, LayoutFacts> layout;
+  std::vector<DirectPoint> unseen;
+  std::vector<IndependentValue> independent;
+  long ngspice_runs = 0;
+  double ngspice_cpu_s = 0.0;
+  double wall_s = 0.0;
+
+  /// @brief Writes measurements.json; throws wulk::Error on failure.
+  void save(const std::string &path) const;
+  /// @brief Reads measurements.json; throws wulk::Error naming the file and the missing key.
+  static Measurements load(const std::string &path);
+};
+
+void to_json(nlohmann::json &j, const Measurements &m);
+void from_json(const nlohmann::json &j, Measurements &m);
+
+}  // namespace wulk::flow

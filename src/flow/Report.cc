@@ -1,0 +1,176 @@
+#include "flow/Report.h"
+
+#include <cmath>
+#include <cstdio>
+#include <filesystem>
+#include <sstream>
+
+#include "check/ErrorStats.h"
+#include "check/Spec.h"
+#include "cli/ParseTimeCommand.h"
+#include "flow/GateInputs.h"
+#include "sta/StaLeakage.h"
+#include "sta/TimedPath.h"
+#include "util/Error.h"
+#include "util/Kit.h"
+#include "util/Process.h"
+
+namespace wulk::flow {
+
+namespace {
+
+std::string fmt(const char *f, double a) {
+  char b[64];
+  std::snprintf(b, sizeof b, f, a);
+  return b;
+}
+
+void section(std::ostringstream &o, const std::string &title) { o << "\n## " << title << "\n\n"; }
+
+void gateBlock(std::ostringstream &o, const check::GateResult &g) {
+  o << "```\n";
+  for (const auto &l : g.lines) o << l << "\n";
+  o << "```\n";
+}
+
+std::string gitCommit() {
+  try {
+    std::string out = std::filesystem::temp_directory_path().string() + "/wulk-git-head.txt";
+    auto r = runProcess({"git", "-C", WULK_SOURCE_DIR, "rev-parse", "--short", "HEAD"}, "", out, "/dev/null");
+    if (r.ok()) {
+      std::string s = readFile(out);
+      while (!s.empty() && (s.back() == '\n' || s.back() == '\r')) s.pop_back();
+      return s;
+    }
+  } catch (const Error &) {
+  }
+  return "(no git commit)";
+}
+
+}  // namespace
+
+std::string writeReport(const ReportInputs &in, check::UnmetList &run_unmet) {
+  std::ostringstream o;
+  const auto &m = in.m;
+  o << "# Wulk characterisation report, corner " << m.corner << "\n\n";
+  o << "Made by `wulk run` into run folder `" << in.run_dir << "` from source commit " << gitCommit()
+    << ", specification `spec/spec.json`, kit " << in.kit.pdk << ". Every figure below comes from that run.\n";
+
+  section(o, "Runs");
+  o << "- ngspice runs: " << m.ngspice_runs << ", ngspice CPU time " << fmt("%.1f", m.ngspice_cpu_s)
+    << " s; measuring wall time " << fmt("%.1f", m.wall_s) << " s.\n";
+  o << "- Library written: `" << std::filesystem::path(in.lib_path).filename().string() << "` with "
+    << in.written.cells.size() << " cells, model set `" << m.model_set << "`, netlist kind `"
+    << in.netlist_kinds.back() << "`.\n";
+
+  section(o, "Layout: extraction and LVS");
+  if (m.layout.empty()) o << "No layout step in this run (plain netlists only).\n";
+  for (const auto &[cell, f] : m.layout)
+    o << "- " << cell << ": area " << fmt("%.4f", f.area_um2) << " um2 (abutment box), " << f.parasitic_caps
+      << " parasitic capacitors; " << f.lvs_verdict << "\n";
+
+  section(o, "Model sets compared against the kit's tables (median / worst |relative error| per table)");
+  for (const auto &[ms, kinds] : m.char_results) {
+    Measurements alt = m;
+    alt.model_set = ms;
+    for (const auto &[kind, cells] : kinds) {
+      o << "### " << ms << ", " << kind << " netlist\n\n| table | median % | worst % | worst ps |\n|---|---|---|---|\n";
+      for (const auto &p : kitMedianPairs(in.kit_lib, alt, {kind})) {
+        check::ErrorStats::Options eo;
+        eo.what = p.id.str();
+        eo.abs_scale = 1e3;  // ns -> ps
+        eo.abs_unit = "ps";
+        auto st = check::ErrorStats::compute(p.ours.values, p.kit.values, eo);
+        o << "| " << p.id.str() << " | " << fmt("%.2f", st.medianAbsRelPct()) << " | "
+          << fmt("%+.2f", st.worstRelPct()) << " | " << fmt("%+.2f", st.worstAbs()) << " |\n";
+      }
+      o << "\n| cell | state | ours nW | kit nW |\n|---|---|---|---|\n";
+      for (const auto &[cell, cm] : cells)
+        for (const auto &st : cm.leakage) {
+          double kit_nW = NAN;
+          if (const auto *kc = in.kit_lib.findCell(cell))
+            for (const auto &k : kc->leakage_powers)
+              if (k.when && *k.when == st.when && !k.related_pg_pin)
+                kit_nW = k.value * in.kit_lib.leakage_power_unit->si() / 1e-9;
+          o << "| " << cell << " | " << st.when << " | " << fmt("%.6f", st.total_W / 1e-9) << " | "
+            << fmt("%.6f", kit_nW) << " |\n";
+        }
+      o << "\n";
+    }
+  }
+  o << "The library uses model set `" << m.model_set << "` for every cell and table (spec key model_set; the "
+    << "reason is in docs/SPEC.md, section 'Model set').\n";
+
+  auto gate = [&](const char *title, const char *which, check::GateResult RunGates::*member) {
+    section(o, title);
+    try {
+      gateBlock(o, judgeRun(in.spec, in.kit_lib, in.written, m, in.netlist_kinds, which).*member);
+    } catch (const Error &e) {
+      o << "GATE " << which << " COULD NOT RUN: " << e.what() << "\n";
+    }
+  };
+  gate("Gate c: kit median per table", "kit-median", &RunGates::kit_median);
+  gate("Gate d: unseen points (direct runs off the grid against the written tables)", "unseen", &RunGates::unseen);
+  gate("Gate f: leakage per state and pg_pin", "leakage", &RunGates::leakage);
+  gate("Gate g: written entries against independent ngspice runs", "self-check", &RunGates::self_check);
+
+  section(o, "Gate g: OpenSTA report_power leakage per state against Wulk's per-state total");
+  try {
+    const auto totals = writtenStateLeakage(in.written);
+    for (const auto &c : in.written.cells) {
+      const auto &cm = m.char_results.at(m.model_set).at(in.netlist_kinds.back()).at(c.name);
+      for (const auto &st : cm.leakage) {
+        sta::StaLeakageQuery q;
+        q.liberty = in.lib_path;
+        q.cell = c.name;
+        for (const auto &[p, v] : st.inputs) q.state.emplace_back(p, v);
+        q.run_dir = in.run_dir + "/sta_leakage/" + c.name + "_" + st.when;
+        double sta_W = sta::StaLeakage::run(q);
+        double ours_W = totals.at(c.name).at(st.when);
+        o << "- " << c.name << " " << st.when << ": OpenSTA " << fmt("%.6e", sta_W) << " W, Wulk "
+          << fmt("%.6e", ours_W) << " W, difference " << fmt("%+.3f", 100.0 * (sta_W - ours_W) / ours_W) << " %\n";
+      }
+    }
+  } catch (const Error &e) {
+    o << "OpenSTA leakage could not be read: " << e.what() << "\n";
+  }
+
+  section(o, "Gate e: timed path");
+  try {
+    sta::TimedPathOptions tp;
+    tp.liberty = in.lib_path;
+    tp.netlist_kind = in.netlist_kinds.back();
+    if (tp.netlist_kind == "extracted") {
+      std::string all;
+      for (const auto &[cell, f] : m.layout) all += readFile(f.pex_netlist) + "\n";
+      tp.extracted_netlist = in.run_dir + "/timed_path/extracted_cells.spice";
+      writeFile(tp.extracted_netlist, all);
+    }
+    tp.run_dir = in.run_dir + "/timed_path";
+    tp.spec = in.spec.path();
+    auto r = sta::TimedPath::run(tp);
+    if (!r.reason.empty()) o << "Timed path did not run to a verdict: " << r.reason << "\n";
+    gateBlock(o, r.gate);
+  } catch (const Error &e) {
+    o << "Timed path could not run: " << e.what() << "\n";
+  }
+
+  section(o, "Parse time of the kit's Liberty");
+  try {
+    const std::string out = in.run_dir + "/parse_time.txt";
+    cmdParseTime({in.kit.file(in.spec.string("kit.liberty")), "--out", out});
+    o << "```\n" << readFile(out) << "```\n";
+  } catch (const Error &e) {
+    o << "Parse-time comparison could not run: " << e.what() << "\n";
+  }
+
+  section(o, "Unmet rows from this run");
+  if (run_unmet.rows().empty()) o << "None from this run (the static rows are in spec/unmet.json).\n";
+  for (const auto &r : run_unmet.rows()) o << "- " << check::toString(r.kind) << " " << r.name << ": " << r.reason << "\n";
+
+  const std::string path = in.run_dir + "/report.md";
+  writeFile(path, o.str());
+  return path;
+}
+
+}  // namespace wulk::flow

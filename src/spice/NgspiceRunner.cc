@@ -1,0 +1,196 @@
+#include "spice/NgspiceRunner.h"
+
+#include <fcntl.h>
+#include <string.h>
+#include <sys/resource.h>
+#include <sys/time.h>
+#include <sys/wait.h>
+#include <unistd.h>
+
+#include <algorithm>
+#include <cctype>
+#include <cerrno>
+#include <chrono>
+#include <condition_variable>
+#include <filesystem>
+#include <mutex>
+#include <sstream>
+#include <thread>
+
+#include "spice/RunStats.h"
+#include "util/Error.h"
+#include "util/Process.h"
+
+namespace wulk::spice {
+
+namespace {
+
+// At most two ngspice processes at once: the machine's cores are shared between workers.
+constexpr int kMaxConcurrent = 2;
+std::mutex g_slots_mutex;
+std::condition_variable g_slots_cv;
+int g_slots_used = 0;
+
+class Slot {
+ public:
+  Slot() {
+    std::unique_lock<std::mutex> lock(g_slots_mutex);
+    g_slots_cv.wait(lock, [] { return g_slots_used < kMaxConcurrent; });
+    ++g_slots_used;
+  }
+  ~Slot() {
+    {
+      std::lock_guard<std::mutex> lock(g_slots_mutex);
+      --g_slots_used;
+    }
+    g_slots_cv.notify_one();
+  }
+};
+
+std::string lower(std::string s) {
+  std::transform(s.begin(), s.end(), s.begin(), [](unsigned char c) { return std::tolower(c); });
+  return s;
+}
+
+struct Child {
+  bool signaled = false;
+  int code = -1;
+  int signal = 0;
+  double cpu_s = 0.0;
+};
+
+// Own fork/exec rather than runProcess: wait4 gives the child's own rusage, which stays right when
+// two runs overlap (RUSAGE_CHILDREN would not tell them apart).
+Child runChild(const std::vector<std::string> &argv, const std::string &cwd, const std::string &log_path) {
+  std::vector<char *> args;
+  for (const auto &a : argv) args.push_back(const_cast<char *>(a.c_str()));
+  args.push_back(nullptr);
+  pid_t pid = fork();
+  if (pid < 0) throw Error("cannot fork to run " + argv[0] + ": " + strerror(errno));
+  if (pid == 0) {
+    if (chdir(cwd.c_str()) != 0) _exit(126);
+    int in = open("/dev/null", O_RDONLY);
+    int out = open(log_path.c_str(), O_WRONLY | O_CREAT | O_TRUNC, 0644);
+    if (in < 0 || out < 0) _exit(126);
+    dup2(in, 0);
+    dup2(out, 1);
+    dup2(out, 2);
+    setenv("OMP_NUM_THREADS", "1", 1);
+    execvp(args[0], args.data());
+    _exit(127);
+  }
+  int status = 0;
+  struct rusage ru {};
+  while (wait4(pid, &status, 0, &ru) < 0) {
+    if (errno != EINTR) throw Error("wait4 failed for " + argv[0]);
+  }
+  Child c;
+  c.cpu_s = ru.ru_utime.tv_sec + 1e-6 * ru.ru_utime.tv_usec + ru.ru_stime.tv_sec + 1e-6 * ru.ru_stime.tv_usec;
+  if (WIFSIGNALED(status)) {
+    c.signaled = true;
+    c.signal = WTERMSIG(status);
+  } else {
+    c.code = WEXITSTATUS(status);
+  }
+  return c;
+}
+
+}  // namespace
+
+NgspiceRunner::NgspiceRunner(std::string program, std::string run_dir, std::string spinit)
+    : program_(std::move(program)), run_dir_(std::filesystem::absolute(run_dir).lexically_normal().string()) {
+  std::error_code ec;
+  std::filesystem::create_directories(run_dir_, ec);
+  if (!std::filesystem::is_directory(run_dir_)) throw Error("cannot create run folder " + run_dir_);
+  if (program_.find('/') == std::string::npos && findOnPath(program_).empty())
+    throw Error("ngspice program '" + program_ + "' not found on PATH");
+  if (program_.find('/') != std::string::npos && access(program_.c_str(), X_OK) != 0)
+    throw Error("ngspice program " + program_ + " is not an executable file");
+  if (!spinit.empty()) {
+    // Unique name, then rename: runners of other threads may share the folder and start ngspice.
+    std::ostringstream tmp;
+    tmp << run_dir_ << "/.spiceinit.tmp" << getpid() << "_" << std::this_thread::get_id();
+    writeFile(tmp.str(), readFile(spinit));
+    std::filesystem::rename(tmp.str(), run_dir_ + "/.spiceinit");
+  }
+}
+
+void NgspiceRunner::checkLog(const std::string &log, const std::string &what) {
+  static const char *kPatterns[] = {"error:",           "timestep too small",  "singular matrix",
+                                    "no convergence",   "gmin stepping failed", "source stepping failed",
+                                    "could not find",   "unknown subckt",       "fatal"};
+  std::istringstream in(log);
+  std::string line;
+  int n = 0;
+  while (std::getline(in, line)) {
+    ++n;
+    std::string l = lower(line);
+    bool bad = line.find("Error") != std::string::npos || line.find("ERROR") != std::string::npos;
+    for (const char *p : kPatterns)
+      if (l.find(p) != std::string::npos) bad = true;
+    if (bad) throw Error(what + ": ngspice reported, log line " + std::to_string(n) + ": " + line);
+  }
+}
+
+void NgspiceRunner::checkNumbers(const std::string &text, const std::string &what) {
+  std::istringstream in(text);
+  std::string line;
+  int n = 0;
+  while (std::getline(in, line)) {
+    ++n;
+    std::istringstream words(line);
+    std::string w;
+    while (words >> w) {
+      std::string l = lower(w);
+      if (l.front() == '-' || l.front() == '+') l.erase(0, 1);
+      if (l.rfind("nan", 0) == 0 || l.rfind("inf", 0) == 0)
+        throw Error(what + ", line " + std::to_string(n) + ": not a finite number '" + w + "'");
+    }
+  }
+}
+
+NgspiceRun NgspiceRunner::run(const std::string &deck_name, const std::string &deck_text,
+                              const std::vector<std::string> &outputs, std::size_t min_output_lines) const {
+  NgspiceRun r;
+  r.deck_path = run_dir_ + "/" + deck_name;
+  r.log_path = r.deck_path + ".log";
+  std::string what = "ngspice deck " + r.deck_path + " (log " + r.log_path + ")";
+  if (deck_text.find("set num_threads=1") == std::string::npos)
+    throw Error(what + ": the deck does not set num_threads=1");
+  for (const auto &o : outputs) std::filesystem::remove(run_dir_ + "/" + o);
+  writeFile(r.deck_path, deck_text);
+  Child c;
+  auto t0 = std::chrono::steady_clock::now();
+  {
+    Slot slot;
+    c = runChild({program_, "-b", deck_name}, run_dir_, r.log_path);
+  }
+  r.wall_s = std::chrono::duration<double>(std::chrono::steady_clock::now() - t0).count();
+  r.cpu_s = c.cpu_s;
+  try {
+    if (c.code == 127) throw Error(what + ": cannot run '" + program_ + "'");
+    if (c.code == 126) throw Error(what + ": cannot start ngspice in " + run_dir_);
+    r.log = readFile(r.log_path);
+    if (c.signaled)
+      throw Error(what + ": ngspice killed by signal " + std::to_string(c.signal) + " (" + strsignal(c.signal) + ")");
+    checkLog(r.log, what);
+    if (c.code != 0) throw Error(what + ": ngspice exit " + std::to_string(c.code));
+    for (const auto &o : outputs) {
+      std::string p = run_dir_ + "/" + o;
+      if (!std::filesystem::exists(p)) throw Error(what + ": output file " + p + " was not written");
+      std::string text = readFile(p);
+      std::size_t lines = std::count(text.begin(), text.end(), '\n');
+      if (lines < min_output_lines)
+        throw Error(what + ": output file " + p + " is short (" + std::to_string(lines) + " lines, expected at least " +
+                    std::to_string(min_output_lines) + ")");
+      checkNumbers(text, "in " + p);
+    }
+  } catch (const Error &) {
+    RunStats::record(r.cpu_s, r.wall_s, true);
+    throw;
+  }
+  RunStats::record(r.cpu_s, r.wall_s, false);
+  return r;
+}
+
+}  // namespace wulk::spice

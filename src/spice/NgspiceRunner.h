@@ -1,0 +1,48 @@
+#pragma once
+/// @file NgspiceRunner.h
+/// @brief Runs `ngspice -b` on a filled deck in a run folder and turns every kind of failure into a
+/// wulk::Error that names the deck and the log.
+
+#include <string>
+#include <vector>
+
+namespace wulk::spice {
+
+/// @brief One finished ngspice run that passed every check.
+struct NgspiceRun {
+  std::string deck_path;    ///< the filled deck, kept in the run folder
+  std::string log_path;     ///< stdout and stderr of ngspice
+  std::string log;          ///< the log text
+  double cpu_s = 0.0;       ///< user + system CPU of the ngspice process
+  double wall_s = 0.0;
+};
+
+/// @brief Runs ngspice in batch mode in one run folder; at most two ngspice processes at once per
+/// Wulk process.
+class NgspiceRunner {
+ public:
+  /// @brief `program` is the ngspice executable (name on PATH or path); `run_dir` is created;
+  /// `spinit` (may be empty) is copied to run_dir/.spiceinit, where ngspice reads it at start.
+  NgspiceRunner(std::string program, std::string run_dir, std::string spinit = "");
+
+  /// @brief Writes `deck_text` to run_dir/deck_name, runs `ngspice -b deck_name` there, checks the
+  /// exit status, the log and each of `outputs` (file names in run_dir, written by the deck):
+  /// present and with at least `min_output_lines` lines, and no NaN or inf in them.
+  /// Throws wulk::Error naming deck and log on any failure.
+  NgspiceRun run(const std::string &deck_name, const std::string &deck_text,
+                 const std::vector<std::string> &outputs, std::size_t min_output_lines = 2) const;
+
+  /// @brief Throws wulk::Error when the log holds an ngspice error or convergence failure; the
+  /// message gives `what` (deck and log names) and the log line.
+  static void checkLog(const std::string &log, const std::string &what);
+  /// @brief Throws wulk::Error when a text output holds a NaN or inf number.
+  static void checkNumbers(const std::string &text, const std::string &what);
+
+  const std::string &runDir() const { return run_dir_; }
+  const std::string &program() const { return program_; }
+
+ private:
+  std::string program_, run_dir_;
+};
+
+}  // namespace wulk::spice

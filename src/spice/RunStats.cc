@@ -1,0 +1,33 @@
+#include "spice/RunStats.h"
+
+#include <cstdio>
+#include <mutex>
+
+namespace wulk::spice {
+
+namespace {
+std::mutex g_mutex;
+RunStats g_totals;
+}  // namespace
+
+RunStats RunStats::current() {
+  std::lock_guard<std::mutex> lock(g_mutex);
+  return g_totals;
+}
+
+void RunStats::record(double cpu_s, double wall_s, bool failed) {
+  std::lock_guard<std::mutex> lock(g_mutex);
+  ++g_totals.runs;
+  if (failed) ++g_totals.failed;
+  g_totals.cpu_s += cpu_s;
+  g_totals.wall_s += wall_s;
+}
+
+std::string RunStats::str() const {
+  char buf[160];
+  std::snprintf(buf, sizeof buf, "ngspice runs: %d (%d failed), CPU %.1f s, wall %.1f s", runs, failed,
+                cpu_s, wall_s);
+  return buf;
+}
+
+}  // namespace wulk::spice

@@ -1,0 +1,50 @@
+#pragma once
+/// @file ChainSpiceDeck.h
+/// @brief The transistor-level ngspice deck of the timed path: the chain's cells as subcircuits of
+/// the kit (or extracted) netlist, the same RC ladders as the SPEF as R and C elements, the same
+/// input transition as a normalized ramp and the same output load.
+
+#include <map>
+#include <string>
+#include <vector>
+
+#include "sta/ChainDesign.h"
+
+namespace wulk::liberty {
+struct Library;
+}
+
+namespace wulk::sta {
+
+/// @brief What the deck needs beyond the design: models, corner and the cell netlist.
+struct ChainSpiceInputs {
+  std::string model_lib;       ///< path of the model library (.lib FILE SECTION)
+  std::string model_section;   ///< e.g. "tt"
+  double temp_c = 25.0;
+  double gmin_s = 1e-15;
+  std::vector<std::string> cell_netlists;   ///< files that together hold a .subckt per cell
+  std::string netlist_kind;    ///< "plain" or "extracted", for the deck's comments
+};
+
+/// @brief The filled circuit and control decks and the node of every STA pin of the path.
+class ChainSpiceDeck {
+ public:
+  /// @brief Builds the deck texts; throws wulk::Error naming the netlist files when a cell's
+  /// .subckt is missing or has a port that is neither a pin nor a pg_pin of the cell in `lib`,
+  /// and naming the library when a pg_pin has no voltage in voltage_map.
+  static ChainSpiceDeck build(const ChainDesign &design, const liberty::Library &lib,
+                              const ChainSpiceInputs &in, const std::string &circuit_file,
+                              const std::string &wrdata_file);
+
+  /// @brief The ports of `subckt` in the netlist text, in order (case kept); empty when absent.
+  static std::vector<std::string> subcktPorts(const std::string &netlist_text, const std::string &subckt);
+
+  std::string circuit, control;
+  std::map<std::string, std::string> pin_node;   ///< STA pin ("u2/A") -> SPICE node ("n1_3")
+  std::string in_node = "in", out_node = "out";
+  double vdd = 0.0;                 ///< the signal swing (voltage of the input pin's related_power_pin)
+  double ramp_s = 0.0;              ///< full-swing duration of the input ramp
+  double rise_start_s = 0.0, fall_start_s = 0.0, stop_s = 0.0;
+};
+
+}  // namespace wulk::sta

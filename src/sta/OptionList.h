@@ -1,0 +1,32 @@
+#pragma once
+/// @file OptionList.h
+/// @brief The `--name value` options of one wulk subcommand of the STA module.
+
+#include <map>
+#include <set>
+#include <string>
+#include <vector>
+
+namespace wulk::sta {
+
+/// @brief Parses `--name value` pairs (repeatable names keep every value); throws wulk::Error on an
+/// unknown option, a missing value or a stray word, naming the command and the word.
+class OptionList {
+ public:
+  /// @brief Parses `args` of command `command`, allowing only the option names in `known`.
+  OptionList(const std::string &command, const std::vector<std::string> &args,
+             const std::set<std::string> &known);
+  bool has(const std::string &name) const { return values_.count(name) > 0; }
+  /// @brief The (last) value of an option, or `fallback` when absent.
+  std::string get(const std::string &name, const std::string &fallback = "") const;
+  /// @brief The value of an option that must be given; throws wulk::Error naming it otherwise.
+  std::string required(const std::string &name) const;
+  /// @brief Every value given for a repeatable option, in order.
+  std::vector<std::string> all(const std::string &name) const;
+
+ private:
+  std::string command_;
+  std::map<std::string, std::vector<std::string>> values_;
+};
+
+}  // namespace wulk::sta

@@ -1,0 +1,208 @@
+#include "sta/TimedPath.h"
+
+#include <filesystem>
+#include <map>
+#include <optional>
+#include <nlohmann/json.hpp>
+
+#include "check/Spec.h"
+#include "liberty/LibertyIO.h"
+#include "spice/Measure.h"
+#include "spice/NgspiceRunner.h"
+#include "spice/Waveforms.h"
+#include "sta/ChainDesign.h"
+#include "sta/ChainSpiceDeck.h"
+#include "sta/StaPathReport.h"
+#include "sta/StaReadCheck.h"
+#include "sta/StaRun.h"
+#include "sta/TimedPathSetup.h"
+#include "sta/TimedPathSpecCheck.h"
+#include "sta/TimedPathVerdict.h"
+#include "util/Error.h"
+#include "util/Kit.h"
+#include "util/Process.h"
+
+namespace wulk::sta {
+
+namespace {
+
+spice::Thresholds thresholds(const liberty::Library &lib) {
+  auto need = [&](const std::optional<double> &v, const char *name) {
+    if (!v) throw Error("library " + lib.name + ": " + name + " is missing");
+    return *v / 100.0;
+  };
+  spice::Thresholds th;
+  th.input_rise = need(lib.input_threshold_pct_rise, "input_threshold_pct_rise");
+  th.input_fall = need(lib.input_threshold_pct_fall, "input_threshold_pct_fall");
+  th.output_rise = need(lib.output_threshold_pct_rise, "output_threshold_pct_rise");
+  th.output_fall = need(lib.output_threshold_pct_fall, "output_threshold_pct_fall");
+  th.slew_lower_rise = need(lib.slew_lower_threshold_pct_rise, "slew_lower_threshold_pct_rise");
+  th.slew_upper_rise = need(lib.slew_upper_threshold_pct_rise, "slew_upper_threshold_pct_rise");
+  th.slew_lower_fall = need(lib.slew_lower_threshold_pct_fall, "slew_lower_threshold_pct_fall");
+  th.slew_upper_fall = need(lib.slew_upper_threshold_pct_fall, "slew_upper_threshold_pct_fall");
+  th.slew_derate = lib.slew_derate_from_library.value_or(1.0);
+  return th;
+}
+
+// Whether each stage inverts, from the timing_sense of its output pin's arc from its input pin.
+std::vector<bool> stageInverts(const ChainDesign &design, const liberty::Library &lib) {
+  std::vector<bool> inverts;
+  for (const auto &st : design.stages()) {
+    const liberty::Pin *out = lib.findCell(st.cell)->findPin(st.out_pin);
+    std::optional<liberty::TimingSense> sense;
+    for (const auto &t : out->timings)
+      if (t.related_pin == st.in_pin && t.timing_sense) sense = t.timing_sense;
+    if (!sense || *sense == liberty::TimingSense::non_unate)
+      throw Error("inside library(" + lib.name + ")/cell(" + st.cell + ")/pin(" + st.out_pin +
+                  ")/timing: no positive_unate or negative_unate arc from pin " + st.in_pin);
+    inverts.push_back(*sense == liberty::TimingSense::negative_unate);
+  }
+  return inverts;
+}
+
+}  // namespace
+
+TimedPathResult TimedPath::run(const TimedPathOptions &opt) {
+  TimedPathResult r;
+  std::filesystem::create_directories(opt.run_dir);
+  r.run_dir = std::filesystem::absolute(opt.run_dir).string();
+  const std::string dir = r.run_dir;
+  if (opt.netlist_kind != "plain" && opt.netlist_kind != "extracted")
+    throw Error("timed path: --netlist-kind must be plain or extracted, not '" + opt.netlist_kind + "'");
+  std::vector<std::string> extracted = opt.extracted_netlists;
+  if (!opt.extracted_netlist.empty()) extracted.insert(extracted.begin(), opt.extracted_netlist);
+  if (opt.netlist_kind == "extracted" && extracted.empty())
+    throw Error("timed path: --netlist-kind extracted needs the extracted netlist (--extracted FILE)");
+  if (opt.netlist_kind == "plain" && !extracted.empty())
+    throw Error("timed path: extracted netlists given with --netlist-kind plain");
+
+  Spec spec = Spec::load(opt.spec);
+  Spec keys = opt.timed_path_keys.empty() ? spec : Spec::load(opt.timed_path_keys);
+  TimedPathSetup setup = TimedPathSetup::fromSpec(keys, spec);
+  liberty::Library lib = liberty::readLibertyFile(opt.liberty);
+  ChainDesign design = ChainDesign::build(setup, lib);
+
+  writeFile(dir + "/chain.v", design.verilog());
+  writeFile(dir + "/chain.spef", design.spef());
+  writeFile(dir + "/chain.sdc", design.sdc());
+  nlohmann::json used = {{"spec", std::filesystem::absolute(opt.spec).string()},
+                         {"timed_path_keys", std::filesystem::absolute(keys.path()).string()},
+                         {"liberty", std::filesystem::absolute(opt.liberty).string()},
+                         {"netlist_kind", opt.netlist_kind},
+                         {"extracted_netlists", extracted},
+                         {"limit_pct", setup.limit_pct},
+                         {"sdc", dir + "/chain.sdc"},
+                         {"spef", dir + "/chain.spef"},
+                         {"verilog", dir + "/chain.v"}};
+  writeFile(dir + "/timed_path_used.json", used.dump(2) + "\n");
+
+  // OpenSTA: the path for each input edge, and the SDF it writes.
+  std::string liberty_abs = std::filesystem::absolute(opt.liberty).string();
+  auto sta = StaRun::run(dir, "timed_path", StaRun::sourcePath("tcl/sta/timed_path.tcl"),
+                         {{"wulk_liberty", StaRun::tclWord(liberty_abs)},
+                          {"wulk_verilog", StaRun::tclWord(dir + "/chain.v")},
+                          {"wulk_top", StaRun::tclWord(ChainDesign::kTop)},
+                          {"wulk_sdc", StaRun::tclWord(dir + "/chain.sdc")},
+                          {"wulk_spef", StaRun::tclWord(dir + "/chain.spef")},
+                          {"wulk_out", StaRun::tclWord(dir)},
+                          {"wulk_in_port", StaRun::tclWord(ChainDesign::kInPort)},
+                          {"wulk_out_port", StaRun::tclWord(ChainDesign::kOutPort)}});
+  r.sta_log = StaLogVerdict::judge("sta", sta.how, sta.out, sta.err, "WULK_TIMED_PATH_END", true);
+  if (!r.sta_log.pass) {
+    r.reason = "OpenSTA run of the timed path failed: " + r.sta_log.reason + " (log " + dir + "/timed_path.out)";
+    return r;
+  }
+  StaReadInputs back;
+  back.liberty = {liberty_abs};
+  back.verilog = dir + "/chain.v";
+  back.top = ChainDesign::kTop;
+  back.spef = dir + "/chain.spef";
+  back.sdf = dir + "/chain.sdf";
+  r.read_back = StaReadCheck::run(back, dir + "/read_back");
+  if (!r.read_back.pass) {
+    r.reason = "gate a on the timed path's Verilog, SPEF and SDF failed: " + r.read_back.reason;
+    return r;
+  }
+
+  // ngspice: the same chain at transistor level.
+  Kit kit = Kit::locate(spec);
+  std::string model_set = spec.string("model_set");
+  ChainSpiceInputs si;
+  si.model_lib = kit.file(spec.string("kit.models." + model_set));
+  si.model_section = spec.string("corner.model_section");
+  si.temp_c = spec.number("corner.temperature_C");
+  si.gmin_s = spec.number("ngspice.gmin_S");
+  si.netlist_kind = opt.netlist_kind;
+  if (opt.netlist_kind == "plain") si.cell_netlists = {kit.file(spec.string("kit.spice"))};
+  for (const auto &f : extracted) {
+    if (!std::filesystem::is_regular_file(f)) throw Error("timed path: extracted netlist missing: " + f);
+    si.cell_netlists.push_back(std::filesystem::absolute(f).string());
+  }
+  std::string spice_dir = dir + "/spice";
+  spice::NgspiceRunner runner("ngspice", spice_dir, kit.file(spec.string("kit.spinit." + model_set)));
+  auto deck = ChainSpiceDeck::build(design, lib, si, spice_dir + "/chain.cir.sp", "chain.wrdata");
+  writeFile(spice_dir + "/chain.cir.sp", deck.circuit);
+  runner.run("chain.control.sp", deck.control, {"chain.wrdata"});
+  auto wave = spice::Waveforms::readWrdata(spice_dir + "/chain.wrdata");
+  const auto &t = wave.scale();
+  const auto &vin = wave.column("v(" + deck.in_node + ")");
+  spice::Thresholds th = thresholds(lib);
+  std::vector<bool> inverts = stageInverts(design, lib);
+
+  for (std::string edge : {"rise", "fall"}) {
+    auto rep = StaPathReport::parse(readFile(dir + "/" + edge + ".json"), dir + "/" + edge + ".json");
+    if (rep.startpoint != ChainDesign::kInPort || rep.endpoint != ChainDesign::kOutPort)
+      throw Error("in " + dir + "/" + edge + ".json: the path runs from " + rep.startpoint + " to " +
+                  rep.endpoint + ", not from in to out");
+    double t0 = rep.arrivalAt(ChainDesign::kInPort);
+    bool rise = edge == "rise";
+    double from = rise ? 0.0 : deck.fall_start_s, to = rise ? deck.fall_start_s : deck.stop_s;
+    TimedPathEdge e;
+    e.input_edge = edge;
+    // The edge each pin must show: the input's, flipped by every inverting stage passed.
+    std::map<std::string, spice::Edge> expect;
+    bool high = rise;
+    for (std::size_t k = 0; k < design.stages().size(); ++k) {
+      const ChainStage &st = design.stages()[k];
+      expect[st.instance + "/" + st.in_pin] = high ? spice::Edge::rise : spice::Edge::fall;
+      if (inverts[k]) high = !high;
+      expect[st.instance + "/" + st.out_pin] = high ? spice::Edge::rise : spice::Edge::fall;
+    }
+    expect[ChainDesign::kOutPort] = high ? spice::Edge::rise : spice::Edge::fall;
+    for (const auto &p : rep.points) {
+      if (p.pin == ChainDesign::kInPort) continue;
+      auto node = deck.pin_node.find(p.pin);
+      if (node == deck.pin_node.end())
+        throw Error("in " + dir + "/" + edge + ".json: pin " + p.pin + " is not a pin of the chain");
+      // The first stage's input pin is the input port's node: its arrival is the reference.
+      if (node->second == deck.in_node) continue;
+      std::string what = "timed path, input " + edge + ", node " + node->second + " (" + p.pin + ")";
+      auto m = spice::measureEdge(t, vin, wave.column("v(" + node->second + ")"),
+                                  rise ? spice::Edge::rise : spice::Edge::fall, from, to, 0.0, deck.vdd, th,
+                                  expect.at(p.pin), what);
+      e.points.push_back({p.pin, (p.arrival_s - t0) * 1e9, m.delay * 1e9});
+    }
+    if (e.points.empty() || e.points.back().pin != ChainDesign::kOutPort)
+      throw Error("in " + dir + "/" + edge + ".json: the path does not end at port out");
+    double path_ns = (rep.data_arrival_s - t0) * 1e9;
+    if (std::abs(path_ns - e.points.back().sta_ns) > 1e-6)
+      throw Error("in " + dir + "/" + edge + ".json: data_arrival_time differs from the arrival at out");
+    r.edges.push_back(e);
+  }
+  r.gate = TimedPathVerdict::judge(r.edges, setup.limit_pct);
+  // Check 6 on the files this run used: SDC, SPEF, netlist and limit against the specification.
+  r.spec_differences = TimedPathSpecCheck::differences(setup, dir);
+  r.pass = r.gate.pass && r.spec_differences.empty();
+  nlohmann::json result = {{"pass", r.pass}, {"limit_pct", setup.limit_pct}, {"gate", r.gate.lines},
+                           {"spec_differences", r.spec_differences}, {"edges", nlohmann::json::array()}};
+  for (const auto &e : r.edges) {
+    nlohmann::json points = nlohmann::json::array();
+    for (const auto &p : e.points) points.push_back({{"pin", p.pin}, {"sta_ns", p.sta_ns}, {"spice_ns", p.spice_ns}});
+    result["edges"].push_back({{"input_edge", e.input_edge}, {"sta_ns", e.sta_ns()}, {"spice_ns", e.spice_ns()},
+                               {"points", points}});
+  }
+  writeFile(dir + "/timed_path_result.json", result.dump(2) + "\n");
+  return r;
+}
+
+}  // namespace wulk::sta

@@ -1,0 +1,63 @@
+#pragma once
+/// @file TimedPath.h
+/// @brief Gate e: the chain's path delay by OpenSTA (Liberty + SPEF + SDC) against ngspice at
+/// transistor level with the same RC, input transition and load.
+
+#include <string>
+#include <vector>
+
+#include "check/GateResult.h"
+#include "sta/StaLogVerdict.h"
+
+namespace wulk::sta {
+
+/// @brief The inputs of one timed-path run.
+struct TimedPathOptions {
+  std::string liberty;            ///< the Liberty under test
+  std::string netlist_kind = "plain";   ///< "plain" (kit spice netlist) or "extracted"
+  std::string extracted_netlist;  ///< with "extracted": a file holding the cells' .subckt (or "")
+  std::vector<std::string> extracted_netlists;   ///< with "extracted": more such files
+  std::string run_dir;            ///< folder for every file of the run (created)
+  std::string spec;               ///< spec/spec.json (kit, corner, ngspice options, the limit)
+  std::string timed_path_keys;    ///< file with the timed_path.* keys; "" = take them from `spec`
+};
+
+/// @brief Arrival of one pin of the path, relative to the input port's arrival, in ns.
+struct TimedPathPoint {
+  std::string pin;
+  double sta_ns = 0.0, spice_ns = 0.0;
+};
+
+/// @brief The path for one input edge: every pin from the input port to the output port.
+struct TimedPathEdge {
+  std::string input_edge;   ///< "rise" or "fall"
+  std::vector<TimedPathPoint> points;
+  double sta_ns() const { return points.back().sta_ns; }
+  double spice_ns() const { return points.back().spice_ns; }
+};
+
+/// @brief What a run found; `gate` holds the verdict lines of the path delays (judged by
+/// check::TimedPathGate), `sta_log` and `read_back` the verdicts of the STA run and of gate a on the
+/// design's Verilog, SPEF and the SDF that OpenSTA wrote.
+struct TimedPathResult {
+  bool pass = false;
+  std::string reason;   ///< why it failed before the delays could be judged
+  std::vector<TimedPathEdge> edges;
+  check::GateResult gate;
+  LogVerdict sta_log, read_back;
+  std::vector<std::string> spec_differences;   ///< check 6 on the run's files (TimedPathSpecCheck)
+  std::string run_dir;
+};
+
+/// @brief Runs gate e.
+class TimedPath {
+ public:
+  /// @brief Writes chain.v, chain.spef, chain.sdc, runs OpenSTA (tcl/sta/timed_path.tcl) and
+  /// ngspice (templates/spice/chain.*.sp), and judges. Files: the run folder; timed_path_used.json
+  /// there records the spec files and the values the run used, timed_path_result.json the figures
+  /// and the verdict. Throws wulk::Error on a failed ngspice run, an unreadable report or a bad
+  /// input, naming the file.
+  static TimedPathResult run(const TimedPathOptions &opt);
+};
+
+}  // namespace wulk::sta

@@ -1,0 +1,12 @@
+* Timed path control: {{TITLE}}
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option numdgt=10
+source {{CIRCUIT}}
+tran {{TSTEP}} {{TSTOP}} 0 {{TMAX}}
+wrdata {{OUTFILE}} {{VECTORS}}
+quit 0
+.endc
+.end

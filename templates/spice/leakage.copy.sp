@@ -1,0 +1,3 @@
+* State {{INDEX}}: when "{{WHEN}}"
+{{SOURCES}}
+X{{INDEX}} {{PORTS}} {{SUBCKT}}

@@ -1,0 +1,3 @@
+library (e8) {
+    time_unit : ;
+}

@@ -1,0 +1,7 @@
+library (e1) {
+    cell (c1) {
+        pin (A) {
+            function : "(A&B;
+        }
+    }
+}

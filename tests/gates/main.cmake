@@ -1,0 +1,38 @@
+# The main job as a CTest fixture, then the sign-off gates on what it wrote.
+# Each gate: a case on the run's files (must pass) and a case with its input removed or garbled
+# (must fail with the stated status and message). Gate math edge cases are unit tests in
+# tests/unit/check/.
+set(WULK_CI_RUN ${CMAKE_BINARY_DIR}/ci-run)
+set(WULK_LIB_NAME wulk_sky130_fd_sc_hd__tt_025C_1v80)
+set(WULK_CI_LIB ${WULK_CI_RUN}/${WULK_LIB_NAME}.lib)
+set(WULK_EXPECT ${CMAKE_CURRENT_SOURCE_DIR}/gates/expect.sh)
+
+add_test(NAME main_run COMMAND $<TARGET_FILE:wulk> run --run ${WULK_CI_RUN})
+set_tests_properties(main_run PROPERTIES FIXTURES_SETUP ci_run LABELS main TIMEOUT 3000)
+
+foreach(g kit-median unseen leakage self-check sta-leakage)
+  add_test(NAME gate_${g} COMMAND $<TARGET_FILE:wulk> check ${g} --run ${WULK_CI_RUN})
+  set_tests_properties(gate_${g} PROPERTIES FIXTURES_REQUIRED ci_run LABELS gate)
+  # Input removed: no measurements file.
+  add_test(NAME gate_${g}_input_missing
+           COMMAND ${WULK_EXPECT} 1 "cannot read file .*/nonexistent.json" --
+                   $<TARGET_FILE:wulk> check ${g} --run ${WULK_CI_RUN} --measurements ${WULK_CI_RUN}/nonexistent.json)
+  set_tests_properties(gate_${g}_input_missing PROPERTIES FIXTURES_REQUIRED ci_run LABELS gate)
+  # Input garbled: a truncated measurements file.
+  add_test(NAME gate_${g}_input_garbled
+           COMMAND ${WULK_EXPECT} 1 "not a complete measurements file" --
+                   $<TARGET_FILE:wulk> check ${g} --run ${WULK_CI_RUN}
+                   --measurements ${CMAKE_CURRENT_SOURCE_DIR}/cases/main/garbled_measurements.json)
+  set_tests_properties(gate_${g}_input_garbled PROPERTIES FIXTURES_REQUIRED ci_run LABELS gate)
+  # Library garbled: a Liberty with a syntax error.
+  add_test(NAME gate_${g}_liberty_garbled
+           COMMAND ${WULK_EXPECT} 1 "garbled_library.lib, line [0-9]+" --
+                   $<TARGET_FILE:wulk> check ${g} --run ${WULK_CI_RUN}
+                   --liberty ${CMAKE_CURRENT_SOURCE_DIR}/cases/main/garbled_library.lib)
+  set_tests_properties(gate_${g}_liberty_garbled PROPERTIES FIXTURES_REQUIRED ci_run LABELS gate)
+endforeach()
+
+add_test(NAME gate_sample_library
+         COMMAND $<TARGET_FILE:wulk> check sample --run ${WULK_CI_RUN}
+                 --sample ${CMAKE_SOURCE_DIR}/samples/${WULK_LIB_NAME}.lib)
+set_tests_properties(gate_sample_library PROPERTIES FIXTURES_REQUIRED ci_run LABELS gate)

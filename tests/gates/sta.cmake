@@ -1,0 +1,85 @@
+# Gate cases of the STA module: gate a (OpenSTA read check), gate b (Yosys), gate e (timed path),
+# check 6 (spec against the files a timed-path run used) and OpenSTA's leakage for gate g.
+# Each runs the wulk command through tests/cases/sta/expect_run.cmake, which checks the exit status
+# and the verdict line.
+set(STA_CASES ${CMAKE_CURRENT_SOURCE_DIR}/cases/sta)
+set(STA_RUNS ${CMAKE_BINARY_DIR}/sta_runs)
+set(STA_LIB ${STA_CASES}/wulk_sta_test.lib)
+set(STA_KEYS ${STA_CASES}/timed_path_spec.json)
+set(STA_INV sky130_fd_sc_hd__lpflow_clkinvkapwr_1)
+
+function(sta_case name expect regex)
+  add_test(NAME ${name}
+           COMMAND ${CMAKE_COMMAND} "-DCMD=$<TARGET_FILE:wulk>;${ARGN}" -DEXPECT=${expect} "-DREGEX=${regex}"
+                   -P ${STA_CASES}/expect_run.cmake)
+  set_tests_properties(${name} PROPERTIES LABELS "gate;sta")
+endfunction()
+
+# Gate a.
+sta_case(sta_read_liberty_pass pass "STA read check: PASS"
+         sta-check --liberty ${STA_LIB} --run ${STA_RUNS}/read_pass)
+sta_case(sta_read_netlist_pass pass "STA read check: PASS"
+         sta-check --liberty ${STA_LIB} --verilog ${STA_CASES}/two_stage.v --top top --run ${STA_RUNS}/read_netlist)
+sta_case(sta_read_fail_warning fail "STA read check: FAIL sta stdout line [0-9]+: Warning 1294:"
+         sta-check --liberty ${STA_CASES}/bad_related_pin.lib --run ${STA_RUNS}/read_warning)
+sta_case(sta_read_fail_syntax fail "STA read check: FAIL .*syntax error"
+         sta-check --liberty ${STA_CASES}/bad_syntax.lib --run ${STA_RUNS}/read_syntax)
+sta_case(sta_read_fail_duplicate_pin fail "STA read check: FAIL .*has pin A more than once"
+         sta-check --liberty ${STA_CASES}/bad_duplicate_pin.lib --run ${STA_RUNS}/read_duplicate)
+sta_case(sta_read_fail_crash fail "STA read check: FAIL sta crashed: killed by signal 11"
+         sta-check --liberty ${STA_CASES}/bad_function_pin.lib --run ${STA_RUNS}/read_crash)
+sta_case(sta_read_fail_missing fail "STA read check: FAIL Liberty file missing: .*absent.lib"
+         sta-check --liberty ${STA_CASES}/absent.lib --run ${STA_RUNS}/read_missing)
+sta_case(sta_read_fail_unlinked_netlist fail "STA read check: FAIL .*(Warning|Error)"
+         sta-check --liberty ${STA_LIB} --verilog ${STA_CASES}/two_stage.v --top nokit_top --run ${STA_RUNS}/read_unlinked)
+
+# Gate b.
+sta_case(yosys_map_bufinv_pass pass "Yosys check: PASS"
+         yosys-check --liberty ${STA_LIB} --run ${STA_RUNS}/yosys_bufinv)
+sta_case(yosys_map_abc_refuses_two_cells fail "Yosys check: FAIL yosys log line [0-9]+: ABC: Error: Current library is not available"
+         yosys-check --liberty ${STA_LIB} --mapper abc --run ${STA_RUNS}/yosys_abc)
+sta_case(yosys_map_fail_garbled_design fail "Yosys check: FAIL yosys log line [0-9]+: .*ERROR: syntax error"
+         yosys-check --liberty ${STA_LIB} --design ${CMAKE_CURRENT_SOURCE_DIR}/cases/yosys/garbled.v
+         --run ${STA_RUNS}/yosys_garbled)
+sta_case(yosys_map_fail_missing_design fail "Yosys check: FAIL file missing"
+         yosys-check --liberty ${STA_LIB} --design ${CMAKE_CURRENT_SOURCE_DIR}/cases/yosys/absent.v
+         --run ${STA_RUNS}/yosys_missing)
+
+# Gate e on the test Liberty (made-up values: the figures say nothing of a real library), then
+# check 6 on the files that run used.
+sta_case(timed_path_test_liberty pass "Timed path: PASS"
+         timed-path --liberty ${STA_LIB} --timed-path-keys ${STA_KEYS} --run ${STA_RUNS}/timed_path)
+set_tests_properties(timed_path_test_liberty PROPERTIES FIXTURES_SETUP sta_timed_path_run)
+sta_case(timed_path_spec_check pass "Timed path spec check: PASS"
+         sta-spec-check --run ${STA_RUNS}/timed_path --timed-path-keys ${STA_KEYS})
+sta_case(timed_path_spec_check_fail_other_rc fail "Timed path spec check: FAIL"
+         sta-spec-check --run ${STA_RUNS}/timed_path --timed-path-keys ${STA_CASES}/timed_path_spec_other_rc.json)
+set_tests_properties(timed_path_spec_check timed_path_spec_check_fail_other_rc
+                     PROPERTIES FIXTURES_REQUIRED sta_timed_path_run)
+sta_case(timed_path_fail_missing_liberty fail "Timed path: FAIL cannot read Liberty file .*absent.lib"
+         timed-path --liberty ${STA_CASES}/absent.lib --timed-path-keys ${STA_KEYS} --run ${STA_RUNS}/timed_path_missing)
+sta_case(timed_path_fail_slow_liberty fail "GATE timed_path: FAIL"
+         timed-path --liberty ${STA_CASES}/wulk_sta_test_slow.lib --timed-path-keys ${STA_KEYS}
+         --run ${STA_RUNS}/timed_path_slow)
+sta_case(timed_path_fail_fast_liberty fail "GATE timed_path: FAIL"
+         timed-path --liberty ${STA_CASES}/wulk_sta_test_fast.lib --timed-path-keys ${STA_KEYS}
+         --run ${STA_RUNS}/timed_path_fast)
+
+# OpenSTA's leakage for gate g: the proposed encoding gives the state total; a Liberty whose
+# groups OpenSTA drops (related_pg_pin KAPWR) makes the comparison fail.
+sta_case(sta_leakage_encoding_pass pass "STA leakage check: PASS"
+         sta-leakage --liberty ${STA_CASES}/leakage/encoding_current.lib --cell ${STA_INV} --state A=0
+         --expect 6.4e-8 --tol-pct 0.01 --run ${STA_RUNS}/leak_encoding)
+sta_case(sta_leakage_fail_dropped_group fail "STA leakage check: FAIL"
+         sta-leakage --liberty ${STA_CASES}/leakage/when_kapwr.lib --cell ${STA_INV} --state A=0
+         --expect 2e-9 --tol-pct 0.01 --run ${STA_RUNS}/leak_dropped)
+# Just past a 1 % tolerance on each side of OpenSTA's 64 nW (state A=0 of encoding_current.lib).
+sta_case(sta_leakage_fail_sta_above fail "STA leakage check: FAIL"
+         sta-leakage --liberty ${STA_CASES}/leakage/encoding_current.lib --cell ${STA_INV} --state A=0
+         --expect 63.36e-9 --tol-pct 1 --run ${STA_RUNS}/leak_above)
+sta_case(sta_leakage_fail_sta_below fail "STA leakage check: FAIL"
+         sta-leakage --liberty ${STA_CASES}/leakage/encoding_current.lib --cell ${STA_INV} --state A=0
+         --expect 64.65e-9 --tol-pct 1 --run ${STA_RUNS}/leak_below)
+sta_case(sta_leakage_inside_tolerance pass "STA leakage check: PASS"
+         sta-leakage --liberty ${STA_CASES}/leakage/encoding_current.lib --cell ${STA_INV} --state A=0
+         --expect 64.64e-9 --tol-pct 1 --run ${STA_RUNS}/leak_inside)

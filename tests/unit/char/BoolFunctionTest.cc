@@ -1,0 +1,54 @@
+#include <gtest/gtest.h>
+
+#include "char/BoolFunction.h"
+#include "util/Error.h"
+
+namespace {
+
+using wulk::characterisation::BoolFunction;
+
+TEST(BoolFunction, EvaluatesLibertyOperators) {
+  BoolFunction f("(A&B) | !C ^ D'", "t");
+  EXPECT_EQ(f.pins(), (std::vector<std::string>{"A", "B", "C", "D"}));
+  // OR binds weakest, then XOR, then AND: (A&B) | ((!C) ^ (!D)).
+  EXPECT_TRUE(f.eval({{"A", 1}, {"B", 1}, {"C", 1}, {"D", 1}}));
+  EXPECT_FALSE(f.eval({{"A", 0}, {"B", 1}, {"C", 1}, {"D", 1}}));
+  EXPECT_TRUE(f.eval({{"A", 0}, {"B", 1}, {"C", 0}, {"D", 1}}));
+  BoolFunction g("A B + C*D", "t");
+  EXPECT_TRUE(g.eval({{"A", 1}, {"B", 1}, {"C", 0}, {"D", 0}}));
+  EXPECT_FALSE(g.eval({{"A", 1}, {"B", 0}, {"C", 1}, {"D", 0}}));
+}
+
+TEST(BoolFunction, Unateness) {
+  EXPECT_EQ(BoolFunction("(!A)", "t").unateness("A", {"A"}), "negative_unate");
+  EXPECT_EQ(BoolFunction("(A)", "t").unateness("A", {"A"}), "positive_unate");
+  EXPECT_EQ(BoolFunction("A^B", "t").unateness("A", {"A", "B"}), "non_unate");
+  EXPECT_EQ(BoolFunction("!(A&B)", "t").unateness("B", {"A", "B"}), "negative_unate");
+}
+
+TEST(BoolFunction, SensitizeFindsSideValues) {
+  auto v = BoolFunction("A&B", "t").sensitize("A", {"A", "B"});
+  EXPECT_EQ(v.at("B"), 1);
+  auto w = BoolFunction("A|B", "t").sensitize("A", {"A", "B"});
+  EXPECT_EQ(w.at("B"), 0);
+  EXPECT_THROW(BoolFunction("B", "t").sensitize("A", {"A", "B"}), wulk::Error);
+}
+
+TEST(BoolFunction, SyntaxErrorsNameOriginAndPosition) {
+  try {
+    BoolFunction("(A&B", "cell x pin Y");
+    FAIL();
+  } catch (const wulk::Error &e) {
+    EXPECT_EQ(std::string(e.what()), "cell x pin Y: function \"(A&B\", at character 5: missing ')'");
+  }
+  EXPECT_THROW(BoolFunction("A&", "t"), wulk::Error);
+  EXPECT_THROW(BoolFunction("A)", "t"), wulk::Error);
+}
+
+TEST(BoolFunction, WhenString) {
+  EXPECT_EQ(wulk::characterisation::whenString({"A", "B"}, {{"A", 1}, {"B", 0}}), "A&!B");
+  EXPECT_EQ(wulk::characterisation::whenString({"A"}, {{"A", 0}}), "!A");
+  EXPECT_THROW(wulk::characterisation::whenString({"A", "C"}, {{"A", 0}}), wulk::Error);
+}
+
+}  // namespace

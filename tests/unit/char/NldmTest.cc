@@ -1,0 +1,153 @@
+#include <gtest/gtest.h>
+
+#include <cmath>
+#include <functional>
+
+#include "TestCells.h"
+#include "char/IndependentCheck.h"
+#include "char/Nldm.h"
+#include "char/PinCap.h"
+#include "char/Points.h"
+#include "util/Error.h"
+
+namespace {
+
+using namespace wulk::characterisation;
+using wulk::spice::Edge;
+
+// Output of a first-order RC (time constant tau) driven by a linear 0 -> 1 ramp of length T,
+// normalized to 0..1.
+double rcRamp(double t, double T, double tau) {
+  if (t <= 0) return 0.0;
+  if (t <= T) return (t - tau + tau * std::exp(-t / tau)) / T;
+  double yT = (T - tau + tau * std::exp(-T / tau)) / T;
+  return 1.0 + (yT - 1.0) * std::exp(-(t - T) / tau);
+}
+
+double when(double level, double T, double tau) {
+  double lo = 0, hi = T + 50 * tau;
+  for (int i = 0; i < 200; ++i) {
+    double m = 0.5 * (lo + hi);
+    (rcRamp(m, T, tau) < level ? lo : hi) = m;
+  }
+  return 0.5 * (lo + hi);
+}
+
+struct Expected {
+  double delay, transition;
+};
+
+// Delay from the input's 50 % to the output's 50 %, transition 20-80 %, for a transition t (20-80 %
+// of the input ramp, whole ramp t / 0.6) into load c through 10k.
+Expected analytic(double t, double c) {
+  double T = t / 0.6, tau = 10e3 * c;
+  return {when(0.5, T, tau) - T / 2, when(0.8, T, tau) - when(0.2, T, tau)};
+}
+
+TEST(Nldm, LinearInverterMatchesTheAnalyticRcResponse) {
+  std::vector<double> i1{0.02e-9, 0.2e-9}, i2{2e-15, 20e-15};
+  auto r = characteriseNldm(test::rcSetup("nldm_inv"), test::rcCell("rc_inv", "(!A)"), "A", "Y", i1, i2);
+  EXPECT_EQ(r.timing_sense, "negative_unate");
+  for (std::size_t i = 0; i < 2; ++i)
+    for (std::size_t j = 0; j < 2; ++j) {
+      auto e = analytic(i1[i], i2[j]);
+      std::size_t k = i * 2 + j;
+      // 0.1 % of the value or 0.05 ps: the transient's own error with 1 ps steps and reltol 1e-3.
+      auto tol = [](double v) { return std::max(1e-3 * v, 0.05e-12); };
+      EXPECT_NEAR(r.cell_rise.values_s[k], e.delay, tol(e.delay)) << "cell_rise[" << i << "][" << j << "]";
+      EXPECT_NEAR(r.cell_fall.values_s[k], e.delay, tol(e.delay)) << "cell_fall[" << i << "][" << j << "]";
+      EXPECT_NEAR(r.rise_transition.values_s[k], e.transition, tol(e.transition)) << "rise_transition[" << i << "][" << j << "]";
+      EXPECT_NEAR(r.fall_transition.values_s[k], e.transition, tol(e.transition)) << "fall_transition[" << i << "][" << j << "]";
+      EXPECT_EQ(r.cell_rise.input_edge[k], Edge::fall);
+      EXPECT_EQ(r.cell_fall.input_edge[k], Edge::rise);
+    }
+  // Rows are index_1 (transition), columns index_2 (load): a larger load is slower along a row.
+  EXPECT_LT(r.cell_rise.values_s[0], r.cell_rise.values_s[1]);
+  EXPECT_LT(r.cell_rise.values_s[0], r.cell_rise.values_s[2]);
+}
+
+TEST(Nldm, LinearBufferIsPositiveUnateWithEdgesTagged) {
+  auto r = characteriseNldm(test::rcSetup("nldm_buf"), test::rcCell("rc_buf", "(A)"), "A", "X", {0.05e-9}, {5e-15});
+  EXPECT_EQ(r.timing_sense, "positive_unate");
+  EXPECT_EQ(r.cell_rise.input_edge[0], Edge::rise);
+  EXPECT_EQ(r.cell_fall.input_edge[0], Edge::fall);
+  auto e = analytic(0.05e-9, 5e-15);
+  EXPECT_NEAR(r.cell_rise.values_s[0], e.delay, 1e-3 * e.delay);
+}
+
+TEST(Nldm, FunctionDisagreeingWithMeasuredSenseIsAnError) {
+  try {
+    characteriseNldm(test::rcSetup("nldm_wrongfn"), test::rcCell("rc_inv", "(A)"), "A", "Y", {0.05e-9}, {5e-15});
+    FAIL();
+  } catch (const wulk::Error &e) {
+    EXPECT_EQ(std::string(e.what()), "NLDM of rc_inv A->Y: measured negative_unate, but function \"(A)\" is positive_unate");
+  }
+}
+
+TEST(Nldm, OutputThatDoesNotSettleIsAnError) {
+  auto s = test::rcSetup("nldm_nosettle");
+  s.settle_s = 1.5e-9;   // tau = 10k * 100 fF = 1 ns: past 50 % but 22 % of the swing off the rail
+  try {
+    characteriseNldm(s, test::rcCell("rc_inv", "(!A)"), "A", "Y", {0.05e-9}, {100e-15});
+    FAIL();
+  } catch (const wulk::Error &e) {
+    EXPECT_NE(std::string(e.what()).find("output did not settle"), std::string::npos) << e.what();
+  }
+}
+
+TEST(Nldm, PointsOffTheGridAndIndependentMeasureAgree) {
+  auto s = test::rcSetup("points");
+  auto cell = test::rcCell("rc_inv", "(!A)");
+  std::vector<PointRequest> req{{Edge::rise, 0.07e-9, 7e-15}, {Edge::fall, 0.07e-9, 7e-15}, {Edge::rise, 0.3e-9, 1e-15}};
+  auto p = runPoints(s, cell, "A", "Y", req, "offgrid");
+  ASSERT_EQ(p.size(), 3u);
+  EXPECT_EQ(p[0].output_edge, Edge::fall);
+  EXPECT_EQ(p[1].output_edge, Edge::rise);
+  for (const auto &x : p) {
+    auto e = analytic(x.request.transition_s, x.request.load_F);
+    EXPECT_NEAR(x.delay_s, e.delay, std::max(1e-3 * e.delay, 0.05e-12));
+    auto ind = independentTiming(s, cell, "A", "Y", x.request.input_edge, x.request.transition_s, x.request.load_F);
+    EXPECT_EQ(ind.output_edge, x.output_edge);
+    EXPECT_NEAR(ind.delay_s, x.delay_s, 0.05e-12) << "ngspice meas " << ind.delay_s << " vs Wulk " << x.delay_s;
+    EXPECT_NEAR(ind.transition_s, x.transition_s, 0.05e-12) << "ngspice meas " << ind.transition_s << " vs Wulk " << x.transition_s;
+  }
+}
+
+TEST(Nldm, PinCapacitanceOfALinearInputIsItsCapacitor) {
+  auto s = test::rcSetup("pincap");
+  auto inv = characterisePinCap(s, test::rcCell("rc_inv", "(!A)"), "A", "Y", 0.1e-9, 5e-15);
+  EXPECT_NEAR(inv.rise_F, 2e-15, 1e-19);
+  EXPECT_NEAR(inv.fall_F, 2e-15, 1e-19);
+  EXPECT_NEAR(inv.capacitance_F, 2e-15, 1e-19);
+  auto buf = characterisePinCap(s, test::rcCell("rc_buf", "(A)"), "A", "X", 0.1e-9, 5e-15);
+  EXPECT_NEAR(buf.capacitance_F, 3e-15, 1e-19);
+  EXPECT_LT(inv.capacitance_F, buf.capacitance_F) << "cells swapped";
+  auto ind = independentPinCap(s, test::rcCell("rc_buf", "(A)"), "A", "X", Edge::fall, 0.1e-9, 5e-15);
+  EXPECT_NEAR(ind.capacitance_F, 3e-15, 1e-19);
+}
+
+TEST(Nldm, RiseAndFallPinCapacitanceAreNotSwapped) {
+  // rc_leaky_in has 1 fF on A and draws 1.8 uA through 1 Meg while A is high. The rising edge's
+  // window (ramp 0.167 ns, then 2 ns high) gets 1.8 uA * 2.08 ns = 3.75 fC more than 1.8 fC, i.e.
+  // 1 + 2.08 fF; the falling edge's gets the resistor's charge during the ramp only (0.15 fC less),
+  // i.e. 1 - 0.083 fF.
+  auto c = characterisePinCap(test::rcSetup("pincap_leaky"), test::rcCell("rc_leaky_in", "(!A)"), "A", "Y", 0.1e-9, 5e-15);
+  EXPECT_NEAR(c.rise_F, 3.083e-15, 0.01e-15) << "rise " << c.rise_F << " fall " << c.fall_F;
+  EXPECT_NEAR(c.fall_F, 0.917e-15, 0.01e-15) << "rise " << c.rise_F << " fall " << c.fall_F;
+  EXPECT_NEAR(c.capacitance_F, 2.0e-15, 0.01e-15);
+}
+
+TEST(Nldm, RemovedNetlistIsAnError) {
+  auto s = test::rcSetup("nldm_nonetlist");
+  auto cell = test::rcCell("rc_inv", "(!A)");
+  cell.path = std::string(WULK_TESTS_DIR) + "/cases/char/no_such_netlist.spice";
+  EXPECT_THROW(characteriseNldm(s, cell, "A", "Y", {0.05e-9}, {5e-15}), wulk::Error);
+}
+
+TEST(Nldm, SenseFromEdges) {
+  EXPECT_EQ(senseFromEdges(Edge::rise, Edge::fall, "x"), "positive_unate");
+  EXPECT_EQ(senseFromEdges(Edge::fall, Edge::rise, "x"), "negative_unate");
+  EXPECT_THROW(senseFromEdges(Edge::rise, Edge::rise, "x"), wulk::Error);
+}
+
+}  // namespace

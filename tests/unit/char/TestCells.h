@@ -1,0 +1,38 @@
+#pragma once
+/// @file TestCells.h
+/// @brief Setup and netlists of the linear stand-in cells in tests/cases/char/rc_cells.spice, for
+/// characterisation tests that run ngspice without device models.
+
+#include <gtest/gtest.h>
+
+#include <string>
+
+#include "char/CellNetlist.h"
+#include "char/CharSetup.h"
+
+namespace wulk::characterisation::test {
+
+/// @brief A setup with the empty model library, 25 degC, 1.8 V supplies, 50/20/80 thresholds and a
+/// linear driver ramp whose whole length is transition / 0.6.
+inline CharSetup rcSetup(const std::string &run_name) {
+  CharSetup s;
+  std::string cases = std::string(WULK_TESTS_DIR) + "/cases/char/";
+  s.model_lib = cases + "empty_models.lib";
+  s.model_section = "tt";
+  s.run_dir = ::testing::TempDir() + "/char_" + run_name;
+  s.supply_V = {{"KAPWR", 1.8}, {"VGND", 0.0}, {"VNB", 0.0}, {"VPB", 1.8}, {"VPWR", 1.8}};
+  s.driver.transitions_s = {0.01e-9, 1.5e-9};
+  s.driver.voltages = {0.0, 0.5, 1.0};
+  s.driver.times_s = {0.0, 0.01e-9 / 1.2, 0.01e-9 / 0.6, 0.0, 1.5e-9 / 1.2, 1.5e-9 / 0.6};
+  s.settle_s = 2e-9;
+  return s;
+}
+
+/// @brief The stand-in cell `name` (rc_inv, rc_buf, rc_leaky_in) with `function` on its output.
+inline CellNetlist rcCell(const std::string &name, const std::string &function) {
+  std::string out = name == "rc_buf" ? "X" : "Y";
+  return CellNetlist::fromSpice(std::string(WULK_TESTS_DIR) + "/cases/char/rc_cells.spice", name, {"A"}, out, function,
+                                {"KAPWR", "VGND", "VNB", "VPB", "VPWR"});
+}
+
+}  // namespace wulk::characterisation::test
