@@ -23,7 +23,6 @@ fi
 echo
 "$build/wulk" unmet --run "$run" || ctest_status=1
 
-passed=$(grep -Eo '[0-9]+ tests passed|tests passed, [0-9]+ tests failed out of [0-9]+' "$build/ctest.out" | tail -1)
 summary=$(grep -E 'tests passed, [0-9]+ tests failed out of [0-9]+' "$build/ctest.out" | tail -1)
 if [ -n "$summary" ]; then
   total=$(echo "$summary" | sed -E 's/.*out of ([0-9]+).*/\1/')

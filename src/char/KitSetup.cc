@@ -24,6 +24,7 @@ CharSetup setupForCell(const KitHeader &header, const KitCell &cell, const Kit &
     throw Error("corner voltage " + std::to_string(v) + " V in " + spec.path() + " differs from operating_conditions " +
                 header.operating_conditions + " (" + std::to_string(header.voltage_V) + " V)");
   s.gmin_S = spec.number("ngspice.gmin_S");
+  s.abstol_A = spec.number("ngspice.abstol_A");
   for (const auto &p : cell.pg_pins) s.supply_V[p.name] = p.voltage_V;
   auto rail = [&](const std::string &pin, const char *role) {
     auto it = s.supply_V.find(pin);

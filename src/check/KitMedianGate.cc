@@ -54,7 +54,7 @@ void requireLimit(double v, const char *name) {
 }  // namespace
 
 KitMedianGate::Limits KitMedianGate::Limits::fromSpec(const Spec &spec) {
-  return Limits{spec.number("limits.kit_median_extracted_pct"), spec.number("limits.kit_median_plain_pct")};
+  return Limits{spec.limitOrClassBound("kit_median_extracted_pct"), spec.limitOrClassBound("kit_median_plain_pct")};
 }
 
 GateResult KitMedianGate::run(const std::vector<TablePair> &tables, const Limits &limits, double time_unit_s) {

@@ -20,6 +20,7 @@ double floorOf(SelfCheckGate::Quantity q, const SelfCheckGate::Tolerances &t) {
     case SelfCheckGate::Quantity::time: return t.floor_time_s;
     case SelfCheckGate::Quantity::capacitance: return t.floor_capacitance_F;
     case SelfCheckGate::Quantity::power: return t.floor_power_W;
+    case SelfCheckGate::Quantity::current: return t.floor_current_A;
     case SelfCheckGate::Quantity::timing_sense: break;
   }
   return 0.0;
@@ -30,6 +31,7 @@ const char *siUnit(SelfCheckGate::Quantity q) {
     case SelfCheckGate::Quantity::time: return "s";
     case SelfCheckGate::Quantity::capacitance: return "F";
     case SelfCheckGate::Quantity::power: return "W";
+    case SelfCheckGate::Quantity::current: return "A";
     case SelfCheckGate::Quantity::timing_sense: break;
   }
   return "";
@@ -48,6 +50,7 @@ SelfCheckGate::Tolerances SelfCheckGate::Tolerances::fromSpec(const Spec &spec) 
   t.floor_time_s = spec.number("limits.self_check_floor_time_s");
   t.floor_capacitance_F = spec.number("limits.self_check_floor_capacitance_F");
   t.floor_power_W = spec.number("limits.self_check_floor_power_W");
+  t.floor_current_A = spec.number("limits.self_check_floor_current_A");
   return t;
 }
 
@@ -56,6 +59,7 @@ const char *toString(SelfCheckGate::Quantity q) {
     case SelfCheckGate::Quantity::time: return "time";
     case SelfCheckGate::Quantity::capacitance: return "capacitance";
     case SelfCheckGate::Quantity::power: return "power";
+    case SelfCheckGate::Quantity::current: return "current";
     case SelfCheckGate::Quantity::timing_sense: return "timing_sense";
   }
   return "time";
@@ -69,6 +73,7 @@ GateResult SelfCheckGate::run(const std::vector<Entry> &entries, const Tolerance
   requirePositive(t.floor_time_s, "floor_time_s");
   requirePositive(t.floor_capacitance_F, "floor_capacitance_F");
   requirePositive(t.floor_power_W, "floor_power_W");
+  requirePositive(t.floor_current_A, "floor_current_A");
   if (entries.empty()) throw Error("self-check gate: no entries to judge");
   GateResult r;
   r.pass = true;
@@ -110,7 +115,8 @@ GateResult SelfCheckGate::run(const std::vector<Entry> &entries, const Tolerance
     }
   }
   r.lines.push_back("tolerance: max(" + fixed(t.rel_pct) + " %, floor " + general(t.floor_time_s) + " s | " +
-                    general(t.floor_capacitance_F) + " F | " + general(t.floor_power_W) + " W); " +
+                    general(t.floor_capacitance_F) + " F | " + general(t.floor_power_W) + " W | " +
+                    general(t.floor_current_A) + " A); " +
                     std::to_string(floor_dominated) +
                     " numeric entries where the floor is half the rerun value or more");
   r.lines.push_back(std::string("GATE self_check: ") + (r.pass ? "PASS" : "FAIL") + " (" + std::to_string(passed) +

@@ -21,7 +21,7 @@ namespace wulk::check {
 class SelfCheckGate {
  public:
   /// @brief The physical quantity of an entry; it selects the absolute floor.
-  enum class Quantity { time, capacitance, power, timing_sense };
+  enum class Quantity { time, capacitance, power, current, timing_sense };
 
   /// @brief The relative tolerance in % and the absolute floors in SI units.
   struct Tolerances {
@@ -29,6 +29,7 @@ class SelfCheckGate {
     double floor_time_s = 0.0;
     double floor_capacitance_F = 0.0;
     double floor_power_W = 0.0;
+    double floor_current_A = 0.0;
     /// @brief Reads limits.self_check_rel_pct, limits.self_check_floor_time_s,
     /// limits.self_check_floor_capacitance_F and limits.self_check_floor_power_W.
     static Tolerances fromSpec(const Spec &spec);

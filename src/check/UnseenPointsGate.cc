@@ -28,7 +28,7 @@ std::string describe(const UnseenPointsGate::Point &p, const Judged &j) {
 }  // namespace
 
 UnseenPointsGate::Limits UnseenPointsGate::Limits::fromSpec(const Spec &spec) {
-  return Limits{spec.number("limits.unseen_worst_pct"), spec.number("limits.unseen_worst_ps")};
+  return Limits{spec.limitOrClassBound("unseen_worst_pct"), spec.limitOrClassBound("unseen_worst_ps")};
 }
 
 GateResult UnseenPointsGate::run(const std::vector<Point> &points, const Limits &limits, double time_unit_s) {

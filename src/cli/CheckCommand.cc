@@ -64,7 +64,9 @@ int cmdCheck(const std::vector<std::string> &args) {
     tol.leakage = {spec.number("limits.sample_rel"), 0.0};
     tol.area = {1e-9, 0.0};
     tol.index = {1e-9, 0.0};
-    tol.other = {1e-9, 0.0};
+    // Numbers in kept groups (the leakage_current split, in mA) get the same relative tolerance and
+    // an absolute floor of 1e-12 mA (1 fA) for the pins that carry next to nothing.
+    tol.other = {spec.number("limits.sample_rel"), 1e-12};
     auto diffs = wulk::liberty::Compare::libraries(sample, written, tol);
     for (const auto &d : diffs) std::cout << d.str() << "\n";
     std::cout << "sample " << sample_path << " against " << lib_path << ": " << diffs.size()

@@ -149,8 +149,10 @@ GateResult selfCheck(const Input &in, const wulk::Spec &spec) {
         e.quantity = SelfCheckGate::Quantity::capacitance;
       else if (q == "power")
         e.quantity = SelfCheckGate::Quantity::power;
+      else if (q == "current")
+        e.quantity = SelfCheckGate::Quantity::current;
       else
-        throw wulk::Error(es[i].where() + ".quantity: not one of time, capacitance, power, timing_sense");
+        throw wulk::Error(es[i].where() + ".quantity: not one of time, capacitance, power, current, timing_sense");
       e.written = es[i]["written"].number();
       e.rerun = es[i]["rerun"].number();
     }

@@ -57,6 +57,19 @@ Row runTool(const std::string &tool, const std::vector<std::string> &argv, const
     r.note = std::to_string(cells) + " cells, Wulk read " + std::to_string(wulk_cells);
     return r;
   }
+  // A reader that warns did not take every line as written: no clean read.
+  std::size_t warnings = 0;
+  std::string first;
+  std::istringstream lines(text + "\n" + wulk::readFile(err));
+  for (std::string line; std::getline(lines, line);)
+    if (line.rfind("Warning", 0) == 0 || line.rfind("WARNING", 0) == 0) {
+      if (!warnings) first = line;
+      ++warnings;
+    }
+  if (warnings) {
+    r.note = std::to_string(warnings) + " warning(s), the first: " + first;
+    return r;
+  }
   r.pass = true;
   r.note = std::to_string(cells) + " cells";
   if (m.size() > 2 && m[2].matched) r.note += ", " + m[2].str() + " s inside " + tool + " (without start-up)";

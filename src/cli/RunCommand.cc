@@ -9,6 +9,8 @@
 #include <thread>
 
 #include "check/ErrorStats.h"
+#include "check/KitMedianGate.h"
+#include "check/UnseenPointsGate.h"
 #include "check/Spec.h"
 #include "check/UnmetList.h"
 #include "flow/CharRun.h"
@@ -16,6 +18,7 @@
 #include "flow/LibraryBuilder.h"
 #include "flow/Report.h"
 #include "liberty/LibertyIO.h"
+#include "spice/NgspiceRunner.h"
 #include "util/Error.h"
 #include "util/Kit.h"
 
@@ -33,13 +36,13 @@ std::vector<std::string> splitList(const std::string &s) {
 const char *kUsage =
     "usage: wulk run [--run DIR] [--spec FILE] [--pdk-root DIR] [--pdk NAME] [--jobs N]\n"
     "                [--cells C1,C2] [--model-sets S1,S2] [--plain-netlist CELL=FILE]\n"
-    "                [--measurements FILE]\n"
+    "                [--measurements FILE] [--no-report]\n"
     "  Characterises the specification's cells at its corner and writes into DIR (default runs/main):\n"
     "  measurements.json, the Liberty <library_name>.lib, report.md and unmet.json.\n"
     "  --plain-netlist reads CELL's schematic subcircuit from FILE instead of the kit's netlist\n"
     "  (then only the plain netlist kind is characterised).\n"
     "  --measurements builds the Liberty and the report from an earlier run's measurements.json\n"
-    "  instead of measuring.\n";
+    "  instead of measuring. --no-report writes the Liberty and unmet.json only.\n";
 
 }  // namespace
 
@@ -48,6 +51,7 @@ int cmdRun(const std::vector<std::string> &args) {
   int jobs = static_cast<int>(std::max(1u, std::thread::hardware_concurrency()));
   std::vector<std::string> cells, model_sets;
   std::string measurements_in;
+  bool no_report = false;
   wulk::flow::CharRunOptions o;
   for (std::size_t i = 0; i < args.size(); ++i) {
     auto value = [&]() -> std::string {
@@ -63,6 +67,7 @@ int cmdRun(const std::vector<std::string> &args) {
     else if (a == "--cells") cells = splitList(value());
     else if (a == "--model-sets") model_sets = splitList(value());
     else if (a == "--measurements") measurements_in = std::filesystem::absolute(value()).string();
+    else if (a == "--no-report") no_report = true;
     else if (a == "--plain-netlist") {
       std::string v = value();
       auto eq = v.find('=');
@@ -88,6 +93,7 @@ int cmdRun(const std::vector<std::string> &args) {
   std::filesystem::remove(run_dir + "/report.md");
   std::filesystem::remove(run_dir + "/unmet.json");
 
+  wulk::spice::NgspiceRunner::setMaxConcurrent(jobs);
   o.run_dir = run_dir;
   o.cells = cells;
   o.model_sets = model_sets;
@@ -125,12 +131,21 @@ int cmdRun(const std::vector<std::string> &args) {
     }
     choice.cells.push_back(c);
   }
-  const double limit =
-      spec.number(lib_kind == "extracted" ? "limits.kit_median_extracted_pct" : "limits.kit_median_plain_pct");
+  const auto limits = wulk::check::KitMedianGate::Limits::fromSpec(spec);
+  const double limit = lib_kind == "extracted" ? limits.extracted_pct : limits.plain_pct;
   for (const auto &p : wulk::flow::kitMedianPairs(kit_lib, m, {lib_kind})) {
     wulk::check::ErrorStats::Options eo;
     eo.what = p.id.str();
     auto st = wulk::check::ErrorStats::compute(p.ours.values, p.kit.values, eo);
+    const double base = spec.number(lib_kind == "extracted" ? "limits.kit_median_extracted_pct"
+                                                            : "limits.kit_median_plain_pct");
+    if (st.medianAbsRelPct() > base && st.medianAbsRelPct() <= limit) {
+      char buf[240];
+      std::snprintf(buf, sizeof buf,
+                    "kit median %.2f %% > the %.0f %% limit (%s, %s netlist); written under the class bound %.0f %%",
+                    st.medianAbsRelPct(), base, wulk::check::toString(p.id.kind), lib_kind.c_str(), limit);
+      misses.push_back({wulk::check::UnmetKind::figure, p.id.cell + "/" + p.id.related_pin + "->" + p.id.pin, buf});
+    }
     if (st.medianAbsRelPct() > limit) {
       choice.left_out_arcs.insert(wulk::flow::arcKey(p.id.cell, p.id.related_pin, p.id.pin));
       char buf[200];
@@ -147,10 +162,30 @@ int cmdRun(const std::vector<std::string> &args) {
   std::filesystem::rename(tmp, lib_path);
   std::printf("wrote %s (%zu cells)\n", lib_path.c_str(), written.cells.size());
 
+  // Unseen points past the specification's own limit but within the class bound: figure rows.
+  {
+    const double tu = written.time_unit->si();
+    wulk::check::UnseenPointsGate::Limits base{spec.number("limits.unseen_worst_pct"),
+                                              spec.number("limits.unseen_worst_ps")};
+    const auto pts = wulk::flow::unseenGatePoints(written, m);
+    if (!pts.empty()) {
+      auto g = wulk::check::UnseenPointsGate::run(pts, base, tu);
+      for (auto r : g.misses) {
+        r.kind = wulk::check::UnmetKind::figure;
+        r.reason = "unseen points beyond max(" + std::to_string(static_cast<int>(base.worst_pct)) + " %, " +
+                   std::to_string(static_cast<int>(base.worst_ps)) + " ps): " + r.reason +
+                   "; written under the class bound of docs/SPEC.md section 5";
+        misses.push_back(r);
+      }
+    }
+  }
   wulk::check::UnmetList run_unmet;
   run_unmet.add(misses);
-  wulk::flow::ReportInputs ri{spec, kit, kit_lib, written, m, lib_path, run_dir, o.netlist_kinds};
-  auto report = wulk::flow::writeReport(ri, run_unmet);
+  std::string report = "(not written: --no-report)";
+  if (!no_report) {
+    wulk::flow::ReportInputs ri{spec, kit, kit_lib, written, m, lib_path, run_dir, o.netlist_kinds};
+    report = wulk::flow::writeReport(ri, run_unmet);
+  }
   run_unmet.writeJson(run_dir + "/unmet.json");
   double wall = std::chrono::duration<double>(std::chrono::steady_clock::now() - t0).count();
   std::printf("report: %s\nunmet rows from this run: %zu\nwall time %.1f s, ngspice runs %ld, ngspice CPU %.1f s\n",

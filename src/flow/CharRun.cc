@@ -150,6 +150,9 @@ Measurements measure(const Spec &spec, const Kit &kit, const CharRunOptions &o) 
                             ls.when = s.when;
                             ls.inputs = s.inputs;
                             ls.pg_pin_power_W = s.pg_pin_power_W;
+                            // ngspice's branch current flows + to - through the source: a feeding
+                            // supply has i < 0, so the current into the cell's pin is -i.
+                            for (const auto &[pg, i] : s.pg_pin_current_A) ls.pg_pin_current_A[pg] = -i;
                             ls.total_W = s.total_W;
                             cm.leakage.push_back(ls);
                           }
@@ -180,8 +183,11 @@ Measurements measure(const Spec &spec, const Kit &kit, const CharRunOptions &o) 
   // netlist kind that the library uses.
   const std::string lib_kind = want_extracted ? "extracted" : "plain";
   jobs.clear();
+  // Direct and independent runs read the kit's own netlist (or the extracted layout), never a
+  // netlist given with --plain-netlist: they are the reference that a characterised copy is judged by.
   auto netFor = [&](const std::string &cell) {
-    return ch::netlistForCell(header.cell(cell), m.char_results.at(m.model_set).at(lib_kind).at(cell).netlist_path);
+    return ch::netlistForCell(header.cell(cell),
+                              lib_kind == "plain" ? kit_spice : m.layout.at(cell).pex_netlist);
   };
   if (o.unseen) {
     const auto intervals = intPairs(spec, "unseen.intervals");
@@ -222,7 +228,7 @@ Measurements measure(const Spec &spec, const Kit &kit, const CharRunOptions &o) 
           for (auto e : {spice::Edge::rise, spice::Edge::fall}) {
             const std::string name = "independent timing " + cell + " " + arc.related_pin + "->" + arc.pin + " [" +
                                      std::to_string(i) + "," + std::to_string(j) + "] input " + spice::toString(e);
-            jobs.push_back({name, [&, cell, arc, i, j, e]() {
+            jobs.push_back({name, [&, cell, arc, i, j, e, grid]() {
                               const std::string dir = o.run_dir + "/independent/" + cell + "/timing_" +
                                                       std::to_string(i) + "_" + std::to_string(j) + "_" +
                                                       spice::toString(e);
@@ -242,6 +248,16 @@ Measurements measure(const Spec &spec, const Kit &kit, const CharRunOptions &o) 
                                 v.load_F = arc.index_2_F.at(j);
                                 vals.push_back(v);
                               }
+                              if (i == grid.front().first && j == grid.front().second && e == spice::Edge::rise) {
+                                // The sense the independent run saw: its output settled on the rail of
+                                // this edge (independentTiming checks v_end and throws otherwise).
+                                IndependentValue s;
+                                s.cell = cell;
+                                s.kind = "timing_sense";
+                                s.entry = "pin(" + arc.pin + ")/timing(" + arc.related_pin + ")/timing_sense";
+                                s.text = r.output_edge == spice::Edge::rise ? "positive_unate" : "negative_unate";
+                                vals.push_back(s);
+                              }
                               std::lock_guard<std::mutex> lock(mu);
                               m.independent.insert(m.independent.end(), vals.begin(), vals.end());
                             }});
@@ -260,6 +276,14 @@ Measurements measure(const Spec &spec, const Kit &kit, const CharRunOptions &o) 
                             v.kind = "leakage_pg_pin";
                             v.entry = "leakage(" + r.when + ")/" + pg;
                             v.value = w;
+                            vals.push_back(v);
+                          }
+                          for (const auto &[pg, i] : r.current_A) {
+                            IndependentValue v;
+                            v.cell = cell;
+                            v.kind = "leakage_pg_current";
+                            v.entry = "leakage_current(" + r.when + ")/" + pg;
+                            v.value = -i;  // into the cell's pin, as written in Liberty
                             vals.push_back(v);
                           }
                           IndependentValue t;

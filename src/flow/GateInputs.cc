@@ -85,7 +85,8 @@ std::vector<check::UnseenPointsGate::Point> unseenGatePoints(const liberty::Libr
     const auto &tab = tableOf(*t, *k);
     if (!tab) throw Error("written library lacks " + d.table + " of " + d.cell);
     check::UnseenPointsGate::Point p;
-    p.id = {d.cell, d.related_pin, d.pin, *k, check::NetlistKind::extracted};
+    p.id = {d.cell, d.related_pin, d.pin, *k,
+            m.layout.empty() ? check::NetlistKind::plain : check::NetlistKind::extracted};
     p.x1 = d.transition_s / tu;
     p.x2 = d.load_F / cu;
     p.ours = tab->interpolate(p.x1, p.x2);
@@ -106,47 +107,75 @@ std::map<std::string, std::map<std::string, double>> writtenStateLeakage(const l
   return out;
 }
 
-namespace {
-
-/// The pg_pin a written leakage group stands for: its related_pg_pin, or the cell's one
-/// backup_power pin for a group without it (LibraryBuilder's encoding).
-std::string groupPgPin(const liberty::Cell &c, const liberty::LeakagePower &lp) {
-  if (lp.related_pg_pin) return *lp.related_pg_pin;
-  std::string backup;
-  for (const auto &pg : c.pg_pins)
-    if (pg.pg_type && *pg.pg_type == "backup_power") {
-      if (!backup.empty()) throw Error("cell(" + c.name + ") has more than one backup_power pg_pin");
-      backup = pg.name;
+std::map<std::string, std::map<std::string, std::map<std::string, double>>> writtenPgCurrents(
+    const liberty::Library &written) {
+  if (!written.current_unit) throw Error("library " + written.name + " has no current_unit");
+  const double iu = written.current_unit->si();
+  std::map<std::string, std::map<std::string, std::map<std::string, double>>> out;
+  for (const auto &c : written.cells)
+    for (const auto &n : c.extras.nodes) {
+      if (!n.isGroup() || n.name != "leakage_current") continue;
+      const std::string where = n.loc.str() + ", cell(" + c.name + ")/leakage_current";
+      std::string when;
+      bool has_when = false;
+      for (const auto &ch : n.children)
+        if (!ch.isGroup() && ch.name == "when" && !ch.values.empty()) {
+          when = ch.values[0].text;
+          has_when = true;
+        }
+      if (!has_when) throw Error("in " + where + ": no when");
+      for (const auto &ch : n.children) {
+        if (!ch.isGroup() || ch.name != "pg_current") continue;
+        if (ch.values.empty()) throw Error("in " + where + ": pg_current without a pin name");
+        bool found = false;
+        for (const auto &v : ch.children)
+          if (!v.isGroup() && v.name == "value" && !v.values.empty()) {
+            try {
+              out[c.name][when][ch.values[0].text] = std::stod(v.values[0].text) * iu;
+            } catch (const std::exception &) {
+              throw Error("in " + v.loc.str() + ": pg_current value '" + v.values[0].text + "' is not a number");
+            }
+            found = true;
+          }
+        if (!found) throw Error("in " + where + "/pg_current(" + ch.values[0].text + "): no value");
+      }
     }
-  if (backup.empty())
-    throw Error("cell(" + c.name + "): a leakage_power group without related_pg_pin, and no backup_power pg_pin");
-  return backup;
+  return out;
 }
 
-}  // namespace
+double pgPinVoltage(const liberty::Library &lib, const liberty::Cell &c, const std::string &pin) {
+  const liberty::PgPin *p = c.findPgPin(pin);
+  if (!p || !p->voltage_name) throw Error("cell(" + c.name + "): pg_pin " + pin + " has no voltage_name");
+  auto v = lib.voltageOf(*p->voltage_name);
+  if (!v) throw Error("library " + lib.name + " has no voltage_map entry " + *p->voltage_name);
+  return *v;
+}
 
 void leakageGateEntries(const liberty::Library &written, const liberty::Library &kit, const Measurements &m,
                         std::vector<check::LeakageGate::PgPinEntry> &pg_pins,
                         std::vector<check::LeakageGate::StateEntry> &states) {
-  const double lu = unitSi(written.leakage_power_unit, "leakage_power_unit", written);
   const double klu = unitSi(kit.leakage_power_unit, "leakage_power_unit", kit);
   const double nW = 1e-9;
   std::map<std::string, double> indep;   // "cell|entry" -> W
   for (const auto &v : m.independent)
     if (v.kind == "leakage_pg_pin") indep[v.cell + "|" + v.entry] = v.value;
+  const auto currents = writtenPgCurrents(written);
+  const auto totals = writtenStateLeakage(written);
   for (const auto &c : written.cells) {
     const liberty::Cell *kc = kit.findCell(c.name);
     if (!kc) throw Error("kit library has no cell " + c.name);
-    std::map<std::string, double> total;
-    for (const auto &lp : c.leakage_powers) {
-      const std::string pg = groupPgPin(c, lp);
-      const std::string key = c.name + "|leakage(" + *lp.when + ")/" + pg;
-      auto it = indep.find(key);
-      if (it == indep.end()) throw Error("no independent leakage run for " + key);
-      pg_pins.push_back({c.name, *lp.when, pg, lp.value * lu / nW, it->second / nW});
-      total[*lp.when] += lp.value * lu;
-    }
-    for (const auto &[when, w] : total) {
+    auto cc = currents.find(c.name);
+    if (cc == currents.end()) throw Error("cell(" + c.name + "): no leakage_current groups written");
+    for (const auto &[when, pins] : cc->second)
+      for (const auto &[pin, i] : pins) {
+        const double v = pgPinVoltage(written, c, pin);
+        if (v == 0.0) continue;  // a pin at 0 V delivers no power
+        const std::string key = c.name + "|leakage(" + when + ")/" + pin;
+        auto it = indep.find(key);
+        if (it == indep.end()) throw Error("no independent leakage run for " + key);
+        pg_pins.push_back({c.name, when, pin, v * i / nW, it->second / nW});
+      }
+    for (const auto &[when, w] : totals.at(c.name)) {
       const liberty::LeakagePower *kl = nullptr;
       for (const auto &k : kc->leakage_powers)
         if (k.when && *k.when == when && !k.related_pg_pin) kl = &k;
@@ -163,6 +192,8 @@ std::vector<check::SelfCheckGate::Entry> selfCheckEntries(const liberty::Library
   const double lu = unitSi(written.leakage_power_unit, "leakage_power_unit", written);
   std::vector<check::SelfCheckGate::Entry> out;
   const auto leak = writtenStateLeakage(written);
+  const auto currents = writtenPgCurrents(written);
+  static const std::regex current_re(R"(leakage_current\((.*)\)/(\w+))");
   std::map<std::string, std::vector<double>> indep_state_totals;
   static const std::regex table_re(R"(pin\((\w+)\)/timing\((\w+)\)/(\w+)\[(\d+)\]\[(\d+)\])");
   static const std::regex pg_re(R"(leakage\((.*)\)/(\w+))");
@@ -190,19 +221,21 @@ std::vector<check::SelfCheckGate::Entry> selfCheckEntries(const liberty::Library
       e.rerun = v.value;
     } else if (v.kind == "leakage_pg_pin" && std::regex_match(v.entry, sm, pg_re)) {
       const std::string when = sm[1], pg = sm[2];
-      bool found = false;
-      for (const auto &lp : c->leakage_powers) {
-        std::string gpg = lp.related_pg_pin ? *lp.related_pg_pin : std::string();
-        if (!lp.related_pg_pin)
-          for (const auto &p : c->pg_pins)
-            if (p.pg_type && *p.pg_type == "backup_power") gpg = p.name;
-        if (lp.when && *lp.when == when && gpg == pg) {
-          e.written = lp.value * lu;
-          found = true;
-        }
-      }
-      if (!found) continue;  // a pin at 0 V: no group is written, its power is 0 by definition
+      const double volts = pgPinVoltage(written, *c, pg);
+      if (volts == 0.0) continue;  // a pin at 0 V: its power is 0 by definition; its current is checked
+      auto it = currents.find(v.cell);
+      if (it == currents.end() || !it->second.count(when) || !it->second.at(when).count(pg))
+        throw Error(e.name + ": no pg_current written for it");
       e.quantity = Q::power;
+      e.written = volts * it->second.at(when).at(pg);
+      e.rerun = v.value;
+    } else if (v.kind == "leakage_pg_current" && std::regex_match(v.entry, sm, current_re)) {
+      const std::string when = sm[1], pg = sm[2];
+      auto it = currents.find(v.cell);
+      if (it == currents.end() || !it->second.count(when) || !it->second.at(when).count(pg))
+        throw Error(e.name + ": no pg_current written for it");
+      e.quantity = Q::current;
+      e.written = it->second.at(when).at(pg);
       e.rerun = v.value;
     } else if (v.kind == "leakage" && std::regex_match(v.entry, sm, state_re)) {
       e.quantity = Q::power;
@@ -261,14 +294,10 @@ RunGates judgeRun(const Spec &spec, const liberty::Library &kit, const liberty::
     std::vector<check::LeakageGate::PgPinEntry> pg;
     std::vector<check::LeakageGate::StateEntry> st;
     leakageGateEntries(written, kit, m, pg, st);
-    g.leakage = check::LeakageGate::run(pg, st, spec.number("limits.leakage_abs_nW"));
+    g.leakage = check::LeakageGate::run(pg, st, check::LeakageGate::boundFromSpec(spec));
   }
   if (!want("self-check")) return g;
-  check::SelfCheckGate::Tolerances tol;
-  tol.rel_pct = spec.number("limits.self_check_rel_pct");
-  tol.floor_time_s = spec.number("limits.self_check_floor_time_s");
-  tol.floor_capacitance_F = spec.number("limits.self_check_floor_capacitance_F");
-  tol.floor_power_W = spec.number("limits.self_check_floor_power_W");
+  const auto tol = check::SelfCheckGate::Tolerances::fromSpec(spec);
   g.self_check = check::SelfCheckGate::run(selfCheckEntries(written, m), tol);
   return g;
 }

@@ -42,6 +42,11 @@ std::vector<check::SelfCheckGate::Entry> selfCheckEntries(const liberty::Library
 /// `when`), in watts: cell -> (when -> W).
 std::map<std::string, std::map<std::string, double>> writtenStateLeakage(const liberty::Library &written);
 
+/// @brief The pg_current values of the written library's leakage_current groups, in amperes (into the
+/// cell): cell -> when -> pg_pin -> A.
+std::map<std::string, std::map<std::string, std::map<std::string, double>>> writtenPgCurrents(
+    const liberty::Library &written);
+
 /// @brief Gate results of one run.
 struct RunGates {
   check::GateResult kit_median, unseen, leakage, self_check;

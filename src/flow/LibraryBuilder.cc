@@ -1,6 +1,7 @@
 #include "flow/LibraryBuilder.h"
 
 #include <cmath>
+#include <cstdio>
 #include <numeric>
 
 #include "util/Error.h"
@@ -27,6 +28,19 @@ liberty::ast::Node simpleString(const std::string &name, const std::string &valu
   liberty::ast::Value v;
   v.kind = liberty::ast::Value::Kind::string;
   v.text = value;
+  n.values.push_back(v);
+  return n;
+}
+
+liberty::ast::Node simpleNumber(const std::string &name, double x) {
+  liberty::ast::Node n;
+  n.kind = liberty::ast::Node::Kind::simple_attribute;
+  n.name = name;
+  liberty::ast::Value v;
+  v.kind = liberty::ast::Value::Kind::number;
+  char buf[40];
+  std::snprintf(buf, sizeof buf, "%.10g", x == 0.0 ? 0.0 : x);  // no "-0"
+  v.text = buf;
   n.values.push_back(v);
   return n;
 }
@@ -182,26 +196,37 @@ Library buildLibrary(const Library &kit, const Measurements &m, const BuildChoic
     }
 
     if (cm.leakage.empty()) throw Error("cell(" + cell_name + "): measurements hold no leakage states");
+    const double current_unit_A = unitSi(kit.current_unit, "current_unit", kit);
     double sum_W = 0.0;
     for (const auto &st : cm.leakage) {
-      // One group per state and pg_pin. OpenSTA 3.1 drops a group whose related_pg_pin is a
-      // backup_power pin, so the backup pin's share goes into a group without related_pg_pin; the
-      // groups of one state then add up to the state's total in OpenSTA as in the Liberty
-      // Reference Manual's reading (see docs/SPEC.md, "Leakage encoding").
-      for (const auto &[pg, w] : st.pg_pin_power_W) {
-        const liberty::PgPin *kpg = kc->findPgPin(pg);
-        if (!kpg) throw Error("cell(" + cell_name + "): measured pg_pin " + pg + " is not a pg_pin of the kit cell");
-        // A pin at 0 V delivers no power (-V*I = 0 whatever its current): no group for it.
-        if (!kpg->voltage_name) throw Error("cell(" + cell_name + ")/pg_pin(" + pg + ") has no voltage_name in the kit");
-        auto v = kit.voltageOf(*kpg->voltage_name);
-        if (!v) throw Error("kit library " + kit.name + " has no voltage_map entry " + *kpg->voltage_name);
-        if (*v == 0.0) continue;
-        liberty::LeakagePower lp;
-        lp.when = st.when;
-        if (!(kpg->pg_type && *kpg->pg_type == "backup_power")) lp.related_pg_pin = pg;
-        lp.value = w / leak_unit_W;
-        c.leakage_powers.push_back(lp);
+      // Per state, the total in one leakage_power group without related_pg_pin, and the split per
+      // pg_pin as Liberty's leakage_current group with one pg_current per pin. OpenSTA 3.1 counts
+      // only leakage_power groups without related_pg_pin or with a primary_power pin, so a split
+      // into leakage_power groups per pin would lose the backup_power (KAPWR) and nwell (VPB)
+      // shares there; leakage_current is read without a warning and left out of its total.
+      liberty::LeakagePower lp;
+      lp.when = st.when;
+      lp.value = st.total_W / leak_unit_W;
+      c.leakage_powers.push_back(lp);
+      liberty::ast::Node lc;
+      lc.kind = liberty::ast::Node::Kind::group;
+      lc.name = "leakage_current";
+      lc.children.push_back(simpleString("when", st.when));
+      for (const auto &kpg : kc->pg_pins) {
+        auto it = st.pg_pin_current_A.find(kpg.name);
+        if (it == st.pg_pin_current_A.end())
+          throw Error("cell(" + cell_name + ") state " + st.when + ": no current measured for pg_pin " + kpg.name);
+        liberty::ast::Node pc;
+        pc.kind = liberty::ast::Node::Kind::group;
+        pc.name = "pg_current";
+        liberty::ast::Value pin;
+        pin.kind = liberty::ast::Value::Kind::string;
+        pin.text = kpg.name;
+        pc.values.push_back(pin);
+        pc.children.push_back(simpleNumber("value", it->second / current_unit_A));
+        lc.children.push_back(pc);
       }
+      c.extras.nodes.push_back(lc);
       sum_W += st.total_W;
     }
     // Equal probability of every state: "A Comparative Analysis of Gate Leakage and Performance of

@@ -5,7 +5,7 @@
 
 namespace wulk::flow {
 
-NLOHMANN_DEFINE_TYPE_NON_INTRUSIVE(LeakageState, when, inputs, pg_pin_power_W, total_W)
+NLOHMANN_DEFINE_TYPE_NON_INTRUSIVE(LeakageState, when, inputs, pg_pin_power_W, pg_pin_current_A, total_W)
 NLOHMANN_DEFINE_TYPE_NON_INTRUSIVE(NldmArc, related_pin, pin, timing_sense, index_1_s, index_2_F, tables_s)
 NLOHMANN_DEFINE_TYPE_NON_INTRUSIVE(PinCap, rise_F, fall_F)
 NLOHMANN_DEFINE_TYPE_NON_INTRUSIVE(CellMeasurement, cell, netlist_path, leakage, arcs, pin_caps)

@@ -15,6 +15,8 @@ struct LeakageState {
   std::string when;                           ///< Liberty `when` string, e.g. "!A"
   std::map<std::string, int> inputs;          ///< pin -> 0/1
   std::map<std::string, double> pg_pin_power_W;
+  /// Current into the cell through each pg_pin (A): positive where a supply feeds the cell.
+  std::map<std::string, double> pg_pin_current_A;
   double total_W = 0.0;
 };
 
@@ -61,7 +63,7 @@ struct DirectPoint {
 struct IndependentValue {
   std::string cell;
   std::string entry;                          ///< e.g. "pin(X)/timing(A)/cell_rise[3][4]", "leakage(!A)/KAPWR"
-  std::string kind;                           ///< table, leakage, leakage_pg_pin, cell_leakage, capacitance, timing_sense
+  std::string kind;   ///< table, leakage, leakage_pg_pin, leakage_pg_current, capacitance, timing_sense
   double value = 0.0;                         ///< SI for numbers
   std::string text;                           ///< for timing_sense
   double transition_s = 0.0, load_F = 0.0;    ///< for table entries

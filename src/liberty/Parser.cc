@@ -31,6 +31,13 @@ std::string header(const ast::Node &n) {
   return s + ")";
 }
 
+// Comments seen before a skipped ';' go with the next token.
+void carryComments(std::vector<std::string> &pending, Token &t) {
+  if (pending.empty()) return;
+  t.comments.insert(t.comments.begin(), pending.begin(), pending.end());
+  pending.clear();
+}
+
 }  // namespace
 
 Parser::Parser(std::string_view text, const std::string &path) : lex_(text, path), path_(path) {}
@@ -38,7 +45,7 @@ Parser::Parser(std::string_view text, const std::string &path) : lex_(text, path
 ast::File Parser::parseFile(const std::string &path) {
   if (!std::filesystem::is_regular_file(path))
     throw Error("cannot read Liberty file " + path + ": no such file");
-  // One read into a string of the file's size: the kit's Liberty files are 10 to 60 MB.
+  // One read into a string of the file's size: the kit's Liberty files are 11 to 72 MB.
   std::ifstream in(path, std::ios::binary | std::ios::ate);
   if (!in) throw Error("cannot read Liberty file " + path);
   std::string text(static_cast<std::size_t>(in.tellg()), '\0');
@@ -61,15 +68,20 @@ void Parser::fail(int line, const std::string &expected, const Token &found) con
 ast::File Parser::parse() {
   ast::File f;
   f.path = path_;
+  std::vector<std::string> pending;
   while (true) {
     Token t = lex_.next();
+    carryComments(pending, t);
     if (t.kind == Kind::end) {
       f.closing_comments = std::move(t.comments);
       break;
     }
     // Tolerance: a stray ';' after a closing '}' ("};"), as in hand-edited libraries.
-    // Nothing is lost by skipping it (test file tolerance/semicolon_after_brace.lib).
-    if (t.kind == Kind::semicolon) continue;
+    // Only its comments are kept (test file tolerance/semicolon_after_brace.lib).
+    if (t.kind == Kind::semicolon) {
+      pending = std::move(t.comments);
+      continue;
+    }
     f.top.push_back(statement(std::move(t)));
   }
   if (f.top.empty()) {
@@ -152,15 +164,20 @@ ast::Node Parser::statement(Token name) {
 }
 
 void Parser::groupBody(ast::Node &group) {
+  std::vector<std::string> pending;
   while (true) {
     Token t = lex_.next();
+    carryComments(pending, t);
     if (t.kind == Kind::rbrace) {
       group.closing_comments = std::move(t.comments);
       return;
     }
     if (t.kind == Kind::end)
       fail(lex_.line(), "'}' to close group " + header(group) + " opened on line " + std::to_string(group.loc.line), t);
-    if (t.kind == Kind::semicolon) continue;  // the "};" tolerance of parse(), inside groups
+    if (t.kind == Kind::semicolon) {  // the "};" tolerance of parse(), inside groups
+      pending = std::move(t.comments);
+      continue;
+    }
     group.children.push_back(statement(std::move(t)));
   }
 }

@@ -539,6 +539,9 @@ Pin Reader::pin(ast::Node &n) {
           used = true;
         }
       if (used) last = c.name;
+      if (c.name == "direction" && p.direction && used && *p.direction != "input" && *p.direction != "output" &&
+          *p.direction != "inout" && *p.direction != "internal")
+        fail(c.loc, "direction '" + *p.direction + "' is not input, output, inout or internal");
     } else if (isGroup(c, "timing") && c.values.empty() && hasChild(c, "related_pin")) {
       // A timing group without related_pin names no arc; it stays in extras as read.
       p.timings.push_back(timing(c));

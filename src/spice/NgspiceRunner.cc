@@ -25,8 +25,9 @@ namespace wulk::spice {
 
 namespace {
 
-// At most two ngspice processes at once: the machine's cores are shared between workers.
-constexpr int kMaxConcurrent = 2;
+// At most this many ngspice processes at once in this Wulk process (one thread each); the main job
+// sets it to its worker count, so that the cores are shared among the runs.
+int g_max_concurrent = 2;
 std::mutex g_slots_mutex;
 std::condition_variable g_slots_cv;
 int g_slots_used = 0;
@@ -35,7 +36,7 @@ class Slot {
  public:
   Slot() {
     std::unique_lock<std::mutex> lock(g_slots_mutex);
-    g_slots_cv.wait(lock, [] { return g_slots_used < kMaxConcurrent; });
+    g_slots_cv.wait(lock, [] { return g_slots_used < g_max_concurrent; });
     ++g_slots_used;
   }
   ~Slot() {
@@ -96,6 +97,11 @@ Child runChild(const std::vector<std::string> &argv, const std::string &cwd, con
 }
 
 }  // namespace
+
+void NgspiceRunner::setMaxConcurrent(int n) {
+  std::lock_guard<std::mutex> lock(g_slots_mutex);
+  g_max_concurrent = n < 1 ? 1 : n;
+}
 
 NgspiceRunner::NgspiceRunner(std::string program, std::string run_dir, std::string spinit)
     : program_(std::move(program)), run_dir_(std::filesystem::absolute(run_dir).lexically_normal().string()) {

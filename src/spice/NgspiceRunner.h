@@ -17,10 +17,12 @@ struct NgspiceRun {
   double wall_s = 0.0;
 };
 
-/// @brief Runs ngspice in batch mode in one run folder; at most two ngspice processes at once per
-/// Wulk process.
+/// @brief Runs ngspice in batch mode in one run folder; at most setMaxConcurrent() ngspice processes
+/// at once per Wulk process (two unless set).
 class NgspiceRunner {
  public:
+  /// @brief How many ngspice processes may run at once in this Wulk process (at least 1).
+  static void setMaxConcurrent(int n);
   /// @brief `program` is the ngspice executable (name on PATH or path); `run_dir` is created;
   /// `spinit` (may be empty) is copied to run_dir/.spiceinit, where ngspice reads it at start.
   NgspiceRunner(std::string program, std::string run_dir, std::string spinit = "");

@@ -116,3 +116,7 @@ add_test(NAME liberty_compare_garbled
          COMMAND $<TARGET_FILE:wulk> liberty-compare ${_lib_small} ${_lib_cases}/errors/values_row_length.lib)
 set_tests_properties(liberty_compare_garbled PROPERTIES LABELS "liberty"
                      PASS_REGULAR_EXPRESSION "error: in [^\n]*values_row_length\\.lib, line 13, inside")
+add_test(NAME liberty_parse_time_sta_warning
+         COMMAND $<TARGET_FILE:wulk> parse-time ${_lib_cases}/faults/sta_warning.lib)
+set_tests_properties(liberty_parse_time_sta_warning PROPERTIES LABELS "liberty"
+                     PASS_REGULAR_EXPRESSION "sta +[0-9.]+  FAIL +2 warning\\(s\\), the first: Warning 1294: [^\n]*line 12, port Z not found")

@@ -36,3 +36,14 @@ add_test(NAME gate_sample_library
          COMMAND $<TARGET_FILE:wulk> check sample --run ${WULK_CI_RUN}
                  --sample ${CMAKE_SOURCE_DIR}/samples/${WULK_LIB_NAME}.lib)
 set_tests_properties(gate_sample_library PROPERTIES FIXTURES_REQUIRED ci_run LABELS gate)
+
+# Gates a, b and e on the library the main job wrote.
+add_test(NAME gate_a_sta_reads_library COMMAND $<TARGET_FILE:wulk> sta-check --liberty ${WULK_CI_LIB})
+add_test(NAME gate_b_yosys_maps_with_library COMMAND $<TARGET_FILE:wulk> yosys-check --liberty ${WULK_CI_LIB})
+add_test(NAME gate_e_timed_path
+         COMMAND $<TARGET_FILE:wulk> timed-path --liberty ${WULK_CI_LIB} --netlist-kind extracted
+                 --extracted ${WULK_CI_RUN}/layout/sky130_fd_sc_hd__lpflow_clkbufkapwr_1/sky130_fd_sc_hd__lpflow_clkbufkapwr_1.pex.spice
+                 --extracted ${WULK_CI_RUN}/layout/sky130_fd_sc_hd__lpflow_clkinvkapwr_1/sky130_fd_sc_hd__lpflow_clkinvkapwr_1.pex.spice
+                 --run ${WULK_CI_RUN}/gate_e)
+set_tests_properties(gate_a_sta_reads_library gate_b_yosys_maps_with_library gate_e_timed_path
+                     PROPERTIES FIXTURES_REQUIRED ci_run LABELS gate)

@@ -208,4 +208,22 @@ TEST(KitMedianGate, LimitsFromSpec) {
   EXPECT_THROW(KitMedianGate::Limits::fromSpec(wulk::Spec::load(p)), wulk::Error);
 }
 
+TEST(KitMedianGate, WiderBoundForAClassWithinTwiceTheLimit) {
+  const std::string p = ::testing::TempDir() + "/kit_median_wider.json";
+  auto spec = [&](const std::string &wider) {
+    wulk::writeFile(p, R"({"limits":{"kit_median_extracted_pct":10,"kit_median_plain_pct":25},)"
+                       R"("wider_bounds":{"kit_median_extracted_pct":)" + wider + "}}");
+    return wulk::Spec::load(p);
+  };
+  const std::string reason = R"(,"class":"c","reason":"r"})";
+  auto l = KitMedianGate::Limits::fromSpec(spec(R"({"value":20)" + reason));
+  EXPECT_DOUBLE_EQ(l.extracted_pct, 20.0);
+  EXPECT_DOUBLE_EQ(l.plain_pct, 25.0);
+  // Just past twice the limit, and not above the limit: refused.
+  EXPECT_THROW(KitMedianGate::Limits::fromSpec(spec(R"({"value":20.01)" + reason)), wulk::Error);
+  EXPECT_THROW(KitMedianGate::Limits::fromSpec(spec(R"({"value":10)" + reason)), wulk::Error);
+  // No measured reason written: refused.
+  EXPECT_THROW(KitMedianGate::Limits::fromSpec(spec(R"({"value":15,"class":"c"})")), wulk::Error);
+}
+
 }  // namespace

@@ -17,7 +17,7 @@ using wulk::check::test::lineWith;
 using wulk::check::test::report;
 
 // 1 %, with floors 0.1 ps, 0.01 fF and 1e-15 W (1 fW).
-const SelfCheckGate::Tolerances kTol{1.0, 0.1e-12, 0.01e-15, 1e-15};
+const SelfCheckGate::Tolerances kTol{1.0, 0.1e-12, 0.01e-15, 1e-15, 1e-16};
 constexpr double ps = 1e-12;
 
 SelfCheckGate::Entry num(const std::string &name, Q q, double written, double rerun) {
@@ -151,12 +151,14 @@ TEST(SelfCheckGate, GarbledInputIsAnError) {
 TEST(SelfCheckGate, TolerancesFromSpec) {
   std::string p = ::testing::TempDir() + "/self_check_spec.json";
   wulk::writeFile(p, R"({"limits":{"self_check_rel_pct":2,"self_check_floor_time_s":1e-13,)"
-                     R"("self_check_floor_capacitance_F":1e-17,"self_check_floor_power_W":1e-15}})");
+                     R"("self_check_floor_capacitance_F":1e-17,"self_check_floor_power_W":1e-15,)"
+                     R"("self_check_floor_current_A":1e-16}})");
   auto t = SelfCheckGate::Tolerances::fromSpec(wulk::Spec::load(p));
   EXPECT_DOUBLE_EQ(t.rel_pct, 2.0);
   EXPECT_DOUBLE_EQ(t.floor_time_s, 1e-13);
   EXPECT_DOUBLE_EQ(t.floor_capacitance_F, 1e-17);
   EXPECT_DOUBLE_EQ(t.floor_power_W, 1e-15);
+  EXPECT_DOUBLE_EQ(t.floor_current_A, 1e-16);
   wulk::writeFile(p, R"({"limits":{"self_check_rel_pct":2}})");
   EXPECT_THROW(SelfCheckGate::Tolerances::fromSpec(wulk::Spec::load(p)), wulk::Error);
 }

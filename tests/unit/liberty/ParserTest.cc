@@ -126,6 +126,16 @@ TEST(Parser, ToleratesSemicolonAfterBrace) {
   EXPECT_EQ(child(cell, 1).name, "pin");
 }
 
+TEST(Parser, CommentsBeforeAStraySemicolonAreKept) {
+  auto f = Parser::parseText("library (x) {\n  g () {\n  } /* one */ ;\n  a : 1;\n  /* two */ ;\n}\n", "mem.lib");
+  const ast::Node &lib = f.top.at(0);
+  ASSERT_EQ(lib.children.size(), 2u);
+  ASSERT_EQ(child(lib, 1).comments.size(), 1u);
+  EXPECT_EQ(child(lib, 1).comments[0], "/* one */");
+  ASSERT_EQ(lib.closing_comments.size(), 1u);
+  EXPECT_EQ(lib.closing_comments[0], "/* two */");
+}
+
 TEST(Parser, ReadsLineComments) {
   auto f = Parser::parseFile(casePath("tolerance/line_comments.lib"));
   const ast::Node &lib = f.top.at(0);

@@ -236,6 +236,9 @@ TEST(Reader, OtherModelErrors) {
             "is not positive_unate, negative_unate or non_unate");
   EXPECT_EQ(textError("library (x) {\n  cell (c) {\n    leakage_power () {\n      when : A;\n    }\n  }\n}\n"),
             "in mem.lib, line 3, inside library(x)/cell(c)/leakage_power: leakage_power has no value");
+  EXPECT_EQ(textError("library (x) {\n  cell (c) {\n    pin (A) {\n      direction : sideways;\n    }\n  }\n}\n"),
+            "in mem.lib, line 4, inside library(x)/cell(c)/pin(A): direction 'sideways' is not input, output, inout or "
+            "internal");
   EXPECT_EQ(textError("cell (c) {\n}\n"), "in mem.lib, line 1: expected a library group, found cell");
   EXPECT_EQ(textError("library (x) {\n}\nlibrary (y) {\n}\n"),
             "in mem.lib, line 3: a second library group (the first is on line 1); one library per file");

@@ -56,8 +56,12 @@ TEST(NgspiceRunner, ErrorLineIsAnError) {
   EXPECT_TRUE(contains(m, "ngspice reported, log line")) << m;
 }
 
-TEST(NgspiceRunner, NonZeroExitIsAnError) {
+TEST(NgspiceRunner, NonZeroExitIsAnErrorAndCountsAsFailed) {
+  auto before = wulk::spice::RunStats::current();
   auto m = runCase("exit3.sp", {});
+  auto after = wulk::spice::RunStats::current();
+  EXPECT_EQ(after.runs, before.runs + 1);
+  EXPECT_EQ(after.failed, before.failed + 1);
   EXPECT_TRUE(contains(m, "ngspice exit 3")) << m;
 }
 

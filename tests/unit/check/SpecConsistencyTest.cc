@@ -1,0 +1,95 @@
+// The limits, derates, SDC values and corner-RC pair in use (read through the same functions the
+// gates use) against the specification document's values (docs/SPEC.md).
+#include <gtest/gtest.h>
+
+#include <regex>
+#include <string>
+
+#include "check/KitMedianGate.h"
+#include "check/LeakageGate.h"
+#include "check/SelfCheckGate.h"
+#include "check/Spec.h"
+#include "check/TimedPathGate.h"
+#include "check/UnseenPointsGate.h"
+#include "sta/TimedPathSetup.h"
+#include "util/Process.h"
+
+namespace {
+
+const std::string kSpecJson = std::string(WULK_SOURCE_DIR) + "/spec/spec.json";
+const std::string kSpecDoc = std::string(WULK_SOURCE_DIR) + "/docs/SPEC.md";
+
+/// The document must state `text` (a row of its tables) literally.
+void expectDocSays(const std::string &text) {
+  static const std::string doc = wulk::readFile(kSpecDoc);
+  EXPECT_NE(doc.find(text), std::string::npos) << "docs/SPEC.md does not say: " << text;
+}
+
+TEST(SpecConsistency, GateLimitsInUseEqualTheDocument) {
+  const auto spec = wulk::Spec::load(kSpecJson);
+  const auto km = wulk::check::KitMedianGate::Limits::fromSpec(spec);
+  EXPECT_DOUBLE_EQ(spec.number("limits.kit_median_extracted_pct"), 10.0);
+  EXPECT_DOUBLE_EQ(km.plain_pct, 25.0);
+  EXPECT_DOUBLE_EQ(km.extracted_pct, 20.0);  // the class bound of section 5
+  expectDocSays("extracted 10 % (`limits.kit_median_extracted_pct`)");
+  expectDocSays("plain 25 % (`limits.kit_median_plain_pct`)");
+  expectDocSays("Bound: 20 %, the most the specification allows (`wider_bounds.kit_median_extracted_pct`)");
+  const auto un = wulk::check::UnseenPointsGate::Limits::fromSpec(spec);
+  EXPECT_DOUBLE_EQ(spec.number("limits.unseen_worst_pct"), 5.0);
+  EXPECT_DOUBLE_EQ(un.worst_pct, 6.0);  // the class bound of section 5
+  expectDocSays("Bound: max(6 %, 2 ps) (`wider_bounds.unseen_worst_pct`; the 2 ps term is not");
+  EXPECT_DOUBLE_EQ(un.worst_ps, 2.0);
+  expectDocSays("worst error <= max(5 %, 2 ps)");
+  EXPECT_DOUBLE_EQ(wulk::check::TimedPathGate::Limits::fromSpec(spec).timed_path_pct, 10.0);
+  expectDocSays("| e. timed path | `gate_e_timed_path`, `sta_timed_path_*` | 10 % (`limits.timed_path_pct`) |");
+  EXPECT_DOUBLE_EQ(wulk::check::LeakageGate::boundFromSpec(spec), 0.005);
+  expectDocSays("0.005 nW absolute (`limits.leakage_abs_nW`");
+  const auto sc = wulk::check::SelfCheckGate::Tolerances::fromSpec(spec);
+  EXPECT_DOUBLE_EQ(sc.rel_pct, 1.0);
+  EXPECT_DOUBLE_EQ(sc.floor_time_s, 1e-13);
+  EXPECT_DOUBLE_EQ(sc.floor_capacitance_F, 1e-18);
+  EXPECT_DOUBLE_EQ(sc.floor_power_W, 2e-16);
+  EXPECT_DOUBLE_EQ(sc.floor_current_A, 1e-16);
+  expectDocSays("1 % with floors 0.1 ps, 1e-18 F, 2e-16 W, 1e-16 A (section 6); OpenSTA leakage within 0.1 %");
+  EXPECT_DOUBLE_EQ(spec.number("limits.sta_leakage_rel"), 0.001);
+  EXPECT_DOUBLE_EQ(spec.number("limits.sample_rel"), 0.02);
+  expectDocSays("within 2 % per value (`limits.sample_rel`)");
+}
+
+TEST(SpecConsistency, TimedPathSdcDeratesAndRcEqualTheDocument) {
+  const auto spec = wulk::Spec::load(kSpecJson);
+  const auto tp = wulk::sta::TimedPathSetup::fromSpec(spec, spec);
+  ASSERT_EQ(tp.cells.size(), 6u);
+  for (std::size_t i = 0; i < tp.cells.size(); ++i)
+    EXPECT_EQ(tp.cells[i], i % 2 == 0 ? "sky130_fd_sc_hd__lpflow_clkbufkapwr_1" : "sky130_fd_sc_hd__lpflow_clkinvkapwr_1");
+  expectDocSays("| chain | buf, inv, buf, inv, buf, inv (six stages) |");
+  EXPECT_DOUBLE_EQ(tp.input_transition_ns, 0.1);
+  EXPECT_DOUBLE_EQ(tp.clock_period_ns, 10.0);
+  EXPECT_DOUBLE_EQ(tp.input_delay_ns, 0.0);
+  expectDocSays("`set_input_transition 0.1` ns, input delay 0 against a virtual clock of period 10 ns");
+  EXPECT_DOUBLE_EQ(tp.output_load_pf, 0.01);
+  EXPECT_DOUBLE_EQ(tp.output_delay_ns, 0.0);
+  expectDocSays("`set_load 0.01` pF, output delay 0");
+  EXPECT_DOUBLE_EQ(tp.wire_res_ohm, 1000.0);
+  EXPECT_DOUBLE_EQ(tp.wire_cap_pf, 0.01);
+  EXPECT_EQ(tp.wire_segments, 3);
+  expectDocSays("1000 ohm and 0.01 pF, as a 3-segment RC ladder");
+  EXPECT_DOUBLE_EQ(tp.derate, 1.0);
+  expectDocSays("1.0 early and late (`set_timing_derate`)");
+  EXPECT_EQ(spec.string("corner.name"), "tt_025C_1v80");
+  expectDocSays("timing corner tt_025C_1v80 with the nominal wire RC above (one pair)");
+}
+
+TEST(SpecConsistency, CornerAndModelSetEqualTheDocument) {
+  const auto spec = wulk::Spec::load(kSpecJson);
+  EXPECT_EQ(spec.string("corner.model_section"), "tt");
+  EXPECT_DOUBLE_EQ(spec.number("corner.temperature_C"), 25.0);
+  EXPECT_DOUBLE_EQ(spec.number("corner.voltage_V"), 1.8);
+  expectDocSays("`tt_025C_1v80`: model section `tt`, 25 degC, 1.8 V");
+  EXPECT_EQ(spec.string("model_set"), "ngspice");
+  expectDocSays("**The library uses the ngspice set** (`model_set`)");
+  EXPECT_DOUBLE_EQ(spec.number("ngspice.gmin_S"), 1e-15);
+  expectDocSays("gmin 1e-15 S");
+}
+
+}  // namespace
