@@ -52,8 +52,8 @@ int cmdCheck(const std::vector<std::string> &args) {
   if (meas_path.empty()) meas_path = run_dir + "/measurements.json";
   const wulk::flow::Measurements m = wulk::flow::Measurements::load(meas_path);
   const wulk::liberty::Library written = wulk::liberty::readLibertyFile(lib_path);
-  std::vector<std::string> kinds{"plain"};
-  if (!m.layout.empty()) kinds.push_back("extracted");
+  const std::vector<std::string> kinds = m.netlist_kinds;
+  if (kinds.empty()) throw wulk::Error("in " + meas_path + ": no netlist kinds");
 
   if (gate == "sample") {
     if (sample_path.empty()) throw wulk::Error("sample: --sample FILE is required");

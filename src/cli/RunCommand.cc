@@ -108,7 +108,7 @@ int cmdRun(const std::vector<std::string> &args) {
   } else {
     // Build and judge again from an earlier run's measurements, without ngspice.
     m = wulk::flow::Measurements::load(measurements_in);
-    if (m.layout.empty()) o.netlist_kinds = {"plain"};
+    o.netlist_kinds = m.netlist_kinds;
     std::printf("measurements read from %s\n", measurements_in.c_str());
   }
 

@@ -82,6 +82,7 @@ Measurements measure(const Spec &spec, const Kit &kit, const CharRunOptions &o) 
   Measurements m;
   m.corner = spec.string("corner.name");
   m.model_set = spec.string("model_set");
+  m.netlist_kinds = o.netlist_kinds;
   bool chosen_listed = false;
   for (const auto &ms : o.model_sets) chosen_listed |= (ms == m.model_set);
   if (!chosen_listed) throw Error("the spec's model_set '" + m.model_set + "' is not among the model sets measured");
@@ -96,11 +97,11 @@ Measurements measure(const Spec &spec, const Kit &kit, const CharRunOptions &o) 
     if (!std::filesystem::exists(path)) throw Error("plain netlist for " + cell + " not found: " + path);
 
   std::mutex mu;
-  const bool want_extracted =
-      std::find(o.netlist_kinds.begin(), o.netlist_kinds.end(), "extracted") != o.netlist_kinds.end();
+  if (o.netlist_kinds.empty()) throw Error("no netlist kind to characterise");
 
-  // Stage 1: layout (extraction with parasitics, device-only extraction, LVS) per cell.
-  if (want_extracted) {
+  // Stage 1: layout (extraction with parasitics, device-only extraction, LVS) per cell. It runs for
+  // plain-only runs too: the area comes from the layout.
+  {
     std::vector<Job> jobs;
     for (const auto &cell : o.cells)
       jobs.push_back({"layout " + cell, [&, cell]() {
@@ -181,7 +182,7 @@ Measurements measure(const Spec &spec, const Kit &kit, const CharRunOptions &o) 
 
   // Stage 3: direct runs off the grid (gate d) and independent runs (gate g), with the model set and
   // netlist kind that the library uses.
-  const std::string lib_kind = want_extracted ? "extracted" : "plain";
+  const std::string lib_kind = o.netlist_kinds.back();
   jobs.clear();
   // Direct and independent runs read the kit's own netlist (or the extracted layout), never a
   // netlist given with --plain-netlist: they are the reference that a characterised copy is judged by.

@@ -86,7 +86,8 @@ std::vector<check::UnseenPointsGate::Point> unseenGatePoints(const liberty::Libr
     if (!tab) throw Error("written library lacks " + d.table + " of " + d.cell);
     check::UnseenPointsGate::Point p;
     p.id = {d.cell, d.related_pin, d.pin, *k,
-            m.layout.empty() ? check::NetlistKind::plain : check::NetlistKind::extracted};
+            m.netlist_kinds.empty() || m.netlist_kinds.back() == "plain" ? check::NetlistKind::plain
+                                                                        : check::NetlistKind::extracted};
     p.x1 = d.transition_s / tu;
     p.x2 = d.load_F / cu;
     p.ours = tab->interpolate(p.x1, p.x2);

@@ -15,6 +15,7 @@ NLOHMANN_DEFINE_TYPE_NON_INTRUSIVE(IndependentValue, cell, entry, kind, value, t
 
 void to_json(nlohmann::json &j, const Measurements &m) {
   j = nlohmann::json{{"corner", m.corner},         {"model_set", m.model_set},
+                     {"netlist_kinds", m.netlist_kinds},
                      {"char_results", m.char_results}, {"layout", m.layout},
                      {"unseen", m.unseen},         {"independent", m.independent},
                      {"ngspice_runs", m.ngspice_runs}, {"ngspice_cpu_s", m.ngspice_cpu_s},
@@ -24,6 +25,7 @@ void to_json(nlohmann::json &j, const Measurements &m) {
 void from_json(const nlohmann::json &j, Measurements &m) {
   j.at("corner").get_to(m.corner);
   j.at("model_set").get_to(m.model_set);
+  j.at("netlist_kinds").get_to(m.netlist_kinds);
   j.at("char_results").get_to(m.char_results);
   j.at("layout").get_to(m.layout);
   j.at("unseen").get_to(m.unseen);

@@ -73,6 +73,7 @@ struct IndependentValue {
 struct Measurements {
   std::string corner;
   std::string model_set;                      ///< the one the library uses
+  std::vector<std::string> netlist_kinds;     ///< characterised, in order; the last one is the library's
   /// model set -> netlist kind ("plain", "extracted") -> cell -> measurement
   std::map<std::string, std::map<std::string, std::map<std::string, CellMeasurement>>> char_results;
   std::map<std::string, LayoutFacts> layout;

@@ -2,9 +2,6 @@
 # Each gate: a case on the run's files (must pass) and a case with its input removed or garbled
 # (must fail with the stated status and message). Gate math edge cases are unit tests in
 # tests/unit/check/.
-set(WULK_CI_RUN ${CMAKE_BINARY_DIR}/ci-run)
-set(WULK_LIB_NAME wulk_sky130_fd_sc_hd__tt_025C_1v80)
-set(WULK_CI_LIB ${WULK_CI_RUN}/${WULK_LIB_NAME}.lib)
 set(WULK_EXPECT ${CMAKE_CURRENT_SOURCE_DIR}/gates/expect.sh)
 
 add_test(NAME main_run COMMAND $<TARGET_FILE:wulk> run --run ${WULK_CI_RUN})
@@ -47,3 +44,20 @@ add_test(NAME gate_e_timed_path
                  --run ${WULK_CI_RUN}/gate_e)
 set_tests_properties(gate_a_sta_reads_library gate_b_yosys_maps_with_library gate_e_timed_path
                      PROPERTIES FIXTURES_REQUIRED ci_run LABELS gate)
+# The SDC, derates and RC that gate e used, against the specification (must pass), and against a
+# keys file with another wire RC (must fail).
+set_tests_properties(gate_e_timed_path PROPERTIES FIXTURES_SETUP gate_e_run)
+add_test(NAME gate_e_spec_check COMMAND $<TARGET_FILE:wulk> sta-spec-check --run ${WULK_CI_RUN}/gate_e)
+add_test(NAME gate_e_spec_check_other_rc
+         COMMAND ${WULK_EXPECT} 1 "Timed path spec check: FAIL" --
+                 $<TARGET_FILE:wulk> sta-spec-check --run ${WULK_CI_RUN}/gate_e
+                 --timed-path-keys ${CMAKE_CURRENT_SOURCE_DIR}/cases/sta/timed_path_spec_other_rc.json)
+set_tests_properties(gate_e_spec_check gate_e_spec_check_other_rc PROPERTIES FIXTURES_REQUIRED "ci_run;gate_e_run" LABELS gate)
+
+# Bad input to the main job: a clear error naming what and where, exit 1, no Liberty written.
+foreach(c nokit wrong_root missing_kit_liberty malformed_kit_liberty failed_ngspice)
+  add_test(NAME main_bad_input_${c}
+           COMMAND ${CMAKE_CURRENT_SOURCE_DIR}/cases/main/bad_input.sh $<TARGET_FILE:wulk>
+                   ${CMAKE_BINARY_DIR}/bad_input/${c} ${c})
+  set_tests_properties(main_bad_input_${c} PROPERTIES LABELS main)
+endforeach()

@@ -47,15 +47,8 @@ sta_case(yosys_map_fail_missing_design fail "Yosys check: FAIL file missing"
 
 # Gate e on the test Liberty (made-up values: the figures say nothing of a real library), then
 # check 6 on the files that run used.
-sta_case(timed_path_test_liberty pass "Timed path: PASS"
-         timed-path --liberty ${STA_LIB} --timed-path-keys ${STA_KEYS} --run ${STA_RUNS}/timed_path)
-set_tests_properties(timed_path_test_liberty PROPERTIES FIXTURES_SETUP sta_timed_path_run)
-sta_case(timed_path_spec_check pass "Timed path spec check: PASS"
-         sta-spec-check --run ${STA_RUNS}/timed_path --timed-path-keys ${STA_KEYS})
-sta_case(timed_path_spec_check_fail_other_rc fail "Timed path spec check: FAIL"
-         sta-spec-check --run ${STA_RUNS}/timed_path --timed-path-keys ${STA_CASES}/timed_path_spec_other_rc.json)
-set_tests_properties(timed_path_spec_check timed_path_spec_check_fail_other_rc
-                     PROPERTIES FIXTURES_REQUIRED sta_timed_path_run)
+# The timed path with the library the main job wrote, and the spec check on the files it used, are
+# gate_e_* in main.cmake; here the must-fail cases on Liberties made for the test.
 sta_case(timed_path_fail_missing_liberty fail "Timed path: FAIL cannot read Liberty file .*absent.lib"
          timed-path --liberty ${STA_CASES}/absent.lib --timed-path-keys ${STA_KEYS} --run ${STA_RUNS}/timed_path_missing)
 sta_case(timed_path_fail_slow_liberty fail "GATE timed_path: FAIL"
