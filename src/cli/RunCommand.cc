@@ -110,6 +110,9 @@ int cmdRun(const std::vector<std::string> &args) {
     m = wulk::flow::Measurements::load(measurements_in);
     o.netlist_kinds = m.netlist_kinds;
     std::printf("measurements read from %s\n", measurements_in.c_str());
+    // The run folder holds what its library was built from, so that its gates read the same.
+    if (std::filesystem::absolute(run_dir + "/measurements.json") != measurements_in)
+      m.save(run_dir + "/measurements.json");
   }
 
   const wulk::liberty::Library kit_lib = wulk::liberty::readLibertyFile(kit.file(spec.string("kit.liberty")));

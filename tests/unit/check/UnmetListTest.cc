@@ -117,8 +117,8 @@ TEST(UnmetList, StaticListHoldsTheRowsOfTheSpecification) {
   EXPECT_TRUE(has(UnmetKind::fault, "VDD fit inverted"));
   for (const char *c : {"edit", "merge", "subset", "scale"})
     EXPECT_TRUE(has(UnmetKind::format, std::string("wulk ") + c + " command")) << c;
-  EXPECT_TRUE(has(UnmetKind::cell, "sky130_fd_sc_hdll twin of sky130_fd_sc_hd__lpflow_clkbufkapwr_1"));
-  EXPECT_TRUE(has(UnmetKind::cell, "sky130_fd_sc_hdll twin of sky130_fd_sc_hd__lpflow_clkinvkapwr_1"));
+  EXPECT_TRUE(has(UnmetKind::cell, "sky130_fd_sc_hdll__clkbuf_1 (hdll twin of sky130_fd_sc_hd__lpflow_clkbufkapwr_1)"));
+  EXPECT_TRUE(has(UnmetKind::cell, "sky130_fd_sc_hdll__clkinv_1 (hdll twin of sky130_fd_sc_hd__lpflow_clkinvkapwr_1)"));
 }
 
 TEST(UnmetCommand, MissingRunListIsAnError) {
