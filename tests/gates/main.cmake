@@ -61,3 +61,8 @@ foreach(c nokit wrong_root missing_kit_liberty malformed_kit_liberty failed_ngsp
                    ${CMAKE_BINARY_DIR}/bad_input/${c} ${c})
   set_tests_properties(main_bad_input_${c} PROPERTIES LABELS main)
 endforeach()
+add_test(NAME gate_sample_library_garbled
+         COMMAND ${WULK_EXPECT} 1 "garbled_library.lib, line [0-9]+" --
+                 $<TARGET_FILE:wulk> check sample --run ${WULK_CI_RUN}
+                 --sample ${CMAKE_CURRENT_SOURCE_DIR}/cases/main/garbled_library.lib)
+set_tests_properties(gate_sample_library_garbled PROPERTIES FIXTURES_REQUIRED ci_run LABELS gate)
