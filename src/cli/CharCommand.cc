@@ -4,7 +4,6 @@
 #include <cmath>
 #include <cstdio>
 #include <iostream>
-#include <map>
 #include <nlohmann/json.hpp>
 #include <sstream>
 
@@ -20,6 +19,7 @@
 #include "spice/RunStats.h"
 #include "util/Error.h"
 #include "util/Kit.h"
+#include "util/OptionList.h"
 #include "util/Process.h"
 
 namespace {
@@ -30,32 +30,6 @@ const char *kUsage =
     "usage: wulk char --cell C[,C2...] --run DIR [--models combined|ngspice] [--netlist FILE] "
     "[--do leakage,nldm,indep,unseen] [--gmin S] [--abstol A] [--max-step S] [--settle S] [--spec FILE] [--pdk-root R] "
     "[--pdk P]";
-
-std::map<std::string, std::string> options(const std::vector<std::string> &args) {
-  static const char *known[] = {"--cell",   "--run",      "--models", "--netlist", "--do",     "--gmin",
-                                "--abstol", "--max-step", "--settle", "--spec",    "--pdk-root", "--pdk"};
-  std::map<std::string, std::string> out;
-  for (std::size_t i = 0; i < args.size(); ++i) {
-    bool ok = false;
-    for (const char *k : known) ok = ok || args[i] == k;
-    if (!ok) throw wulk::Error("unknown argument '" + args[i] + "'; " + kUsage);
-    if (i + 1 >= args.size()) throw wulk::Error(args[i] + " needs a value; " + kUsage);
-    out[args[i]] = args[i + 1];
-    ++i;
-  }
-  for (const char *k : {"--cell", "--run"})
-    if (!out.count(k)) throw wulk::Error(std::string("missing ") + k + "; " + kUsage);
-  return out;
-}
-
-std::vector<std::string> split(const std::string &s) {
-  std::vector<std::string> out;
-  std::stringstream ss(s);
-  std::string p;
-  while (std::getline(ss, p, ','))
-    if (!p.empty()) out.push_back(p);
-  return out;
-}
 
 double number(const std::string &opt, const std::string &text) {
   char *end = nullptr;
@@ -99,12 +73,16 @@ ErrStats compare(const std::vector<double> &measured_s, const wulk::liberty::Tab
 }  // namespace
 
 int cmdChar(const std::vector<std::string> &args) {
-  auto o = options(args);
-  auto spec = wulk::Spec::load(o.count("--spec") ? o["--spec"] : wulk::Spec::defaultPath());
-  auto kit = wulk::Kit::locate(spec, o["--pdk-root"], o["--pdk"]);
-  std::string models = o.count("--models") ? o["--models"] : spec.string("model_set");
-  auto cells = split(o["--cell"]);
-  auto items = split(o.count("--do") ? o["--do"] : "leakage,nldm");
+  wulk::OptionList o("char", args,
+                     {"cell", "run", "models", "netlist", "do", "gmin", "abstol", "max-step", "settle", "spec",
+                      "pdk-root", "pdk"},
+                     kUsage);
+  auto cells = wulk::splitCommaList(o.required("cell"));
+  std::string run = o.required("run");
+  auto spec = wulk::Spec::load(o.get("spec", wulk::Spec::defaultPath()));
+  auto kit = wulk::Kit::locate(spec, o.get("pdk-root"), o.get("pdk"));
+  std::string models = o.has("models") ? o.get("models") : spec.string("model_set");
+  auto items = wulk::splitCommaList(o.get("do", "leakage,nldm"));
   auto doing = [&](const std::string &w) { return std::find(items.begin(), items.end(), w) != items.end(); };
   for (const auto &w : items)
     if (w != "leakage" && w != "nldm" && w != "indep" && w != "unseen")
@@ -114,17 +92,17 @@ int cmdChar(const std::vector<std::string> &args) {
     throw wulk::Error("--do indep compares with leakage and nldm results: give --do leakage,nldm,indep");
   auto lib = wulk::liberty::readLibertyFile(kit.file(spec.string("kit.liberty")));
   auto header = ch::readKitHeader(lib, cells);
-  std::string netlist_path = o.count("--netlist") ? o["--netlist"] : kit.file(spec.string("kit.spice"));
+  std::string netlist_path = o.has("netlist") ? o.get("netlist") : kit.file(spec.string("kit.spice"));
   auto stats0 = wulk::spice::RunStats::current();
 
   for (const auto &cname : cells) {
     const auto &kc = header.cell(cname);
-    std::string run_dir = o["--run"] + "/" + cname + "_" + models;
+    std::string run_dir = run + "/" + cname + "_" + models;
     auto setup = ch::setupForCell(header, kc, kit, spec, models, run_dir);
-    if (o.count("--gmin")) setup.gmin_S = number("--gmin", o["--gmin"]);
-    if (o.count("--abstol")) setup.abstol_A = number("--abstol", o["--abstol"]);
-    if (o.count("--max-step")) setup.max_step_s = number("--max-step", o["--max-step"]);
-    if (o.count("--settle")) setup.settle_s = number("--settle", o["--settle"]);
+    if (o.has("gmin")) setup.gmin_S = number("--gmin", o.get("gmin"));
+    if (o.has("abstol")) setup.abstol_A = number("--abstol", o.get("abstol"));
+    if (o.has("max-step")) setup.max_step_s = number("--max-step", o.get("max-step"));
+    if (o.has("settle")) setup.settle_s = number("--settle", o.get("settle"));
     auto cell = ch::netlistForCell(kc, netlist_path);
     const wulk::liberty::Cell *kit_cell = lib.findCell(cname);
     nlohmann::json j;
@@ -310,7 +288,7 @@ int cmdChar(const std::vector<std::string> &args) {
                   << fmt("%+.3g", (il.total_W - st.total_W) * 1e9) << " nW)\n";
       }
     }
-    std::string out = o["--run"] + "/char_" + cname + "_" + models + ".json";
+    std::string out = run + "/char_" + cname + "_" + models + ".json";
     wulk::writeFile(out, j.dump(1));
     std::cout << "  results: " << out << "\n";
   }

@@ -2,33 +2,16 @@
 
 #include <cstdio>
 #include <iostream>
-#include <map>
 
 #include "check/Spec.h"
 #include "layout/CellExtractor.h"
-#include "util/Error.h"
 #include "util/Kit.h"
+#include "util/OptionList.h"
 
 namespace {
 
 const char *kUsage =
     "usage: wulk extract --cell C --run DIR [--pdk-root R] [--pdk P] [--mag FILE] [--spec FILE]";
-
-std::map<std::string, std::string> options(const std::vector<std::string> &args) {
-  static const char *known[] = {"--cell", "--run", "--pdk-root", "--pdk", "--mag", "--spec"};
-  std::map<std::string, std::string> out;
-  for (std::size_t i = 0; i < args.size(); ++i) {
-    bool ok = false;
-    for (const char *k : known) ok = ok || args[i] == k;
-    if (!ok) throw wulk::Error("unknown argument '" + args[i] + "'; " + kUsage);
-    if (i + 1 >= args.size()) throw wulk::Error(args[i] + " needs a value; " + kUsage);
-    out[args[i]] = args[i + 1];
-    ++i;
-  }
-  for (const char *k : {"--cell", "--run"})
-    if (!out.count(k)) throw wulk::Error(std::string("missing ") + k + "; " + kUsage);
-  return out;
-}
 
 std::string femto(double farad) {
   char buf[32];
@@ -39,12 +22,13 @@ std::string femto(double farad) {
 }  // namespace
 
 int cmdExtract(const std::vector<std::string> &args) {
-  auto o = options(args);
-  auto spec = wulk::Spec::load(o.count("--spec") ? o["--spec"] : wulk::Spec::defaultPath());
-  auto kit = wulk::Kit::locate(spec, o["--pdk-root"], o["--pdk"]);
+  wulk::OptionList o("extract", args, {"cell", "run", "pdk-root", "pdk", "mag", "spec"}, kUsage);
+  std::string cell = o.required("cell"), run = o.required("run");
+  auto spec = wulk::Spec::load(o.get("spec", wulk::Spec::defaultPath()));
+  auto kit = wulk::Kit::locate(spec, o.get("pdk-root"), o.get("pdk"));
   wulk::layout::ExtractOptions eo;
-  eo.mag_path = o["--mag"];
-  auto r = wulk::layout::extractCell(kit, spec, o["--cell"], o["--run"], eo);
+  eo.mag_path = o.get("mag");
+  auto r = wulk::layout::extractCell(kit, spec, cell, run, eo);
 
   std::cout << "extract " << r.cell << ": layout " << r.mag_path << "\n";
   std::cout << "  abutment box (FIXED_BBOX): " << r.width_um << " um x " << r.height_um << " um, area "

@@ -20,18 +20,10 @@
 #include "liberty/LibertyIO.h"
 #include "spice/NgspiceRunner.h"
 #include "util/Error.h"
+#include "util/OptionList.h"
 #include "util/Kit.h"
 
 namespace {
-
-std::vector<std::string> splitList(const std::string &s) {
-  std::vector<std::string> out;
-  std::stringstream ss(s);
-  std::string item;
-  while (std::getline(ss, item, ','))
-    if (!item.empty()) out.push_back(item);
-  return out;
-}
 
 const char *kUsage =
     "usage: wulk run [--run DIR] [--spec FILE] [--pdk-root DIR] [--pdk NAME] [--jobs N]\n"
@@ -64,8 +56,8 @@ int cmdRun(const std::vector<std::string> &args) {
     else if (a == "--pdk-root") pdk_root = value();
     else if (a == "--pdk") pdk = value();
     else if (a == "--jobs") jobs = std::stoi(value());
-    else if (a == "--cells") cells = splitList(value());
-    else if (a == "--model-sets") model_sets = splitList(value());
+    else if (a == "--cells") cells = wulk::splitCommaList(value());
+    else if (a == "--model-sets") model_sets = wulk::splitCommaList(value());
     else if (a == "--measurements") measurements_in = std::filesystem::absolute(value()).string();
     else if (a == "--no-report") no_report = true;
     else if (a == "--plain-netlist") {

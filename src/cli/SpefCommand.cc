@@ -5,11 +5,11 @@
 #include "check/Spec.h"
 #include "liberty/LibertyIO.h"
 #include "sta/ChainDesign.h"
-#include "sta/OptionList.h"
+#include "util/OptionList.h"
 #include "util/Process.h"
 
 int cmdSpef(const std::vector<std::string> &args) {
-  wulk::sta::OptionList o("spef", args, {"liberty", "out", "verilog", "spec", "timed-path-keys"});
+  wulk::OptionList o("spef", args, {"liberty", "out", "verilog", "spec", "timed-path-keys"});
   wulk::Spec spec = wulk::Spec::load(o.get("spec", wulk::Spec::defaultPath()));
   wulk::Spec keys = o.has("timed-path-keys") ? wulk::Spec::load(o.get("timed-path-keys")) : spec;
   auto setup = wulk::sta::TimedPathSetup::fromSpec(keys, spec);

@@ -3,11 +3,11 @@
 #include <filesystem>
 #include <iostream>
 
-#include "sta/OptionList.h"
+#include "util/OptionList.h"
 #include "sta/StaReadCheck.h"
 
 int cmdStaCheck(const std::vector<std::string> &args) {
-  wulk::sta::OptionList o("sta-check", args, {"liberty", "verilog", "top", "spef", "sdf", "run"});
+  wulk::OptionList o("sta-check", args, {"liberty", "verilog", "top", "spef", "sdf", "run"});
   wulk::sta::StaReadInputs in;
   in.liberty = o.all("liberty");
   if (in.liberty.empty()) o.required("liberty");

@@ -4,7 +4,7 @@
 #include <cstdio>
 #include <iostream>
 
-#include "sta/OptionList.h"
+#include "util/OptionList.h"
 #include "sta/StaLeakage.h"
 #include "util/Error.h"
 
@@ -29,7 +29,7 @@ std::string sci(double v) {
 }  // namespace
 
 int cmdStaLeakage(const std::vector<std::string> &args) {
-  wulk::sta::OptionList o("sta-leakage", args, {"liberty", "cell", "state", "run", "expect", "tol-pct"});
+  wulk::OptionList o("sta-leakage", args, {"liberty", "cell", "state", "run", "expect", "tol-pct"});
   wulk::sta::StaLeakageQuery q;
   q.liberty = o.required("liberty");
   q.cell = o.required("cell");

@@ -3,12 +3,12 @@
 #include <iostream>
 
 #include "check/Spec.h"
-#include "sta/OptionList.h"
+#include "util/OptionList.h"
 #include "sta/TimedPathSetup.h"
 #include "sta/TimedPathSpecCheck.h"
 
 int cmdStaSpecCheck(const std::vector<std::string> &args) {
-  wulk::sta::OptionList o("sta-spec-check", args, {"run", "spec", "timed-path-keys"});
+  wulk::OptionList o("sta-spec-check", args, {"run", "spec", "timed-path-keys"});
   std::string run = o.required("run");
   wulk::Spec spec = wulk::Spec::load(o.get("spec", wulk::Spec::defaultPath()));
   wulk::Spec keys = o.has("timed-path-keys") ? wulk::Spec::load(o.get("timed-path-keys")) : spec;

@@ -4,7 +4,7 @@
 #include <iostream>
 
 #include "check/Spec.h"
-#include "sta/OptionList.h"
+#include "util/OptionList.h"
 #include "sta/TimedPath.h"
 #include "util/Error.h"
 
@@ -19,7 +19,7 @@ std::string fmt(double v, const char *f = "%.4f") {
 }  // namespace
 
 int cmdTimedPath(const std::vector<std::string> &args) {
-  wulk::sta::OptionList o("timed-path", args,
+  wulk::OptionList o("timed-path", args,
                           {"liberty", "netlist-kind", "extracted", "run", "spec", "timed-path-keys"});
   wulk::sta::TimedPathOptions opt;
   opt.liberty = o.required("liberty");

@@ -2,11 +2,11 @@
 
 #include <iostream>
 
-#include "sta/OptionList.h"
+#include "util/OptionList.h"
 #include "sta/YosysMapCheck.h"
 
 int cmdYosysCheck(const std::vector<std::string> &args) {
-  wulk::sta::OptionList o("yosys-check", args, {"liberty", "design", "top", "mapper", "run"});
+  wulk::OptionList o("yosys-check", args, {"liberty", "design", "top", "mapper", "run"});
   wulk::sta::YosysMapInputs in;
   in.liberty = o.required("liberty");
   in.design = o.get("design", std::string(WULK_SOURCE_DIR) + "/tests/cases/yosys/clock_fanout.v");

@@ -5,6 +5,7 @@
 #include <functional>
 #include <map>
 
+#include "liberty/LibraryNumber.h"
 #include "liberty/Reader.h"
 #include "liberty/Writer.h"
 
@@ -266,25 +267,7 @@ std::vector<Compare::Difference> Compare::libraries(const Library &a, const Libr
   d.optUnit(L + "leakage_power_unit", a.leakage_power_unit, b.leakage_power_unit);
   d.optUnit(L + "pulling_resistance_unit", a.pulling_resistance_unit, b.pulling_resistance_unit);
   d.optUnit(L + "capacitive_load_unit", a.capacitive_load_unit, b.capacitive_load_unit);
-  struct Num {
-    const char *name;
-    std::optional<double> Library::*field;
-  };
-  static const Num kNums[] = {
-      {"input_threshold_pct_rise", &Library::input_threshold_pct_rise},
-      {"input_threshold_pct_fall", &Library::input_threshold_pct_fall},
-      {"output_threshold_pct_rise", &Library::output_threshold_pct_rise},
-      {"output_threshold_pct_fall", &Library::output_threshold_pct_fall},
-      {"slew_lower_threshold_pct_rise", &Library::slew_lower_threshold_pct_rise},
-      {"slew_lower_threshold_pct_fall", &Library::slew_lower_threshold_pct_fall},
-      {"slew_upper_threshold_pct_rise", &Library::slew_upper_threshold_pct_rise},
-      {"slew_upper_threshold_pct_fall", &Library::slew_upper_threshold_pct_fall},
-      {"slew_derate_from_library", &Library::slew_derate_from_library},
-      {"nom_process", &Library::nom_process},
-      {"nom_temperature", &Library::nom_temperature},
-      {"nom_voltage", &Library::nom_voltage},
-  };
-  for (const auto &k : kNums) d.optNumber(L + k.name, a.*k.field, b.*k.field, tol.other);
+  for (const auto &k : kLibraryNumbers) d.optNumber(L + k.name, a.*k.field, b.*k.field, tol.other);
   d.optText(L + "default_operating_conditions", a.default_operating_conditions, b.default_operating_conditions);
   d.byKey<OperatingConditions>(
       L, a.operating_conditions, b.operating_conditions,

@@ -4,7 +4,9 @@
 #include <cerrno>
 #include <cstdlib>
 #include <cstring>
+#include <utility>
 
+#include "liberty/LibraryNumber.h"
 #include "util/Error.h"
 
 namespace wulk::liberty {
@@ -176,32 +178,60 @@ Library Reader::read(ast::File &&file) {
   return L;
 }
 
+template <class T, class Use, class Done>
+void Reader::readGroup(ast::Node &n, const std::string &label, T &item, Use &&use, Done &&done) {
+  item.loc = n.loc;
+  path_.push_back(label);
+  std::string last, key;
+  for (auto &c : n.children) {
+    key.clear();
+    if (use(c, key)) {
+      last = key.empty() ? c.name : key;
+      noteComments(item.extras, c, last);
+    } else {
+      keep(item.extras, c, last);
+    }
+  }
+  done();
+  noteClosing(item.extras, n);
+  path_.pop_back();
+}
+
+template <class T, class Use>
+void Reader::readGroup(ast::Node &n, const std::string &label, T &item, Use &&use) {
+  readGroup(n, label, item, std::forward<Use>(use), [] {});
+}
+
+bool Reader::take(const ast::Node &c, const char *name, std::optional<double> &field) {
+  if (!isSimple(c, name) || field) return false;
+  field = number(c);
+  return true;
+}
+
+bool Reader::take(const ast::Node &c, const char *name, std::optional<std::string> &field) {
+  if (!isSimple(c, name) || field) return false;
+  field = text(c);
+  return true;
+}
+
+bool Reader::take(const ast::Node &c, const char *name, std::string &field) {
+  if (!isSimple(c, name) || !field.empty()) return false;
+  field = text(c);
+  return true;
+}
+
+bool Reader::takeList(const ast::Node &c, const char *name, std::vector<double> &field) {
+  if (!isComplex(c, name) || !field.empty()) return false;
+  field = list(c);
+  return true;
+}
+
 Library Reader::library(ast::Node &n) {
   Library L;
   lib_ = &L;
-  L.loc = n.loc;
   path_.push_back("library");
   L.name = groupName(n);
-  path_.back() = "library(" + L.name + ")";
-  std::string last;
-  struct Num {
-    const char *name;
-    std::optional<double> Library::*field;
-  };
-  static const Num kNums[] = {
-      {"input_threshold_pct_rise", &Library::input_threshold_pct_rise},
-      {"input_threshold_pct_fall", &Library::input_threshold_pct_fall},
-      {"output_threshold_pct_rise", &Library::output_threshold_pct_rise},
-      {"output_threshold_pct_fall", &Library::output_threshold_pct_fall},
-      {"slew_lower_threshold_pct_rise", &Library::slew_lower_threshold_pct_rise},
-      {"slew_lower_threshold_pct_fall", &Library::slew_lower_threshold_pct_fall},
-      {"slew_upper_threshold_pct_rise", &Library::slew_upper_threshold_pct_rise},
-      {"slew_upper_threshold_pct_fall", &Library::slew_upper_threshold_pct_fall},
-      {"slew_derate_from_library", &Library::slew_derate_from_library},
-      {"nom_process", &Library::nom_process},
-      {"nom_temperature", &Library::nom_temperature},
-      {"nom_voltage", &Library::nom_voltage},
-  };
+  path_.pop_back();
   struct Uni {
     const char *name;
     std::optional<Unit> Library::*field;
@@ -214,142 +244,86 @@ Library Reader::library(ast::Node &n) {
       {"leakage_power_unit", &Library::leakage_power_unit, "w"},
       {"pulling_resistance_unit", &Library::pulling_resistance_unit, "ohm"},
   };
-  for (auto &c : n.children) {
-    bool used = false;
-    if (c.kind == ast::Node::Kind::simple_attribute) {
-      for (const auto &k : kNums)
-        if (c.name == k.name && !(L.*k.field)) {
-          L.*k.field = number(c);
-          used = true;
-        }
-      for (const auto &k : kUnits)
-        if (c.name == k.name && !(L.*k.field)) {
-          L.*k.field = unit(c, k.base);
-          used = true;
-        }
-      if (c.name == "delay_model" && !L.delay_model) {
-        L.delay_model = text(c);
-        used = true;
-      } else if (c.name == "default_operating_conditions" && !L.default_operating_conditions) {
-        L.default_operating_conditions = text(c);
-        used = true;
+  readGroup(n, "library(" + L.name + ")", L, [&](ast::Node &c, std::string &key) {
+    for (const auto &k : kLibraryNumbers)
+      if (take(c, k.name, L.*k.field)) return true;
+    for (const auto &k : kUnits)
+      if (isSimple(c, k.name) && !(L.*k.field)) {
+        L.*k.field = unit(c, k.base);
+        return true;
       }
-      if (used) last = c.name;
-    } else if (isComplex(c, "capacitive_load_unit") && !L.capacitive_load_unit) {
+    if (take(c, "delay_model", L.delay_model) ||
+        take(c, "default_operating_conditions", L.default_operating_conditions))
+      return true;
+    if (isComplex(c, "capacitive_load_unit") && !L.capacitive_load_unit) {
       L.capacitive_load_unit = unit(c, "f");
-      used = true;
-      last = c.name;
     } else if (isComplex(c, "voltage_map")) {
       if (c.values.size() != 2)
         fail(c.loc, "voltage_map has " + std::to_string(c.values.size()) + " arguments, expected 2 (name, voltage)");
       L.voltage_map.emplace_back(c.values[0].text, number(c.values[1], "voltage_map(" + c.values[0].text + ")"));
-      used = true;
-      last = "voltage_map(" + c.values[0].text + ")";
+      key = "voltage_map(" + c.values[0].text + ")";
     } else if (isGroup(c, "operating_conditions")) {
       L.operating_conditions.push_back(operatingConditions(c));
-      used = true;
-      last = "operating_conditions(" + L.operating_conditions.back().name + ")";
+      key = "operating_conditions(" + L.operating_conditions.back().name + ")";
     } else if (isGroup(c, "lu_table_template")) {
       L.lu_table_templates.push_back(luTableTemplate(c));
-      used = true;
-      last = "lu_table_template(" + L.lu_table_templates.back().name + ")";
+      key = "lu_table_template(" + L.lu_table_templates.back().name + ")";
     } else if (isGroup(c, "normalized_driver_waveform")) {
       L.normalized_driver_waveforms.push_back(driverWaveform(c));
-      used = true;
-      last = "normalized_driver_waveform#" + std::to_string(L.normalized_driver_waveforms.size() - 1);
+      key = "normalized_driver_waveform#" + std::to_string(L.normalized_driver_waveforms.size() - 1);
     } else if (isGroup(c, "cell")) {
       L.cells.push_back(cell(c));
-      used = true;
-      last = "cell(" + L.cells.back().name + ")";
+      key = "cell(" + L.cells.back().name + ")";
+    } else {
+      return false;
     }
-    if (!used) keep(L.extras, c, last);
-    else noteComments(L.extras, c, last);
-  }
-  noteClosing(L.extras, n);
-  path_.pop_back();
+    return true;
+  });
   lib_ = nullptr;
   return L;
 }
 
 OperatingConditions Reader::operatingConditions(ast::Node &n) {
   OperatingConditions o;
-  o.loc = n.loc;
   o.name = groupName(n);
-  path_.push_back("operating_conditions(" + o.name + ")");
-  std::string last;
-  for (auto &c : n.children) {
-    bool used = true;
-    if (isSimple(c, "process") && !o.process) o.process = number(c);
-    else if (isSimple(c, "temperature") && !o.temperature) o.temperature = number(c);
-    else if (isSimple(c, "voltage") && !o.voltage) o.voltage = number(c);
-    else if (isSimple(c, "tree_type") && !o.tree_type) o.tree_type = text(c);
-    else used = false;
-    if (used) {
-      last = c.name;
-      noteComments(o.extras, c, last);
-    } else {
-      keep(o.extras, c, last);
-    }
-  }
-  noteClosing(o.extras, n);
-  path_.pop_back();
+  readGroup(n, "operating_conditions(" + o.name + ")", o, [&](ast::Node &c, std::string &) {
+    return take(c, "process", o.process) || take(c, "temperature", o.temperature) ||
+           take(c, "voltage", o.voltage) || take(c, "tree_type", o.tree_type);
+  });
   return o;
 }
 
 LuTableTemplate Reader::luTableTemplate(ast::Node &n) {
   LuTableTemplate t;
-  t.loc = n.loc;
   t.name = groupName(n);
-  path_.push_back("lu_table_template(" + t.name + ")");
-  std::string last;
-  for (auto &c : n.children) {
-    bool used = true;
-    if (isSimple(c, "variable_1") && t.variable_1.empty()) t.variable_1 = text(c);
-    else if (isSimple(c, "variable_2") && t.variable_2.empty()) t.variable_2 = text(c);
-    else if (isSimple(c, "variable_3") && t.variable_3.empty()) t.variable_3 = text(c);
-    else if (isComplex(c, "index_1") && t.index_1.empty()) t.index_1 = list(c);
-    else if (isComplex(c, "index_2") && t.index_2.empty()) t.index_2 = list(c);
-    else if (isComplex(c, "index_3") && t.index_3.empty()) t.index_3 = list(c);
-    else used = false;
-    if (used) {
-      last = c.name;
-      noteComments(t.extras, c, last);
-    } else {
-      keep(t.extras, c, last);
-    }
-  }
-  noteClosing(t.extras, n);
-  path_.pop_back();
+  readGroup(n, "lu_table_template(" + t.name + ")", t, [&](ast::Node &c, std::string &) {
+    return take(c, "variable_1", t.variable_1) || take(c, "variable_2", t.variable_2) ||
+           take(c, "variable_3", t.variable_3) || takeList(c, "index_1", t.index_1) ||
+           takeList(c, "index_2", t.index_2) || takeList(c, "index_3", t.index_3);
+  });
   return t;
 }
 
 NormalizedDriverWaveform Reader::driverWaveform(ast::Node &n) {
   NormalizedDriverWaveform w;
-  w.loc = n.loc;
   w.template_name = groupName(n);
-  path_.push_back("normalized_driver_waveform(" + w.template_name + ")");
   ast::Node tab;
   tab.kind = n.kind;
   tab.name = n.name;
   tab.values = n.values;
   tab.loc = n.loc;
-  std::string last;
-  for (auto &c : n.children) {
-    if (isSimple(c, "driver_waveform_name") && !w.driver_waveform_name) {
-      w.driver_waveform_name = text(c);
-      last = c.name;
-      noteComments(w.extras, c, last);
-    } else if (isComplex(c, "index_1") || isComplex(c, "index_2") || isComplex(c, "values")) {
-      tab.children.push_back(c);
-      last = "table";
-      noteComments(w.extras, c, last);
-    } else {
-      keep(w.extras, c, last);
-    }
-  }
-  if (!table(tab, w.table)) fail(n.loc, "the waveform table has an index or values given twice");
-  noteClosing(w.extras, n);
-  path_.pop_back();
+  readGroup(
+      n, "normalized_driver_waveform(" + w.template_name + ")", w,
+      [&](ast::Node &c, std::string &key) {
+        if (take(c, "driver_waveform_name", w.driver_waveform_name)) return true;
+        if (!isComplex(c, "index_1") && !isComplex(c, "index_2") && !isComplex(c, "values")) return false;
+        tab.children.push_back(c);
+        key = "table";
+        return true;
+      },
+      [&] {
+        if (!table(tab, w.table)) fail(n.loc, "the waveform table has an index or values given twice");
+      });
   return w;
 }
 
@@ -409,199 +383,112 @@ bool Reader::table(const ast::Node &n, Table &t) {
 
 Cell Reader::cell(ast::Node &n) {
   Cell c;
-  c.loc = n.loc;
   c.name = groupName(n);
-  path_.push_back("cell(" + c.name + ")");
-  std::string last;
-  for (auto &ch : n.children) {
-    bool used = true;
-    if (isSimple(ch, "area") && !c.area) {
-      c.area = number(ch);
-      last = ch.name;
-    } else if (isSimple(ch, "cell_leakage_power") && !c.cell_leakage_power) {
-      c.cell_leakage_power = number(ch);
-      last = ch.name;
-    } else if (isGroup(ch, "leakage_power") && ch.values.empty()) {
+  readGroup(n, "cell(" + c.name + ")", c, [&](ast::Node &ch, std::string &key) {
+    if (take(ch, "area", c.area) || take(ch, "cell_leakage_power", c.cell_leakage_power)) return true;
+    if (isGroup(ch, "leakage_power") && ch.values.empty()) {
       c.leakage_powers.push_back(leakagePower(ch));
-      last = "leakage_power#" + std::to_string(c.leakage_powers.size() - 1);
+      key = "leakage_power#" + std::to_string(c.leakage_powers.size() - 1);
     } else if (isGroup(ch, "pg_pin")) {
       c.pg_pins.push_back(pgPin(ch));
-      last = "pg_pin(" + c.pg_pins.back().name + ")";
+      key = "pg_pin(" + c.pg_pins.back().name + ")";
     } else if (isGroup(ch, "pin") && ch.values.size() == 1) {
       c.pins.push_back(pin(ch));
-      last = "pin(" + c.pins.back().name + ")";
+      key = "pin(" + c.pins.back().name + ")";
     } else {
-      used = false;
+      return false;
     }
-    if (!used) keep(c.extras, ch, last);
-    else noteComments(c.extras, ch, last);
-  }
-  noteClosing(c.extras, n);
-  path_.pop_back();
+    return true;
+  });
   return c;
 }
 
 LeakagePower Reader::leakagePower(ast::Node &n) {
   LeakagePower p;
-  p.loc = n.loc;
-  path_.push_back("leakage_power");
   bool has_value = false;
-  std::string last;
-  for (auto &c : n.children) {
-    bool used = true;
-    if (isSimple(c, "value") && !has_value) {
-      p.value = number(c);
-      has_value = true;
-    } else if (isSimple(c, "when") && !p.when) {
-      p.when = text(c);
-    } else if (isSimple(c, "related_pg_pin") && !p.related_pg_pin) {
-      p.related_pg_pin = text(c);
-    } else {
-      used = false;
-    }
-    if (used) {
-      last = c.name;
-      noteComments(p.extras, c, last);
-    } else {
-      keep(p.extras, c, last);
-    }
-  }
-  if (!has_value) fail(n.loc, "leakage_power has no value");
-  noteClosing(p.extras, n);
-  path_.pop_back();
+  readGroup(
+      n, "leakage_power", p,
+      [&](ast::Node &c, std::string &) {
+        if (isSimple(c, "value") && !has_value) {
+          p.value = number(c);
+          has_value = true;
+          return true;
+        }
+        return take(c, "when", p.when) || take(c, "related_pg_pin", p.related_pg_pin);
+      },
+      [&] {
+        if (!has_value) fail(n.loc, "leakage_power has no value");
+      });
   return p;
 }
 
 PgPin Reader::pgPin(ast::Node &n) {
   PgPin p;
-  p.loc = n.loc;
   p.name = groupName(n);
-  path_.push_back("pg_pin(" + p.name + ")");
-  std::string last;
-  for (auto &c : n.children) {
-    bool used = true;
-    if (isSimple(c, "pg_type") && !p.pg_type) p.pg_type = text(c);
-    else if (isSimple(c, "voltage_name") && !p.voltage_name) p.voltage_name = text(c);
-    else if (isSimple(c, "related_bias_pin") && !p.related_bias_pin) p.related_bias_pin = text(c);
-    else if (isSimple(c, "physical_connection") && !p.physical_connection) p.physical_connection = text(c);
-    else used = false;
-    if (used) {
-      last = c.name;
-      noteComments(p.extras, c, last);
-    } else {
-      keep(p.extras, c, last);
-    }
-  }
-  noteClosing(p.extras, n);
-  path_.pop_back();
+  readGroup(n, "pg_pin(" + p.name + ")", p, [&](ast::Node &c, std::string &) {
+    return take(c, "pg_type", p.pg_type) || take(c, "voltage_name", p.voltage_name) ||
+           take(c, "related_bias_pin", p.related_bias_pin) || take(c, "physical_connection", p.physical_connection);
+  });
   return p;
 }
 
 Pin Reader::pin(ast::Node &n) {
   Pin p;
-  p.loc = n.loc;
   p.name = groupName(n);
-  path_.push_back("pin(" + p.name + ")");
-  struct Str {
-    const char *name;
-    std::optional<std::string> Pin::*field;
-  };
-  static const Str kStrs[] = {
-      {"direction", &Pin::direction},
-      {"function", &Pin::function},
-      {"related_power_pin", &Pin::related_power_pin},
-      {"related_ground_pin", &Pin::related_ground_pin},
-      {"power_down_function", &Pin::power_down_function},
-  };
-  struct Num {
-    const char *name;
-    std::optional<double> Pin::*field;
-  };
-  static const Num kNums[] = {
-      {"capacitance", &Pin::capacitance},
-      {"rise_capacitance", &Pin::rise_capacitance},
-      {"fall_capacitance", &Pin::fall_capacitance},
-      {"max_transition", &Pin::max_transition},
-      {"max_capacitance", &Pin::max_capacitance},
-  };
-  std::string last;
-  for (auto &c : n.children) {
-    bool used = false;
-    if (c.kind == ast::Node::Kind::simple_attribute) {
-      for (const auto &k : kStrs)
-        if (c.name == k.name && !(p.*k.field)) {
-          p.*k.field = text(c);
-          used = true;
-        }
-      for (const auto &k : kNums)
-        if (c.name == k.name && !(p.*k.field)) {
-          p.*k.field = number(c);
-          used = true;
-        }
-      if (used) last = c.name;
-      if (c.name == "direction" && p.direction && used && *p.direction != "input" && *p.direction != "output" &&
-          *p.direction != "inout" && *p.direction != "internal")
+  readGroup(n, "pin(" + p.name + ")", p, [&](ast::Node &c, std::string &key) {
+    if (take(c, "direction", p.direction)) {
+      if (*p.direction != "input" && *p.direction != "output" && *p.direction != "inout" &&
+          *p.direction != "internal")
         fail(c.loc, "direction '" + *p.direction + "' is not input, output, inout or internal");
-    } else if (isGroup(c, "timing") && c.values.empty() && hasChild(c, "related_pin")) {
+      return true;
+    }
+    if (isGroup(c, "timing") && c.values.empty() && hasChild(c, "related_pin")) {
       // A timing group without related_pin names no arc; it stays in extras as read.
       p.timings.push_back(timing(c));
-      used = true;
-      last = "timing#" + std::to_string(p.timings.size() - 1);
+      key = "timing#" + std::to_string(p.timings.size() - 1);
+      return true;
     }
-    if (!used) keep(p.extras, c, last);
-    else noteComments(p.extras, c, last);
-  }
-  noteClosing(p.extras, n);
-  path_.pop_back();
+    return take(c, "function", p.function) || take(c, "related_power_pin", p.related_power_pin) ||
+           take(c, "related_ground_pin", p.related_ground_pin) ||
+           take(c, "power_down_function", p.power_down_function) || take(c, "capacitance", p.capacitance) ||
+           take(c, "rise_capacitance", p.rise_capacitance) || take(c, "fall_capacitance", p.fall_capacitance) ||
+           take(c, "max_transition", p.max_transition) || take(c, "max_capacitance", p.max_capacitance);
+  });
   return p;
 }
 
 Timing Reader::timing(ast::Node &n) {
   Timing t;
-  t.loc = n.loc;
   // The section path names the arc by its related_pin, which often follows the tables.
   for (const auto &c : n.children)
     if (isSimple(c, "related_pin")) {
       t.related_pin = text(c);
       break;
     }
-  path_.push_back("timing(related_pin " + t.related_pin + ")");
   bool has_related = false;
-  std::string last;
-  for (auto &c : n.children) {
-    bool used = true;
+  readGroup(n, "timing(related_pin " + t.related_pin + ")", t, [&](ast::Node &c, std::string &) {
     if (isSimple(c, "related_pin") && !has_related) {
-      has_related = true;
-    } else if (isSimple(c, "timing_sense") && !t.timing_sense) {
+      has_related = true;  // its value was read above, for the section path
+      return true;
+    }
+    if (isSimple(c, "timing_sense") && !t.timing_sense) {
       t.timing_sense = timingSenseFromString(text(c));
       if (!t.timing_sense)
         fail(c.loc, "timing_sense '" + text(c) + "' is not positive_unate, negative_unate or non_unate");
-    } else if (isSimple(c, "timing_type") && !t.timing_type) {
-      t.timing_type = text(c);
-    } else if (isSimple(c, "when") && !t.when) {
-      t.when = text(c);
-    } else if (c.kind == ast::Node::Kind::group &&
-               (c.name == "cell_rise" || c.name == "cell_fall" || c.name == "rise_transition" ||
-                c.name == "fall_transition")) {
-      std::optional<Table> &slot = c.name == "cell_rise"         ? t.cell_rise
-                                   : c.name == "cell_fall"       ? t.cell_fall
-                                   : c.name == "rise_transition" ? t.rise_transition
-                                                                 : t.fall_transition;
-      Table tab;
-      if (!slot && table(c, tab)) slot = std::move(tab);
-      else used = false;
-    } else {
-      used = false;
+      return true;
     }
-    if (used) {
-      last = c.name;
-      noteComments(t.extras, c, last);
-    } else {
-      keep(t.extras, c, last);
-    }
-  }
-  noteClosing(t.extras, n);
-  path_.pop_back();
+    if (take(c, "timing_type", t.timing_type) || take(c, "when", t.when)) return true;
+    if (c.kind != ast::Node::Kind::group) return false;
+    std::optional<Table> *slot = c.name == "cell_rise"         ? &t.cell_rise
+                                 : c.name == "cell_fall"       ? &t.cell_fall
+                                 : c.name == "rise_transition" ? &t.rise_transition
+                                 : c.name == "fall_transition" ? &t.fall_transition
+                                                               : nullptr;
+    Table tab;
+    if (!slot || *slot || !table(c, tab)) return false;
+    *slot = std::move(tab);
+    return true;
+  });
   return t;
 }
 

@@ -2,6 +2,7 @@
 /// @file Reader.h
 /// @brief Syntax tree (Ast.h) -> typed Library (Model.h). Unknown attributes and groups go to extras.
 
+#include <optional>
 #include <string>
 #include <vector>
 
@@ -34,6 +35,21 @@ class Reader {
   Pin pin(ast::Node &n);
   Timing timing(ast::Node &n);
   bool table(const ast::Node &n, Table &t);
+
+  // Reads group `n` into `item` (a model struct with loc and extras) with `label` on the section path.
+  // `use(child, key)` fills `item` from a child it knows and returns true (it may set `key`, the name
+  // later extras are placed after, when that is not the child's name); every other child is kept in
+  // item.extras as read. `done` runs after the children, still inside the group's section path.
+  template <class T, class Use, class Done>
+  void readGroup(ast::Node &n, const std::string &label, T &item, Use &&use, Done &&done);
+  template <class T, class Use>
+  void readGroup(ast::Node &n, const std::string &label, T &item, Use &&use);
+  // Fill an unset field from the simple attribute `name` (take) or the complex one (takeList);
+  // false when `c` is another attribute or the field is already set.
+  bool take(const ast::Node &c, const char *name, std::optional<double> &field);
+  bool take(const ast::Node &c, const char *name, std::optional<std::string> &field);
+  bool take(const ast::Node &c, const char *name, std::string &field);
+  bool takeList(const ast::Node &c, const char *name, std::vector<double> &field);
 
   std::string groupName(const ast::Node &n);
   std::string text(const ast::Node &n);

@@ -4,6 +4,7 @@
 #include <cmath>
 #include <functional>
 
+#include "liberty/LibraryNumber.h"
 #include "util/Error.h"
 
 namespace wulk::liberty {
@@ -329,18 +330,7 @@ std::string Writer::write(const Library &lib) {
     g.line("capacitive_load_unit(" + num(lib.capacitive_load_unit->scale, g.at("capacitive_load_unit")) + ", " +
                quoted(lib.capacitive_load_unit->suffix) + ");",
            "capacitive_load_unit");
-  g.number("input_threshold_pct_rise", lib.input_threshold_pct_rise);
-  g.number("input_threshold_pct_fall", lib.input_threshold_pct_fall);
-  g.number("output_threshold_pct_rise", lib.output_threshold_pct_rise);
-  g.number("output_threshold_pct_fall", lib.output_threshold_pct_fall);
-  g.number("slew_lower_threshold_pct_rise", lib.slew_lower_threshold_pct_rise);
-  g.number("slew_lower_threshold_pct_fall", lib.slew_lower_threshold_pct_fall);
-  g.number("slew_upper_threshold_pct_rise", lib.slew_upper_threshold_pct_rise);
-  g.number("slew_upper_threshold_pct_fall", lib.slew_upper_threshold_pct_fall);
-  g.number("slew_derate_from_library", lib.slew_derate_from_library);
-  g.number("nom_process", lib.nom_process);
-  g.number("nom_temperature", lib.nom_temperature);
-  g.number("nom_voltage", lib.nom_voltage);
+  for (const auto &k : kLibraryNumbers) g.number(k.name, lib.*k.field);
   g.str("default_operating_conditions", lib.default_operating_conditions);
   for (const auto &o : lib.operating_conditions)
     g.group("operating_conditions", quoted(o.name), "operating_conditions(" + o.name + ")", [&](std::string &s, int l) {

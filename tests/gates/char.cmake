@@ -4,12 +4,10 @@
 set(WULK_CHAR_CASES ${CMAKE_CURRENT_SOURCE_DIR}/cases/char)
 set(WULK_CHAR_RUNS ${CMAKE_BINARY_DIR}/char_runs)
 
+include(${CMAKE_CURRENT_SOURCE_DIR}/cases/expect.cmake)
+
 function(wulk_char_case name expect_rc expect_regex)
-  string(REPLACE ";" "|" joined "${ARGN}")
-  add_test(NAME ${name}
-           COMMAND ${CMAKE_COMMAND} -DWULK=$<TARGET_FILE:wulk> "-DARGS=${joined}" -DEXPECT_RC=${expect_rc}
-                   "-DEXPECT_REGEX=${expect_regex}" -P ${WULK_CHAR_CASES}/expect.cmake)
-  set_tests_properties(${name} PROPERTIES LABELS "char")
+  wulk_expect_case(${name} "char" ${expect_rc} "${expect_regex}" ${ARGN})
 endfunction()
 
 set(INV sky130_fd_sc_hd__lpflow_clkinvkapwr_1)

@@ -4,12 +4,10 @@
 # plus leakage_abs_nW and the self-check tolerances.
 set(WULK_CHECK_CASES ${CMAKE_CURRENT_SOURCE_DIR}/cases/check)
 
+include(${CMAKE_CURRENT_SOURCE_DIR}/cases/expect.cmake)
+
 function(wulk_check_case name expect_rc expect_regex)
-  string(REPLACE ";" "|" joined "${ARGN}")
-  add_test(NAME ${name}
-           COMMAND ${CMAKE_COMMAND} -DWULK=$<TARGET_FILE:wulk> "-DARGS=${joined}" -DEXPECT_RC=${expect_rc}
-                   "-DEXPECT_REGEX=${expect_regex}" -P ${WULK_CHECK_CASES}/expect.cmake)
-  set_tests_properties(${name} PROPERTIES LABELS "gate;check")
+  wulk_expect_case(${name} "gate;check" ${expect_rc} "${expect_regex}" ${ARGN})
 endfunction()
 
 function(wulk_gate_case gate input expect_rc expect_regex)

@@ -1,18 +1,24 @@
 # Gate cases of the STA module: gate a (OpenSTA read check), gate b (Yosys), gate e (timed path),
 # check 6 (spec against the files a timed-path run used) and OpenSTA's leakage for gate g.
-# Each runs the wulk command through tests/cases/sta/expect_run.cmake, which checks the exit status
-# and the verdict line.
+# Each runs the wulk command through tests/cases/expect.cmake, which checks the exit status (0 for
+# pass; for fail any exit code but 0, not a crash) and the verdict line.
 set(STA_CASES ${CMAKE_CURRENT_SOURCE_DIR}/cases/sta)
 set(STA_RUNS ${CMAKE_BINARY_DIR}/sta_runs)
 set(STA_LIB ${STA_CASES}/wulk_sta_test.lib)
 set(STA_KEYS ${STA_CASES}/timed_path_spec.json)
 set(STA_INV sky130_fd_sc_hd__lpflow_clkinvkapwr_1)
 
+include(${CMAKE_CURRENT_SOURCE_DIR}/cases/expect.cmake)
+
 function(sta_case name expect regex)
-  add_test(NAME ${name}
-           COMMAND ${CMAKE_COMMAND} "-DCMD=$<TARGET_FILE:wulk>;${ARGN}" -DEXPECT=${expect} "-DREGEX=${regex}"
-                   -P ${STA_CASES}/expect_run.cmake)
-  set_tests_properties(${name} PROPERTIES LABELS "gate;sta")
+  if(expect STREQUAL "pass")
+    set(rc 0)
+  elseif(expect STREQUAL "fail")
+    set(rc nonzero)
+  else()
+    message(FATAL_ERROR "sta_case ${name}: expect is '${expect}', not pass or fail")
+  endif()
+  wulk_expect_case(${name} "gate;sta" ${rc} "${regex}" ${ARGN})
 endfunction()
 
 # Gate a.

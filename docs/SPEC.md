@@ -1,8 +1,8 @@
 # Wulk specification, release one: the KAPWR spine
 
 This is the one specification document. Its machine-readable twin is `spec/spec.json`; every gate
-reads its limits from there, and the test `spec_consistency` compares the values in use with the
-values written here. Figures below name the run that made them.
+reads its limits from there, and the unit tests `SpecConsistency.*` compare the values in use with
+the values written here. Figures below name the run that made them.
 
 ## 1. Scope
 
@@ -43,7 +43,7 @@ power_down_function and pg_pin types. The area is the abutment box of the kit's 
 | b. Yosys maps a design with the library; OpenSTA reads the netlist | `yosys_*`, `gate_b_*` | every cell from the library, no warning |
 | c. kit median per table | `gate_kit-median` | extracted 10 % (`limits.kit_median_extracted_pct`), with the class bound of section 5; plain 25 % (`limits.kit_median_plain_pct`) |
 | d. unseen points | `gate_unseen` | worst error <= max(5 %, 2 ps) (`limits.unseen_worst_pct`, `limits.unseen_worst_ps`), with the class bound of section 5 |
-| e. timed path | `gate_e_timed_path`, `sta_timed_path_*` | 10 % (`limits.timed_path_pct`) |
+| e. timed path | `gate_e_timed_path`, `timed_path_*`, `gate_e_spec_check*` | 10 % (`limits.timed_path_pct`) |
 | f. leakage per state and pg_pin | `gate_leakage` | 0.005 nW absolute (`limits.leakage_abs_nW`, section 6) |
 | g. entries against independent runs | `gate_self-check`, `gate_sta-leakage` | 1 % with floors 0.1 ps, 1e-18 F, 2e-16 W, 1e-16 A (section 6); OpenSTA leakage within 0.1 % |
 | h. planted faults | `fault_*` | each must be caught by a value outside its tolerance |
@@ -149,7 +149,8 @@ Performance of High-K Nanoscale CMOS Logic Gates", Section 4.1, the average over
 
 OpenSTA's path delay with the written Liberty and SPEF is compared with ngspice on the same chain at
 transistor level (extracted netlists, same RC, same ramp and load). The test
-`sta_timed_path_spec_check` compares the SDC, derates and RC the run used with these values.
+`gate_e_spec_check` compares the SDC, derates and RC the run used with these values, and
+`SpecConsistency.TimedPathSdcDeratesAndRcEqualTheDocument` the specification file with this table.
 
 ## 8. Planted faults (run on every CI run)
 
