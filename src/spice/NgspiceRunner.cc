@@ -1,10 +1,6 @@
 #include "spice/NgspiceRunner.h"
 
-#include <fcntl.h>
 #include <string.h>
-#include <sys/resource.h>
-#include <sys/time.h>
-#include <sys/wait.h>
 #include <unistd.h>
 
 #include <algorithm>
@@ -51,49 +47,6 @@ class Slot {
 std::string lower(std::string s) {
   std::transform(s.begin(), s.end(), s.begin(), [](unsigned char c) { return std::tolower(c); });
   return s;
-}
-
-struct Child {
-  bool signaled = false;
-  int code = -1;
-  int signal = 0;
-  double cpu_s = 0.0;
-};
-
-// Own fork/exec rather than runProcess: wait4 gives the child's own rusage, which stays right when
-// two runs overlap (RUSAGE_CHILDREN would not tell them apart).
-Child runChild(const std::vector<std::string> &argv, const std::string &cwd, const std::string &log_path) {
-  std::vector<char *> args;
-  for (const auto &a : argv) args.push_back(const_cast<char *>(a.c_str()));
-  args.push_back(nullptr);
-  pid_t pid = fork();
-  if (pid < 0) throw Error("cannot fork to run " + argv[0] + ": " + strerror(errno));
-  if (pid == 0) {
-    if (chdir(cwd.c_str()) != 0) _exit(126);
-    int in = open("/dev/null", O_RDONLY);
-    int out = open(log_path.c_str(), O_WRONLY | O_CREAT | O_TRUNC, 0644);
-    if (in < 0 || out < 0) _exit(126);
-    dup2(in, 0);
-    dup2(out, 1);
-    dup2(out, 2);
-    setenv("OMP_NUM_THREADS", "1", 1);
-    execvp(args[0], args.data());
-    _exit(127);
-  }
-  int status = 0;
-  struct rusage ru {};
-  while (wait4(pid, &status, 0, &ru) < 0) {
-    if (errno != EINTR) throw Error("wait4 failed for " + argv[0]);
-  }
-  Child c;
-  c.cpu_s = ru.ru_utime.tv_sec + 1e-6 * ru.ru_utime.tv_usec + ru.ru_stime.tv_sec + 1e-6 * ru.ru_stime.tv_usec;
-  if (WIFSIGNALED(status)) {
-    c.signaled = true;
-    c.signal = WTERMSIG(status);
-  } else {
-    c.code = WEXITSTATUS(status);
-  }
-  return c;
 }
 
 }  // namespace
@@ -165,22 +118,24 @@ NgspiceRun NgspiceRunner::run(const std::string &deck_name, const std::string &d
     throw Error(what + ": the deck does not set num_threads=1");
   for (const auto &o : outputs) std::filesystem::remove(run_dir_ + "/" + o);
   writeFile(r.deck_path, deck_text);
-  Child c;
+  ProcessResult c;
   auto t0 = std::chrono::steady_clock::now();
-  {
+  try {
     Slot slot;
-    c = runChild({program_, "-b", deck_name}, run_dir_, r.log_path);
+    // One thread: ngspice's OpenMP loops too.
+    c = runProcess({program_, "-b", deck_name}, run_dir_, r.log_path, r.log_path, "", {{"OMP_NUM_THREADS", "1"}});
+  } catch (const Error &e) {
+    RunStats::record(0.0, 0.0, true);
+    throw Error(what + ": " + e.what());
   }
   r.wall_s = std::chrono::duration<double>(std::chrono::steady_clock::now() - t0).count();
   r.cpu_s = c.cpu_s;
   try {
-    if (c.code == 127) throw Error(what + ": cannot run '" + program_ + "'");
-    if (c.code == 126) throw Error(what + ": cannot start ngspice in " + run_dir_);
     r.log = readFile(r.log_path);
     if (c.signaled)
       throw Error(what + ": ngspice killed by signal " + std::to_string(c.signal) + " (" + strsignal(c.signal) + ")");
     checkLog(r.log, what);
-    if (c.code != 0) throw Error(what + ": ngspice exit " + std::to_string(c.code));
+    if (c.exit_code != 0) throw Error(what + ": ngspice exit " + std::to_string(c.exit_code));
     for (const auto &o : outputs) {
       std::string p = run_dir_ + "/" + o;
       if (!std::filesystem::exists(p)) throw Error(what + ": output file " + p + " was not written");

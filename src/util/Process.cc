@@ -4,6 +4,7 @@
 #include <signal.h>
 #include <string.h>
 #include <sys/stat.h>
+#include <sys/resource.h>
 #include <sys/wait.h>
 #include <unistd.h>
 
@@ -23,7 +24,8 @@ std::string ProcessResult::describe() const {
 
 ProcessResult runProcess(const std::vector<std::string> &argv, const std::string &cwd,
                          const std::string &stdout_path, const std::string &stderr_path,
-                         const std::string &stdin_path) {
+                         const std::string &stdin_path,
+                         const std::vector<std::pair<std::string, std::string>> &env) {
   if (argv.empty()) throw Error("runProcess: empty command");
   ProcessResult r;
   r.stdout_path = stdout_path;
@@ -37,18 +39,21 @@ ProcessResult runProcess(const std::vector<std::string> &argv, const std::string
     if (!cwd.empty() && chdir(cwd.c_str()) != 0) _exit(126);
     int in = open(stdin_path.empty() ? "/dev/null" : stdin_path.c_str(), O_RDONLY);
     int out = open(stdout_path.c_str(), O_WRONLY | O_CREAT | O_TRUNC, 0644);
-    int err = open(stderr_path.c_str(), O_WRONLY | O_CREAT | O_TRUNC, 0644);
+    int err = stderr_path == stdout_path ? out : open(stderr_path.c_str(), O_WRONLY | O_CREAT | O_TRUNC, 0644);
     if (in < 0 || out < 0 || err < 0) _exit(126);
     dup2(in, 0);
     dup2(out, 1);
     dup2(err, 2);
+    for (const auto &[name, value] : env) setenv(name.c_str(), value.c_str(), 1);
     execvp(args[0], args.data());
     _exit(127);
   }
   int status = 0;
-  while (waitpid(pid, &status, 0) < 0) {
-    if (errno != EINTR) throw Error("waitpid failed for " + argv[0]);
+  struct rusage ru {};
+  while (wait4(pid, &status, 0, &ru) < 0) {
+    if (errno != EINTR) throw Error("wait4 failed for " + argv[0]);
   }
+  r.cpu_s = ru.ru_utime.tv_sec + 1e-6 * ru.ru_utime.tv_usec + ru.ru_stime.tv_sec + 1e-6 * ru.ru_stime.tv_usec;
   if (WIFSIGNALED(status)) {
     r.signaled = true;
     r.signal = WTERMSIG(status);

@@ -12,16 +12,19 @@ struct ProcessResult {
   int exit_code = -1;     ///< valid when !signaled
   bool signaled = false;  ///< killed by a signal (segfault, abort)
   int signal = 0;
+  double cpu_s = 0.0;     ///< user + system CPU of this child alone (wait4), right when runs overlap
   std::string stdout_path, stderr_path;
   bool ok() const { return !signaled && exit_code == 0; }
   std::string describe() const;   ///< "exit 0", "exit 3", "killed by signal 11 (Segmentation fault)"
 };
 
 /// @brief Runs argv[0] with the arguments in directory `cwd`, stdin from /dev/null (or `stdin_path`),
-/// stdout and stderr to the given files. Throws wulk::Error when the program cannot be started.
+/// stdout and stderr to the given files (both to one file when the paths are equal), with `env`
+/// added to the child's environment. Throws wulk::Error when the program cannot be started.
 ProcessResult runProcess(const std::vector<std::string> &argv, const std::string &cwd,
                          const std::string &stdout_path, const std::string &stderr_path,
-                         const std::string &stdin_path = "");
+                         const std::string &stdin_path = "",
+                         const std::vector<std::pair<std::string, std::string>> &env = {});
 
 /// @brief Reads a whole file; throws wulk::Error naming the path when it cannot.
 std::string readFile(const std::string &path);
