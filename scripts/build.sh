@@ -1,5 +1,5 @@
 #!/usr/bin/env bash
-# Configures and builds Wulk into build/ (or $WULK_BUILD). No -march=native.
+# Configures and builds Wulk into build/ (or $WULK_BUILD), with no native-CPU tuning flag.
 set -euo pipefail
 cd "$(dirname "$0")/.."
 build="${WULK_BUILD:-build}"

@@ -13,10 +13,13 @@ add_test(NAME fault_rise_fall_swapped
 add_test(NAME fault_timing_sense_wrong
          COMMAND ${WULK_FAULTS}/run_code_fault.sh ${CMAKE_SOURCE_DIR} ${WULK_CI_RUN} ${WULK_FAULT_WORK}/sense
                  ${WULK_FAULTS}/timing_sense_wrong.patch self-check "^FAIL .*clkbufkapwr_1.*timing_sense")
+add_test(NAME fault_when_strings_swapped
+         COMMAND ${WULK_FAULTS}/run_code_fault.sh ${CMAKE_SOURCE_DIR} ${WULK_CI_RUN} ${WULK_FAULT_WORK}/when
+                 ${WULK_FAULTS}/when_strings_swapped.patch self-check "^FAIL cell\\(sky130_fd_sc_hd__lpflow_clkinvkapwr_1\\)/leakage\\(")
 add_test(NAME fault_transistor_length_doubled
          COMMAND ${WULK_FAULTS}/run_netlist_fault.sh $<TARGET_FILE:wulk> ${WULK_FAULT_WORK}/double_length
                  sky130_fd_sc_hd__lpflow_clkbufkapwr_1 ${WULK_FAULTS}/double_length.patch unseen
                  "^FAIL .*clkbufkapwr_1/A->X" ngspice)
 set_tests_properties(fault_leakage_power_unit_off_by_1000 fault_rise_fall_swapped fault_timing_sense_wrong
-                     PROPERTIES FIXTURES_REQUIRED ci_run LABELS fault)
+                     fault_when_strings_swapped PROPERTIES FIXTURES_REQUIRED ci_run LABELS fault)
 set_tests_properties(fault_transistor_length_doubled PROPERTIES LABELS fault)

@@ -113,7 +113,6 @@ TEST(UnmetList, StaticListHoldsTheRowsOfTheSpecification) {
   EXPECT_TRUE(has(UnmetKind::figure, "scaled NLDM tables at a VDD between the kit's shipped corners"));
   EXPECT_TRUE(has(UnmetKind::corner, "ss"));
   EXPECT_TRUE(has(UnmetKind::corner, "ff"));
-  EXPECT_TRUE(has(UnmetKind::fault, "when strings of two states swapped"));
   EXPECT_TRUE(has(UnmetKind::fault, "VDD fit inverted"));
   for (const char *c : {"edit", "merge", "subset", "scale"})
     EXPECT_TRUE(has(UnmetKind::format, std::string("wulk ") + c + " command")) << c;

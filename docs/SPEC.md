@@ -163,6 +163,8 @@ bug); each must be caught by a value outside its tolerance on the arc it touches
 3. timing_sense written opposite: gate g.
 4. One transistor's length doubled in a copy of the schematic netlist that the characterisation
    reads: caught against direct runs on the kit's own netlist (gate d), not against the kit's tables.
+5. The `when` strings of two leakage states swapped on clkinvkapwr_1: gate g. (Gate f does not see
+   it: by the figures of docs/REPORT.md the swapped values stay within its 5 pW bound of the kit's.)
 
 ## 9. What is not built
 
