@@ -56,8 +56,9 @@ list with the measured error; a cell whose layout fails LVS is left out likewise
 ## 4. Model set
 
 Both model sets were run on both netlists of both cells in one run (`wulk run --model-sets
-combined,ngspice` into `/tmp/r2`, commit b6473a6). Median |relative error| per table against the
-kit's tables (%):
+combined,ngspice` into `/tmp/r2`, from the working tree of commit b6473a6 with changes not yet
+committed); the CI run of docs/REPORT.md (commit 173d672) gives the same figures. Median |relative
+error| per table against the kit's tables (%):
 
 | table | combined, extracted | ngspice, extracted | combined, plain | ngspice, plain |
 |---|---|---|---|---|
