@@ -13,7 +13,12 @@ namespace {
 
 std::string cases() { return std::string(WULK_TESTS_DIR) + "/cases/spice/"; }
 
-std::string runDir(const std::string &name) { return ::testing::TempDir() + "/ngspice_runner_" + name; }
+// One folder per test and deck: CTest runs the tests of this file as parallel processes, and two
+// tests that ran the same deck in one folder would remove each other's output files.
+std::string runDir(const std::string &name) {
+  return ::testing::TempDir() + "/ngspice_runner_" +
+         ::testing::UnitTest::GetInstance()->current_test_info()->name() + "_" + name;
+}
 
 // Runs a case deck; returns the error message, or "" when the run passed.
 std::string runCase(const std::string &deck, const std::vector<std::string> &outputs, std::size_t min_lines = 2,
