@@ -10,7 +10,7 @@
 #include "flow/Measurements.h"
 #include "liberty/Compare.h"
 #include "liberty/LibertyIO.h"
-#include "sta/StaLeakage.h"
+#include "util/OptionList.h"
 #include "util/Error.h"
 #include "util/Kit.h"
 
@@ -33,20 +33,12 @@ int report(const wulk::check::GateResult &g) {
 int cmdCheck(const std::vector<std::string> &args) {
   if (args.empty()) throw wulk::Error(std::string("no gate named\n") + kUsage);
   const std::string gate = args[0];
-  std::string run_dir, spec_path = wulk::Spec::defaultPath(), lib_path, meas_path, sample_path;
-  for (std::size_t i = 1; i < args.size(); ++i) {
-    auto value = [&]() -> std::string {
-      if (i + 1 >= args.size()) throw wulk::Error("option " + args[i] + " needs a value");
-      return args[++i];
-    };
-    if (args[i] == "--run") run_dir = value();
-    else if (args[i] == "--spec") spec_path = value();
-    else if (args[i] == "--liberty") lib_path = value();
-    else if (args[i] == "--measurements") meas_path = value();
-    else if (args[i] == "--sample") sample_path = value();
-    else throw wulk::Error("unknown option '" + args[i] + "'\n" + kUsage);
-  }
-  if (run_dir.empty()) throw wulk::Error(std::string("--run DIR is required\n") + kUsage);
+  const wulk::OptionList o("check", std::vector<std::string>(args.begin() + 1, args.end()),
+                           {"run", "spec", "liberty", "measurements", "sample"}, kUsage);
+  const std::string run_dir = o.required("run");
+  const std::string spec_path = o.get("spec", wulk::Spec::defaultPath());
+  std::string lib_path = o.get("liberty"), meas_path = o.get("measurements");
+  const std::string sample_path = o.get("sample");
   const wulk::Spec spec = wulk::Spec::load(spec_path);
   if (lib_path.empty()) lib_path = run_dir + "/" + spec.string("library_name") + ".lib";
   if (meas_path.empty()) meas_path = run_dir + "/measurements.json";
@@ -77,25 +69,15 @@ int cmdCheck(const std::vector<std::string> &args) {
   if (gate == "sta-leakage") {
     // Gate g: OpenSTA's report_power for one instance held in each state equals Wulk's per-state total.
     const double rel = spec.number("limits.sta_leakage_rel");
-    const auto totals = wulk::flow::writtenStateLeakage(written);
     bool pass = true;
     int n = 0;
-    for (const auto &c : written.cells) {
-      const auto &cm = m.char_results.at(m.model_set).at(kinds.back()).at(c.name);
-      for (const auto &st : cm.leakage) {
-        wulk::sta::StaLeakageQuery q;
-        q.liberty = std::filesystem::absolute(lib_path).string();
-        q.cell = c.name;
-        for (const auto &[p, v] : st.inputs) q.state.emplace_back(p, v);
-        q.run_dir = std::filesystem::absolute(run_dir).string() + "/check_sta_leakage/" + c.name + "_" + st.when;
-        const double sta_W = wulk::sta::StaLeakage::run(q);
-        const double ours_W = totals.at(c.name).at(st.when);
-        const bool ok = std::fabs(sta_W - ours_W) <= rel * std::fabs(ours_W);
-        pass &= ok;
-        ++n;
-        std::printf("%s %s: OpenSTA %.6e W, Wulk %.6e W, %+.4f %% %s\n", c.name.c_str(), st.when.c_str(), sta_W,
-                    ours_W, 100.0 * (sta_W - ours_W) / ours_W, ok ? "ok" : "MISS");
-      }
+    const std::string dir = std::filesystem::absolute(run_dir).string() + "/check_sta_leakage";
+    for (const auto &r : wulk::flow::staLeakageRows(written, std::filesystem::absolute(lib_path).string(), m, dir)) {
+      const bool ok = std::fabs(r.sta_W - r.ours_W) <= rel * std::fabs(r.ours_W);
+      pass &= ok;
+      ++n;
+      std::printf("%s %s: OpenSTA %.6e W, Wulk %.6e W, %+.4f %% %s\n", r.cell.c_str(), r.when.c_str(), r.sta_W,
+                  r.ours_W, 100.0 * (r.sta_W - r.ours_W) / r.ours_W, ok ? "ok" : "MISS");
     }
     if (n == 0) throw wulk::Error("sta-leakage: no leakage state to check");
     std::printf("GATE sta-leakage: %s (%d states, relative tolerance %g)\n", pass ? "PASS" : "FAIL", n, rel);

@@ -4,6 +4,7 @@
 #include <regex>
 
 #include "check/Spec.h"
+#include "sta/StaLeakage.h"
 #include "util/Error.h"
 
 namespace wulk::flow {
@@ -278,6 +279,26 @@ std::vector<check::SelfCheckGate::Entry> selfCheckEntries(const liberty::Library
     out.push_back(e);
   }
   return out;
+}
+
+std::vector<StaLeakageRow> staLeakageRows(const liberty::Library &written, const std::string &lib_path,
+                                          const Measurements &m, const std::string &run_dir) {
+  if (m.netlist_kinds.empty()) throw Error("measurements name no netlist kind");
+  const auto totals = writtenStateLeakage(written);
+  std::vector<StaLeakageRow> rows;
+  for (const auto &c : written.cells) {
+    const auto &cm = m.char_results.at(m.model_set).at(m.netlist_kinds.back()).at(c.name);
+    for (const auto &st : cm.leakage) {
+      sta::StaLeakageQuery q;
+      q.liberty = lib_path;
+      q.cell = c.name;
+      for (const auto &[p, v] : st.inputs) q.state.emplace_back(p, v);
+      q.run_dir = run_dir + "/" + c.name + "_" + st.when;
+      rows.push_back({c.name, st.when, sta::StaLeakage::run(q), totals.at(c.name).at(st.when)});
+    }
+  }
+  if (rows.empty()) throw Error("no leakage state to give to OpenSTA");
+  return rows;
 }
 
 RunGates judgeRun(const Spec &spec, const liberty::Library &kit, const liberty::Library &written,

@@ -47,6 +47,17 @@ std::map<std::string, std::map<std::string, double>> writtenStateLeakage(const l
 std::map<std::string, std::map<std::string, std::map<std::string, double>>> writtenPgCurrents(
     const liberty::Library &written);
 
+/// @brief OpenSTA's report_power leakage of one instance held in one state, beside Wulk's total.
+struct StaLeakageRow {
+  std::string cell, when;
+  double sta_W = 0.0, ours_W = 0.0;
+};
+
+/// @brief OpenSTA's leakage of every characterised state of every cell of `written` (the Liberty at
+/// `lib_path`), each run in its own folder under `run_dir`, beside the written per-state totals.
+std::vector<StaLeakageRow> staLeakageRows(const liberty::Library &written, const std::string &lib_path,
+                                          const Measurements &m, const std::string &run_dir);
+
 /// @brief Gate results of one run.
 struct RunGates {
   check::GateResult kit_median, unseen, leakage, self_check;

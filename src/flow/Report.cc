@@ -9,7 +9,6 @@
 #include "check/Spec.h"
 #include "cli/ParseTimeCommand.h"
 #include "flow/GateInputs.h"
-#include "sta/StaLeakage.h"
 #include "sta/TimedPath.h"
 #include "util/Error.h"
 #include "util/Kit.h"
@@ -33,9 +32,10 @@ void gateBlock(std::ostringstream &o, const check::GateResult &g) {
   o << "```\n";
 }
 
-std::string gitCommit() {
+std::string gitCommit(const std::string &run_dir) {
   try {
-    std::string out = std::filesystem::temp_directory_path().string() + "/wulk-git-head.txt";
+    // In the run folder: runs side by side must not share the file.
+    std::string out = run_dir + "/git-head.txt";
     auto r = runProcess({"git", "-C", WULK_SOURCE_DIR, "rev-parse", "--short", "HEAD"}, "", out, "/dev/null");
     if (r.ok()) {
       std::string s = readFile(out);
@@ -53,7 +53,7 @@ std::string writeReport(const ReportInputs &in, check::UnmetList &run_unmet) {
   std::ostringstream o;
   const auto &m = in.m;
   o << "# Wulk characterisation report, corner " << m.corner << "\n\n";
-  o << "Made by `wulk run` into run folder `" << in.run_dir << "` from source commit " << gitCommit()
+  o << "Made by `wulk run` into run folder `" << in.run_dir << "` from source commit " << gitCommit(in.run_dir)
     << ", specification `spec/spec.json`, kit " << in.kit.pdk << ". Every figure below comes from that run.\n";
 
   section(o, "Runs");
@@ -116,21 +116,10 @@ std::string writeReport(const ReportInputs &in, check::UnmetList &run_unmet) {
 
   section(o, "Gate g: OpenSTA report_power leakage per state against Wulk's per-state total");
   try {
-    const auto totals = writtenStateLeakage(in.written);
-    for (const auto &c : in.written.cells) {
-      const auto &cm = m.char_results.at(m.model_set).at(in.netlist_kinds.back()).at(c.name);
-      for (const auto &st : cm.leakage) {
-        sta::StaLeakageQuery q;
-        q.liberty = in.lib_path;
-        q.cell = c.name;
-        for (const auto &[p, v] : st.inputs) q.state.emplace_back(p, v);
-        q.run_dir = in.run_dir + "/sta_leakage/" + c.name + "_" + st.when;
-        double sta_W = sta::StaLeakage::run(q);
-        double ours_W = totals.at(c.name).at(st.when);
-        o << "- " << c.name << " " << st.when << ": OpenSTA " << fmt("%.6e", sta_W) << " W, Wulk "
-          << fmt("%.6e", ours_W) << " W, difference " << fmt("%+.3f", 100.0 * (sta_W - ours_W) / ours_W) << " %\n";
-      }
-    }
+    for (const auto &r : staLeakageRows(in.written, in.lib_path, m, in.run_dir + "/sta_leakage"))
+      o << "- " << r.cell << " " << r.when << ": OpenSTA " << fmt("%.6e", r.sta_W) << " W, Wulk "
+        << fmt("%.6e", r.ours_W) << " W, difference " << fmt("%+.3f", 100.0 * (r.sta_W - r.ours_W) / r.ours_W)
+        << " %\n";
   } catch (const Error &e) {
     o << "OpenSTA leakage could not be read: " << e.what() << "\n";
   }
