@@ -2,6 +2,7 @@
 /// @brief The `wulk` command: one entry per subcommand, each implemented in src/.
 
 #include <cstring>
+#include <exception>
 #include <iostream>
 #include <string>
 #include <vector>
@@ -71,6 +72,11 @@ int main(int argc, char **argv) {
       try {
         return c.run(args);
       } catch (const wulk::Error &e) {
+        std::cerr << "wulk " << name << ": error: " << e.what() << "\n";
+        return 1;
+      } catch (const std::exception &e) {
+        // Not one of Wulk's own errors (a file system or conversion failure): still a clear message
+        // and exit 1, never an abort.
         std::cerr << "wulk " << name << ": error: " << e.what() << "\n";
         return 1;
       }

@@ -54,7 +54,14 @@ void requireLimit(double v, const char *name) {
 }  // namespace
 
 KitMedianGate::Limits KitMedianGate::Limits::fromSpec(const Spec &spec) {
-  return Limits{spec.limitOrClassBound("kit_median_extracted_pct"), spec.limitOrClassBound("kit_median_plain_pct")};
+  return Limits{spec.number("limits.kit_median_extracted_pct"), spec.number("limits.kit_median_plain_pct"),
+                ClassBound::fromSpec(spec, "kit_median_extracted_pct"),
+                ClassBound::fromSpec(spec, "kit_median_plain_pct")};
+}
+
+double KitMedianGate::Limits::limitFor(const TableId &id) const {
+  return id.netlist == NetlistKind::extracted ? check::limitFor(extracted_pct, extracted_class, id)
+                                              : check::limitFor(plain_pct, plain_class, id);
 }
 
 GateResult KitMedianGate::run(const std::vector<TablePair> &tables, const Limits &limits, double time_unit_s) {
@@ -79,7 +86,7 @@ GateResult KitMedianGate::run(const std::vector<TablePair> &tables, const Limits
     opt.abs_scale = time_unit_s * 1e12;
     opt.abs_unit = "ps";
     ErrorStats s = ErrorStats::compute(t.ours.values, t.kit.values, opt);
-    double limit = t.id.netlist == NetlistKind::extracted ? limits.extracted_pct : limits.plain_pct;
+    const double limit = limits.limitFor(t.id);
     bool ok = s.medianAbsRelPct() <= limit;
     std::string figures = "median |err| " + fixed(s.medianAbsRelPct()) + " % (" + fixed(s.medianAbsAbs()) +
                           " ps), worst " + signedFixed(s.worstRelPct()) + " % at " + at(t.kit, s.worstRelIndex()) +
@@ -90,7 +97,8 @@ GateResult KitMedianGate::run(const std::vector<TablePair> &tables, const Limits
       ++passed;
     } else {
       r.pass = false;
-      r.misses.push_back({UnmetKind::arc, t.id.str(), "kit median gate: " + figures});
+      r.misses.push_back(
+          {UnmetKind::arc, t.id.str(), "kit median gate: " + figures, UnmetSubject{t.id.cell, t.id.related_pin, t.id.pin}});
     }
   }
   r.lines.push_back(std::string("GATE kit_median: ") + (r.pass ? "PASS" : "FAIL") + " (" +

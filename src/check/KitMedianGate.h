@@ -2,8 +2,10 @@
 /// @file KitMedianGate.h
 /// @brief Gate: each of our NLDM tables against the kit's table on the same grid, by median |error|.
 
+#include <optional>
 #include <vector>
 
+#include "check/ClassBound.h"
 #include "check/GateResult.h"
 #include "check/TableId.h"
 #include "liberty/Model.h"
@@ -15,15 +17,20 @@ class Spec;
 namespace wulk::check {
 
 /// @brief Judges our tables against the kit's: a table passes when the median of |relative error|
-/// over its entries is at most the limit of its netlist kind (extracted or plain).
+/// over its entries is at most the limit of its netlist kind (extracted or plain), or the wider
+/// bound of the specification where that bound's class names the table.
 class KitMedianGate {
  public:
-  /// @brief Limits in %, per netlist kind.
+  /// @brief Limits in %, per netlist kind, and the wider bound of each for the one class it names.
   struct Limits {
     double extracted_pct = 0.0;
     double plain_pct = 0.0;
-    /// @brief Reads limits.kit_median_extracted_pct and limits.kit_median_plain_pct.
+    std::optional<ClassBound> extracted_class, plain_class;
+    /// @brief Reads limits.kit_median_extracted_pct and limits.kit_median_plain_pct, and their
+    /// wider_bounds where the specification gives them.
     static Limits fromSpec(const Spec &spec);
+    /// @brief The limit of the table's netlist kind, or the class bound where its class names the table.
+    double limitFor(const TableId &id) const;
   };
 
   /// @brief Our table and the kit's table of the same arc, values in the library's time unit.

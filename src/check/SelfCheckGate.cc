@@ -111,7 +111,7 @@ GateResult SelfCheckGate::run(const std::vector<Entry> &entries, const Tolerance
       ++passed;
     } else {
       r.pass = false;
-      r.misses.push_back({UnmetKind::figure, e.name, "self-check gate: " + fig});
+      r.misses.push_back({UnmetKind::figure, e.name, "self-check gate: " + fig, e.subject});
     }
   }
   r.lines.push_back("tolerance: max(" + fixed(t.rel_pct) + " %, floor " + general(t.floor_time_s) + " s | " +

@@ -2,6 +2,7 @@
 /// @file SelfCheckGate.h
 /// @brief Gate g: every entry of the Liberty we wrote against an independent ngspice run.
 
+#include <optional>
 #include <string>
 #include <vector>
 
@@ -45,6 +46,7 @@ class SelfCheckGate {
     double rerun = 0.0;
     std::string written_sense;
     std::string rerun_sense;
+    std::optional<UnmetSubject> subject;   ///< what a miss leaves out of the library (arc or cell)
   };
 
   /// @brief Judges every entry. Throws wulk::Error on no entries, an unnamed or repeated entry, a

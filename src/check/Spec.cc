@@ -41,19 +41,6 @@ const nlohmann::json &Spec::at(const std::string &dotted_key) const {
   return *cur;
 }
 
-double Spec::limitOrClassBound(const std::string &name) const {
-  const double base = number("limits." + name);
-  if (!j_.contains("wider_bounds") || !j_["wider_bounds"].contains(name)) return base;
-  const std::string key = "wider_bounds." + name;
-  const double wider = number(key + ".value");
-  string(key + ".reason");
-  string(key + ".class");
-  if (!(wider > base) || wider > 2.0 * base)
-    throw Error("in " + path_ + ": " + key + ".value " + std::to_string(wider) +
-                " must lie above the limit " + std::to_string(base) + " and at most twice it");
-  return wider;
-}
-
 double Spec::number(const std::string &k) const {
   const auto &v = at(k);
   if (!v.is_number()) throw Error("in " + path_ + ": key '" + k + "' is not a number");

@@ -22,10 +22,6 @@ class Spec {
   std::string string(const std::string &dotted_key) const;
   std::vector<std::string> strings(const std::string &dotted_key) const;
   const nlohmann::json &at(const std::string &dotted_key) const;
-  /// @brief The limit `limits.<name>`, or the wider bound `wider_bounds.<name>.value` for the one class
-  /// of arcs it names. A wider bound must give a class and a reason and lie above the limit and at most
-  /// twice it (the specification's rule); otherwise throws wulk::Error naming the key.
-  double limitOrClassBound(const std::string &name) const;
   const nlohmann::json &json() const { return j_; }
   const std::string &path() const { return path_; }
 

@@ -15,11 +15,21 @@ const char *toString(UnmetKind k);
 /// @brief The kind named by `s`, or nothing when `s` names none.
 std::optional<UnmetKind> unmetKindFromString(const std::string &s);
 
-/// @brief One unmet row: kind, the name of the thing, and its reason or measured error.
+/// @brief What a gate's miss is about in the written library: an arc (cell, related_pin, pin) or,
+/// with related_pin and pin empty, a whole cell. The main job leaves it out of the library.
+struct UnmetSubject {
+  std::string cell, related_pin, pin;
+  /// @brief True when the subject is the whole cell.
+  bool wholeCell() const { return related_pin.empty() && pin.empty(); }
+};
+
+/// @brief One unmet row: kind, the name of the thing, and its reason or measured error; a gate's
+/// miss also names its subject in the written library.
 struct UnmetRow {
   UnmetKind kind = UnmetKind::gate;
   std::string name;
   std::string reason;
+  std::optional<UnmetSubject> subject;
 
   /// @brief Kind, name and reason equal.
   bool operator==(const UnmetRow &o) const {

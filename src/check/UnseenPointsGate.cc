@@ -28,7 +28,8 @@ std::string describe(const UnseenPointsGate::Point &p, const Judged &j) {
 }  // namespace
 
 UnseenPointsGate::Limits UnseenPointsGate::Limits::fromSpec(const Spec &spec) {
-  return Limits{spec.limitOrClassBound("unseen_worst_pct"), spec.limitOrClassBound("unseen_worst_ps")};
+  return Limits{spec.number("limits.unseen_worst_pct"), spec.number("limits.unseen_worst_ps"),
+                ClassBound::fromSpec(spec, "unseen_worst_pct"), ClassBound::fromSpec(spec, "unseen_worst_ps")};
 }
 
 GateResult UnseenPointsGate::run(const std::vector<Point> &points, const Limits &limits, double time_unit_s) {
@@ -54,7 +55,7 @@ GateResult UnseenPointsGate::run(const std::vector<Point> &points, const Limits 
     Judged j;
     j.err_ps = (p.ours - p.direct) * to_ps;
     j.err_pct = p.direct != 0.0 ? 100.0 * (p.ours - p.direct) / std::fabs(p.direct) : INFINITY;
-    j.allowed_ps = std::max(limits.worst_pct / 100.0 * std::fabs(p.direct) * to_ps, limits.worst_ps);
+    j.allowed_ps = std::max(limits.pctFor(p.id) / 100.0 * std::fabs(p.direct) * to_ps, limits.psFor(p.id));
     j.ratio = std::fabs(j.err_ps) / j.allowed_ps;
     judged.push_back(j);
     bool ok = std::fabs(j.err_ps) <= j.allowed_ps;
@@ -77,10 +78,15 @@ GateResult UnseenPointsGate::run(const std::vector<Point> &points, const Limits 
   for (const auto &[id, f] : failing)
     r.misses.push_back({UnmetKind::arc, id.str(),
                         "unseen points gate: " + std::to_string(f.first) + " point(s) outside the limit, worst " +
-                            describe(points[f.second], judged[f.second])});
+                            describe(points[f.second], judged[f.second]),
+                        UnmetSubject{id.cell, id.related_pin, id.pin}});
+  std::string within = "max(" + fixed(limits.worst_pct) + " %, " + fixed(limits.worst_ps) + " ps)";
+  if (limits.pct_class || limits.ps_class)
+    within += ", or max(" + fixed(limits.pct_class ? limits.pct_class->value : limits.worst_pct) + " %, " +
+              fixed(limits.ps_class ? limits.ps_class->value : limits.worst_ps) + " ps) for the class of the wider bound";
   r.lines.push_back(std::string("GATE unseen_points: ") + (r.pass ? "PASS" : "FAIL") + " (" +
-                    std::to_string(passed) + " of " + std::to_string(points.size()) + " points within max(" +
-                    fixed(limits.worst_pct) + " %, " + fixed(limits.worst_ps) + " ps))");
+                    std::to_string(passed) + " of " + std::to_string(points.size()) + " points within " + within +
+                    ")");
   return r;
 }
 

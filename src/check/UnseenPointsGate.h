@@ -3,8 +3,10 @@
 /// @brief Gate: values interpolated from our Liberty tables against direct ngspice runs at points
 /// off the table grid.
 
+#include <optional>
 #include <vector>
 
+#include "check/ClassBound.h"
 #include "check/GateResult.h"
 #include "check/TableId.h"
 
@@ -18,12 +20,19 @@ namespace wulk::check {
 /// passes when every point passes. The worst point is the one with the greatest error/allowed ratio.
 class UnseenPointsGate {
  public:
-  /// @brief The relative term in % and the absolute term in ps.
+  /// @brief The relative term in % and the absolute term in ps, and the wider bound of each for the
+  /// one class it names.
   struct Limits {
     double worst_pct = 0.0;
     double worst_ps = 0.0;
-    /// @brief Reads limits.unseen_worst_pct and limits.unseen_worst_ps.
+    std::optional<ClassBound> pct_class, ps_class;
+    /// @brief Reads limits.unseen_worst_pct and limits.unseen_worst_ps, and their wider_bounds where
+    /// the specification gives them.
     static Limits fromSpec(const Spec &spec);
+    /// @brief The relative term (%) that judges a point of table `id`.
+    double pctFor(const TableId &id) const { return limitFor(worst_pct, pct_class, id); }
+    /// @brief The absolute term (ps) that judges a point of table `id`.
+    double psFor(const TableId &id) const { return limitFor(worst_ps, ps_class, id); }
   };
 
   /// @brief One point: the table, its coordinates (index_1, index_2 values), the value interpolated

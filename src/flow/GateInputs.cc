@@ -207,7 +207,10 @@ std::vector<check::SelfCheckGate::Entry> selfCheckEntries(const liberty::Library
     std::smatch sm;
     check::SelfCheckGate::Entry e;
     e.name = "cell(" + v.cell + ")/" + v.entry;
+    // A timing entry's miss leaves its arc out; any other entry's miss the whole cell.
+    e.subject = check::UnmetSubject{v.cell, "", ""};
     if (v.kind == "table" && std::regex_match(v.entry, sm, table_re)) {
+      e.subject = check::UnmetSubject{v.cell, sm[2], sm[1]};
       const liberty::Timing *t = findTiming(written, v.cell, sm[1], sm[2]);
       if (!t) continue;  // arc left out
       auto k = check::tableKindFromString(sm[3]);
@@ -257,6 +260,7 @@ std::vector<check::SelfCheckGate::Entry> selfCheckEntries(const liberty::Library
     } else if (v.kind == "timing_sense" && std::regex_match(v.entry, sm, std::regex(R"(pin\((\w+)\)/timing\((\w+)\)/timing_sense)"))) {
       const liberty::Timing *t = findTiming(written, v.cell, sm[1], sm[2]);
       if (!t) continue;
+      e.subject = check::UnmetSubject{v.cell, sm[2], sm[1]};
       e.quantity = Q::timing_sense;
       e.written_sense = t->timing_sense ? liberty::toString(*t->timing_sense) : "(none)";
       e.rerun_sense = v.text;
@@ -271,6 +275,7 @@ std::vector<check::SelfCheckGate::Entry> selfCheckEntries(const liberty::Library
     if (!c->cell_leakage_power) throw Error("cell(" + cell + "): cell_leakage_power not written");
     check::SelfCheckGate::Entry e;
     e.name = "cell(" + cell + ")/cell_leakage_power";
+    e.subject = check::UnmetSubject{cell, "", ""};
     e.quantity = Q::power;
     e.written = *c->cell_leakage_power * lu;
     double s = 0.0;

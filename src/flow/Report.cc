@@ -101,47 +101,30 @@ std::string writeReport(const ReportInputs &in, check::UnmetList &run_unmet) {
   o << "The library uses model set `" << m.model_set << "` for every cell and table (spec key model_set; the "
     << "reason is in docs/SPEC.md, section 'Model set').\n";
 
-  auto gate = [&](const char *title, const char *which, check::GateResult RunGates::*member) {
-    section(o, title);
-    try {
-      gateBlock(o, judgeRun(in.spec, in.kit_lib, in.written, m, in.netlist_kinds, which).*member);
-    } catch (const Error &e) {
-      o << "GATE " << which << " COULD NOT RUN: " << e.what() << "\n";
-    }
-  };
-  gate("Gate c: kit median per table", "kit-median", &RunGates::kit_median);
-  gate("Gate d: unseen points (direct runs off the grid against the written tables)", "unseen", &RunGates::unseen);
-  gate("Gate f: leakage per state and pg_pin", "leakage", &RunGates::leakage);
-  gate("Gate g: written entries against independent ngspice runs", "self-check", &RunGates::self_check);
-
-  section(o, "Gate g: OpenSTA report_power leakage per state against Wulk's per-state total");
+  section(o, "Gate c: kit median per table");
   try {
-    for (const auto &r : staLeakageRows(in.written, in.lib_path, m, in.run_dir + "/sta_leakage"))
-      o << "- " << r.cell << " " << r.when << ": OpenSTA " << fmt("%.6e", r.sta_W) << " W, Wulk "
-        << fmt("%.6e", r.ours_W) << " W, difference " << fmt("%+.3f", 100.0 * (r.sta_W - r.ours_W) / r.ours_W)
-        << " %\n";
+    gateBlock(o, judgeRun(in.spec, in.kit_lib, in.written, m, in.netlist_kinds, "kit-median").kit_median);
   } catch (const Error &e) {
-    o << "OpenSTA leakage could not be read: " << e.what() << "\n";
+    o << "GATE kit-median COULD NOT RUN: " << e.what() << "\n";
   }
-
-  section(o, "Gate e: timed path");
-  try {
-    sta::TimedPathOptions tp;
-    tp.liberty = in.lib_path;
-    tp.netlist_kind = in.netlist_kinds.back();
-    if (tp.netlist_kind == "extracted") {
-      std::string all;
-      for (const auto &[cell, f] : m.layout) all += readFile(f.pex_netlist) + "\n";
-      tp.extracted_netlist = in.run_dir + "/timed_path/extracted_cells.spice";
-      writeFile(tp.extracted_netlist, all);
-    }
-    tp.run_dir = in.run_dir + "/timed_path";
-    tp.spec = in.spec.path();
-    auto r = sta::TimedPath::run(tp);
-    if (!r.reason.empty()) o << "Timed path did not run to a verdict: " << r.reason << "\n";
-    gateBlock(o, r.gate);
-  } catch (const Error &e) {
-    o << "Timed path could not run: " << e.what() << "\n";
+  if (!in.verdict || !in.verdict->judged) {
+    section(o, "Gates d, e, f and g");
+    o << "Not judged: the written library holds no cell.\n";
+  } else {
+    const CandidateVerdict &v = *in.verdict;
+    section(o, "Gate d: unseen points (direct runs off the grid against the written tables)");
+    gateBlock(o, v.gates.unseen);
+    section(o, "Gate f: leakage per state and pg_pin");
+    gateBlock(o, v.gates.leakage);
+    section(o, "Gate g: written entries against independent ngspice runs");
+    gateBlock(o, v.gates.self_check);
+    section(o, "Gate g: OpenSTA report_power leakage per state against Wulk's per-state total");
+    gateBlock(o, v.sta_leakage_gate);
+    section(o, "Gate e: timed path");
+    o << "Chain: ";
+    for (std::size_t k = 0; k < v.chain.cells.size(); ++k) o << (k ? ", " : "") << v.chain.cells[k];
+    o << " (" << v.chain.source << ").\n\n";
+    gateBlock(o, v.timed_path.gate);
   }
 
   section(o, "Parse time of the kit's Liberty");

@@ -7,6 +7,7 @@
 
 #include "check/UnmetList.h"
 #include "flow/Measurements.h"
+#include "flow/RunJudge.h"
 #include "liberty/Model.h"
 
 namespace wulk {
@@ -26,11 +27,12 @@ struct ReportInputs {
   std::string lib_path;
   std::string run_dir;
   std::vector<std::string> netlist_kinds;
+  const CandidateVerdict *verdict = nullptr;   ///< the main job's verdict on the written library
 };
 
-/// @brief Runs the gates that need no further ngspice runs (c, d, f, g), the timed path (e), OpenSTA's
-/// per-state leakage and the parse-time comparison, and writes report.md; returns its path. Gate
-/// verdicts are reported, not thrown: CTest's gate cases decide pass or fail.
+/// @brief Writes report.md (returns its path): the runs, layout, model sets, gate c on every netlist
+/// kind, and the main job's verdicts on the written library (gates d, f, g, OpenSTA leakage, e) from
+/// `verdict`, then the parse-time comparison and the run's unmet rows.
 std::string writeReport(const ReportInputs &in, check::UnmetList &run_unmet);
 
 }  // namespace wulk::flow

@@ -51,7 +51,7 @@ ChainDesign ChainDesign::build(const TimedPathSetup &setup, const liberty::Libra
 }
 
 std::string ChainDesign::verilog() const {
-  std::string v = "// Timed path of gate e, written by wulk from the specification's timed_path.cells.\n";
+  std::string v = "// Timed path of gate e, written by wulk; timed_path_used.json names where its chain came from.\n";
   v += std::string("module ") + kTop + " (" + kInPort + ", " + kOutPort + ");\n";
   v += std::string("  input ") + kInPort + ";\n  output " + kOutPort + ";\n";
   for (std::size_t k = 0; k + 1 < stages_.size(); ++k) v += "  wire " + stages_[k].out_net + ";\n";

@@ -79,6 +79,12 @@ TimedPathResult TimedPath::run(const TimedPathOptions &opt) {
   Spec spec = Spec::load(opt.spec);
   Spec keys = opt.timed_path_keys.empty() ? spec : Spec::load(opt.timed_path_keys);
   TimedPathSetup setup = TimedPathSetup::fromSpec(keys, spec);
+  if (!opt.cells.empty()) {
+    if (opt.cells.size() != setup.cells.size())
+      throw Error("timed path: a chain of " + std::to_string(opt.cells.size()) + " stages given, the specification's has " +
+                  std::to_string(setup.cells.size()));
+    setup.cells = opt.cells;
+  }
   liberty::Library lib = liberty::readLibertyFile(opt.liberty);
   ChainDesign design = ChainDesign::build(setup, lib);
 
@@ -89,6 +95,9 @@ TimedPathResult TimedPath::run(const TimedPathOptions &opt) {
                          {"timed_path_keys", std::filesystem::absolute(keys.path()).string()},
                          {"liberty", std::filesystem::absolute(opt.liberty).string()},
                          {"netlist_kind", opt.netlist_kind},
+                         {"cells", setup.cells},
+                         {"chain_source", opt.chain_source.empty() ? "the specification's timed_path.cells"
+                                                                   : opt.chain_source},
                          {"extracted_netlists", extracted},
                          {"limit_pct", setup.limit_pct},
                          {"sdc", dir + "/chain.sdc"},

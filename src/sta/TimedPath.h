@@ -20,6 +20,8 @@ struct TimedPathOptions {
   std::string run_dir;            ///< folder for every file of the run (created)
   std::string spec;               ///< spec/spec.json (kit, corner, ngspice options, the limit)
   std::string timed_path_keys;    ///< file with the timed_path.* keys; "" = take them from `spec`
+  std::vector<std::string> cells; ///< the chain to time; empty = the specification's timed_path.cells
+  std::string chain_source;       ///< where `cells` came from, recorded in timed_path_used.json
 };
 
 /// @brief Arrival of one pin of the path, relative to the input port's arrival, in ns.

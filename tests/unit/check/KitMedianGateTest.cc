@@ -215,15 +215,56 @@ TEST(KitMedianGate, WiderBoundForAClassWithinTwiceTheLimit) {
                        R"("wider_bounds":{"kit_median_extracted_pct":)" + wider + "}}");
     return wulk::Spec::load(p);
   };
-  const std::string reason = R"(,"class":"c","reason":"r"})";
-  auto l = KitMedianGate::Limits::fromSpec(spec(R"({"value":20)" + reason));
-  EXPECT_DOUBLE_EQ(l.extracted_pct, 20.0);
+  const std::string rest = R"(,"class":"c","reason":"r","applies_to":{"cells":["c"],"netlist_kind":"extracted"}})";
+  auto l = KitMedianGate::Limits::fromSpec(spec(R"({"value":20)" + rest));
+  EXPECT_DOUBLE_EQ(l.extracted_pct, 10.0);
+  ASSERT_TRUE(l.extracted_class);
+  EXPECT_DOUBLE_EQ(l.extracted_class->value, 20.0);
   EXPECT_DOUBLE_EQ(l.plain_pct, 25.0);
   // Just past twice the limit, and not above the limit: refused.
-  EXPECT_THROW(KitMedianGate::Limits::fromSpec(spec(R"({"value":20.01)" + reason)), wulk::Error);
-  EXPECT_THROW(KitMedianGate::Limits::fromSpec(spec(R"({"value":10)" + reason)), wulk::Error);
+  EXPECT_THROW(KitMedianGate::Limits::fromSpec(spec(R"({"value":20.01)" + rest)), wulk::Error);
+  EXPECT_THROW(KitMedianGate::Limits::fromSpec(spec(R"({"value":10)" + rest)), wulk::Error);
   // No measured reason written: refused.
-  EXPECT_THROW(KitMedianGate::Limits::fromSpec(spec(R"({"value":15,"class":"c"})")), wulk::Error);
+  EXPECT_THROW(KitMedianGate::Limits::fromSpec(spec(R"({"value":15,"class":"c","applies_to":{"cells":["c"]}})")),
+               wulk::Error);
+  // No class in machine form, an empty one, or an unknown netlist kind or key: refused.
+  EXPECT_THROW(KitMedianGate::Limits::fromSpec(spec(R"({"value":15,"class":"c","reason":"r"})")), wulk::Error);
+  EXPECT_THROW(KitMedianGate::Limits::fromSpec(spec(R"({"value":15,"class":"c","reason":"r","applies_to":{"cells":[]}})")),
+               wulk::Error);
+  EXPECT_THROW(KitMedianGate::Limits::fromSpec(
+                   spec(R"({"value":15,"class":"c","reason":"r","applies_to":{"cells":["c"],"netlist_kind":"cdl"}})")),
+               wulk::Error);
+  EXPECT_THROW(KitMedianGate::Limits::fromSpec(
+                   spec(R"({"value":15,"class":"c","reason":"r","applies_to":{"cells":["c"],"timing":"x"}})")),
+               wulk::Error);
+}
+
+// The wider bound is enforced where its class is named: a table of another cell, or of the other
+// netlist kind, is judged by the specification's own limit.
+TEST(KitMedianGate, WiderBoundAppliesOnlyToItsClass) {
+  KitMedianGate::Limits l{10.0, 25.0};
+  wulk::check::ClassBound b;
+  b.value = 20.0;
+  b.cells = {"c"};
+  b.netlist = NetlistKind::extracted;
+  l.extracted_class = b;
+  auto in_class = scaled(id("c"), 15.0);   // 15 % off: within the class bound, past the limit
+  auto other_cell = scaled(id("d"), 15.0);
+  auto r = KitMedianGate::run({in_class, other_cell}, l, kNs);
+  EXPECT_FALSE(r.pass);
+  ASSERT_EQ(r.misses.size(), 1u);
+  EXPECT_EQ(r.misses[0].name, id("d").str());
+  ASSERT_TRUE(r.misses[0].subject);
+  EXPECT_EQ(r.misses[0].subject->cell, "d");
+  EXPECT_EQ(r.misses[0].subject->related_pin, "A");
+  // Past the class bound itself: a miss for the class too.
+  for (double pct : {20.01, -20.01}) EXPECT_FALSE(KitMedianGate::run({scaled(id("c"), pct)}, l, kNs).pass) << pct;
+  for (double pct : {19.99, -19.99}) EXPECT_TRUE(KitMedianGate::run({scaled(id("c"), pct)}, l, kNs).pass) << pct;
+  // The plain netlist of the class's cell is not in the class (extracted only): 25 % holds there.
+  TableId plain = id("c");
+  plain.netlist = NetlistKind::plain;
+  EXPECT_FALSE(KitMedianGate::run({scaled(plain, 25.01)}, l, kNs).pass);
+  EXPECT_TRUE(KitMedianGate::run({scaled(plain, 24.99)}, l, kNs).pass);
 }
 
 }  // namespace

@@ -30,13 +30,19 @@ TEST(SpecConsistency, GateLimitsInUseEqualTheDocument) {
   const auto km = wulk::check::KitMedianGate::Limits::fromSpec(spec);
   EXPECT_DOUBLE_EQ(spec.number("limits.kit_median_extracted_pct"), 10.0);
   EXPECT_DOUBLE_EQ(km.plain_pct, 25.0);
-  EXPECT_DOUBLE_EQ(km.extracted_pct, 20.0);  // the class bound of section 5
+  EXPECT_DOUBLE_EQ(km.extracted_pct, 10.0);
+  ASSERT_TRUE(km.extracted_class);
+  EXPECT_DOUBLE_EQ(km.extracted_class->value, 20.0);  // the class bound of section 5
+  EXPECT_FALSE(km.plain_class);
   expectDocSays("extracted 10 % (`limits.kit_median_extracted_pct`)");
   expectDocSays("plain 25 % (`limits.kit_median_plain_pct`)");
   expectDocSays("Bound: 20 %, the most the specification allows (`wider_bounds.kit_median_extracted_pct`)");
   const auto un = wulk::check::UnseenPointsGate::Limits::fromSpec(spec);
   EXPECT_DOUBLE_EQ(spec.number("limits.unseen_worst_pct"), 5.0);
-  EXPECT_DOUBLE_EQ(un.worst_pct, 6.0);  // the class bound of section 5
+  EXPECT_DOUBLE_EQ(un.worst_pct, 5.0);
+  ASSERT_TRUE(un.pct_class);
+  EXPECT_DOUBLE_EQ(un.pct_class->value, 6.0);  // the class bound of section 5
+  EXPECT_FALSE(un.ps_class);
   expectDocSays("Bound: max(6 %, 2 ps) (`wider_bounds.unseen_worst_pct`; the 2 ps term is not");
   EXPECT_DOUBLE_EQ(un.worst_ps, 2.0);
   expectDocSays("worst error <= max(5 %, 2 ps)");

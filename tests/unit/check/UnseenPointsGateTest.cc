@@ -138,3 +138,27 @@ TEST(UnseenPointsGate, LimitsFromSpec) {
 }
 
 }  // namespace
+
+namespace {
+
+// The wider bound of the relative term holds for the cells its class names; another cell's point
+// is judged by 5 %. Just past 6 % misses on either side for the class too, and the miss names the arc.
+TEST(UnseenPointsGate, WiderBoundAppliesOnlyToItsClass) {
+  UnseenPointsGate::Limits l{5.0, 2.0};
+  wulk::check::ClassBound b;
+  b.value = 6.0;
+  b.cells = {"c"};
+  l.pct_class = b;
+  EXPECT_TRUE(UnseenPointsGate::run({pt(id("c"), 105.5, 100.0)}, l, kNs).pass);
+  EXPECT_TRUE(UnseenPointsGate::run({pt(id("c"), 94.5, 100.0)}, l, kNs).pass);
+  auto other = UnseenPointsGate::run({pt(id("c"), 105.5, 100.0), pt(id("d"), 105.5, 100.0)}, l, kNs);
+  EXPECT_FALSE(other.pass);
+  ASSERT_EQ(other.misses.size(), 1u);
+  ASSERT_TRUE(other.misses[0].subject);
+  EXPECT_EQ(other.misses[0].subject->cell, "d");
+  EXPECT_EQ(other.misses[0].subject->pin, "Y");
+  EXPECT_FALSE(UnseenPointsGate::run({pt(id("c"), 106.01, 100.0)}, l, kNs).pass);
+  EXPECT_FALSE(UnseenPointsGate::run({pt(id("c"), 93.99, 100.0)}, l, kNs).pass);
+}
+
+}  // namespace

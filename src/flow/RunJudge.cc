@@ -1,0 +1,138 @@
+#include "flow/RunJudge.h"
+
+#include <cmath>
+#include <cstdio>
+#include <set>
+
+#include "check/Format.h"
+#include "check/Spec.h"
+#include "util/Error.h"
+#include "util/Process.h"
+
+namespace wulk::flow {
+
+namespace {
+
+bool chainable(const liberty::Cell &c) {
+  std::vector<const liberty::Pin *> ins, outs;
+  for (const auto &p : c.pins) {
+    if (p.direction == "input") ins.push_back(&p);
+    if (p.direction == "output") outs.push_back(&p);
+  }
+  if (ins.size() != 1 || outs.size() != 1) return false;
+  for (const auto &t : outs.front()->timings)
+    if (t.related_pin == ins.front()->name && t.timing_sense && *t.timing_sense != liberty::TimingSense::non_unate)
+      return true;
+  return false;
+}
+
+void addMisses(CandidateVerdict &v, const std::string &gate, const check::GateResult &g) {
+  for (const auto &r : g.misses) {
+    if (!r.subject) throw Error("gate " + gate + ": miss '" + r.name + "' names no arc or cell to leave out");
+    v.misses.push_back({gate, r});
+  }
+}
+
+}  // namespace
+
+ChainChoice chooseChain(const std::vector<std::string> &spec_cells, const liberty::Library &lib) {
+  ChainChoice c;
+  bool all = !spec_cells.empty();
+  for (const auto &name : spec_cells) all = all && lib.findCell(name) != nullptr;
+  if (all) {
+    c.cells = spec_cells;
+    c.source = "the specification's timed_path.cells";
+    return c;
+  }
+  std::vector<std::string> usable;
+  for (const auto &cell : lib.cells)
+    if (chainable(cell)) usable.push_back(cell.name);
+  if (usable.empty())
+    throw Error("timed path: library " + lib.name + " holds neither the specification's chain nor a cell with one "
+                "input, one output and a unate arc between them to build one from");
+  for (std::size_t k = 0; k < spec_cells.size(); ++k) c.cells.push_back(usable[k % usable.size()]);
+  c.source = "built from the library's cells (the specification's timed_path.cells are not all in library " +
+             lib.name + ")";
+  return c;
+}
+
+check::GateResult staLeakageGate(const std::vector<StaLeakageRow> &rows, double rel) {
+  if (rows.empty()) throw Error("OpenSTA leakage gate: no leakage state to check");
+  if (!std::isfinite(rel) || rel <= 0.0) throw Error("OpenSTA leakage gate: the tolerance must be a positive number");
+  check::GateResult g;
+  g.pass = true;
+  std::size_t passed = 0;
+  for (const auto &r : rows) {
+    if (!std::isfinite(r.sta_W) || !std::isfinite(r.ours_W))
+      throw Error("OpenSTA leakage gate, " + r.cell + " " + r.when + ": a value is not a finite number");
+    const bool ok = std::fabs(r.sta_W - r.ours_W) <= rel * std::fabs(r.ours_W);
+    char b[400];
+    std::snprintf(b, sizeof b, "%s %s %s: OpenSTA %.6e W, Wulk %.6e W, difference %+.4f %%, allowed %.4f %%",
+                  ok ? "PASS" : "FAIL", r.cell.c_str(), r.when.c_str(), r.sta_W, r.ours_W,
+                  r.ours_W != 0.0 ? 100.0 * (r.sta_W - r.ours_W) / std::fabs(r.ours_W) : INFINITY, 100.0 * rel);
+    g.lines.push_back(b);
+    if (ok) {
+      ++passed;
+    } else {
+      g.pass = false;
+      g.misses.push_back({check::UnmetKind::figure, "OpenSTA leakage " + r.cell + " " + r.when,
+                          "OpenSTA leakage gate: " + std::string(b + 5), check::UnmetSubject{r.cell, "", ""}});
+    }
+  }
+  g.lines.push_back(std::string("GATE sta_leakage: ") + (g.pass ? "PASS" : "FAIL") + " (" + std::to_string(passed) +
+                    " of " + std::to_string(rows.size()) + " states within " + check::general(100.0 * rel) + " %)");
+  return g;
+}
+
+CandidateVerdict judgeCandidate(const JudgeInputs &in, const liberty::Library &written, const std::string &lib_path) {
+  CandidateVerdict v;
+  if (written.cells.empty()) return v;
+  v.judged = true;
+  v.gates = judgeRun(in.spec, in.kit_lib, written, in.m, {in.netlist_kinds.back()});
+  addMisses(v, "unseen", v.gates.unseen);
+  addMisses(v, "leakage", v.gates.leakage);
+  addMisses(v, "self-check", v.gates.self_check);
+
+  v.sta_leakage = staLeakageRows(written, lib_path, in.m, in.run_dir + "/sta_leakage");
+  v.sta_leakage_gate = staLeakageGate(v.sta_leakage, in.spec.number("limits.sta_leakage_rel"));
+  addMisses(v, "sta-leakage", v.sta_leakage_gate);
+
+  // Gate e: the specification's chain, or one built from the cells of this library.
+  v.chain = chooseChain(in.spec.strings("timed_path.cells"), written);
+  sta::TimedPathOptions tp;
+  tp.liberty = lib_path;
+  tp.netlist_kind = in.netlist_kinds.back();
+  tp.cells = v.chain.cells;
+  tp.chain_source = v.chain.source;
+  if (tp.netlist_kind == "extracted") {
+    std::string all;
+    std::set<std::string> done;
+    for (const auto &cell : v.chain.cells) {
+      if (!done.insert(cell).second) continue;
+      auto lay = in.m.layout.find(cell);
+      if (lay == in.m.layout.end()) throw Error("timed path: no extracted netlist of " + cell + " in this run");
+      all += readFile(lay->second.pex_netlist) + "\n";
+    }
+    tp.extracted_netlist = in.run_dir + "/timed_path/extracted_cells.spice";
+    writeFile(tp.extracted_netlist, all);
+  }
+  tp.run_dir = in.run_dir + "/timed_path";
+  tp.spec = in.spec.path();
+  v.timed_path = sta::TimedPath::run(tp);
+  if (!v.timed_path.reason.empty()) throw Error("timed path did not run to a verdict: " + v.timed_path.reason);
+  if (!v.timed_path.spec_differences.empty())
+    throw Error("timed path: the files it used differ from the specification: " + v.timed_path.spec_differences.front());
+  // A path that misses leaves the cells of its chain out: the miss cannot be put on one arc.
+  for (const auto &r : v.timed_path.gate.misses) {
+    std::set<std::string> done;
+    for (const auto &cell : v.chain.cells)
+      if (done.insert(cell).second) {
+        check::UnmetRow row = r;
+        row.subject = check::UnmetSubject{cell, "", ""};
+        v.misses.push_back({"timed-path", row});
+      }
+  }
+  return v;
+}
+
+}  // namespace wulk::flow

@@ -1,0 +1,70 @@
+#pragma once
+/// @file RunJudge.h
+/// @brief The main job's verdict on a candidate library before it is written: gates d, f and g
+/// (self-check and OpenSTA leakage) and the timed path (gate e), each miss with the arc or cell it
+/// leaves out.
+
+#include <string>
+#include <vector>
+
+#include "check/GateResult.h"
+#include "flow/GateInputs.h"
+#include "flow/Measurements.h"
+#include "liberty/Model.h"
+#include "sta/TimedPath.h"
+
+namespace wulk {
+class Spec;
+struct Kit;
+}  // namespace wulk
+
+namespace wulk::flow {
+
+/// @brief One gate's miss: the gate's name (as `wulk check` calls it) and the unmet row, whose
+/// subject names the arc or cell to leave out.
+struct GateMiss {
+  std::string gate;
+  check::UnmetRow row;
+};
+
+/// @brief The chain gate e timed and where it came from.
+struct ChainChoice {
+  std::vector<std::string> cells;
+  std::string source;   ///< "the specification's timed_path.cells" or how it was built
+};
+
+/// @brief The specification's chain when every one of its cells is in `lib`; otherwise a chain of
+/// the same length built from the cells of `lib` that have one input and one output pin with a unate
+/// arc between them, taken in the library's order and repeated. Throws wulk::Error when `lib` has
+/// no such cell.
+ChainChoice chooseChain(const std::vector<std::string> &spec_cells, const liberty::Library &lib);
+
+/// @brief Gate g's OpenSTA leakage comparison: each state's report_power leakage against Wulk's
+/// per-state total within the relative tolerance `rel` (limits.sta_leakage_rel). A miss names the cell.
+check::GateResult staLeakageGate(const std::vector<StaLeakageRow> &rows, double rel);
+
+/// @brief Everything judged on one candidate library.
+struct CandidateVerdict {
+  RunGates gates;                          ///< kit_median (the library's netlist kind), unseen, leakage, self_check
+  std::vector<StaLeakageRow> sta_leakage;
+  check::GateResult sta_leakage_gate;
+  sta::TimedPathResult timed_path;
+  ChainChoice chain;
+  bool judged = false;                     ///< false when the library held no cell (nothing to judge)
+  std::vector<GateMiss> misses;            ///< every miss of d, f, g and e, each with its subject
+};
+
+/// @brief What judging a candidate needs.
+struct JudgeInputs {
+  const Spec &spec;
+  const liberty::Library &kit_lib;
+  const Measurements &m;
+  std::string run_dir;                     ///< the main job's run folder (OpenSTA and timed-path runs go below it)
+  std::vector<std::string> netlist_kinds;  ///< the last one is the library's
+};
+
+/// @brief Judges the candidate `written` (read back from `lib_path`): gates d, f, g, OpenSTA leakage
+/// and the timed path. A gate that cannot run throws wulk::Error (never a pass).
+CandidateVerdict judgeCandidate(const JudgeInputs &in, const liberty::Library &written, const std::string &lib_path);
+
+}  // namespace wulk::flow
