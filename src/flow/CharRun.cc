@@ -328,6 +328,8 @@ Measurements measure(const Spec &spec, const Kit &kit, const CharRunOptions &o) 
   auto stats = spice::RunStats::current();
   m.ngspice_runs = stats.runs - stats0.runs;
   m.ngspice_cpu_s = stats.cpu_s - stats0.cpu_s;
+  m.ngspice_load_cpu_s = stats.load_cpu_s - stats0.load_cpu_s;
+  m.ngspice_runs_with_load = stats.runs_with_load - stats0.runs_with_load;
   m.wall_s = std::chrono::duration<double>(std::chrono::steady_clock::now() - t0).count();
   return m;
 }

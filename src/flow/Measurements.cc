@@ -19,6 +19,7 @@ void to_json(nlohmann::json &j, const Measurements &m) {
                      {"char_results", m.char_results}, {"layout", m.layout},
                      {"unseen", m.unseen},         {"independent", m.independent},
                      {"ngspice_runs", m.ngspice_runs}, {"ngspice_cpu_s", m.ngspice_cpu_s},
+                     {"ngspice_load_cpu_s", m.ngspice_load_cpu_s}, {"ngspice_runs_with_load", m.ngspice_runs_with_load},
                      {"wall_s", m.wall_s}};
 }
 
@@ -32,6 +33,8 @@ void from_json(const nlohmann::json &j, Measurements &m) {
   j.at("independent").get_to(m.independent);
   j.at("ngspice_runs").get_to(m.ngspice_runs);
   j.at("ngspice_cpu_s").get_to(m.ngspice_cpu_s);
+  j.at("ngspice_load_cpu_s").get_to(m.ngspice_load_cpu_s);
+  j.at("ngspice_runs_with_load").get_to(m.ngspice_runs_with_load);
   j.at("wall_s").get_to(m.wall_s);
 }
 

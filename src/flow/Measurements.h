@@ -81,6 +81,8 @@ struct Measurements {
   std::vector<IndependentValue> independent;
   long ngspice_runs = 0;
   double ngspice_cpu_s = 0.0;
+  double ngspice_load_cpu_s = 0.0;            ///< of that CPU, ngspice's own figure for loading netlist and models
+  long ngspice_runs_with_load = 0;            ///< runs that reported that figure
   double wall_s = 0.0;
 
   /// @brief Writes measurements.json; throws wulk::Error on failure.

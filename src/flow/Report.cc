@@ -59,6 +59,10 @@ std::string writeReport(const ReportInputs &in, check::UnmetList &run_unmet) {
   section(o, "Runs");
   o << "- ngspice runs: " << m.ngspice_runs << ", ngspice CPU time " << fmt("%.1f", m.ngspice_cpu_s)
     << " s; measuring wall time " << fmt("%.1f", m.wall_s) << " s.\n";
+  o << "- ngspice CPU split: model loading " << fmt("%.1f", m.ngspice_load_cpu_s) << " s, simulation "
+    << fmt("%.1f", m.ngspice_cpu_s - m.ngspice_load_cpu_s) << " s (loading as ngspice's own rusage netloadtime, "
+    << "netpreptime and netparsetime report it, in " << m.ngspice_runs_with_load << " of " << m.ngspice_runs
+    << " runs; simulation is the rest of each process's CPU).\n";
   o << "- Library written: `" << std::filesystem::path(in.lib_path).filename().string() << "` with "
     << in.written.cells.size() << " cells, model set `" << m.model_set << "`, netlist kind `"
     << in.netlist_kinds.back() << "`.\n";

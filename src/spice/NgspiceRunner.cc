@@ -7,6 +7,7 @@
 #include <cctype>
 #include <cerrno>
 #include <chrono>
+#include <cstdlib>
 #include <condition_variable>
 #include <filesystem>
 #include <mutex>
@@ -91,6 +92,30 @@ void NgspiceRunner::checkLog(const std::string &log, const std::string &what) {
   }
 }
 
+double NgspiceRunner::loadCpu(const std::string &log, const std::string &what) {
+  static const char *kFigures[] = {"Netlist loading time", "Subckt and Param expansion time", "Netlist parsing time"};
+  std::istringstream in(log);
+  std::string line;
+  double sum = 0.0;
+  bool any = false;
+  int n = 0;
+  while (std::getline(in, line)) {
+    ++n;
+    for (const char *f : kFigures) {
+      if (line.rfind(f, 0) != 0) continue;
+      auto eq = line.find('=');
+      char *end = nullptr;
+      const char *start = eq == std::string::npos ? nullptr : line.c_str() + eq + 1;
+      double v = start ? std::strtod(start, &end) : 0.0;
+      if (!start || end == start || !(v >= 0.0))
+        throw Error(what + ", log line " + std::to_string(n) + ": '" + line + "' does not end in a time");
+      sum += v;
+      any = true;
+    }
+  }
+  return any ? sum : -1.0;
+}
+
 void NgspiceRunner::checkNumbers(const std::string &text, const std::string &what) {
   std::istringstream in(text);
   std::string line;
@@ -136,6 +161,9 @@ NgspiceRun NgspiceRunner::run(const std::string &deck_name, const std::string &d
       throw Error(what + ": ngspice killed by signal " + std::to_string(c.signal) + " (" + strsignal(c.signal) + ")");
     checkLog(r.log, what);
     if (c.exit_code != 0) throw Error(what + ": ngspice exit " + std::to_string(c.exit_code));
+    r.load_cpu_s = loadCpu(r.log, what);
+    if (deck_text.find("rusage netloadtime") != std::string::npos && r.load_cpu_s < 0.0)
+      throw Error(what + ": the deck asks for the netlist loading time and the log holds none");
     for (const auto &o : outputs) {
       std::string p = run_dir_ + "/" + o;
       if (!std::filesystem::exists(p)) throw Error(what + ": output file " + p + " was not written");
@@ -150,7 +178,7 @@ NgspiceRun NgspiceRunner::run(const std::string &deck_name, const std::string &d
     RunStats::record(r.cpu_s, r.wall_s, true);
     throw;
   }
-  RunStats::record(r.cpu_s, r.wall_s, false);
+  RunStats::record(r.cpu_s, r.wall_s, false, r.load_cpu_s);
   return r;
 }
 

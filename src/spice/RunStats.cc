@@ -15,18 +15,22 @@ RunStats RunStats::current() {
   return g_totals;
 }
 
-void RunStats::record(double cpu_s, double wall_s, bool failed) {
+void RunStats::record(double cpu_s, double wall_s, bool failed, double load_cpu_s) {
   std::lock_guard<std::mutex> lock(g_mutex);
   ++g_totals.runs;
+  if (load_cpu_s >= 0.0) {
+    g_totals.load_cpu_s += load_cpu_s;
+    ++g_totals.runs_with_load;
+  }
   if (failed) ++g_totals.failed;
   g_totals.cpu_s += cpu_s;
   g_totals.wall_s += wall_s;
 }
 
 std::string RunStats::str() const {
-  char buf[160];
-  std::snprintf(buf, sizeof buf, "ngspice runs: %d (%d failed), CPU %.1f s, wall %.1f s", runs, failed,
-                cpu_s, wall_s);
+  char buf[240];
+  std::snprintf(buf, sizeof buf, "ngspice runs: %d (%d failed), CPU %.1f s (model loading %.1f s in %d runs that report it), wall %.1f s",
+                runs, failed, cpu_s, load_cpu_s, runs_with_load, wall_s);
   return buf;
 }
 

@@ -12,12 +12,18 @@ struct RunStats {
   int failed = 0;         ///< of those, runs that ended in a wulk::Error
   double cpu_s = 0.0;     ///< user + system CPU of the ngspice children (from wait4 rusage)
   double wall_s = 0.0;    ///< sum of the wall time of each run
+  /// CPU that ngspice itself reports for loading, expanding and parsing the netlist with its models
+  /// (rusage netloadtime netpreptime netparsetime), summed over the runs that report it
+  double load_cpu_s = 0.0;
+  int runs_with_load = 0;  ///< runs whose deck printed those figures
 
   /// @brief A snapshot of the process-wide totals.
   static RunStats current();
   /// @brief Adds one finished run to the process-wide totals.
-  static void record(double cpu_s, double wall_s, bool failed);
-  /// @brief One line for the main job's report, e.g. "ngspice runs: 4 (0 failed), CPU 31.2 s, wall 32.0 s".
+  static void record(double cpu_s, double wall_s, bool failed, double load_cpu_s = -1.0);
+  /// @brief One line for the main job's report, e.g. "ngspice runs: 4 (0 failed), CPU 31.2 s (model
+  /// loading 1.0 s in 4 runs that report it), wall 32.0 s". A negative `load_cpu_s` in record() means
+  /// the run did not report it.
   std::string str() const;
 };
 

@@ -116,3 +116,38 @@ TEST(NgspiceRunner, LogPatternsAreErrors) {
 }
 
 }  // namespace
+
+namespace {
+
+// The deck asks ngspice for its netlist loading, expansion and parsing times: the run carries their
+// sum and the totals count it; a deck that does not ask carries -1.
+TEST(NgspiceRunner, LoadTimeOfADeckThatAsksForIt) {
+  auto before = wulk::spice::RunStats::current();
+  wulk::spice::NgspiceRunner r("ngspice", runDir("ok_load_time"));
+  wulk::writeFile(r.runDir() + "/ok.cir", wulk::readFile(cases() + "ok.cir"));
+  auto run = r.run("ok_load_time.sp", wulk::readFile(cases() + "ok_load_time.sp"), {"ok.txt"});
+  EXPECT_GE(run.load_cpu_s, 0.0);
+  EXPECT_LE(run.load_cpu_s, run.cpu_s + 0.01);
+  auto after = wulk::spice::RunStats::current();
+  EXPECT_EQ(after.runs_with_load, before.runs_with_load + 1);
+  wulk::spice::NgspiceRunner plain("ngspice", runDir("ok"));
+  wulk::writeFile(plain.runDir() + "/ok.cir", wulk::readFile(cases() + "ok.cir"));
+  EXPECT_LT(plain.run("ok.sp", wulk::readFile(cases() + "ok.sp"), {"ok.txt"}).load_cpu_s, 0.0);
+}
+
+TEST(NgspiceRunner, LoadTimeFiguresAreSummedAndAGarbledOneIsAnError) {
+  using wulk::spice::NgspiceRunner;
+  EXPECT_DOUBLE_EQ(NgspiceRunner::loadCpu("x\nNetlist loading time= 0.25\nSubckt and Param expansion time= 0.5\n"
+                                          "Netlist parsing time= 0.125\n",
+                                          "deck"),
+                   0.875);
+  EXPECT_DOUBLE_EQ(NgspiceRunner::loadCpu("no figures here\n", "deck"), -1.0);
+  try {
+    NgspiceRunner::loadCpu("a\nNetlist loading time= fast\n", "deck d");
+    FAIL() << "no error";
+  } catch (const wulk::Error &e) {
+    EXPECT_EQ(std::string(e.what()), "deck d, log line 2: 'Netlist loading time= fast' does not end in a time");
+  }
+}
+
+}  // namespace

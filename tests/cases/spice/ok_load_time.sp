@@ -1,0 +1,12 @@
+* Divider: 1.8 V over 1k and 2k; writes the op result and the netlist loading figures
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+source ok.cir
+rusage netloadtime netpreptime netparsetime
+op
+wrdata ok.txt i(v1) v(b)
+quit 0
+.endc
+.end
