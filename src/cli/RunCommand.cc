@@ -207,9 +207,10 @@ int cmdRun(const std::vector<std::string> &args) {
     }
   }
 
-  // Build, write to a temporary file, read back and judge what was written; leave out what missed
-  // and build again, until every gate is met by what remains. Each rebuild only removes arcs or
-  // cells, so the count of rounds is bounded by the count of arcs and cells.
+  // Build, write to a temporary file, read back and judge what was written. The first round judges
+  // every arc and cell, so that each gate's verdict is complete; then what missed (in any gate,
+  // gate c included) is left out and the rest is built and judged again, until every gate is met by
+  // what remains. Each round only removes arcs or cells, so the rounds are bounded by their count.
   auto leaveOut = [&](const wulk::check::UnmetSubject &s) {
     if (s.wholeCell()) {
       auto it = std::find(choice.cells.begin(), choice.cells.end(), s.cell);
@@ -219,29 +220,29 @@ int cmdRun(const std::vector<std::string> &args) {
     }
     return choice.left_out_arcs.insert(wulk::flow::arcKey(s.cell, s.related_pin, s.pin)).second;
   };
-  for (const auto &mi : misses) leaveOut(*mi.row.subject);
-  std::size_t max_rounds = 1 + choice.cells.size();
-  for (const auto &c : choice.cells)
-    for (const auto &cm : m.char_results.at(m.model_set).at(lib_kind)) if (cm.first == c) max_rounds += cm.second.arcs.size();
+  std::vector<wulk::flow::GateMiss> pending = misses;
+  std::size_t max_rounds = 2 + choice.cells.size();
+  for (const auto &[cell, cm] : m.char_results.at(m.model_set).at(lib_kind)) max_rounds += cm.arcs.size();
   const std::string tmp = lib_path + ".tmp";
   wulk::liberty::Library written;
   wulk::flow::CandidateVerdict verdict;
   wulk::flow::JudgeInputs ji{spec, kit_lib, m, run_dir, o.netlist_kinds};
   for (std::size_t round = 1;; ++round) {
-    if (round > max_rounds) throw wulk::Error("gates still miss after " + std::to_string(max_rounds) + " rebuilds of the library");
+    if (round > max_rounds) throw wulk::Error("gates still miss after " + std::to_string(max_rounds) + " rounds");
     wulk::liberty::writeLibertyFile(wulk::flow::buildLibrary(kit_lib, m, choice), tmp);
     // Every gate judges the file, not the in-memory model.
     written = wulk::liberty::readLibertyFile(tmp);
-    std::printf("judging gates on %zu cells (round %zu)\n", written.cells.size(), round);
+    std::printf("judging gates d, e, f and g on %zu cells (round %zu)\n", written.cells.size(), round);
     std::fflush(stdout);
     verdict = wulk::flow::judgeCandidate(ji, written, tmp);
+    misses.insert(misses.end(), verdict.misses.begin(), verdict.misses.end());
+    pending.insert(pending.end(), verdict.misses.begin(), verdict.misses.end());
     bool changed = false;
-    for (const auto &mi : verdict.misses) {
-      if (leaveOut(*mi.row.subject)) changed = true;
-      misses.push_back(mi);
-    }
-    if (verdict.misses.empty()) break;
-    if (!changed) throw wulk::Error("a gate missed on an arc or cell that is already left out: " + verdict.misses.front().row.name);
+    for (const auto &mi : pending) changed = leaveOut(*mi.row.subject) || changed;
+    if (!changed && !verdict.misses.empty())
+      throw wulk::Error("a gate missed on an arc or cell that is already left out: " + verdict.misses.front().row.name);
+    pending.clear();
+    if (!changed) break;
   }
   fs::rename(tmp, lib_path);
   wulk::writeFile(run_dir + "/" + kManifest, fs::path(lib_path).filename().string() + "\n");

@@ -1,8 +1,9 @@
 #!/usr/bin/env bash
 # Planted fault in the netlist the characterisation reads: cuts CELL's schematic subcircuit out of
 # the kit netlist into WORK, applies PATCH (a deliberate test bug) to that copy, characterises the
-# copy (plain netlist kind, the spec's model set) and judges GATE, whose direct runs read the kit's
-# own netlist. Passes only when the gate FAILS (exit 3) with a line matching PATTERN.
+# copy (plain netlist kind, the spec's model set); the run judges every gate before writing, and
+# GATE's direct runs read the kit's own netlist. Passes only when the run ends with a gate miss
+# (exit 3) and prints a line 'MISS gate GATE: ...' matching PATTERN.
 #   run_netlist_fault.sh WULK WORK CELL PATCH GATE PATTERN MODEL_SET
 set -u
 wulk=$1; work=$2; cell=$3; patch_file=$4; gate=$5; pattern=$6; model_set=$7
@@ -12,6 +13,6 @@ rm -rf "$work"; mkdir -p "$work"
 awk -v c="$cell" '$1 == ".subckt" && $2 == c {on=1} on {print} on && $1 == ".ends" {exit}' "$kit_spice" > "$work/cell.spice"
 [ -s "$work/cell.spice" ] || { echo "FAULT: $cell not found in $kit_spice"; exit 1; }
 ( cd "$work" && patch --forward cell.spice < "$patch_file" ) || { echo "FAULT: the patch does not apply"; exit 1; }
-"$wulk" run --run "$work/run" --cells "$cell" --model-sets "$model_set" --plain-netlist "$cell=$work/cell.spice" \
-  --no-report --jobs "${WULK_FAULT_JOBS:-2}" || { echo "FAULT: characterising the patched copy failed"; exit 1; }
-exec "$(dirname "$0")/../gates/expect.sh" 3 "$pattern" -- "$wulk" check "$gate" --run "$work/run"
+exec "$(dirname "$0")/../gates/expect.sh" 3 "^MISS gate $gate: .*$pattern" -- \
+  "$wulk" run --run "$work/run" --cells "$cell" --model-sets "$model_set" --plain-netlist "$cell=$work/cell.spice" \
+  --no-report --jobs "${WULK_FAULT_JOBS:-2}"

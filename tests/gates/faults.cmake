@@ -1,25 +1,26 @@
 # Gate h: the fixed list of planted faults, run on every CI run. Each is a patch under tests/faults/
 # (its first lines say it is a deliberate test bug) applied to a copy; each case passes only when
-# the named gate fails with a value outside its tolerance on the arc the fault touches.
+# the patched copy's `wulk run` ends with a miss of the named gate (exit 3, 'MISS gate <gate>: ...')
+# on the arc or cell the fault touches (the pattern after the gate name).
 set(WULK_FAULTS ${CMAKE_CURRENT_SOURCE_DIR}/faults)
 set(WULK_FAULT_WORK ${CMAKE_BINARY_DIR}/faults)
 
 add_test(NAME fault_leakage_power_unit_off_by_1000
          COMMAND ${WULK_FAULTS}/run_code_fault.sh ${CMAKE_SOURCE_DIR} ${WULK_CI_RUN} ${WULK_FAULT_WORK}/leakage_unit
-                 ${WULK_FAULTS}/leakage_unit_off_by_1000.patch self-check "^FAIL .*leakage")
+                 ${WULK_FAULTS}/leakage_unit_off_by_1000.patch self-check "leakage")
 add_test(NAME fault_rise_fall_swapped
          COMMAND ${WULK_FAULTS}/run_code_fault.sh ${CMAKE_SOURCE_DIR} ${WULK_CI_RUN} ${WULK_FAULT_WORK}/rise_fall
-                 ${WULK_FAULTS}/rise_fall_swapped.patch self-check "^FAIL .*clkbufkapwr_1.*cell_(rise|fall)")
+                 ${WULK_FAULTS}/rise_fall_swapped.patch self-check "clkbufkapwr_1.*cell_(rise|fall)")
 add_test(NAME fault_timing_sense_wrong
          COMMAND ${WULK_FAULTS}/run_code_fault.sh ${CMAKE_SOURCE_DIR} ${WULK_CI_RUN} ${WULK_FAULT_WORK}/sense
-                 ${WULK_FAULTS}/timing_sense_wrong.patch self-check "^FAIL .*clkbufkapwr_1.*timing_sense")
+                 ${WULK_FAULTS}/timing_sense_wrong.patch self-check "clkbufkapwr_1.*timing_sense")
 add_test(NAME fault_when_strings_swapped
          COMMAND ${WULK_FAULTS}/run_code_fault.sh ${CMAKE_SOURCE_DIR} ${WULK_CI_RUN} ${WULK_FAULT_WORK}/when
-                 ${WULK_FAULTS}/when_strings_swapped.patch self-check "^FAIL cell\\(sky130_fd_sc_hd__lpflow_clkinvkapwr_1\\)/leakage\\(")
+                 ${WULK_FAULTS}/when_strings_swapped.patch self-check "cell\\(sky130_fd_sc_hd__lpflow_clkinvkapwr_1\\)/leakage\\(")
 add_test(NAME fault_transistor_length_doubled
          COMMAND ${WULK_FAULTS}/run_netlist_fault.sh $<TARGET_FILE:wulk> ${WULK_FAULT_WORK}/double_length
                  sky130_fd_sc_hd__lpflow_clkbufkapwr_1 ${WULK_FAULTS}/double_length.patch unseen
-                 "^FAIL .*clkbufkapwr_1/A->X" ngspice)
+                 "clkbufkapwr_1/A->X" ngspice)
 set_tests_properties(fault_leakage_power_unit_off_by_1000 fault_rise_fall_swapped fault_timing_sense_wrong
                      fault_when_strings_swapped PROPERTIES FIXTURES_REQUIRED ci_run LABELS fault)
 set_tests_properties(fault_transistor_length_doubled PROPERTIES LABELS fault)

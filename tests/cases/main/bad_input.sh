@@ -1,6 +1,6 @@
 #!/usr/bin/env bash
 # Bad input to the main job: each case must end with exit status 1, a message naming what and where,
-# and no Liberty in the run folder. A fake kit root holds links to the real kit with one file
+# and no Liberty in the run folder (none written, none left from an earlier run). A fake kit root holds links to the real kit with one file
 # replaced (made here, in the test's own folder); the real kit is only read.
 #   bad_input.sh WULK WORK CASE
 set -u
@@ -45,6 +45,26 @@ case "$case" in
     root=$(fake_kit libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib "$cases_dir/malformed_kit.lib")
     want="in .*sky130_fd_sc_hd__tt_025C_1v80.lib, line 9"
     args=(--pdk-root "$root") ;;
+  jobs_not_a_number)
+    want="--jobs wants a whole number of at least 1, got 'abc'"
+    args=(--jobs abc) ;;
+  jobs_zero)
+    want="--jobs wants a whole number of at least 1, got '0'"
+    args=(--jobs 0) ;;
+  run_folder_not_makeable)
+    # A pseudo-filesystem where no folder can be made.
+    run=/proc/wulk_run_folder_test
+    want="cannot make run folder /proc/wulk_run_folder_test"
+    args=() ;;
+  stale_liberty)
+    # An earlier run left its Liberty and listed it; this run fails (no such kit) and must leave
+    # neither that Liberty nor one under the specification's library name.
+    mkdir -p "$run"
+    echo 'library (old) { }' > "$lib"
+    echo 'library (older) { }' > "$run/older.lib"
+    echo older.lib > "$run/wulk-run-outputs.txt"
+    want="kit 'nokit' not found"
+    args=(--pdk nokit) ;;
   failed_ngspice)
     # A model library without the section the corner needs: every ngspice run fails.
     root=$(fake_kit libs.tech/ngspice/sky130.lib.spice "$cases_dir/broken_models.lib.spice")
@@ -53,9 +73,10 @@ case "$case" in
   *) echo "unknown case $case"; exit 2 ;;
 esac
 
-out=$("$wulk" run --run "$run" "${args[@]}" 2>&1); status=$?
+out=$("$wulk" run --run "$run" ${args[@]+"${args[@]}"} 2>&1); status=$?
 printf '%s\n' "$out" | tail -20
 [ "$status" -eq 1 ] || { echo "BAD INPUT: exit status $status, wanted 1"; exit 1; }
 printf '%s\n' "$out" | grep -E -q -- "$want" || { echo "BAD INPUT: no message matching '$want'"; exit 1; }
-[ ! -e "$lib" ] || { echo "BAD INPUT: a Liberty was written: $lib"; exit 1; }
+[ ! -e "$lib" ] || { echo "BAD INPUT: a Liberty was written or left: $lib"; exit 1; }
+[ ! -e "$run/older.lib" ] || { echo "BAD INPUT: an earlier run's Liberty was left: $run/older.lib"; exit 1; }
 echo "BAD INPUT $case: exit 1, message names it, no Liberty written"
