@@ -1,0 +1,2 @@
+* The parameter the others rest on.
+.param deep_param = 0.25
