@@ -1,13 +1,18 @@
 #!/usr/bin/env bash
-# The main job: builds Wulk, characterises the release's cells at the specification's corner and
-# prints the report. Extra arguments go to `wulk run` (see `build/wulk run --help`).
+# The main job: builds the wulk command (not the tests), characterises the release's cells at the
+# specification's corner and prints the report. Extra arguments go to `wulk run` (see
+# `build/wulk run --help`); $WULK_JOBS sets how many processes run at once (default: every core).
 set -euo pipefail
 cd "$(dirname "$0")/.."
-bash scripts/build.sh
+bash scripts/build.sh wulk
 export PDK_ROOT="${PDK_ROOT:-/opt/pdk}"
 build="${WULK_BUILD:-build}"
-"$build/wulk" run --run runs/main "$@"
+status=0
+"$build/wulk" run --run runs/main "$@" || status=$?
+# Exit 3: a gate missed; the Liberty holds the rest and the report says what was left out.
+[ "$status" -eq 0 ] || [ "$status" -eq 3 ] || exit "$status"
 echo
 cat runs/main/report.md
 echo
 "$build/wulk" unmet --run runs/main
+exit "$status"

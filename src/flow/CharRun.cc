@@ -5,6 +5,7 @@
 #include <cstdio>
 #include <filesystem>
 #include <mutex>
+#include <set>
 
 #include "char/CellNetlist.h"
 #include "char/CharSetup.h"
@@ -76,6 +77,30 @@ std::string edgeTable(spice::Edge out, bool transition) {
 
 }  // namespace
 
+std::map<std::string, spice::ModelDeck> writeModelDecks(const Spec &spec, const Kit &kit,
+                                                        const std::vector<std::string> &netlists,
+                                                        const std::vector<std::string> &model_sets,
+                                                        const std::string &dir) {
+  std::map<std::string, spice::ModelDeck> decks;
+  const std::string section = spec.string("corner.model_section");
+  for (const auto &ms : model_sets) {
+    spice::ModelDeckRequest r;
+    r.lib_file = kit.file(spec.string("kit.models." + ms));
+    r.section = section;
+    r.netlists = netlists;
+    r.out_path = dir + "/" + ms + "_" + section + ".lib.spice";
+    decks[ms] = spice::ModelDeck::write(r);
+    const auto &d = decks[ms];
+    std::string devices;
+    for (const auto &x : d.devices) devices += (devices.empty() ? "" : ", ") + x;
+    std::printf("model deck %s: %s (devices %s; %zu kit files included whole, %zu copied from, %zu left out)\n",
+                ms.c_str(), d.path.c_str(), devices.c_str(), d.files_included.size(), d.files_copied_from.size(),
+                d.files_left_out.size());
+  }
+  std::fflush(stdout);
+  return decks;
+}
+
 Measurements measure(const Spec &spec, const Kit &kit, const CharRunOptions &o) {
   auto t0 = std::chrono::steady_clock::now();
   auto stats0 = spice::RunStats::current();
@@ -120,6 +145,34 @@ Measurements measure(const Spec &spec, const Kit &kit, const CharRunOptions &o) 
     runJobs(jobs, o.workers, "layout");
   }
 
+  // Stage 2a: one model deck per model set, holding only the models the cells' netlists use (the
+  // kit's whole section takes some 20 s to load in every ngspice session, the deck a fraction of a
+  // second, with equal results: the ModelDeckKit tests).
+  std::map<std::string, std::string> deck_of;
+  {
+    std::vector<std::string> netlists;
+    for (const auto &cell : o.cells) {
+      const ch::KitCell &kc = header.cell(cell);
+      std::set<std::string> sources{kit_spice};
+      auto pl = o.plain_netlist.find(cell);
+      if (pl != o.plain_netlist.end()) sources.insert(pl->second);
+      auto lay = m.layout.find(cell);
+      if (lay != m.layout.end() && lay->second.lvs_pass) sources.insert(lay->second.pex_netlist);
+      int k = 0;
+      for (const auto &src : sources)
+        netlists.push_back(ch::netlistForCell(kc, src).extractTo(o.run_dir + "/models/netlists/" + cell + "_" +
+                                                                 std::to_string(k++) + ".spice"));
+    }
+    for (const auto &[ms, d] : writeModelDecks(spec, kit, netlists, o.model_sets, o.run_dir + "/models"))
+      deck_of[ms] = d.path;
+  }
+  // The setup of one cell and model set, loading that set's model deck.
+  auto setupFor = [&](const std::string &cell, const std::string &ms, const std::string &dir) {
+    ch::CharSetup s = ch::setupForCell(header, header.cell(cell), kit, spec, ms, dir);
+    s.model_lib = deck_of.at(ms);
+    return s;
+  };
+
   // Stage 2: characterisation, one job per (model set, netlist kind, cell), each in its own folder.
   std::vector<Job> jobs;
   for (const auto &ms : o.model_sets)
@@ -140,7 +193,7 @@ Measurements measure(const Spec &spec, const Kit &kit, const CharRunOptions &o) 
                             netlist_path = it->second.pex_netlist;
                           }
                           const std::string dir = o.run_dir + "/char/" + ms + "/" + kind + "/" + cell;
-                          ch::CharSetup setup = ch::setupForCell(header, kc, kit, spec, ms, dir);
+                          ch::CharSetup setup = setupFor(cell, ms, dir);
                           ch::CellNetlist net = ch::netlistForCell(kc, netlist_path);
                           CellMeasurement cm;
                           cm.cell = cell;
@@ -196,7 +249,7 @@ Measurements measure(const Spec &spec, const Kit &kit, const CharRunOptions &o) 
       for (const auto &arc : header.cell(cell).arcs)
         jobs.push_back({"unseen points " + cell + " " + arc.related_pin + "->" + arc.pin, [&, cell, arc, intervals]() {
                           const std::string dir = o.run_dir + "/unseen/" + cell;
-                          auto setup = ch::setupForCell(header, header.cell(cell), kit, spec, m.model_set, dir);
+                          auto setup = setupFor(cell, m.model_set, dir);
                           std::vector<ch::PointRequest> req;
                           for (auto [x1, x2] : unseenPoints(arc.index_1_s, arc.index_2_F, intervals))
                             for (auto e : {spice::Edge::rise, spice::Edge::fall}) req.push_back({e, x1, x2});
@@ -233,7 +286,7 @@ Measurements measure(const Spec &spec, const Kit &kit, const CharRunOptions &o) 
                               const std::string dir = o.run_dir + "/independent/" + cell + "/timing_" +
                                                       std::to_string(i) + "_" + std::to_string(j) + "_" +
                                                       spice::toString(e);
-                              auto setup = ch::setupForCell(header, header.cell(cell), kit, spec, m.model_set, dir);
+                              auto setup = setupFor(cell, m.model_set, dir);
                               auto r = ch::independentTiming(setup, netFor(cell), arc.related_pin, arc.pin, e,
                                                              arc.index_1_s.at(i), arc.index_2_F.at(j));
                               const std::string at = "[" + std::to_string(i) + "][" + std::to_string(j) + "]";
@@ -268,7 +321,7 @@ Measurements measure(const Spec &spec, const Kit &kit, const CharRunOptions &o) 
                           std::string tag;
                           for (const auto &[p, v] : state) tag += p + std::to_string(v);
                           const std::string dir = o.run_dir + "/independent/" + cell + "/leakage_" + tag;
-                          auto setup = ch::setupForCell(header, header.cell(cell), kit, spec, m.model_set, dir);
+                          auto setup = setupFor(cell, m.model_set, dir);
                           auto r = ch::independentLeakage(setup, netFor(cell), state);
                           std::vector<IndependentValue> vals;
                           for (const auto &[pg, w] : r.power_W) {
@@ -306,7 +359,7 @@ Measurements measure(const Spec &spec, const Kit &kit, const CharRunOptions &o) 
                             [&, cell, in, arc, e, pi, pj]() {
                               const std::string dir = o.run_dir + "/independent/" + cell + "/pincap_" + in + "_" +
                                                       spice::toString(e);
-                              auto setup = ch::setupForCell(header, header.cell(cell), kit, spec, m.model_set, dir);
+                              auto setup = setupFor(cell, m.model_set, dir);
                               auto r = ch::independentPinCap(setup, netFor(cell), in, arc.pin, e,
                                                              arc.index_1_s.at(pi), arc.index_2_F.at(pj));
                               IndependentValue v;

@@ -8,6 +8,7 @@
 #include <vector>
 
 #include "flow/Measurements.h"
+#include "spice/ModelDeck.h"
 
 namespace wulk {
 class Spec;
@@ -27,6 +28,13 @@ struct CharRunOptions {
   bool unseen = true;                                ///< direct runs at points off the grid
   bool independent = true;                           ///< independent runs for gate g
 };
+
+/// @brief One model deck per model set (spec kit.models.<set>, section corner.model_section) holding
+/// only what `netlists` instantiate, written as <dir>/<set>_<section>.lib.spice; set -> deck.
+std::map<std::string, spice::ModelDeck> writeModelDecks(const Spec &spec, const Kit &kit,
+                                                        const std::vector<std::string> &netlists,
+                                                        const std::vector<std::string> &model_sets,
+                                                        const std::string &dir);
 
 /// @brief Measures everything and returns it; throws wulk::Error (listing every failed job) when any
 /// ngspice, Magic or Netgen run fails. An LVS mismatch is not an error: it is recorded in `layout`.

@@ -8,6 +8,7 @@
 #include "check/Spec.h"
 #include "liberty/LibertyIO.h"
 #include "spice/Measure.h"
+#include "spice/ModelDeck.h"
 #include "spice/NgspiceRunner.h"
 #include "spice/Waveforms.h"
 #include "sta/ChainDesign.h"
@@ -148,6 +149,15 @@ TimedPathResult TimedPath::run(const TimedPathOptions &opt) {
     si.cell_netlists.push_back(std::filesystem::absolute(f).string());
   }
   std::string spice_dir = dir + "/spice";
+  // The models the chain's netlists use, trimmed from the kit's section (see spice::ModelDeck).
+  {
+    spice::ModelDeckRequest mr;
+    mr.lib_file = si.model_lib;
+    mr.section = si.model_section;
+    mr.netlists = si.cell_netlists;
+    mr.out_path = spice_dir + "/models_" + si.model_section + ".lib.spice";
+    si.model_lib = spice::ModelDeck::write(mr).path;
+  }
   spice::NgspiceRunner runner("ngspice", spice_dir, kit.file(spec.string("kit.spinit." + model_set)));
   auto deck = ChainSpiceDeck::build(design, lib, si, spice_dir + "/chain.cir.sp", "chain.wrdata");
   writeFile(spice_dir + "/chain.cir.sp", deck.circuit);
