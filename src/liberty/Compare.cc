@@ -146,15 +146,34 @@ class Differ {
 
   static std::string nodeKey(const ast::Node &n) {
     if (n.kind == ast::Node::Kind::simple_attribute) return n.name;
-    // Groups are told apart by their names; complex attributes by their first argument when
-    // it names something (voltage_map(VDD, ...), define(x, ...)).
+    // Groups are told apart by their names and by the attributes that say which arc or state they
+    // belong to (internal_power, leakage_current and the timing groups the model does not take
+    // carry no name): the same set of groups in another order compares equal, and a group whose
+    // `when` changed is one gone and another new. Complex attributes are told apart by their first
+    // argument when it names something (voltage_map(VDD, ...), define(x, ...)).
     std::string s = n.name + "(";
     if (n.kind == ast::Node::Kind::group) {
       for (std::size_t i = 0; i < n.values.size(); ++i) s += (i ? "," : "") + n.values[i].text;
+      std::string id = identity(n);
+      if (!id.empty()) s += (n.values.empty() ? "" : "; ") + id;
       return s + ")";
     }
     if (n.values.size() > 1 && n.values[0].kind != ast::Value::Kind::number) return s + n.values[0].text + ")";
     return n.name;
+  }
+
+  // The identifying attributes of a group kept in extras, as "related_pin A, when !A" (first
+  // occurrence of each; a repeated one is compared as an attribute inside the group).
+  static std::string identity(const ast::Node &n) {
+    static const char *const kIdentifying[] = {"related_pin", "related_pg_pin", "timing_type", "when"};
+    std::string s;
+    for (const char *name : kIdentifying)
+      for (const auto &c : n.children)
+        if (c.kind == ast::Node::Kind::simple_attribute && c.name == name && c.values.size() == 1) {
+          s += (s.empty() ? "" : ", ") + c.name + " " + c.values[0].text;
+          break;
+        }
+    return s;
   }
 
   void nodes(const std::string &prefix, const std::vector<ast::Node> &a, const std::vector<ast::Node> &b) {
@@ -175,6 +194,9 @@ class Differ {
   std::vector<Diff> &out_;
 };
 
+// A timing group is identified by related_pin, timing_type (combinational when absent, as Liberty
+// defaults it) and when; the groups of two pins are paired by these, never by position, so two
+// groups with the same related_pin told apart by `when` are not confused with each other.
 std::string timingKey(const Timing &t) {
   std::string s = "timing(related_pin " + t.related_pin;
   if (t.timing_type && *t.timing_type != "combinational") s += ", timing_type " + *t.timing_type;

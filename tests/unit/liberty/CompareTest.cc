@@ -2,6 +2,7 @@
 
 #include <cmath>
 #include <string>
+#include <vector>
 
 #include "liberty/Compare.h"
 #include "liberty/LibertyIO.h"
@@ -158,6 +159,157 @@ TEST(Compare, LibraryLevelItems) {
   b.time_unit = Unit{1, "ps"};
   auto e = Compare::libraries(a, b, Compare::Tolerances());
   EXPECT_EQ(e.at(0).str(), "library/time_unit: 1ns vs 1ps");
+}
+
+// Liberty text of one cell `c` with input pins A and B and output Y: `cell_groups` go into the cell
+// (leakage groups), `y_groups` into pin Y (timing groups). The numbers are made up.
+std::string oneCell(const std::vector<std::string> &cell_groups, const std::vector<std::string> &y_groups) {
+  std::string s = "library (w) {\n  cell (c) {\n";
+  for (const auto &g : cell_groups) s += "    " + g + "\n";
+  s += "    pin (A) { direction : input; }\n    pin (B) { direction : input; }\n"
+       "    pin (Y) {\n      direction : output;\n      function : \"A&B\";\n";
+  for (const auto &g : y_groups) s += "      " + g + "\n";
+  return s + "    }\n  }\n}\n";
+}
+
+// A timing group on pin Y; `attrs` holds its attributes besides related_pin, the table its cell_rise.
+std::string timing(const std::string &related_pin, const std::string &attrs, const std::string &cell_rise) {
+  return "timing () { related_pin : \"" + related_pin + "\"; " + attrs + " cell_rise (scalar) { values(\"" +
+         cell_rise + "\"); } }";
+}
+
+// Both orders: the differences of (x, y) and of (y, x).
+struct BothOrders {
+  std::vector<Diff> ab, ba;
+};
+BothOrders compareText(const std::string &x, const std::string &y) {
+  Library a = readLibertyText(x, "a.lib"), b = readLibertyText(y, "b.lib");
+  return {Compare::libraries(a, b, Compare::Tolerances()), Compare::libraries(b, a, Compare::Tolerances())};
+}
+
+// Two timing groups of pin Y with the same related_pin, told apart only by `when`.
+const std::string kWhenB = timing("A", "timing_sense : positive_unate; when : \"B\";", "0.1");
+const std::string kWhenNotB = timing("A", "timing_sense : positive_unate; when : \"!B\";", "0.2");
+
+TEST(Compare, TimingGroupsDifferingOnlyInWhenDiffer) {
+  const std::string changed = timing("A", "timing_sense : positive_unate; when : \"C\";", "0.1");
+  auto d = compareText(oneCell({}, {kWhenB, kWhenNotB}), oneCell({}, {changed, kWhenNotB}));
+  ASSERT_EQ(d.ab.size(), 2u) << joined(d.ab);
+  EXPECT_EQ(d.ab[0].str(), "cell(c)/pin(Y)/timing(related_pin A, when B): present vs absent");
+  EXPECT_EQ(d.ab[1].str(), "cell(c)/pin(Y)/timing(related_pin A, when C): absent vs present");
+  ASSERT_EQ(d.ba.size(), 2u) << joined(d.ba);
+  EXPECT_EQ(d.ba[0].str(), "cell(c)/pin(Y)/timing(related_pin A, when C): present vs absent");
+  EXPECT_EQ(d.ba[1].str(), "cell(c)/pin(Y)/timing(related_pin A, when B): absent vs present");
+}
+
+TEST(Compare, TimingGroupWithAndWithoutWhenDiffer) {
+  const std::string no_when = timing("A", "timing_sense : positive_unate;", "0.1");
+  auto d = compareText(oneCell({}, {kWhenB}), oneCell({}, {no_when}));
+  ASSERT_EQ(d.ab.size(), 2u) << joined(d.ab);
+  EXPECT_EQ(d.ab[0].str(), "cell(c)/pin(Y)/timing(related_pin A, when B): present vs absent");
+  EXPECT_EQ(d.ab[1].str(), "cell(c)/pin(Y)/timing(related_pin A): absent vs present");
+  EXPECT_EQ(d.ba.size(), 2u) << joined(d.ba);
+}
+
+// Groups are paired by related_pin, timing_type and when, not by position: the same set in another
+// order is equal, and a value differing in one group is reported on that group, not on its neighbour.
+TEST(Compare, SameTimingGroupsInAnotherOrderAreEqual) {
+  auto d = compareText(oneCell({}, {kWhenB, kWhenNotB}), oneCell({}, {kWhenNotB, kWhenB}));
+  EXPECT_TRUE(d.ab.empty()) << joined(d.ab);
+  EXPECT_TRUE(d.ba.empty()) << joined(d.ba);
+  const std::string not_b_changed = timing("A", "timing_sense : positive_unate; when : \"!B\";", "0.25");
+  auto e = compareText(oneCell({}, {kWhenB, kWhenNotB}), oneCell({}, {not_b_changed, kWhenB}));
+  ASSERT_EQ(e.ab.size(), 1u) << joined(e.ab);
+  EXPECT_EQ(e.ab[0].str(), "cell(c)/pin(Y)/timing(related_pin A, when !B)/cell_rise values[0]: 0.2 vs 0.25 (25 %)");
+  ASSERT_EQ(e.ba.size(), 1u) << joined(e.ba);
+  EXPECT_EQ(e.ba[0].str(), "cell(c)/pin(Y)/timing(related_pin A, when !B)/cell_rise values[0]: 0.25 vs 0.2 (20 %)");
+}
+
+// Each identifying or text attribute of a timing group, changed alone, is a difference.
+TEST(Compare, EachIdentifyingAttributeOfATimingGroupCounts) {
+  const std::string base = timing("A", "timing_sense : positive_unate; timing_type : combinational; when : \"B\"; "
+                                       "sdf_cond : \"B == 1'b1\";", "0.1");
+  const struct {
+    std::string changed, first;
+  } cases[] = {
+      {timing("B", "timing_sense : positive_unate; timing_type : combinational; when : \"B\"; "
+                   "sdf_cond : \"B == 1'b1\";", "0.1"),
+       "cell(c)/pin(Y)/timing(related_pin A, when B): present vs absent"},
+      {timing("A", "timing_sense : positive_unate; timing_type : combinational_rise; when : \"B\"; "
+                   "sdf_cond : \"B == 1'b1\";", "0.1"),
+       "cell(c)/pin(Y)/timing(related_pin A, when B): present vs absent"},
+      {timing("A", "timing_sense : negative_unate; timing_type : combinational; when : \"B\"; "
+                   "sdf_cond : \"B == 1'b1\";", "0.1"),
+       "cell(c)/pin(Y)/timing(related_pin A, when B)/timing_sense: positive_unate vs negative_unate"},
+      {timing("A", "timing_sense : positive_unate; timing_type : combinational; when : \"B\"; "
+                   "sdf_cond : \"B == 1'b0\";", "0.1"),
+       "cell(c)/pin(Y)/timing(related_pin A, when B)/sdf_cond: B == 1'b1 vs B == 1'b0"},
+  };
+  for (const auto &c : cases) {
+    auto d = compareText(oneCell({}, {base}), oneCell({}, {c.changed}));
+    ASSERT_FALSE(d.ab.empty()) << c.changed;
+    EXPECT_EQ(d.ab[0].str(), c.first) << joined(d.ab);
+    EXPECT_FALSE(d.ba.empty()) << c.changed;
+  }
+}
+
+TEST(Compare, LeakagePowerGroupsPairedByWhenAndRelatedPgPin) {
+  const std::string a1 = "leakage_power () { when : \"A&B\"; value : 0.5; }";
+  const std::string a2 = "leakage_power () { when : \"!A&B\"; value : 0.7; }";
+  const std::string a3 = "leakage_power () { when : \"A&B\"; related_pg_pin : \"VPWR\"; value : 0.3; }";
+  auto same = compareText(oneCell({a1, a2, a3}, {}), oneCell({a3, a2, a1}, {}));
+  EXPECT_TRUE(same.ab.empty()) << joined(same.ab);
+  EXPECT_TRUE(same.ba.empty()) << joined(same.ba);
+  // Only the when of one group differs.
+  const std::string a1_when = "leakage_power () { when : \"A&!B\"; value : 0.5; }";
+  auto w = compareText(oneCell({a1, a2}, {}), oneCell({a1_when, a2}, {}));
+  ASSERT_EQ(w.ab.size(), 2u) << joined(w.ab);
+  EXPECT_EQ(w.ab[0].str(), "cell(c)/leakage_power(when A&B): present vs absent");
+  EXPECT_EQ(w.ab[1].str(), "cell(c)/leakage_power(when A&!B): absent vs present");
+  EXPECT_EQ(w.ba.size(), 2u) << joined(w.ba);
+  // Only the related_pg_pin of one group differs.
+  const std::string a3_pin = "leakage_power () { when : \"A&B\"; related_pg_pin : \"KAPWR\"; value : 0.3; }";
+  auto p = compareText(oneCell({a1, a3}, {}), oneCell({a1, a3_pin}, {}));
+  ASSERT_EQ(p.ab.size(), 2u) << joined(p.ab);
+  EXPECT_EQ(p.ab[0].str(), "cell(c)/leakage_power(when A&B, related_pg_pin VPWR): present vs absent");
+  EXPECT_EQ(p.ab[1].str(), "cell(c)/leakage_power(when A&B, related_pg_pin KAPWR): absent vs present");
+  EXPECT_EQ(p.ba.size(), 2u) << joined(p.ba);
+}
+
+// Groups the model keeps as read (leakage_current as Wulk writes it, internal_power, timing groups
+// without related_pin) are paired by their when, related_pin, related_pg_pin and timing_type too.
+TEST(Compare, KeptGroupsPairedByTheirIdentifyingAttributes) {
+  auto lc = [](const std::string &when, const std::string &ma) {
+    return "leakage_current () { when : \"" + when + "\"; pg_current (VPWR) { value : " + ma + "; } }";
+  };
+  auto same = compareText(oneCell({lc("A", "1e-9"), lc("!A", "2e-9")}, {}),
+                          oneCell({lc("!A", "2e-9"), lc("A", "1e-9")}, {}));
+  EXPECT_TRUE(same.ab.empty()) << joined(same.ab);
+  EXPECT_TRUE(same.ba.empty()) << joined(same.ba);
+  // The when strings swapped between the two groups (their values stay): two values differ.
+  auto swapped = compareText(oneCell({lc("A", "1e-9"), lc("!A", "2e-9")}, {}),
+                             oneCell({lc("!A", "1e-9"), lc("A", "2e-9")}, {}));
+  ASSERT_EQ(swapped.ab.size(), 2u) << joined(swapped.ab);
+  EXPECT_EQ(swapped.ab[0].str(), "cell(c)/leakage_current(when A)/pg_current(VPWR)/value: 1e-09 vs 2e-09 (1e+02 %)");
+  EXPECT_EQ(swapped.ab[1].str(), "cell(c)/leakage_current(when !A)/pg_current(VPWR)/value: 2e-09 vs 1e-09 (50 %)");
+  EXPECT_EQ(swapped.ba.size(), 2u) << joined(swapped.ba);
+  // One group's when changed.
+  auto changed = compareText(oneCell({lc("A", "1e-9")}, {}), oneCell({lc("B", "1e-9")}, {}));
+  ASSERT_EQ(changed.ab.size(), 2u) << joined(changed.ab);
+  EXPECT_EQ(changed.ab[0].str(), "cell(c)/leakage_current(when A): present vs absent");
+  EXPECT_EQ(changed.ab[1].str(), "cell(c)/leakage_current(when B): absent vs present");
+  // internal_power groups of one pin, paired by related_pin and when.
+  auto ip = [](const std::string &rel, const std::string &when, const std::string &v) {
+    return "internal_power () { related_pin : \"" + rel + "\"; when : \"" + when + "\"; rise_power (scalar) { values(\"" +
+           v + "\"); } }";
+  };
+  auto ips = compareText(oneCell({}, {ip("A", "B", "1"), ip("A", "!B", "2")}), oneCell({}, {ip("A", "!B", "2"), ip("A", "B", "1")}));
+  EXPECT_TRUE(ips.ab.empty()) << joined(ips.ab);
+  EXPECT_TRUE(ips.ba.empty()) << joined(ips.ba);
+  auto ipw = compareText(oneCell({}, {ip("A", "B", "1")}), oneCell({}, {ip("A", "!B", "1")}));
+  ASSERT_EQ(ipw.ab.size(), 2u) << joined(ipw.ab);
+  EXPECT_EQ(ipw.ab[0].str(), "cell(c)/pin(Y)/internal_power(related_pin A, when B): present vs absent");
+  EXPECT_EQ(ipw.ab[1].str(), "cell(c)/pin(Y)/internal_power(related_pin A, when !B): absent vs present");
 }
 
 TEST(Compare, AgreeAtTheEdges) {
