@@ -4,6 +4,7 @@
 /// corner, solver tolerances, supplies, thresholds, driver waveform, run folder. SI units.
 
 #include <map>
+#include <optional>
 #include <string>
 
 #include "char/DriverWaveform.h"
@@ -21,6 +22,10 @@ struct CharSetup {
   double gmin_S = 1e-15;              ///< ngspice option gmin (spec.json ngspice.gmin_S)
   double abstol_A = 1e-18;            ///< ngspice option abstol for leakage (op); small enough for fA currents
   double tran_abstol_A = 1e-12;       ///< abstol for transients (ngspice default); 1e-18 stalls the time step
+  /// A state's total leakage below -leakage_floor_W is an error (spec.json
+  /// limits.self_check_floor_power_W, the solver's floor; docs/SPEC.md section 6). Unset: any total
+  /// below zero is an error, since no floor says how far below zero the solver may land.
+  std::optional<double> leakage_floor_W;
   std::map<std::string, double> supply_V;   ///< pg_pin name -> volts, e.g. KAPWR 1.8, VGND 0
   double logic_low_V = 0.0;           ///< input low level
   double logic_high_V = 1.8;          ///< input high level (the related_power_pin's voltage)

@@ -25,6 +25,7 @@ CharSetup setupForCell(const KitHeader &header, const KitCell &cell, const Kit &
                 header.operating_conditions + " (" + std::to_string(header.voltage_V) + " V)");
   s.gmin_S = spec.number("ngspice.gmin_S");
   s.abstol_A = spec.number("ngspice.abstol_A");
+  s.leakage_floor_W = spec.number("limits.self_check_floor_power_W");
   for (const auto &p : cell.pg_pins) s.supply_V[p.name] = p.voltage_V;
   auto rail = [&](const std::string &pin, const char *role) {
     auto it = s.supply_V.find(pin);

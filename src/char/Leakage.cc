@@ -3,6 +3,7 @@
 #include <algorithm>
 #include <cctype>
 #include <cmath>
+#include <cstdio>
 
 #include "char/ArcSweep.h"
 #include "char/BoolFunction.h"
@@ -19,7 +20,29 @@ std::string lower(std::string s) {
   std::transform(s.begin(), s.end(), s.begin(), [](unsigned char c) { return std::tolower(c); });
   return s;
 }
+
+std::string watts(double w) {
+  char b[32];
+  std::snprintf(b, sizeof b, "%.4g", w);
+  return b;
+}
 }  // namespace
+
+void checkStateTotal(const std::string &cell, const LeakageState &s, const std::optional<double> &floor_W,
+                     const std::string &origin) {
+  const std::string where = "in " + origin + ": leakage of " + cell + " when \"" + s.when + "\": ";
+  if (floor_W && (!std::isfinite(*floor_W) || *floor_W < 0.0))
+    throw Error(where + "the leakage floor " + watts(*floor_W) + " W is not a finite number >= 0");
+  if (!std::isfinite(s.total_W)) throw Error(where + "the total is not a finite number");
+  if (!floor_W) {
+    if (s.total_W < 0.0)
+      throw Error(where + "total " + watts(s.total_W) + " W is below zero and no leakage floor is set to judge it");
+    return;
+  }
+  if (s.total_W < -*floor_W)
+    throw Error(where + "total " + watts(s.total_W) + " W is below zero by more than the solver floor " +
+                watts(*floor_W) + " W (limits.self_check_floor_power_W): a leakage power below zero is no measurement");
+}
 
 std::vector<std::map<std::string, int>> inputStates(const std::vector<std::string> &inputs) {
   std::vector<std::map<std::string, int>> out;
@@ -107,6 +130,7 @@ LeakageResult characteriseLeakage(const CharSetup &setup, const CellNetlist &cel
       s.kcl_sum_A += i;
       s.kcl_largest_A = std::max(s.kcl_largest_A, std::fabs(i));
     }
+    checkStateTotal(cell.subckt, s, setup.leakage_floor_W, res.output_path);
     res.states.push_back(s);
   }
   return res;

@@ -3,6 +3,7 @@
 /// @brief Leakage power of a cell in every input state, from ONE ngspice `op` session.
 
 #include <map>
+#include <optional>
 #include <string>
 #include <vector>
 
@@ -37,8 +38,16 @@ struct LeakageResult {
 };
 
 /// @brief All 2^n input states of `cell` in one session: a copy per state with its own sources,
-/// one `op`, each source's current written with wrdata. Throws wulk::Error on any failure.
+/// one `op`, each source's current written with wrdata. Throws wulk::Error on any failure, and when
+/// a state's total leakage is below zero by more than setup.leakage_floor_W (checkStateTotal).
 LeakageResult characteriseLeakage(const CharSetup &setup, const CellNetlist &cell);
+
+/// @brief Throws wulk::Error naming `origin`, the cell, the state and the value when `s.total_W` is
+/// not finite, is below -floor_W, or is below zero with floor_W unset; and when floor_W is not a
+/// finite number >= 0. A leakage power below zero beyond the solver's floor is no measurement: a
+/// supply's current entered the sum with the wrong sign, or the operating point is wrong.
+void checkStateTotal(const std::string &cell, const LeakageState &s, const std::optional<double> &floor_W,
+                     const std::string &origin);
 
 /// @brief The input states of `inputs` in the order characteriseLeakage uses.
 std::vector<std::map<std::string, int>> inputStates(const std::vector<std::string> &inputs);
