@@ -1,5 +1,6 @@
 #include "check/LeakageGate.h"
 
+#include <algorithm>
 #include <cmath>
 #include <set>
 
@@ -24,7 +25,12 @@ std::string judged(double ours, double ref, const char *ref_name, double err, do
 
 }  // namespace
 
-double LeakageGate::boundFromSpec(const Spec &spec) { return spec.number("limits.leakage_abs_nW"); }
+LeakageGate::Limits LeakageGate::boundFromSpec(const Spec &spec) {
+  Limits l;
+  l.bound_nW = spec.number("limits.leakage_abs_nW");
+  l.floor_nW = spec.number("limits.self_check_floor_power_W") / 1e-9;
+  return l;
+}
 
 const std::vector<double> &LeakageGate::histogramEdges() {
   static const std::vector<double> edges = {0.25, 0.5, 1.0, 2.0};
@@ -32,9 +38,12 @@ const std::vector<double> &LeakageGate::histogramEdges() {
 }
 
 GateResult LeakageGate::run(const std::vector<PgPinEntry> &pg_pins, const std::vector<StateEntry> &states,
-                            double bound_nW) {
+                            const Limits &limits) {
+  const double bound_nW = limits.bound_nW, floor_nW = limits.floor_nW;
   if (!std::isfinite(bound_nW) || bound_nW <= 0.0)
     throw Error("leakage gate: the bound leakage_abs_nW must be a positive finite number");
+  if (!std::isfinite(floor_nW) || floor_nW < 0.0)
+    throw Error("leakage gate: the floor self_check_floor_power_W must be a finite number >= 0");
   if (pg_pins.empty()) throw Error("leakage gate: no per-pg_pin entries to judge");
   if (states.empty()) throw Error("leakage gate: no per-state entries to judge");
   std::vector<double> ours_p, ref_p, ours_s, ref_s;
@@ -98,6 +107,36 @@ GateResult LeakageGate::run(const std::vector<PgPinEntry> &pg_pins, const std::v
       r.misses.push_back({UnmetKind::figure, "leakage " + name, "leakage gate: " + fig});
     r.pass = r.pass && ok;
   }
+  // A state's total below zero by more than the solver's floor is no measurement, however near its
+  // reference it lies (a sign error in the sum can sit in both). Judged on the written total, on the
+  // sum of the written split over pg_pins and on the sum of the independent runs.
+  struct Sums {
+    std::string cell, state;
+    double split = 0.0, independent = 0.0;
+  };
+  std::vector<Sums> sums;
+  for (const auto &e : pg_pins) {
+    auto it = std::find_if(sums.begin(), sums.end(),
+                           [&](const Sums &x) { return x.cell == e.cell && x.state == e.state; });
+    if (it == sums.end()) it = sums.insert(sums.end(), Sums{e.cell, e.state});
+    it->split += e.ours_nW;
+    it->independent += e.reference_nW;
+  }
+  std::size_t negative = 0;
+  auto sign = [&](const std::string &name, const char *what, double v) {
+    if (v >= -floor_nW) return;
+    std::string fig = what + (" " + general(v)) + " nW is below zero by more than the floor " + general(floor_nW) +
+                      " nW";
+    r.lines.push_back("FAIL " + name + ": " + fig);
+    r.misses.push_back({UnmetKind::figure, "leakage " + name + " below zero", "leakage gate: " + fig});
+    r.pass = false;
+    ++negative;
+  };
+  for (const auto &e : states) sign(stateName(e.cell, e.state) + " total", "written total", e.ours_nW);
+  for (const auto &x : sums) {
+    sign(stateName(x.cell, x.state) + " total", "sum of the written split over pg_pins", x.split);
+    sign(stateName(x.cell, x.state) + " total", "sum of the independent runs over pg_pins", x.independent);
+  }
   std::size_t wp = sp.worstAbsIndex(), ws = ss.worstAbsIndex();
   r.lines.push_back("worst pg_pin entry: " + stateName(pg_pins[wp].cell, pg_pins[wp].state) + " pg_pin " +
                     pg_pins[wp].pg_pin + ", error " + signedFixed(sp.worstAbs(), 6) + " nW");
@@ -106,9 +145,12 @@ GateResult LeakageGate::run(const std::vector<PgPinEntry> &pg_pins, const std::v
   r.lines.push_back("error histogram (error / bound, bound " + general(bound_nW) + " nW, " +
                     std::to_string(pg_pins.size() + states.size()) + " entries):");
   for (auto &l : hist.lines()) r.lines.push_back(l);
+  std::string below;
+  if (negative)
+    below = ", " + std::to_string(negative) + " total(s) below zero by more than " + general(floor_nW) + " nW";
   r.lines.push_back(std::string("GATE leakage: ") + (r.pass ? "PASS" : "FAIL") + " (" + std::to_string(passed) +
                     " of " + std::to_string(pg_pins.size() + states.size()) + " entries within " +
-                    general(bound_nW) + " nW)");
+                    general(bound_nW) + " nW" + below + ")");
   return r;
 }
 

@@ -17,22 +17,24 @@ using wulk::check::test::lineWith;
 using wulk::check::test::report;
 
 constexpr double kBound = 0.01;  // nW
+constexpr double kFloor = 2e-7;  // nW (2e-16 W, limits.self_check_floor_power_W)
+const LeakageGate::Limits kLimits{kBound, kFloor};
 const std::string kInv = "sky130_fd_sc_hd__lpflow_clkinvkapwr_1";
 
 std::vector<LeakageGate::PgPinEntry> pgPins(double err_kapwr_A = 0.0) {
-  return {{kInv, "A", "KAPWR", 0.0025 + err_kapwr_A, 0.0025},
+  return {{kInv, "A", "KAPWR", 0.025 + err_kapwr_A, 0.025},
           {kInv, "A", "VGND", -0.0004, -0.0004},
-          {kInv, "!A", "KAPWR", 0.0002, 0.0002},
+          {kInv, "!A", "KAPWR", 0.02, 0.02},
           {kInv, "!A", "VGND", 0.00003, 0.00003}};
 }
 
 std::vector<LeakageGate::StateEntry> states(double err_not_A = 0.0) {
-  return {{kInv, "A", 0.0029, 0.0028987}, {kInv, "!A", 0.0002364 + err_not_A, 0.0002364}};
+  return {{kInv, "A", 0.0246, 0.0245987}, {kInv, "!A", 0.0200364 + err_not_A, 0.0200364}};
 }
 
 TEST(LeakageGate, PgPinEntryJustPastFailsBothSides) {
   for (double err : {0.01001, -0.01001}) {
-    auto r = LeakageGate::run(pgPins(err), states(), kBound);
+    auto r = LeakageGate::run(pgPins(err), states(), kLimits);
     EXPECT_FALSE(r.pass) << "KAPWR in state A off by " << err << " nW, bound 0.01 nW\n" << report(r);
     ASSERT_EQ(r.misses.size(), 1u) << report(r);
     EXPECT_EQ(r.misses[0].name, "leakage " + kInv + " when \"A\" pg_pin KAPWR");
@@ -41,28 +43,28 @@ TEST(LeakageGate, PgPinEntryJustPastFailsBothSides) {
 
 TEST(LeakageGate, PgPinEntryJustInsidePassesBothSides) {
   for (double err : {0.00999, -0.00999}) {
-    auto r = LeakageGate::run(pgPins(err), states(), kBound);
+    auto r = LeakageGate::run(pgPins(err), states(), kLimits);
     EXPECT_TRUE(r.pass) << "KAPWR in state A off by " << err << " nW, bound 0.01 nW\n" << report(r);
   }
 }
 
 TEST(LeakageGate, StateTotalJustPastFailsBothSides) {
   for (double err : {0.01001, -0.01001}) {
-    auto r = LeakageGate::run(pgPins(), states(err), kBound);
+    auto r = LeakageGate::run(pgPins(), states(err), kLimits);
     EXPECT_FALSE(r.pass) << "total of state !A off by " << err << " nW\n" << report(r);
     ASSERT_EQ(r.misses.size(), 1u) << report(r);
     EXPECT_EQ(r.misses[0].name, "leakage " + kInv + " when \"!A\" total");
   }
   for (double err : {0.00999, -0.00999}) {
-    auto r = LeakageGate::run(pgPins(), states(err), kBound);
+    auto r = LeakageGate::run(pgPins(), states(err), kLimits);
     EXPECT_TRUE(r.pass) << "total of state !A off by " << err << " nW\n" << report(r);
   }
 }
 
 TEST(LeakageGate, ReportLinesGiveBothValuesAndError) {
-  auto r = LeakageGate::run(pgPins(0.02), states(), kBound);
+  auto r = LeakageGate::run(pgPins(0.02), states(), kLimits);
   EXPECT_EQ(lineWith(r, "FAIL "),
-            "FAIL " + kInv + " when \"A\" pg_pin KAPWR: ours 0.0225 nW, reference 0.0025 nW, error +0.020000 nW, "
+            "FAIL " + kInv + " when \"A\" pg_pin KAPWR: ours 0.045 nW, reference 0.025 nW, error +0.020000 nW, "
                              "bound 0.01 nW");
   EXPECT_EQ(r.lines.back(), "GATE leakage: FAIL (5 of 6 entries within 0.01 nW)");
 }
@@ -74,7 +76,7 @@ TEST(LeakageGate, WorstOfEachListBothOrders) {
   auto s = states();
   s[0].ours_nW += 0.004;
   for (int pass = 0; pass < 2; ++pass) {
-    auto r = LeakageGate::run(p, s, kBound);
+    auto r = LeakageGate::run(p, s, kLimits);
     EXPECT_TRUE(r.pass) << report(r);
     EXPECT_EQ(lineWith(r, "worst pg_pin entry:"),
               "worst pg_pin entry: " + kInv + " when \"!A\" pg_pin VGND, error -0.005000 nW")
@@ -89,7 +91,7 @@ TEST(LeakageGate, WorstOfEachListBothOrders) {
 TEST(LeakageGate, HistogramCountsEveryEntryInUnitsOfTheBound) {
   auto p = pgPins(0.015);  // +1.5 x bound
   auto s = states(-0.003);  // -0.3 x bound
-  auto r = LeakageGate::run(p, s, kBound);
+  auto r = LeakageGate::run(p, s, kLimits);
   EXPECT_NE(lineWith(r, "error histogram"), "") << report(r);
   EXPECT_NE(lineWith(r, "(1, 2]").find("| # 1"), std::string::npos) << report(r);
   EXPECT_NE(lineWith(r, "[-0.5, -0.25)").find("| # 1"), std::string::npos) << report(r);
@@ -101,26 +103,84 @@ TEST(LeakageGate, HistogramCountsEveryEntryInUnitsOfTheBound) {
 
 TEST(LeakageGate, GarbledInputIsAnError) {
   const double nan = std::numeric_limits<double>::quiet_NaN();
-  EXPECT_THROW(LeakageGate::run({}, states(), kBound), wulk::Error);
-  EXPECT_THROW(LeakageGate::run(pgPins(), {}, kBound), wulk::Error);
-  EXPECT_THROW(LeakageGate::run(pgPins(nan), states(), kBound), wulk::Error);
-  EXPECT_THROW(LeakageGate::run(pgPins(), states(nan), kBound), wulk::Error);
+  EXPECT_THROW(LeakageGate::run({}, states(), kLimits), wulk::Error);
+  EXPECT_THROW(LeakageGate::run(pgPins(), {}, kLimits), wulk::Error);
+  EXPECT_THROW(LeakageGate::run(pgPins(nan), states(), kLimits), wulk::Error);
+  EXPECT_THROW(LeakageGate::run(pgPins(), states(nan), kLimits), wulk::Error);
   auto dup = pgPins();
   dup.push_back(dup[0]);
-  EXPECT_THROW(LeakageGate::run(dup, states(), kBound), wulk::Error);
+  EXPECT_THROW(LeakageGate::run(dup, states(), kLimits), wulk::Error);
   auto unnamed = pgPins();
   unnamed[2].pg_pin = "";
-  EXPECT_THROW(LeakageGate::run(unnamed, states(), kBound), wulk::Error);
-  EXPECT_THROW(LeakageGate::run(pgPins(), states(), 0.0), wulk::Error);
-  EXPECT_THROW(LeakageGate::run(pgPins(), states(), nan), wulk::Error);
+  EXPECT_THROW(LeakageGate::run(unnamed, states(), kLimits), wulk::Error);
+  EXPECT_THROW(LeakageGate::run(pgPins(), states(), {0.0, kFloor}), wulk::Error);
+  EXPECT_THROW(LeakageGate::run(pgPins(), states(), {nan, kFloor}), wulk::Error);
+  EXPECT_THROW(LeakageGate::run(pgPins(), states(), {kBound, -kFloor}), wulk::Error);
+  EXPECT_THROW(LeakageGate::run(pgPins(), states(), {kBound, nan}), wulk::Error);
 }
 
 TEST(LeakageGate, BoundFromSpec) {
   std::string p = ::testing::TempDir() + "/leakage_spec.json";
+  wulk::writeFile(p, R"({"limits":{"leakage_abs_nW":0.05,"self_check_floor_power_W":2e-16}})");
+  auto l = LeakageGate::boundFromSpec(wulk::Spec::load(p));
+  EXPECT_DOUBLE_EQ(l.bound_nW, 0.05);
+  EXPECT_DOUBLE_EQ(l.floor_nW, 2e-7);
   wulk::writeFile(p, R"({"limits":{"leakage_abs_nW":0.05}})");
-  EXPECT_DOUBLE_EQ(LeakageGate::boundFromSpec(wulk::Spec::load(p)), 0.05);
+  EXPECT_THROW(LeakageGate::boundFromSpec(wulk::Spec::load(p)), wulk::Error);
   wulk::writeFile(p, R"({"limits":{}})");
   EXPECT_THROW(LeakageGate::boundFromSpec(wulk::Spec::load(p)), wulk::Error);
+}
+
+// A written state total just past the floor below zero fails, though it lies within the bound of
+// the kit's value; just inside the floor it passes.
+TEST(LeakageGate, WrittenTotalBelowZeroPastTheFloorFails) {
+  auto s = states();
+  s[1].ours_nW = -kFloor * 1.01;
+  s[1].kit_nW = 0.0;
+  auto r = LeakageGate::run(pgPins(), s, kLimits);
+  EXPECT_FALSE(r.pass) << report(r);
+  ASSERT_EQ(r.misses.size(), 1u) << report(r);
+  EXPECT_EQ(r.misses[0].name, "leakage " + kInv + " when \"!A\" total below zero");
+  EXPECT_EQ(lineWith(r, "FAIL "), "FAIL " + kInv + " when \"!A\" total: written total -2.02e-07 nW is below zero "
+                                   "by more than the floor 2e-07 nW");
+  EXPECT_EQ(r.lines.back(), "GATE leakage: FAIL (6 of 6 entries within 0.01 nW, 1 total(s) below zero by more "
+                            "than 2e-07 nW)");
+  s[1].ours_nW = -kFloor * 0.99;
+  auto inside = LeakageGate::run(pgPins(), s, kLimits);
+  EXPECT_TRUE(inside.pass) << report(inside);
+}
+
+// The sums over pg_pins of one state: the written split (ours) and the independent runs (reference),
+// each just past the floor below zero while the other stays above zero, in both roles.
+TEST(LeakageGate, SumOverPgPinsBelowZeroPastTheFloorFailsForEitherSide) {
+  for (int side = 0; side < 2; ++side) {
+    for (double factor : {1.01, 0.99}) {
+      auto p = pgPins();
+      // State !A: KAPWR and VGND; one side sums to -floor * factor, the other stays at 0.02003 nW.
+      double &kapwr = side == 0 ? p[2].ours_nW : p[2].reference_nW;
+      double vgnd = side == 0 ? p[3].ours_nW : p[3].reference_nW;
+      kapwr = -kFloor * factor - vgnd;
+      // A bound of 0.1 nW, so that KAPWR's 0.02 nW between the two sides is no miss of its own.
+      auto r = LeakageGate::run(p, states(), {0.1, kFloor});
+      const std::string what = side == 0 ? "sum of the written split over pg_pins" : "sum of the independent runs over pg_pins";
+      if (factor > 1.0) {
+        EXPECT_FALSE(r.pass) << what << "\n" << report(r);
+        ASSERT_EQ(r.misses.size(), 1u) << report(r);
+        EXPECT_EQ(lineWith(r, "FAIL "), "FAIL " + kInv + " when \"!A\" total: " + what +
+                                            " -2.02e-07 nW is below zero by more than the floor 2e-07 nW");
+      } else {
+        EXPECT_TRUE(r.pass) << what << "\n" << report(r);
+      }
+    }
+  }
+}
+
+// A single pg_pin may take power in; only the sums are judged against the floor.
+TEST(LeakageGate, OnePgPinBelowZeroIsNoFailure) {
+  auto p = pgPins();
+  ASSERT_LT(p[1].ours_nW, -kFloor);
+  auto r = LeakageGate::run(p, states(), kLimits);
+  EXPECT_TRUE(r.pass) << report(r);
 }
 
 }  // namespace

@@ -42,7 +42,7 @@ TEST(SpecConsistency, GateLimitsInUseEqualTheDocument) {
   expectDocSays("worst error <= max(5 %, 2 ps)");
   EXPECT_DOUBLE_EQ(wulk::check::TimedPathGate::Limits::fromSpec(spec).timed_path_pct, 10.0);
   expectDocSays("| e. timed path | `gate_e_timed_path`, `timed_path_*`, `gate_e_spec_check*` | 10 % (`limits.timed_path_pct`) |");
-  EXPECT_DOUBLE_EQ(wulk::check::LeakageGate::boundFromSpec(spec), 0.005);
+  EXPECT_DOUBLE_EQ(wulk::check::LeakageGate::boundFromSpec(spec).bound_nW, 0.005);
   expectDocSays("0.005 nW absolute (`limits.leakage_abs_nW`");
   const auto sc = wulk::check::SelfCheckGate::Tolerances::fromSpec(spec);
   EXPECT_DOUBLE_EQ(sc.rel_pct, 1.0);
