@@ -10,6 +10,7 @@
 #include "flow/Measurements.h"
 #include "liberty/Compare.h"
 #include "liberty/LibertyIO.h"
+#include "sta/StaLeakage.h"
 #include "util/OptionList.h"
 #include "util/Error.h"
 #include "util/Kit.h"
@@ -67,17 +68,19 @@ int cmdCheck(const std::vector<std::string> &args) {
     return diffs.empty() ? 0 : 3;
   }
   if (gate == "sta-leakage") {
-    // Gate g: OpenSTA's report_power for one instance held in each state equals Wulk's per-state total.
+    // Gate g: OpenSTA's report_power for one instance held in each state equals Wulk's per-state total,
+    // and neither is below zero beyond the solver's floor.
     const double rel = spec.number("limits.sta_leakage_rel");
+    const double floor_w = spec.number("limits.self_check_floor_power_W");
     bool pass = true;
     int n = 0;
     const std::string dir = std::filesystem::absolute(run_dir).string() + "/check_sta_leakage";
     for (const auto &r : wulk::flow::staLeakageRows(written, std::filesystem::absolute(lib_path).string(), m, dir)) {
-      const bool ok = std::fabs(r.sta_W - r.ours_W) <= rel * std::fabs(r.ours_W);
-      pass &= ok;
+      const auto v = wulk::sta::StaLeakage::judge(r.sta_W, r.ours_W, rel, floor_w);
+      pass &= v.pass;
       ++n;
       std::printf("%s %s: OpenSTA %.6e W, Wulk %.6e W, %+.4f %% %s\n", r.cell.c_str(), r.when.c_str(), r.sta_W,
-                  r.ours_W, 100.0 * (r.sta_W - r.ours_W) / r.ours_W, ok ? "ok" : "MISS");
+                  r.ours_W, v.err_pct, v.pass ? "ok" : ("MISS: " + v.reason).c_str());
     }
     if (n == 0) throw wulk::Error("sta-leakage: no leakage state to check");
     std::printf("GATE sta-leakage: %s (%d states, relative tolerance %g)\n", pass ? "PASS" : "FAIL", n, rel);

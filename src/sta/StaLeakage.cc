@@ -2,6 +2,7 @@
 
 #include <algorithm>
 #include <cmath>
+#include <cstdio>
 #include <filesystem>
 #include <map>
 #include <nlohmann/json.hpp>
@@ -71,6 +72,33 @@ bool StaLeakage::within(double sta_w, double expect_w, double tol_pct, double &e
     throw Error("leakage comparison needs finite numbers, an expected value > 0 and a tolerance >= 0");
   err_pct = 100.0 * (sta_w - expect_w) / expect_w;
   return std::fabs(err_pct) <= tol_pct;
+}
+
+StaLeakage::Verdict StaLeakage::judge(double sta_w, double ours_w, double rel, double floor_w) {
+  if (!std::isfinite(sta_w) || !std::isfinite(ours_w) || !std::isfinite(rel) || !std::isfinite(floor_w) || rel < 0.0 ||
+      floor_w < 0.0)
+    throw Error("OpenSTA leakage comparison needs finite numbers, a tolerance >= 0 and a floor >= 0");
+  Verdict v;
+  v.err_pct = 100.0 * (sta_w - ours_w) / ours_w;
+  auto watts = [](double w) {
+    char b[32];
+    std::snprintf(b, sizeof b, "%.6e", w);
+    return std::string(b);
+  };
+  auto general = [](double x) {
+    char b[32];
+    std::snprintf(b, sizeof b, "%g", x);
+    return std::string(b);
+  };
+  const std::string floor_text = general(floor_w);
+  if (ours_w < -floor_w)
+    v.reason = "Wulk's total " + watts(ours_w) + " W is below zero by more than the floor " + floor_text + " W";
+  else if (sta_w < -floor_w)
+    v.reason = "OpenSTA's leakage " + watts(sta_w) + " W is below zero by more than the floor " + floor_text + " W";
+  else if (!(std::fabs(sta_w - ours_w) <= rel * std::fabs(ours_w)))
+    v.reason = "differs by more than the relative tolerance " + general(rel);
+  v.pass = v.reason.empty();
+  return v;
 }
 
 double StaLeakage::run(const StaLeakageQuery &q) {

@@ -20,6 +20,17 @@ struct StaLeakageQuery {
 /// @brief Runs tcl/sta/report_leakage.tcl on a one-instance design and returns the leakage.
 class StaLeakage {
  public:
+  /// @brief Verdict of OpenSTA's leakage of one state against Wulk's per-state total.
+  struct Verdict {
+    bool pass = false;
+    double err_pct = 0.0;   ///< 100 * (sta - ours) / ours; not finite when ours is 0
+    std::string reason;     ///< why it failed ("" on a pass)
+  };
+  /// @brief Gate g's comparison: passes when |sta_w - ours_w| <= rel * |ours_w| (limits.sta_leakage_rel)
+  /// and neither value is below zero by more than floor_w (limits.self_check_floor_power_W): two
+  /// equal totals below zero are both wrong, not an agreement. Throws wulk::Error on a non-finite
+  /// number, rel < 0 or floor_w < 0.
+  static Verdict judge(double sta_w, double ours_w, double rel, double floor_w);
   /// @brief Parses "A=1" or "A=1,B=0" (spaces allowed); throws wulk::Error naming the text on a
   /// malformed item, a value other than 0 or 1, or a pin given twice.
   static std::vector<std::pair<std::string, int>> parseState(const std::string &text);

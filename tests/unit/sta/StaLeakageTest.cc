@@ -60,6 +60,53 @@ TEST(StaLeakage, WithinJustInsideAndJustPastOnEachSide) {
 }
 
 // Written by OpenSTA 3.1.0: report_power -instances u1 -format json -digits 8.
+// Gate g's comparison with limits.sta_leakage_rel 0.1 % and the floor 2e-16 W.
+constexpr double kRel = 0.001, kFloorW = 2e-16;
+
+TEST(StaLeakage, JudgeRelativeToleranceJustInsideAndJustPastOnEachSide) {
+  EXPECT_TRUE(StaLeakage::judge(100.099e-12, 100e-12, kRel, kFloorW).pass);
+  EXPECT_TRUE(StaLeakage::judge(99.901e-12, 100e-12, kRel, kFloorW).pass);
+  auto above = StaLeakage::judge(100.101e-12, 100e-12, kRel, kFloorW);
+  EXPECT_FALSE(above.pass);
+  EXPECT_NEAR(above.err_pct, 0.101, 1e-9);
+  EXPECT_EQ(above.reason, "differs by more than the relative tolerance 0.001");
+  EXPECT_FALSE(StaLeakage::judge(99.899e-12, 100e-12, kRel, kFloorW).pass);
+}
+
+// Two equal totals just past the floor below zero fail; just inside it they pass.
+TEST(StaLeakage, JudgeEqualTotalsBelowZeroPastTheFloorFail) {
+  const double past = -kFloorW * 1.01, inside = -kFloorW * 0.99;
+  auto v = StaLeakage::judge(past, past, kRel, kFloorW);
+  EXPECT_FALSE(v.pass);
+  EXPECT_EQ(v.reason, "Wulk's total -2.020000e-16 W is below zero by more than the floor 2e-16 W");
+  EXPECT_TRUE(StaLeakage::judge(inside, inside, kRel, kFloorW).pass) << StaLeakage::judge(inside, inside, kRel, kFloorW).reason;
+  // The -0.76 pW of the issue, agreed on by OpenSTA.
+  EXPECT_FALSE(StaLeakage::judge(-0.76e-12, -0.76e-12, kRel, kFloorW).pass);
+}
+
+// One value past the floor and the other inside it, in both roles; a wide tolerance (100 %) so that
+// only the sign can fail.
+TEST(StaLeakage, JudgeEitherValueBelowZeroPastTheFloorFailsInBothOrders) {
+  const double past = -kFloorW * 1.01, inside = -kFloorW * 0.99;
+  auto ours_past = StaLeakage::judge(inside, past, 1.0, kFloorW);
+  EXPECT_FALSE(ours_past.pass);
+  EXPECT_EQ(ours_past.reason, "Wulk's total -2.020000e-16 W is below zero by more than the floor 2e-16 W");
+  auto sta_past = StaLeakage::judge(past, inside, 1.0, kFloorW);
+  EXPECT_FALSE(sta_past.pass);
+  EXPECT_EQ(sta_past.reason, "OpenSTA's leakage -2.020000e-16 W is below zero by more than the floor 2e-16 W");
+  EXPECT_TRUE(StaLeakage::judge(inside, inside * 0.5, 1.0, kFloorW).pass);
+  EXPECT_TRUE(StaLeakage::judge(inside * 0.5, inside, 1.0, kFloorW).pass);
+}
+
+TEST(StaLeakage, JudgeRefusesGarbledNumbers) {
+  const double nan = std::nan("");
+  EXPECT_THROW(StaLeakage::judge(nan, 1e-12, kRel, kFloorW), wulk::Error);
+  EXPECT_THROW(StaLeakage::judge(1e-12, nan, kRel, kFloorW), wulk::Error);
+  EXPECT_THROW(StaLeakage::judge(1e-12, 1e-12, -kRel, kFloorW), wulk::Error);
+  EXPECT_THROW(StaLeakage::judge(1e-12, 1e-12, kRel, -kFloorW), wulk::Error);
+  EXPECT_THROW(StaLeakage::judge(1e-12, 1e-12, kRel, nan), wulk::Error);
+}
+
 TEST(StaLeakage, ParseReport) {
   std::string f = std::string(WULK_TESTS_DIR) + "/fixtures/sta/report_power_u1.json";
   EXPECT_NEAR(StaLeakage::parseReport(wulk::readFile(f), f), 2e-8, 1e-15);
