@@ -1,7 +1,5 @@
 #include "cli/ParseTimeCommand.h"
 
-#include <unistd.h>
-
 #include <chrono>
 #include <cstdio>
 #include <cstdlib>
@@ -79,17 +77,21 @@ Row runTool(const std::string &tool, const std::vector<std::string> &argv, const
 }  // namespace
 
 int cmdParseTime(const std::vector<std::string> &args) {
-  std::string lib, out_file, kit_file, pdk;
+  const char *usage = "usage: wulk parse-time <lib> | --kit-file <path inside the kit> [--pdk NAME] --run DIR";
+  std::string lib, run_dir, kit_file, pdk;
   for (std::size_t i = 0; i < args.size(); ++i) {
-    if (args[i] == "--out" && i + 1 < args.size()) out_file = args[++i];
+    if (args[i] == "--run" && i + 1 < args.size()) run_dir = args[++i];
     else if (args[i] == "--kit-file" && i + 1 < args.size()) kit_file = args[++i];
     else if (args[i] == "--pdk" && i + 1 < args.size()) pdk = args[++i];
+    else if (args[i] == "--run" || args[i] == "--kit-file" || args[i] == "--pdk")
+      throw wulk::Error("option '" + args[i] + "' needs a value; " + usage);
     else if (!args[i].empty() && args[i][0] == '-') throw wulk::Error("parse-time: unknown option " + args[i]);
     else if (lib.empty()) lib = args[i];
     else throw wulk::Error("parse-time: more than one Liberty file given (" + lib + ", " + args[i] + ")");
   }
-  if (lib.empty() == kit_file.empty())
-    throw wulk::Error("usage: wulk parse-time <lib> | --kit-file <path inside the kit> [--pdk NAME] [--out FILE]");
+  if (lib.empty() == kit_file.empty()) throw wulk::Error(usage);
+  // The logs of sta and yosys and the table go under --run; there is no default folder.
+  if (run_dir.empty()) throw wulk::Error(std::string("option --run is required; ") + usage);
   if (!kit_file.empty()) lib = wulk::Kit::locate(wulk::Spec::load(wulk::Spec::defaultPath()), "", pdk).file(kit_file);
   lib = std::filesystem::absolute(lib).string();
 
@@ -110,8 +112,7 @@ int cmdParseTime(const std::vector<std::string> &args) {
   }
   rows.push_back(w);
 
-  std::string run_dir =
-      (std::filesystem::temp_directory_path() / ("wulk-parse-time-" + std::to_string(getpid()))).string();
+  run_dir = std::filesystem::absolute(run_dir).string();
   std::filesystem::create_directories(run_dir);
   // OpenSTA passes no arguments to its script; the path goes through the environment.
   setenv("WULK_LIBERTY", lib.c_str(), 1);
@@ -133,6 +134,6 @@ int cmdParseTime(const std::vector<std::string> &args) {
   }
   table << "wall time of sta and yosys includes their start-up; logs in " << run_dir << "\n";
   std::cout << table.str();
-  if (!out_file.empty()) wulk::writeFile(out_file, table.str());
+  wulk::writeFile(run_dir + "/parse_time.txt", table.str());
   return all ? 0 : 1;
 }

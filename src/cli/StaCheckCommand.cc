@@ -15,7 +15,8 @@ int cmdStaCheck(const std::vector<std::string> &args) {
   in.top = o.get("top");
   in.spef = o.get("spef");
   in.sdf = o.get("sdf");
-  std::string run = o.get("run", std::string(WULK_SOURCE_DIR) + "/runs/sta-check");
+  // Every file of the check goes under --run; there is no default folder (never the source tree).
+  std::string run = o.required("run");
   auto v = wulk::sta::StaReadCheck::run(in, run);
   if (v.pass) {
     std::cout << "STA read check: PASS\n";

@@ -25,7 +25,8 @@ int cmdTimedPath(const std::vector<std::string> &args) {
   opt.liberty = o.required("liberty");
   opt.netlist_kind = o.get("netlist-kind", "plain");
   opt.extracted_netlists = o.all("extracted");
-  opt.run_dir = o.get("run", std::string(WULK_SOURCE_DIR) + "/runs/timed-path");
+  // Every file of the run goes under --run; there is no default folder (never the source tree).
+  opt.run_dir = o.required("run");
   opt.spec = o.get("spec", wulk::Spec::defaultPath());
   opt.timed_path_keys = o.get("timed-path-keys");
   wulk::sta::TimedPathResult r;

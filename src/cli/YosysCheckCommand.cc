@@ -12,7 +12,8 @@ int cmdYosysCheck(const std::vector<std::string> &args) {
   in.design = o.get("design", std::string(WULK_SOURCE_DIR) + "/tests/cases/yosys/clock_fanout.v");
   in.top = o.get("top", "clock_fanout");
   in.mapper = o.get("mapper", "bufinv");
-  in.run_dir = o.get("run", std::string(WULK_SOURCE_DIR) + "/runs/yosys-check");
+  // Every file of the check goes under --run; there is no default folder (never the source tree).
+  in.run_dir = o.required("run");
   auto r = wulk::sta::YosysMapCheck::run(in);
   for (const auto &[cell, n] : r.cells) std::cout << "  " << cell << ": " << n << "\n";
   if (r.verdict.pass) {

@@ -146,8 +146,8 @@ std::string writeReport(const ReportInputs &in, check::UnmetList &run_unmet) {
 
   section(o, "Parse time of the kit's Liberty");
   try {
-    const std::string out = in.run_dir + "/parse_time.txt";
-    cmdParseTime({in.kit.file(in.spec.string("kit.liberty")), "--out", out});
+    const std::string out = in.run_dir + "/parse_time/parse_time.txt";
+    cmdParseTime({in.kit.file(in.spec.string("kit.liberty")), "--run", in.run_dir + "/parse_time"});
     o << "```\n" << readFile(out) << "```\n";
   } catch (const Error &e) {
     o << "Parse-time comparison could not run: " << e.what() << "\n";

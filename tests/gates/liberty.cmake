@@ -17,7 +17,7 @@ endforeach()
 
 add_test(NAME liberty_parse_time_kit_tt
          COMMAND $<TARGET_FILE:wulk> parse-time --kit-file ${_lib_kit_dir}/sky130_fd_sc_hd__tt_025C_1v80.lib
-                 --out ${_lib_run}/parse_time_tt.txt)
+                 --run ${_lib_run}/parse_time_tt)
 set_tests_properties(liberty_parse_time_kit_tt PROPERTIES LABELS "gate;liberty")
 
 foreach(_case small tolerance/semicolon_before_brace tolerance/semicolon_at_line_end
@@ -70,13 +70,18 @@ set_tests_properties(liberty_error_no_pdk_root PROPERTIES LABELS "liberty" ENVIR
 
 # parse-time fails when a reader fails or is missing.
 add_test(NAME liberty_parse_time_garbled
-         COMMAND $<TARGET_FILE:wulk> parse-time ${_lib_cases}/errors/missing_brace.lib)
+         COMMAND $<TARGET_FILE:wulk> parse-time ${_lib_cases}/errors/missing_brace.lib --run ${_lib_run}/parse_time_garbled)
 set_tests_properties(liberty_parse_time_garbled PROPERTIES LABELS "liberty"
                      PASS_REGULAR_EXPRESSION "wulk +[0-9.]+  FAIL +in [^\n]*missing_brace\\.lib, line 9")
 add_test(NAME liberty_parse_time_no_tools
-         COMMAND $<TARGET_FILE:wulk> parse-time ${_lib_cases}/small.lib)
+         COMMAND $<TARGET_FILE:wulk> parse-time ${_lib_cases}/small.lib --run ${_lib_run}/parse_time_no_tools)
 set_tests_properties(liberty_parse_time_no_tools PROPERTIES LABELS "liberty" ENVIRONMENT "PATH=/nonexistent"
                      PASS_REGULAR_EXPRESSION "sta +[0-9.]+  FAIL +sta not found on PATH[^\n]*\nyosys +[0-9.]+  FAIL +yosys not found on PATH")
+# parse-time writes its logs and table under --run only: without it, exit 1 naming the option.
+add_test(NAME liberty_parse_time_no_run
+         COMMAND ${CMAKE_CURRENT_SOURCE_DIR}/gates/expect.sh 1 "wulk parse-time: error: option --run is required" --
+                 $<TARGET_FILE:wulk> parse-time ${_lib_cases}/small.lib)
+set_tests_properties(liberty_parse_time_no_run PROPERTIES LABELS "liberty")
 
 # liberty-compare: one cell_rise entry differs, 0.31 against 0.3255 (0.0155, 4.76 % of the larger).
 # Tolerances just above the difference pass and just below fail, with either file first.
@@ -117,6 +122,6 @@ add_test(NAME liberty_compare_garbled
 set_tests_properties(liberty_compare_garbled PROPERTIES LABELS "liberty"
                      PASS_REGULAR_EXPRESSION "error: in [^\n]*values_row_length\\.lib, line 13, inside")
 add_test(NAME liberty_parse_time_sta_warning
-         COMMAND $<TARGET_FILE:wulk> parse-time ${_lib_cases}/faults/sta_warning.lib)
+         COMMAND $<TARGET_FILE:wulk> parse-time ${_lib_cases}/faults/sta_warning.lib --run ${_lib_run}/parse_time_sta_warning)
 set_tests_properties(liberty_parse_time_sta_warning PROPERTIES LABELS "liberty"
                      PASS_REGULAR_EXPRESSION "sta +[0-9.]+  FAIL +2 warning\\(s\\), the first: Warning 1294: [^\n]*line 12, port Z not found")

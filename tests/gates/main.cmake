@@ -35,8 +35,10 @@ add_test(NAME gate_sample_library
 set_tests_properties(gate_sample_library PROPERTIES FIXTURES_REQUIRED ci_run LABELS gate)
 
 # Gates a, b and e on the library the main job wrote.
-add_test(NAME gate_a_sta_reads_library COMMAND $<TARGET_FILE:wulk> sta-check --liberty ${WULK_CI_LIB})
-add_test(NAME gate_b_yosys_maps_with_library COMMAND $<TARGET_FILE:wulk> yosys-check --liberty ${WULK_CI_LIB})
+add_test(NAME gate_a_sta_reads_library
+         COMMAND $<TARGET_FILE:wulk> sta-check --liberty ${WULK_CI_LIB} --run ${WULK_CI_RUN}/gate_a)
+add_test(NAME gate_b_yosys_maps_with_library
+         COMMAND $<TARGET_FILE:wulk> yosys-check --liberty ${WULK_CI_LIB} --run ${WULK_CI_RUN}/gate_b)
 add_test(NAME gate_e_timed_path
          COMMAND $<TARGET_FILE:wulk> timed-path --liberty ${WULK_CI_LIB} --netlist-kind extracted
                  --extracted ${WULK_CI_RUN}/layout/sky130_fd_sc_hd__lpflow_clkbufkapwr_1/sky130_fd_sc_hd__lpflow_clkbufkapwr_1.pex.spice
