@@ -7,6 +7,7 @@
 
 #include "check/Spec.h"
 #include "flow/GateInputs.h"
+#include "flow/RunJudge.h"
 #include "flow/Measurements.h"
 #include "liberty/Compare.h"
 #include "liberty/LibertyIO.h"
@@ -69,22 +70,11 @@ int cmdCheck(const std::vector<std::string> &args) {
   }
   if (gate == "sta-leakage") {
     // Gate g: OpenSTA's report_power for one instance held in each state equals Wulk's per-state total,
-    // and neither is below zero beyond the solver's floor.
-    const double rel = spec.number("limits.sta_leakage_rel");
-    const double floor_w = spec.number("limits.self_check_floor_power_W");
-    bool pass = true;
-    int n = 0;
+    // and neither is below zero beyond the solver's floor (the main job judges the same way).
     const std::string dir = std::filesystem::absolute(run_dir).string() + "/check_sta_leakage";
-    for (const auto &r : wulk::flow::staLeakageRows(written, std::filesystem::absolute(lib_path).string(), m, dir)) {
-      const auto v = wulk::sta::StaLeakage::judge(r.sta_W, r.ours_W, rel, floor_w);
-      pass &= v.pass;
-      ++n;
-      std::printf("%s %s: OpenSTA %.6e W, Wulk %.6e W, %+.4f %% %s\n", r.cell.c_str(), r.when.c_str(), r.sta_W,
-                  r.ours_W, v.err_pct, v.pass ? "ok" : ("MISS: " + v.reason).c_str());
-    }
-    if (n == 0) throw wulk::Error("sta-leakage: no leakage state to check");
-    std::printf("GATE sta-leakage: %s (%d states, relative tolerance %g)\n", pass ? "PASS" : "FAIL", n, rel);
-    return pass ? 0 : 3;
+    return report(wulk::flow::staLeakageGate(
+        wulk::flow::staLeakageRows(written, std::filesystem::absolute(lib_path).string(), m, dir),
+        spec.number("limits.sta_leakage_rel"), spec.number("limits.self_check_floor_power_W")));
   }
 
   const wulk::Kit kit = wulk::Kit::locate(spec);

@@ -6,6 +6,7 @@
 
 #include "check/Format.h"
 #include "check/Spec.h"
+#include "sta/StaLeakage.h"
 #include "util/Error.h"
 #include "util/Process.h"
 
@@ -56,22 +57,20 @@ ChainChoice chooseChain(const std::vector<std::string> &spec_cells, const libert
   return c;
 }
 
-check::GateResult staLeakageGate(const std::vector<StaLeakageRow> &rows, double rel) {
+check::GateResult staLeakageGate(const std::vector<StaLeakageRow> &rows, double rel, double floor_w) {
   if (rows.empty()) throw Error("OpenSTA leakage gate: no leakage state to check");
-  if (!std::isfinite(rel) || rel <= 0.0) throw Error("OpenSTA leakage gate: the tolerance must be a positive number");
+  if (!(rel > 0.0)) throw Error("OpenSTA leakage gate: the tolerance must be a positive number");
   check::GateResult g;
   g.pass = true;
   std::size_t passed = 0;
   for (const auto &r : rows) {
-    if (!std::isfinite(r.sta_W) || !std::isfinite(r.ours_W))
-      throw Error("OpenSTA leakage gate, " + r.cell + " " + r.when + ": a value is not a finite number");
-    const bool ok = std::fabs(r.sta_W - r.ours_W) <= rel * std::fabs(r.ours_W);
+    const auto v = sta::StaLeakage::judge(r.sta_W, r.ours_W, rel, floor_w);
     char b[400];
-    std::snprintf(b, sizeof b, "%s %s %s: OpenSTA %.6e W, Wulk %.6e W, difference %+.4f %%, allowed %.4f %%",
-                  ok ? "PASS" : "FAIL", r.cell.c_str(), r.when.c_str(), r.sta_W, r.ours_W,
-                  r.ours_W != 0.0 ? 100.0 * (r.sta_W - r.ours_W) / std::fabs(r.ours_W) : INFINITY, 100.0 * rel);
+    std::snprintf(b, sizeof b, "%s %s %s: OpenSTA %.6e W, Wulk %.6e W, difference %+.4f %%, allowed %.4f %%%s%s",
+                  v.pass ? "PASS" : "FAIL", r.cell.c_str(), r.when.c_str(), r.sta_W, r.ours_W, v.err_pct, 100.0 * rel,
+                  v.pass ? "" : ": ", v.reason.c_str());
     g.lines.push_back(b);
-    if (ok) {
+    if (v.pass) {
       ++passed;
     } else {
       g.pass = false;
@@ -80,7 +79,8 @@ check::GateResult staLeakageGate(const std::vector<StaLeakageRow> &rows, double 
     }
   }
   g.lines.push_back(std::string("GATE sta_leakage: ") + (g.pass ? "PASS" : "FAIL") + " (" + std::to_string(passed) +
-                    " of " + std::to_string(rows.size()) + " states within " + check::general(100.0 * rel) + " %)");
+                    " of " + std::to_string(rows.size()) + " states within " + check::general(100.0 * rel) +
+                    " %, none below zero beyond " + check::general(floor_w) + " W)");
   return g;
 }
 
@@ -94,7 +94,8 @@ CandidateVerdict judgeCandidate(const JudgeInputs &in, const liberty::Library &w
   addMisses(v, "self-check", v.gates.self_check);
 
   v.sta_leakage = staLeakageRows(written, lib_path, in.m, in.run_dir + "/sta_leakage");
-  v.sta_leakage_gate = staLeakageGate(v.sta_leakage, in.spec.number("limits.sta_leakage_rel"));
+  v.sta_leakage_gate = staLeakageGate(v.sta_leakage, in.spec.number("limits.sta_leakage_rel"),
+                                      in.spec.number("limits.self_check_floor_power_W"));
   addMisses(v, "sta-leakage", v.sta_leakage_gate);
 
   // Gate e: the specification's chain, or one built from the cells of this library.

@@ -39,9 +39,12 @@ struct ChainChoice {
 /// no such cell.
 ChainChoice chooseChain(const std::vector<std::string> &spec_cells, const liberty::Library &lib);
 
-/// @brief Gate g's OpenSTA leakage comparison: each state's report_power leakage against Wulk's
-/// per-state total within the relative tolerance `rel` (limits.sta_leakage_rel). A miss names the cell.
-check::GateResult staLeakageGate(const std::vector<StaLeakageRow> &rows, double rel);
+/// @brief Gate g's OpenSTA leakage comparison (sta::StaLeakage::judge on every row): each state's
+/// report_power leakage against Wulk's per-state total within the relative tolerance `rel`
+/// (limits.sta_leakage_rel), neither below zero by more than `floor_w`
+/// (limits.self_check_floor_power_W). A miss names the cell. Used by the main job and `wulk check
+/// sta-leakage`.
+check::GateResult staLeakageGate(const std::vector<StaLeakageRow> &rows, double rel, double floor_w);
 
 /// @brief Everything judged on one candidate library.
 struct CandidateVerdict {

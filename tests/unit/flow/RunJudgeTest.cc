@@ -1,6 +1,7 @@
 // The main job's chain choice for gate e and its OpenSTA leakage comparison, without tools.
 #include <gtest/gtest.h>
 
+#include <cmath>
 #include <string>
 
 #include "flow/RunJudge.h"
@@ -50,7 +51,7 @@ TEST(RunJudge, NoCellToBuildAChainFromIsAnError) {
 TEST(RunJudge, StaLeakageGateEachSideOfTheTolerance) {
   const double rel = 0.001, w = 1e-12;
   for (double f : {1.0 + 1.01e-3, 1.0 - 1.01e-3}) {
-    auto g = wulk::flow::staLeakageGate({{"c1", "A", w, w}, {"c2", "!A", w * f, w}}, rel);
+    auto g = wulk::flow::staLeakageGate({{"c1", "A", w, w}, {"c2", "!A", w * f, w}}, rel, 2e-16);
     EXPECT_FALSE(g.pass) << f;
     ASSERT_EQ(g.misses.size(), 1u);
     ASSERT_TRUE(g.misses[0].subject);
@@ -58,13 +59,24 @@ TEST(RunJudge, StaLeakageGateEachSideOfTheTolerance) {
     EXPECT_TRUE(g.misses[0].subject->wholeCell());
   }
   for (double f : {1.0 + 0.99e-3, 1.0 - 0.99e-3})
-    EXPECT_TRUE(wulk::flow::staLeakageGate({{"c1", "A", w * f, w}}, rel).pass) << f;
+    EXPECT_TRUE(wulk::flow::staLeakageGate({{"c1", "A", w * f, w}}, rel, 2e-16).pass) << f;
 }
 
 TEST(RunJudge, StaLeakageGateRefusesNothingToJudgeAndNonFiniteValues) {
-  EXPECT_THROW(wulk::flow::staLeakageGate({}, 0.001), wulk::Error);
-  EXPECT_THROW(wulk::flow::staLeakageGate({{"c", "A", std::nan(""), 1e-12}}, 0.001), wulk::Error);
-  EXPECT_THROW(wulk::flow::staLeakageGate({{"c", "A", 1e-12, 1e-12}}, 0.0), wulk::Error);
+  EXPECT_THROW(wulk::flow::staLeakageGate({}, 0.001, 2e-16), wulk::Error);
+  EXPECT_THROW(wulk::flow::staLeakageGate({{"c", "A", std::nan(""), 1e-12}}, 0.001, 2e-16), wulk::Error);
+  EXPECT_THROW(wulk::flow::staLeakageGate({{"c", "A", 1e-12, 1e-12}}, 0.0, 2e-16), wulk::Error);
+}
+
+// Two equal totals below zero beyond the floor are both wrong: a miss naming the cell; just inside
+// the floor passes.
+TEST(RunJudge, StaLeakageGateRefusesEqualNegativeTotalsBeyondTheFloor) {
+  const double floor = 2e-16;
+  auto g = wulk::flow::staLeakageGate({{"c", "A", -floor * 1.01, -floor * 1.01}}, 0.001, floor);
+  EXPECT_FALSE(g.pass);
+  ASSERT_EQ(g.misses.size(), 1u);
+  EXPECT_EQ(g.misses[0].subject->cell, "c");
+  EXPECT_TRUE(wulk::flow::staLeakageGate({{"c", "A", -floor * 0.99, -floor * 0.99}}, 0.001, floor).pass);
 }
 
 }  // namespace
