@@ -8,6 +8,7 @@
 #include <sstream>
 
 #include "char/IndependentCheck.h"
+#include "char/IndependentSetup.h"
 #include "char/KitHeader.h"
 #include "char/KitSetup.h"
 #include "char/Leakage.h"
@@ -16,6 +17,7 @@
 #include "char/Points.h"
 #include "check/Spec.h"
 #include "liberty/LibertyIO.h"
+#include "liberty/Parser.h"
 #include "spice/RunStats.h"
 #include "util/Error.h"
 #include "util/Kit.h"
@@ -104,6 +106,14 @@ int cmdChar(const std::vector<std::string> &args) {
     if (o.has("max-step")) setup.max_step_s = number("--max-step", o.get("max-step"));
     if (o.has("settle")) setup.settle_s = number("--settle", o.get("settle"));
     auto cell = ch::netlistForCell(kc, netlist_path);
+    // The independent runs read their own setup from the kit Liberty; the simulator is this run's.
+    ch::IndependentSetup indep;
+    if (doing("indep")) {
+      indep = ch::readIndependentSetup(wulk::liberty::Parser::parseFile(kit.file(spec.string("kit.liberty"))), cname);
+      indep.sim = {setup.ngspice, setup.model_lib, setup.model_section, setup.spinit, setup.gmin_S, setup.abstol_A,
+                   setup.tran_abstol_A};
+      indep.run_dir = run_dir + "/independent";
+    }
     const wulk::liberty::Cell *kit_cell = lib.findCell(cname);
     nlohmann::json j;
     j["cell"] = cname;
@@ -256,7 +266,7 @@ int cmdChar(const std::vector<std::string> &args) {
           std::vector<std::pair<std::size_t, std::size_t>> where{{0, 0}, {n1 / 2, n2 / 2}, {n1 - 1, n2 - 1}, {n1 - 1, 0}};
           for (auto [i, k] : where)
             for (auto edge : {wulk::spice::Edge::rise, wulk::spice::Edge::fall}) {
-              auto ind = ch::independentTiming(setup, cell, arc.related_pin, arc.pin, edge, r.index_1_s[i], r.index_2_F[k]);
+              auto ind = ch::independentTiming(indep, cell.path, arc.related_pin, edge, r.index_1_s[i], r.index_2_F[k]);
               bool out_rise = ind.output_edge == wulk::spice::Edge::rise;
               double d = (out_rise ? r.cell_rise : r.cell_fall).values_s[i * n2 + k];
               double t = (out_rise ? r.rise_transition : r.fall_transition).values_s[i * n2 + k];
@@ -271,7 +281,7 @@ int cmdChar(const std::vector<std::string> &args) {
             }
           auto mid = ch::pinCapFromSweep(r.sweep.points[(n1 / 2) * n2 + n2 / 2], arc.related_pin, swing);
           for (auto edge : {wulk::spice::Edge::rise, wulk::spice::Edge::fall}) {
-            auto pc = ch::independentPinCap(setup, cell, arc.related_pin, arc.pin, edge, r.index_1_s[n1 / 2], r.index_2_F[n2 / 2]);
+            auto pc = ch::independentPinCap(indep, cell.path, arc.related_pin, edge, r.index_1_s[n1 / 2], r.index_2_F[n2 / 2]);
             double mine = edge == wulk::spice::Edge::rise ? mid.rise_F : mid.fall_F;
             std::cout << "    independent pin capacitance, input " << toString(edge) << ": "
                       << fmt("%.5f", pc.capacitance_F * 1e15) << " fF (sweep " << fmt("%.5f", mine * 1e15) << " fF)\n";
@@ -282,7 +292,7 @@ int cmdChar(const std::vector<std::string> &args) {
     }
     if (doing("indep")) {
       for (const auto &st : lk.states) {
-        auto il = ch::independentLeakage(setup, cell, st.inputs);
+        auto il = ch::independentLeakage(indep, cell.path, st.inputs);
         std::cout << "  independent leakage \"" << il.when << "\": total " << fmt("%.6g", il.total_W * 1e9)
                   << " nW (one-session deck " << fmt("%.6g", st.total_W * 1e9) << " nW, diff "
                   << fmt("%+.3g", (il.total_W - st.total_W) * 1e9) << " nW)\n";

@@ -9,16 +9,17 @@
 #include "char/CellNetlist.h"
 #include "char/CharSetup.h"
 #include "char/IndependentCheck.h"
+#include "char/IndependentSetup.h"
 #include "char/KitHeader.h"
 #include "char/KitSetup.h"
 #include "char/Leakage.h"
 #include "char/Nldm.h"
 #include "char/PinCap.h"
-#include "char/Points.h"
 #include "check/Spec.h"
 #include "layout/CellExtractor.h"
 #include "layout/LvsRunner.h"
 #include "liberty/LibertyIO.h"
+#include "liberty/Parser.h"
 #include "spice/RunStats.h"
 #include "util/Error.h"
 #include "util/Kit.h"
@@ -180,45 +181,74 @@ Measurements measure(const Spec &spec, const Kit &kit, const CharRunOptions &o) 
       }
   runJobs(jobs, o.workers, "characterise");
 
-  // Stage 3: direct runs off the grid (gate d) and independent runs (gate g), with the model set and
-  // netlist kind that the library uses.
+  // Stage 3: unseen points (gate d) and independent runs (gate g), with the model set and netlist
+  // kind that the library uses. Both go through the independent path (char/IndependentCheck.h): a
+  // setup read from the kit Liberty by its own code, its own ramp, decks and ngspice `meas`, so that
+  // a bug in the characterisation's setup, ramp or edge measurement is not repeated in its judge.
+  // The simulator, model file, section and solver options are the characterisation's own by design.
   const std::string lib_kind = o.netlist_kinds.back();
   jobs.clear();
   // Direct and independent runs read the kit's own netlist (or the extracted layout), never a
   // netlist given with --plain-netlist: they are the reference that a characterised copy is judged by.
-  auto netFor = [&](const std::string &cell) {
-    return ch::netlistForCell(header.cell(cell),
-                              lib_kind == "plain" ? kit_spice : m.layout.at(cell).pex_netlist);
+  auto netPath = [&](const std::string &cell) {
+    return lib_kind == "plain" ? kit_spice : m.layout.at(cell).pex_netlist;
+  };
+  std::map<std::string, ch::IndependentSetup> indep;
+  if (o.unseen || o.independent) {
+    const liberty::ast::File kit_ast = liberty::Parser::parseFile(kit_lib_path);
+    for (const auto &cell : o.cells) {
+      const ch::CharSetup main = ch::setupForCell(header, header.cell(cell), kit, spec, m.model_set, o.run_dir);
+      ch::IndependentSetup s = ch::readIndependentSetup(kit_ast, cell);
+      s.sim.ngspice = main.ngspice;
+      s.sim.model_lib = main.model_lib;
+      s.sim.model_section = main.model_section;
+      s.sim.spinit = main.spinit;
+      s.sim.gmin_S = main.gmin_S;
+      s.sim.op_abstol_A = main.abstol_A;
+      s.sim.tran_abstol_A = main.tran_abstol_A;
+      for (const auto &arc : header.cell(cell).arcs)
+        if (arc.pin != s.output)
+          throw Error("cell " + cell + ": arc " + arc.related_pin + "->" + arc.pin + " does not end at the output " +
+                      s.output + " that the independent runs read from " + kit_lib_path);
+      indep[cell] = s;
+    }
+  }
+  auto indepFor = [&](const std::string &cell, const std::string &dir) {
+    ch::IndependentSetup s = indep.at(cell);
+    s.run_dir = dir;
+    return s;
   };
   if (o.unseen) {
     const auto intervals = intPairs(spec, "unseen.intervals");
     for (const auto &cell : o.cells)
       for (const auto &arc : header.cell(cell).arcs)
-        jobs.push_back({"unseen points " + cell + " " + arc.related_pin + "->" + arc.pin, [&, cell, arc, intervals]() {
-                          const std::string dir = o.run_dir + "/unseen/" + cell;
-                          auto setup = ch::setupForCell(header, header.cell(cell), kit, spec, m.model_set, dir);
-                          std::vector<ch::PointRequest> req;
-                          for (auto [x1, x2] : unseenPoints(arc.index_1_s, arc.index_2_F, intervals))
-                            for (auto e : {spice::Edge::rise, spice::Edge::fall}) req.push_back({e, x1, x2});
-                          auto res = ch::runPoints(setup, netFor(cell), arc.related_pin, arc.pin, req,
-                                                   "unseen_" + cell + "_" + arc.related_pin + "-" + arc.pin);
-                          std::vector<DirectPoint> pts;
-                          for (const auto &r : res) {
-                            for (bool tr : {false, true}) {
-                              DirectPoint p;
-                              p.cell = cell;
-                              p.related_pin = arc.related_pin;
-                              p.pin = arc.pin;
-                              p.table = edgeTable(r.output_edge, tr);
-                              p.transition_s = r.request.transition_s;
-                              p.load_F = r.request.load_F;
-                              p.value_s = tr ? r.transition_s : r.delay_s;
-                              pts.push_back(p);
-                            }
-                          }
-                          std::lock_guard<std::mutex> lock(mu);
-                          m.unseen.insert(m.unseen.end(), pts.begin(), pts.end());
-                        }});
+        for (const auto &pt : unseenPoints(arc.index_1_s, arc.index_2_F, intervals))
+          for (auto e : {spice::Edge::rise, spice::Edge::fall}) {
+            const double x1 = pt.first, x2 = pt.second;
+            char b[96];
+            std::snprintf(b, sizeof b, "t%.6gns_c%.6gpF_%s", x1 * 1e9, x2 * 1e12, spice::toString(e));
+            const std::string tag = b;
+            jobs.push_back({"unseen point " + cell + " " + arc.related_pin + "->" + arc.pin + " " + tag,
+                            [&, cell, arc, x1, x2, e, tag]() {
+                              const std::string dir = o.run_dir + "/unseen/" + cell + "/" + tag;
+                              auto r = ch::independentTiming(indepFor(cell, dir), netPath(cell), arc.related_pin, e,
+                                                             x1, x2);
+                              std::vector<DirectPoint> pts;
+                              for (bool tr : {false, true}) {
+                                DirectPoint p;
+                                p.cell = cell;
+                                p.related_pin = arc.related_pin;
+                                p.pin = arc.pin;
+                                p.table = edgeTable(r.output_edge, tr);
+                                p.transition_s = x1;
+                                p.load_F = x2;
+                                p.value_s = tr ? r.transition_s : r.delay_s;
+                                pts.push_back(p);
+                              }
+                              std::lock_guard<std::mutex> lock(mu);
+                              m.unseen.insert(m.unseen.end(), pts.begin(), pts.end());
+                            }});
+          }
   }
   if (o.independent) {
     const auto grid = intPairs(spec, "independent.grid_points");
@@ -233,8 +263,7 @@ Measurements measure(const Spec &spec, const Kit &kit, const CharRunOptions &o) 
                               const std::string dir = o.run_dir + "/independent/" + cell + "/timing_" +
                                                       std::to_string(i) + "_" + std::to_string(j) + "_" +
                                                       spice::toString(e);
-                              auto setup = ch::setupForCell(header, header.cell(cell), kit, spec, m.model_set, dir);
-                              auto r = ch::independentTiming(setup, netFor(cell), arc.related_pin, arc.pin, e,
+                              auto r = ch::independentTiming(indepFor(cell, dir), netPath(cell), arc.related_pin, e,
                                                              arc.index_1_s.at(i), arc.index_2_F.at(j));
                               const std::string at = "[" + std::to_string(i) + "][" + std::to_string(j) + "]";
                               std::vector<IndependentValue> vals;
@@ -268,8 +297,7 @@ Measurements measure(const Spec &spec, const Kit &kit, const CharRunOptions &o) 
                           std::string tag;
                           for (const auto &[p, v] : state) tag += p + std::to_string(v);
                           const std::string dir = o.run_dir + "/independent/" + cell + "/leakage_" + tag;
-                          auto setup = ch::setupForCell(header, header.cell(cell), kit, spec, m.model_set, dir);
-                          auto r = ch::independentLeakage(setup, netFor(cell), state);
+                          auto r = ch::independentLeakage(indepFor(cell, dir), netPath(cell), state);
                           std::vector<IndependentValue> vals;
                           for (const auto &[pg, w] : r.power_W) {
                             IndependentValue v;
@@ -306,8 +334,7 @@ Measurements measure(const Spec &spec, const Kit &kit, const CharRunOptions &o) 
                             [&, cell, in, arc, e, pi, pj]() {
                               const std::string dir = o.run_dir + "/independent/" + cell + "/pincap_" + in + "_" +
                                                       spice::toString(e);
-                              auto setup = ch::setupForCell(header, header.cell(cell), kit, spec, m.model_set, dir);
-                              auto r = ch::independentPinCap(setup, netFor(cell), in, arc.pin, e,
+                              auto r = ch::independentPinCap(indepFor(cell, dir), netPath(cell), in, e,
                                                              arc.index_1_s.at(pi), arc.index_2_F.at(pj));
                               IndependentValue v;
                               v.cell = cell;

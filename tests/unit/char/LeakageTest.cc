@@ -47,7 +47,7 @@ TEST(Leakage, IndependentOpDeckGivesTheSameCurrents) {
   auto cell = test::rcCell("rc_inv", "(!A)");
   auto a = characteriseLeakage(s, cell);
   for (const auto &st : a.states) {
-    auto b = independentLeakage(s, cell, st.inputs);
+    auto b = independentLeakage(test::rcIndependentSetup("leak", "rc_inv"), test::rcCellsPath(), st.inputs);
     EXPECT_EQ(b.when, st.when);
     for (const auto &kv : st.pg_pin_current_A)
       EXPECT_NEAR(b.current_A.at(kv.first), kv.second, 1e-15) << st.when << " " << kv.first;

@@ -106,7 +106,8 @@ TEST(Nldm, PointsOffTheGridAndIndependentMeasureAgree) {
   for (const auto &x : p) {
     auto e = analytic(x.request.transition_s, x.request.load_F);
     EXPECT_NEAR(x.delay_s, e.delay, std::max(1e-3 * e.delay, 0.05e-12));
-    auto ind = independentTiming(s, cell, "A", "Y", x.request.input_edge, x.request.transition_s, x.request.load_F);
+    auto ind = independentTiming(test::rcIndependentSetup("points", "rc_inv"), test::rcCellsPath(), "A",
+                                 x.request.input_edge, x.request.transition_s, x.request.load_F);
     EXPECT_EQ(ind.output_edge, x.output_edge);
     EXPECT_NEAR(ind.delay_s, x.delay_s, 0.05e-12) << "ngspice meas " << ind.delay_s << " vs Wulk " << x.delay_s;
     EXPECT_NEAR(ind.transition_s, x.transition_s, 0.05e-12) << "ngspice meas " << ind.transition_s << " vs Wulk " << x.transition_s;
@@ -122,7 +123,8 @@ TEST(Nldm, PinCapacitanceOfALinearInputIsItsCapacitor) {
   auto buf = characterisePinCap(s, test::rcCell("rc_buf", "(A)"), "A", "X", 0.1e-9, 5e-15);
   EXPECT_NEAR(buf.capacitance_F, 3e-15, 1e-19);
   EXPECT_LT(inv.capacitance_F, buf.capacitance_F) << "cells swapped";
-  auto ind = independentPinCap(s, test::rcCell("rc_buf", "(A)"), "A", "X", Edge::fall, 0.1e-9, 5e-15);
+  auto ind = independentPinCap(test::rcIndependentSetup("pincap", "rc_buf"), test::rcCellsPath(), "A", Edge::fall,
+                               0.1e-9, 5e-15);
   EXPECT_NEAR(ind.capacitance_F, 3e-15, 1e-19);
 }
 

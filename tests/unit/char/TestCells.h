@@ -9,6 +9,8 @@
 
 #include "char/CellNetlist.h"
 #include "char/CharSetup.h"
+#include "char/IndependentSetup.h"
+#include "liberty/Parser.h"
 
 namespace wulk::characterisation::test {
 
@@ -34,5 +36,19 @@ inline CellNetlist rcCell(const std::string &name, const std::string &function) 
   return CellNetlist::fromSpice(std::string(WULK_TESTS_DIR) + "/cases/char/rc_cells.spice", name, {"A"}, out, function,
                                 {"KAPWR", "VGND", "VNB", "VPB", "VPWR"});
 }
+
+/// @brief The independent setup of stand-in cell `cell`, read from tests/cases/char/indep_rc.lib,
+/// with the empty model library and a run folder of its own.
+inline IndependentSetup rcIndependentSetup(const std::string &run_name, const std::string &cell) {
+  std::string cases = std::string(WULK_TESTS_DIR) + "/cases/char/";
+  IndependentSetup s = readIndependentSetup(liberty::Parser::parseFile(cases + "indep_rc.lib"), cell);
+  s.sim.model_lib = cases + "empty_models.lib";
+  s.sim.model_section = "tt";
+  s.run_dir = ::testing::TempDir() + "/indep_" + run_name;
+  return s;
+}
+
+/// @brief The file holding the stand-in cells.
+inline std::string rcCellsPath() { return std::string(WULK_TESTS_DIR) + "/cases/char/rc_cells.spice"; }
 
 }  // namespace wulk::characterisation::test
