@@ -2,7 +2,10 @@
 
 #include <algorithm>
 #include <cctype>
+#include <cmath>
 #include <cstdio>
+#include <cstdlib>
+#include <optional>
 #include <set>
 #include <sstream>
 
@@ -26,11 +29,36 @@ std::string lower(std::string s) {
   return s;
 }
 
-// The half period of the input: long enough for a chain of these one-input cells to settle
-// after each edge; the measurement checks that the output settled within the window.
-constexpr double kHalfPeriodS = 5e-9;
+// The half period of the input is its ramp plus this settling time: long enough for a chain of
+// these one-input cells to settle after each edge; the deck checks that every node settled.
+constexpr double kSettleS = 5e-9;
 constexpr double kFirstEdgeS = 0.1e-9;
-constexpr double kStepS = 1e-12;
+// Largest time step: 1 ps, or 1/50 of the ramp when that is shorter.
+constexpr double kMaxStepS = 1e-12;
+constexpr double kStepsPerRamp = 50.0;
+// A node counts as settled within this share of the swing from its rail.
+constexpr double kSettleShare = 0.02;
+
+double pct(const std::optional<double> &v, const liberty::Library &lib, const char *name) {
+  if (!v) throw Error("library " + lib.name + ": " + name + " is missing");
+  return *v / 100.0;
+}
+
+// Whether each stage inverts, from the timing_sense of its output pin's arc from its input pin.
+std::vector<bool> stageInverts(const ChainDesign &design, const liberty::Library &lib) {
+  std::vector<bool> inverts;
+  for (const auto &st : design.stages()) {
+    const liberty::Pin *out = lib.findCell(st.cell)->findPin(st.out_pin);
+    std::optional<liberty::TimingSense> sense;
+    for (const auto &t : out->timings)
+      if (t.related_pin == st.in_pin && t.timing_sense) sense = t.timing_sense;
+    if (!sense || *sense == liberty::TimingSense::non_unate)
+      throw Error("inside library(" + lib.name + ")/cell(" + st.cell + ")/pin(" + st.out_pin +
+                  ")/timing: no positive_unate or negative_unate arc from pin " + st.in_pin);
+    inverts.push_back(*sense == liberty::TimingSense::negative_unate);
+  }
+  return inverts;
+}
 
 }  // namespace
 
@@ -65,9 +93,36 @@ std::vector<std::string> ChainSpiceDeck::subcktPorts(const std::string &text, co
   return {};
 }
 
+std::string ChainSpiceDeck::arrivalName(const std::string &edge, const std::string &node) {
+  return "a_" + edge + "_" + node;
+}
+
+std::map<std::string, double> ChainSpiceDeck::readPrinted(const std::string &path) {
+  std::istringstream in(readFile(path));
+  std::string line;
+  std::map<std::string, double> out;
+  int n = 0;
+  while (std::getline(in, line)) {
+    ++n;
+    auto eq = line.find(" = ");
+    if (eq == std::string::npos) continue;
+    std::string name = line.substr(0, eq);
+    name.erase(0, name.find_first_not_of(' '));
+    name.erase(name.find_last_not_of(' ') + 1);
+    std::string val = line.substr(eq + 3);
+    char *end = nullptr;
+    double v = std::strtod(val.c_str(), &end);
+    if (end == val.c_str() || !std::isfinite(v))
+      throw Error("in " + path + ", line " + std::to_string(n) + ": '" + val + "' is not a finite number");
+    out[lower(name)] = v;
+  }
+  if (out.empty()) throw Error("in " + path + ": no printed values");
+  return out;
+}
+
 ChainSpiceDeck ChainSpiceDeck::build(const ChainDesign &design, const liberty::Library &lib,
                                      const ChainSpiceInputs &in, const std::string &circuit_file,
-                                     const std::string &wrdata_file) {
+                                     const std::string &out_file) {
   ChainSpiceDeck d;
   const TimedPathSetup &setup = design.setup();
   if (in.cell_netlists.empty()) throw Error("timed path deck: no cell netlist given");
@@ -114,8 +169,9 @@ ChainSpiceDeck ChainSpiceDeck::build(const ChainDesign &design, const liberty::L
   double derate = lib.slew_derate_from_library.value_or(1.0);
   d.ramp_s = setup.input_transition_ns * 1e-9 * derate / ((upper_pct - lower_pct) / 100.0);
   d.rise_start_s = kFirstEdgeS;
-  d.fall_start_s = kFirstEdgeS + kHalfPeriodS;
-  d.stop_s = kFirstEdgeS + 2 * kHalfPeriodS;
+  d.fall_start_s = kFirstEdgeS + d.ramp_s + kSettleS;
+  d.stop_s = d.fall_start_s + d.ramp_s + kSettleS;
+  d.max_step_s = std::min(kMaxStepS, d.ramp_s / kStepsPerRamp);
   std::string pwl = "0 0 " + num(d.rise_start_s) + " 0 " + num(d.rise_start_s + d.ramp_s) + " " + num(d.vdd) +
                     " " + num(d.fall_start_s) + " " + num(d.vdd) + " " + num(d.fall_start_s + d.ramp_s) + " 0";
 
@@ -182,18 +238,58 @@ ChainSpiceDeck ChainSpiceDeck::build(const ChainDesign &design, const liberty::L
                          {"STAGES", stage_lines},
                          {"OUT_NODE", "out"},
                          {"LOAD", num(setup.output_load_pf * 1e-12)}});
-  std::set<std::string> nodes;
-  for (const auto &[pin, node] : d.pin_node) nodes.insert(node);
-  std::string vectors;
-  for (const auto &n : nodes) vectors += (vectors.empty() ? "" : " ") + std::string("v(") + n + ")";
+  // The edge each node shows when the input rises: the input's, flipped by every inverting stage
+  // passed on the way.
+  std::vector<bool> inverts = stageInverts(design, lib);
+  bool high = true;
+  d.node_rises[d.in_node] = true;
+  for (std::size_t k = 0; k < design.stages().size(); ++k) {
+    const ChainStage &st = design.stages()[k];
+    d.node_rises[d.pin_node.at(st.instance + "/" + st.in_pin)] = high;
+    if (inverts[k]) high = !high;
+    d.node_rises[d.pin_node.at(st.instance + "/" + st.out_pin)] = high;
+  }
+  d.node_rises[d.out_node] = high;
+
+  // Thresholds of the library under test (the timed path judges that library).
+  double in_rise = pct(lib.input_threshold_pct_rise, lib, "input_threshold_pct_rise");
+  double in_fall = pct(lib.input_threshold_pct_fall, lib, "input_threshold_pct_fall");
+  double out_rise = pct(lib.output_threshold_pct_rise, lib, "output_threshold_pct_rise");
+  double out_fall = pct(lib.output_threshold_pct_fall, lib, "output_threshold_pct_fall");
+  std::string measures, prints, checks;
+  for (std::string edge : {"rise", "fall"}) {
+    bool rise = edge == "rise";
+    double from = rise ? 0.0 : d.fall_start_s, to = rise ? d.fall_start_s : d.stop_s;
+    std::string window = " from=" + num(from) + " to=" + num(to);
+    std::string tin = "tin_" + edge;
+    measures += "* Input " + edge + ", window " + num(from) + " .. " + num(to) + " s\n";
+    measures += "meas tran " + tin + " when v(" + d.in_node + ")=" + num(d.vdd * (rise ? in_rise : in_fall)) + " " + edge +
+                "=LAST" + window + "\n";
+    for (const auto &[node, rises] : d.node_rises) {
+      if (node == d.in_node) continue;
+      bool node_rise = rises == rise;
+      std::string t = "t_" + edge + "_" + node, v = "vend_" + edge + "_" + node, a = arrivalName(edge, node);
+      double rail = node_rise ? d.vdd : 0.0;
+      measures += "meas tran " + t + " when v(" + node + ")=" + num(d.vdd * (node_rise ? out_rise : out_fall)) + " " +
+                  (node_rise ? "rise" : "fall") + "=LAST" + window + "\n";
+      measures += "meas tran " + v + " find v(" + node + ") at=" + num(to - d.max_step_s) + "\n";
+      measures += "let " + a + " = " + t + " - " + tin + "\n";
+      prints += "print " + a + (prints.empty() ? " > " : " >> ") + out_file + "\n";
+      prints += "print " + v + " >> " + out_file + "\n";
+      checks += "if abs(" + v + " - " + num(rail) + ") > " + num(kSettleShare * d.vdd) + "\n" + "  echo \"error: node " +
+                node + " did not settle after the input " + edge + ": $&" + v + " V, rail " + num(rail) + " V\"\n" +
+                "  quit 1\nend\n";
+    }
+  }
   d.control = spice::DeckTemplate::named("chain.control.sp")
                   .fill({{"TITLE", title},
                          {"CIRCUIT", circuit_file},
-                         {"TSTEP", num(kStepS)},
+                         {"TSTEP", num(d.max_step_s)},
                          {"TSTOP", num(d.stop_s)},
-                         {"TMAX", num(kStepS)},
-                         {"OUTFILE", wrdata_file},
-                         {"VECTORS", vectors}});
+                         {"TMAX", num(d.max_step_s)},
+                         {"MEASURES", measures},
+                         {"PRINTS", prints},
+                         {"CHECKS", checks}});
   return d;
 }
 

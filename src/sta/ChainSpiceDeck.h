@@ -2,7 +2,9 @@
 /// @file ChainSpiceDeck.h
 /// @brief The transistor-level ngspice deck of the timed path: the chain's cells as subcircuits of
 /// the kit (or extracted) netlist, the same RC ladders as the SPEF as R and C elements, the same
-/// input transition as a normalized ramp and the same output load.
+/// input transition as a normalized ramp and the same output load. ngspice's own `meas` gives each
+/// pin's arrival (its last crossing of the library's output threshold in the edge's window, less the
+/// input's crossing of the input threshold), and the deck checks that every node settled.
 
 #include <map>
 #include <string>
@@ -29,12 +31,23 @@ struct ChainSpiceInputs {
 /// @brief The filled circuit and control decks and the node of every STA pin of the path.
 class ChainSpiceDeck {
  public:
-  /// @brief Builds the deck texts; throws wulk::Error naming the netlist files when a cell's
-  /// .subckt is missing or has a port that is neither a pin nor a pg_pin of the cell in `lib`,
-  /// and naming the library when a pg_pin has no voltage in voltage_map.
+  /// @brief Builds the deck texts; the control deck prints its measurements to `out_file` (in the
+  /// run folder). Throws wulk::Error naming the netlist files when a cell's .subckt is missing or has
+  /// a port that is neither a pin nor a pg_pin of the cell in `lib`, and naming the library when a
+  /// pg_pin has no voltage in voltage_map, a threshold is missing or a stage's arc has no
+  /// positive_unate or negative_unate timing_sense.
   static ChainSpiceDeck build(const ChainDesign &design, const liberty::Library &lib,
                               const ChainSpiceInputs &in, const std::string &circuit_file,
-                              const std::string &wrdata_file);
+                              const std::string &out_file);
+
+  /// @brief The name the control deck prints the arrival (s) at `node` under, for input edge `edge`
+  /// ("rise" or "fall").
+  static std::string arrivalName(const std::string &edge, const std::string &node);
+
+  /// @brief Reads the "name = value" lines that ngspice's `print` wrote to `path`; throws
+  /// wulk::Error naming the file and line for a value that is not a finite number, or for a file
+  /// with none.
+  static std::map<std::string, double> readPrinted(const std::string &path);
 
   /// @brief The ports of `subckt` in the netlist text, in order (case kept); empty when absent.
   static std::vector<std::string> subcktPorts(const std::string &netlist_text, const std::string &subckt);
@@ -45,6 +58,8 @@ class ChainSpiceDeck {
   double vdd = 0.0;                 ///< the signal swing (voltage of the input pin's related_power_pin)
   double ramp_s = 0.0;              ///< full-swing duration of the input ramp
   double rise_start_s = 0.0, fall_start_s = 0.0, stop_s = 0.0;
+  double max_step_s = 0.0;          ///< largest transient step
+  std::map<std::string, bool> node_rises;   ///< node -> whether it rises when the input rises
 };
 
 }  // namespace wulk::sta

@@ -2,14 +2,11 @@
 
 #include <filesystem>
 #include <map>
-#include <optional>
 #include <nlohmann/json.hpp>
 
 #include "check/Spec.h"
 #include "liberty/LibertyIO.h"
-#include "spice/Measure.h"
 #include "spice/NgspiceRunner.h"
-#include "spice/Waveforms.h"
 #include "sta/ChainDesign.h"
 #include "sta/ChainSpiceDeck.h"
 #include "sta/StaPathReport.h"
@@ -23,44 +20,6 @@
 #include "util/Process.h"
 
 namespace wulk::sta {
-
-namespace {
-
-spice::Thresholds thresholds(const liberty::Library &lib) {
-  auto need = [&](const std::optional<double> &v, const char *name) {
-    if (!v) throw Error("library " + lib.name + ": " + name + " is missing");
-    return *v / 100.0;
-  };
-  spice::Thresholds th;
-  th.input_rise = need(lib.input_threshold_pct_rise, "input_threshold_pct_rise");
-  th.input_fall = need(lib.input_threshold_pct_fall, "input_threshold_pct_fall");
-  th.output_rise = need(lib.output_threshold_pct_rise, "output_threshold_pct_rise");
-  th.output_fall = need(lib.output_threshold_pct_fall, "output_threshold_pct_fall");
-  th.slew_lower_rise = need(lib.slew_lower_threshold_pct_rise, "slew_lower_threshold_pct_rise");
-  th.slew_upper_rise = need(lib.slew_upper_threshold_pct_rise, "slew_upper_threshold_pct_rise");
-  th.slew_lower_fall = need(lib.slew_lower_threshold_pct_fall, "slew_lower_threshold_pct_fall");
-  th.slew_upper_fall = need(lib.slew_upper_threshold_pct_fall, "slew_upper_threshold_pct_fall");
-  th.slew_derate = lib.slew_derate_from_library.value_or(1.0);
-  return th;
-}
-
-// Whether each stage inverts, from the timing_sense of its output pin's arc from its input pin.
-std::vector<bool> stageInverts(const ChainDesign &design, const liberty::Library &lib) {
-  std::vector<bool> inverts;
-  for (const auto &st : design.stages()) {
-    const liberty::Pin *out = lib.findCell(st.cell)->findPin(st.out_pin);
-    std::optional<liberty::TimingSense> sense;
-    for (const auto &t : out->timings)
-      if (t.related_pin == st.in_pin && t.timing_sense) sense = t.timing_sense;
-    if (!sense || *sense == liberty::TimingSense::non_unate)
-      throw Error("inside library(" + lib.name + ")/cell(" + st.cell + ")/pin(" + st.out_pin +
-                  ")/timing: no positive_unate or negative_unate arc from pin " + st.in_pin);
-    inverts.push_back(*sense == liberty::TimingSense::negative_unate);
-  }
-  return inverts;
-}
-
-}  // namespace
 
 TimedPathResult TimedPath::run(const TimedPathOptions &opt) {
   TimedPathResult r;
@@ -140,14 +99,12 @@ TimedPathResult TimedPath::run(const TimedPathOptions &opt) {
   }
   std::string spice_dir = dir + "/spice";
   spice::NgspiceRunner runner("ngspice", spice_dir, kit.file(spec.string("kit.spinit." + model_set)));
-  auto deck = ChainSpiceDeck::build(design, lib, si, spice_dir + "/chain.cir.sp", "chain.wrdata");
+  auto deck = ChainSpiceDeck::build(design, lib, si, spice_dir + "/chain.cir.sp", "chain_meas.txt");
   writeFile(spice_dir + "/chain.cir.sp", deck.circuit);
-  runner.run("chain.control.sp", deck.control, {"chain.wrdata"});
-  auto wave = spice::Waveforms::readWrdata(spice_dir + "/chain.wrdata");
-  const auto &t = wave.scale();
-  const auto &vin = wave.column("v(" + deck.in_node + ")");
-  spice::Thresholds th = thresholds(lib);
-  std::vector<bool> inverts = stageInverts(design, lib);
+  auto run = runner.run("chain.control.sp", deck.control, {"chain_meas.txt"});
+  // Arrivals measured by ngspice's `meas` in the deck; the deck has checked that every node settled.
+  const std::string meas_path = spice_dir + "/chain_meas.txt";
+  auto meas = ChainSpiceDeck::readPrinted(meas_path);
 
   for (std::string edge : {"rise", "fall"}) {
     auto rep = StaPathReport::parse(readFile(dir + "/" + edge + ".json"), dir + "/" + edge + ".json");
@@ -155,20 +112,8 @@ TimedPathResult TimedPath::run(const TimedPathOptions &opt) {
       throw Error("in " + dir + "/" + edge + ".json: the path runs from " + rep.startpoint + " to " +
                   rep.endpoint + ", not from in to out");
     double t0 = rep.arrivalAt(ChainDesign::kInPort);
-    bool rise = edge == "rise";
-    double from = rise ? 0.0 : deck.fall_start_s, to = rise ? deck.fall_start_s : deck.stop_s;
     TimedPathEdge e;
     e.input_edge = edge;
-    // The edge each pin must show: the input's, flipped by every inverting stage passed.
-    std::map<std::string, spice::Edge> expect;
-    bool high = rise;
-    for (std::size_t k = 0; k < design.stages().size(); ++k) {
-      const ChainStage &st = design.stages()[k];
-      expect[st.instance + "/" + st.in_pin] = high ? spice::Edge::rise : spice::Edge::fall;
-      if (inverts[k]) high = !high;
-      expect[st.instance + "/" + st.out_pin] = high ? spice::Edge::rise : spice::Edge::fall;
-    }
-    expect[ChainDesign::kOutPort] = high ? spice::Edge::rise : spice::Edge::fall;
     for (const auto &p : rep.points) {
       if (p.pin == ChainDesign::kInPort) continue;
       auto node = deck.pin_node.find(p.pin);
@@ -176,11 +121,11 @@ TimedPathResult TimedPath::run(const TimedPathOptions &opt) {
         throw Error("in " + dir + "/" + edge + ".json: pin " + p.pin + " is not a pin of the chain");
       // The first stage's input pin is the input port's node: its arrival is the reference.
       if (node->second == deck.in_node) continue;
-      std::string what = "timed path, input " + edge + ", node " + node->second + " (" + p.pin + ")";
-      auto m = spice::measureEdge(t, vin, wave.column("v(" + node->second + ")"),
-                                  rise ? spice::Edge::rise : spice::Edge::fall, from, to, 0.0, deck.vdd, th,
-                                  expect.at(p.pin), what);
-      e.points.push_back({p.pin, (p.arrival_s - t0) * 1e9, m.delay * 1e9});
+      auto a = meas.find(ChainSpiceDeck::arrivalName(edge, node->second));
+      if (a == meas.end())
+        throw Error("in " + meas_path + ": no arrival of node " + node->second + " (" + p.pin + ") for the input " +
+                    edge + " (deck " + run.deck_path + ")");
+      e.points.push_back({p.pin, (p.arrival_s - t0) * 1e9, a->second * 1e9});
     }
     if (e.points.empty() || e.points.back().pin != ChainDesign::kOutPort)
       throw Error("in " + dir + "/" + edge + ".json: the path does not end at port out");

@@ -47,7 +47,7 @@ TEST(ChainSpiceDeck, DeckConnectsPortsByNameAndCarriesTheLadders) {
   in.model_section = "tt";
   in.cell_netlists = {dir + "/cells.spice"};
   in.netlist_kind = "plain";
-  auto d = ChainSpiceDeck::build(design, lib, in, dir + "/chain.cir.sp", "chain.wrdata");
+  auto d = ChainSpiceDeck::build(design, lib, in, dir + "/chain.cir.sp", "chain_meas.txt");
   EXPECT_NE(d.circuit.find("Xu2 n2_0 n1_3 vgnd vnb vpb vpwr kapwr sky130_fd_sc_hd__lpflow_clkinvkapwr_1"),
             std::string::npos)
       << d.circuit;
@@ -61,6 +61,62 @@ TEST(ChainSpiceDeck, DeckConnectsPortsByNameAndCarriesTheLadders) {
   // 0.1 ns between 20 % and 80 % of the swing: the full ramp lasts 0.1 / 0.6 ns.
   EXPECT_NEAR(d.ramp_s, 0.1e-9 / 0.6, 1e-18);
   EXPECT_DOUBLE_EQ(d.vdd, 1.8);
+  // The window of each edge is the ramp and 5 ns; the step 1 ps (the ramp / 50 is longer).
+  EXPECT_NEAR(d.fall_start_s, 0.1e-9 + d.ramp_s + 5e-9, 1e-21);
+  EXPECT_NEAR(d.stop_s, d.fall_start_s + d.ramp_s + 5e-9, 1e-21);
+  EXPECT_DOUBLE_EQ(d.max_step_s, 1e-12);
+}
+
+TEST(ChainSpiceDeck, ControlMeasuresEachPinWithMeasAndChecksSettling) {
+  auto dir = (std::filesystem::temp_directory_path() / ("wulk_chain_deck_test3_" + std::to_string(getpid()))).string();
+  wulk::writeFile(dir + "/cells.spice", kCells);
+  auto lib = wulk::liberty::readLibertyFile(kCases + "wulk_sta_test.lib");
+  // Output thresholds other than the input's, so that the deck shows which one each level uses.
+  lib.output_threshold_pct_rise = 40.0;
+  lib.output_threshold_pct_fall = 60.0;
+  auto setup = TimedPathSetup::fromSpec(wulk::Spec::load(kCases + "timed_path_spec.json"),
+                                        wulk::Spec::load(wulk::Spec::defaultPath()));
+  auto design = ChainDesign::build(setup, lib);
+  ChainSpiceInputs in;
+  in.cell_netlists = {dir + "/cells.spice"};
+  auto d = ChainSpiceDeck::build(design, lib, in, dir + "/chain.cir.sp", "chain_meas.txt");
+  // u1 buffers, u2 inverts: when the input rises, n1 rises and n2 falls.
+  EXPECT_TRUE(d.node_rises.at("n1_0"));
+  EXPECT_TRUE(d.node_rises.at("n1_3"));
+  EXPECT_FALSE(d.node_rises.at("n2_0"));
+  EXPECT_NE(d.control.find("source " + dir + "/chain.cir.sp\nrusage netloadtime netpreptime netparsetime\n"),
+            std::string::npos)
+      << d.control;
+  EXPECT_NE(d.control.find("meas tran tin_rise when v(in)=0.9 rise=LAST from=0 to="), std::string::npos) << d.control;
+  // A rising node is timed at 40 % of 1.8 V, a falling one at 60 %.
+  EXPECT_NE(d.control.find("meas tran t_rise_n1_3 when v(n1_3)=0.72 rise=LAST from=0 to="), std::string::npos)
+      << d.control;
+  EXPECT_NE(d.control.find("meas tran t_rise_n2_0 when v(n2_0)=1.08 fall=LAST from=0 to="), std::string::npos)
+      << d.control;
+  EXPECT_NE(d.control.find("meas tran t_fall_n2_0 when v(n2_0)=0.72 rise=LAST from="), std::string::npos) << d.control;
+  EXPECT_NE(d.control.find("let " + ChainSpiceDeck::arrivalName("fall", "out") + " = t_fall_out - tin_fall"),
+            std::string::npos)
+      << d.control;
+  EXPECT_NE(d.control.find("if abs(vend_rise_n2_0 - 0) > 0.036\n  echo \"error: node n2_0 did not settle"),
+            std::string::npos)
+      << d.control;
+  EXPECT_NE(d.control.find("print a_rise_n1_0 > chain_meas.txt"), std::string::npos) << d.control;
+}
+
+TEST(ChainSpiceDeck, ReadPrintedNamesFileAndLine) {
+  auto dir = (std::filesystem::temp_directory_path() / ("wulk_chain_deck_test4_" + std::to_string(getpid()))).string();
+  wulk::writeFile(dir + "/ok.txt", "a_rise_OUT = 8.1e-10\nvend_rise_out = 1.8\n");
+  auto v = ChainSpiceDeck::readPrinted(dir + "/ok.txt");
+  EXPECT_DOUBLE_EQ(v.at("a_rise_out"), 8.1e-10);
+  wulk::writeFile(dir + "/bad.txt", "a_rise_out = 8.1e-10\na_fall_out = inf\n");
+  try {
+    ChainSpiceDeck::readPrinted(dir + "/bad.txt");
+    FAIL();
+  } catch (const wulk::Error &e) {
+    EXPECT_EQ(std::string(e.what()), "in " + dir + "/bad.txt, line 2: 'inf' is not a finite number");
+  }
+  wulk::writeFile(dir + "/empty.txt", "\n");
+  EXPECT_THROW(ChainSpiceDeck::readPrinted(dir + "/empty.txt"), wulk::Error);
 }
 
 TEST(ChainSpiceDeck, RefusesASubcktPortTheCellLacks) {
