@@ -23,3 +23,19 @@ add_test(NAME fault_transistor_length_doubled
 set_tests_properties(fault_leakage_power_unit_off_by_1000 fault_rise_fall_swapped fault_timing_sense_wrong
                      fault_when_strings_swapped PROPERTIES FIXTURES_REQUIRED ci_run LABELS fault)
 set_tests_properties(fault_transistor_length_doubled PROPERTIES LABELS fault)
+
+# Planted faults in the characterisation itself, caught by the independent runs (gates d and g),
+# which read temperature and thresholds from the kit Liberty themselves and measure with ngspice's
+# meas. Each case copies the source tree, applies the patch, builds the copy's wulk and runs a fresh
+# `wulk run` of one cell; it passes only when that run exits 3 with a MISS line on the gate and arc
+# or cell named (run_char_fault.sh).
+set(WULK_INV sky130_fd_sc_hd__lpflow_clkinvkapwr_1)
+add_test(NAME fault_char_decks_without_temp
+         COMMAND ${WULK_FAULTS}/run_char_fault.sh ${CMAKE_SOURCE_DIR} ${WULK_FAULT_WORK}/no_temp
+                 ${WULK_FAULTS}/char_decks_without_temp.patch ${WULK_INV}
+                 "^MISS gate self-check: [^:]*clkinvkapwr_1[^:]*: ")
+add_test(NAME fault_output_threshold_40_pct
+         COMMAND ${WULK_FAULTS}/run_char_fault.sh ${CMAKE_SOURCE_DIR} ${WULK_FAULT_WORK}/threshold_40
+                 ${WULK_FAULTS}/output_threshold_40_pct.patch ${WULK_INV}
+                 "^MISS gate (self-check|unseen): [^:]*clkinvkapwr_1[^:]*A->Y[^:]*: ")
+set_tests_properties(fault_char_decks_without_temp fault_output_threshold_40_pct PROPERTIES LABELS fault TIMEOUT 3000)

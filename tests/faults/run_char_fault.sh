@@ -1,0 +1,37 @@
+#!/usr/bin/env bash
+# Planted fault in the characterisation: copies the source tree, applies PATCH (a deliberate test
+# bug) to the copy, builds the copy's wulk (target wulk only) and runs a fresh characterisation of
+# CELL with it (`wulk run`, the ngspice model set). `wulk run` judges gates c, d, f and g before it
+# writes and prints "MISS gate <gate>: <arc or cell>: <error>" per miss, exiting 3. The case passes
+# only when the patched run exits 3 (a miss, not an error) and prints a MISS line matching PATTERN,
+# i.e. the fault is caught by a value outside its tolerance on the gate and arc or cell it names.
+#   run_char_fault.sh SRC_DIR WORK PATCH CELL PATTERN
+set -u
+[ $# -eq 5 ] || { echo "usage: run_char_fault.sh SRC_DIR WORK PATCH CELL PATTERN"; exit 1; }
+src=$(realpath "$1"); work=$(realpath -m "$2"); patch_file=$(realpath "$3"); cell=$4; pattern=$5
+# The copy's decks must come from the copy's own (patched) templates.
+unset WULK_TEMPLATES
+rm -rf "$work"; mkdir -p "$work/src"
+# The copy: every file git knows or would add (tracked and untracked, not ignored).
+( cd "$src" && git ls-files -z --cached --others --exclude-standard | xargs -0 cp --parents -t "$work/src" ) \
+  || { echo "FAULT: could not copy the source tree"; exit 1; }
+( cd "$work/src" && patch -p1 --forward < "$patch_file" ) || { echo "FAULT: the patch does not apply"; exit 1; }
+cmake -S "$work/src" -B "$work/build" -DCMAKE_BUILD_TYPE=RelWithDebInfo >"$work/configure.out" 2>&1 \
+  || { cat "$work/configure.out"; echo "FAULT: configure failed"; exit 1; }
+cmake --build "$work/build" --target wulk -j "${WULK_FAULT_JOBS:-2}" >"$work/build.out" 2>&1 \
+  || { tail -30 "$work/build.out"; echo "FAULT: build of the patched copy failed"; exit 1; }
+"$work/build/wulk" run --run "$work/run" --cells "$cell" --model-sets ngspice --jobs "${WULK_FAULT_JOBS:-2}" \
+  >"$work/run.out" 2>&1
+got=$?
+grep -E '^(MISS gate |wulk run: )' "$work/run.out"
+if [ "$got" -ne 3 ]; then
+  tail -20 "$work/run.out"
+  echo "FAULT: the patched run exited $got, wanted 3 (a gate miss); output in $work/run.out"; exit 1
+fi
+if ! tail -1 "$work/run.out" | grep -q '^wulk run: FAIL'; then
+  echo "FAULT: the patched run exited 3 but its last line is not 'wulk run: FAIL ...'; output in $work/run.out"; exit 1
+fi
+if ! grep -E -q -- "$pattern" "$work/run.out"; then
+  echo "FAULT: the patched run exited 3 but no MISS line matches '$pattern'; output in $work/run.out"; exit 1
+fi
+echo "FAULT: caught, exit 3 and a line matching '$pattern', as wanted"
