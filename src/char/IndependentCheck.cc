@@ -20,10 +20,10 @@ namespace {
 // Time before the input edge starts: the run begins from the operating point of the initial state.
 constexpr double kStartS = 0.1e-9;
 // Settling time after the ramp: a floor, plus four time constants of the load behind a 12.5 kOhm
-// drive (50 ns per pF). The kit's weakest drives here (clkinvkapwr_1, clkbufkapwr_1) show about
-// 5.5 kOhm (output 20-80 % transition / (1.39 * load) at the largest load), so the window holds more
-// than eight of their time constants; a weaker cell that has not settled is caught by the deck's
-// own check, never passed.
+// drive (50 ns per pF). The weaker of the two cells, clkbufkapwr_1, shows about 8.6 kOhm (its
+// independent rise transition of 1.57 ns at 0.131 pF, its largest load, / (ln 4 * load)), so the
+// window holds more than seven of its time constants there; a weaker cell that has not settled is
+// caught by the deck's own check, never passed.
 constexpr double kSettleFloorS = 2e-9;
 constexpr double kSettlePerF = 50e-9 / 1e-12;
 // Largest time step: 1/100 of the ramp and 1/4000 of the settling time. With 1/50 and 1/2000 the

@@ -21,7 +21,7 @@ std::string where(const liberty::ast::SourceLoc &loc, const std::string &path) {
 const Node *simple(const Node &group, const std::string &name) {
   const Node *found = nullptr;
   for (const auto &c : group.children)
-    if (c.kind == Node::Kind::simple_attribute && c.name == name) found = &c;   // the last one wins, as in Liberty readers
+    if (c.kind == Node::Kind::simple_attribute && c.name == name) found = &c;   // an attribute written twice: the last
   return found;
 }
 
