@@ -5,6 +5,6 @@ set(WULK_LEAKAGE_FAULT_CELL sky130_fd_sc_hd__lpflow_clkinvkapwr_1)
 add_test(NAME fault_leakage_sign_flipped
          COMMAND ${CMAKE_CURRENT_SOURCE_DIR}/faults/run_char_fault.sh ${CMAKE_SOURCE_DIR}
                  ${CMAKE_BINARY_DIR}/faults/leakage_sign ${CMAKE_CURRENT_SOURCE_DIR}/faults/leakage_sign_flipped.patch
-                 ${WULK_LEAKAGE_FAULT_CELL} ngspice
+                 ${WULK_LEAKAGE_FAULT_CELL} ngspice 1
                  "leakage of ${WULK_LEAKAGE_FAULT_CELL} when \"A\": total -[0-9.e+-]+ W is below zero by more than the solver floor")
 set_tests_properties(fault_leakage_sign_flipped PROPERTIES LABELS fault TIMEOUT 3000)
