@@ -20,6 +20,38 @@ struct SweepPoint {
   double load_F = 0.0;         ///< capacitor on the output
 };
 
+/// @brief The times of one point's transient run (seconds): the input rises from rise_at_s and
+/// falls from fall_at_s, each ramp lasting ramp_s and followed by settle_s; the run stops at stop_s
+/// (`tran TSTEP TSTOP 0 TMAX` with TSTEP = TMAX = tmax_s).
+struct SweepTiming {
+  double ramp_s = 0.0;
+  double settle_s = 0.0;
+  double rise_at_s = 0.0, fall_at_s = 0.0, stop_s = 0.0;
+  double tmax_s = 0.0;
+};
+
+/// @brief The timing rule of one point. settle_s = max(setup.settle_s, setup.settle_per_load_s_per_F
+/// * load_F), so the stop time follows the ramp and the load. tmax_s = min(setup.max_step_s,
+/// ramp / 20), lowered by steps of 0.1 % only when ngspice's fixed steps would end within 1 % of
+/// tmax of a corner of the input waveform or of TSTOP (see fixedStepClearance); every time is taken
+/// as the deck writes it (deckNumber). Throws wulk::Error when 100 such steps find no clear value.
+SweepTiming sweepTiming(const CharSetup &setup, double transition_s, double load_F);
+
+/// @brief Times (s) of the input waveform's corners for `timing`, as the deck writes them: 0, the
+/// rising ramp's points, the falling ramp's points; each a breakpoint of ngspice's transient.
+std::vector<double> sweepCorners(const CharSetup &setup, double transition_s, const SweepTiming &timing);
+
+/// @brief For each stretch between consecutive breakpoints (`breakpoints_s` increasing, starting at
+/// 0 and ending at TSTOP), how near ngspice-45's step grid comes to the breakpoint that ends it, in
+/// units of tmax_s, where no truncation error limits the step: the distance from the breakpoint to
+/// the nearer of the last step end before it and the first at or past it. The grid is ngspice's
+/// (dctran.c): from time 0 the step is min(TSTOP/100, TSTEP)/100, taken twice, then doubles per
+/// step up to TMAX; after a breakpoint it is 0.1 * min(step before, next stretch), then doubles; a
+/// step that would pass a breakpoint ends on it. A value near 0 means the fixed steps, summed in
+/// floating point, end a few 1e-22 s short of the corner, and ngspice then takes a step that short
+/// and aborts with "Timestep too small".
+std::vector<double> fixedStepClearance(const std::vector<double> &breakpoints_s, double tstep_s, double tmax_s);
+
 /// @brief What one input edge of one point gave.
 struct SweepEdge {
   spice::EdgeMeasurement edge;   ///< delay, output transition, output edge
@@ -29,6 +61,7 @@ struct SweepEdge {
 /// @brief Both input edges of one point.
 struct SweepResult {
   SweepPoint point;
+  SweepTiming timing;            ///< the times its run used
   SweepEdge input_rise, input_fall;
   std::string wave_path;         ///< the wrdata file of this point's run
 };

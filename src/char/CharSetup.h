@@ -27,7 +27,12 @@ struct CharSetup {
   spice::Thresholds thresholds;
   DriverWaveform driver;
   std::string run_dir;                ///< one per worker; created
-  double settle_s = 8e-9;             ///< time after each input ramp for the output to settle
+  double settle_s = 8e-9;             ///< least time after each input ramp for the output to settle
+  /// Time after each input ramp per farad of load, when that is longer than settle_s: 40 ns/pF.
+  /// Measured on the kit grid (ngspice set, plain netlists): to stay within 2 % of its rail the
+  /// output needs 3.6 ns after the ramp at 0.131 pF (clkbufkapwr_1, 27 ns/pF) and 2.5 ns at
+  /// 0.191 pF (clkinvkapwr_1, 13 ns/pF); both largest kit loads stay under 8 ns with this figure.
+  double settle_per_load_s_per_F = 40e-9 / 1e-12;
   double max_step_s = 1e-12;          ///< largest transient step (further limited to ramp / 20)
   double start_s = 0.1e-9;            ///< time of the first input ramp
 };

@@ -1,4 +1,4 @@
-* Run {{INDEX}}: input transition {{TRANSITION}} s (ramp {{RAMP}} s), load {{LOAD}} F
+* Run {{INDEX}}: input transition {{TRANSITION}} s (ramp {{RAMP}} s), load {{LOAD}} F, settle {{SETTLE}} s
 alter @vin[pwl] = [ {{PWL}} ]
 alter cload = {{LOAD}}
 tran {{TSTEP}} {{TSTOP}} 0 {{TMAX}}

@@ -87,6 +87,7 @@ TEST(Nldm, FunctionDisagreeingWithMeasuredSenseIsAnError) {
 TEST(Nldm, OutputThatDoesNotSettleIsAnError) {
   auto s = test::rcSetup("nldm_nosettle");
   s.settle_s = 1.5e-9;   // tau = 10k * 100 fF = 1 ns: past 50 % but 22 % of the swing off the rail
+  s.settle_per_load_s_per_F = 0.0;   // no longer settle for the larger load
   try {
     characteriseNldm(s, test::rcCell("rc_inv", "(!A)"), "A", "Y", {0.05e-9}, {100e-15});
     FAIL();
