@@ -5,6 +5,7 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=10
 source {{CIRCUIT}}
+rusage netloadtime netpreptime netparsetime
 {{RUNS}}
 quit 0
 .endc

@@ -25,8 +25,8 @@ wulk_char_case(char.unknown_model_set 1 "no key 'kit.models.nomodels'"
 wulk_char_case(char.unknown_cell 1 "no cell sky130_fd_sc_hd__no_such_cell"
                char --cell sky130_fd_sc_hd__no_such_cell --run ${WULK_CHAR_RUNS}/nosuchcell)
 
-# Slow input ramps on the arc sweep: one ngspice session per case with the kit's models (about 20 s
-# to load), one point at the largest transition and load, the driver waveform 1.25x and 2x slower.
+# Slow input ramps on the arc sweep: one ngspice session per case with the kit's models (trimmed to
+# the cell's devices), one point at the largest transition and load, the driver waveform 1.25x and 2x slower.
 # The 1.25x ramp once aborted ngspice with "Timestep too small" (fixed steps ending 1e-22 s short of
 # a ramp corner).
 add_executable(wulk_slow_ramp_case ${WULK_CHAR_CASES}/slow_ramp_case.cc)

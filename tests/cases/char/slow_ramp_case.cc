@@ -1,5 +1,5 @@
-// Slow-ramp case of the arc sweep on a kit cell: one ngspice session with the kit's models and
-// the kit's netlist, one point at the cell's largest input_net_transition and largest load, with
+// Slow-ramp case of the arc sweep on a kit cell: one ngspice session with the kit's models (the deck
+// trimmed to the cell's devices) and the kit's netlist, one point at the cell's largest input_net_transition and largest load, with
 // the driver waveform's times multiplied by --ramp-scale: the mutation that once aborted ngspice
 // ("Timestep too small" at the end of the 1.5 ns ramp made 1.25x slower). The point must finish,
 // switch and settle within 2 % of the rail before the falling ramp and at the stop time
@@ -21,6 +21,7 @@
 #include "char/KitSetup.h"
 #include "check/Spec.h"
 #include "liberty/LibertyIO.h"
+#include "spice/ModelDeck.h"
 #include "spice/Waveforms.h"
 #include "util/Error.h"
 #include "util/Kit.h"
@@ -60,6 +61,13 @@ int run(const std::vector<std::string> &args) {
   auto setup = ch::setupForCell(header, kc, kit, spec, models, o.required("run"));
   for (auto &t : setup.driver.times_s) t *= scale;
   auto cell = ch::netlistForCell(kc, kit.file(spec.string("kit.spice")));
+  // The models the cell uses, trimmed from the kit's section as the main job does.
+  wulk::spice::ModelDeckRequest deck;
+  deck.lib_file = kit.file(spec.string("kit.models." + models));
+  deck.section = setup.model_section;
+  deck.netlists = {cell.extractTo(o.required("run") + "/" + cell_name + ".cell.spice")};
+  deck.out_path = o.required("run") + "/models.lib.spice";
+  setup.model_lib = wulk::spice::ModelDeck::write(deck).path;
   if (kc.arcs.empty()) throw wulk::Error("cell " + cell_name + " has no arc");
   const auto &arc = kc.arcs.front();
 
