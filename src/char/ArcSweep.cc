@@ -106,7 +106,8 @@ SweepTiming sweepTiming(const CharSetup &setup, double transition_s, double load
   t.settle_s = std::max(setup.settle_s, setup.settle_per_load_s_per_F * load_F);
   t.rise_at_s = setup.start_s;
   t.fall_at_s = t.rise_at_s + t.ramp_s + t.settle_s;
-  t.stop_s = t.fall_at_s + t.ramp_s + t.settle_s;
+  t.tail_s = std::max(setup.tail_s, setup.settle_per_load_s_per_F * load_F);
+  t.stop_s = t.fall_at_s + t.ramp_s + t.tail_s;
   // ngspice sums its steps in floating point: where fixed steps of TMAX would end exactly on a
   // corner of the input (e.g. a 1.5625 ns half ramp after 1.5 ps of growing steps, at 1 ps), the
   // sum ends a few 1e-22 s short of it, ngspice then takes a step that short, fails to converge in
@@ -200,6 +201,7 @@ ArcSweepResult runArcSweep(const CharSetup &setup, const CellNetlist &cell, cons
                         {"TRANSITION", deckNumber(points[k].transition_s)},
                         {"RAMP", deckNumber(t.ramp_s)},
                         {"SETTLE", deckNumber(t.settle_s)},
+                        {"TAIL", deckNumber(t.tail_s)},
                         {"LOAD", deckNumber(points[k].load_F)},
                         {"PWL", pwl(setup, points[k].transition_s, t.rise_at_s, t.fall_at_s)},
                         {"TSTEP", deckNumber(t.tmax_s)},

@@ -25,13 +25,15 @@ struct SweepPoint {
 /// (`tran TSTEP TSTOP 0 TMAX` with TSTEP = TMAX = tmax_s).
 struct SweepTiming {
   double ramp_s = 0.0;
-  double settle_s = 0.0;
+  double settle_s = 0.0;   ///< after the first ramp, before the second
+  double tail_s = 0.0;     ///< after the second ramp, to the stop time
   double rise_at_s = 0.0, fall_at_s = 0.0, stop_s = 0.0;
   double tmax_s = 0.0;
 };
 
 /// @brief The timing rule of one point. settle_s = max(setup.settle_s, setup.settle_per_load_s_per_F
-/// * load_F), so the stop time follows the ramp and the load. tmax_s = min(setup.max_step_s,
+/// * load_F) and tail_s = max(setup.tail_s, setup.settle_per_load_s_per_F * load_F), so the stop time
+/// follows the ramp and the load. tmax_s = min(setup.max_step_s,
 /// ramp / 20), lowered by steps of 0.1 % only when ngspice's fixed steps would end within 1 % of
 /// tmax of a corner of the input waveform or of TSTOP (see fixedStepClearance); every time is taken
 /// as the deck writes it (deckNumber). Throws wulk::Error when 100 such steps find no clear value.

@@ -32,8 +32,14 @@ struct CharSetup {
   spice::Thresholds thresholds;
   DriverWaveform driver;
   std::string run_dir;                ///< one per worker; created
-  double settle_s = 8e-9;             ///< least time after each input ramp for the output to settle
-  /// Time after each input ramp per farad of load, when that is longer than settle_s: 40 ns/pF.
+  /// Least time after the first input ramp of a point, so that the output has settled before the
+  /// second ramp starts from it (the second edge's delay depends on where the output starts).
+  double settle_s = 8e-9;
+  /// Least time after the second input ramp: only that edge's own measurement and its settling check
+  /// (within 2 % of the rail) need it, so it is shorter than settle_s; it too follows the load.
+  double tail_s = 1e-9;
+  /// Time after each input ramp per farad of load, when that is longer than settle_s (or tail_s):
+  /// 40 ns/pF.
   /// Measured on the kit grid (ngspice set, plain netlists): to stay within 2 % of its rail the
   /// output needs 3.6 ns after the ramp at 0.131 pF (clkbufkapwr_1, 27 ns/pF) and 2.5 ns at
   /// 0.191 pF (clkinvkapwr_1, 13 ns/pF); both largest kit loads stay under 8 ns with this figure.

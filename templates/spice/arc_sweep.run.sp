@@ -1,4 +1,4 @@
-* Run {{INDEX}}: input transition {{TRANSITION}} s (ramp {{RAMP}} s), load {{LOAD}} F, settle {{SETTLE}} s
+* Run {{INDEX}}: input transition {{TRANSITION}} s (ramp {{RAMP}} s), load {{LOAD}} F, settle {{SETTLE}} s after the first ramp, {{TAIL}} s after the second
 alter @vin[pwl] = [ {{PWL}} ]
 alter cload = {{LOAD}}
 tran {{TSTEP}} {{TSTOP}} 0 {{TMAX}}

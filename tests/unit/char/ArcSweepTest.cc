@@ -76,7 +76,7 @@ TEST(ArcSweepTiming, MalformedBreakpointsAreErrors) {
   EXPECT_THROW(fixedStepClearance({0.0, 2e-10}, 1e-12, 0.0), wulk::Error);
 }
 
-TEST(ArcSweepTiming, KitGridKeepsTheFormerStepLimitAndStopTime) {
+TEST(ArcSweepTiming, KitGridKeepsTheFormerStepLimitAndSecondEdgeStart) {
   auto s = kitLikeSetup();
   for (const auto *loads : {&kInvLoads, &kBufLoads})
     for (double tr : kTransitions)
@@ -88,7 +88,8 @@ TEST(ArcSweepTiming, KitGridKeepsTheFormerStepLimitAndStopTime) {
         EXPECT_EQ(t.settle_s, s.settle_s) << "transition " << tr << " load " << c;
         EXPECT_EQ(t.rise_at_s, s.start_s);
         EXPECT_EQ(t.fall_at_s, fall_at);
-        EXPECT_EQ(t.stop_s, fall_at + ramp + s.settle_s);
+        EXPECT_EQ(t.tail_s, std::max(s.tail_s, s.settle_per_load_s_per_F * c));
+        EXPECT_EQ(t.stop_s, fall_at + ramp + t.tail_s);
         EXPECT_EQ(t.tmax_s, written(std::min(s.max_step_s, ramp / 20.0))) << "transition " << tr << " load " << c;
       }
 }
@@ -116,6 +117,7 @@ TEST(ArcSweepTiming, SettleFollowsTheLoad) {
   auto s = kitLikeSetup();
   auto t = sweepTiming(s, 0.1e-9, 0.5e-12);   // 0.5 pF at 40 ns/pF: 20 ns
   EXPECT_NEAR(t.settle_s, 20e-9, 1e-20);
+  EXPECT_NEAR(t.tail_s, 20e-9, 1e-20);
   EXPECT_NEAR(t.stop_s, s.start_s + 2 * (t.ramp_s + 20e-9), 1e-20);
   auto bp = sweepCorners(s, 0.1e-9, t);
   ASSERT_EQ(bp.size(), 7u);
@@ -124,6 +126,7 @@ TEST(ArcSweepTiming, SettleFollowsTheLoad) {
   EXPECT_NEAR(bp[4] - bp[3], 20e-9, 1e-17);
   s.settle_per_load_s_per_F = 0.0;
   EXPECT_EQ(sweepTiming(s, 0.1e-9, 0.5e-12).settle_s, s.settle_s);
+  EXPECT_EQ(sweepTiming(s, 0.1e-9, 0.5e-12).tail_s, s.tail_s);
 }
 
 TEST(ArcSweepTiming, CornersAreTheDeckText) {
