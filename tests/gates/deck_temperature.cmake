@@ -2,8 +2,9 @@
 # reads the kit Liberty's nom_temperature itself and requires exactly one temperature setting equal
 # to it in every circuit deck, and in every control deck with what it sources, under the run
 # folder's characterisation (char/), unseen-point (unseen/), independent (independent/) and
-# timed-path (gate_e/) runs. Must-fail cases: a folder with one deck lacking .temp, one with .temp
-# 27 and one control block overriding its circuit's .temp, among good decks.
+# timed-path (timed_path/ of the main job, gate_e/ of the timed-path case) runs. Must-fail cases:
+# a folder with one deck lacking .temp, one with .temp 27 and one control block overriding its
+# circuit's .temp, among good decks.
 set(WULK_EXPECT ${CMAKE_CURRENT_SOURCE_DIR}/gates/expect.sh)
 set(_dt_script ${CMAKE_CURRENT_SOURCE_DIR}/gates/deck_temperature.sh)
 set(_dt_cases ${CMAKE_CURRENT_SOURCE_DIR}/cases/deck_temperature)
@@ -11,7 +12,7 @@ set(_dt_kit kit:libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib)
 
 add_test(NAME gate_deck_temperature
          COMMAND ${WULK_EXPECT} 0 "^deck temperature: PASS" --
-                 ${_dt_script} ${_dt_kit} ${WULK_CI_RUN} char unseen independent gate_e)
+                 ${_dt_script} ${_dt_kit} ${WULK_CI_RUN} char unseen independent timed_path gate_e)
 set_tests_properties(gate_deck_temperature PROPERTIES FIXTURES_REQUIRED "ci_run;gate_e_run" LABELS gate)
 
 add_test(NAME deck_temperature_cases_good

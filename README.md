@@ -9,40 +9,84 @@ from the kit's layout to a Liberty that OpenSTA and Yosys read; `docs/SPEC.md` i
 ## Two commands
 
 On a fresh machine of this project's kind (Debian with ngspice, OpenSTA, Yosys, Magic, Netgen and the
-sky130A kit in `$PDK_ROOT`, default `/opt/pdk`):
+sky130A kit in `$PDK_ROOT`, default `/opt/pdk`), from the top of the repository:
 
 ```sh
-# Set-up and the main job: installs the build packages, builds, characterises the cells at tt and
-# prints the report (run folder runs/main: Liberty, measurements.json, report.md, unmet.json).
+# Set-up and the main job: installs the build packages, builds the wulk command (not the tests),
+# characterises the cells at tt and prints the report and the unmet list (run folder runs/main:
+# the Liberty, measurements.json, report.md, unmet.json).
 bash .ci/setup && bash scripts/run.sh
 
-# Set-up and the tests (what CI runs): unit tests, the main job as a fixture, every sign-off gate,
-# the planted faults; then the report and the unmet list.
+# Set-up and the tests (what CI runs): builds everything, runs every CTest case (unit tests, the
+# main job as a fixture, every sign-off gate, the planted faults), then prints the report and the
+# unmet list.
 bash .ci/setup && bash scripts/test.sh
 ```
 
-`.ci/run` is `.ci/setup` followed by `scripts/test.sh`, and prints its wall time. The test command
-prints the ngspice run count and CPU time in the report, then the unmet list, then a closing line
+`.ci/setup` runs `apt-get update` and `apt-get install` and so needs root. `.ci/run` is `.ci/setup`
+followed by `scripts/test.sh`, and prints its wall time. The test command ends with a line
 `ctest: N passed, N failed`.
+
+### How long, and on how many cores
+
+Both commands use every core unless `WULK_JOBS=N` says otherwise (`WULK_JOBS=2 bash scripts/run.sh`);
+`wulk run --jobs N` does the same for one run. Each ngspice, Magic or Netgen process uses one thread.
+
+- The main job (`scripts/run.sh`): building the wulk command takes about 6 CPU-minutes (3 minutes
+  on 2 cores); the run itself took 36 s of wall time on 8 cores and 187 s of ngspice CPU (run
+  `/tmp/r5` of commit 1f1e0b8 with the working tree of the same hour; docs/REPORT.md gives the CI
+  run's figures). On 2 cores expect about 2 minutes for the run.
+- The tests (`scripts/test.sh`): docs/REPORT.md names the CI run and its wall time.
+
+### Exit status of the main job
+
+`wulk run` judges every gate (c, d, e, f, g) on the library before it writes it. An arc or cell
+that misses is left out of the written Liberty, printed as `MISS gate <gate>: ...` and kept in
+`unmet.json` with its measured error; the run then ends with a line `wulk run: FAIL: ...` and exit
+status 3. Exit 0 means every gate was met; exit 1 an error (nothing of an earlier run is left in
+the run folder to pass for this one's result).
+
+### Other cells, model sets and runs
+
+- `build/wulk run --run DIR --cells C1,C2 --model-sets ngspice` characterises other cells of the
+  kit's hd library or one model set only (defaults: the specification's `cells` and
+  `model_sets_compared`; the library always uses the specification's `model_set`, which must be
+  among those measured). A cell needs a layout and a schematic in the kit and a function and timing
+  in the kit's Liberty; the timed path (gate e) uses the specification's chain when all its cells
+  are in the library and otherwise builds one from the library's one-input cells, and the report
+  says which.
+- `build/wulk run --measurements DIR/measurements.json --run DIR2` builds and judges again from an
+  earlier run's measurements without characterising again.
+- `build/wulk run --help` lists every option.
+
+## Checking a run
+
+`build/wulk check <gate> --run DIR` judges one gate on a run folder: `kit-median`, `unseen`,
+`leakage`, `self-check`, `sta-leakage`, and `sample`. `wulk check sample` needs the run's Liberty
+and measurements (`DIR/wulk_sky130_fd_sc_hd__tt_025C_1v80.lib`, `DIR/measurements.json`) and a
+committed sample to compare with: `--sample samples/wulk_sky130_fd_sc_hd__tt_025C_1v80.lib`.
+`build/wulk unmet --run DIR` prints the unmet list (spec/unmet.json and the run's rows).
 
 ## Layout
 
 | folder | what |
 |---|---|
 | `src/liberty/` | lexer, parser (syntax tree with file and line), typed model, reader, writer, compare |
-| `src/spice/` | deck filling, ngspice runner, waveform reading, measurement |
-| `src/char/` | kit header, leakage, NLDM, pin capacitance, direct and independent runs |
+| `src/spice/` | deck filling, the trimmed model deck, ngspice runner, waveform reading, measurement |
+| `src/char/` | kit header, leakage, NLDM, pin capacitance, the independent runs of gates d and g |
 | `src/layout/` | Magic extraction, Netgen LVS and its verdict |
 | `src/sta/` | OpenSTA and Yosys checks, SPEF writer, timed path, OpenSTA leakage |
-| `src/check/` | the specification, gate verdicts, the unmet list |
-| `src/flow/` | the main job: measuring, building the library, judging, the report |
+| `src/check/` | the specification, gate verdicts, class bounds, the unmet list |
+| `src/flow/` | the main job: measuring, building the library, judging it before writing, the report |
 | `templates/spice/`, `tcl/` | ngspice deck templates; Tcl for OpenSTA, Magic and Yosys |
 | `spec/` | `spec.json` (limits every gate reads) and `unmet.json` (what is not built) |
 | `samples/` | the committed sample Liberty, regenerated and compared by CI |
-| `tests/unit/`, `tests/gates/`, `tests/cases/`, `tests/fixtures/`, `tests/faults/` | tests |
+| `tests/unit/`, `tests/models/`, `tests/gates/`, `tests/cases/`, `tests/fixtures/`, `tests/faults/` | tests |
 
 ## Commands of `wulk`
 
 `wulk run` (main job), `wulk check <gate>`, `wulk extract`, `wulk lvs`, `wulk char`, `wulk sta-check`,
 `wulk yosys-check`, `wulk timed-path`, `wulk sta-leakage`, `wulk spef`, `wulk parse-time`,
 `wulk liberty-roundtrip`, `wulk liberty-compare`, `wulk gate`, `wulk unmet`. `wulk` alone lists them.
+`sta-check`, `yosys-check`, `timed-path` and `parse-time` write into the folder given with `--run`,
+which they require.

@@ -34,6 +34,21 @@ power_down_function and pg_pin types. The area is the abutment box of the kit's 
 - ngspice: `.temp 25`, gmin 1e-15 S (the default 1e-12 S adds pA of phantom current, more than these
   cells leak), abstol 1e-18 A for the leakage operating point, one thread per run, many points per
   session.
+- Models: per run and model set, one deck trimmed from the kit's section (`spice::ModelDeck`): it
+  follows the section's `.include` and `.lib` lines and keeps only the files that define the devices
+  the cells' netlists instantiate (here `sky130_fd_pr__nfet_01v8` and `sky130_fd_pr__pfet_01v8_hvt`),
+  the parameters those need and the section's options. The CTest cases `ModelDeckKit.*` run the same
+  transient of each cell on the whole section and on the trimmed deck, for both model sets, and
+  require equal results within 1e-6 relative (the difference was 0 in every vector). ngspice's own
+  load time: ngspice set 22.8-34.1 s whole, 0.13-0.22 s trimmed; combined set 7.0-9.6 s whole,
+  0.11-0.15 s trimmed (those cases, run twice on a shared machine). A device with no definition in
+  the section is an error naming the device, the netlist, the kit file and the section.
+- Time of one arc-sweep point: the first ramp, then settle_s = max(8 ns, 40 ns/pF x load) so that the
+  output has settled before the second ramp starts from it, the second ramp, then max(1 ns, 40 ns/pF
+  x load) for that edge's own measurement and settling check (the output within 2 % of its rail).
+  The largest step is min(1 ps, ramp / 20), lowered by steps of 0.1 % only where ngspice's fixed
+  steps would end within 1 % of a step of a ramp corner: there ngspice-45 once took a step of 1e-22 s
+  and aborted with "Timestep too small" (the kit's slowest ramp made 1.25 times slower).
 
 ## 3. Sign-off gates and their limits
 
@@ -48,10 +63,24 @@ power_down_function and pg_pin types. The area is the abutment box of the kit's 
 | g. entries against independent runs | `gate_self-check`, `gate_sta-leakage` | 1 % with floors 0.1 ps, 1e-18 F, 2e-16 W, 1e-16 A (section 6); OpenSTA leakage within 0.1 % |
 | h. planted faults | `fault_*` | each must be caught by a value outside its tolerance |
 | LVS | `lvs_*` | unique match, no property errors, port list equal to the schematic's |
+| deck temperature | `gate_deck_temperature`, `deck_temperature_*` | every characterisation, unseen-point, independent and timed-path deck carries exactly one temperature, equal to the kit Liberty's nom_temperature (read by the check itself) |
+| model deck | `ModelDeckKit.*` | the trimmed deck gives the whole section's transient within 1e-6 relative |
 | sample library | `gate_sample_library` | the committed sample equals the regenerated library within 2 % per value (`limits.sample_rel`) |
 
-Arcs whose tables miss gate c's limit are left out of the written library and stand on the unmet
-list with the measured error; a cell whose layout fails LVS is left out likewise.
+The main job judges gates c, d, e, f and g (self-check and OpenSTA leakage) on the library before
+it writes it, first with every arc and cell. An arc or cell that misses any of them is left out of
+the written library and stands on the run's unmet list with the gate and its measured error; the
+rest is built and judged again until every gate is met by what remains; a cell whose layout fails
+LVS is left out likewise. A table, leakage state or timing_sense miss leaves out its arc or cell
+(leakage and pin capacitance misses the whole cell); a timed-path miss leaves out the cells of its
+chain. `wulk run` then prints one `MISS gate <gate>: ...` line per miss and ends with
+`wulk run: FAIL: ...` and exit status 3 (exit 0: every gate met; exit 1: an error, and no Liberty of
+an earlier run is left in the run folder). The CTest case `main_run` passes on exit 0 only.
+
+A state's leakage below zero by more than the floor of gate g (2e-16 W, section 6) is never a
+measurement: the characterisation stops with an error naming cell, state and value; gate f fails a
+written total, or a sum of the written or independent split over pg_pins, below it; the OpenSTA
+leakage gate fails such a value on either side.
 
 ## 4. Model set
 
@@ -85,8 +114,9 @@ the ngspice set's nfet more (fall tables 11-14 % fast). On the extracted netlist
 uses, the ngspice set has 5 of 8 tables within 10 % (combined: 4), the lower mean of the medians
 (7.2 % against 10.0 %), and leakage nearer the kit in every state (largest difference 1.6 pW against
 2.4 pW). **The library uses the ngspice set** (`model_set`), for every cell and table. Its models load
-in about 22 s per ngspice session against 6 s for the combined set; the main job still runs both
-sets every time and prints both sets of figures in its report.
+in 22-34 s per ngspice session from the whole section against 7-10 s for the combined set, and in
+0.13-0.22 s against 0.11-0.15 s from the trimmed decks the main job writes (section 2); the main job
+still runs both sets every time and prints both sets of figures in its report.
 
 ## 5. Wider bounds (one class)
 
@@ -98,15 +128,17 @@ arc this release writes). Measured reason (run `/tmp/r2` above): on the same ext
 kit's two model sets differ from each other by up to 13.2 % per-table median (clkbufkapwr_1
 fall_transition; 10.6-10.9 % on three more tables), more than the 10 % limit itself, so a table made
 with either set can stand that far from the kit's tables with no error in the characterisation.
-Bound: 20 %, the most the specification allows (`wider_bounds.kit_median_extracted_pct`). It was set
+Bound: 20 %, the most the specification allows (`wider_bounds.kit_median_extracted_pct`). The
+class is enforced where it is named: `applies_to` gives it in machine form (the two cells, the
+extracted netlist kind), and every other table is judged by the limit of section 3. It was set
 after the runs of this section showed per-table medians of 10.9-13.7 % with the chosen set, which is
 written here plainly: the bound is wider than the measured spread by 6.8 points, and the unmet list
 carries the 10 % figure as not met for these arcs. The plain-netlist limit (25 %) is not widened.
 
 ### Unseen points
 
-Class: the same arcs. Bound: max(6 %, 2 ps) (`wider_bounds.unseen_worst_pct`; the 2 ps term is not
-widened). Measured reason (run `/tmp/r3`, the ngspice set, extracted netlists): one point of 72,
+Class: the same arcs (`applies_to` as above).
+Bound: max(6 %, 2 ps) (`wider_bounds.unseen_worst_pct`; the 2 ps term is not widened). Measured reason (run `/tmp/r3`, the ngspice set, extracted netlists): one point of 72,
 clkinvkapwr_1 cell_fall at (1.075 ns, 0.0181 pF), in the last input_net_transition interval
 (0.65-1.5 ns) of the kit's grid, stands 5.49 % (20.1 ps) from the bilinear interpolation of the
 written table; the written table entries themselves agree with independent runs within 0.002 ps
@@ -142,6 +174,7 @@ Performance of High-K Nanoscale CMOS Logic Gates", Section 4.1, the average over
 | item | value (`timed_path.*`) |
 |---|---|
 | chain | buf, inv, buf, inv, buf, inv (six stages) |
+| chain of a run of other cells | when the cells above are not all in the library, the main job builds a chain of six stages from the library's cells with one input, one output and a unate arc, in the library's order; the report and timed_path_used.json name it |
 | input | `set_input_transition 0.1` ns, input delay 0 against a virtual clock of period 10 ns |
 | output | `set_load 0.01` pF, output delay 0 |
 | wire between stages | 1000 ohm and 0.01 pF, as a 3-segment RC ladder, written by Wulk as SPEF |
@@ -166,8 +199,33 @@ bug); each must be caught by a value outside its tolerance on the arc it touches
    reads: caught against direct runs on the kit's own netlist (gate d), not against the kit's tables.
 5. The `when` strings of two leakage states swapped on clkinvkapwr_1: gate g. (Gate f does not see
    it: by the figures of docs/REPORT.md the swapped values stay within its 5 pW bound of the kit's.)
+6. The characterisation decks without `.temp` (ngspice's default 27 degC): gate g, through the
+   independent leakage runs, which read the temperature from the kit Liberty themselves
+   (`fault_char_decks_without_temp`); the deck temperature gate flags the decks too.
+7. The output threshold read as 40 % instead of 50 % by the characterisation: gates d and g, whose
+   runs read the thresholds themselves and measure with ngspice's `meas`
+   (`fault_output_threshold_40_pct`).
+8. One supply's term of the leakage sum with the wrong sign: the characterisation stops with the
+   negative-leakage error (`fault_leakage_sign_flipped`).
 
-## 9. What is not built
+Cases 1-4 and 6-7 pass only when the patched copy's `wulk run` ends with exit 3 and a `MISS gate`
+line of the named gate on the arc or cell the fault touches; case 8 when it ends with exit 1 and the
+error.
+
+## 9. The independent path and what it shares with the main path
+
+Gates d and g judge the written library against runs of their own (`src/char/IndependentSetup.*`,
+`src/char/IndependentCheck.*`, `templates/spice/indep_*.sp`): a setup that reads temperature
+(default operating_conditions and nom_temperature, which must agree), thresholds, slew_derate and
+the pg_pin voltages from the kit Liberty with its own code; a linear full-swing ramp of its own;
+its own decks, number formatting, stop times and step limits; and ngspice's `meas` instead of
+Wulk's edge measurement. Gate e's ngspice side measures each pin's arrival with `meas` too. What
+they share with the main path: the simulator, the model deck, the section, gmin and abstol (by
+design, the same simulator); the Liberty parser; the cell netlists (CellNetlist); BoolFunction for
+side inputs and unateness; DeckTemplate and NgspiceRunner; and the grid points, which come from the
+kit's breakpoints.
+
+## 10. What is not built
 
 The unmet list (`spec/unmet.json` plus the rows each run adds; printed by CI at the end) names every
 cell, arc, corner, format and fault of the specification not built yet, and every figure not met.
