@@ -5,6 +5,7 @@
 
 #include "util/Error.h"
 #include "util/Process.h"
+#include "util/SourceDir.h"
 
 namespace wulk {
 
@@ -26,7 +27,7 @@ Spec Spec::load(const std::string &path) {
 
 std::string Spec::defaultPath() {
   if (const char *e = std::getenv("WULK_SPEC")) return e;
-  return std::string(WULK_SOURCE_DIR) + "/spec/spec.json";
+  return wulk::sourceDir() + "/spec/spec.json";
 }
 
 const nlohmann::json &Spec::at(const std::string &dotted_key) const {

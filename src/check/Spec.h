@@ -14,7 +14,7 @@ class Spec {
  public:
   /// @brief Loads the file; throws wulk::Error on a missing file or a JSON syntax error (with line).
   static Spec load(const std::string &path);
-  /// @brief The default specification of the source tree (WULK_SOURCE_DIR/spec/spec.json),
+  /// @brief The default specification of the source tree (spec/spec.json of the source tree),
   /// or $WULK_SPEC when set.
   static std::string defaultPath();
 

@@ -5,6 +5,7 @@
 
 #include "util/Error.h"
 #include "util/Process.h"
+#include "util/SourceDir.h"
 
 namespace wulk::check {
 
@@ -28,7 +29,7 @@ std::string kindList() {
 
 std::string UnmetList::defaultStaticPath() {
   if (const char *e = std::getenv("WULK_UNMET")) return e;
-  return std::string(WULK_SOURCE_DIR) + "/spec/unmet.json";
+  return wulk::sourceDir() + "/spec/unmet.json";
 }
 
 UnmetList UnmetList::readJson(const std::string &path) {

@@ -14,7 +14,7 @@ namespace wulk::check {
 /// @brief Rows in insertion order. JSON form: {"rows": [{"kind": ..., "name": ..., "reason": ...}]}.
 class UnmetList {
  public:
-  /// @brief The static list of the source tree (WULK_SOURCE_DIR/spec/unmet.json), or $WULK_UNMET when set.
+  /// @brief The static list of the source tree (spec/unmet.json of the source tree), or $WULK_UNMET when set.
   static std::string defaultStaticPath();
   /// @brief Reads a list; throws wulk::Error naming the file (and the line of a JSON syntax error,
   /// or the row index of a malformed row).

@@ -9,6 +9,7 @@
 
 #include "char/IndependentCheck.h"
 #include "char/IndependentSetup.h"
+#include "spice/ModelDeck.h"
 #include "char/KitHeader.h"
 #include "char/KitSetup.h"
 #include "char/Leakage.h"
@@ -106,6 +107,15 @@ int cmdChar(const std::vector<std::string> &args) {
     if (o.has("max-step")) setup.max_step_s = number("--max-step", o.get("max-step"));
     if (o.has("settle")) setup.settle_s = number("--settle", o.get("settle"));
     auto cell = ch::netlistForCell(kc, netlist_path);
+    {
+      // The models this cell's netlist uses, trimmed from the kit's section (as the main job does).
+      wulk::spice::ModelDeckRequest deck;
+      deck.lib_file = setup.model_lib;
+      deck.section = setup.model_section;
+      deck.netlists = {cell.extractTo(run_dir + "/" + cname + ".cell.spice")};
+      deck.out_path = run_dir + "/models_" + setup.model_section + ".lib.spice";
+      setup.model_lib = wulk::spice::ModelDeck::write(deck).path;
+    }
     // The independent runs read their own setup from the kit Liberty; the simulator is this run's.
     ch::IndependentSetup indep;
     if (doing("indep")) {

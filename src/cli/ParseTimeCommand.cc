@@ -13,6 +13,7 @@
 #include "util/Error.h"
 #include "util/Kit.h"
 #include "util/Process.h"
+#include "util/SourceDir.h"
 
 namespace {
 
@@ -116,7 +117,7 @@ int cmdParseTime(const std::vector<std::string> &args) {
   std::filesystem::create_directories(run_dir);
   // OpenSTA passes no arguments to its script; the path goes through the environment.
   setenv("WULK_LIBERTY", lib.c_str(), 1);
-  std::string script = std::string(WULK_SOURCE_DIR) + "/tcl/sta/parse_time.tcl";
+  std::string script = wulk::sourceDir() + "/tcl/sta/parse_time.tcl";
   rows.push_back(runTool("sta", {"sta", "-no_init", "-exit", script}, run_dir,
                          "parse_time: ok cells ([0-9]+) seconds ([0-9.]+)", wulk_cells));
   rows.push_back(runTool("yosys", {"yosys", "-p", "read_liberty -lib " + lib}, run_dir,

@@ -232,9 +232,26 @@ int cmdRun(const std::vector<std::string> &args) {
     wulk::liberty::writeLibertyFile(wulk::flow::buildLibrary(kit_lib, m, choice), tmp);
     // Every gate judges the file, not the in-memory model.
     written = wulk::liberty::readLibertyFile(tmp);
-    std::printf("judging gates d, e, f and g on %zu cells (round %zu)\n", written.cells.size(), round);
+    std::printf("judging gates d, f and g on %zu cells (round %zu)\n", written.cells.size(), round);
     std::fflush(stdout);
-    verdict = wulk::flow::judgeCandidate(ji, written, tmp);
+    verdict = wulk::flow::judgeEntries(ji, written, tmp);
+    // Gate e times a path through the library only once its entries each agree with their
+    // independent runs: a wrong timing_sense or table would make the path itself untimeable.
+    const bool entries_met = verdict.misses.empty() && pending.empty();
+    if (entries_met && verdict.judged) {
+      bool chain = false;
+      for (const auto &c : written.cells) chain = chain || wulk::flow::chainable(c);
+      if (chain) {
+        std::printf("judging gate e, the timed path (round %zu)\n", round);
+        std::fflush(stdout);
+        wulk::flow::judgeTimedPath(ji, written, tmp, verdict);
+      } else if (misses.empty()) {
+        throw wulk::Error("timed path: library " + written.name + " holds no cell with one input, one output and a "
+                          "unate arc between them to build a chain from");
+      } else {
+        verdict.timed_path_note = "no cell with an arc is left to build a chain from (the misses above left them out)";
+      }
+    }
     misses.insert(misses.end(), verdict.misses.begin(), verdict.misses.end());
     pending.insert(pending.end(), verdict.misses.begin(), verdict.misses.end());
     bool changed = false;
@@ -242,7 +259,7 @@ int cmdRun(const std::vector<std::string> &args) {
     if (!changed && !verdict.misses.empty())
       throw wulk::Error("a gate missed on an arc or cell that is already left out: " + verdict.misses.front().row.name);
     pending.clear();
-    if (!changed) break;
+    if (!changed && (verdict.timed_path_judged || !verdict.timed_path_note.empty() || !verdict.judged)) break;
   }
   fs::rename(tmp, lib_path);
   wulk::writeFile(run_dir + "/" + kManifest, fs::path(lib_path).filename().string() + "\n");

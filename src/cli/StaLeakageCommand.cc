@@ -34,7 +34,7 @@ int cmdStaLeakage(const std::vector<std::string> &args) {
   q.liberty = o.required("liberty");
   q.cell = o.required("cell");
   q.state = wulk::sta::StaLeakage::parseState(o.required("state"));
-  q.run_dir = o.get("run", std::string(WULK_SOURCE_DIR) + "/runs/sta-leakage");
+  q.run_dir = o.required("run");
   bool compare = o.has("expect");
   if (compare != o.has("tol-pct"))
     throw wulk::Error("wulk sta-leakage: --expect and --tol-pct go together");

@@ -4,12 +4,13 @@
 
 #include "util/OptionList.h"
 #include "sta/YosysMapCheck.h"
+#include "util/SourceDir.h"
 
 int cmdYosysCheck(const std::vector<std::string> &args) {
   wulk::OptionList o("yosys-check", args, {"liberty", "design", "top", "mapper", "run"});
   wulk::sta::YosysMapInputs in;
   in.liberty = o.required("liberty");
-  in.design = o.get("design", std::string(WULK_SOURCE_DIR) + "/tests/cases/yosys/clock_fanout.v");
+  in.design = o.get("design", wulk::sourceDir() + "/tests/cases/yosys/clock_fanout.v");
   in.top = o.get("top", "clock_fanout");
   in.mapper = o.get("mapper", "bufinv");
   // Every file of the check goes under --run; there is no default folder (never the source tree).

@@ -13,6 +13,7 @@
 #include "util/Error.h"
 #include "util/Kit.h"
 #include "util/Process.h"
+#include "util/SourceDir.h"
 
 namespace wulk::flow {
 
@@ -36,7 +37,7 @@ std::string gitCommit(const std::string &run_dir) {
   try {
     // In the run folder: runs side by side must not share the file.
     std::string out = run_dir + "/git-head.txt";
-    auto r = runProcess({"git", "-C", WULK_SOURCE_DIR, "rev-parse", "--short", "HEAD"}, "", out, "/dev/null");
+    auto r = runProcess({"git", "-C", wulk::sourceDir(), "rev-parse", "--short", "HEAD"}, "", out, "/dev/null");
     if (r.ok()) {
       std::string s = readFile(out);
       while (!s.empty() && (s.back() == '\n' || s.back() == '\r')) s.pop_back();
@@ -125,10 +126,15 @@ std::string writeReport(const ReportInputs &in, check::UnmetList &run_unmet) {
     section(o, "Gate g: OpenSTA report_power leakage per state against Wulk's per-state total");
     gateBlock(o, v.sta_leakage_gate);
     section(o, "Gate e: timed path");
-    o << "Chain: ";
-    for (std::size_t k = 0; k < v.chain.cells.size(); ++k) o << (k ? ", " : "") << v.chain.cells[k];
-    o << " (" << v.chain.source << ").\n\n";
-    gateBlock(o, v.timed_path.gate);
+    if (!v.timed_path_judged) {
+      o << "Not judged: " << (v.timed_path_note.empty() ? std::string("(no reason recorded)") : v.timed_path_note)
+        << ".\n";
+    } else {
+      o << "Chain: ";
+      for (std::size_t k = 0; k < v.chain.cells.size(); ++k) o << (k ? ", " : "") << v.chain.cells[k];
+      o << " (" << v.chain.source << ").\n\n";
+      gateBlock(o, v.timed_path.gate);
+    }
   }
 
   section(o, "Parse time of the kit's Liberty");

@@ -14,6 +14,8 @@ namespace wulk::flow {
 
 namespace {
 
+}  // namespace
+
 bool chainable(const liberty::Cell &c) {
   std::vector<const liberty::Pin *> ins, outs;
   for (const auto &p : c.pins) {
@@ -27,6 +29,15 @@ bool chainable(const liberty::Cell &c) {
   return false;
 }
 
+bool hasTiming(const liberty::Library &lib) {
+  for (const auto &c : lib.cells)
+    for (const auto &p : c.pins)
+      if (!p.timings.empty()) return true;
+  return false;
+}
+
+namespace {
+
 void addMisses(CandidateVerdict &v, const std::string &gate, const check::GateResult &g) {
   for (const auto &r : g.misses) {
     if (!r.subject) throw Error("gate " + gate + ": miss '" + r.name + "' names no arc or cell to leave out");
@@ -39,7 +50,10 @@ void addMisses(CandidateVerdict &v, const std::string &gate, const check::GateRe
 ChainChoice chooseChain(const std::vector<std::string> &spec_cells, const liberty::Library &lib) {
   ChainChoice c;
   bool all = !spec_cells.empty();
-  for (const auto &name : spec_cells) all = all && lib.findCell(name) != nullptr;
+  for (const auto &name : spec_cells) {
+    const liberty::Cell *c = lib.findCell(name);
+    all = all && c && chainable(*c);
+  }
   if (all) {
     c.cells = spec_cells;
     c.source = "the specification's timed_path.cells";
@@ -53,7 +67,7 @@ ChainChoice chooseChain(const std::vector<std::string> &spec_cells, const libert
                 "input, one output and a unate arc between them to build one from");
   for (std::size_t k = 0; k < spec_cells.size(); ++k) c.cells.push_back(usable[k % usable.size()]);
   c.source = "built from the library's cells (the specification's timed_path.cells are not all in library " +
-             lib.name + ")";
+             lib.name + " with their arc)";
   return c;
 }
 
@@ -84,11 +98,34 @@ check::GateResult staLeakageGate(const std::vector<StaLeakageRow> &rows, double 
   return g;
 }
 
-CandidateVerdict judgeCandidate(const JudgeInputs &in, const liberty::Library &written, const std::string &lib_path) {
+namespace {
+
+check::GateResult nothingLeft(const std::string &gate, const std::string &what) {
+  check::GateResult g;
+  g.pass = true;
+  g.lines.push_back("GATE " + gate + ": not judged: " + what);
+  return g;
+}
+
+}  // namespace
+
+CandidateVerdict judgeEntries(const JudgeInputs &in, const liberty::Library &written, const std::string &lib_path) {
   CandidateVerdict v;
   if (written.cells.empty()) return v;
   v.judged = true;
-  v.gates = judgeRun(in.spec, in.kit_lib, written, in.m, {in.netlist_kinds.back()});
+  const double tu = written.time_unit ? written.time_unit->si() : 0.0;
+  // A gate with nothing left to judge (every arc it reads left out after a miss that is already on
+  // the list) says so; with arcs or cells left, an empty input is an error of the gate itself.
+  const auto points = unseenGatePoints(written, in.m);
+  v.gates.unseen = points.empty() && !hasTiming(written)
+                       ? nothingLeft("unseen_points", "no arc is left in the library")
+                       : check::UnseenPointsGate::run(points, check::UnseenPointsGate::Limits::fromSpec(in.spec), tu);
+  std::vector<check::LeakageGate::PgPinEntry> pg;
+  std::vector<check::LeakageGate::StateEntry> st;
+  leakageGateEntries(written, in.kit_lib, in.m, pg, st);
+  v.gates.leakage = check::LeakageGate::run(pg, st, check::LeakageGate::boundFromSpec(in.spec));
+  v.gates.self_check = check::SelfCheckGate::run(selfCheckEntries(written, in.m),
+                                                 check::SelfCheckGate::Tolerances::fromSpec(in.spec));
   addMisses(v, "unseen", v.gates.unseen);
   addMisses(v, "leakage", v.gates.leakage);
   addMisses(v, "self-check", v.gates.self_check);
@@ -97,8 +134,11 @@ CandidateVerdict judgeCandidate(const JudgeInputs &in, const liberty::Library &w
   v.sta_leakage_gate = staLeakageGate(v.sta_leakage, in.spec.number("limits.sta_leakage_rel"),
                                       in.spec.number("limits.self_check_floor_power_W"));
   addMisses(v, "sta-leakage", v.sta_leakage_gate);
+  return v;
+}
 
-  // Gate e: the specification's chain, or one built from the cells of this library.
+void judgeTimedPath(const JudgeInputs &in, const liberty::Library &written, const std::string &lib_path,
+                    CandidateVerdict &v) {
   v.chain = chooseChain(in.spec.strings("timed_path.cells"), written);
   sta::TimedPathOptions tp;
   tp.liberty = lib_path;
@@ -120,6 +160,7 @@ CandidateVerdict judgeCandidate(const JudgeInputs &in, const liberty::Library &w
   tp.run_dir = in.run_dir + "/timed_path";
   tp.spec = in.spec.path();
   v.timed_path = sta::TimedPath::run(tp);
+  v.timed_path_judged = true;
   if (!v.timed_path.reason.empty()) throw Error("timed path did not run to a verdict: " + v.timed_path.reason);
   if (!v.timed_path.spec_differences.empty())
     throw Error("timed path: the files it used differ from the specification: " + v.timed_path.spec_differences.front());
@@ -133,7 +174,6 @@ CandidateVerdict judgeCandidate(const JudgeInputs &in, const liberty::Library &w
         v.misses.push_back({"timed-path", row});
       }
   }
-  return v;
 }
 
 }  // namespace wulk::flow

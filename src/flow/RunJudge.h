@@ -33,10 +33,15 @@ struct ChainChoice {
   std::string source;   ///< "the specification's timed_path.cells" or how it was built
 };
 
-/// @brief The specification's chain when every one of its cells is in `lib`; otherwise a chain of
-/// the same length built from the cells of `lib` that have one input and one output pin with a unate
-/// arc between them, taken in the library's order and repeated. Throws wulk::Error when `lib` has
-/// no such cell.
+/// @brief Whether `c` can be a stage of the timed path: one input and one output pin with a
+/// positive_unate or negative_unate arc between them.
+bool chainable(const liberty::Cell &c);
+/// @brief Whether any pin of any cell of `lib` has a timing group.
+bool hasTiming(const liberty::Library &lib);
+
+/// @brief The specification's chain when every one of its cells is in `lib` and chainable; otherwise
+/// a chain of the same length built from the chainable cells of `lib`, taken in the library's order
+/// and repeated. Throws wulk::Error when `lib` has no chainable cell.
 ChainChoice chooseChain(const std::vector<std::string> &spec_cells, const liberty::Library &lib);
 
 /// @brief Gate g's OpenSTA leakage comparison (sta::StaLeakage::judge on every row): each state's
@@ -54,6 +59,8 @@ struct CandidateVerdict {
   sta::TimedPathResult timed_path;
   ChainChoice chain;
   bool judged = false;                     ///< false when the library held no cell (nothing to judge)
+  bool timed_path_judged = false;          ///< gate e ran (see judgeTimedPath)
+  std::string timed_path_note;             ///< why gate e did not run, when it did not
   std::vector<GateMiss> misses;            ///< every miss of d, f, g and e, each with its subject
 };
 
@@ -66,8 +73,15 @@ struct JudgeInputs {
   std::vector<std::string> netlist_kinds;  ///< the last one is the library's
 };
 
-/// @brief Judges the candidate `written` (read back from `lib_path`): gates d, f, g, OpenSTA leakage
-/// and the timed path. A gate that cannot run throws wulk::Error (never a pass).
-CandidateVerdict judgeCandidate(const JudgeInputs &in, const liberty::Library &written, const std::string &lib_path);
+/// @brief Judges the candidate `written` (read back from `lib_path`) entry by entry: gates d, f, g
+/// and OpenSTA leakage. A gate that cannot run throws wulk::Error (never a pass); a gate left with
+/// nothing to judge (every arc left out after earlier misses) says so in its lines.
+CandidateVerdict judgeEntries(const JudgeInputs &in, const liberty::Library &written, const std::string &lib_path);
+
+/// @brief Gate e on the candidate, after its entries passed judgeEntries: chooses the chain, runs
+/// the timed path and adds a miss per cell of the chain for each path that misses. Throws
+/// wulk::Error when the path cannot be timed.
+void judgeTimedPath(const JudgeInputs &in, const liberty::Library &written, const std::string &lib_path,
+                    CandidateVerdict &v);
 
 }  // namespace wulk::flow

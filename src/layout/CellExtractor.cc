@@ -12,6 +12,7 @@
 #include "util/Error.h"
 #include "util/Kit.h"
 #include "util/Process.h"
+#include "util/SourceDir.h"
 
 namespace fs = std::filesystem;
 
@@ -167,7 +168,7 @@ void checkNetlists(ExtractResult &r, const SpiceSubckt &schematic) {
 
 std::string magicScriptDir() {
   if (const char *e = std::getenv("WULK_TCL")) return std::string(e) + "/magic";
-  return std::string(WULK_SOURCE_DIR) + "/tcl/magic";
+  return wulk::sourceDir() + "/tcl/magic";
 }
 
 std::string areaFileText(const ExtractResult &r) {

@@ -31,7 +31,7 @@ std::string areaFileText(const ExtractResult &r);
 /// "in FILE, line N: ..." on a malformed line and "in FILE: no area_um2" when absent.
 double readCellArea(const std::string &path);
 
-/// @brief The folder of the Magic script templates (WULK_SOURCE_DIR/tcl/magic, or $WULK_TCL/magic).
+/// @brief The folder of the Magic script templates (the source tree's tcl/magic, or $WULK_TCL/magic).
 std::string magicScriptDir();
 
 }  // namespace wulk::layout

@@ -5,6 +5,7 @@
 
 #include "util/Error.h"
 #include "util/Process.h"
+#include "util/SourceDir.h"
 
 namespace wulk::spice {
 
@@ -15,7 +16,7 @@ DeckTemplate DeckTemplate::load(const std::string &path) { return DeckTemplate(r
 
 std::string DeckTemplate::templateDir() {
   if (const char *e = std::getenv("WULK_TEMPLATES")) return e;
-  return std::string(WULK_SOURCE_DIR) + "/templates/spice";
+  return wulk::sourceDir() + "/templates/spice";
 }
 
 DeckTemplate DeckTemplate::named(const std::string &name) { return load(templateDir() + "/" + name); }

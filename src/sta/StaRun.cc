@@ -3,6 +3,7 @@
 #include <filesystem>
 
 #include "util/Error.h"
+#include "util/SourceDir.h"
 
 namespace wulk::sta {
 
@@ -19,7 +20,7 @@ std::string StaRun::tclList(const std::vector<std::string> &words) {
 }
 
 std::string StaRun::sourcePath(const std::string &relative) {
-  return std::string(WULK_SOURCE_DIR) + "/" + relative;
+  return wulk::sourceDir() + "/" + relative;
 }
 
 StaRunOutput StaRun::run(const std::string &run_dir, const std::string &name,

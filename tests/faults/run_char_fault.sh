@@ -1,6 +1,6 @@
 #!/usr/bin/env bash
 # Planted fault in the characterisation: copies the source tree, applies PATCH (a deliberate test
-# bug) to the copy, builds the copy's wulk (target wulk only) and runs a fresh characterisation of
+# bug) to the copy, builds the copy's wulk (target wulk only, build_copy.sh) and runs a fresh characterisation of
 # CELL with it (`wulk run --model-sets MODEL_SET`). The case passes only when the patched run ends
 # with exit status STATUS and prints a line matching PATTERN:
 #   STATUS 3: a gate miss; `wulk run` judges every gate before it writes, prints
@@ -14,15 +14,7 @@ src=$(realpath "$1"); work=$(realpath -m "$2"); patch_file=$(realpath "$3"); cel
 want=$6; pattern=$7
 # The copy's decks must come from the copy's own (patched) templates.
 unset WULK_TEMPLATES
-rm -rf "$work"; mkdir -p "$work/src"
-# The copy: every file git knows or would add (tracked and untracked, not ignored).
-( cd "$src" && git ls-files -z --cached --others --exclude-standard | xargs -0 cp --parents -t "$work/src" ) \
-  || { echo "FAULT: could not copy the source tree"; exit 1; }
-( cd "$work/src" && patch -p1 --forward < "$patch_file" ) || { echo "FAULT: the patch does not apply"; exit 1; }
-cmake -S "$work/src" -B "$work/build" -DCMAKE_BUILD_TYPE=RelWithDebInfo >"$work/configure.out" 2>&1 \
-  || { cat "$work/configure.out"; echo "FAULT: configure failed"; exit 1; }
-cmake --build "$work/build" --target wulk -j "${WULK_FAULT_JOBS:-2}" >"$work/build.out" 2>&1 \
-  || { tail -30 "$work/build.out"; echo "FAULT: build of the patched copy failed"; exit 1; }
+"$(dirname "$0")/build_copy.sh" "$src" "$work" "$patch_file" || exit 1
 "$work/build/wulk" run --run "$work/run" --cells "$cell" --model-sets "$model_set" --no-report \
   --jobs "${WULK_FAULT_JOBS:-2}" >"$work/run.out" 2>&1
 got=$?

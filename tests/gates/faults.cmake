@@ -5,6 +5,11 @@
 set(WULK_FAULTS ${CMAKE_CURRENT_SOURCE_DIR}/faults)
 set(WULK_FAULT_WORK ${CMAKE_BINARY_DIR}/faults)
 
+# The pristine copy, built first: it fills the compiler cache that every patched copy then draws on
+# for the files its patch leaves alone (build_copy.sh).
+add_test(NAME fault_build_cache COMMAND ${WULK_FAULTS}/build_copy.sh ${CMAKE_SOURCE_DIR} ${WULK_FAULT_WORK}/pristine -)
+set_tests_properties(fault_build_cache PROPERTIES FIXTURES_SETUP fault_cache LABELS fault)
+
 add_test(NAME fault_leakage_power_unit_off_by_1000
          COMMAND ${WULK_FAULTS}/run_code_fault.sh ${CMAKE_SOURCE_DIR} ${WULK_CI_RUN} ${WULK_FAULT_WORK}/leakage_unit
                  ${WULK_FAULTS}/leakage_unit_off_by_1000.patch self-check "leakage")
@@ -22,7 +27,7 @@ add_test(NAME fault_transistor_length_doubled
                  sky130_fd_sc_hd__lpflow_clkbufkapwr_1 ${WULK_FAULTS}/double_length.patch unseen
                  "clkbufkapwr_1/A->X" ngspice)
 set_tests_properties(fault_leakage_power_unit_off_by_1000 fault_rise_fall_swapped fault_timing_sense_wrong
-                     fault_when_strings_swapped PROPERTIES FIXTURES_REQUIRED ci_run LABELS fault)
+                     fault_when_strings_swapped PROPERTIES FIXTURES_REQUIRED "ci_run;fault_cache" LABELS fault)
 set_tests_properties(fault_transistor_length_doubled PROPERTIES LABELS fault)
 
 # Planted faults in the characterisation itself, caught by the independent runs (gates d and g),
@@ -39,4 +44,5 @@ add_test(NAME fault_output_threshold_40_pct
          COMMAND ${WULK_FAULTS}/run_char_fault.sh ${CMAKE_SOURCE_DIR} ${WULK_FAULT_WORK}/threshold_40
                  ${WULK_FAULTS}/output_threshold_40_pct.patch ${WULK_INV} ngspice 3
                  "^MISS gate (self-check|unseen): [^:]*clkinvkapwr_1[^:]*A->Y[^:]*: ")
-set_tests_properties(fault_char_decks_without_temp fault_output_threshold_40_pct PROPERTIES LABELS fault TIMEOUT 3000)
+set_tests_properties(fault_char_decks_without_temp fault_output_threshold_40_pct PROPERTIES
+                     FIXTURES_REQUIRED fault_cache LABELS fault TIMEOUT 3000)

@@ -7,4 +7,4 @@ add_test(NAME fault_leakage_sign_flipped
                  ${CMAKE_BINARY_DIR}/faults/leakage_sign ${CMAKE_CURRENT_SOURCE_DIR}/faults/leakage_sign_flipped.patch
                  ${WULK_LEAKAGE_FAULT_CELL} ngspice 1
                  "leakage of ${WULK_LEAKAGE_FAULT_CELL} when \"A\": total -[0-9.e+-]+ W is below zero by more than the solver floor")
-set_tests_properties(fault_leakage_sign_flipped PROPERTIES LABELS fault TIMEOUT 3000)
+set_tests_properties(fault_leakage_sign_flipped PROPERTIES FIXTURES_REQUIRED fault_cache LABELS fault TIMEOUT 3000)

@@ -57,7 +57,7 @@ add_test(NAME gate_e_spec_check_other_rc
 set_tests_properties(gate_e_spec_check gate_e_spec_check_other_rc PROPERTIES FIXTURES_REQUIRED "ci_run;gate_e_run" LABELS gate)
 
 # Bad input to the main job: a clear error naming what and where, exit 1, no Liberty written.
-foreach(c nokit wrong_root missing_kit_liberty malformed_kit_liberty failed_ngspice jobs_not_a_number jobs_zero
+foreach(c nokit wrong_root missing_kit_liberty malformed_kit_liberty model_section_missing failed_ngspice jobs_not_a_number jobs_zero
           run_folder_not_makeable stale_liberty)
   add_test(NAME main_bad_input_${c}
            COMMAND ${CMAKE_CURRENT_SOURCE_DIR}/cases/main/bad_input.sh $<TARGET_FILE:wulk>

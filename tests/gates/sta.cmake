@@ -39,14 +39,16 @@ sta_case(sta_read_fail_missing fail "STA read check: FAIL Liberty file missing: 
 sta_case(sta_read_fail_unlinked_netlist fail "STA read check: FAIL .*(Warning|Error)"
          sta-check --liberty ${STA_LIB} --verilog ${STA_CASES}/two_stage.v --top nokit_top --run ${STA_RUNS}/read_unlinked)
 
-# Every file of sta-check, yosys-check and timed-path goes under --run: without it each stops with
-# exit 1 naming the option (no default folder, never one in the source tree).
+# Every file of sta-check, yosys-check, timed-path and sta-leakage goes under --run: without it each
+# stops with exit 1 naming the option (no default folder, never one in the source tree).
 wulk_expect_case(sta_read_no_run "sta" 1 "wulk sta-check: error: option --run is required"
                  sta-check --liberty ${STA_LIB})
 wulk_expect_case(yosys_map_no_run "sta" 1 "wulk yosys-check: error: option --run is required"
                  yosys-check --liberty ${STA_LIB})
 wulk_expect_case(timed_path_no_run "sta" 1 "wulk timed-path: error: option --run is required"
                  timed-path --liberty ${STA_LIB} --timed-path-keys ${STA_KEYS})
+wulk_expect_case(sta_leakage_no_run "sta" 1 "wulk sta-leakage: error: option --run is required"
+                 sta-leakage --liberty ${STA_CASES}/leakage/encoding_current.lib --cell ${STA_INV} --state A=0)
 
 # Gate b.
 sta_case(yosys_map_bufinv_pass pass "Yosys check: PASS"

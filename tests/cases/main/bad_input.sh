@@ -65,9 +65,14 @@ case "$case" in
     echo older.lib > "$run/wulk-run-outputs.txt"
     want="kit 'nokit' not found"
     args=(--pdk nokit) ;;
-  failed_ngspice)
-    # A model library without the section the corner needs: every ngspice run fails.
+  model_section_missing)
+    # A model library without the section the corner needs: the model deck cannot be written.
     root=$(fake_kit libs.tech/ngspice/sky130.lib.spice "$cases_dir/broken_models.lib.spice")
+    want="section 'tt' not found in .*sky130.lib.spice \\(its sections: ss\\)"
+    args=(--pdk-root "$root" --model-sets ngspice --cells sky130_fd_sc_hd__lpflow_clkinvkapwr_1 --jobs 2) ;;
+  failed_ngspice)
+    # A model library whose devices have no operating point: every ngspice run fails.
+    root=$(fake_kit libs.tech/ngspice/sky130.lib.spice "$cases_dir/singular_models.lib.spice")
     want="characterise: .*jobs failed"
     args=(--pdk-root "$root" --model-sets ngspice --cells sky130_fd_sc_hd__lpflow_clkinvkapwr_1 --jobs 2) ;;
   *) echo "unknown case $case"; exit 2 ;;

@@ -80,3 +80,22 @@ TEST(RunJudge, StaLeakageGateRefusesEqualNegativeTotalsBeyondTheFloor) {
 }
 
 }  // namespace
+
+namespace {
+
+// A specification cell whose arc was left out cannot be a stage: the chain is built from the others.
+TEST(RunJudge, SpecCellWithoutItsArcIsNotAStage) {
+  auto l = wulk::liberty::readLibertyText(R"(library (l) {
+  cell (buf) { pin (A) { direction : input; } pin (X) { direction : output; function : "A"; } }
+  cell (inv) { pin (A) { direction : input; } pin (Y) { direction : output; function : "!A";
+    timing () { related_pin : "A"; timing_sense : negative_unate; } } }
+}
+)", "buf_without_arc.lib");
+  EXPECT_FALSE(wulk::flow::chainable(*l.findCell("buf")));
+  auto c = wulk::flow::chooseChain({"buf", "inv", "buf", "inv"}, l);
+  EXPECT_EQ(c.cells, (std::vector<std::string>{"inv", "inv", "inv", "inv"}));
+  EXPECT_FALSE(wulk::flow::hasTiming(wulk::liberty::readLibertyText("library (e) { cell (c) { } }\n", "e.lib")));
+  EXPECT_TRUE(wulk::flow::hasTiming(l));
+}
+
+}  // namespace
