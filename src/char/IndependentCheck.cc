@@ -10,6 +10,7 @@
 #include "char/BoolFunction.h"
 #include "spice/DeckTemplate.h"
 #include "spice/NgspiceRunner.h"
+#include "spice/PrintedValues.h"
 #include "util/Error.h"
 #include "util/Process.h"
 
@@ -112,7 +113,7 @@ EdgeDeck edgeCircuit(const IndependentSetup &s, const CellNetlist &cell, const s
 }
 
 std::map<std::string, double> need(const std::string &path, std::initializer_list<const char *> names) {
-  auto v = readPrinted(path);
+  auto v = spice::readPrinted(path);
   for (const char *k : names)
     if (!v.count(k)) throw Error("in " + path + ": no value of " + k);
   return v;
@@ -168,28 +169,6 @@ CellNetlist independentNetlist(const IndependentSetup &s, const std::string &spi
   return CellNetlist::fromSpice(spice_path, s.cell, s.inputs, s.output, s.function, s.pg_pins);
 }
 
-std::map<std::string, double> readPrinted(const std::string &path) {
-  std::istringstream in(readFile(path));
-  std::string line;
-  std::map<std::string, double> out;
-  int n = 0;
-  while (std::getline(in, line)) {
-    ++n;
-    auto eq = line.find(" = ");
-    if (eq == std::string::npos) continue;
-    std::string name = line.substr(0, eq);
-    name.erase(0, name.find_first_not_of(' '));
-    name.erase(name.find_last_not_of(' ') + 1);
-    std::string val = line.substr(eq + 3);
-    char *end = nullptr;
-    double v = std::strtod(val.c_str(), &end);
-    if (end == val.c_str() || !std::isfinite(v))
-      throw Error("in " + path + ", line " + std::to_string(n) + ": '" + val + "' is not a finite number");
-    out[name] = v;
-  }
-  if (out.empty()) throw Error("in " + path + ": no printed values");
-  return out;
-}
 
 IndependentTiming independentTiming(const IndependentSetup &s, const std::string &netlist_path,
                                     const std::string &related_pin, spice::Edge input_edge, double transition_s,

@@ -89,8 +89,4 @@ IndependentPinCap independentPinCap(const IndependentSetup &setup, const std::st
                                     const std::string &pin, spice::Edge input_edge, double transition_s,
                                     double load_F);
 
-/// @brief Reads "name = value" lines that ngspice's `print` wrote; throws wulk::Error naming the
-/// file for a missing name or a value that is not a finite number.
-std::map<std::string, double> readPrinted(const std::string &path);
-
 }  // namespace wulk::characterisation

@@ -97,29 +97,6 @@ std::string ChainSpiceDeck::arrivalName(const std::string &edge, const std::stri
   return "a_" + edge + "_" + node;
 }
 
-std::map<std::string, double> ChainSpiceDeck::readPrinted(const std::string &path) {
-  std::istringstream in(readFile(path));
-  std::string line;
-  std::map<std::string, double> out;
-  int n = 0;
-  while (std::getline(in, line)) {
-    ++n;
-    auto eq = line.find(" = ");
-    if (eq == std::string::npos) continue;
-    std::string name = line.substr(0, eq);
-    name.erase(0, name.find_first_not_of(' '));
-    name.erase(name.find_last_not_of(' ') + 1);
-    std::string val = line.substr(eq + 3);
-    char *end = nullptr;
-    double v = std::strtod(val.c_str(), &end);
-    if (end == val.c_str() || !std::isfinite(v))
-      throw Error("in " + path + ", line " + std::to_string(n) + ": '" + val + "' is not a finite number");
-    out[lower(name)] = v;
-  }
-  if (out.empty()) throw Error("in " + path + ": no printed values");
-  return out;
-}
-
 ChainSpiceDeck ChainSpiceDeck::build(const ChainDesign &design, const liberty::Library &lib,
                                      const ChainSpiceInputs &in, const std::string &circuit_file,
                                      const std::string &out_file) {

@@ -44,11 +44,6 @@ class ChainSpiceDeck {
   /// ("rise" or "fall").
   static std::string arrivalName(const std::string &edge, const std::string &node);
 
-  /// @brief Reads the "name = value" lines that ngspice's `print` wrote to `path`; throws
-  /// wulk::Error naming the file and line for a value that is not a finite number, or for a file
-  /// with none.
-  static std::map<std::string, double> readPrinted(const std::string &path);
-
   /// @brief The ports of `subckt` in the netlist text, in order (case kept); empty when absent.
   static std::vector<std::string> subcktPorts(const std::string &netlist_text, const std::string &subckt);
 

@@ -9,6 +9,7 @@
 #include "spice/Measure.h"
 #include "spice/ModelDeck.h"
 #include "spice/NgspiceRunner.h"
+#include "spice/PrintedValues.h"
 #include "sta/ChainDesign.h"
 #include "sta/ChainSpiceDeck.h"
 #include "sta/StaPathReport.h"
@@ -124,7 +125,7 @@ TimedPathResult TimedPath::run(const TimedPathOptions &opt) {
   auto run = runner.run("chain.control.sp", deck.control, {"chain_meas.txt"});
   // Arrivals measured by ngspice's `meas` in the deck; the deck has checked that every node settled.
   const std::string meas_path = spice_dir + "/chain_meas.txt";
-  auto meas = ChainSpiceDeck::readPrinted(meas_path);
+  auto meas = spice::readPrinted(meas_path);
 
   for (std::string edge : {"rise", "fall"}) {
     auto rep = StaPathReport::parse(readFile(dir + "/" + edge + ".json"), dir + "/" + edge + ".json");

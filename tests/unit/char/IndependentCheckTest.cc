@@ -187,20 +187,4 @@ TEST(IndependentCheck, LeakageWhenStringAndSignsOnResistors) {
   EXPECT_THROW(independentLeakage(test::rcIndependentSetup("leak_signs", "rc_inv"), test::rcCellsPath(), {}), wulk::Error);
 }
 
-TEST(IndependentCheck, ReadPrintedNamesFileAndLine) {
-  auto dir = ::testing::TempDir() + "/indep_printed";
-  std::filesystem::create_directories(dir);
-  wulk::writeFile(dir + "/ok.txt", "delay = 1.5e-11\ntransition = 2e-11\n");
-  auto v = readPrinted(dir + "/ok.txt");
-  EXPECT_DOUBLE_EQ(v.at("delay"), 1.5e-11);
-  EXPECT_DOUBLE_EQ(v.at("transition"), 2e-11);
-  wulk::writeFile(dir + "/bad.txt", "delay = 1.5e-11\ntransition = nan\n");
-  try {
-    readPrinted(dir + "/bad.txt");
-    FAIL();
-  } catch (const wulk::Error &e) {
-    EXPECT_EQ(std::string(e.what()), "in " + dir + "/bad.txt, line 2: 'nan' is not a finite number");
-  }
-}
-
 }  // namespace

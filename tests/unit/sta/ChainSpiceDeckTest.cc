@@ -103,22 +103,6 @@ TEST(ChainSpiceDeck, ControlMeasuresEachPinWithMeasAndChecksSettling) {
   EXPECT_NE(d.control.find("print a_rise_n1_0 > chain_meas.txt"), std::string::npos) << d.control;
 }
 
-TEST(ChainSpiceDeck, ReadPrintedNamesFileAndLine) {
-  auto dir = (std::filesystem::temp_directory_path() / ("wulk_chain_deck_test4_" + std::to_string(getpid()))).string();
-  wulk::writeFile(dir + "/ok.txt", "a_rise_OUT = 8.1e-10\nvend_rise_out = 1.8\n");
-  auto v = ChainSpiceDeck::readPrinted(dir + "/ok.txt");
-  EXPECT_DOUBLE_EQ(v.at("a_rise_out"), 8.1e-10);
-  wulk::writeFile(dir + "/bad.txt", "a_rise_out = 8.1e-10\na_fall_out = inf\n");
-  try {
-    ChainSpiceDeck::readPrinted(dir + "/bad.txt");
-    FAIL();
-  } catch (const wulk::Error &e) {
-    EXPECT_EQ(std::string(e.what()), "in " + dir + "/bad.txt, line 2: 'inf' is not a finite number");
-  }
-  wulk::writeFile(dir + "/empty.txt", "\n");
-  EXPECT_THROW(ChainSpiceDeck::readPrinted(dir + "/empty.txt"), wulk::Error);
-}
-
 TEST(ChainSpiceDeck, RefusesASubcktPortTheCellLacks) {
   auto dir = (std::filesystem::temp_directory_path() / ("wulk_chain_deck_test2_" + std::to_string(getpid()))).string();
   std::string cells = kCells;
