@@ -35,7 +35,8 @@ const char *kUsage =
     "                [--measurements FILE] [--no-report]\n"
     "  Characterises the specification's cells at its corner and writes into DIR (default runs/main):\n"
     "  measurements.json, the Liberty <library_name>.lib, report.md and unmet.json.\n"
-    "  --jobs N runs N ngspice, Magic and Netgen processes at once (default: $WULK_JOBS, else every core).\n"
+    "  --jobs N runs N ngspice, Magic and Netgen processes at once (default: $WULK_JOBS, else every core\n"
+    "  this process may use).\n"
     "  --cells and --model-sets narrow the run (defaults: the specification's cells and model sets).\n"
     "  --plain-netlist reads CELL's schematic subcircuit from FILE instead of the kit's netlist\n"
     "  (then only the plain netlist kind is characterised).\n"
@@ -90,7 +91,7 @@ std::string describe(const wulk::check::UnmetSubject &s) {
 int cmdRun(const std::vector<std::string> &args) {
   namespace fs = std::filesystem;
   std::string run_dir = "runs/main", spec_path = wulk::Spec::defaultPath(), pdk_root, pdk;
-  int jobs = static_cast<int>(std::max(1u, std::thread::hardware_concurrency()));
+  int jobs = wulk::usableCores();
   if (const char *e = std::getenv("WULK_JOBS")) jobs = jobsFrom(e, "WULK_JOBS");
   std::vector<std::string> cells, model_sets;
   std::string measurements_in;

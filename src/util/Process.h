@@ -30,6 +30,8 @@ ProcessResult runProcess(const std::vector<std::string> &argv, const std::string
 std::string readFile(const std::string &path);
 /// @brief Writes a whole file (creating parent folders); throws wulk::Error naming the path when it cannot.
 void writeFile(const std::string &path, const std::string &text);
+/// @brief The cores this process may run on (its CPU affinity, as `nproc` counts them), at least 1.
+int usableCores();
 /// @brief Finds a program on PATH; returns "" when absent.
 std::string findOnPath(const std::string &program);
 
