@@ -32,11 +32,12 @@ followed by `scripts/test.sh`, and prints its wall time. The test command ends w
 Both commands use every core unless `WULK_JOBS=N` says otherwise (`WULK_JOBS=2 bash scripts/run.sh`);
 `wulk run --jobs N` does the same for one run. Each ngspice, Magic or Netgen process uses one thread.
 
-- The main job (`scripts/run.sh`): building the wulk command takes about 6 CPU-minutes (3 minutes
-  on 2 cores); the run itself took 36 s of wall time on 8 cores and 187 s of ngspice CPU (run
-  `/tmp/r5` of commit 1f1e0b8 with the working tree of the same hour; docs/REPORT.md gives the CI
-  run's figures). On 2 cores expect about 2 minutes for the run.
-- The tests (`scripts/test.sh`): docs/REPORT.md names the CI run and its wall time.
+- The main job (`scripts/run.sh`): building the wulk command takes about 6 CPU-minutes (about 3
+  minutes on 2 cores); the run itself spends about 200 s of ngspice CPU (docs/REPORT.md gives the
+  figure of its CI run, split into model loading and simulation), so expect 2 to 3 minutes on 2
+  cores and under a minute and a half on 8.
+- The tests (`scripts/test.sh`): docs/REPORT.md names the CI run it comes from and that run's wall
+  time; on 2 cores expect two to three times as long as on 8.
 
 ### Exit status of the main job
 
