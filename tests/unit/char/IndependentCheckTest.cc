@@ -18,24 +18,6 @@ namespace {
 using namespace wulk::characterisation;
 using wulk::spice::Edge;
 
-// Output of a first-order RC (time constant tau) driven by a linear 0 -> 1 ramp of length T,
-// normalized to 0..1; and the time it reaches `level`.
-double rcRamp(double t, double T, double tau) {
-  if (t <= 0) return 0.0;
-  if (t <= T) return (t - tau + tau * std::exp(-t / tau)) / T;
-  double yT = (T - tau + tau * std::exp(-T / tau)) / T;
-  return 1.0 + (yT - 1.0) * std::exp(-(t - T) / tau);
-}
-
-double when(double level, double T, double tau) {
-  double lo = 0, hi = T + 50 * tau;
-  for (int i = 0; i < 200; ++i) {
-    double m = 0.5 * (lo + hi);
-    (rcRamp(m, T, tau) < level ? lo : hi) = m;
-  }
-  return 0.5 * (lo + hi);
-}
-
 std::string weakCell() { return std::string(WULK_TESTS_DIR) + "/cases/char/rc_weak.spice"; }
 
 // The line after the first one that starts with `prefix`.
@@ -120,9 +102,9 @@ TEST(IndependentCheck, ThresholdsComeFromTheSetup) {
   double t = 0.1e-9, c = 5e-15, T = t / 0.6, tau = 10e3 * c;
   auto r = independentTiming(s, test::rcCellsPath(), "A", Edge::rise, t, c);
   EXPECT_EQ(r.output_edge, Edge::fall);
-  EXPECT_NEAR(r.delay_s, when(0.6, T, tau) - T / 2, 0.05e-12);
+  EXPECT_NEAR(r.delay_s, test::rcWhen(0.6, T, tau) - T / 2, 0.05e-12);
   auto mid = independentTiming(test::rcIndependentSetup("thresholds50", "rc_inv"), test::rcCellsPath(), "A", Edge::rise, t, c);
-  EXPECT_NEAR(mid.delay_s, when(0.5, T, tau) - T / 2, 0.05e-12);
+  EXPECT_NEAR(mid.delay_s, test::rcWhen(0.5, T, tau) - T / 2, 0.05e-12);
   EXPECT_GT(r.delay_s - mid.delay_s, 5e-12) << "40 % and 50 % gave the same delay";
 }
 
@@ -133,7 +115,7 @@ TEST(IndependentCheck, SlowInputAtALargeLoadRunsToTheEnd) {
   for (double t : {1.875e-9, 3e-9}) {
     double T = t / 0.6, tau = 10e3 * 0.19e-12;
     auto r = independentTiming(s, test::rcCellsPath(), "A", Edge::fall, t, 0.19e-12);
-    EXPECT_NEAR(r.delay_s, when(0.5, T, tau) - T / 2, 1e-3 * r.delay_s) << "transition " << t;
+    EXPECT_NEAR(r.delay_s, test::rcWhen(0.5, T, tau) - T / 2, 1e-3 * r.delay_s) << "transition " << t;
   }
 }
 

@@ -15,24 +15,6 @@ namespace {
 using namespace wulk::characterisation;
 using wulk::spice::Edge;
 
-// Output of a first-order RC (time constant tau) driven by a linear 0 -> 1 ramp of length T,
-// normalized to 0..1.
-double rcRamp(double t, double T, double tau) {
-  if (t <= 0) return 0.0;
-  if (t <= T) return (t - tau + tau * std::exp(-t / tau)) / T;
-  double yT = (T - tau + tau * std::exp(-T / tau)) / T;
-  return 1.0 + (yT - 1.0) * std::exp(-(t - T) / tau);
-}
-
-double when(double level, double T, double tau) {
-  double lo = 0, hi = T + 50 * tau;
-  for (int i = 0; i < 200; ++i) {
-    double m = 0.5 * (lo + hi);
-    (rcRamp(m, T, tau) < level ? lo : hi) = m;
-  }
-  return 0.5 * (lo + hi);
-}
-
 struct Expected {
   double delay, transition;
 };
@@ -41,7 +23,7 @@ struct Expected {
 // of the input ramp, whole ramp t / 0.6) into load c through 10k.
 Expected analytic(double t, double c) {
   double T = t / 0.6, tau = 10e3 * c;
-  return {when(0.5, T, tau) - T / 2, when(0.8, T, tau) - when(0.2, T, tau)};
+  return {test::rcWhen(0.5, T, tau) - T / 2, test::rcWhen(0.8, T, tau) - test::rcWhen(0.2, T, tau)};
 }
 
 TEST(Nldm, LinearInverterMatchesTheAnalyticRcResponse) {

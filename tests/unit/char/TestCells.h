@@ -5,6 +5,7 @@
 
 #include <gtest/gtest.h>
 
+#include <cmath>
 #include <string>
 
 #include "char/CellNetlist.h"
@@ -13,6 +14,25 @@
 #include "liberty/Parser.h"
 
 namespace wulk::characterisation::test {
+
+/// @brief Output of a first-order RC (time constant tau) driven by a linear 0 -> 1 ramp of length T,
+/// normalized to 0..1: the closed form the stand-in cells' runs are checked against.
+inline double rcRamp(double t, double T, double tau) {
+  if (t <= 0) return 0.0;
+  if (t <= T) return (t - tau + tau * std::exp(-t / tau)) / T;
+  double yT = (T - tau + tau * std::exp(-T / tau)) / T;
+  return 1.0 + (yT - 1.0) * std::exp(-(t - T) / tau);
+}
+
+/// @brief The time at which rcRamp reaches `level` (bisection).
+inline double rcWhen(double level, double T, double tau) {
+  double lo = 0, hi = T + 50 * tau;
+  for (int i = 0; i < 200; ++i) {
+    double m = 0.5 * (lo + hi);
+    (rcRamp(m, T, tau) < level ? lo : hi) = m;
+  }
+  return 0.5 * (lo + hi);
+}
 
 /// @brief A setup with the empty model library, 25 degC, 1.8 V supplies, 50/20/80 thresholds and a
 /// linear driver ramp whose whole length is transition / 0.6.
