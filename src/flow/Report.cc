@@ -89,7 +89,7 @@ std::string writeReport(const ReportInputs &in, check::UnmetList &run_unmet) {
         o << "| " << p.id.str() << " | " << fmt("%.2f", st.medianAbsRelPct()) << " | "
           << fmt("%+.2f", st.worstRelPct()) << " | " << fmt("%+.2f", st.worstAbs()) << " |\n";
       }
-      o << "\n| cell | state | ours nW | kit nW |\n|---|---|---|---|\n";
+      o << "\n| cell | state | ours nW | kit nW | ours - kit nW | ours / kit |\n|---|---|---|---|---|---|\n";
       for (const auto &[cell, cm] : cells)
         for (const auto &st : cm.leakage) {
           double kit_nW = NAN;
@@ -97,8 +97,10 @@ std::string writeReport(const ReportInputs &in, check::UnmetList &run_unmet) {
             for (const auto &k : kc->leakage_powers)
               if (k.when && *k.when == st.when && !k.related_pg_pin)
                 kit_nW = k.value * in.kit_lib.leakage_power_unit->si() / 1e-9;
-          o << "| " << cell << " | " << st.when << " | " << fmt("%.6f", st.total_W / 1e-9) << " | "
-            << fmt("%.6f", kit_nW) << " |\n";
+          const double ours_nW = st.total_W / 1e-9;
+          o << "| " << cell << " | " << st.when << " | " << fmt("%.6f", ours_nW) << " | " << fmt("%.6f", kit_nW)
+            << " | " << fmt("%+.6f", ours_nW - kit_nW) << " | "
+            << (kit_nW > 0.0 ? fmt("%.3f", ours_nW / kit_nW) : std::string("(kit value not positive)")) << " |\n";
         }
       o << "\n";
     }
