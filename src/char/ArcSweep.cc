@@ -5,8 +5,10 @@
 #include <cmath>
 #include <cstdio>
 #include <cstdlib>
+#include <tuple>
 
 #include "char/BoolFunction.h"
+#include "char/PinCap.h"
 #include "spice/DeckTemplate.h"
 #include "spice/NgspiceRunner.h"
 #include "spice/Waveforms.h"
@@ -238,9 +240,23 @@ ArcSweepResult runArcSweep(const CharSetup &setup, const CellNetlist &cell, cons
                                            setup.logic_low_V, setup.logic_high_V, setup.thresholds, std::nullopt,
                                            what + ", input fall");
     // ngspice's branch current of VIN flows from its + node through the source: a source pushing
-    // charge into the pin has a negative current, so the charge into the pin is -integral(i).
-    r.input_rise.input_charge_C = -spice::integrate(time, iin, t.rise_at_s, t.fall_at_s);
-    r.input_fall.input_charge_C = -spice::integrate(time, iin, t.fall_at_s, t.stop_s);
+    // charge into the pin has a negative current, so the current into the pin is -i(vin).
+    std::vector<double> into_pin(iin.size());
+    std::transform(iin.begin(), iin.end(), into_pin.begin(), [](double i) { return -i; });
+    // Only the input's slew window counts. Over a whole edge and its settling the charge into the
+    // pin is the difference of the gate charge between the two settled states, the same on both
+    // edges (charge conservation), so it cannot tell rise from fall; inside the window it is the
+    // charge the driver delivers while it makes the slew, which depends on how far the output has
+    // moved (gate-drain coupling) and so differs between the edges.
+    for (auto [e, from, to, out] : {std::tuple{spice::Edge::rise, t.rise_at_s, t.fall_at_s, &r.input_rise},
+                                    std::tuple{spice::Edge::fall, t.fall_at_s, t.stop_s, &r.input_fall}}) {
+      auto w = slewWindowCharge(time, vin, into_pin, e, from, to, setup.logic_low_V, setup.logic_high_V,
+                                setup.thresholds, what + ", input " + spice::toString(e) + " slew window");
+      out->input_window_from_s = w.from_s;
+      out->input_window_to_s = w.to_s;
+      out->input_window_dV = w.to_V - w.from_V;
+      out->input_charge_C = w.charge_C;
+    }
     res.points.push_back(r);
   }
   return res;

@@ -57,7 +57,12 @@ std::vector<double> fixedStepClearance(const std::vector<double> &breakpoints_s,
 /// @brief What one input edge of one point gave.
 struct SweepEdge {
   spice::EdgeMeasurement edge;   ///< delay, output transition, output edge
-  double input_charge_C = 0.0;   ///< charge the input source delivered into the pin over the edge's window
+  /// The input's slew window of this edge (slewWindowCharge, PinCap.h): from its crossing of the
+  /// edge's first slew threshold to its crossing of the second (rise: slew_lower then slew_upper;
+  /// fall: slew_upper then slew_lower), in seconds.
+  double input_window_from_s = 0.0, input_window_to_s = 0.0;
+  double input_window_dV = 0.0;  ///< input voltage change over the window (V): > 0 on a rise, < 0 on a fall
+  double input_charge_C = 0.0;   ///< charge the input source delivered into the pin inside the window
 };
 
 /// @brief Both input edges of one point.

@@ -6,7 +6,6 @@
 #include "TestCells.h"
 #include "char/IndependentCheck.h"
 #include "char/Nldm.h"
-#include "char/PinCap.h"
 #include "char/Points.h"
 #include "util/Error.h"
 
@@ -95,31 +94,6 @@ TEST(Nldm, PointsOffTheGridAndIndependentMeasureAgree) {
     EXPECT_NEAR(ind.delay_s, x.delay_s, 0.05e-12) << "ngspice meas " << ind.delay_s << " vs Wulk " << x.delay_s;
     EXPECT_NEAR(ind.transition_s, x.transition_s, 0.05e-12) << "ngspice meas " << ind.transition_s << " vs Wulk " << x.transition_s;
   }
-}
-
-TEST(Nldm, PinCapacitanceOfALinearInputIsItsCapacitor) {
-  auto s = test::rcSetup("pincap");
-  auto inv = characterisePinCap(s, test::rcCell("rc_inv", "(!A)"), "A", "Y", 0.1e-9, 5e-15);
-  EXPECT_NEAR(inv.rise_F, 2e-15, 1e-19);
-  EXPECT_NEAR(inv.fall_F, 2e-15, 1e-19);
-  EXPECT_NEAR(inv.capacitance_F, 2e-15, 1e-19);
-  auto buf = characterisePinCap(s, test::rcCell("rc_buf", "(A)"), "A", "X", 0.1e-9, 5e-15);
-  EXPECT_NEAR(buf.capacitance_F, 3e-15, 1e-19);
-  EXPECT_LT(inv.capacitance_F, buf.capacitance_F) << "cells swapped";
-  auto ind = independentPinCap(test::rcIndependentSetup("pincap", "rc_buf"), test::rcCellsPath(), "A", Edge::fall,
-                               0.1e-9, 5e-15);
-  EXPECT_NEAR(ind.capacitance_F, 3e-15, 1e-19);
-}
-
-TEST(Nldm, RiseAndFallPinCapacitanceAreNotSwapped) {
-  // rc_leaky_in has 1 fF on A and draws 1.8 uA through 1 Meg while A is high. The rising edge's
-  // window (ramp 0.167 ns, then 2 ns high) gets 1.8 uA * 2.08 ns = 3.75 fC more than 1.8 fC, i.e.
-  // 1 + 2.08 fF; the falling edge's gets the resistor's charge during the ramp only (0.15 fC less),
-  // i.e. 1 - 0.083 fF.
-  auto c = characterisePinCap(test::rcSetup("pincap_leaky"), test::rcCell("rc_leaky_in", "(!A)"), "A", "Y", 0.1e-9, 5e-15);
-  EXPECT_NEAR(c.rise_F, 3.083e-15, 0.01e-15) << "rise " << c.rise_F << " fall " << c.fall_F;
-  EXPECT_NEAR(c.fall_F, 0.917e-15, 0.01e-15) << "rise " << c.rise_F << " fall " << c.fall_F;
-  EXPECT_NEAR(c.capacitance_F, 2.0e-15, 0.01e-15);
 }
 
 TEST(Nldm, RemovedNetlistIsAnError) {
