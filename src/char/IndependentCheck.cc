@@ -230,6 +230,17 @@ IndependentPinCap independentPinCap(const IndependentSetup &s, const std::string
   auto d = edgeCircuit(s, cell, pin, input_edge, transition_s, load_F, title, runner.runDir());
   double out_sw = s.high(s.output) - s.low(s.output);
   double rail = outputRises(s, pin, input_edge) ? s.high(s.output) : s.low(s.output);
+  // The window's ends from this setup's own thresholds: a rising input crosses slew_lower first, a
+  // falling one slew_upper.
+  const auto &th = s.thresholds;
+  const bool rise = input_edge == spice::Edge::rise;
+  const double in_lo = s.low(pin), in_sw = s.high(pin) - in_lo;
+  const double lower = in_lo + in_sw * (rise ? th.slew_lower_rise_pct : th.slew_lower_fall_pct) / 100.0;
+  const double upper = in_lo + in_sw * (rise ? th.slew_upper_rise_pct : th.slew_upper_fall_pct) / 100.0;
+  IndependentPinCap r;
+  r.input_edge = input_edge;
+  r.from_V = rise ? lower : upper;
+  r.to_V = rise ? upper : lower;
   std::string out = title + ".txt";
   std::string ctl = spice::DeckTemplate::named("indep_pincap.control.sp")
                         .fill({{"TITLE", title},
@@ -237,25 +248,34 @@ IndependentPinCap independentPinCap(const IndependentSetup &s, const std::string
                                {"TSTEP", indepNumber(d.w.max_step_s)},
                                {"TSTOP", indepNumber(d.w.stop_s)},
                                {"TMAX", indepNumber(d.w.max_step_s)},
-                               {"FROM", indepNumber(d.w.start_s)},
+                               {"IN_NODE", node(pin)},
+                               {"IN_EDGE", rise ? "rise" : "fall"},
+                               {"FROM_LEVEL", indepNumber(r.from_V)},
+                               {"TO_LEVEL", indepNumber(r.to_V)},
                                {"T_CHECK", indepNumber(d.w.stop_s - d.w.max_step_s)},
                                {"OUT_NODE", node(s.output)},
                                {"RAIL", indepNumber(rail)},
                                {"SETTLE_TOL", indepNumber(kSettleShare * out_sw)},
                                {"TEMP_C", indepNumber(s.temperature_C)},
                                {"OUTFILE", out}});
-  auto run = runner.run(title + ".sp", ctl, {out}, 3);
-  auto v = need(runner.runDir() + "/" + out, {"q_in", "v_end", "temp_used"});
+  auto run = runner.run(title + ".sp", ctl, {out}, 5);
+  auto v = need(runner.runDir() + "/" + out, {"t_from", "t_to", "q_in", "v_end", "temp_used"});
   checkRun(v, rail, out_sw, s.temperature_C, run.deck_path, true);
-  IndependentPinCap r;
-  r.input_edge = input_edge;
   r.deck_path = run.deck_path;
   r.temperature_C = v["temp_used"];
-  // i(vin) < 0 while the source pushes charge into the pin (ngspice's branch current sign).
-  double in_sw = s.high(pin) - s.low(pin);
-  r.capacitance_F = (input_edge == spice::Edge::rise ? -v["q_in"] : v["q_in"]) / in_sw;
+  r.from_s = v["t_from"];
+  r.to_s = v["t_to"];
+  // The deck quits 1 on a window that does not run forward; repeated here on the printed values.
+  if (!(r.to_s > r.from_s))
+    throw Error(run.deck_path + ": the input's slew window does not run forward: from " + indepNumber(r.from_s) +
+                " s to " + indepNumber(r.to_s) + " s");
+  // i(vin) < 0 while the source pushes charge into the pin (ngspice's branch current sign); on a
+  // fall both the charge into the pin and to_V - from_V are negative.
+  r.charge_C = -v["q_in"];
+  r.capacitance_F = r.charge_C / (r.to_V - r.from_V);
   if (!(r.capacitance_F > 0.0))
-    throw Error(run.deck_path + ": pin charge of the wrong sign (q_in " + indepNumber(v["q_in"]) + " C)");
+    throw Error(run.deck_path + ": pin charge of the wrong sign (q_in " + indepNumber(v["q_in"]) + " C over " +
+                indepNumber(r.from_V) + " V to " + indepNumber(r.to_V) + " V)");
   return r;
 }
 

@@ -36,9 +36,14 @@ struct IndependentLeakage {
   std::string deck_path;
 };
 
-/// @brief Pin capacitance of one input edge from ngspice's `meas tran integ` of the input current.
+/// @brief Pin capacitance of one input edge: ngspice's `meas tran ... when` finds the input's slew
+/// window (its crossings of the edge's first and second slew threshold) and `meas tran ... integ`
+/// the input current between them; C = charge into the pin / (to_V - from_V).
 struct IndependentPinCap {
   spice::Edge input_edge = spice::Edge::rise;
+  double from_s = 0.0, to_s = 0.0;   ///< the window, as ngspice measured it
+  double from_V = 0.0, to_V = 0.0;   ///< the thresholds that bound it (to_V < from_V on a fall)
+  double charge_C = 0.0;             ///< into the pin inside the window (< 0 on a fall)
   double capacitance_F = 0.0;
   double temperature_C = 0.0;                ///< the temperature ngspice ran at (its `temper`)
   std::string deck_path;
@@ -84,7 +89,10 @@ IndependentTiming independentTiming(const IndependentSetup &setup, const std::st
 IndependentLeakage independentLeakage(const IndependentSetup &setup, const std::string &netlist_path,
                                       const std::map<std::string, int> &inputs);
 
-/// @brief One input edge of `pin` into `load_F` on the output; C = charge / the pin's swing.
+/// @brief One input edge of `pin` into `load_F` on the output: the charge into the pin inside its
+/// slew window (the slew thresholds of `setup` for that edge) over the window's voltage change.
+/// Throws wulk::Error (naming deck and log) on a failed run, a window that does not run forward, a
+/// capacitance that is not positive, an unsettled output or a run at another temperature.
 IndependentPinCap independentPinCap(const IndependentSetup &setup, const std::string &netlist_path,
                                     const std::string &pin, spice::Edge input_edge, double transition_s,
                                     double load_F);

@@ -169,4 +169,51 @@ TEST(IndependentCheck, LeakageWhenStringAndSignsOnResistors) {
   EXPECT_THROW(independentLeakage(test::rcIndependentSetup("leak_signs", "rc_inv"), test::rcCellsPath(), {}), wulk::Error);
 }
 
+TEST(IndependentCheck, PinCapacitanceInsideTheSlewWindowPerEdge) {
+  // rc_buf: 3 fF on A, the same on both edges.
+  auto buf = independentPinCap(test::rcIndependentSetup("pincap", "rc_buf"), test::rcCellsPath(), "A", Edge::fall,
+                               0.1e-9, 5e-15);
+  EXPECT_NEAR(buf.capacitance_F, 3e-15, 1e-19);
+  // rc_leaky_in: 1 fF and 1 Meg to VGND on A. The window (0.36 V to 1.44 V, 0.1 ns) holds 0.9 uA
+  // * 0.1 ns = 0.09 fC of the resistor: + 0.0833 fF on the rise, - 0.0833 fF on the fall.
+  auto s = test::rcIndependentSetup("pincap_leaky", "rc_leaky_in");
+  auto rise = independentPinCap(s, test::rcCellsPath(), "A", Edge::rise, 0.1e-9, 5e-15);
+  auto fall = independentPinCap(s, test::rcCellsPath(), "A", Edge::fall, 0.1e-9, 5e-15);
+  EXPECT_NEAR(rise.capacitance_F, 1.08333e-15, 0.0005e-15) << "rise " << rise.capacitance_F << " fall " << fall.capacitance_F;
+  EXPECT_NEAR(fall.capacitance_F, 0.91667e-15, 0.0005e-15) << "rise " << rise.capacitance_F << " fall " << fall.capacitance_F;
+  // The window as ngspice measured it: from the first threshold the edge meets to the second.
+  EXPECT_DOUBLE_EQ(rise.from_V, 0.36);
+  EXPECT_DOUBLE_EQ(rise.to_V, 1.44);
+  EXPECT_DOUBLE_EQ(fall.from_V, 1.44);
+  EXPECT_DOUBLE_EQ(fall.to_V, 0.36);
+  auto w = independentWindow(0.1e-9 / 0.6, 5e-15);
+  EXPECT_NEAR(rise.from_s, w.start_s + 0.2 * w.ramp_s, 1e-16);
+  EXPECT_NEAR(rise.to_s, w.start_s + 0.8 * w.ramp_s, 1e-16);
+  EXPECT_NEAR(fall.from_s, w.start_s + 0.2 * w.ramp_s, 1e-16);
+  EXPECT_GT(rise.charge_C, 0.0);
+  EXPECT_LT(fall.charge_C, 0.0);
+  std::string ctl = wulk::readFile(rise.deck_path);
+  EXPECT_NE(ctl.find("meas tran t_from when v(n_a)=0.36 rise=1\n"), std::string::npos) << ctl;
+  EXPECT_NE(ctl.find("meas tran t_to when v(n_a)=1.44 rise=1\n"), std::string::npos) << ctl;
+  EXPECT_NE(ctl.find("meas tran q_in integ i(vin) from=t_from to=t_to\n"), std::string::npos) << ctl;
+  EXPECT_NE(wulk::readFile(fall.deck_path).find("meas tran t_from when v(n_a)=1.44 fall=1\n"), std::string::npos);
+}
+
+TEST(IndependentCheck, PinCapacitanceWindowFromTheSetupsThresholds) {
+  // Slew thresholds 30-50 % on the rise and 50-70 % on the fall: windows of 0.36 V and 0.2 of the
+  // ramp, the input at 0.72 V and 1.08 V on average in them (as in PinCapTest's main-path case).
+  auto s = test::rcIndependentSetup("pincap_3050", "rc_leaky_in");
+  s.thresholds.slew_lower_rise_pct = 30.0;
+  s.thresholds.slew_upper_rise_pct = 50.0;
+  s.thresholds.slew_lower_fall_pct = 50.0;
+  s.thresholds.slew_upper_fall_pct = 70.0;
+  // The ramp follows the thresholds too: its whole swing lasts 0.1 ns / 0.2 = 0.5 ns.
+  const double T = independentRamp(s.thresholds, Edge::rise, 0.1e-9), dt = 0.2 * T;
+  EXPECT_NEAR(T, 0.5e-9, 1e-21);
+  auto rise = independentPinCap(s, test::rcCellsPath(), "A", Edge::rise, 0.1e-9, 5e-15);
+  auto fall = independentPinCap(s, test::rcCellsPath(), "A", Edge::fall, 0.1e-9, 5e-15);
+  EXPECT_NEAR(rise.capacitance_F, 1e-15 + 0.72 / 1e6 * dt / 0.36, 0.0005e-15);
+  EXPECT_NEAR(fall.capacitance_F, 1e-15 - 1.08 / 1e6 * dt / 0.36, 0.0005e-15);
+}
+
 }  // namespace
