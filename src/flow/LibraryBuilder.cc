@@ -163,10 +163,11 @@ Library buildLibrary(const Library &kit, const Measurements &m, const BuildChoic
       if (kp.direction && *kp.direction == "input") {
         auto pc = cm.pin_caps.find(kp.name);
         if (pc == cm.pin_caps.end()) throw Error(where + ": measurements hold no pin capacitance");
+        // rise_ and fall_capacitance per input edge (slew-window charge over the window's swing);
+        // capacitance is their mean, as in the kit's Liberty (docs/SPEC.md, section 2).
         p.rise_capacitance = pc->second.rise_F / cap_unit_F;
         p.fall_capacitance = pc->second.fall_F / cap_unit_F;
-        // capacitance: the mean of rise and fall, the charge of a whole cycle over twice the swing.
-        p.capacitance = 0.5 * (*p.rise_capacitance + *p.fall_capacitance);
+        p.capacitance = pc->second.capacitance_F() / cap_unit_F;
       } else {
         p.function = kp.function;
         p.power_down_function = kp.power_down_function;

@@ -7,7 +7,18 @@ namespace wulk::flow {
 
 NLOHMANN_DEFINE_TYPE_NON_INTRUSIVE(LeakageState, when, inputs, pg_pin_power_W, pg_pin_current_A, total_W)
 NLOHMANN_DEFINE_TYPE_NON_INTRUSIVE(NldmArc, related_pin, pin, timing_sense, index_1_s, index_2_F, tables_s)
-NLOHMANN_DEFINE_TYPE_NON_INTRUSIVE(PinCap, rise_F, fall_F)
+void to_json(nlohmann::json &j, const PinCap &c) {
+  j = nlohmann::json{{"method", PinCap::kMethod}, {"rise_F", c.rise_F}, {"fall_F", c.fall_F}};
+}
+
+void from_json(const nlohmann::json &j, PinCap &c) {
+  const std::string method = j.at("method").get<std::string>();
+  if (method != PinCap::kMethod)
+    throw Error("pin capacitance measured by method '" + method + "', not '" + PinCap::kMethod + "'");
+  j.at("rise_F").get_to(c.rise_F);
+  j.at("fall_F").get_to(c.fall_F);
+}
+
 NLOHMANN_DEFINE_TYPE_NON_INTRUSIVE(CellMeasurement, cell, netlist_path, leakage, arcs, pin_caps)
 NLOHMANN_DEFINE_TYPE_NON_INTRUSIVE(LayoutFacts, area_um2, lvs_pass, lvs_verdict, pex_netlist, parasitic_caps)
 NLOHMANN_DEFINE_TYPE_NON_INTRUSIVE(DirectPoint, cell, related_pin, pin, table, transition_s, load_F, value_s)
@@ -49,6 +60,8 @@ Measurements Measurements::load(const std::string &path) {
     return nlohmann::json::parse(text).get<Measurements>();
   } catch (const nlohmann::json::exception &e) {
     throw Error("in " + path + ": not a complete measurements file: " + e.what());
+  } catch (const Error &e) {
+    throw Error("in " + path + ": " + e.what());
   }
 }
 

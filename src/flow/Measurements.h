@@ -28,9 +28,16 @@ struct NldmArc {
   std::map<std::string, std::vector<double>> tables_s;   ///< cell_rise, cell_fall, rise_transition, fall_transition
 };
 
-/// @brief Input pin capacitance (F).
+/// @brief Input pin capacitance (F), per input edge: the charge into the pin inside the input's slew
+/// window over that window's voltage change (char/PinCap.h).
 struct PinCap {
-  double rise_F = 0.0, fall_F = 0.0;
+  /// How rise_F and fall_F were measured; measurements.json names it so that a file of another
+  /// method (before this one, the whole edge's charge over the full swing) is refused, not written.
+  static constexpr const char *kMethod = "slew_window";
+  double rise_F = 0.0;   ///< rise_capacitance
+  double fall_F = 0.0;   ///< fall_capacitance
+  /// @brief capacitance: the mean of rise_F and fall_F, the convention of the kit's Liberty.
+  double capacitance_F() const { return 0.5 * (rise_F + fall_F); }
 };
 
 /// @brief What one cell measured with one model set and one netlist.
@@ -91,6 +98,9 @@ struct Measurements {
   static Measurements load(const std::string &path);
 };
 
+void to_json(nlohmann::json &j, const PinCap &c);
+/// @brief Throws wulk::Error when the method is not PinCap::kMethod.
+void from_json(const nlohmann::json &j, PinCap &c);
 void to_json(nlohmann::json &j, const Measurements &m);
 void from_json(const nlohmann::json &j, Measurements &m);
 
