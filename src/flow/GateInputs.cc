@@ -197,6 +197,8 @@ std::vector<check::SelfCheckGate::Entry> selfCheckEntries(const liberty::Library
   const auto currents = writtenPgCurrents(written);
   static const std::regex current_re(R"(leakage_current\((.*)\)/(\w+))");
   std::map<std::string, std::vector<double>> indep_state_totals;
+  // cell -> pin -> the independent rise and fall capacitance, for the pin's capacitance entry.
+  std::map<std::string, std::map<std::string, std::map<std::string, double>>> indep_caps;
   static const std::regex table_re(R"(pin\((\w+)\)/timing\((\w+)\)/(\w+)\[(\d+)\]\[(\d+)\])");
   static const std::regex pg_re(R"(leakage\((.*)\)/(\w+))");
   static const std::regex state_re(R"(leakage\((.*)\))");
@@ -257,6 +259,7 @@ std::vector<check::SelfCheckGate::Entry> selfCheckEntries(const liberty::Library
       e.quantity = Q::capacitance;
       e.written = *val * cu;
       e.rerun = v.value;
+      indep_caps[v.cell][sm[1]][sm[2]] = v.value;
     } else if (v.kind == "timing_sense" && std::regex_match(v.entry, sm, std::regex(R"(pin\((\w+)\)/timing\((\w+)\)/timing_sense)"))) {
       const liberty::Timing *t = findTiming(written, v.cell, sm[1], sm[2]);
       if (!t) continue;
@@ -268,6 +271,28 @@ std::vector<check::SelfCheckGate::Entry> selfCheckEntries(const liberty::Library
       throw Error("independent value '" + v.entry + "' of kind '" + v.kind + "' is not understood");
     }
     out.push_back(e);
+  }
+  // Every written pin capacitance has its independent runs, and capacitance (the mean of rise and
+  // fall, the kit Liberty's convention) is judged against the mean of the two independent edges.
+  for (const auto &c : written.cells) {
+    bool checked = false;
+    for (const auto &v : m.independent) checked = checked || v.cell == c.name;
+    if (!checked) continue;  // no independent run of this cell at all: the gate has nothing of it to judge
+    for (const auto &p : c.pins) {
+      if (!p.capacitance && !p.rise_capacitance && !p.fall_capacitance) continue;
+      const std::string name = "cell(" + c.name + ")/pin(" + p.name + ")/capacitance";
+      const auto &runs = indep_caps[c.name][p.name];
+      for (const char *k : {"rise_capacitance", "fall_capacitance"})
+        if (!runs.count(k)) throw Error("cell(" + c.name + ")/pin(" + p.name + ")/" + k + ": no independent run");
+      if (!p.capacitance) throw Error(name + ": not written");
+      check::SelfCheckGate::Entry e;
+      e.name = name;
+      e.subject = check::UnmetSubject{c.name, "", ""};
+      e.quantity = Q::capacitance;
+      e.written = *p.capacitance * cu;
+      e.rerun = 0.5 * (runs.at("rise_capacitance") + runs.at("fall_capacitance"));
+      out.push_back(e);
+    }
   }
   // cell_leakage_power against the mean of the independent state totals.
   for (const auto &[cell, totals] : indep_state_totals) {
