@@ -3,7 +3,9 @@
 #include <cmath>
 #include <cstdio>
 #include <filesystem>
+#include <optional>
 #include <sstream>
+#include <utility>
 
 #include "check/ErrorStats.h"
 #include "check/Spec.h"
@@ -105,6 +107,36 @@ std::string writeReport(const ReportInputs &in, check::UnmetList &run_unmet) {
   }
   o << "The library uses model set `" << m.model_set << "` for every cell and table (spec key model_set; the "
     << "reason is in docs/SPEC.md, section 'Model set').\n";
+
+  section(o, "Pin capacitance against the kit (fF; relative error against the kit's value)");
+  o << "rise_capacitance and fall_capacitance: the charge into the pin inside the input's slew window of that "
+    << "edge over the window's voltage change; capacitance: their mean, as in the kit's Liberty (docs/SPEC.md, "
+    << "section 2).\n";
+  for (const auto &[ms, kinds] : m.char_results)
+    for (const auto &[kind, cells] : kinds) {
+      o << "\n### " << ms << ", " << kind << " netlist\n\n| cell | pin | entry | ours fF | kit fF | error % |\n"
+        << "|---|---|---|---|---|---|\n";
+      for (const auto &[cell, cm] : cells)
+        for (const auto &[pin, pc] : cm.pin_caps) {
+          const liberty::Pin *kp = nullptr;
+          if (const auto *kc = in.kit_lib.findCell(cell)) kp = kc->findPin(pin);
+          // The kit's value in farads, when the kit writes it and its unit.
+          auto kitF = [&](const std::optional<double> liberty::Pin::*attr) -> std::optional<double> {
+            if (!kp || !(kp->*attr) || !in.kit_lib.capacitive_load_unit) return std::nullopt;
+            return *(kp->*attr) * in.kit_lib.capacitive_load_unit->si();
+          };
+          const std::pair<const char *, std::pair<double, std::optional<double>>> rows[] = {
+              {"rise_capacitance", {pc.rise_F, kitF(&liberty::Pin::rise_capacitance)}},
+              {"fall_capacitance", {pc.fall_F, kitF(&liberty::Pin::fall_capacitance)}},
+              {"capacitance", {pc.capacitance_F(), kitF(&liberty::Pin::capacitance)}}};
+          for (const auto &[entry, vals] : rows) {
+            const auto &[ours, kit] = vals;
+            o << "| " << cell << " | " << pin << " | " << entry << " | " << fmt("%.4f", ours / 1e-15) << " | "
+              << (kit ? fmt("%.4f", *kit / 1e-15) : std::string("(none)")) << " | "
+              << (kit ? fmt("%+.2f", 100.0 * (ours - *kit) / *kit) : std::string("-")) << " |\n";
+          }
+        }
+    }
 
   section(o, "Gate c: kit median per table");
   try {
