@@ -92,9 +92,9 @@ library ("wulk_sky130_fd_sc_hd__tt_025C_1v80") {
         }
         pin ("A") {
             direction : "input";
-            capacitance : 0.002329914238238735;
-            rise_capacitance : 0.0023298896782235025;
-            fall_capacitance : 0.002329938798253968;
+            capacitance : 0.0022712421282220377;
+            rise_capacitance : 0.002495247898356901;
+            fall_capacitance : 0.002047236358087174;
             related_power_pin : "KAPWR";
             related_ground_pin : "VGND";
         }
@@ -231,9 +231,9 @@ library ("wulk_sky130_fd_sc_hd__tt_025C_1v80") {
         }
         pin ("A") {
             direction : "input";
-            capacitance : 0.003381435535810869;
-            rise_capacitance : 0.0033812322413172965;
-            fall_capacitance : 0.0033816388303044413;
+            capacitance : 0.0030874360107651507;
+            rise_capacitance : 0.0031702384997319842;
+            fall_capacitance : 0.0030046335217983177;
             related_power_pin : "KAPWR";
             related_ground_pin : "VGND";
         }

@@ -49,6 +49,24 @@ power_down_function and pg_pin types. The area is the abutment box of the kit's 
   The largest step is min(1 ps, ramp / 20), lowered by steps of 0.1 % only where ngspice's fixed
   steps would end within 1 % of a step of a ramp corner: there ngspice-45 once took a step of 1e-22 s
   and aborted with "Timestep too small" (the kit's slowest ramp made 1.25 times slower).
+- Pin capacitance, per input edge, at the grid point `pin_capacitance.index_1`/`index_2` of the
+  input's first arc, from the arc-sweep point's own waveforms: the charge the input source delivers
+  into the pin between the input's crossings of that edge's slew thresholds (rise: slew_lower then
+  slew_upper; fall: slew_upper then slew_lower), divided by the input's voltage change between them
+  (here 60 % of 1.8 V): rise_capacitance from the rising input, fall_capacitance from the falling
+  one. Over a whole edge and its settling the charge is the gate charge of the end state less that
+  of the start state, the same on both edges, so it cannot tell them apart (it gave 3.381 / 3.382 fF
+  on clkinvkapwr_1 and 2.330 / 2.330 fF on clkbufkapwr_1, rise / fall, run `/tmp/pc0` of commit
+  2e96d5b). `capacitance` is the mean of the two, the convention of the kit's Liberty: in its
+  tt_025C_1v80 file capacitance equals (rise_capacitance + fall_capacitance) / 2 within 1e-6 pF (one
+  unit of the last written digit) on every input pin of the file (1311 pins in 416 cells), e.g.
+  0.003017 against (0.003191 + 0.002842) / 2 pF on clkinvkapwr_1; none follows the larger of the two.
+  Gate g judges all three against the independent runs (their own linear ramp and thresholds,
+  ngspice's `meas ... when` for the window's ends and `meas ... integ` between them; `capacitance`
+  against the mean of the two independent edges). Run `/tmp/pc1` (commit 57ef6f2, `--model-sets
+  ngspice`), extracted netlists: 3.170 / 3.005 / 3.087 fF (rise / fall / capacitance) on
+  clkinvkapwr_1 against the kit's 3.191 / 2.842 / 3.017, and 2.495 / 2.047 / 2.271 fF on
+  clkbufkapwr_1 against 2.185 / 2.010 / 2.097; the independent runs stand within 0.013 % of each.
 
 ## 3. Sign-off gates and their limits
 
