@@ -1,5 +1,7 @@
 #include "char/Nldm.h"
 
+#include <algorithm>
+
 #include "char/BoolFunction.h"
 #include "util/Error.h"
 
@@ -57,6 +59,67 @@ NldmResult characteriseNldm(const CharSetup &setup, const CellNetlist &cell, con
       tran.input_edge.push_back(e->edge.input_edge);
     }
   }
+  return res;
+}
+
+NldmResult refineNldm(const CharSetup &setup, const CellNetlist &cell, const NldmResult &grid,
+                      const BreakpointRefiner::Limits &limits) {
+  const std::string what = "NLDM refinement of " + cell.subckt + " " + grid.related_pin + "->" + grid.pin;
+  NldmTable NldmResult::*const kTables[] = {&NldmResult::cell_rise, &NldmResult::cell_fall, &NldmResult::rise_transition,
+                                            &NldmResult::fall_transition};
+  BreakpointRefiner::Grid g;
+  g.index_1 = grid.index_1_s;
+  g.index_2 = grid.index_2_F;
+  for (auto t : kTables) {
+    const NldmTable &tab = grid.*t;
+    if (tab.input_edge.empty()) throw Error(what + ": the first grid has no " + tab.name + " entries");
+    g.names.push_back(tab.name);
+    g.tables.push_back(tab.values_s);
+  }
+  auto runner = [&](const std::vector<SweepPoint> &pts, int axis, int round) {
+    double t0 = pts.front().transition_s, t1 = t0, c0 = pts.front().load_F, c1 = c0;
+    for (const auto &p : pts) {
+      t0 = std::min(t0, p.transition_s);
+      t1 = std::max(t1, p.transition_s);
+      c0 = std::min(c0, p.load_F);
+      c1 = std::max(c1, p.load_F);
+    }
+    const std::string label = "refine_" + cell.subckt + "_" + grid.related_pin + "-" + grid.pin + "_axis" +
+                              std::to_string(axis) + "_round" + std::to_string(round) + "_n" +
+                              std::to_string(pts.size()) + "_t" + deckNumber(t0) + "-" + deckNumber(t1) + "s_c" +
+                              deckNumber(c0) + "-" + deckNumber(c1) + "F";
+    auto sweep = runArcSweep(setup, cell, grid.related_pin, grid.pin, pts, label);
+    std::vector<std::vector<double>> out;
+    for (std::size_t k = 0; k < sweep.points.size(); ++k) {
+      const auto &p = sweep.points[k];
+      const std::string at = what + ", " + label + " point " + std::to_string(k);
+      std::string s = senseFromEdges(p.input_rise.edge.output_edge, p.input_fall.edge.output_edge, at);
+      if (s != grid.timing_sense) throw Error(at + ": " + s + ", the first grid " + grid.timing_sense);
+      std::vector<double> v(4);
+      for (const SweepEdge *e : {&p.input_rise, &p.input_fall}) {
+        const bool out_rise = e->edge.output_edge == spice::Edge::rise;
+        v[out_rise ? 0 : 1] = e->edge.delay;
+        v[out_rise ? 2 : 3] = e->edge.transition;
+      }
+      out.push_back(v);
+    }
+    return out;
+  };
+  auto r = BreakpointRefiner::refine(g, limits, runner);
+  NldmResult res = grid;
+  res.index_1_s = r.grid.index_1;
+  res.index_2_F = r.grid.index_2;
+  for (std::size_t k = 0; k < 4; ++k) {
+    NldmTable &tab = res.*kTables[k];
+    tab.values_s = r.grid.tables[k];
+    // One input edge per table: the sense is the same at every point.
+    tab.input_edge.assign(tab.values_s.size(), (grid.*kTables[k]).input_edge.front());
+  }
+  res.added = r.added;
+  res.refinement_points = r.points_run;
+  res.refinement_rounds = r.rounds;
+  res.refinement_count_reached = r.count_reached;
+  res.refinement_misses_not_added = r.misses_not_added;
   return res;
 }
 

@@ -7,6 +7,7 @@
 #include <vector>
 
 #include "char/ArcSweep.h"
+#include "char/BreakpointRefiner.h"
 #include "char/CellNetlist.h"
 #include "char/CharSetup.h"
 #include "spice/Measure.h"
@@ -28,7 +29,12 @@ struct NldmResult {
   std::vector<double> index_1_s;           ///< input_net_transition
   std::vector<double> index_2_F;           ///< total_output_net_capacitance
   NldmTable cell_rise, cell_fall, rise_transition, fall_transition;
-  ArcSweepResult sweep;                    ///< the raw per-point results (pin charges included)
+  ArcSweepResult sweep;                    ///< the raw per-point results of the first grid (pin charges included)
+  std::vector<AddedBreakpoint> added;      ///< breakpoints refineNldm added to that grid, in the order added
+  long refinement_points = 0;              ///< points refineNldm ran, added or not
+  int refinement_rounds = 0;               ///< its ngspice sessions (one per round of an axis)
+  std::vector<int> refinement_count_reached;   ///< axes where the count stopped it (BreakpointRefiner::Result)
+  int refinement_misses_not_added = 0;     ///< midpoints that missed but that the count left out
 };
 
 /// @brief Runs the index_1 x index_2 grid of the arc related_pin -> pin in one session. The
@@ -38,6 +44,13 @@ struct NldmResult {
 NldmResult characteriseNldm(const CharSetup &setup, const CellNetlist &cell, const std::string &related_pin,
                             const std::string &pin, const std::vector<double> &index_1_s,
                             const std::vector<double> &index_2_F);
+
+/// @brief `grid` (a result of characteriseNldm for the same cell and arc) with the breakpoints that
+/// BreakpointRefiner adds under `limits`: each round of an axis is one ngspice session of
+/// runArcSweep. Every point run must give the timing_sense of `grid`, or it is a wulk::Error. `sweep`
+/// stays the first grid's; the tables, index_1_s and index_2_F are the refined grid's.
+NldmResult refineNldm(const CharSetup &setup, const CellNetlist &cell, const NldmResult &grid,
+                      const BreakpointRefiner::Limits &limits);
 
 /// @brief "positive_unate" when input rise gives output rise and input fall gives output fall,
 /// "negative_unate" for the opposite; throws wulk::Error (naming `what`) for anything else.

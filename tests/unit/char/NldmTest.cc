@@ -48,6 +48,48 @@ TEST(Nldm, LinearInverterMatchesTheAnalyticRcResponse) {
   EXPECT_LT(r.cell_rise.values_s[0], r.cell_rise.values_s[2]);
 }
 
+// The RC inverter's delay bends between a ramp much faster than tau (0.69 tau) and one much slower
+// (tau), so a grid of 0.01-1.5 ns by 1-100 fF misses its midpoints; the breakpoints added hold what
+// ngspice gives there, checked against the closed form.
+TEST(Nldm, RefinementAddsRowsAndColumnsOfRunValues) {
+  std::vector<double> i1{0.01e-9, 1.5e-9}, i2{1e-15, 100e-15};
+  auto s = test::rcSetup("nldm_refine");
+  // tau reaches 1 ns: the second edge must start within 1e-4 of the rail for the closed form to hold.
+  s.settle_s = 10e-9;
+  auto cell = test::rcCell("rc_inv", "(!A)");
+  auto grid = characteriseNldm(s, cell, "A", "Y", i1, i2);
+  BreakpointRefiner::Limits l;
+  l.miss_rel = 0.025;
+  l.miss_abs = 1e-12;
+  l.max_added_per_axis = 2;
+  auto r = refineNldm(s, cell, grid, l);
+  EXPECT_EQ(r.timing_sense, "negative_unate");
+  ASSERT_FALSE(r.added.empty());
+  std::size_t n1 = r.index_1_s.size(), n2 = r.index_2_F.size();
+  EXPECT_LE(n1, 4u);
+  EXPECT_LE(n2, 4u);
+  EXPECT_EQ(n1 + n2, 4u + r.added.size());
+  EXPECT_GT(r.refinement_points, 0);
+  EXPECT_GT(r.refinement_rounds, 0);
+  for (const auto *t : {&r.cell_rise, &r.cell_fall, &r.rise_transition, &r.fall_transition}) {
+    ASSERT_EQ(t->values_s.size(), n1 * n2) << t->name;
+    ASSERT_EQ(t->input_edge.size(), n1 * n2) << t->name;
+  }
+  for (std::size_t i = 0; i < n1; ++i)
+    for (std::size_t j = 0; j < n2; ++j) {
+      auto e = analytic(r.index_1_s[i], r.index_2_F[j]);
+      std::size_t k = i * n2 + j;
+      auto tol = [](double v) { return std::max(1e-3 * v, 0.05e-12); };
+      EXPECT_NEAR(r.cell_fall.values_s[k], e.delay, tol(e.delay)) << "cell_fall[" << i << "][" << j << "]";
+      EXPECT_NEAR(r.rise_transition.values_s[k], e.transition, tol(e.transition)) << "rise_transition[" << i << "][" << j << "]";
+      EXPECT_EQ(r.cell_rise.input_edge[k], Edge::fall);
+      EXPECT_EQ(r.cell_fall.input_edge[k], Edge::rise);
+    }
+  // The kit-grid corners keep their first values.
+  EXPECT_EQ(r.cell_rise.values_s.front(), grid.cell_rise.values_s.front());
+  EXPECT_EQ(r.fall_transition.values_s.back(), grid.fall_transition.values_s.back());
+}
+
 TEST(Nldm, LinearBufferIsPositiveUnateWithEdgesTagged) {
   auto r = characteriseNldm(test::rcSetup("nldm_buf"), test::rcCell("rc_buf", "(A)"), "A", "X", {0.05e-9}, {5e-15});
   EXPECT_EQ(r.timing_sense, "positive_unate");
