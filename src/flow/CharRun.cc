@@ -2,6 +2,7 @@
 
 #include <algorithm>
 #include <chrono>
+#include <cmath>
 #include <cstdio>
 #include <filesystem>
 #include <mutex>
@@ -32,18 +33,36 @@ namespace ch = wulk::characterisation;
 
 std::vector<std::pair<double, double>> unseenPoints(const std::vector<double> &index_1,
                                                     const std::vector<double> &index_2,
-                                                    const std::vector<std::pair<int, int>> &intervals) {
+                                                    const std::vector<std::pair<int, int>> &intervals, double fraction) {
+  if (!(fraction > 0.0 && fraction < 1.0) || fraction == 0.5)
+    throw Error("unseen point fraction " + ch::deckNumber(fraction) +
+                " must lie strictly between 0 and 1 and must not be 1/2 (the refinement runs the midpoints)");
   std::vector<std::pair<double, double>> out;
   for (auto [i, j] : intervals) {
     if (i < 0 || j < 0 || i + 1 >= static_cast<int>(index_1.size()) || j + 1 >= static_cast<int>(index_2.size()))
       throw Error("unseen point interval (" + std::to_string(i) + ", " + std::to_string(j) +
                   ") lies outside the " + std::to_string(index_1.size()) + "x" + std::to_string(index_2.size()) +
                   " grid");
-    // The arithmetic middle of each interval: where linear interpolation strays furthest from a
-    // curved response.
-    out.emplace_back(0.5 * (index_1[i] + index_1[i + 1]), 0.5 * (index_2[j] + index_2[j + 1]));
+    // A fixed fraction of each kit interval that the refinement never runs: it runs midpoints, then
+    // midpoints of halves, so any fraction that is not k/2^n stays off its points.
+    out.emplace_back(index_1[i] + fraction * (index_1[i + 1] - index_1[i]),
+                     index_2[j] + fraction * (index_2[j + 1] - index_2[j]));
   }
   return out;
+}
+
+characterisation::BreakpointRefiner::Limits refinementLimits(const Spec &spec) {
+  const double share = spec.number("refinement.miss_share_of_unseen_limit");
+  const double count = spec.number("refinement.max_added_per_axis");
+  if (!(share > 0.0 && share <= 1.0))
+    throw Error("in " + spec.path() + ": refinement.miss_share_of_unseen_limit must lie in (0, 1]");
+  if (!(count >= 0.0) || count != std::floor(count))
+    throw Error("in " + spec.path() + ": refinement.max_added_per_axis must be a whole number, 0 or more");
+  characterisation::BreakpointRefiner::Limits l;
+  l.miss_rel = share * spec.number("limits.unseen_worst_pct") / 100.0;
+  l.miss_abs = share * spec.number("limits.unseen_worst_ps") * 1e-12;
+  l.max_added_per_axis = static_cast<int>(count);
+  return l;
 }
 
 namespace {
@@ -68,6 +87,25 @@ NldmArc toArc(const ch::NldmResult &r) {
   a.index_2_F = r.index_2_F;
   for (const ch::NldmTable *t : {&r.cell_rise, &r.cell_fall, &r.rise_transition, &r.fall_transition})
     a.tables_s[t->name] = t->values_s;
+  for (const auto &b : r.added) {
+    AddedBreakpoint x;
+    x.axis = b.axis;
+    x.value = b.value;
+    x.lower = b.lower;
+    x.upper = b.upper;
+    x.round = b.round;
+    x.tables = b.tables;
+    x.worst_miss_ratio = b.worst_miss_ratio;
+    x.worst_table = b.worst_table;
+    x.worst_other = b.worst_other;
+    x.worst_interpolated_s = b.worst_interpolated;
+    x.worst_run_s = b.worst_run;
+    a.added_breakpoints.push_back(x);
+  }
+  a.refinement_points = r.refinement_points;
+  a.refinement_rounds = r.refinement_rounds;
+  a.refinement_count_reached = r.refinement_count_reached;
+  a.refinement_misses_not_added = r.refinement_misses_not_added;
   return a;
 }
 
@@ -175,6 +213,11 @@ Measurements measure(const Spec &spec, const Kit &kit, const CharRunOptions &o) 
   };
 
   // Stage 2: characterisation, one job per (model set, netlist kind, cell), each in its own folder.
+  // The tables the library writes (its model set, the last netlist kind) get the breakpoints that
+  // interpolation needs besides the kit's; the others are only compared with the kit's tables, at the
+  // kit's breakpoints, and are not refined.
+  const std::string lib_kind = o.netlist_kinds.back();
+  const ch::BreakpointRefiner::Limits refine_limits = refinementLimits(spec);
   std::vector<Job> jobs;
   for (const auto &ms : o.model_sets)
     for (const auto &kind : o.netlist_kinds)
@@ -214,6 +257,8 @@ Measurements measure(const Spec &spec, const Kit &kit, const CharRunOptions &o) 
                           for (const auto &arc : kc.arcs) {
                             auto r = ch::characteriseNldm(setup, net, arc.related_pin, arc.pin, arc.index_1_s,
                                                           arc.index_2_F);
+                            if (o.refine && ms == m.model_set && kind == lib_kind)
+                              r = ch::refineNldm(setup, net, r, refine_limits);
                             cm.arcs.push_back(toArc(r));
                           }
                           // Pin capacitance at the spec's grid point of the first arc of each input.
@@ -239,7 +284,6 @@ Measurements measure(const Spec &spec, const Kit &kit, const CharRunOptions &o) 
   // setup read from the kit Liberty by its own code, its own ramp, decks and ngspice `meas`, so that
   // a bug in the characterisation's setup, ramp or edge measurement is not repeated in its judge.
   // The simulator, model file, section and solver options are the characterisation's own by design.
-  const std::string lib_kind = o.netlist_kinds.back();
   jobs.clear();
   // Direct and independent runs read the kit's own netlist (or the extracted layout), never a
   // netlist given with --plain-netlist: they are the reference that a characterised copy is judged by.
@@ -273,9 +317,10 @@ Measurements measure(const Spec &spec, const Kit &kit, const CharRunOptions &o) 
   };
   if (o.unseen) {
     const auto intervals = intPairs(spec, "unseen.intervals");
+    const double fraction = spec.number("unseen.fraction");
     for (const auto &cell : o.cells)
       for (const auto &arc : header.cell(cell).arcs)
-        for (const auto &pt : unseenPoints(arc.index_1_s, arc.index_2_F, intervals))
+        for (const auto &pt : unseenPoints(arc.index_1_s, arc.index_2_F, intervals, fraction))
           for (auto e : {spice::Edge::rise, spice::Edge::fall}) {
             const double x1 = pt.first, x2 = pt.second;
             char b[96];

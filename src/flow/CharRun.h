@@ -7,6 +7,7 @@
 #include <string>
 #include <vector>
 
+#include "char/BreakpointRefiner.h"
 #include "flow/Measurements.h"
 #include "spice/ModelDeck.h"
 
@@ -25,6 +26,7 @@ struct CharRunOptions {
   std::vector<std::string> netlist_kinds{"plain", "extracted"};
   std::map<std::string, std::string> plain_netlist;  ///< cell -> file to read instead of the kit's schematic
   int workers = 1;
+  bool refine = true;                                ///< breakpoints added to the library's tables (model_set, last netlist kind)
   bool unseen = true;                                ///< direct runs at points off the grid
   bool independent = true;                           ///< independent runs for gate g
 };
@@ -40,10 +42,19 @@ std::map<std::string, spice::ModelDeck> writeModelDecks(const Spec &spec, const 
 /// ngspice, Magic or Netgen run fails. An LVS mismatch is not an error: it is recorded in `layout`.
 Measurements measure(const Spec &spec, const Kit &kit, const CharRunOptions &options);
 
-/// @brief The grid indices of the unseen points: midpoints of the intervals (i, i+1) of each axis
-/// taken pairwise as given in the spec (unseen.intervals), the last interval of each axis included.
+/// @brief The unseen points (spec unseen.intervals, unseen.fraction): in each interval (i, i+1) of
+/// the kit's grid named by a pair of `intervals`, the point at `fraction` of the interval from its
+/// lower breakpoint in each axis, the last interval of each axis included. `fraction` must lie in
+/// (0, 1) and must not be 1/2: the breakpoint refinement runs the midpoints (and the midpoints of
+/// halves), and a point it ran is a breakpoint of the written table or nearly one.
 std::vector<std::pair<double, double>> unseenPoints(const std::vector<double> &index_1,
                                                     const std::vector<double> &index_2,
-                                                    const std::vector<std::pair<int, int>> &intervals);
+                                                    const std::vector<std::pair<int, int>> &intervals, double fraction);
+
+/// @brief The refinement's limits from the spec: a midpoint is added where interpolation misses the
+/// run by more than refinement.miss_share_of_unseen_limit times the unseen-points limit
+/// max(limits.unseen_worst_pct, limits.unseen_worst_ps) (the specification's, not a class bound),
+/// at most refinement.max_added_per_axis per axis.
+characterisation::BreakpointRefiner::Limits refinementLimits(const Spec &spec);
 
 }  // namespace wulk::flow

@@ -1,6 +1,9 @@
 #include "flow/GateInputs.h"
 
+#include <algorithm>
 #include <cmath>
+#include <cstdio>
+#include <optional>
 #include <regex>
 
 #include "check/Spec.h"
@@ -38,6 +41,22 @@ double unitSi(const std::optional<liberty::Unit> &u, const std::string &what, co
   return u->si();
 }
 
+// Breakpoints are compared by value: ours come from the kit's in SI and back, a few ulps apart.
+constexpr double kSameBreakpoint = 1e-9;
+
+// Position of `x` among `axis`, or nothing.
+std::optional<std::size_t> breakpointIndex(const std::vector<double> &axis, double x) {
+  for (std::size_t i = 0; i < axis.size(); ++i)
+    if (std::fabs(axis[i] - x) <= kSameBreakpoint * std::max(std::fabs(axis[i]), std::fabs(x))) return i;
+  return std::nullopt;
+}
+
+std::string number(double x) {
+  char b[32];
+  std::snprintf(b, sizeof b, "%.6g", x);
+  return b;
+}
+
 const std::vector<TableKind> kKinds{TableKind::cell_rise, TableKind::cell_fall, TableKind::rise_transition,
                                     TableKind::fall_transition};
 
@@ -63,10 +82,32 @@ std::vector<check::KitMedianGate::TablePair> kitMedianPairs(const liberty::Libra
           check::KitMedianGate::TablePair p;
           p.id = {cell, arc.related_pin, arc.pin, k, *check::netlistKindFromString(kind)};
           p.kit = *ktab;
+          // Our table at the kit's breakpoints only, picked by value: the breakpoints the
+          // characterisation added have no kit value to compare with.
+          const auto &v = arc.tables_s.at(check::toString(k));
+          const std::size_t n2 = arc.index_2_F.size();
+          if (v.size() != arc.index_1_s.size() * n2)
+            throw Error(p.id.str() + ": " + std::to_string(v.size()) + " values for a " +
+                        std::to_string(arc.index_1_s.size()) + "x" + std::to_string(n2) + " grid");
+          std::vector<double> i1, i2;
+          for (double x : arc.index_1_s) i1.push_back(x / tu);
+          for (double x : arc.index_2_F) i2.push_back(x / cu);
+          std::vector<std::size_t> rows, cols;
+          for (double x : ktab->index_1) {
+            auto i = breakpointIndex(i1, x);
+            if (!i) throw Error(p.id.str() + ": our table lacks the kit's index_1 breakpoint " + number(x));
+            rows.push_back(*i);
+          }
+          for (double x : ktab->index_2) {
+            auto j = breakpointIndex(i2, x);
+            if (!j) throw Error(p.id.str() + ": our table lacks the kit's index_2 breakpoint " + number(x));
+            cols.push_back(*j);
+          }
           p.ours.template_name = ktab->template_name;
-          for (double x : arc.index_1_s) p.ours.index_1.push_back(x / tu);
-          for (double x : arc.index_2_F) p.ours.index_2.push_back(x / cu);
-          for (double x : arc.tables_s.at(check::toString(k))) p.ours.values.push_back(x / tu);
+          for (std::size_t i : rows) p.ours.index_1.push_back(i1[i]);
+          for (std::size_t j : cols) p.ours.index_2.push_back(i2[j]);
+          for (std::size_t i : rows)
+            for (std::size_t j : cols) p.ours.values.push_back(v[i * n2 + j] / tu);
           out.push_back(p);
         }
       }
@@ -216,13 +257,18 @@ std::vector<check::SelfCheckGate::Entry> selfCheckEntries(const liberty::Library
       auto k = check::tableKindFromString(sm[3]);
       const auto &tab = tableOf(*t, *k);
       if (!tab) throw Error("written library lacks " + std::string(sm[3]) + " of " + v.cell);
-      std::size_t i = std::stoul(sm[4]), j = std::stoul(sm[5]);
-      // The independent run's point must be the written table's breakpoint.
-      if (std::fabs(tab->index_1.at(i) * tu - v.transition_s) > 1e-6 * v.transition_s ||
-          std::fabs(tab->index_2.at(j) * cu - v.load_F) > 1e-6 * v.load_F)
-        throw Error(e.name + ": the independent run's point is not the written table's breakpoint");
+      // The independent run's point (a kit breakpoint, named by its kit indices) must be a
+      // breakpoint of the written table, which may hold more: it is found by value, and the entry
+      // is named by its place in the written table.
+      auto i = breakpointIndex(tab->index_1, v.transition_s / tu);
+      auto j = breakpointIndex(tab->index_2, v.load_F / cu);
+      if (!i || !j)
+        throw Error(e.name + ": the independent run's point (" + number(v.transition_s / tu) + ", " +
+                    number(v.load_F / cu) + ") is not a breakpoint of the written table");
+      e.name = "cell(" + v.cell + ")/pin(" + std::string(sm[1]) + ")/timing(" + std::string(sm[2]) + ")/" +
+               std::string(sm[3]) + "[" + std::to_string(*i) + "][" + std::to_string(*j) + "]";
       e.quantity = Q::time;
-      e.written = tab->at(i, j) * tu;
+      e.written = tab->at(*i, *j) * tu;
       e.rerun = v.value;
     } else if (v.kind == "leakage_pg_pin" && std::regex_match(v.entry, sm, pg_re)) {
       const std::string when = sm[1], pg = sm[2];

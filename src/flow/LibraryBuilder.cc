@@ -66,6 +66,24 @@ const liberty::Timing *kitTiming(const liberty::Cell &kc, const std::string &pin
   return nullptr;
 }
 
+// Each table is written with its own index_1 and index_2 (the arc's grid: the kit's breakpoints and
+// those the characterisation added), which Liberty lets a table give in place of its template's. So
+// the template must still say what the axes are.
+void checkTemplateAxes(const Library &kit, const std::string &template_name, const std::string &where) {
+  const liberty::LuTableTemplate *tpl = kit.findTemplate(template_name);
+  if (!tpl) throw Error(where + ": the kit has no lu_table_template " + template_name);
+  if (tpl->variable_1 != "input_net_transition" || tpl->variable_2 != "total_output_net_capacitance")
+    throw Error(where + ": lu_table_template " + template_name + " has variable_1 '" + tpl->variable_1 +
+                "' and variable_2 '" + tpl->variable_2 +
+                "'; the measured tables are input_net_transition by total_output_net_capacitance");
+}
+
+void checkIncreasing(const std::vector<double> &x, const std::string &what) {
+  if (x.empty()) throw Error(what + " is empty");
+  for (std::size_t i = 1; i < x.size(); ++i)
+    if (!(x[i] > x[i - 1])) throw Error(what + " does not increase at entry " + std::to_string(i));
+}
+
 liberty::Table makeTable(const std::string &template_name, const NldmArc &arc, const std::string &kind,
                          double time_unit_s, double cap_unit_F, const std::string &where) {
   auto it = arc.tables_s.find(kind);
@@ -74,6 +92,8 @@ liberty::Table makeTable(const std::string &template_name, const NldmArc &arc, c
   if (v.size() != arc.index_1_s.size() * arc.index_2_F.size())
     throw Error(where + ": " + kind + " has " + std::to_string(v.size()) + " values for a " +
                 std::to_string(arc.index_1_s.size()) + "x" + std::to_string(arc.index_2_F.size()) + " grid");
+  checkIncreasing(arc.index_1_s, where + ": index_1 of " + kind);
+  checkIncreasing(arc.index_2_F, where + ": index_2 of " + kind);
   liberty::Table t;
   t.template_name = template_name;
   for (double x : arc.index_1_s) t.index_1.push_back(x / time_unit_s);
@@ -182,6 +202,7 @@ Library buildLibrary(const Library &kit, const Measurements &m, const BuildChoic
           t.timing_sense = liberty::timingSenseFromString(arc.timing_sense);
           if (!t.timing_sense) throw Error(tw + ": measured timing_sense '" + arc.timing_sense + "' is not Liberty's");
           const std::string tpl = kt->cell_rise->template_name;
+          checkTemplateAxes(kit, tpl, tw);
           templates.insert(tpl);
           t.cell_rise = makeTable(tpl, arc, "cell_rise", time_unit_s, cap_unit_F, tw);
           t.cell_fall = makeTable(tpl, arc, "cell_fall", time_unit_s, cap_unit_F, tw);

@@ -6,7 +6,11 @@
 namespace wulk::flow {
 
 NLOHMANN_DEFINE_TYPE_NON_INTRUSIVE(LeakageState, when, inputs, pg_pin_power_W, pg_pin_current_A, total_W)
-NLOHMANN_DEFINE_TYPE_NON_INTRUSIVE(NldmArc, related_pin, pin, timing_sense, index_1_s, index_2_F, tables_s)
+NLOHMANN_DEFINE_TYPE_NON_INTRUSIVE(AddedBreakpoint, axis, value, lower, upper, round, tables, worst_miss_ratio,
+                                   worst_table, worst_other, worst_interpolated_s, worst_run_s)
+NLOHMANN_DEFINE_TYPE_NON_INTRUSIVE(NldmArc, related_pin, pin, timing_sense, index_1_s, index_2_F, tables_s,
+                                   added_breakpoints, refinement_points, refinement_rounds, refinement_count_reached,
+                                   refinement_misses_not_added)
 NLOHMANN_DEFINE_TYPE_NON_INTRUSIVE(PinCap, rise_F, fall_F)
 NLOHMANN_DEFINE_TYPE_NON_INTRUSIVE(CellMeasurement, cell, netlist_path, leakage, arcs, pin_caps)
 NLOHMANN_DEFINE_TYPE_NON_INTRUSIVE(LayoutFacts, area_um2, lvs_pass, lvs_verdict, pex_netlist, parasitic_caps)

@@ -20,12 +20,35 @@ struct LeakageState {
   double total_W = 0.0;
 };
 
-/// @brief One combinational arc's four NLDM tables (seconds), on the grid index_1 (s) x index_2 (F).
+/// @brief A breakpoint the characterisation added to an arc's grid (SI units; see
+/// characterisation::BreakpointRefiner): where, in which round, and the miss that made it.
+struct AddedBreakpoint {
+  int axis = 1;                               ///< 1: index_1 (input_net_transition, s), 2: index_2 (load, F)
+  double value = 0.0;                         ///< the midpoint of lower and upper
+  double lower = 0.0, upper = 0.0;            ///< the interval it split
+  int round = 1;
+  std::vector<std::string> tables;            ///< tables whose linear interpolation missed the run there
+  double worst_miss_ratio = 0.0;              ///< greatest |interpolated - run| / threshold
+  std::string worst_table;
+  double worst_other = 0.0;                   ///< the other axis' breakpoint of that miss
+  double worst_interpolated_s = 0.0, worst_run_s = 0.0;
+};
+
+/// @brief One combinational arc's four NLDM tables (seconds), on the grid index_1 (s) x index_2 (F):
+/// the kit's breakpoints and those added by the refinement (added_breakpoints), which the written
+/// tables keep.
 struct NldmArc {
   std::string related_pin, pin;
   std::string timing_sense;                   ///< as derived from the measured edges
   std::vector<double> index_1_s, index_2_F;
   std::map<std::string, std::vector<double>> tables_s;   ///< cell_rise, cell_fall, rise_transition, fall_transition
+  std::vector<AddedBreakpoint> added_breakpoints;        ///< in the order added; empty when not refined
+  long refinement_points = 0;                 ///< points the refinement ran (0: not refined)
+  int refinement_rounds = 0;                  ///< its ngspice sessions
+  /// Axes (1, 2) where the count of breakpoints stopped the refinement before it had checked every
+  /// interval, and the midpoints that missed but that the count left out.
+  std::vector<int> refinement_count_reached;
+  int refinement_misses_not_added = 0;
 };
 
 /// @brief Input pin capacitance (F).

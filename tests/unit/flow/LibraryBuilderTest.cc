@@ -147,18 +147,6 @@ TEST(LibraryBuilder, MissingMeasurementIsAnErrorNamingIt) {
   EXPECT_THROW(wulk::flow::buildLibrary(standInKit(), m, choice()), wulk::Error);
 }
 
-TEST(CharRun, UnseenPointsAreIntervalMiddlesIncludingTheLastInterval) {
-  const std::vector<double> i1{1, 2, 4, 8}, i2{10, 30, 70};
-  auto p = wulk::flow::unseenPoints(i1, i2, {{0, 0}, {2, 1}});
-  ASSERT_EQ(p.size(), 2u);
-  EXPECT_DOUBLE_EQ(p[0].first, 1.5);
-  EXPECT_DOUBLE_EQ(p[0].second, 20.0);
-  EXPECT_DOUBLE_EQ(p[1].first, 6.0);   // last interval of axis 1
-  EXPECT_DOUBLE_EQ(p[1].second, 50.0);  // last interval of axis 2
-  EXPECT_THROW(wulk::flow::unseenPoints(i1, i2, {{3, 0}}), wulk::Error);
-  EXPECT_THROW(wulk::flow::unseenPoints(i1, i2, {{0, 2}}), wulk::Error);
-}
-
 TEST(GateInputs, UnseenPointsInterpolateTheWrittenTable) {
   auto lib = wulk::flow::buildLibrary(standInKit(), measurements(), choice());
   auto m = measurements();
@@ -177,6 +165,203 @@ TEST(GateInputs, UnseenPointsInterpolateTheWrittenTable) {
   EXPECT_NEAR(pts[0].ours, 0.03075, 1e-9);
   EXPECT_NEAR(pts[0].direct, 0.030, 1e-12);
   EXPECT_EQ(pts[0].id.kind, wulk::check::TableKind::cell_fall);
+}
+
+// An arc on the stand-in kit's 7x7 grid (in SI) with one breakpoint added in the last interval of
+// each axis (1.075 ns, 0.0912 pF) and one inside (0.0877 ns): 9x8. Entry (i, j) of table k is
+// value(k, x1, x2), a function whose bilinear interpolation is not exact, so that every corner of
+// every cell differs.
+const std::vector<double> kKitI1{0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5};
+const std::vector<double> kKitI2{0.0005, 0.00126468, 0.00319885, 0.00809106, 0.0204652, 0.0517641, 0.13093};
+double value(int k, double x1_ns, double x2_pF) {
+  return 1e-12 * (10 + k + 30 * x1_ns + 900 * x2_pF + 50 * x1_ns * x1_ns + 200 * x1_ns * x2_pF);
+}
+wulk::flow::NldmArc refinedArc(const std::string &out, const std::string &sense) {
+  wulk::flow::NldmArc a;
+  a.related_pin = "A";
+  a.pin = out;
+  a.timing_sense = sense;
+  std::vector<double> i1 = kKitI1, i2 = kKitI2;
+  i1.insert(i1.begin() + 6, 1.075);
+  i1.insert(i1.begin() + 3, 0.0877);
+  i2.insert(i2.begin() + 6, 0.0912);
+  for (double x : i1) a.index_1_s.push_back(x * 1e-9);
+  for (double x : i2) a.index_2_F.push_back(x * 1e-12);
+  int k = 0;
+  for (const char *name : {"cell_rise", "cell_fall", "rise_transition", "fall_transition"}) {
+    for (double x1 : i1)
+      for (double x2 : i2) a.tables_s[name].push_back(value(k, x1, x2));
+    ++k;
+  }
+  wulk::flow::AddedBreakpoint b;
+  b.axis = 1;
+  b.value = 1.075e-9;
+  b.lower = 0.650743e-9;
+  b.upper = 1.5e-9;
+  b.tables = {"cell_fall"};
+  a.added_breakpoints.push_back(b);
+  return a;
+}
+
+Measurements refinedMeasurements() {
+  Measurements m = measurements();
+  m.char_results["set"]["extracted"][kBuf].arcs[0] = refinedArc("X", "positive_unate");
+  m.char_results["set"]["extracted"][kInv].arcs[0] = refinedArc("Y", "negative_unate");
+  m.netlist_kinds = {"extracted"};
+  return m;
+}
+
+TEST(LibraryBuilder, WritesEachTableWithItsOwnIndexesWhereBreakpointsWereAdded) {
+  auto lib = wulk::flow::buildLibrary(standInKit(), refinedMeasurements(), choice());
+  const std::string path = ::testing::TempDir() + "/builder_own_index.lib";
+  wulk::liberty::writeLibertyFile(lib, path);
+  auto back = wulk::liberty::readLibertyFile(path);
+  const auto &t = back.findCell(kInv)->findPin("Y")->timings.at(0);
+  for (const auto *tab : {&*t.cell_rise, &*t.cell_fall, &*t.rise_transition, &*t.fall_transition}) {
+    EXPECT_EQ(tab->template_name, "del_1_7_7");
+    ASSERT_EQ(tab->index_1.size(), 9u) << path;
+    ASSERT_EQ(tab->index_2.size(), 8u) << path;
+    EXPECT_NEAR(tab->index_1[3], 0.0877, 1e-12);
+    EXPECT_NEAR(tab->index_1[7], 1.075, 1e-12);
+    EXPECT_NEAR(tab->index_1[8], 1.5, 1e-12);
+    EXPECT_NEAR(tab->index_2[6], 0.0912, 1e-12);
+    EXPECT_NEAR(tab->index_2[7], 0.13093, 1e-12);
+  }
+  // The added row and column hold their own values (cell_fall is table 1).
+  EXPECT_NEAR(t.cell_fall->at(7, 6), value(1, 1.075, 0.0912) * 1e9, 1e-9);
+  EXPECT_NEAR(t.cell_fall->at(8, 7), value(1, 1.5, 0.13093) * 1e9, 1e-9);
+  EXPECT_NEAR(t.rise_transition->at(3, 0), value(2, 0.0877, 0.0005) * 1e9, 1e-9);
+  // The template keeps the kit's own index.
+  const auto *tpl = back.findTemplate("del_1_7_7");
+  ASSERT_NE(tpl, nullptr);
+  EXPECT_EQ(tpl->index_1.size(), 7u);
+  EXPECT_NEAR(*back.findCell(kInv)->findPin("Y")->max_capacitance, 0.13093, 1e-12);
+}
+
+TEST(LibraryBuilder, BreakpointsThatDoNotIncreaseAreAnError) {
+  auto m = refinedMeasurements();
+  std::swap(m.char_results["set"]["extracted"][kBuf].arcs[0].index_2_F[1],
+            m.char_results["set"]["extracted"][kBuf].arcs[0].index_2_F[2]);
+  try {
+    wulk::flow::buildLibrary(standInKit(), m, choice());
+    FAIL();
+  } catch (const wulk::Error &e) {
+    EXPECT_EQ(std::string(e.what()), "cell(" + kBuf + ")/pin(X)/timing(related_pin A): index_2 of cell_rise does not increase at entry 2");
+  }
+}
+
+// Bilinear interpolation by hand on the refined grid (ns, pF), table k.
+double bilinear(int k, double a1, double b1, double a2, double b2, double x1, double x2) {
+  double f1 = (x1 - a1) / (b1 - a1), f2 = (x2 - a2) / (b2 - a2);
+  return (1 - f1) * (1 - f2) * value(k, a1, a2) + f1 * (1 - f2) * value(k, b1, a2) + (1 - f1) * f2 * value(k, a1, b2) +
+         f1 * f2 * value(k, b1, b2);
+}
+
+TEST(GateInputs, UnseenPointsInterpolateATableWithAddedBreakpointsOffTheGrid) {
+  const auto m0 = refinedMeasurements();
+  auto lib = wulk::flow::buildLibrary(standInKit(), m0, choice());
+  struct Case {
+    const char *table;
+    int k;
+    double x1, x2;                 // ns, pF
+    double a1, b1, a2, b2;         // the cell of the refined grid that holds it
+  };
+  const std::vector<Case> cases{
+      // The last interval of both axes: past the added breakpoints 1.075 ns and 0.0912 pF.
+      {"cell_fall", 1, 1.3, 0.11, 1.075, 1.5, 0.0912, 0.13093},
+      // The last kit interval of index_1 below its added breakpoint, an inner interval of index_2.
+      {"cell_rise", 0, 0.9, 0.03, 0.650743, 1.075, 0.0204652, 0.0517641},
+      // Beside the inner added breakpoint 0.0877 ns, on each side of it.
+      {"rise_transition", 2, 0.07, 0.002, 0.0531329, 0.0877, 0.00126468, 0.00319885},
+      {"fall_transition", 3, 0.1, 0.06, 0.0877, 0.122474, 0.0517641, 0.0912},
+  };
+  for (const auto &c : cases) {
+    auto m = m0;
+    wulk::flow::DirectPoint d;
+    d.cell = kInv;
+    d.related_pin = "A";
+    d.pin = "Y";
+    d.table = c.table;
+    d.transition_s = c.x1 * 1e-9;
+    d.load_F = c.x2 * 1e-12;
+    d.value_s = 50e-12;
+    m.unseen.push_back(d);
+    auto pts = wulk::flow::unseenGatePoints(lib, m);
+    ASSERT_EQ(pts.size(), 1u);
+    const double want = bilinear(c.k, c.a1, c.b1, c.a2, c.b2, c.x1, c.x2) * 1e9;  // ns
+    EXPECT_NEAR(pts[0].ours, want, 1e-12) << c.table << " at " << c.x1 << " ns, " << c.x2 << " pF";
+    // Not the value on the kit's grid alone: the added breakpoints change it.
+    EXPECT_NE(pts[0].ours, value(c.k, c.x1, c.x2) * 1e9);
+  }
+}
+
+TEST(GateInputs, KitMedianPicksTheKitsBreakpointsByValue) {
+  const auto kit = standInKit();
+  auto pairs = wulk::flow::kitMedianPairs(kit, refinedMeasurements(), {"extracted"});
+  ASSERT_EQ(pairs.size(), 8u);
+  for (const auto &p : pairs) {
+    ASSERT_EQ(p.ours.index_1.size(), 7u) << p.id.str();
+    ASSERT_EQ(p.ours.index_2.size(), 7u) << p.id.str();
+    ASSERT_EQ(p.ours.values.size(), 49u) << p.id.str();
+    const int k = static_cast<int>(p.id.kind);
+    for (std::size_t i = 0; i < 7; ++i) {
+      EXPECT_NEAR(p.ours.index_1[i], kKitI1[i], 1e-12);
+      EXPECT_NEAR(p.ours.index_2[i], kKitI2[i], 1e-12);
+      for (std::size_t j = 0; j < 7; ++j)
+        EXPECT_NEAR(p.ours.at(i, j), value(k, kKitI1[i], kKitI2[j]) * 1e9, 1e-12)
+            << p.id.str() << " [" << i << "][" << j << "]";
+    }
+  }
+  // A grid without one of the kit's breakpoints is an error naming it.
+  auto m = refinedMeasurements();
+  auto &a = m.char_results["set"]["extracted"][kBuf].arcs[0];
+  a.index_1_s[1] *= 1.001;
+  try {
+    wulk::flow::kitMedianPairs(kit, m, {"extracted"});
+    FAIL();
+  } catch (const wulk::Error &e) {
+    EXPECT_EQ(std::string(e.what()),
+              kBuf + "/A->X cell_rise (extracted): our table lacks the kit's index_1 breakpoint 0.0230506");
+  }
+}
+
+TEST(GateInputs, IndependentPointsAreFoundInTheWrittenTableByValue) {
+  auto m = refinedMeasurements();
+  auto lib = wulk::flow::buildLibrary(standInKit(), m, choice());
+  // Kit grid point [6][6] (1.5 ns, 0.13093 pF) is [8][7] in the written 9x8 table; [5][1] stays [5][1]
+  // only when no breakpoint lies below it: 0.650743 ns is row 6 there.
+  wulk::flow::IndependentValue v;
+  v.cell = kInv;
+  v.kind = "table";
+  v.entry = "pin(Y)/timing(A)/cell_fall[6][6]";
+  v.transition_s = 1.5e-9;
+  v.load_F = 0.13093e-12;
+  v.value = value(1, 1.5, 0.13093);
+  m.independent.push_back(v);
+  v.entry = "pin(Y)/timing(A)/rise_transition[5][1]";
+  v.transition_s = 0.650743e-9;
+  v.load_F = 0.00126468e-12;
+  v.value = 2 * value(2, 0.650743, 0.00126468);
+  m.independent.push_back(v);
+  auto e = wulk::flow::selfCheckEntries(lib, m);
+  ASSERT_EQ(e.size(), 2u);
+  EXPECT_EQ(e[0].name, "cell(" + kInv + ")/pin(Y)/timing(A)/cell_fall[8][7]");
+  EXPECT_NEAR(e[0].written, value(1, 1.5, 0.13093), 1e-21);
+  EXPECT_EQ(e[1].name, "cell(" + kInv + ")/pin(Y)/timing(A)/rise_transition[6][1]");
+  EXPECT_NEAR(e[1].written, value(2, 0.650743, 0.00126468), 1e-21);
+  EXPECT_NEAR(e[1].rerun, 2 * e[1].written, 1e-21);
+  // A point that is no breakpoint of the written table is an error.
+  m.independent.resize(m.independent.size() - 1);
+  v.transition_s = 0.7e-9;
+  m.independent.push_back(v);
+  try {
+    wulk::flow::selfCheckEntries(lib, m);
+    FAIL();
+  } catch (const wulk::Error &x) {
+    EXPECT_EQ(std::string(x.what()), "cell(" + kInv +
+                                         ")/pin(Y)/timing(A)/rise_transition[5][1]: the independent run's point (0.7, "
+                                         "0.00126468) is not a breakpoint of the written table");
+  }
 }
 
 }  // namespace
