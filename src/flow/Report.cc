@@ -3,11 +3,13 @@
 #include <cmath>
 #include <cstdio>
 #include <filesystem>
+#include <map>
 #include <sstream>
 
 #include "check/ErrorStats.h"
 #include "check/Spec.h"
 #include "cli/ParseTimeCommand.h"
+#include "flow/CharRun.h"
 #include "flow/GateInputs.h"
 #include "sta/TimedPath.h"
 #include "util/Error.h"
@@ -26,6 +28,62 @@ std::string fmt(const char *f, double a) {
 }
 
 void section(std::ostringstream &o, const std::string &title) { o << "\n## " << title << "\n\n"; }
+
+// Breakpoints the characterisation added to the library's tables, per arc, axis and table kind.
+void breakpointSection(std::ostringstream &o, const ReportInputs &in) {
+  const auto &m = in.m;
+  const std::string kind = in.netlist_kinds.back();
+  section(o, "Breakpoints added to the written tables");
+  const auto l = refinementLimits(in.spec);
+  o << "Each interval of each axis of the kit's grid was run at its midpoint (at every breakpoint of the other axis) "
+    << "and the midpoint added where the linear interpolation of any of the four tables missed the run by more "
+    << "than max(" << fmt("%.3g", 100.0 * l.miss_rel) << " %, " << fmt("%.3g", l.miss_abs * 1e12)
+    << " ps); then the halves of what was split, up to " << l.max_added_per_axis
+    << " breakpoints per axis (spec `refinement`). Model set `" << m.model_set << "`, " << kind << " netlists.\n\n";
+  auto ms = m.char_results.find(m.model_set);
+  if (ms == m.char_results.end() || !ms->second.count(kind)) {
+    o << "No " << kind << " results for model set " << m.model_set << ".\n";
+    return;
+  }
+  o << "| cell | arc | grid written | midpoints run | rounds | added per table kind (cell_rise, cell_fall, "
+       "rise_transition, fall_transition) | stopped by the count |\n"
+    << "|---|---|---|---|---|---|---|\n";
+  std::ostringstream rows;
+  for (const auto &[cell, cm] : ms->second.at(kind))
+    for (const auto &arc : cm.arcs) {
+      std::map<std::string, int> per_table;
+      for (const auto &b : arc.added_breakpoints)
+        for (const auto &t : b.tables) ++per_table[t];
+      o << "| " << cell << " | " << arc.related_pin << "->" << arc.pin << " | " << arc.index_1_s.size() << "x"
+        << arc.index_2_F.size() << " | " << arc.refinement_points << " | " << arc.refinement_rounds << " | "
+        << per_table["cell_rise"] << ", " << per_table["cell_fall"] << ", " << per_table["rise_transition"] << ", "
+        << per_table["fall_transition"] << " | ";
+      if (arc.refinement_count_reached.empty()) o << "no";
+      for (std::size_t k = 0; k < arc.refinement_count_reached.size(); ++k)
+        o << (k ? ", " : "") << "index_" << arc.refinement_count_reached[k];
+      if (arc.refinement_misses_not_added) o << " (" << arc.refinement_misses_not_added << " missed midpoints not added)";
+      o << " |\n";
+      for (const auto &b : arc.added_breakpoints) {
+        const bool t = b.axis == 1;
+        const double s = t ? 1e9 : 1e12;     // ns or pF
+        const double so = t ? 1e12 : 1e9;
+        std::string tables;
+        for (const auto &x : b.tables) tables += (tables.empty() ? "" : ", ") + x;
+        rows << "| " << cell << " " << arc.related_pin << "->" << arc.pin << " | "
+             << (t ? "index_1 " : "index_2 ") << fmt("%.6g", b.value * s) << (t ? " ns" : " pF") << " | "
+             << fmt("%.6g", b.lower * s) << "-" << fmt("%.6g", b.upper * s) << " | " << b.round << " | " << tables
+             << " | " << b.worst_table << " at " << (t ? "index_2 " : "index_1 ") << fmt("%.6g", b.worst_other * so)
+             << (t ? " pF" : " ns") << ": interpolated " << fmt("%.4f", b.worst_interpolated_s * 1e12) << " ps, run "
+             << fmt("%.4f", b.worst_run_s * 1e12) << " ps (" << fmt("%.2f", b.worst_miss_ratio) << " x the threshold) |\n";
+      }
+    }
+  if (rows.str().empty()) {
+    o << "\nNo breakpoint added.\n";
+    return;
+  }
+  o << "\n| arc | breakpoint added | interval split | round | tables that missed | greatest miss |\n|---|---|---|---|---|---|\n"
+    << rows.str();
+}
 
 void gateBlock(std::ostringstream &o, const check::GateResult &g) {
   o << "```\n";
@@ -105,6 +163,8 @@ std::string writeReport(const ReportInputs &in, check::UnmetList &run_unmet) {
   }
   o << "The library uses model set `" << m.model_set << "` for every cell and table (spec key model_set; the "
     << "reason is in docs/SPEC.md, section 'Model set').\n";
+
+  breakpointSection(o, in);
 
   section(o, "Gate c: kit median per table");
   try {
