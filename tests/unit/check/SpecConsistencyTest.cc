@@ -62,6 +62,16 @@ TEST(SpecConsistency, GateLimitsInUseEqualTheDocument) {
   expectDocSays("within 2 % per value (`limits.sample_rel`)");
 }
 
+TEST(SpecConsistency, BreakpointRefinementAndUnseenFractionEqualTheDocument) {
+  const auto spec = wulk::Spec::load(kSpecJson);
+  EXPECT_DOUBLE_EQ(spec.number("refinement.max_added_per_axis"), 6.0);
+  expectDocSays("At most 6 breakpoints per axis (`refinement.max_added_per_axis`)");
+  EXPECT_DOUBLE_EQ(spec.number("refinement.miss_share_of_unseen_limit"), 0.5);
+  expectDocSays("max(2.5 %, 1 ps) (`refinement.miss_share_of_unseen_limit` 0.5");
+  EXPECT_DOUBLE_EQ(spec.number("unseen.fraction"), 1.0 / 3.0);
+  expectDocSays("point at 1/3 of the interval from its lower breakpoint in both axes");
+}
+
 TEST(SpecConsistency, TimedPathSdcDeratesAndRcEqualTheDocument) {
   const auto spec = wulk::Spec::load(kSpecJson);
   const auto tp = wulk::sta::TimedPathSetup::fromSpec(spec, spec);

@@ -30,7 +30,34 @@ power_down_function and pg_pin types. The area is the abutment box of the kit's 
 - time_unit 1ns, capacitive_load_unit 1 pf, leakage_power_unit 1nW, current_unit 1mA.
 - Input stimulus: the header's normalized_driver_waveform `ramp`, interpolated at each
   input_net_transition; load: a capacitor equal to total_output_net_capacitance.
-- NLDM grid: each cell's own 7x7 breakpoints of the kit's tables.
+- NLDM grid: each cell's own 7x7 breakpoints of the kit's tables, and in the tables the library
+  writes (model set `model_set`, extracted netlists) the breakpoints that interpolation needs
+  besides them, each table carrying its own index_1 and index_2.
+- Breakpoints added (`refinement`, `src/char/BreakpointRefiner.*`): after the kit grid, each
+  index_1 interval is run at its midpoint at every index_2 breakpoint, all in one ngspice session,
+  and the midpoint becomes a breakpoint where the linear interpolation of any of cell_rise,
+  cell_fall, rise_transition and fall_transition misses the run by more than half the
+  unseen-points limit, max(2.5 %, 1 ps) (`refinement.miss_share_of_unseen_limit` 0.5: an unseen
+  point lies off the grid in both axes, where the two axes' interpolation errors add); the halves
+  of the intervals split are checked the same way in the next round; then index_2 likewise, at
+  every index_1 breakpoint then held. The added rows and columns hold the runs' values.
+  At most 6 breakpoints per axis (`refinement.max_added_per_axis`), counted, never timed. Why 6:
+  with the count at 12 (run `/tmp/bk0`, the working tree of commit 2e96d5b with this change not
+  yet committed; ngspice set, extracted netlists) the refinement stopped by itself after adding 2
+  breakpoints to clkbufkapwr_1 (index_1) and 3 (index_1) and 4 (index_2) to clkinvkapwr_1, all
+  in the first round; the greatest miss was 1.74 times the threshold and no half of a split
+  interval missed. 6 lets each of an axis's six kit intervals be split once; the report says
+  where the count stopped a refinement. The other model set and netlist kind are not refined:
+  they are only compared with the kit's tables, and the kit-median gate compares every table at
+  the kit's breakpoints only (picked by value); gate g's independent runs at kit grid points are
+  found in the written tables by value.
+- Unseen points (gate d, `unseen.intervals`, `unseen.fraction`): in each named kit interval, the
+  point at 1/3 of the interval from its lower breakpoint in both axes, the last interval of each
+  axis included. The
+  refinement runs the points at k/2^n of an interval, never 1/3; and at every depth of splitting
+  1/3 lies at 1/3 or 2/3 of its sub-interval, where a parabola's interpolation error is 8/9 of its
+  greatest. With the count at 0 (the kit's grid alone, run `/tmp/bk1n`) one such point misses the
+  limit: clkinvkapwr_1 cell_fall at (0.934 ns, 0.0153 pF), 5.65 % (17.9 ps).
 - ngspice: `.temp 25`, gmin 1e-15 S (the default 1e-12 S adds pA of phantom current, more than these
   cells leak), abstol 1e-18 A for the leakage operating point, one thread per run, many points per
   session.
