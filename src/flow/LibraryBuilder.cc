@@ -196,13 +196,13 @@ Library buildLibrary(const Library &kit, const Measurements &m, const BuildChoic
           const liberty::Timing *kt = kitTiming(*kc, arc.pin, arc.related_pin);
           if (!kt || !kt->cell_rise) throw Error(where + ": the kit has no timing group for related_pin " + arc.related_pin);
           const std::string tw = where + "/timing(related_pin " + arc.related_pin + ")";
+          checkTemplateAxes(kit, kt->cell_rise->template_name, tw);
           liberty::Timing t;
           t.related_pin = arc.related_pin;
           t.timing_type = "combinational";
           t.timing_sense = liberty::timingSenseFromString(arc.timing_sense);
           if (!t.timing_sense) throw Error(tw + ": measured timing_sense '" + arc.timing_sense + "' is not Liberty's");
           const std::string tpl = kt->cell_rise->template_name;
-          checkTemplateAxes(kit, tpl, tw);
           templates.insert(tpl);
           t.cell_rise = makeTable(tpl, arc, "cell_rise", time_unit_s, cap_unit_F, tw);
           t.cell_fall = makeTable(tpl, arc, "cell_fall", time_unit_s, cap_unit_F, tw);

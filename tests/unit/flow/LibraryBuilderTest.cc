@@ -250,6 +250,21 @@ TEST(LibraryBuilder, BreakpointsThatDoNotIncreaseAreAnError) {
   }
 }
 
+TEST(LibraryBuilder, TemplateWhoseAxesAreNotTransitionByLoadIsAnError) {
+  auto kit = standInKit();
+  for (auto &t : kit.lu_table_templates)
+    if (t.name == "del_1_7_7") std::swap(t.variable_1, t.variable_2);
+  try {
+    wulk::flow::buildLibrary(kit, refinedMeasurements(), choice());
+    FAIL();
+  } catch (const wulk::Error &e) {
+    EXPECT_EQ(std::string(e.what()), "cell(" + kBuf +
+                                         ")/pin(X)/timing(related_pin A): lu_table_template del_1_7_7 has variable_1 "
+                                         "'total_output_net_capacitance' and variable_2 'input_net_transition'; the "
+                                         "measured tables are input_net_transition by total_output_net_capacitance");
+  }
+}
+
 // Bilinear interpolation by hand on the refined grid (ns, pF), table k.
 double bilinear(int k, double a1, double b1, double a2, double b2, double x1, double x2) {
   double f1 = (x1 - a1) / (b1 - a1), f2 = (x2 - a2) / (b2 - a2);
