@@ -455,6 +455,13 @@ Measurements measure(const Spec &spec, const Kit &kit, const CharRunOptions &o) 
   m.ngspice_cpu_s = stats.cpu_s - stats0.cpu_s;
   m.ngspice_load_cpu_s = stats.load_cpu_s - stats0.load_cpu_s;
   m.ngspice_runs_with_load = stats.runs_with_load - stats0.runs_with_load;
+  for (const auto &[kind, k] : stats.by_kind) {
+    spice::RunKindStats k0;
+    if (auto it = stats0.by_kind.find(kind); it != stats0.by_kind.end()) k0 = it->second;
+    if (k.runs == k0.runs) continue;
+    m.ngspice_by_kind[kind] = {{"runs", k.runs - k0.runs}, {"cpu_s", k.cpu_s - k0.cpu_s},
+                               {"load_cpu_s", k.load_cpu_s - k0.load_cpu_s}};
+  }
   m.wall_s = std::chrono::duration<double>(std::chrono::steady_clock::now() - t0).count();
   return m;
 }

@@ -35,6 +35,7 @@ void to_json(nlohmann::json &j, const Measurements &m) {
                      {"unseen", m.unseen},         {"independent", m.independent},
                      {"ngspice_runs", m.ngspice_runs}, {"ngspice_cpu_s", m.ngspice_cpu_s},
                      {"ngspice_load_cpu_s", m.ngspice_load_cpu_s}, {"ngspice_runs_with_load", m.ngspice_runs_with_load},
+                     {"ngspice_by_kind", m.ngspice_by_kind},
                      {"wall_s", m.wall_s}};
 }
 
@@ -50,6 +51,7 @@ void from_json(const nlohmann::json &j, Measurements &m) {
   j.at("ngspice_cpu_s").get_to(m.ngspice_cpu_s);
   j.at("ngspice_load_cpu_s").get_to(m.ngspice_load_cpu_s);
   j.at("ngspice_runs_with_load").get_to(m.ngspice_runs_with_load);
+  j.at("ngspice_by_kind").get_to(m.ngspice_by_kind);
   j.at("wall_s").get_to(m.wall_s);
 }
 

@@ -124,6 +124,15 @@ std::string writeReport(const ReportInputs &in, check::UnmetList &run_unmet) {
     << fmt("%.1f", m.ngspice_cpu_s - m.ngspice_load_cpu_s) << " s (loading as ngspice's own rusage netloadtime, "
     << "netpreptime and netparsetime report it, in " << m.ngspice_runs_with_load << " of " << m.ngspice_runs
     << " runs; simulation is the rest of each process's CPU).\n";
+  if (!m.ngspice_by_kind.empty()) {
+    o << "- ngspice CPU per kind of deck (nldm: the kit-grid arc sweeps; refine: the breakpoint refinement's runs; "
+      << "pincap and leakage: characterisation; indep: the independent runs of gates d and g):\n\n"
+      << "| kind | runs | CPU s | model loading s |\n|---|---|---|---|\n";
+    for (const auto &[kind, k] : m.ngspice_by_kind)
+      o << "| " << kind << " | " << fmt("%.0f", k.at("runs")) << " | " << fmt("%.1f", k.at("cpu_s")) << " | "
+        << fmt("%.1f", k.at("load_cpu_s")) << " |\n";
+    o << "\n";
+  }
   o << "- Library written: `" << std::filesystem::path(in.lib_path).filename().string() << "` with "
     << in.written.cells.size() << " cells, model set `" << m.model_set << "`, netlist kind `"
     << in.netlist_kinds.back() << "`.\n";

@@ -150,7 +150,7 @@ NgspiceRun NgspiceRunner::run(const std::string &deck_name, const std::string &d
     // One thread: ngspice's OpenMP loops too.
     c = runProcess({program_, "-b", deck_name}, run_dir_, r.log_path, r.log_path, "", {{"OMP_NUM_THREADS", "1"}});
   } catch (const Error &e) {
-    RunStats::record(0.0, 0.0, true);
+    RunStats::record(0.0, 0.0, true, -1.0, RunStats::kindOf(deck_name));
     throw Error(what + ": " + e.what());
   }
   r.wall_s = std::chrono::duration<double>(std::chrono::steady_clock::now() - t0).count();
@@ -175,10 +175,10 @@ NgspiceRun NgspiceRunner::run(const std::string &deck_name, const std::string &d
       checkNumbers(text, "in " + p);
     }
   } catch (const Error &) {
-    RunStats::record(r.cpu_s, r.wall_s, true);
+    RunStats::record(r.cpu_s, r.wall_s, true, -1.0, RunStats::kindOf(deck_name));
     throw;
   }
-  RunStats::record(r.cpu_s, r.wall_s, false, r.load_cpu_s);
+  RunStats::record(r.cpu_s, r.wall_s, false, r.load_cpu_s, RunStats::kindOf(deck_name));
   return r;
 }
 

@@ -15,9 +15,17 @@ RunStats RunStats::current() {
   return g_totals;
 }
 
-void RunStats::record(double cpu_s, double wall_s, bool failed, double load_cpu_s) {
+std::string RunStats::kindOf(const std::string &deck_name) {
+  return deck_name.substr(0, deck_name.find_first_of("_."));
+}
+
+void RunStats::record(double cpu_s, double wall_s, bool failed, double load_cpu_s, const std::string &kind) {
   std::lock_guard<std::mutex> lock(g_mutex);
   ++g_totals.runs;
+  RunKindStats &k = g_totals.by_kind[kind.empty() ? "(unnamed)" : kind];
+  ++k.runs;
+  k.cpu_s += cpu_s;
+  if (load_cpu_s >= 0.0) k.load_cpu_s += load_cpu_s;
   if (load_cpu_s >= 0.0) {
     g_totals.load_cpu_s += load_cpu_s;
     ++g_totals.runs_with_load;
