@@ -40,10 +40,9 @@ TEST(SpecConsistency, GateLimitsInUseEqualTheDocument) {
   const auto un = wulk::check::UnseenPointsGate::Limits::fromSpec(spec);
   EXPECT_DOUBLE_EQ(spec.number("limits.unseen_worst_pct"), 5.0);
   EXPECT_DOUBLE_EQ(un.worst_pct, 5.0);
-  ASSERT_TRUE(un.pct_class);
-  EXPECT_DOUBLE_EQ(un.pct_class->value, 6.0);  // the class bound of section 5
+  EXPECT_FALSE(un.pct_class);  // no wider bound for unseen points (section 5)
   EXPECT_FALSE(un.ps_class);
-  expectDocSays("Bound: max(6 %, 2 ps) (`wider_bounds.unseen_worst_pct`; the 2 ps term is not");
+  expectDocSays("That wider bound is gone");
   EXPECT_DOUBLE_EQ(un.worst_ps, 2.0);
   expectDocSays("worst error <= max(5 %, 2 ps)");
   EXPECT_DOUBLE_EQ(wulk::check::TimedPathGate::Limits::fromSpec(spec).timed_path_pct, 10.0);

@@ -102,7 +102,7 @@ power_down_function and pg_pin types. The area is the abutment box of the kit's 
 | a. OpenSTA reads every written Liberty, SPEF, SDF with no Warning/Error | `sta_*`, `gate_a_*` | none may appear |
 | b. Yosys maps a design with the library; OpenSTA reads the netlist | `yosys_*`, `gate_b_*` | every cell from the library, no warning |
 | c. kit median per table | `gate_kit-median` | extracted 10 % (`limits.kit_median_extracted_pct`), with the class bound of section 5; plain 25 % (`limits.kit_median_plain_pct`) |
-| d. unseen points | `gate_unseen` | worst error <= max(5 %, 2 ps) (`limits.unseen_worst_pct`, `limits.unseen_worst_ps`), with the class bound of section 5 |
+| d. unseen points | `gate_unseen` | worst error <= max(5 %, 2 ps) (`limits.unseen_worst_pct`, `limits.unseen_worst_ps`) at every point, no wider bound |
 | e. timed path | `gate_e_timed_path`, `timed_path_*`, `gate_e_spec_check*` | 10 % (`limits.timed_path_pct`) |
 | f. leakage per state and pg_pin | `gate_leakage` | 0.005 nW absolute (`limits.leakage_abs_nW`, section 6) |
 | g. entries against independent runs | `gate_self-check`, `gate_sta-leakage` | 1 % with floors 0.1 ps, 1e-18 F, 2e-16 W, 1e-16 A (section 6); OpenSTA leakage within 0.1 % |
@@ -163,7 +163,7 @@ in 22-34 s per ngspice session from the whole section against 7-10 s for the com
 0.13-0.22 s against 0.11-0.15 s from the trimmed decks the main job writes (section 2); the main job
 still runs both sets every time and prints both sets of figures in its report.
 
-## 5. Wider bounds (one class)
+## 5. Wider bounds
 
 ### Kit median
 
@@ -180,16 +180,14 @@ after the runs of this section showed per-table medians of 10.9-13.7 % with the 
 written here plainly: the bound is wider than the measured spread by 6.8 points, and the unmet list
 carries the 10 % figure as not met for these arcs. The plain-netlist limit (25 %) is not widened.
 
-### Unseen points
+### Unseen points (removed)
 
-Class: the same arcs (`applies_to` as above).
-Bound: max(6 %, 2 ps) (`wider_bounds.unseen_worst_pct`; the 2 ps term is not widened). Measured reason (run `/tmp/r3`, the ngspice set, extracted netlists): one point of 72,
-clkinvkapwr_1 cell_fall at (1.075 ns, 0.0181 pF), in the last input_net_transition interval
-(0.65-1.5 ns) of the kit's grid, stands 5.49 % (20.1 ps) from the bilinear interpolation of the
-written table; the written table entries themselves agree with independent runs within 0.002 ps
-(gate g), so the miss is the interpolation error of the fixed 7x7 grid that the specification
-prescribes, not of the measured values. The bound is that figure rounded up to the next whole
-percent, set after that run; the unmet list carries the 5 % figure as not met for the points past it.
+Release one's first CI runs judged the unseen points under max(6 %, 2 ps) for the class above,
+because one point (clkinvkapwr_1 cell_fall at (1.075 ns, 0.0181 pF), in the last input_net_transition
+interval of the kit's 7x7 grid) stood 5.49 % from the bilinear interpolation of the written table.
+That wider bound is gone: the written tables now carry the breakpoints Wulk adds where interpolation
+needs them (section 2), and every unseen point is judged by the limit of section 3, max(5 %, 2 ps).
+In the CI run of docs/REPORT.md every point is within it.
 
 ## 6. Leakage bound and the floors of gate g
 
