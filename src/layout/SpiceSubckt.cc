@@ -202,8 +202,18 @@ SpiceSubckt SpiceSubckt::parse(const std::string &text, const std::string &path,
       c.farad = number(t[3], where + ", capacitor " + t[0]);
       c.line = ll.line;
       s.capacitors.push_back(c);
+    } else if (kind == 'r') {
+      // Magic's extresist writes "R0 a b 250.06": two nodes and the value in ohm.
+      if (t.size() < 4) throw Error(where + ": resistor " + t[0] + " needs two nodes and a value");
+      SpiceResistor r;
+      r.name = t[0];
+      r.node_a = t[1];
+      r.node_b = t[2];
+      r.ohm = number(t[3], where + ", resistor " + t[0]);
+      r.line = ll.line;
+      s.resistors.push_back(r);
     } else {
-      throw Error(where + ": card '" + t[0] + "' is not read here (only X, M and C elements)");
+      throw Error(where + ": card '" + t[0] + "' is not read here (only X, M, R and C elements)");
     }
   }
   throw Error(at(path, s.line) + ": .subckt " + cell + " has no .ends");

@@ -8,14 +8,15 @@
 
 #include "layout/SpiceCapacitor.h"
 #include "layout/SpiceInstance.h"
+#include "layout/SpiceResistor.h"
 
 namespace wulk::layout {
 
-/// @brief One subcircuit: its port list in order, its device instances and its capacitors.
+/// @brief One subcircuit: its port list in order, its device instances, resistors and capacitors.
 class SpiceSubckt {
  public:
   /// @brief Parses the subcircuit named `cell` out of `text` (read from `path`, used in messages).
-  /// Throws wulk::Error "in PATH, line N: ..." on an element it does not read (only X, M and C
+  /// Throws wulk::Error "in PATH, line N: ..." on an element it does not read (only X, M, R and C
   /// elements are accepted inside the subcircuit), a bad number, a missing `.ends`, and
   /// "in PATH: no .subckt CELL" when the cell is absent or defined twice.
   static SpiceSubckt parse(const std::string &text, const std::string &path, const std::string &cell);
@@ -37,6 +38,7 @@ class SpiceSubckt {
   std::string name;
   std::vector<std::string> ports;
   std::vector<SpiceInstance> instances;
+  std::vector<SpiceResistor> resistors;
   std::vector<SpiceCapacitor> capacitors;
   std::string path;
   int line = 0;  ///< line of the `.subckt` card

@@ -29,7 +29,7 @@ void expectNear(double got, double want, double tol, const std::string &what) {
 }
 
 TEST(SpiceSubckt, ReadsMagicParasiticNetlist) {
-  auto s = SpiceSubckt::read(fixture("clkbuf.pex.spice"), kBuf);
+  auto s = SpiceSubckt::read(fixture("clkbuf.conly.spice"), kBuf);
   EXPECT_EQ(s.ports, (std::vector<std::string>{"A", "KAPWR", "VGND", "VNB", "VPB", "VPWR", "X"}));
   ASSERT_EQ(s.instances.size(), 4u);
   EXPECT_EQ(s.instances[0].name, "X0");
@@ -90,8 +90,12 @@ TEST(SpiceSubckt, ContinuationAndCommentsAndMosfet) {
 }
 
 TEST(SpiceSubckt, ErrorsNameFileLineAndSubckt) {
-  EXPECT_EQ(errorOf(".subckt c a b\nX1 a b m w=1\nR1 a b 1k\n.ends\n", "c"),
-            "in t.sp, line 3, inside .subckt c: card 'R1' is not read here (only X, M and C elements)");
+  EXPECT_EQ(errorOf(".subckt c a b\nX1 a b m w=1\nL1 a b 1n\n.ends\n", "c"),
+            "in t.sp, line 3, inside .subckt c: card 'L1' is not read here (only X, M, R and C elements)");
+  EXPECT_EQ(errorOf(".subckt c a b\nR1 a b\n.ends\n", "c"),
+            "in t.sp, line 2, inside .subckt c: resistor R1 needs two nodes and a value");
+  EXPECT_EQ(errorOf(".subckt c a b\nR1 a b 1x2\n.ends\n", "c"),
+            "in t.sp, line 2, inside .subckt c, resistor R1: '1x2' is not a number");
   EXPECT_EQ(errorOf(".subckt c a b\nC1 a b\n.ends\n", "c"),
             "in t.sp, line 2, inside .subckt c: capacitor C1 needs two nodes and a value");
   EXPECT_EQ(errorOf(".subckt c a b\nC1 a b 1..2\n.ends\n", "c"),
@@ -103,6 +107,17 @@ TEST(SpiceSubckt, ErrorsNameFileLineAndSubckt) {
   EXPECT_EQ(errorOf(".subckt c a b\nX1 a b m\n", "c"), "in t.sp, line 1: .subckt c has no .ends");
   EXPECT_EQ(errorOf(".subckt d a b\n.ends\n", "c"), "in t.sp: no .subckt c");
   EXPECT_EQ(errorOf(".subckt c a\n.ends\n.subckt c a\n.ends\n", "c"), "in t.sp: .subckt c is defined 2 times");
+}
+
+TEST(SpiceSubckt, ReadsResistors) {
+  auto s = SpiceSubckt::parse(".subckt c a b\nX1 a.t0 b m w=1\nR0 a a.t0 250.06\nR1 a.t0 b 1k\n.ends\n", "t.sp", "c");
+  ASSERT_EQ(s.resistors.size(), 2u);
+  EXPECT_EQ(s.resistors[0].name, "R0");
+  EXPECT_EQ(s.resistors[0].node_a, "a");
+  EXPECT_EQ(s.resistors[0].node_b, "a.t0");
+  expectNear(s.resistors[0].ohm, 250.06, 1e-12, "R0");
+  expectNear(s.resistors[1].ohm, 1000.0, 1e-9, "R1");
+  EXPECT_EQ(s.resistors[1].line, 4);
 }
 
 TEST(SpiceSubckt, CutKeepsTheLinesOfOneSubckt) {
