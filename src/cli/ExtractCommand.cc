@@ -47,10 +47,34 @@ int cmdExtract(const std::vector<std::string> &args) {
                                              : " (DIFFER from the schematic)\n");
   for (const auto &d : r.device_differences) std::cout << "    " << d << "\n";
   for (const auto &w : r.magic_warnings) std::cout << "  magic warning: " << w << "\n";
-  std::cout << "  parasitic capacitors: " << r.capacitors << ", total " << femto(r.capacitance_total_F)
+  std::cout << "  C-only extraction: " << r.capacitors << " capacitors, total " << femto(r.capacitance_total_F)
             << " fF\n  capacitance per net (fF, each capacitor on both its nets):";
   for (const auto &[net, c] : r.capacitance_by_net_F) std::cout << " " << net << "=" << femto(c);
-  std::cout << "\n  wrote " << r.pex_netlist << "\n  wrote " << r.lvs_netlist << "\n  wrote " << r.area_file
-            << "\n";
+  std::cout << "\n  device correspondence with the kit CDL: " << r.cdl_verdict.line() << "\n";
+  for (const auto &[d, c] : r.cdl_device_of) {
+    auto via = r.cdl_match_via.find(d);
+    auto st = r.stress.find(d);
+    std::cout << "    " << d << " -> " << c << " (" << (via == r.cdl_match_via.end() ? "" : via->second) << ")"
+              << (st == r.stress.end() ? "" : ": " + st->second) << "\n";
+  }
+  if (r.pex_written) {
+    std::cout << "  R+C extraction: " << r.resistors << " resistors; extresist extracted " << r.extresist_nets_extracted
+              << " of " << r.extresist_nets_total << " nets\n";
+    int restored = 0;
+    for (const auto &p : r.capacitance_correction) restored += p.restored ? 1 : 0;
+    std::cout << "  capacitance correction: " << r.capacitance_correction.size() << " pairs of nets, " << restored
+              << " restored (lost by extresist):\n";
+    for (const auto &p : r.capacitance_correction)
+      std::cout << "    " << p.net_a << "-" << p.net_b << ": extresist " << femto(p.magic_F) << " fF -> "
+                << femto(p.written_F) << " fF (C-only " << femto(p.conly_F) << ")" << (p.restored ? " restored" : "")
+                << "\n";
+    std::cout << "  " << r.capacitance_check << "\n  wrote " << r.pex_netlist << " (" << r.rc_resistors
+              << " resistors, " << r.resistors_shorted << " below 10 ohm shorted; " << r.rc_capacitors
+              << " capacitors)\n  wrote " << r.rc_magic_netlist << "\n";
+  } else {
+    std::cout << "  no R+C extraction and no parasitic netlist: the device-only netlist does not match the kit CDL's "
+                 "cell\n";
+  }
+  std::cout << "  wrote " << r.conly_netlist << "\n  wrote " << r.lvs_netlist << "\n  wrote " << r.area_file << "\n";
   return 0;
 }

@@ -137,9 +137,13 @@ Measurements measure(const Spec &spec, const Kit &kit, const CharRunOptions &o) 
                         LayoutFacts f;
                         f.area_um2 = ex.area_um2;
                         f.pex_netlist = ex.pex_netlist;
-                        f.parasitic_caps = static_cast<int>(ex.capacitors);
-                        f.lvs_pass = lvs.verdict.pass();
-                        f.lvs_verdict = lvs.verdict.line();
+                        f.parasitic_caps = static_cast<int>(ex.rc_capacitors);
+                        f.parasitic_resistors = static_cast<int>(ex.rc_resistors);
+                        f.conly_netlist = ex.conly_netlist;
+                        f.lvs_netlist = ex.lvs_netlist;
+                        // The characterised netlist exists only when the layout matches the CDL too.
+                        f.lvs_pass = lvs.verdict.pass() && ex.cdl_verdict.pass();
+                        f.lvs_verdict = lvs.verdict.line() + "; CDL " + ex.cdl_verdict.line();
                         std::lock_guard<std::mutex> lock(mu);
                         m.layout[cell] = f;
                       }});

@@ -9,7 +9,8 @@ NLOHMANN_DEFINE_TYPE_NON_INTRUSIVE(LeakageState, when, inputs, pg_pin_power_W, p
 NLOHMANN_DEFINE_TYPE_NON_INTRUSIVE(NldmArc, related_pin, pin, timing_sense, index_1_s, index_2_F, tables_s)
 NLOHMANN_DEFINE_TYPE_NON_INTRUSIVE(PinCap, rise_F, fall_F)
 NLOHMANN_DEFINE_TYPE_NON_INTRUSIVE(CellMeasurement, cell, netlist_path, leakage, arcs, pin_caps)
-NLOHMANN_DEFINE_TYPE_NON_INTRUSIVE(LayoutFacts, area_um2, lvs_pass, lvs_verdict, pex_netlist, parasitic_caps)
+NLOHMANN_DEFINE_TYPE_NON_INTRUSIVE(LayoutFacts, area_um2, lvs_pass, lvs_verdict, pex_netlist, parasitic_caps,
+                                   parasitic_resistors, conly_netlist, lvs_netlist)
 NLOHMANN_DEFINE_TYPE_NON_INTRUSIVE(DirectPoint, cell, related_pin, pin, table, transition_s, load_F, value_s)
 NLOHMANN_DEFINE_TYPE_NON_INTRUSIVE(IndependentValue, cell, entry, kind, value, text, transition_s, load_F)
 

@@ -42,13 +42,20 @@ struct CellMeasurement {
   std::map<std::string, PinCap> pin_caps;
 };
 
-/// @brief Layout facts of one cell: area and LVS verdict.
+/// @brief Layout facts of one cell: area, LVS verdict and the extracted netlists.
 struct LayoutFacts {
   double area_um2 = 0.0;
+  /// LVS of the device-only netlist against the kit's SPICE netlist, and the device correspondence
+  /// with the kit's CDL cell that gives the stress parameters; both must pass.
   bool lvs_pass = false;
-  std::string lvs_verdict;                    ///< the verdict line
-  std::string pex_netlist;                    ///< path of the extracted netlist with parasitic C
-  int parasitic_caps = 0;
+  std::string lvs_verdict;                    ///< the verdict lines, "; "-joined
+  /// The netlist to characterise: Magic's R+C extraction with its capacitance corrected to the C-only
+  /// extraction and the CDL's sa, sb, sd on every device (layout::extractCell).
+  std::string pex_netlist;
+  int parasitic_caps = 0;                     ///< capacitors of pex_netlist
+  int parasitic_resistors = 0;                ///< resistors of pex_netlist
+  std::string conly_netlist;                  ///< the C-only extraction, beside it
+  std::string lvs_netlist;                    ///< the device-only extraction, beside it
 };
 
 /// @brief One direct run at a point off the table grid (unseen-points gate).

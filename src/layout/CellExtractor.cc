@@ -8,7 +8,14 @@
 #include <tuple>
 
 #include "check/Spec.h"
+#include "layout/CapacitanceCorrection.h"
+#include "layout/CdlCell.h"
+#include "layout/DeviceCorrespondence.h"
+#include "layout/NetCapacitanceCheck.h"
+#include "layout/ResistorMerge.h"
 #include "layout/SpiceSubckt.h"
+#include "layout/SpiceSubcktWriter.h"
+#include "layout/StressAnnotation.h"
 #include "util/Error.h"
 #include "util/Kit.h"
 #include "util/Process.h"
@@ -97,8 +104,10 @@ void removeIfExists(const std::string &p) {
   if (ec) throw Error("cannot remove stale file " + p + ": " + ec.message());
 }
 
-// Reads Magic's stderr (errors, warnings) and stdout (script markers, abutment box size).
-void readMagicOutput(ExtractResult &r, const std::string &out, const std::string &err) {
+// Reads Magic's stderr (errors, warnings) and stdout (script markers); returns stdout's lines.
+// `what` names the script in messages.
+std::vector<std::string> readMagicLog(ExtractResult &r, const std::string &out, const std::string &err,
+                                      const std::string &what) {
   std::string line;
   int n = 0;
   // Magic reports a bad layout file on stderr ("File X contained format error") and goes on with
@@ -117,51 +126,139 @@ void readMagicOutput(ExtractResult &r, const std::string &out, const std::string
         r.magic_warnings.push_back(w);
     }
   }
+  std::vector<std::string> lines;
   std::stringstream ls(readFile(out));
-  bool done = false, haveBox = false;
+  bool done = false;
   n = 0;
   while (std::getline(ls, line)) {
     ++n;
-    std::string where = "in " + out + ", line " + std::to_string(n);
-    if (line.rfind("WULK_ERROR", 0) == 0) throw Error(where + ": magic: " + line.substr(11));
+    if (line.rfind("WULK_ERROR", 0) == 0)
+      throw Error("in " + out + ", line " + std::to_string(n) + ": magic: " + line.substr(11));
     if (line == "WULK_DONE") done = true;
-    if (line.rfind("WULK_ABUTMENT_UM ", 0) == 0) {
-      std::stringstream bs(line.substr(17));
-      std::string w, h;
-      bs >> w >> h;
-      r.width_um = SpiceSubckt::number(w, where);
-      r.height_um = SpiceSubckt::number(h, where);
-      if (!(r.width_um > 0.0 && r.height_um > 0.0)) throw Error(where + ": abutment box is empty: " + line);
-      haveBox = true;
-    }
+    lines.push_back(line);
   }
-  if (!done) throw Error("magic did not finish the extraction script for " + r.cell + " (log: " + out + ")");
+  if (!done) throw Error("magic did not finish the " + what + " script for " + r.cell + " (log: " + out + ")");
+  return lines;
+}
+
+// The abutment box that extract.tcl prints.
+void readAbutmentBox(ExtractResult &r, const std::vector<std::string> &lines, const std::string &out) {
+  bool haveBox = false;
+  for (std::size_t n = 0; n < lines.size(); ++n) {
+    const std::string &line = lines[n];
+    if (line.rfind("WULK_ABUTMENT_UM ", 0) != 0) continue;
+    std::string where = "in " + out + ", line " + std::to_string(n + 1);
+    std::stringstream bs(line.substr(17));
+    std::string w, h;
+    bs >> w >> h;
+    r.width_um = SpiceSubckt::number(w, where);
+    r.height_um = SpiceSubckt::number(h, where);
+    if (!(r.width_um > 0.0 && r.height_um > 0.0)) throw Error(where + ": abutment box is empty: " + line);
+    haveBox = true;
+  }
   if (!haveBox) throw Error("magic printed no abutment box for " + r.cell + " (log: " + out + ")");
   r.area_um2 = r.width_um * r.height_um;
 }
 
-// Reads both netlists back, checks them against each other and compares devices with the schematic.
-void checkNetlists(ExtractResult &r, const SpiceSubckt &schematic) {
+// extresist's summary, "Total Nets: 7" and "Nets extracted: 7 (1.000000)", which extract_rc.tcl lets through.
+void readExtresistCounts(ExtractResult &r, const std::vector<std::string> &lines, const std::string &out) {
+  bool haveTotal = false, haveExtracted = false;
+  for (std::size_t n = 0; n < lines.size(); ++n) {
+    for (auto [label, value, have] : {std::make_tuple("Total Nets: ", &r.extresist_nets_total, &haveTotal),
+                                      std::make_tuple("Nets extracted: ", &r.extresist_nets_extracted, &haveExtracted)}) {
+      std::string l(label);
+      if (lines[n].rfind(l, 0) != 0) continue;
+      std::stringstream vs(lines[n].substr(l.size()));
+      if (!(vs >> *value))
+        throw Error("in " + out + ", line " + std::to_string(n + 1) + ": no whole number after '" + l + "': " + lines[n]);
+      *have = true;
+    }
+  }
+  if (!haveTotal || !haveExtracted)
+    throw Error("magic's extresist printed no count of nets for " + r.cell + " (log: " + out + ")");
+  // A net left out by extresist would go into the characterised netlist without its resistance.
+  if (r.extresist_nets_extracted != r.extresist_nets_total)
+    throw Error("magic's extresist extracted the resistance of " + std::to_string(r.extresist_nets_extracted) +
+                " of " + std::to_string(r.extresist_nets_total) + " nets of " + r.cell + " (log: " + out + ")");
+}
+
+// The sizes and models of the devices of two extractions of one layout, device by device.
+void sameDevices(const SpiceSubckt &a, const SpiceSubckt &b) {
+  if (a.instances.size() != b.instances.size())
+    throw Error(a.path + " holds " + std::to_string(a.instances.size()) + " devices, " + b.path + " holds " +
+                std::to_string(b.instances.size()));
+  for (std::size_t k = 0; k < a.instances.size(); ++k) {
+    const auto &x = a.instances[k], &y = b.instances[k];
+    if (x.name != y.name || x.model != y.model || x.params.at("w") != y.params.at("w") ||
+        x.params.at("l") != y.params.at("l"))
+      throw Error("in " + a.path + ", line " + std::to_string(x.line) + ": device " + x.name + " " + x.model +
+                  " differs from device " + y.name + " " + y.model + " at line " + std::to_string(y.line) + " of " +
+                  b.path);
+  }
+}
+
+// Reads Magic's device-only and C-only netlists back and checks them against each other; compares
+// devices with the schematic.
+struct MagicNetlists {
+  SpiceSubckt lvs, conly;
+};
+
+MagicNetlists readNetlists(ExtractResult &r, const SpiceSubckt &schematic) {
   const std::string &cell = r.cell;
-  SpiceSubckt lvs = SpiceSubckt::read(r.lvs_netlist, cell);
-  SpiceSubckt pex = SpiceSubckt::read(r.pex_netlist, cell);
-  if (lvs.ports != pex.ports)
-    throw Error("in " + r.pex_netlist + ", line " + std::to_string(pex.line) +
+  MagicNetlists n{SpiceSubckt::read(r.lvs_netlist, cell), SpiceSubckt::read(r.conly_netlist, cell)};
+  if (n.lvs.ports != n.conly.ports)
+    throw Error("in " + r.conly_netlist + ", line " + std::to_string(n.conly.line) +
                 ": port list differs from the one in " + r.lvs_netlist);
-  if (!lvs.capacitors.empty())
-    throw Error("in " + r.lvs_netlist + ", line " + std::to_string(lvs.capacitors.front().line) +
-                ": the device-only netlist holds capacitor " + lvs.capacitors.front().name);
-  if (pex.capacitors.empty())
-    throw Error("in " + r.pex_netlist + ": the parasitic netlist holds no capacitor");
-  if (pex.instances.size() != lvs.instances.size())
-    throw Error(r.pex_netlist + " holds " + std::to_string(pex.instances.size()) + " devices, " + r.lvs_netlist +
-                " holds " + std::to_string(lvs.instances.size()));
-  r.ports = pex.ports;
-  r.devices = pex.instances.size();
-  r.device_differences = compareDevices(pex, schematic);
-  r.capacitors = pex.capacitors.size();
-  r.capacitance_total_F = pex.totalCapacitance();
-  r.capacitance_by_net_F = pex.capacitanceByNet();
+  if (!n.lvs.capacitors.empty() || !n.lvs.resistors.empty())
+    throw Error("in " + r.lvs_netlist + ": the device-only netlist holds resistors or capacitors");
+  if (n.conly.capacitors.empty())
+    throw Error("in " + r.conly_netlist + ": the parasitic netlist holds no capacitor");
+  if (!n.conly.resistors.empty())
+    throw Error("in " + r.conly_netlist + ", line " + std::to_string(n.conly.resistors.front().line) +
+                ": the C-only netlist holds resistor " + n.conly.resistors.front().name);
+  sameDevices(n.conly, n.lvs);
+  r.ports = n.lvs.ports;
+  r.devices = n.lvs.instances.size();
+  r.device_differences = compareDevices(n.lvs, schematic);
+  r.capacitors = n.conly.capacitors.size();
+  r.capacitance_total_F = n.conly.totalCapacitance();
+  r.capacitance_by_net_F = n.conly.capacitanceByNet();
+  return n;
+}
+
+// Reads Magic's R+C netlist back and checks it against the device-only one.
+SpiceSubckt readRcNetlist(ExtractResult &r, const SpiceSubckt &lvs) {
+  SpiceSubckt rc = SpiceSubckt::read(r.rc_magic_netlist, r.cell);
+  if (rc.ports != lvs.ports)
+    throw Error("in " + r.rc_magic_netlist + ", line " + std::to_string(rc.line) +
+                ": port list differs from the one in " + r.lvs_netlist);
+  if (rc.resistors.empty()) throw Error("in " + r.rc_magic_netlist + ": the R+C netlist holds no resistor");
+  if (rc.capacitors.empty()) throw Error("in " + r.rc_magic_netlist + ": the R+C netlist holds no capacitor");
+  sameDevices(rc, lvs);
+  r.resistors = rc.resistors.size();
+  return rc;
+}
+
+// Runs one Magic script of tcl/magic on the layout copy in the work folder; `vars` are set before it.
+void runMagic(const Kit &kit, const std::string &magic, const std::string &magicrc, const ExtractResult &r,
+              const std::string &script, const std::string &driver, const std::string &vars, const std::string &out,
+              const std::string &err, const std::string &what) {
+  writeFile(r.work_dir + "/" + driver, vars + "source {" + script + "}\n");
+  // The kit's magicrc finds the technology file through $PDK_ROOT.
+  ProcessResult pr = runProcess({"env", "PDK_ROOT=" + kit.pdk_root, magic, "-dnull", "-noconsole", "-rcfile",
+                                 magicrc, driver},
+                                r.work_dir, out, err);
+  if (!pr.ok())
+    throw Error("magic ended with " + pr.describe() + " in the " + what + " of " + r.cell + " (log: " + out + ")");
+}
+
+std::string stressText(const SpiceInstance &d) {
+  std::string s;
+  for (const auto &k : StressAnnotation::keys()) {
+    auto v = d.params.find(k);
+    s += (s.empty() ? "" : " ") + k + "=" + (v == d.params.end() ? std::string("(none)") : v->second);
+  }
+  return s;
 }
 
 }  // namespace
@@ -206,9 +303,14 @@ ExtractResult extractCell(const Kit &kit, const Spec &spec, const std::string &c
   if (!fs::is_regular_file(mag)) throw Error("layout file missing: " + mag);
   std::string spicePath = kit.file(spec.string("kit.spice"));
   SpiceSubckt schematic = SpiceSubckt::read(spicePath, cell);
-  std::string script = magicScriptDir() + "/extract.tcl";
-  if (!fs::is_regular_file(script)) throw Error("Magic script missing: " + script);
+  std::string cdlPath = kit.file(spec.string("kit.cdl"));
+  CdlCell::read(cdlPath, cell);
+  std::string netgenSetup = kit.file(spec.string("kit.netgen_setup"));
+  std::string script = magicScriptDir() + "/extract.tcl", scriptRc = magicScriptDir() + "/extract_rc.tcl";
+  for (const auto &sc : {script, scriptRc})
+    if (!fs::is_regular_file(sc)) throw Error("Magic script missing: " + sc);
   std::string magic = resolveProgram(options.magic);
+  std::string netgen = resolveProgram(options.netgen);
 
   ExtractResult r;
   r.cell = cell;
@@ -216,33 +318,86 @@ ExtractResult extractCell(const Kit &kit, const Spec &spec, const std::string &c
   r.mag_path = fs::absolute(mag).lexically_normal().string();
   r.pex_netlist = r.run_dir + "/" + cell + ".pex.spice";
   r.lvs_netlist = r.run_dir + "/" + cell + ".lvs.spice";
+  r.conly_netlist = r.run_dir + "/" + cell + ".conly.spice";
+  r.rc_magic_netlist = r.run_dir + "/" + cell + ".rc-magic.spice";
   r.area_file = r.run_dir + "/" + cell + ".area";
   r.work_dir = r.run_dir + "/magic-" + cell;
   if (hasSpace(r.run_dir))
     throw Error("run folder '" + r.run_dir + "' holds a space or brace; Magic's Tcl cannot take it");
   r.schematic_ports = schematic.ports;
+  const std::vector<std::string> written{r.pex_netlist, r.lvs_netlist, r.conly_netlist, r.rc_magic_netlist,
+                                         r.area_file};
 
   fs::create_directories(r.work_dir);
-  for (const auto &p : {r.pex_netlist, r.lvs_netlist, r.area_file, r.work_dir + "/" + cell + ".ext"})
-    removeIfExists(p);
+  for (const auto &p : written) removeIfExists(p);
+  for (const auto &ext : {".ext", ".sim", ".nodes", ".res.ext"}) removeIfExists(r.work_dir + "/" + cell + ext);
   // Magic writes the .ext file next to the layout it loaded, so it loads a copy in the work folder.
   fs::copy_file(mag, r.work_dir + "/" + cell + ".mag", fs::copy_options::overwrite_existing);
-  std::string driver = r.work_dir + "/run_extract.tcl";
-  writeFile(driver, "set wulk_cell {" + cell + "}\nset wulk_lvs {" + r.lvs_netlist + "}\nset wulk_pex {" +
-                        r.pex_netlist + "}\nsource {" + script + "}\n");
   std::string out = r.work_dir + "/magic.stdout", err = r.work_dir + "/magic.stderr";
-  // The kit's magicrc finds the technology file through $PDK_ROOT.
-  ProcessResult pr = runProcess({"env", "PDK_ROOT=" + kit.pdk_root, magic, "-dnull", "-noconsole", "-rcfile",
-                                 magicrc, "run_extract.tcl"},
-                                r.work_dir, out, err);
+  std::string outRc = r.work_dir + "/magic-rc.stdout", errRc = r.work_dir + "/magic-rc.stderr";
   try {
-    if (!pr.ok()) throw Error("magic ended with " + pr.describe() + " extracting " + cell + " (log: " + out + ")");
-    readMagicOutput(r, out, err);
-    checkNetlists(r, schematic);
+    runMagic(kit, magic, magicrc, r, script, "run_extract.tcl",
+             "set wulk_cell {" + cell + "}\nset wulk_lvs {" + r.lvs_netlist + "}\nset wulk_conly {" + r.conly_netlist +
+                 "}\n",
+             out, err, "extraction");
+    readAbutmentBox(r, readMagicLog(r, out, err, "extraction"), out);
+    MagicNetlists n = readNetlists(r, schematic);
+
+    // Stress parameters: from the CDL device that Netgen matches to each device.
+    DeviceCorrespondenceRequest dq;
+    dq.cell = cell;
+    dq.extracted_netlist = r.lvs_netlist;
+    dq.cdl = cdlPath;
+    dq.setup = netgenSetup;
+    dq.work_dir = r.run_dir + "/cdl-" + cell;
+    dq.netgen = netgen;
+    DeviceCorrespondence dc = DeviceCorrespondence::run(dq);
+    r.cdl_verdict = dc.verdict;
+    r.cdl_report = dc.report;
+    r.cdl_device_of = dc.cdl_device_of;
+    r.cdl_match_via = dc.via;
+    // Resistance only of a layout that matches its schematic: Magic 8.3.629's extresist crashes
+    // (signal 11) on a layout whose ports are shorted, which LVS reports as it should.
+    if (dc.verdict.pass()) {
+      runMagic(kit, magic, magicrc, r, scriptRc, "run_extract_rc.tcl",
+               "set wulk_cell {" + cell + "}\nset wulk_rc {" + r.rc_magic_netlist + "}\n", outRc, errRc,
+               "R+C extraction");
+      readExtresistCounts(r, readMagicLog(r, outRc, errRc, "R+C extraction"), outRc);
+      SpiceSubckt rc = readRcNetlist(r, n.lvs);
+
+      // Capacitance: Magic's R+C netlist corrected to the C-only one, pair of nets by pair.
+      CapacitanceCorrection corr = CapacitanceCorrection::apply(rc, n.conly);
+      r.capacitance_correction = corr.pairs;
+      // Resistors below 10 ohm shorted: their conductance drowns the leakage currents in rounding.
+      ResistorMerge rm = ResistorMerge::apply(corr.corrected);
+      r.resistors_shorted = rm.shorted;
+      SpiceSubckt pex = rm.merged;
+      StressAnnotation::annotate(pex, dc.cdl, dc.cdl_device_of);
+      SpiceSubcktWriter::write(
+          pex, r.pex_netlist,
+          {"Parasitic R+C netlist of " + cell + " for characterisation, written by Wulk (src/layout/CellExtractor.cc):",
+           "devices and resistors: Magic's extresist, " + r.rc_magic_netlist + ", with the resistors below " +
+               fmt(ResistorMerge::kMinOhm) + " ohm shorted (ResistorMerge);",
+           "capacitors: corrected so that each pair of nets has the capacitance of the C-only extraction " +
+               r.conly_netlist + " (CapacitanceCorrection);",
+           "sa, sb, sd: of each device's matched device in " + cdlPath + " (StressAnnotation)."});
+      r.pex_written = true;
+      // The written file, read back, is what is checked.
+      SpiceSubckt back = SpiceSubckt::read(r.pex_netlist, cell);
+      sameDevices(back, n.lvs);
+      NetCapacitanceCheck cc = NetCapacitanceCheck::judge(back, n.conly);
+      r.capacitance_check = cc.line();
+      if (!cc.pass()) throw Error(cc.line() + " (" + r.pex_netlist + " against " + r.conly_netlist + ")");
+      auto stress = StressAnnotation::check(back, dc.cdl, dc.cdl_device_of);
+      if (!stress.empty()) throw Error("stress parameters of " + cell + ": " + stress.front());
+      for (const auto &d : back.instances) r.stress[d.name] = stressText(d);
+      r.rc_capacitors = back.capacitors.size();
+      r.rc_resistors = back.resistors.size();
+    }
     writeFile(r.area_file, areaFileText(r));
   } catch (const Error &) {
     // A failed extraction leaves no netlist or area behind for a later step to pick up.
-    for (const auto &p : {r.pex_netlist, r.lvs_netlist, r.area_file}) {
+    for (const auto &p : written) {
       std::error_code ec;
       fs::remove(p, ec);
     }

@@ -13,6 +13,8 @@ struct ExtractOptions {
   std::string mag_path;
   /// @brief The Magic program to run; "magic" found on PATH by default.
   std::string magic = "magic";
+  /// @brief The Netgen program for the device correspondence with the kit's CDL; "netgen" on PATH by default.
+  std::string netgen = "netgen";
 };
 
 }  // namespace wulk::layout

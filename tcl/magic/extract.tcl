@@ -1,14 +1,15 @@
 # Extraction of one standard cell in Magic batch mode (magic -dnull -noconsole -rcfile <kit magicrc>).
 # Driven by a small script in the work folder that sets these variables and sources this file:
-#   wulk_cell  cell name; <wulk_cell>.mag must lie in the current folder (a copy of the kit layout,
-#              so that Magic writes its .ext file here and never into the kit)
-#   wulk_lvs   path of the device-only netlist to write
-#   wulk_pex   path of the netlist with parasitic capacitance to write
+#   wulk_cell   cell name; <wulk_cell>.mag must lie in the current folder (a copy of the kit layout,
+#               so that Magic writes its .ext file here and never into the kit)
+#   wulk_lvs    path of the device-only netlist to write (for LVS)
+#   wulk_conly  path of the netlist with parasitic capacitance only to write
 # Prints "WULK_ABUTMENT_UM <width> <height>" from the FIXED_BBOX property (the abutment box), then
-# "WULK_DONE" on success or "WULK_ERROR <message>" on any error, and quits.
+# "WULK_DONE" on success or "WULK_ERROR <message>" on any error, and quits. The resistance is
+# extracted by extract_rc.tcl in a second Magic run.
 
 proc wulk_extract {} {
-    global wulk_cell wulk_lvs wulk_pex
+    global wulk_cell wulk_lvs wulk_conly
     if {![file exists ${wulk_cell}.mag]} {
         error "no layout ${wulk_cell}.mag in [pwd]"
     }
@@ -36,7 +37,7 @@ proc wulk_extract {} {
     # and substrate capacitance is written only after resetting it.
     ext2spice lvs
     ext2spice cthresh 0
-    ext2spice -o $wulk_pex
+    ext2spice -o $wulk_conly
 }
 
 if {[catch wulk_extract msg]} {

@@ -24,3 +24,22 @@ endforeach()
 add_test(NAME layout_inv_delay_extracted_vs_schematic
          COMMAND ${CMAKE_CURRENT_SOURCE_DIR}/cases/layout/inv_delay_case.sh $<TARGET_FILE:wulk> ${_lvs_root}/inv_delay)
 set_tests_properties(layout_inv_delay_extracted_vs_schematic PROPERTIES LABELS "layout")
+
+# R+C extraction (tests/cases/layout/extract_rc_case.sh): the netlist written for characterisation
+# passes the capacitance check on every net and carries every device's CDL stress parameters; planted
+# faults in copies of Wulk (tests/faults/capacitance_uncorrected.patch, stress_unannotated.patch) must
+# make `wulk extract` fail on those checks. The copies use the compiler cache of fault_build_cache.
+set(_rc_script ${CMAKE_CURRENT_SOURCE_DIR}/cases/layout/extract_rc_case.sh)
+foreach(_cell ${_lvs_cells})
+  string(REGEX REPLACE "^sky130_fd_sc_hd__lpflow_" "" _short ${_cell})
+  add_test(NAME extract_rc_pass_${_short}
+           COMMAND ${_rc_script} $<TARGET_FILE:wulk> ${CMAKE_SOURCE_DIR} ${_lvs_root}/rc pass ${_cell})
+  set_tests_properties(extract_rc_pass_${_short} PROPERTIES LABELS "gate;layout")
+endforeach()
+foreach(_case uncorrected unannotated)
+  add_test(NAME extract_rc_${_case}
+           COMMAND ${_rc_script} $<TARGET_FILE:wulk> ${CMAKE_SOURCE_DIR} ${CMAKE_BINARY_DIR}/faults ${_case}
+                   sky130_fd_sc_hd__lpflow_clkbufkapwr_1)
+  set_tests_properties(extract_rc_${_case} PROPERTIES LABELS "gate;layout;fault" FIXTURES_REQUIRED fault_cache
+                       TIMEOUT 3000)
+endforeach()

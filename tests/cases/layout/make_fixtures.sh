@@ -42,7 +42,13 @@ lvs port_short $buf shorted.lvs.spice $buf.sch.spice
 lvs port_order $buf swapped.lvs.spice $buf.sch.spice
 cp $buf.lvs.spice "$fix/clkbuf.lvs.spice"
 cp shorted.lvs.spice "$fix/clkbuf_shorted.lvs.spice"
-cp $buf.pex.spice "$fix/clkbuf.pex.spice"
+cp $buf.conly.spice "$fix/clkbuf.conly.spice"
+cp $buf.rc-magic.spice "$fix/clkbuf.rc-magic.spice"
+cp $inv.conly.spice "$fix/clkinv.conly.spice"
+cp $inv.rc-magic.spice "$fix/clkinv.rc-magic.spice"
+cp $inv.lvs.spice "$fix/clkinv.lvs.spice"
+# Netgen's stdout of the device correspondence with the kit CDL (WULK_MATCH lines).
+cp cdl-$inv/netgen-cdl.stdout "$fix/cdl_match_clkinv.stdout"
 
 # Made from the match report: cut just before its "Final result:" line, emptied, and garbled
 # (letters rotated by 13, so no keyword survives).
