@@ -31,12 +31,12 @@ TEST(SpecConsistency, GateLimitsInUseEqualTheDocument) {
   EXPECT_DOUBLE_EQ(spec.number("limits.kit_median_extracted_pct"), 10.0);
   EXPECT_DOUBLE_EQ(km.plain_pct, 25.0);
   EXPECT_DOUBLE_EQ(km.extracted_pct, 10.0);
-  ASSERT_TRUE(km.extracted_class);
-  EXPECT_DOUBLE_EQ(km.extracted_class->value, 20.0);  // the class bound of section 5
+  EXPECT_FALSE(km.extracted_class);  // no wider bound (section 5)
   EXPECT_FALSE(km.plain_class);
+  EXPECT_FALSE(spec.json().contains("wider_bounds"));
   expectDocSays("extracted 10 % (`limits.kit_median_extracted_pct`)");
   expectDocSays("plain 25 % (`limits.kit_median_plain_pct`)");
-  expectDocSays("Bound: 20 %, the most the specification allows (`wider_bounds.kit_median_extracted_pct`)");
+  expectDocSays("extracted 10 % (`limits.kit_median_extracted_pct`); plain 25 % (`limits.kit_median_plain_pct`); no wider bound (section 5)");
   const auto un = wulk::check::UnseenPointsGate::Limits::fromSpec(spec);
   EXPECT_DOUBLE_EQ(spec.number("limits.unseen_worst_pct"), 5.0);
   EXPECT_DOUBLE_EQ(un.worst_pct, 5.0);
@@ -47,8 +47,8 @@ TEST(SpecConsistency, GateLimitsInUseEqualTheDocument) {
   expectDocSays("worst error <= max(5 %, 2 ps)");
   EXPECT_DOUBLE_EQ(wulk::check::TimedPathGate::Limits::fromSpec(spec).timed_path_pct, 10.0);
   expectDocSays("| e. timed path | `gate_e_timed_path`, `timed_path_*`, `gate_e_spec_check*` | 10 % (`limits.timed_path_pct`) |");
-  EXPECT_DOUBLE_EQ(wulk::check::LeakageGate::boundFromSpec(spec).bound_nW, 0.005);
-  expectDocSays("0.005 nW absolute (`limits.leakage_abs_nW`");
+  EXPECT_DOUBLE_EQ(wulk::check::LeakageGate::boundFromSpec(spec).bound_nW, 0.003);
+  expectDocSays("0.003 nW absolute (`limits.leakage_abs_nW`");
   const auto sc = wulk::check::SelfCheckGate::Tolerances::fromSpec(spec);
   EXPECT_DOUBLE_EQ(sc.rel_pct, 1.0);
   EXPECT_DOUBLE_EQ(sc.floor_time_s, 1e-13);

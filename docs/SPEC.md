@@ -13,7 +13,7 @@ the values written here. Figures below name the run that made them.
 | kit | `$PDK_ROOT/sky130A`, read in place; nothing of it is copied into the repository |
 | kit Liberty (structure and reference values only) | `libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib` |
 | schematic netlist ("plain") | `libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice` |
-| layout | `libs.ref/sky130_fd_sc_hd/mag/<cell>.mag`, extracted by Magic with parasitic capacitance ("extracted") |
+| layout | `libs.ref/sky130_fd_sc_hd/mag/<cell>.mag`, extracted by Magic with parasitic resistance and capacitance, every device with the CDL's stress parameters ("extracted", section 2) |
 | model sets compared | `libs.tech/combined/sky130.lib.spice` and `libs.tech/ngspice/sky130.lib.spice`, section `tt` |
 | library written | `wulk_sky130_fd_sc_hd__tt_025C_1v80`, from the extracted netlists and one model set (section 4) |
 
@@ -25,6 +25,23 @@ power_down_function and pg_pin types. The area is the abutment box of the kit's 
 
 ## 2. Thresholds, units and stimulus (read from the kit Liberty at run time)
 
+- Extracted netlist (`src/layout/`): Magic extracts each cell three times from a copy of its layout
+  in the run folder: devices only (`<cell>.lvs.spice`, for Netgen's LVS against the kit's schematic
+  netlist), devices and capacitance (`<cell>.conly.spice`), and, once Netgen has matched the
+  device-only netlist with the cell of the kit's CDL, devices, resistance and capacitance with
+  `extresist` (`<cell>.rc-magic.spice`). The netlist characterised (`<cell>.pex.spice`) is the last
+  one with three changes: the capacitance between each pair of nets scaled to the C-only
+  extraction's and the couplings extresist drops put back (extresist spreads each net's whole
+  capacitance, couplings included, onto its resistor nodes and keeps the couplings too: clkinvkapwr_1
+  net Y 0.952 fF against 0.509 fF C-only); resistors below 10 ohm shorted (extresist writes some of
+  0.02 ohm, and with them the leakage operating point's supply currents did not sum to zero, off by
+  1.6e-14 A; shorted, they close within 2.6e-17 A, and no table entry moves by more than 0.038 %);
+  and every device given the sa, sb and sd of the CDL device Netgen matched it with (in these cells
+  0.265, 0.265, 0.28 um; without them BSIM4 leaves out its stress term: nfet w=0.42 Idsat 197.1 ->
+  187.5 uA, pfet_01v8_hvt w=0.84 124.6 -> 143.0 uA). The written netlist is read back: a net or net
+  pair whose capacitance differs from the C-only one by more than 1e-6 relative, a device without
+  sa, sb or sd, one whose value differs from its CDL device's, or a device with no match is an
+  error, never a default.
 - input_threshold_pct_rise/fall 50, output_threshold_pct_rise/fall 50, slew_lower_threshold_pct
   20, slew_upper_threshold_pct 80, slew_derate_from_library 1.0.
 - time_unit 1ns, capacitive_load_unit 1 pf, leakage_power_unit 1nW, current_unit 1mA.
@@ -90,10 +107,10 @@ power_down_function and pg_pin types. The area is the abutment box of the kit's 
   0.003017 against (0.003191 + 0.002842) / 2 pF on clkinvkapwr_1; none follows the larger of the two.
   Gate g judges all three against the independent runs (their own linear ramp and thresholds,
   ngspice's `meas ... when` for the window's ends and `meas ... integ` between them; `capacitance`
-  against the mean of the two independent edges). Run `/tmp/pc1` (commit 57ef6f2, `--model-sets
-  ngspice`), extracted netlists: 3.170 / 3.005 / 3.087 fF (rise / fall / capacitance) on
-  clkinvkapwr_1 against the kit's 3.191 / 2.842 / 3.017, and 2.495 / 2.047 / 2.271 fF on
-  clkbufkapwr_1 against 2.185 / 2.010 / 2.097; the independent runs stand within 0.013 % of each.
+  against the mean of the two independent edges). Run `/tmp/r7` of section 4 (ngspice set,
+  extracted netlists): 3.251 / 3.034 / 3.143 fF (rise / fall / capacitance) on clkinvkapwr_1 against
+  the kit's 3.191 / 2.842 / 3.017, and 2.441 / 2.089 / 2.265 fF on clkbufkapwr_1 against 2.185 /
+  2.010 / 2.097. No gate compares pin capacitance with the kit; the report prints the errors.
 
 ## 3. Sign-off gates and their limits
 
@@ -101,10 +118,10 @@ power_down_function and pg_pin types. The area is the abutment box of the kit's 
 |---|---|---|
 | a. OpenSTA reads every written Liberty, SPEF, SDF with no Warning/Error | `sta_*`, `gate_a_*` | none may appear |
 | b. Yosys maps a design with the library; OpenSTA reads the netlist | `yosys_*`, `gate_b_*` | every cell from the library, no warning |
-| c. kit median per table | `gate_kit-median` | extracted 10 % (`limits.kit_median_extracted_pct`), with the class bound of section 5; plain 25 % (`limits.kit_median_plain_pct`) |
+| c. kit median per table | `gate_kit-median` | extracted 10 % (`limits.kit_median_extracted_pct`); plain 25 % (`limits.kit_median_plain_pct`); no wider bound (section 5) |
 | d. unseen points | `gate_unseen` | worst error <= max(5 %, 2 ps) (`limits.unseen_worst_pct`, `limits.unseen_worst_ps`) at every point, no wider bound |
 | e. timed path | `gate_e_timed_path`, `timed_path_*`, `gate_e_spec_check*` | 10 % (`limits.timed_path_pct`) |
-| f. leakage per state and pg_pin | `gate_leakage` | 0.005 nW absolute (`limits.leakage_abs_nW`, section 6) |
+| f. leakage per state and pg_pin | `gate_leakage` | 0.003 nW absolute (`limits.leakage_abs_nW`, section 6) |
 | g. entries against independent runs | `gate_self-check`, `gate_sta-leakage` | 1 % with floors 0.1 ps, 1e-18 F, 2e-16 W, 1e-16 A (section 6); OpenSTA leakage within 0.1 % |
 | h. planted faults | `fault_*` | each must be caught by a value outside its tolerance |
 | LVS | `lvs_*` | unique match, no property errors, port list equal to the schematic's |
@@ -129,72 +146,73 @@ leakage gate fails such a value on either side.
 
 ## 4. Model set
 
-Both model sets were run on both netlists of both cells in one run (`wulk run --model-sets
-combined,ngspice` into `/tmp/r2`, from the working tree of commit b6473a6 with changes not yet
-committed); the CI run of docs/REPORT.md (commit 173d672) gives the same figures. Median |relative
-error| per table against the kit's tables (%):
+Chosen again on the netlists of section 2 (R and C extracted, capacitance corrected to the C-only
+totals, every device with the CDL's sa, sb and sd): both model sets were run on both netlists of
+both cells in one run (`wulk run --run /tmp/r7 --jobs 8` from commit 1338e96). Median |relative
+error| per table against the kit's tables, at the kit's breakpoints (%):
 
 | table | combined, extracted | ngspice, extracted | combined, plain | ngspice, plain |
 |---|---|---|---|---|
-| clkbufkapwr_1 cell_rise | 11.51 | 4.05 | 14.20 | 18.86 |
-| clkbufkapwr_1 cell_fall | 9.29 | 5.30 | 8.28 | 14.06 |
-| clkbufkapwr_1 rise_transition | 16.26 | 4.81 | 14.31 | 4.19 |
-| clkbufkapwr_1 fall_transition | 1.37 | 10.87 | 11.17 | 21.48 |
-| clkinvkapwr_1 cell_rise | 13.07 | 4.40 | 10.60 | 4.71 |
-| clkinvkapwr_1 cell_fall | 9.75 | 13.67 | 15.87 | 18.18 |
-| clkinvkapwr_1 rise_transition | 11.13 | 1.33 | 10.44 | 5.45 |
-| clkinvkapwr_1 fall_transition | 7.36 | 13.05 | 12.39 | 17.48 |
+| clkbufkapwr_1 cell_rise | 12.41 | 3.99 | 14.20 | 18.86 |
+| clkbufkapwr_1 cell_fall | 9.53 | 1.85 | 8.28 | 14.06 |
+| clkbufkapwr_1 rise_transition | 11.39 | 2.65 | 14.31 | 4.19 |
+| clkbufkapwr_1 fall_transition | 13.62 | 1.41 | 11.17 | 21.48 |
+| clkinvkapwr_1 cell_rise | 4.78 | 1.33 | 10.60 | 4.71 |
+| clkinvkapwr_1 cell_fall | 1.42 | 2.39 | 15.87 | 18.18 |
+| clkinvkapwr_1 rise_transition | 11.48 | 1.72 | 10.44 | 5.45 |
+| clkinvkapwr_1 fall_transition | 1.59 | 3.64 | 12.39 | 17.48 |
 
-Leakage per state (pW), extracted netlists, against the kit's value:
+Leakage per state (pW), extracted netlists, against the kit's value (ours / kit in brackets):
 
 | cell, state | combined | ngspice | kit |
 |---|---|---|---|
-| clkbufkapwr_1 !A | 2.757 | 0.329 | 1.181 |
-| clkbufkapwr_1 A | 2.757 | 0.329 | 1.181 |
-| clkinvkapwr_1 !A | 0.058 | 0.058 | 0.236 |
-| clkinvkapwr_1 A | 5.304 | 1.282 | 2.899 |
+| clkbufkapwr_1 !A | 2.788 (2.36) | 1.008 (0.85) | 1.181 |
+| clkbufkapwr_1 A | 2.788 (2.36) | 1.008 (0.85) | 1.181 |
+| clkinvkapwr_1 !A | 0.029 (0.12) | 0.030 (0.13) | 0.236 |
+| clkinvkapwr_1 A | 5.494 (1.90) | 3.003 (1.04) | 2.899 |
 
-The combined set's pfet_01v8_hvt drives less than the kit's tables show (rise tables 11-16 % slow),
-the ngspice set's nfet more (fall tables 11-14 % fast). On the extracted netlists, which the library
-uses, the ngspice set has 5 of 8 tables within 10 % (combined: 4), the lower mean of the medians
-(7.2 % against 10.0 %), and leakage nearer the kit in every state (largest difference 1.6 pW against
-2.4 pW). **The library uses the ngspice set** (`model_set`), for every cell and table. Its models load
-in 22-34 s per ngspice session from the whole section against 7-10 s for the combined set, and in
-0.13-0.22 s against 0.11-0.15 s from the trimmed decks the main job writes (section 2); the main job
-still runs both sets every time and prints both sets of figures in its report.
+On the extracted netlists, which the library uses, the ngspice set has every one of the 8 tables
+within the 10 % limit (largest median 3.99 %), the combined set 4 of 8 (its hvt pfet drives less
+than the kit's tables show: the rise tables and the buffer's fall_transition 11-14 %), and the ngspice
+set's leakage is nearer the kit's in every state but the inverter's !A, where both sets stand at an
+eighth of the kit's value. **The library uses the ngspice set** (`model_set`), for every cell and
+table, as before. The plain netlists (the kit's .spice netlist, without sa, sb and sd and without
+parasitics) stay within the plain limit of 25 % with both sets; reading the CDL there instead was
+tried (run `/tmp/rc-cdl`, on the branch that built the extraction) and brought the ngspice set's
+plain medians further from the kit (mean 15.6 % against 13.1 %), so the plain kind keeps the .spice
+netlist. The models load in 22-34 s per ngspice session from the whole section against 7-10 s for
+the combined set, and in 0.13-0.22 s against 0.11-0.15 s from the trimmed decks the main job writes
+(section 2); the main job still runs both sets every time and prints both sets of figures in its
+report.
 
 ## 5. Wider bounds
 
-### Kit median
+None. Every accuracy gate judges by the limits of section 3: kit median <= 10 % (extracted) and
+<= 25 % (plain) per table, unseen points <= max(5 %, 2 ps) at every point. A table or point that
+misses leaves its arc out of the library and stands on the run's unmet list with its error. A wider
+bound, if one is ever needed, is written in `wider_bounds` with its class in machine form
+(`applies_to`: the cells and the netlist kind) and its measured reason before the run that it
+judges; the gates enforce it on that class only (`check::ClassBound`).
 
-The specification allows a wider bound with a measured reason, one figure for a class of arcs, at
-most twice the limit. Class: the combinational arcs of both cells on their extracted netlists (every
-arc this release writes). Measured reason (run `/tmp/r2` above): on the same extracted netlists the
-kit's two model sets differ from each other by up to 13.2 % per-table median (clkbufkapwr_1
-fall_transition; 10.6-10.9 % on three more tables), more than the 10 % limit itself, so a table made
-with either set can stand that far from the kit's tables with no error in the characterisation.
-Bound: 20 %, the most the specification allows (`wider_bounds.kit_median_extracted_pct`). The
-class is enforced where it is named: `applies_to` gives it in machine form (the two cells, the
-extracted netlist kind), and every other table is judged by the limit of section 3. It was set
-after the runs of this section showed per-table medians of 10.9-13.7 % with the chosen set, which is
-written here plainly: the bound is wider than the measured spread by 6.8 points, and the unmet list
-carries the 10 % figure as not met for these arcs. The plain-netlist limit (25 %) is not widened.
-
-### Unseen points (removed)
-
-Release one's first CI runs judged the unseen points under max(6 %, 2 ps) for the class above,
-because one point (clkinvkapwr_1 cell_fall at (1.075 ns, 0.0181 pF), in the last input_net_transition
-interval of the kit's 7x7 grid) stood 5.49 % from the bilinear interpolation of the written table.
-That wider bound is gone: the written tables now carry the breakpoints Wulk adds where interpolation
-needs them (section 2), and every unseen point is judged by the limit of section 3, max(5 %, 2 ps).
-In the CI run of docs/REPORT.md every point is within it.
+Release one's first CI runs judged under two wider bounds, both set after the runs that showed the
+misses: kit median 20 % for the extracted tables of both cells (three fall tables at 10.9-13.7 %
+with the ngspice set) and unseen points max(6 %, 2 ps) (one point at 5.49 %). Both causes are now
+removed: the fall tables missed because the extracted netlists lacked the kit's device stress
+parameters and the wire resistance (section 2; the largest median is now 3.99 %), and the point
+missed because the kit's 7x7 grid is too coarse in its last input_net_transition interval for
+bilinear interpolation (Wulk now adds breakpoints there, section 2). That wider bound is gone for
+both.
 
 ## 6. Leakage bound and the floors of gate g
 
-One absolute bound for the class (both cells, every state): 0.005 nW (5 pW). Measured reason (run
-`/tmp/r2`): the kit's two model sets differ by up to 4.02 pW per state on the same extracted netlist
-(clkinvkapwr_1, state A: 5.304 against 1.282 pW); the bound is that spread rounded up to one
-significant figure. Written here before the gate used it in CI.
+One absolute bound for the class (both cells, every state): 0.003 nW (3 pW). Measured reason (run
+`/tmp/r7` of section 4, on the netlists with stress parameters and R and C): the kit's two model sets
+differ by up to 2.49 pW per state on the same extracted netlist (clkinvkapwr_1, state A: 5.494
+against 3.003 pW; clkbufkapwr_1 1.78 pW); the bound is that spread rounded up to one significant
+figure, as the 5 pW before it was (4.02 pW on the C-only netlists without stress parameters, run
+`/tmp/r2`). Written here before the CI run that judges it. The report prints ours / kit per state
+beside the absolute error: the inverter's !A state stands at 0.13 of the kit's value (0.030 against
+0.236 pW), inside the bound by its absolute error (0.21 pW).
 
 Floors of gate g for leakage: 1e-16 A for a pg_pin current and 2e-16 W for a pg_pin power (1e-16 A
 at 1.8 V, rounded up). Measured reason: in the leakage operating points the sum of the source
@@ -241,7 +259,7 @@ bug); each must be caught by a value outside its tolerance on the arc it touches
 4. One transistor's length doubled in a copy of the schematic netlist that the characterisation
    reads: caught against direct runs on the kit's own netlist (gate d), not against the kit's tables.
 5. The `when` strings of two leakage states swapped on clkinvkapwr_1: gate g. (Gate f does not see
-   it: by the figures of docs/REPORT.md the swapped values stay within its 5 pW bound of the kit's.)
+   it: by the figures of docs/REPORT.md the swapped values stay within its 3 pW bound of the kit's.)
 6. The characterisation decks without `.temp` (ngspice's default 27 degC): gate g, through the
    independent leakage runs, which read the temperature from the kit Liberty themselves
    (`fault_char_decks_without_temp`); the deck temperature gate flags the decks too.
