@@ -131,7 +131,10 @@ std::string writeReport(const ReportInputs &in, check::UnmetList &run_unmet) {
     for (const auto &[kind, k] : m.ngspice_by_kind)
       o << "| " << kind << " | " << fmt("%.0f", k.at("runs")) << " | " << fmt("%.1f", k.at("cpu_s")) << " | "
         << fmt("%.1f", k.at("load_cpu_s")) << " |\n";
-    o << "\n";
+    double without_refine = m.ngspice_cpu_s;
+    if (auto it = m.ngspice_by_kind.find("refine"); it != m.ngspice_by_kind.end()) without_refine -= it->second.at("cpu_s");
+    o << "\nWithout the refinement's runs (work release one's spine did not do): " << fmt("%.1f", without_refine)
+      << " s of ngspice CPU.\n\n";
   }
   o << "- Library written: `" << std::filesystem::path(in.lib_path).filename().string() << "` with "
     << in.written.cells.size() << " cells, model set `" << m.model_set << "`, netlist kind `"

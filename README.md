@@ -33,9 +33,9 @@ Both commands use every core unless `WULK_JOBS=N` says otherwise (`WULK_JOBS=2 b
 `wulk run --jobs N` does the same for one run. Each ngspice, Magic or Netgen process uses one thread.
 
 - The main job (`scripts/run.sh`): building the wulk command takes about 6 CPU-minutes (about 3
-  minutes on 2 cores); the run itself spends about 200 s of ngspice CPU (docs/REPORT.md gives the
-  figure of its CI run, split into model loading and simulation), so expect 2 to 3 minutes on 2
-  cores and under a minute and a half on 8.
+  minutes on 2 cores); the run itself spends about 300 s of ngspice CPU (docs/REPORT.md gives the
+  figure of its CI run, split into model loading and simulation and by kind of deck), so expect 3
+  to 4 minutes on 2 cores and about a minute and a half on 8.
 - The tests (`scripts/test.sh`): docs/REPORT.md names the CI run it comes from and that run's wall
   time; on 2 cores expect two to three times as long as on 8.
 
