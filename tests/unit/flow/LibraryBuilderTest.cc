@@ -265,7 +265,7 @@ TEST(LibraryBuilder, TemplateWhoseAxesAreNotTransitionByLoadIsAnError) {
   }
 }
 
-// Bilinear interpolation by hand on the refined grid (ns, pF), table k.
+// Bilinear interpolation on the refined grid (ns, pF), table k, written out here apart from liberty::Table.
 double bilinear(int k, double a1, double b1, double a2, double b2, double x1, double x2) {
   double f1 = (x1 - a1) / (b1 - a1), f2 = (x2 - a2) / (b2 - a2);
   return (1 - f1) * (1 - f2) * value(k, a1, a2) + f1 * (1 - f2) * value(k, b1, a2) + (1 - f1) * f2 * value(k, a1, b2) +
