@@ -8,6 +8,7 @@
 
 #include "layout/CdlCell.h"
 #include "layout/SpiceSubcktWriter.h"
+#include "layout/NetgenInput.h"
 #include "util/Error.h"
 #include "util/Process.h"
 #include "util/SourceDir.h"
@@ -18,13 +19,6 @@ namespace wulk::layout {
 
 namespace {
 
-std::string absolute(const std::string &p) { return fs::absolute(p).lexically_normal().string(); }
-
-void needFile(const std::string &p, const std::string &what) {
-  if (!fs::is_regular_file(p)) throw Error(what + " missing: " + p);
-  // Netgen reads "<file> <cell>" as one argument split at white space; Tcl braces hold the rest.
-  if (p.find_first_of(" \t\n{}") != std::string::npos) throw Error(what + " path holds a space or brace: " + p);
-}
 
 std::string at(const SpiceSubckt &s, const SpiceInstance &i) {
   return "in " + s.path + ", line " + std::to_string(i.line) + ", device " + i.name;
@@ -137,12 +131,12 @@ std::map<std::string, std::string> DeviceCorrespondence::resolve(const SpiceSubc
 DeviceCorrespondence DeviceCorrespondence::run(const DeviceCorrespondenceRequest &q) {
   if (q.cell.empty()) throw Error("no cell name given");
   if (q.work_dir.empty()) throw Error("no work folder given");
-  std::string extracted_path = absolute(q.extracted_netlist);
-  needFile(extracted_path, "extracted netlist");
-  needFile(q.cdl, "kit CDL netlist");
-  needFile(q.setup, "Netgen setup");
+  std::string extracted_path = absolutePath(q.extracted_netlist);
+  requireNetgenInput(extracted_path, "extracted netlist");
+  requireNetgenInput(q.cdl, "kit CDL netlist");
+  requireNetgenInput(q.setup, "Netgen setup");
   std::string script = scriptDir() + "/device_correspondence.tcl";
-  needFile(script, "Netgen script");
+  requireNetgenInput(script, "Netgen script");
   std::string netgen = q.netgen;
   if (netgen.find('/') == std::string::npos) {
     netgen = findOnPath(q.netgen);
@@ -155,7 +149,7 @@ DeviceCorrespondence DeviceCorrespondence::run(const DeviceCorrespondenceRequest
   r.cdl = CdlCell::read(q.cdl, q.cell);
   SpiceSubckt cdl_spice = CdlCell::toSpice(r.cdl);
 
-  std::string work = absolute(q.work_dir);
+  std::string work = absolutePath(q.work_dir);
   if (work.find_first_of(" \t\n{}") != std::string::npos) throw Error("work folder holds a space or brace: " + work);
   fs::create_directories(work);
   r.cdl_spice = work + "/" + q.cell + ".cdl.spice";

@@ -3,6 +3,7 @@
 #include <filesystem>
 
 #include "check/Spec.h"
+#include "layout/NetgenInput.h"
 #include "layout/SpiceSubckt.h"
 #include "util/Error.h"
 #include "util/Kit.h"
@@ -12,27 +13,15 @@ namespace fs = std::filesystem;
 
 namespace wulk::layout {
 
-namespace {
-
-std::string absolute(const std::string &p) { return fs::absolute(p).lexically_normal().string(); }
-
-void needFile(const std::string &p, const std::string &what) {
-  if (!fs::is_regular_file(p)) throw Error(what + " missing: " + p);
-  // Netgen reads "<file> <cell>" as one argument split at white space.
-  if (p.find_first_of(" \t\n") != std::string::npos) throw Error(what + " path holds a space: " + p);
-}
-
-}  // namespace
-
 LvsResult runLvs(const Kit &kit, const Spec &spec, const std::string &cell, const std::string &run_dir,
                  const LvsOptions &options) {
   if (cell.empty()) throw Error("no cell name given");
   if (run_dir.empty()) throw Error("no run folder given");
   LvsResult r;
   r.cell = cell;
-  std::string run = absolute(run_dir);
-  r.netlist = absolute(options.netlist.empty() ? run + "/" + cell + ".lvs.spice" : options.netlist);
-  needFile(r.netlist, "extracted netlist");
+  std::string run = absolutePath(run_dir);
+  r.netlist = absolutePath(options.netlist.empty() ? run + "/" + cell + ".lvs.spice" : options.netlist);
+  requireNetgenInput(r.netlist, "extracted netlist");
   r.setup = kit.file(spec.string("kit.netgen_setup"));
   std::string netgen = options.netgen;
   if (netgen.find('/') == std::string::npos) {
@@ -50,8 +39,8 @@ LvsResult runLvs(const Kit &kit, const Spec &spec, const std::string &cell, cons
     schematicText = SpiceSubckt::cut(readFile(kitSpice), kitSpice, cell);
     r.schematic = work + "/" + cell + ".sch.spice";
   } else {
-    r.schematic = absolute(options.schematic);
-    needFile(r.schematic, "schematic netlist");
+    r.schematic = absolutePath(options.schematic);
+    requireNetgenInput(r.schematic, "schematic netlist");
   }
   SpiceSubckt schematic = options.schematic.empty() ? SpiceSubckt::parse(schematicText, r.schematic, cell)
                                                     : SpiceSubckt::read(r.schematic, cell);
