@@ -118,7 +118,7 @@ struct Measurements {
   std::vector<IndependentValue> independent;
   long ngspice_runs = 0;
   double ngspice_cpu_s = 0.0;
-  double ngspice_load_cpu_s = 0.0;            ///< of that CPU, ngspice's own figure for loading netlist and models
+  double ngspice_load_cpu_s = 0.0;            ///< of that CPU, what ngspice had used when circuit and models were loaded
   long ngspice_runs_with_load = 0;            ///< runs that reported that figure
   /// The same per kind of deck (RunStats::kindOf): kind -> {runs, cpu_s, load_cpu_s}
   std::map<std::string, std::map<std::string, double>> ngspice_by_kind;

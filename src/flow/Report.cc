@@ -121,9 +121,9 @@ std::string writeReport(const ReportInputs &in, check::UnmetList &run_unmet) {
   o << "- ngspice runs: " << m.ngspice_runs << ", ngspice CPU time " << fmt("%.1f", m.ngspice_cpu_s)
     << " s; measuring wall time " << fmt("%.1f", m.wall_s) << " s.\n";
   o << "- ngspice CPU split: model loading " << fmt("%.1f", m.ngspice_load_cpu_s) << " s, simulation "
-    << fmt("%.1f", m.ngspice_cpu_s - m.ngspice_load_cpu_s) << " s (loading as ngspice's own rusage netloadtime, "
-    << "netpreptime and netparsetime report it, in " << m.ngspice_runs_with_load << " of " << m.ngspice_runs
-    << " runs; simulation is the rest of each process's CPU).\n";
+    << fmt("%.1f", m.ngspice_cpu_s - m.ngspice_load_cpu_s) << " s (loading: the CPU each ngspice process had used "
+    << "when its circuit and models were loaded, read from /proc by scripts/ngspice_cpu.sh right after `source`, in "
+    << m.ngspice_runs_with_load << " of " << m.ngspice_runs << " runs; simulation: the rest of each process's CPU).\n";
   if (!m.ngspice_by_kind.empty()) {
     o << "- ngspice CPU per kind of deck (nldm: the kit-grid arc sweeps; refine: the breakpoint refinement's runs; "
       << "pincap and leakage: characterisation; indep: the independent runs of gates d and g):\n\n"

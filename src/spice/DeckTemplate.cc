@@ -21,6 +21,8 @@ std::string DeckTemplate::templateDir() {
 
 DeckTemplate DeckTemplate::named(const std::string &name) { return load(templateDir() + "/" + name); }
 
+std::string DeckTemplate::cpuProbePath() { return wulk::sourceDir() + "/scripts/ngspice_cpu.sh"; }
+
 namespace {
 bool isNameChar(char c) { return (c >= 'A' && c <= 'Z') || (c >= '0' && c <= '9') || c == '_'; }
 }  // namespace
@@ -45,6 +47,12 @@ std::string DeckTemplate::fill(const std::map<std::string, std::string> &values)
         if (!isNameChar(n))
           throw Error(where(line) + "placeholder '{{" + name + "}}' is not a NAME of A-Z, 0-9, _");
       auto it = values.find(name);
+      if (it == values.end() && name == kCpuProbe) {
+        // Built in: the script that prints ngspice's CPU so far (spice::NgspiceRunner reads it).
+        out += cpuProbePath();
+        i = close + 2;
+        continue;
+      }
       if (it == values.end()) throw Error(where(line) + "placeholder {{" + name + "}} has no value");
       used.insert(name);
       out += it->second;

@@ -14,6 +14,12 @@ class DeckTemplate {
   static DeckTemplate load(const std::string &path);
   /// @brief Loads templates/spice/<name> of the source tree (or $WULK_TEMPLATES/<name> when set).
   static DeckTemplate named(const std::string &name);
+  /// @brief The built-in placeholder {{NGSPICE_CPU_PROBE}}: filled, unless a value is given, with
+  /// cpuProbePath(), the script a control deck runs with `shell sh` right after `source` to print
+  /// the CPU ngspice has used so far (the model loading part of the run's CPU).
+  static constexpr const char *kCpuProbe = "NGSPICE_CPU_PROBE";
+  /// @brief scripts/ngspice_cpu.sh of the source tree.
+  static std::string cpuProbePath();
   /// @brief The folder that named() reads from.
   static std::string templateDir();
 

@@ -93,27 +93,23 @@ void NgspiceRunner::checkLog(const std::string &log, const std::string &what) {
 }
 
 double NgspiceRunner::loadCpu(const std::string &log, const std::string &what) {
-  static const char *kFigures[] = {"Netlist loading time", "Subckt and Param expansion time", "Netlist parsing time"};
+  static const std::string kHead = "ngspice cpu ticks: ";
   std::istringstream in(log);
   std::string line;
-  double sum = 0.0;
-  bool any = false;
+  double out = -1.0;
   int n = 0;
   while (std::getline(in, line)) {
     ++n;
-    for (const char *f : kFigures) {
-      if (line.rfind(f, 0) != 0) continue;
-      auto eq = line.find('=');
-      char *end = nullptr;
-      const char *start = eq == std::string::npos ? nullptr : line.c_str() + eq + 1;
-      double v = start ? std::strtod(start, &end) : 0.0;
-      if (!start || end == start || !(v >= 0.0))
-        throw Error(what + ", log line " + std::to_string(n) + ": '" + line + "' does not end in a time");
-      sum += v;
-      any = true;
-    }
+    if (line.rfind(kHead, 0) != 0) continue;
+    std::istringstream words(line.substr(kHead.size()));
+    long ticks = -1, per_s = -1;
+    std::string per, second, rest;
+    if (!(words >> ticks >> per >> second >> per_s) || per != "per" || second != "second:" || (words >> rest) ||
+        ticks < 0 || per_s <= 0)
+      throw Error(what + ", log line " + std::to_string(n) + ": '" + line + "' is not ngspice's CPU reading");
+    out = static_cast<double>(ticks) / static_cast<double>(per_s);
   }
-  return any ? sum : -1.0;
+  return out;
 }
 
 void NgspiceRunner::checkNumbers(const std::string &text, const std::string &what) {
@@ -162,8 +158,8 @@ NgspiceRun NgspiceRunner::run(const std::string &deck_name, const std::string &d
     checkLog(r.log, what);
     if (c.exit_code != 0) throw Error(what + ": ngspice exit " + std::to_string(c.exit_code));
     r.load_cpu_s = loadCpu(r.log, what);
-    if (deck_text.find("rusage netloadtime") != std::string::npos && r.load_cpu_s < 0.0)
-      throw Error(what + ": the deck asks for the netlist loading time and the log holds none");
+    if (deck_text.find("ngspice_cpu.sh") != std::string::npos && r.load_cpu_s < 0.0)
+      throw Error(what + ": the deck runs scripts/ngspice_cpu.sh and the log holds no CPU reading from it");
     for (const auto &o : outputs) {
       std::string p = run_dir_ + "/" + o;
       if (!std::filesystem::exists(p)) throw Error(what + ": output file " + p + " was not written");

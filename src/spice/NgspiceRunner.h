@@ -14,9 +14,9 @@ struct NgspiceRun {
   std::string log_path;     ///< stdout and stderr of ngspice
   std::string log;          ///< the log text
   double cpu_s = 0.0;       ///< user + system CPU of the ngspice process
-  /// CPU ngspice reports for loading, expanding and parsing the netlist with its models (the sum of
-  /// its "Netlist loading time", "Subckt and Param expansion time" and "Netlist parsing time"
-  /// lines); -1 when the deck does not ask for them (`rusage netloadtime netpreptime netparsetime`)
+  /// CPU (user + system) ngspice had used when the circuit and its models were loaded, as the deck's
+  /// `shell sh <scripts/ngspice_cpu.sh>` printed it right after `source`; -1 when the deck does not
+  /// run that script
   double load_cpu_s = -1.0;
   double wall_s = 0.0;
 };
@@ -41,9 +41,9 @@ class NgspiceRunner {
   /// @brief Throws wulk::Error when the log holds an ngspice error or convergence failure; the
   /// message gives `what` (deck and log names) and the log line.
   static void checkLog(const std::string &log, const std::string &what);
-  /// @brief The sum of the netlist loading, expansion and parsing times that ngspice's `rusage
-  /// netloadtime netpreptime netparsetime` printed in `log` (every occurrence), or -1 when it printed
-  /// none. Throws wulk::Error naming `what` on a figure that is not a number.
+  /// @brief The CPU seconds in the line "ngspice cpu ticks: N per second: T" that scripts/ngspice_cpu.sh
+  /// printed in `log` (the last one), or -1 when there is none. Throws wulk::Error naming `what` and
+  /// the log line when a line starting "ngspice cpu ticks:" says anything else.
   static double loadCpu(const std::string &log, const std::string &what);
   /// @brief Throws wulk::Error when a text output holds a NaN or inf number.
   static void checkNumbers(const std::string &text, const std::string &what);

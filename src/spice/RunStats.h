@@ -21,8 +21,8 @@ struct RunStats {
   int failed = 0;         ///< of those, runs that ended in a wulk::Error
   double cpu_s = 0.0;     ///< user + system CPU of the ngspice children (from wait4 rusage)
   double wall_s = 0.0;    ///< sum of the wall time of each run
-  /// CPU that ngspice itself reports for loading, expanding and parsing the netlist with its models
-  /// (rusage netloadtime netpreptime netparsetime), summed over the runs that report it
+  /// CPU ngspice had used when its circuit and models were loaded (NgspiceRun::load_cpu_s), summed
+  /// over the runs that report it
   double load_cpu_s = 0.0;
   int runs_with_load = 0;  ///< runs whose deck printed those figures
   std::map<std::string, RunKindStats> by_kind;   ///< the same per kind of deck

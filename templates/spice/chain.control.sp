@@ -1,8 +1,9 @@
 * Timed path control: {{TITLE}}
 .control
 set num_threads=1
+* The circuit and its models, then the CPU used so far (NgspiceRunner reads it as model loading)
 source {{CIRCUIT}}
-rusage netloadtime netpreptime netparsetime
+shell sh {{NGSPICE_CPU_PROBE}}
 tran {{TSTEP}} {{TSTOP}} 0 {{TMAX}}
 * Each pin's arrival: its last crossing of the library's output threshold in the edge's window,
 * less the input's crossing of the input threshold; and each node's value at the window's end

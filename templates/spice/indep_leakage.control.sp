@@ -1,8 +1,9 @@
 * Independent leakage check, one op, each source current printed: {{TITLE}}
 .control
 set num_threads=1
+* The circuit and its models, then the CPU used so far (NgspiceRunner reads it as model loading)
 source {{CIRCUIT}}
-rusage netloadtime netpreptime netparsetime
+shell sh {{NGSPICE_CPU_PROBE}}
 op
 let temp_used = v(n_temper)
 set numdgt=12

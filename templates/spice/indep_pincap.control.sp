@@ -1,8 +1,9 @@
 * Independent pin capacitance check, charge from ngspice's own integral of the input current inside the input's slew window: {{TITLE}}
 .control
 set num_threads=1
+* The circuit and its models, then the CPU used so far (NgspiceRunner reads it as model loading)
 source {{CIRCUIT}}
-rusage netloadtime netpreptime netparsetime
+shell sh {{NGSPICE_CPU_PROBE}}
 tran {{TSTEP}} {{TSTOP}} 0 {{TMAX}}
 * The slew window: the input's crossings of its edge's first and second slew threshold
 meas tran t_from when v({{IN_NODE}})={{FROM_LEVEL}} {{IN_EDGE}}=1

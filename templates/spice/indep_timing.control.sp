@@ -1,8 +1,9 @@
 * Independent timing check with ngspice's own measure: {{TITLE}}
 .control
 set num_threads=1
+* The circuit and its models, then the CPU used so far (NgspiceRunner reads it as model loading)
 source {{CIRCUIT}}
-rusage netloadtime netpreptime netparsetime
+shell sh {{NGSPICE_CPU_PROBE}}
 tran {{TSTEP}} {{TSTOP}} 0 {{TMAX}}
 * Input crossing of its threshold, output's last crossing of its threshold and slew thresholds
 meas tran t_in when v({{IN_NODE}})={{IN_LEVEL}} {{IN_EDGE}}=1

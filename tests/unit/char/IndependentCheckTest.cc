@@ -82,16 +82,16 @@ TEST(IndependentCheck, DecksCarryTheLibrarysTemperatureRampAndRusage) {
   EXPECT_NE(cir.find("\n.temp 31.5\n"), std::string::npos) << cir;
   auto w = independentWindow(100e-12, 5e-15);
   EXPECT_NE(cir.find("VIN n_a 0 PWL(" + independentPwl(w.start_s, w.ramp_s, 0.0, 1.8) + ")"), std::string::npos) << cir;
-  EXPECT_EQ(lineAfter(ctl, "source "), "rusage netloadtime netpreptime netparsetime");
+  EXPECT_EQ(lineAfter(ctl, "source "), "shell sh " + wulk::spice::DeckTemplate::cpuProbePath());
   EXPECT_NE(ctl.find("tran " + indepNumber(w.max_step_s) + " " + indepNumber(w.stop_s) + " 0 " + indepNumber(w.max_step_s)),
             std::string::npos)
       << ctl;
   auto l = independentLeakage(s, test::rcCellsPath(), {{"A", 1}});
   EXPECT_DOUBLE_EQ(l.temperature_C, 31.5);
-  EXPECT_EQ(lineAfter(wulk::readFile(l.deck_path), "source "), "rusage netloadtime netpreptime netparsetime");
+  EXPECT_EQ(lineAfter(wulk::readFile(l.deck_path), "source "), "shell sh " + wulk::spice::DeckTemplate::cpuProbePath());
   auto c = independentPinCap(s, test::rcCellsPath(), "A", Edge::rise, 60e-12, 5e-15);
   EXPECT_DOUBLE_EQ(c.temperature_C, 31.5);
-  EXPECT_EQ(lineAfter(wulk::readFile(c.deck_path), "source "), "rusage netloadtime netpreptime netparsetime");
+  EXPECT_EQ(lineAfter(wulk::readFile(c.deck_path), "source "), "shell sh " + wulk::spice::DeckTemplate::cpuProbePath());
 }
 
 TEST(IndependentCheck, ThresholdsComeFromTheSetup) {

@@ -3,6 +3,7 @@
 
 #include <string>
 
+#include "spice/DeckTemplate.h"
 #include "spice/NgspiceRunner.h"
 #include "spice/RunStats.h"
 #include "spice/Waveforms.h"
@@ -119,13 +120,13 @@ TEST(NgspiceRunner, LogPatternsAreErrors) {
 
 namespace {
 
-// The deck asks ngspice for its netlist loading, expansion and parsing times: the run carries their
-// sum and the totals count it; a deck that does not ask carries -1.
+// The deck runs scripts/ngspice_cpu.sh after `source`: the run carries the CPU ngspice had used by
+// then and the totals count it; a deck that does not run it carries -1.
 TEST(NgspiceRunner, LoadTimeOfADeckThatAsksForIt) {
   auto before = wulk::spice::RunStats::current();
   wulk::spice::NgspiceRunner r("ngspice", runDir("ok_load_time"));
   wulk::writeFile(r.runDir() + "/ok.cir", wulk::readFile(cases() + "ok.cir"));
-  auto run = r.run("ok_load_time.sp", wulk::readFile(cases() + "ok_load_time.sp"), {"ok.txt"});
+  auto run = r.run("ok_load_time.sp", wulk::spice::DeckTemplate::load(cases() + "ok_load_time.sp").fill({}), {"ok.txt"});
   EXPECT_GE(run.load_cpu_s, 0.0);
   EXPECT_LE(run.load_cpu_s, run.cpu_s + 0.01);
   auto after = wulk::spice::RunStats::current();
@@ -135,18 +136,22 @@ TEST(NgspiceRunner, LoadTimeOfADeckThatAsksForIt) {
   EXPECT_LT(plain.run("ok.sp", wulk::readFile(cases() + "ok.sp"), {"ok.txt"}).load_cpu_s, 0.0);
 }
 
-TEST(NgspiceRunner, LoadTimeFiguresAreSummedAndAGarbledOneIsAnError) {
+TEST(NgspiceRunner, CpuReadingIsParsedAndAGarbledOneIsAnError) {
   using wulk::spice::NgspiceRunner;
-  EXPECT_DOUBLE_EQ(NgspiceRunner::loadCpu("x\nNetlist loading time= 0.25\nSubckt and Param expansion time= 0.5\n"
-                                          "Netlist parsing time= 0.125\n",
+  EXPECT_DOUBLE_EQ(NgspiceRunner::loadCpu("x\nngspice cpu ticks: 25 per second: 100\n", "deck"), 0.25);
+  // The last reading counts.
+  EXPECT_DOUBLE_EQ(NgspiceRunner::loadCpu("ngspice cpu ticks: 2 per second: 100\nngspice cpu ticks: 7 per second: 100\n",
                                           "deck"),
-                   0.875);
-  EXPECT_DOUBLE_EQ(NgspiceRunner::loadCpu("no figures here\n", "deck"), -1.0);
-  try {
-    NgspiceRunner::loadCpu("a\nNetlist loading time= fast\n", "deck d");
-    FAIL() << "no error";
-  } catch (const wulk::Error &e) {
-    EXPECT_EQ(std::string(e.what()), "deck d, log line 2: 'Netlist loading time= fast' does not end in a time");
+                   0.07);
+  EXPECT_DOUBLE_EQ(NgspiceRunner::loadCpu("no reading here\n", "deck"), -1.0);
+  for (const char *bad : {"ngspice cpu ticks: no ngspice process above 12", "ngspice cpu ticks: 5 per second: 0",
+                          "ngspice cpu ticks: -5 per second: 100", "ngspice cpu ticks: 5 per second: 100 more"}) {
+    try {
+      NgspiceRunner::loadCpu(std::string("a\n") + bad + "\n", "deck d");
+      FAIL() << bad;
+    } catch (const wulk::Error &e) {
+      EXPECT_EQ(std::string(e.what()), std::string("deck d, log line 2: '") + bad + "' is not ngspice's CPU reading");
+    }
   }
 }
 

@@ -11,6 +11,7 @@
 #include "liberty/LibertyIO.h"
 #include "util/Error.h"
 #include "util/Process.h"
+#include "spice/DeckTemplate.h"
 
 namespace {
 
@@ -84,7 +85,7 @@ TEST(ChainSpiceDeck, ControlMeasuresEachPinWithMeasAndChecksSettling) {
   EXPECT_TRUE(d.node_rises.at("n1_0"));
   EXPECT_TRUE(d.node_rises.at("n1_3"));
   EXPECT_FALSE(d.node_rises.at("n2_0"));
-  EXPECT_NE(d.control.find("source " + dir + "/chain.cir.sp\nrusage netloadtime netpreptime netparsetime\n"),
+  EXPECT_NE(d.control.find("source " + dir + "/chain.cir.sp\nshell sh " + wulk::spice::DeckTemplate::cpuProbePath() + "\n"),
             std::string::npos)
       << d.control;
   EXPECT_NE(d.control.find("meas tran tin_rise when v(in)=0.9 rise=LAST from=0 to="), std::string::npos) << d.control;

@@ -1,19 +1,31 @@
-<!-- Committed copy of build/ci-run/report.md, written by the CTest case main_run when .ci/run ran on a fresh clone of commit 6939d9b with an empty HOME on 2026-12-17, pinned to 2 cores with taskset -c 0,1 (CI wall time 923 s, 571 CTest cases passed, 0 failed). Regenerate with: bash scripts/test.sh, then copy build/ci-run/report.md. -->
+<!-- Committed copy of build/ci-run/report.md, written by the CTest case main_run when .ci/run ran on a fresh clone of commit 5dfd11a with an empty HOME on 2026-12-17 on 8 cores (CI wall time 507 s, 631 CTest cases passed, 0 failed). Regenerate with: bash scripts/test.sh, then copy build/ci-run/report.md. -->
 
 # Wulk characterisation report, corner tt_025C_1v80
 
-Made by `wulk run` into run folder `/tmp/ci2.yMjI/wulk/build/ci-run` from source commit 6939d9b, specification `spec/spec.json`, kit sky130A. Every figure below comes from that run.
+Made by `wulk run` into run folder `/tmp/ci3.34wA/wulk/build/ci-run` from source commit 5dfd11a, specification `spec/spec.json`, kit sky130A. Every figure below comes from that run.
 
 ## Runs
 
-- ngspice runs: 88, ngspice CPU time 170.2 s; measuring wall time 189.9 s.
-- ngspice CPU split: model loading 26.9 s, simulation 143.3 s (loading as ngspice's own rusage netloadtime, netpreptime and netparsetime report it, in 88 of 88 runs; simulation is the rest of each process's CPU).
+- ngspice runs: 95, ngspice CPU time 279.9 s; measuring wall time 111.8 s.
+- ngspice CPU split: model loading 22.3 s, simulation 257.6 s (loading as ngspice's own rusage netloadtime, netpreptime and netparsetime report it, in 95 of 95 runs; simulation is the rest of each process's CPU).
+- ngspice CPU per kind of deck (nldm: the kit-grid arc sweeps; refine: the breakpoint refinement's runs; pincap and leakage: characterisation; indep: the independent runs of gates d and g):
+
+| kind | runs | CPU s | model loading s |
+|---|---|---|---|
+| indep | 64 | 31.0 | 14.6 |
+| leakage | 8 | 1.3 | 2.5 |
+| nldm | 8 | 147.5 | 2.3 |
+| pincap | 8 | 3.4 | 1.8 |
+| refine | 7 | 96.7 | 1.2 |
+
+Without the refinement's runs (work release one's spine did not do): 183.2 s of ngspice CPU.
+
 - Library written: `wulk_sky130_fd_sc_hd__tt_025C_1v80.lib` with 2 cells, model set `ngspice`, netlist kind `extracted`.
 
 ## Layout: extraction and LVS
 
-- sky130_fd_sc_hd__lpflow_clkbufkapwr_1: area 3.7536 um2 (abutment box), 28 parasitic capacitors; LVS sky130_fd_sc_hd__lpflow_clkbufkapwr_1: PASS
-- sky130_fd_sc_hd__lpflow_clkinvkapwr_1: area 3.7536 um2 (abutment box), 21 parasitic capacitors; LVS sky130_fd_sc_hd__lpflow_clkinvkapwr_1: PASS
+- sky130_fd_sc_hd__lpflow_clkbufkapwr_1: area 3.7536 um2 (abutment box), 80 parasitic capacitors; LVS sky130_fd_sc_hd__lpflow_clkbufkapwr_1: PASS; CDL LVS sky130_fd_sc_hd__lpflow_clkbufkapwr_1: PASS
+- sky130_fd_sc_hd__lpflow_clkinvkapwr_1: area 3.7536 um2 (abutment box), 40 parasitic capacitors; LVS sky130_fd_sc_hd__lpflow_clkinvkapwr_1: PASS; CDL LVS sky130_fd_sc_hd__lpflow_clkinvkapwr_1: PASS
 
 ## Model sets compared against the kit's tables (median / worst |relative error| per table)
 
@@ -21,21 +33,21 @@ Made by `wulk run` into run folder `/tmp/ci2.yMjI/wulk/build/ci-run` from source
 
 | table | median % | worst % | worst ps |
 |---|---|---|---|
-| sky130_fd_sc_hd__lpflow_clkbufkapwr_1/A->X cell_rise (extracted) | 11.51 | +18.12 | +194.71 |
-| sky130_fd_sc_hd__lpflow_clkbufkapwr_1/A->X cell_fall (extracted) | 9.29 | +17.40 | +65.49 |
-| sky130_fd_sc_hd__lpflow_clkbufkapwr_1/A->X rise_transition (extracted) | 16.26 | +18.24 | +248.89 |
-| sky130_fd_sc_hd__lpflow_clkbufkapwr_1/A->X fall_transition (extracted) | 1.37 | +9.48 | -11.83 |
-| sky130_fd_sc_hd__lpflow_clkinvkapwr_1/A->Y cell_rise (extracted) | 13.07 | +67.41 | +140.96 |
-| sky130_fd_sc_hd__lpflow_clkinvkapwr_1/A->Y cell_fall (extracted) | 9.75 | -50.83 | -127.77 |
-| sky130_fd_sc_hd__lpflow_clkinvkapwr_1/A->Y rise_transition (extracted) | 11.13 | +21.40 | +144.16 |
-| sky130_fd_sc_hd__lpflow_clkinvkapwr_1/A->Y fall_transition (extracted) | 7.36 | -10.91 | -158.84 |
+| sky130_fd_sc_hd__lpflow_clkbufkapwr_1/A->X cell_rise (extracted) | 12.41 | +40.89 | +162.02 |
+| sky130_fd_sc_hd__lpflow_clkbufkapwr_1/A->X cell_fall (extracted) | 9.53 | +15.52 | +81.15 |
+| sky130_fd_sc_hd__lpflow_clkbufkapwr_1/A->X rise_transition (extracted) | 11.39 | +19.01 | +170.61 |
+| sky130_fd_sc_hd__lpflow_clkbufkapwr_1/A->X fall_transition (extracted) | 13.62 | +19.28 | +103.88 |
+| sky130_fd_sc_hd__lpflow_clkinvkapwr_1/A->Y cell_rise (extracted) | 4.78 | +10.37 | +76.97 |
+| sky130_fd_sc_hd__lpflow_clkinvkapwr_1/A->Y cell_fall (extracted) | 1.42 | +4.91 | +18.86 |
+| sky130_fd_sc_hd__lpflow_clkinvkapwr_1/A->Y rise_transition (extracted) | 11.48 | +23.57 | +128.16 |
+| sky130_fd_sc_hd__lpflow_clkinvkapwr_1/A->Y fall_transition (extracted) | 1.59 | +10.31 | +21.80 |
 
-| cell | state | ours nW | kit nW |
-|---|---|---|---|
-| sky130_fd_sc_hd__lpflow_clkbufkapwr_1 | !A | 0.002757 | 0.001181 |
-| sky130_fd_sc_hd__lpflow_clkbufkapwr_1 | A | 0.002757 | 0.001181 |
-| sky130_fd_sc_hd__lpflow_clkinvkapwr_1 | !A | 0.000058 | 0.000236 |
-| sky130_fd_sc_hd__lpflow_clkinvkapwr_1 | A | 0.005304 | 0.002899 |
+| cell | state | ours nW | kit nW | ours - kit nW | ours / kit |
+|---|---|---|---|---|---|
+| sky130_fd_sc_hd__lpflow_clkbufkapwr_1 | !A | 0.002788 | 0.001181 | +0.001607 | 2.361 |
+| sky130_fd_sc_hd__lpflow_clkbufkapwr_1 | A | 0.002788 | 0.001181 | +0.001607 | 2.361 |
+| sky130_fd_sc_hd__lpflow_clkinvkapwr_1 | !A | 0.000029 | 0.000236 | -0.000207 | 0.124 |
+| sky130_fd_sc_hd__lpflow_clkinvkapwr_1 | A | 0.005494 | 0.002899 | +0.002595 | 1.895 |
 
 ### combined, plain netlist
 
@@ -50,32 +62,32 @@ Made by `wulk run` into run folder `/tmp/ci2.yMjI/wulk/build/ci-run` from source
 | sky130_fd_sc_hd__lpflow_clkinvkapwr_1/A->Y rise_transition (plain) | 10.44 | -27.36 | +139.12 |
 | sky130_fd_sc_hd__lpflow_clkinvkapwr_1/A->Y fall_transition (plain) | 12.39 | -44.40 | -164.34 |
 
-| cell | state | ours nW | kit nW |
-|---|---|---|---|
-| sky130_fd_sc_hd__lpflow_clkbufkapwr_1 | !A | 0.002791 | 0.001181 |
-| sky130_fd_sc_hd__lpflow_clkbufkapwr_1 | A | 0.002791 | 0.001181 |
-| sky130_fd_sc_hd__lpflow_clkinvkapwr_1 | !A | 0.000076 | 0.000236 |
-| sky130_fd_sc_hd__lpflow_clkinvkapwr_1 | A | 0.005339 | 0.002899 |
+| cell | state | ours nW | kit nW | ours - kit nW | ours / kit |
+|---|---|---|---|---|---|
+| sky130_fd_sc_hd__lpflow_clkbufkapwr_1 | !A | 0.002791 | 0.001181 | +0.001610 | 2.363 |
+| sky130_fd_sc_hd__lpflow_clkbufkapwr_1 | A | 0.002791 | 0.001181 | +0.001610 | 2.363 |
+| sky130_fd_sc_hd__lpflow_clkinvkapwr_1 | !A | 0.000076 | 0.000236 | -0.000161 | 0.320 |
+| sky130_fd_sc_hd__lpflow_clkinvkapwr_1 | A | 0.005339 | 0.002899 | +0.002441 | 1.842 |
 
 ### ngspice, extracted netlist
 
 | table | median % | worst % | worst ps |
 |---|---|---|---|
-| sky130_fd_sc_hd__lpflow_clkbufkapwr_1/A->X cell_rise (extracted) | 4.05 | -22.81 | +70.20 |
-| sky130_fd_sc_hd__lpflow_clkbufkapwr_1/A->X cell_fall (extracted) | 5.30 | +18.22 | -65.46 |
-| sky130_fd_sc_hd__lpflow_clkbufkapwr_1/A->X rise_transition (extracted) | 4.81 | +5.95 | +77.00 |
-| sky130_fd_sc_hd__lpflow_clkbufkapwr_1/A->X fall_transition (extracted) | 10.87 | -15.09 | -110.74 |
-| sky130_fd_sc_hd__lpflow_clkinvkapwr_1/A->Y cell_rise (extracted) | 4.40 | +56.47 | +70.93 |
-| sky130_fd_sc_hd__lpflow_clkinvkapwr_1/A->Y cell_fall (extracted) | 13.67 | -50.58 | -184.54 |
-| sky130_fd_sc_hd__lpflow_clkinvkapwr_1/A->Y rise_transition (extracted) | 1.33 | +8.28 | -20.21 |
-| sky130_fd_sc_hd__lpflow_clkinvkapwr_1/A->Y fall_transition (extracted) | 13.05 | -17.01 | -248.16 |
+| sky130_fd_sc_hd__lpflow_clkbufkapwr_1/A->X cell_rise (extracted) | 3.99 | +15.92 | +34.29 |
+| sky130_fd_sc_hd__lpflow_clkbufkapwr_1/A->X cell_fall (extracted) | 1.85 | +7.00 | +5.46 |
+| sky130_fd_sc_hd__lpflow_clkbufkapwr_1/A->X rise_transition (extracted) | 2.65 | +8.23 | +28.45 |
+| sky130_fd_sc_hd__lpflow_clkbufkapwr_1/A->X fall_transition (extracted) | 1.41 | +7.22 | -12.26 |
+| sky130_fd_sc_hd__lpflow_clkinvkapwr_1/A->Y cell_rise (extracted) | 1.33 | -6.33 | -14.33 |
+| sky130_fd_sc_hd__lpflow_clkinvkapwr_1/A->Y cell_fall (extracted) | 2.39 | +5.02 | -49.88 |
+| sky130_fd_sc_hd__lpflow_clkinvkapwr_1/A->Y rise_transition (extracted) | 1.72 | +12.11 | +19.19 |
+| sky130_fd_sc_hd__lpflow_clkinvkapwr_1/A->Y fall_transition (extracted) | 3.64 | -5.63 | -81.92 |
 
-| cell | state | ours nW | kit nW |
-|---|---|---|---|
-| sky130_fd_sc_hd__lpflow_clkbufkapwr_1 | !A | 0.000329 | 0.001181 |
-| sky130_fd_sc_hd__lpflow_clkbufkapwr_1 | A | 0.000329 | 0.001181 |
-| sky130_fd_sc_hd__lpflow_clkinvkapwr_1 | !A | 0.000058 | 0.000236 |
-| sky130_fd_sc_hd__lpflow_clkinvkapwr_1 | A | 0.001282 | 0.002899 |
+| cell | state | ours nW | kit nW | ours - kit nW | ours / kit |
+|---|---|---|---|---|---|
+| sky130_fd_sc_hd__lpflow_clkbufkapwr_1 | !A | 0.001008 | 0.001181 | -0.000173 | 0.854 |
+| sky130_fd_sc_hd__lpflow_clkbufkapwr_1 | A | 0.001008 | 0.001181 | -0.000173 | 0.854 |
+| sky130_fd_sc_hd__lpflow_clkinvkapwr_1 | !A | 0.000030 | 0.000236 | -0.000207 | 0.126 |
+| sky130_fd_sc_hd__lpflow_clkinvkapwr_1 | A | 0.003003 | 0.002899 | +0.000105 | 1.036 |
 
 ### ngspice, plain netlist
 
@@ -90,14 +102,78 @@ Made by `wulk run` into run folder `/tmp/ci2.yMjI/wulk/build/ci-run` from source
 | sky130_fd_sc_hd__lpflow_clkinvkapwr_1/A->Y rise_transition (plain) | 5.45 | -35.18 | -22.74 |
 | sky130_fd_sc_hd__lpflow_clkinvkapwr_1/A->Y fall_transition (plain) | 17.48 | -48.28 | -253.29 |
 
-| cell | state | ours nW | kit nW |
-|---|---|---|---|
-| sky130_fd_sc_hd__lpflow_clkbufkapwr_1 | !A | 0.000363 | 0.001181 |
-| sky130_fd_sc_hd__lpflow_clkbufkapwr_1 | A | 0.000363 | 0.001181 |
-| sky130_fd_sc_hd__lpflow_clkinvkapwr_1 | !A | 0.000076 | 0.000236 |
-| sky130_fd_sc_hd__lpflow_clkinvkapwr_1 | A | 0.001317 | 0.002899 |
+| cell | state | ours nW | kit nW | ours - kit nW | ours / kit |
+|---|---|---|---|---|---|
+| sky130_fd_sc_hd__lpflow_clkbufkapwr_1 | !A | 0.000363 | 0.001181 | -0.000818 | 0.307 |
+| sky130_fd_sc_hd__lpflow_clkbufkapwr_1 | A | 0.000363 | 0.001181 | -0.000818 | 0.307 |
+| sky130_fd_sc_hd__lpflow_clkinvkapwr_1 | !A | 0.000076 | 0.000236 | -0.000161 | 0.320 |
+| sky130_fd_sc_hd__lpflow_clkinvkapwr_1 | A | 0.001317 | 0.002899 | -0.001581 | 0.454 |
 
 The library uses model set `ngspice` for every cell and table (spec key model_set; the reason is in docs/SPEC.md, section 'Model set').
+
+## Pin capacitance against the kit (fF; relative error against the kit's value)
+
+rise_capacitance and fall_capacitance: the charge into the pin inside the input's slew window of that edge over the window's voltage change; capacitance: their mean, as in the kit's Liberty (docs/SPEC.md, section 2).
+
+### combined, extracted netlist
+
+| cell | pin | entry | ours fF | kit fF | error % |
+|---|---|---|---|---|---|
+| sky130_fd_sc_hd__lpflow_clkbufkapwr_1 | A | rise_capacitance | 2.2823 | 2.1850 | +4.45 |
+| sky130_fd_sc_hd__lpflow_clkbufkapwr_1 | A | fall_capacitance | 1.9732 | 2.0100 | -1.83 |
+| sky130_fd_sc_hd__lpflow_clkbufkapwr_1 | A | capacitance | 2.1277 | 2.0970 | +1.47 |
+| sky130_fd_sc_hd__lpflow_clkinvkapwr_1 | A | rise_capacitance | 3.0290 | 3.1910 | -5.08 |
+| sky130_fd_sc_hd__lpflow_clkinvkapwr_1 | A | fall_capacitance | 2.7844 | 2.8420 | -2.03 |
+| sky130_fd_sc_hd__lpflow_clkinvkapwr_1 | A | capacitance | 2.9067 | 3.0170 | -3.66 |
+
+### combined, plain netlist
+
+| cell | pin | entry | ours fF | kit fF | error % |
+|---|---|---|---|---|---|
+| sky130_fd_sc_hd__lpflow_clkbufkapwr_1 | A | rise_capacitance | 1.8125 | 2.1850 | -17.05 |
+| sky130_fd_sc_hd__lpflow_clkbufkapwr_1 | A | fall_capacitance | 1.5029 | 2.0100 | -25.23 |
+| sky130_fd_sc_hd__lpflow_clkbufkapwr_1 | A | capacitance | 1.6577 | 2.0970 | -20.95 |
+| sky130_fd_sc_hd__lpflow_clkinvkapwr_1 | A | rise_capacitance | 2.3282 | 3.1910 | -27.04 |
+| sky130_fd_sc_hd__lpflow_clkinvkapwr_1 | A | fall_capacitance | 2.1317 | 2.8420 | -24.99 |
+| sky130_fd_sc_hd__lpflow_clkinvkapwr_1 | A | capacitance | 2.2299 | 3.0170 | -26.09 |
+
+### ngspice, extracted netlist
+
+| cell | pin | entry | ours fF | kit fF | error % |
+|---|---|---|---|---|---|
+| sky130_fd_sc_hd__lpflow_clkbufkapwr_1 | A | rise_capacitance | 2.4408 | 2.1850 | +11.71 |
+| sky130_fd_sc_hd__lpflow_clkbufkapwr_1 | A | fall_capacitance | 2.0893 | 2.0100 | +3.95 |
+| sky130_fd_sc_hd__lpflow_clkbufkapwr_1 | A | capacitance | 2.2650 | 2.0970 | +8.01 |
+| sky130_fd_sc_hd__lpflow_clkinvkapwr_1 | A | rise_capacitance | 3.2509 | 3.1910 | +1.88 |
+| sky130_fd_sc_hd__lpflow_clkinvkapwr_1 | A | fall_capacitance | 3.0341 | 2.8420 | +6.76 |
+| sky130_fd_sc_hd__lpflow_clkinvkapwr_1 | A | capacitance | 3.1425 | 3.0170 | +4.16 |
+
+### ngspice, plain netlist
+
+| cell | pin | entry | ours fF | kit fF | error % |
+|---|---|---|---|---|---|
+| sky130_fd_sc_hd__lpflow_clkbufkapwr_1 | A | rise_capacitance | 1.9273 | 2.1850 | -11.80 |
+| sky130_fd_sc_hd__lpflow_clkbufkapwr_1 | A | fall_capacitance | 1.6174 | 2.0100 | -19.53 |
+| sky130_fd_sc_hd__lpflow_clkbufkapwr_1 | A | capacitance | 1.7723 | 2.0970 | -15.48 |
+| sky130_fd_sc_hd__lpflow_clkinvkapwr_1 | A | rise_capacitance | 2.5501 | 3.1910 | -20.09 |
+| sky130_fd_sc_hd__lpflow_clkinvkapwr_1 | A | fall_capacitance | 2.3904 | 2.8420 | -15.89 |
+| sky130_fd_sc_hd__lpflow_clkinvkapwr_1 | A | capacitance | 2.4702 | 3.0170 | -18.12 |
+
+## Breakpoints added to the written tables
+
+Each interval of each axis of the kit's grid was run at its midpoint (at every breakpoint of the other axis) and the midpoint added where the linear interpolation of any of the four tables missed the run by more than max(2.5 %, 1 ps); then the halves of what was split, up to 6 breakpoints per axis (spec `refinement`). Model set `ngspice`, extracted netlists.
+
+| cell | arc | grid written | midpoints run | rounds | added per table kind (cell_rise, cell_fall, rise_transition, fall_transition) | stopped by the count |
+|---|---|---|---|---|---|---|
+| sky130_fd_sc_hd__lpflow_clkbufkapwr_1 | A->X | 8x7 | 104 | 3 | 1, 0, 0, 0 | no |
+| sky130_fd_sc_hd__lpflow_clkinvkapwr_1 | A->Y | 8x9 | 136 | 4 | 2, 2, 0, 1 | no |
+
+| arc | breakpoint added | interval split | round | tables that missed | greatest miss |
+|---|---|---|---|---|---|
+| sky130_fd_sc_hd__lpflow_clkbufkapwr_1 A->X | index_1 1.07537 ns | 0.650743-1.5 | 1 | cell_rise | cell_rise at index_2 0.0005 pF: interpolated 145.0131 ps, run 149.6501 ps (1.24 x the threshold) |
+| sky130_fd_sc_hd__lpflow_clkinvkapwr_1 A->Y | index_1 0.0878034 ns | 0.0531329-0.122474 | 1 | fall_transition | fall_transition at index_2 0.00363017 pF: interpolated 43.5814 ps, run 42.3150 ps (1.20 x the threshold) |
+| sky130_fd_sc_hd__lpflow_clkinvkapwr_1 A->Y | index_2 0.0180688 pF | 0.00978149-0.0263562 | 1 | cell_rise, cell_fall | cell_rise at index_1 1.5 ns: interpolated 450.5351 ps, run 463.9984 ps (1.16 x the threshold) |
+| sky130_fd_sc_hd__lpflow_clkinvkapwr_1 A->Y | index_2 0.0486865 pF | 0.0263562-0.0710169 | 1 | cell_rise, cell_fall | cell_rise at index_1 1.5 ns: interpolated 724.9538 ps, run 748.0330 ps (1.23 x the threshold) |
 
 ## Gate c: kit median per table
 
@@ -110,229 +186,231 @@ PASS sky130_fd_sc_hd__lpflow_clkinvkapwr_1/A->Y cell_rise (plain): median |err| 
 PASS sky130_fd_sc_hd__lpflow_clkinvkapwr_1/A->Y cell_fall (plain): median |err| 18.179 % (33.181 ps), worst -83.906 % at (index_1 1.5, index_2 0.0005), worst -189.433 ps at (index_1 1.5, index_2 0.191355), 49 entries, limit 25.000 %
 PASS sky130_fd_sc_hd__lpflow_clkinvkapwr_1/A->Y rise_transition (plain): median |err| 5.446 % (5.491 ps), worst -35.181 % at (index_1 0.01, index_2 0.0005), worst -22.740 ps at (index_1 1.5, index_2 0.0710169), 49 entries, limit 25.000 %
 PASS sky130_fd_sc_hd__lpflow_clkinvkapwr_1/A->Y fall_transition (plain): median |err| 17.480 % (23.792 ps), worst -48.277 % at (index_1 0.01, index_2 0.0005), worst -253.295 ps at (index_1 0.282311, index_2 0.191355), 49 entries, limit 25.000 %
-PASS sky130_fd_sc_hd__lpflow_clkbufkapwr_1/A->X cell_rise (extracted): median |err| 4.053 % (8.539 ps), worst -22.807 % at (index_1 1.5, index_2 0.0005), worst +70.195 ps at (index_1 0.01, index_2 0.13093), 49 entries, limit 20.000 %
-PASS sky130_fd_sc_hd__lpflow_clkbufkapwr_1/A->X cell_fall (extracted): median |err| 5.299 % (11.116 ps), worst +18.224 % at (index_1 1.5, index_2 0.0005), worst -65.462 ps at (index_1 0.01, index_2 0.13093), 49 entries, limit 20.000 %
-PASS sky130_fd_sc_hd__lpflow_clkbufkapwr_1/A->X rise_transition (extracted): median |err| 4.805 % (5.665 ps), worst +5.949 % at (index_1 0.0531329, index_2 0.00319885), worst +77.000 ps at (index_1 1.5, index_2 0.13093), 49 entries, limit 20.000 %
-PASS sky130_fd_sc_hd__lpflow_clkbufkapwr_1/A->X fall_transition (extracted): median |err| 10.871 % (6.310 ps), worst -15.089 % at (index_1 0.0531329, index_2 0.0517641), worst -110.738 ps at (index_1 0.650743, index_2 0.13093), 49 entries, limit 20.000 %
-PASS sky130_fd_sc_hd__lpflow_clkinvkapwr_1/A->Y cell_rise (extracted): median |err| 4.398 % (12.715 ps), worst +56.468 % at (index_1 1.5, index_2 0.0005), worst +70.930 ps at (index_1 1.5, index_2 0.191355), 49 entries, limit 20.000 %
-PASS sky130_fd_sc_hd__lpflow_clkinvkapwr_1/A->Y cell_fall (extracted): median |err| 13.674 % (26.286 ps), worst -50.575 % at (index_1 1.5, index_2 0.0005), worst -184.536 ps at (index_1 1.5, index_2 0.191355), 49 entries, limit 20.000 %
-PASS sky130_fd_sc_hd__lpflow_clkinvkapwr_1/A->Y rise_transition (extracted): median |err| 1.328 % (2.026 ps), worst +8.276 % at (index_1 0.01, index_2 0.0005), worst -20.205 ps at (index_1 1.5, index_2 0.0710169), 49 entries, limit 20.000 %
-PASS sky130_fd_sc_hd__lpflow_clkinvkapwr_1/A->Y fall_transition (extracted): median |err| 13.050 % (13.398 ps), worst -17.013 % at (index_1 0.282311, index_2 0.0710169), worst -248.162 ps at (index_1 0.282311, index_2 0.191355), 49 entries, limit 20.000 %
+PASS sky130_fd_sc_hd__lpflow_clkbufkapwr_1/A->X cell_rise (extracted): median |err| 3.994 % (6.692 ps), worst +15.920 % at (index_1 1.5, index_2 0.0005), worst +34.293 ps at (index_1 1.5, index_2 0.13093), 49 entries, limit 10.000 %
+PASS sky130_fd_sc_hd__lpflow_clkbufkapwr_1/A->X cell_fall (extracted): median |err| 1.855 % (4.138 ps), worst +6.999 % at (index_1 0.01, index_2 0.0005), worst +5.456 ps at (index_1 0.282311, index_2 0.0517641), 49 entries, limit 10.000 %
+PASS sky130_fd_sc_hd__lpflow_clkbufkapwr_1/A->X rise_transition (extracted): median |err| 2.654 % (2.873 ps), worst +8.233 % at (index_1 0.01, index_2 0.0005), worst +28.446 ps at (index_1 1.5, index_2 0.13093), 49 entries, limit 10.000 %
+PASS sky130_fd_sc_hd__lpflow_clkbufkapwr_1/A->X fall_transition (extracted): median |err| 1.410 % (0.947 ps), worst +7.215 % at (index_1 0.0531329, index_2 0.0005), worst -12.260 ps at (index_1 0.650743, index_2 0.13093), 49 entries, limit 10.000 %
+PASS sky130_fd_sc_hd__lpflow_clkinvkapwr_1/A->Y cell_rise (extracted): median |err| 1.329 % (2.063 ps), worst -6.335 % at (index_1 1.5, index_2 0.00134725), worst -14.332 ps at (index_1 1.5, index_2 0.0263562), 49 entries, limit 10.000 %
+PASS sky130_fd_sc_hd__lpflow_clkinvkapwr_1/A->Y cell_fall (extracted): median |err| 2.387 % (3.883 ps), worst +5.021 % at (index_1 1.5, index_2 0.0005), worst -49.877 ps at (index_1 0.0531329, index_2 0.191355), 49 entries, limit 10.000 %
+PASS sky130_fd_sc_hd__lpflow_clkinvkapwr_1/A->Y rise_transition (extracted): median |err| 1.718 % (1.523 ps), worst +12.114 % at (index_1 0.01, index_2 0.0005), worst +19.192 ps at (index_1 1.5, index_2 0.191355), 49 entries, limit 10.000 %
+PASS sky130_fd_sc_hd__lpflow_clkinvkapwr_1/A->Y fall_transition (extracted): median |err| 3.638 % (5.074 ps), worst -5.629 % at (index_1 0.282311, index_2 0.0710169), worst -81.916 ps at (index_1 0.282311, index_2 0.191355), 49 entries, limit 10.000 %
 GATE kit_median: PASS (16 of 16 tables within limit)
 ```
 
 ## Gate d: unseen points (direct runs off the grid against the written tables)
 
 ```
-PASS sky130_fd_sc_hd__lpflow_clkbufkapwr_1/A->X cell_rise (extracted) at (0.0165253, 0.00088234): ours 0.0547579, direct 0.054784, error -0.026 ps (-0.048 %), allowed 3.287 ps, ratio 0.008
-PASS sky130_fd_sc_hd__lpflow_clkbufkapwr_1/A->X rise_transition (extracted) at (0.0165253, 0.00088234): ours 0.0259481, direct 0.0259264, error +0.022 ps (+0.084 %), allowed 2.000 ps, ratio 0.011
-PASS sky130_fd_sc_hd__lpflow_clkbufkapwr_1/A->X cell_fall (extracted) at (0.0165253, 0.00088234): ours 0.0676962, direct 0.0676759, error +0.020 ps (+0.030 %), allowed 4.061 ps, ratio 0.005
-PASS sky130_fd_sc_hd__lpflow_clkbufkapwr_1/A->X fall_transition (extracted) at (0.0165253, 0.00088234): ours 0.0166016, direct 0.0166154, error -0.014 ps (-0.083 %), allowed 2.000 ps, ratio 0.007
-PASS sky130_fd_sc_hd__lpflow_clkbufkapwr_1/A->X cell_rise (extracted) at (0.0380918, 0.091347): ours 0.820898, direct 0.821003, error -0.105 ps (-0.013 %), allowed 49.260 ps, ratio 0.002
-PASS sky130_fd_sc_hd__lpflow_clkbufkapwr_1/A->X rise_transition (extracted) at (0.0380918, 0.091347): ours 1.10237, direct 1.10237, error +0.000 ps (+0.000 %), allowed 66.142 ps, ratio 0.000
-PASS sky130_fd_sc_hd__lpflow_clkbufkapwr_1/A->X cell_fall (extracted) at (0.0380918, 0.091347): ours 0.413332, direct 0.413205, error +0.127 ps (+0.031 %), allowed 24.792 ps, ratio 0.005
-PASS sky130_fd_sc_hd__lpflow_clkbufkapwr_1/A->X fall_transition (extracted) at (0.0380918, 0.091347): ours 0.439824, direct 0.439782, error +0.042 ps (+0.010 %), allowed 26.387 ps, ratio 0.002
-PASS sky130_fd_sc_hd__lpflow_clkbufkapwr_1/A->X cell_rise (extracted) at (0.0878034, 0.00564496): ours 0.117332, direct 0.118566, error -1.234 ps (-1.041 %), allowed 7.114 ps, ratio 0.173
-PASS sky130_fd_sc_hd__lpflow_clkbufkapwr_1/A->X rise_transition (extracted) at (0.0878034, 0.00564496): ours 0.0825302, direct 0.0823533, error +0.177 ps (+0.215 %), allowed 4.941 ps, ratio 0.036
-PASS sky130_fd_sc_hd__lpflow_clkbufkapwr_1/A->X cell_fall (extracted) at (0.0878034, 0.00564496): ours 0.122686, direct 0.123177, error -0.491 ps (-0.399 %), allowed 7.391 ps, ratio 0.066
-PASS sky130_fd_sc_hd__lpflow_clkbufkapwr_1/A->X fall_transition (extracted) at (0.0878034, 0.00564496): ours 0.0384417, direct 0.0383758, error +0.066 ps (+0.172 %), allowed 2.303 ps, ratio 0.029
-PASS sky130_fd_sc_hd__lpflow_clkbufkapwr_1/A->X cell_rise (extracted) at (0.202392, 0.0361146): ours 0.392338, direct 0.394376, error -2.038 ps (-0.517 %), allowed 23.663 ps, ratio 0.086
-PASS sky130_fd_sc_hd__lpflow_clkbufkapwr_1/A->X rise_transition (extracted) at (0.202392, 0.0361146): ours 0.445116, direct 0.444983, error +0.133 ps (+0.030 %), allowed 26.699 ps, ratio 0.005
-PASS sky130_fd_sc_hd__lpflow_clkbufkapwr_1/A->X cell_fall (extracted) at (0.202392, 0.0361146): ours 0.284708, direct 0.287098, error -2.390 ps (-0.832 %), allowed 17.226 ps, ratio 0.139
-PASS sky130_fd_sc_hd__lpflow_clkbufkapwr_1/A->X fall_transition (extracted) at (0.202392, 0.0361146): ours 0.179501, direct 0.178788, error +0.713 ps (+0.399 %), allowed 10.727 ps, ratio 0.066
-PASS sky130_fd_sc_hd__lpflow_clkbufkapwr_1/A->X cell_rise (extracted) at (0.466527, 0.00223177): ours 0.124891, direct 0.128127, error -3.236 ps (-2.525 %), allowed 7.688 ps, ratio 0.421
-PASS sky130_fd_sc_hd__lpflow_clkbufkapwr_1/A->X rise_transition (extracted) at (0.466527, 0.00223177): ours 0.0466483, direct 0.0461552, error +0.493 ps (+1.068 %), allowed 2.769 ps, ratio 0.178
-PASS sky130_fd_sc_hd__lpflow_clkbufkapwr_1/A->X cell_fall (extracted) at (0.466527, 0.00223177): ours 0.233356, direct 0.238203, error -4.848 ps (-2.035 %), allowed 14.292 ps, ratio 0.339
-PASS sky130_fd_sc_hd__lpflow_clkbufkapwr_1/A->X fall_transition (extracted) at (0.466527, 0.00223177): ours 0.0336527, direct 0.0340751, error -0.422 ps (-1.240 %), allowed 2.045 ps, ratio 0.207
-PASS sky130_fd_sc_hd__lpflow_clkbufkapwr_1/A->X cell_rise (extracted) at (1.07537, 0.0142781): ours 0.233683, direct 0.238137, error -4.454 ps (-1.870 %), allowed 14.288 ps, ratio 0.312
-PASS sky130_fd_sc_hd__lpflow_clkbufkapwr_1/A->X rise_transition (extracted) at (1.07537, 0.0142781): ours 0.18834, direct 0.187207, error +1.133 ps (+0.605 %), allowed 11.232 ps, ratio 0.101
-PASS sky130_fd_sc_hd__lpflow_clkbufkapwr_1/A->X cell_fall (extracted) at (1.07537, 0.0142781): ours 0.426997, direct 0.434958, error -7.961 ps (-1.830 %), allowed 26.097 ps, ratio 0.305
-PASS sky130_fd_sc_hd__lpflow_clkbufkapwr_1/A->X fall_transition (extracted) at (1.07537, 0.0142781): ours 0.0946963, direct 0.094049, error +0.647 ps (+0.688 %), allowed 5.643 ps, ratio 0.115
-PASS sky130_fd_sc_hd__lpflow_clkbufkapwr_1/A->X cell_rise (extracted) at (1.07537, 0.091347): ours 0.879114, direct 0.883827, error -4.713 ps (-0.533 %), allowed 53.030 ps, ratio 0.089
-PASS sky130_fd_sc_hd__lpflow_clkbufkapwr_1/A->X rise_transition (extracted) at (1.07537, 0.091347): ours 1.10326, direct 1.10332, error -0.058 ps (-0.005 %), allowed 66.199 ps, ratio 0.001
-PASS sky130_fd_sc_hd__lpflow_clkbufkapwr_1/A->X cell_fall (extracted) at (1.07537, 0.091347): ours 0.713365, direct 0.719681, error -6.316 ps (-0.878 %), allowed 43.181 ps, ratio 0.146
-PASS sky130_fd_sc_hd__lpflow_clkbufkapwr_1/A->X fall_transition (extracted) at (1.07537, 0.091347): ours 0.443358, direct 0.442917, error +0.441 ps (+0.100 %), allowed 26.575 ps, ratio 0.017
-PASS sky130_fd_sc_hd__lpflow_clkbufkapwr_1/A->X cell_rise (extracted) at (0.0165253, 0.091347): ours 0.813304, direct 0.813301, error +0.003 ps (+0.000 %), allowed 48.798 ps, ratio 0.000
-PASS sky130_fd_sc_hd__lpflow_clkbufkapwr_1/A->X rise_transition (extracted) at (0.0165253, 0.091347): ours 1.10237, direct 1.10237, error -0.001 ps (-0.000 %), allowed 66.142 ps, ratio 0.000
-PASS sky130_fd_sc_hd__lpflow_clkbufkapwr_1/A->X cell_fall (extracted) at (0.0165253, 0.091347): ours 0.403887, direct 0.403793, error +0.093 ps (+0.023 %), allowed 24.228 ps, ratio 0.004
-PASS sky130_fd_sc_hd__lpflow_clkbufkapwr_1/A->X fall_transition (extracted) at (0.0165253, 0.091347): ours 0.439824, direct 0.439781, error +0.043 ps (+0.010 %), allowed 26.387 ps, ratio 0.002
-PASS sky130_fd_sc_hd__lpflow_clkbufkapwr_1/A->X cell_rise (extracted) at (1.07537, 0.00088234): ours 0.1136, direct 0.118862, error -5.262 ps (-4.427 %), allowed 7.132 ps, ratio 0.738
-PASS sky130_fd_sc_hd__lpflow_clkbufkapwr_1/A->X rise_transition (extracted) at (1.07537, 0.00088234): ours 0.0436897, direct 0.04412, error -0.430 ps (-0.975 %), allowed 2.647 ps, ratio 0.163
-PASS sky130_fd_sc_hd__lpflow_clkbufkapwr_1/A->X cell_fall (extracted) at (1.07537, 0.00088234): ours 0.349439, direct 0.355238, error -5.799 ps (-1.632 %), allowed 21.314 ps, ratio 0.272
-PASS sky130_fd_sc_hd__lpflow_clkbufkapwr_1/A->X fall_transition (extracted) at (1.07537, 0.00088234): ours 0.039974, direct 0.041005, error -1.031 ps (-2.514 %), allowed 2.460 ps, ratio 0.419
-PASS sky130_fd_sc_hd__lpflow_clkinvkapwr_1/A->Y cell_fall (extracted) at (0.0165253, 0.000923625): ours 0.0248956, direct 0.024811, error +0.085 ps (+0.341 %), allowed 2.000 ps, ratio 0.042
-PASS sky130_fd_sc_hd__lpflow_clkinvkapwr_1/A->Y fall_transition (extracted) at (0.0165253, 0.000923625): ours 0.0148808, direct 0.0148564, error +0.024 ps (+0.164 %), allowed 2.000 ps, ratio 0.012
-PASS sky130_fd_sc_hd__lpflow_clkinvkapwr_1/A->Y cell_rise (extracted) at (0.0165253, 0.000923625): ours 0.0216158, direct 0.0215747, error +0.041 ps (+0.190 %), allowed 2.000 ps, ratio 0.021
-PASS sky130_fd_sc_hd__lpflow_clkinvkapwr_1/A->Y rise_transition (extracted) at (0.0165253, 0.000923625): ours 0.0136745, direct 0.0135759, error +0.099 ps (+0.726 %), allowed 2.000 ps, ratio 0.049
-PASS sky130_fd_sc_hd__lpflow_clkinvkapwr_1/A->Y cell_fall (extracted) at (0.0380918, 0.131186): ours 0.664291, direct 0.66433, error -0.040 ps (-0.006 %), allowed 39.860 ps, ratio 0.001
-PASS sky130_fd_sc_hd__lpflow_clkinvkapwr_1/A->Y fall_transition (extracted) at (0.0380918, 0.131186): ours 0.835748, direct 0.835747, error +0.001 ps (+0.000 %), allowed 50.145 ps, ratio 0.000
-PASS sky130_fd_sc_hd__lpflow_clkinvkapwr_1/A->Y cell_rise (extracted) at (0.0380918, 0.131186): ours 0.54521, direct 0.545232, error -0.022 ps (-0.004 %), allowed 32.714 ps, ratio 0.001
-PASS sky130_fd_sc_hd__lpflow_clkinvkapwr_1/A->Y rise_transition (extracted) at (0.0380918, 0.131186): ours 0.735753, direct 0.735753, error +0.000 ps (+0.000 %), allowed 44.145 ps, ratio 0.000
-PASS sky130_fd_sc_hd__lpflow_clkinvkapwr_1/A->Y cell_fall (extracted) at (0.0878034, 0.00670583): ours 0.0787174, direct 0.0797988, error -1.081 ps (-1.355 %), allowed 4.788 ps, ratio 0.226
-PASS sky130_fd_sc_hd__lpflow_clkinvkapwr_1/A->Y fall_transition (extracted) at (0.0878034, 0.00670583): ours 0.0570941, direct 0.0549348, error +2.159 ps (+3.931 %), allowed 3.296 ps, ratio 0.655
-PASS sky130_fd_sc_hd__lpflow_clkinvkapwr_1/A->Y cell_rise (extracted) at (0.0878034, 0.00670583): ours 0.0773108, direct 0.0784358, error -1.125 ps (-1.434 %), allowed 4.706 ps, ratio 0.239
-PASS sky130_fd_sc_hd__lpflow_clkinvkapwr_1/A->Y rise_transition (extracted) at (0.0878034, 0.00670583): ours 0.0518243, direct 0.0497405, error +2.084 ps (+4.189 %), allowed 2.984 ps, ratio 0.698
-PASS sky130_fd_sc_hd__lpflow_clkinvkapwr_1/A->Y cell_fall (extracted) at (0.202392, 0.0486865): ours 0.327555, direct 0.327545, error +0.010 ps (+0.003 %), allowed 19.653 ps, ratio 0.001
-PASS sky130_fd_sc_hd__lpflow_clkinvkapwr_1/A->Y fall_transition (extracted) at (0.202392, 0.0486865): ours 0.319606, direct 0.315849, error +3.757 ps (+1.189 %), allowed 18.951 ps, ratio 0.198
-PASS sky130_fd_sc_hd__lpflow_clkinvkapwr_1/A->Y cell_rise (extracted) at (0.202392, 0.0486865): ours 0.298547, direct 0.298516, error +0.030 ps (+0.010 %), allowed 17.911 ps, ratio 0.002
-PASS sky130_fd_sc_hd__lpflow_clkinvkapwr_1/A->Y rise_transition (extracted) at (0.202392, 0.0486865): ours 0.281999, direct 0.278375, error +3.624 ps (+1.302 %), allowed 16.702 ps, ratio 0.217
-PASS sky130_fd_sc_hd__lpflow_clkinvkapwr_1/A->Y cell_fall (extracted) at (0.466527, 0.00248871): ours 0.098618, direct 0.102862, error -4.244 ps (-4.126 %), allowed 6.172 ps, ratio 0.688
-PASS sky130_fd_sc_hd__lpflow_clkinvkapwr_1/A->Y fall_transition (extracted) at (0.466527, 0.00248871): ours 0.0908626, direct 0.0936348, error -2.772 ps (-2.961 %), allowed 5.618 ps, ratio 0.493
-PASS sky130_fd_sc_hd__lpflow_clkinvkapwr_1/A->Y cell_rise (extracted) at (0.466527, 0.00248871): ours 0.138831, direct 0.143393, error -4.562 ps (-3.182 %), allowed 8.604 ps, ratio 0.530
-PASS sky130_fd_sc_hd__lpflow_clkinvkapwr_1/A->Y rise_transition (extracted) at (0.466527, 0.00248871): ours 0.0927107, direct 0.0955964, error -2.886 ps (-3.019 %), allowed 5.736 ps, ratio 0.503
-PASS sky130_fd_sc_hd__lpflow_clkinvkapwr_1/A->Y cell_fall (extracted) at (1.07537, 0.0180688): ours 0.345744, direct 0.365837, error -20.093 ps (-5.492 %), allowed 21.950 ps, ratio 0.915
-PASS sky130_fd_sc_hd__lpflow_clkinvkapwr_1/A->Y fall_transition (extracted) at (1.07537, 0.0180688): ours 0.297585, direct 0.309958, error -12.373 ps (-3.992 %), allowed 18.597 ps, ratio 0.665
-PASS sky130_fd_sc_hd__lpflow_clkinvkapwr_1/A->Y cell_rise (extracted) at (1.07537, 0.0180688): ours 0.433612, direct 0.454674, error -21.062 ps (-4.632 %), allowed 27.280 ps, ratio 0.772
-PASS sky130_fd_sc_hd__lpflow_clkinvkapwr_1/A->Y rise_transition (extracted) at (1.07537, 0.0180688): ours 0.284344, direct 0.295597, error -11.253 ps (-3.807 %), allowed 17.736 ps, ratio 0.635
-PASS sky130_fd_sc_hd__lpflow_clkinvkapwr_1/A->Y cell_fall (extracted) at (1.07537, 0.131186): ours 1.04838, direct 1.0604, error -12.019 ps (-1.133 %), allowed 63.624 ps, ratio 0.189
-PASS sky130_fd_sc_hd__lpflow_clkinvkapwr_1/A->Y fall_transition (extracted) at (1.07537, 0.131186): ours 0.909713, direct 0.87527, error +34.443 ps (+3.935 %), allowed 52.516 ps, ratio 0.656
-PASS sky130_fd_sc_hd__lpflow_clkinvkapwr_1/A->Y cell_rise (extracted) at (1.07537, 0.131186): ours 1.02822, direct 1.03896, error -10.737 ps (-1.033 %), allowed 62.337 ps, ratio 0.172
-PASS sky130_fd_sc_hd__lpflow_clkinvkapwr_1/A->Y rise_transition (extracted) at (1.07537, 0.131186): ours 0.804096, direct 0.771602, error +32.494 ps (+4.211 %), allowed 46.296 ps, ratio 0.702
-PASS sky130_fd_sc_hd__lpflow_clkinvkapwr_1/A->Y cell_fall (extracted) at (0.0165253, 0.131186): ours 0.65619, direct 0.656213, error -0.023 ps (-0.003 %), allowed 39.373 ps, ratio 0.001
-PASS sky130_fd_sc_hd__lpflow_clkinvkapwr_1/A->Y fall_transition (extracted) at (0.0165253, 0.131186): ours 0.835748, direct 0.835747, error +0.001 ps (+0.000 %), allowed 50.145 ps, ratio 0.000
-PASS sky130_fd_sc_hd__lpflow_clkinvkapwr_1/A->Y cell_rise (extracted) at (0.0165253, 0.131186): ours 0.535016, direct 0.535032, error -0.016 ps (-0.003 %), allowed 32.102 ps, ratio 0.001
-PASS sky130_fd_sc_hd__lpflow_clkinvkapwr_1/A->Y rise_transition (extracted) at (0.0165253, 0.131186): ours 0.735753, direct 0.735752, error +0.001 ps (+0.000 %), allowed 44.145 ps, ratio 0.000
-PASS sky130_fd_sc_hd__lpflow_clkinvkapwr_1/A->Y cell_fall (extracted) at (1.07537, 0.000923625): ours 0.0757471, direct 0.0793091, error -3.562 ps (-4.491 %), allowed 4.759 ps, ratio 0.749
-PASS sky130_fd_sc_hd__lpflow_clkinvkapwr_1/A->Y fall_transition (extracted) at (1.07537, 0.000923625): ours 0.124077, direct 0.126413, error -2.336 ps (-1.848 %), allowed 7.585 ps, ratio 0.308
-PASS sky130_fd_sc_hd__lpflow_clkinvkapwr_1/A->Y cell_rise (extracted) at (1.07537, 0.000923625): ours 0.173643, direct 0.177262, error -3.619 ps (-2.042 %), allowed 10.636 ps, ratio 0.340
-PASS sky130_fd_sc_hd__lpflow_clkinvkapwr_1/A->Y rise_transition (extracted) at (1.07537, 0.000923625): ours 0.132149, direct 0.1348, error -2.651 ps (-1.967 %), allowed 8.088 ps, ratio 0.328
-worst point: sky130_fd_sc_hd__lpflow_clkinvkapwr_1/A->Y cell_fall (extracted) at (1.07537, 0.0180688): ours 0.345744, direct 0.365837, error -20.093 ps (-5.492 %), allowed 21.950 ps, ratio 0.915
-GATE unseen_points: PASS (72 of 72 points within max(5.000 %, 2.000 ps), or max(6.000 %, 2.000 ps) for the class of the wider bound)
+PASS sky130_fd_sc_hd__lpflow_clkbufkapwr_1/A->X cell_rise (extracted) at (0.0762466, 0.00482959): ours 0.110004, direct 0.111155, error -1.151 ps (-1.035 %), allowed 5.558 ps, ratio 0.207
+PASS sky130_fd_sc_hd__lpflow_clkbufkapwr_1/A->X rise_transition (extracted) at (0.0762466, 0.00482959): ours 0.071303, direct 0.0710964, error +0.207 ps (+0.291 %), allowed 3.555 ps, ratio 0.058
+PASS sky130_fd_sc_hd__lpflow_clkbufkapwr_1/A->X cell_rise (extracted) at (0.0143502, 0.000754893): ours 0.055981, direct 0.0560117, error -0.031 ps (-0.055 %), allowed 2.801 ps, ratio 0.011
+PASS sky130_fd_sc_hd__lpflow_clkbufkapwr_1/A->X rise_transition (extracted) at (0.0143502, 0.000754893): ours 0.0248304, direct 0.0248036, error +0.027 ps (+0.108 %), allowed 2.000 ps, ratio 0.013
+PASS sky130_fd_sc_hd__lpflow_clkbufkapwr_1/A->X cell_rise (extracted) at (0.175753, 0.0308982): ours 0.339374, direct 0.341301, error -1.927 ps (-0.565 %), allowed 17.065 ps, ratio 0.113
+PASS sky130_fd_sc_hd__lpflow_clkbufkapwr_1/A->X rise_transition (extracted) at (0.175753, 0.0308982): ours 0.371663, direct 0.371528, error +0.135 ps (+0.036 %), allowed 18.576 ps, ratio 0.007
+PASS sky130_fd_sc_hd__lpflow_clkbufkapwr_1/A->X cell_fall (extracted) at (0.0143502, 0.000754893): ours 0.0673351, direct 0.0673493, error -0.014 ps (-0.021 %), allowed 3.367 ps, ratio 0.004
+PASS sky130_fd_sc_hd__lpflow_clkbufkapwr_1/A->X fall_transition (extracted) at (0.0143502, 0.000754893): ours 0.0176406, direct 0.0176542, error -0.014 ps (-0.077 %), allowed 2.000 ps, ratio 0.007
+PASS sky130_fd_sc_hd__lpflow_clkbufkapwr_1/A->X cell_fall (extracted) at (0.0762466, 0.00482959): ours 0.115607, direct 0.116185, error -0.579 ps (-0.498 %), allowed 5.809 ps, ratio 0.100
+PASS sky130_fd_sc_hd__lpflow_clkbufkapwr_1/A->X fall_transition (extracted) at (0.0762466, 0.00482959): ours 0.0394256, direct 0.0393309, error +0.095 ps (+0.241 %), allowed 2.000 ps, ratio 0.047
+PASS sky130_fd_sc_hd__lpflow_clkbufkapwr_1/A->X cell_fall (extracted) at (0.175753, 0.0308982): ours 0.266088, direct 0.268476, error -2.388 ps (-0.889 %), allowed 13.424 ps, ratio 0.178
+PASS sky130_fd_sc_hd__lpflow_clkbufkapwr_1/A->X fall_transition (extracted) at (0.175753, 0.0308982): ours 0.179008, direct 0.17832, error +0.688 ps (+0.386 %), allowed 8.916 ps, ratio 0.077
+PASS sky130_fd_sc_hd__lpflow_clkbufkapwr_1/A->X cell_rise (extracted) at (0.033078, 0.0781527): ours 0.677884, direct 0.677855, error +0.029 ps (+0.004 %), allowed 33.893 ps, ratio 0.001
+PASS sky130_fd_sc_hd__lpflow_clkbufkapwr_1/A->X rise_transition (extracted) at (0.033078, 0.0781527): ours 0.916336, direct 0.916337, error -0.001 ps (-0.000 %), allowed 45.817 ps, ratio 0.000
+PASS sky130_fd_sc_hd__lpflow_clkbufkapwr_1/A->X cell_fall (extracted) at (0.033078, 0.0781527): ours 0.404037, direct 0.403928, error +0.109 ps (+0.027 %), allowed 20.196 ps, ratio 0.005
+PASS sky130_fd_sc_hd__lpflow_clkbufkapwr_1/A->X fall_transition (extracted) at (0.033078, 0.0781527): ours 0.436591, direct 0.436557, error +0.033 ps (+0.008 %), allowed 21.828 ps, ratio 0.002
+PASS sky130_fd_sc_hd__lpflow_clkbufkapwr_1/A->X cell_rise (extracted) at (0.405122, 0.0019094): ours 0.133608, direct 0.136681, error -3.072 ps (-2.248 %), allowed 6.834 ps, ratio 0.450
+PASS sky130_fd_sc_hd__lpflow_clkbufkapwr_1/A->X rise_transition (extracted) at (0.405122, 0.0019094): ours 0.0429525, direct 0.0425593, error +0.393 ps (+0.924 %), allowed 2.128 ps, ratio 0.185
+PASS sky130_fd_sc_hd__lpflow_clkbufkapwr_1/A->X cell_rise (extracted) at (0.933829, 0.0122158): ours 0.248616, direct 0.249898, error -1.282 ps (-0.513 %), allowed 12.495 ps, ratio 0.103
+PASS sky130_fd_sc_hd__lpflow_clkbufkapwr_1/A->X rise_transition (extracted) at (0.933829, 0.0122158): ours 0.159553, direct 0.158581, error +0.972 ps (+0.613 %), allowed 7.929 ps, ratio 0.123
+PASS sky130_fd_sc_hd__lpflow_clkbufkapwr_1/A->X cell_fall (extracted) at (0.933829, 0.0122158): ours 0.355908, direct 0.358981, error -3.074 ps (-0.856 %), allowed 17.949 ps, ratio 0.171
+PASS sky130_fd_sc_hd__lpflow_clkbufkapwr_1/A->X fall_transition (extracted) at (0.933829, 0.0122158): ours 0.0925959, direct 0.091816, error +0.780 ps (+0.849 %), allowed 4.591 ps, ratio 0.170
+PASS sky130_fd_sc_hd__lpflow_clkbufkapwr_1/A->X cell_rise (extracted) at (0.933829, 0.0781527): ours 0.77273, direct 0.774228, error -1.498 ps (-0.193 %), allowed 38.711 ps, ratio 0.039
+PASS sky130_fd_sc_hd__lpflow_clkbufkapwr_1/A->X rise_transition (extracted) at (0.933829, 0.0781527): ours 0.917374, direct 0.917372, error +0.002 ps (+0.000 %), allowed 45.869 ps, ratio 0.000
+PASS sky130_fd_sc_hd__lpflow_clkbufkapwr_1/A->X cell_rise (extracted) at (0.933829, 0.000754893): ours 0.149076, direct 0.150672, error -1.596 ps (-1.059 %), allowed 7.534 ps, ratio 0.212
+PASS sky130_fd_sc_hd__lpflow_clkbufkapwr_1/A->X rise_transition (extracted) at (0.933829, 0.000754893): ours 0.0420273, direct 0.042233, error -0.206 ps (-0.487 %), allowed 2.112 ps, ratio 0.097
+PASS sky130_fd_sc_hd__lpflow_clkbufkapwr_1/A->X cell_fall (extracted) at (0.405122, 0.0019094): ours 0.199244, direct 0.203673, error -4.429 ps (-2.175 %), allowed 10.184 ps, ratio 0.435
+PASS sky130_fd_sc_hd__lpflow_clkbufkapwr_1/A->X fall_transition (extracted) at (0.405122, 0.0019094): ours 0.0327561, direct 0.0330469, error -0.291 ps (-0.880 %), allowed 2.000 ps, ratio 0.145
+PASS sky130_fd_sc_hd__lpflow_clkbufkapwr_1/A->X cell_fall (extracted) at (0.933829, 0.0781527): ours 0.635916, direct 0.637807, error -1.891 ps (-0.297 %), allowed 31.890 ps, ratio 0.059
+PASS sky130_fd_sc_hd__lpflow_clkbufkapwr_1/A->X fall_transition (extracted) at (0.933829, 0.0781527): ours 0.43999, direct 0.439821, error +0.169 ps (+0.038 %), allowed 21.991 ps, ratio 0.008
+PASS sky130_fd_sc_hd__lpflow_clkinvkapwr_1/A->Y cell_fall (extracted) at (0.0143502, 0.000782417): ours 0.0270658, direct 0.0269694, error +0.096 ps (+0.358 %), allowed 2.000 ps, ratio 0.048
+PASS sky130_fd_sc_hd__lpflow_clkinvkapwr_1/A->Y fall_transition (extracted) at (0.0143502, 0.000782417): ours 0.016155, direct 0.0161457, error +0.009 ps (+0.058 %), allowed 2.000 ps, ratio 0.005
+PASS sky130_fd_sc_hd__lpflow_clkbufkapwr_1/A->X cell_fall (extracted) at (0.933829, 0.000754893): ours 0.283604, direct 0.285358, error -1.755 ps (-0.615 %), allowed 14.268 ps, ratio 0.123
+PASS sky130_fd_sc_hd__lpflow_clkbufkapwr_1/A->X fall_transition (extracted) at (0.933829, 0.000754893): ours 0.0382183, direct 0.038598, error -0.380 ps (-0.984 %), allowed 2.000 ps, ratio 0.190
+PASS sky130_fd_sc_hd__lpflow_clkinvkapwr_1/A->Y cell_fall (extracted) at (0.033078, 0.11113): ours 0.636928, direct 0.636964, error -0.036 ps (-0.006 %), allowed 31.848 ps, ratio 0.001
+PASS sky130_fd_sc_hd__lpflow_clkinvkapwr_1/A->Y fall_transition (extracted) at (0.033078, 0.11113): ours 0.806525, direct 0.806526, error -0.001 ps (-0.000 %), allowed 40.326 ps, ratio 0.000
+PASS sky130_fd_sc_hd__lpflow_clkinvkapwr_1/A->Y cell_rise (extracted) at (0.0143502, 0.000782417): ours 0.0207006, direct 0.0206614, error +0.039 ps (+0.190 %), allowed 2.000 ps, ratio 0.020
+PASS sky130_fd_sc_hd__lpflow_clkinvkapwr_1/A->Y rise_transition (extracted) at (0.0143502, 0.000782417): ours 0.0133444, direct 0.0132088, error +0.136 ps (+1.026 %), allowed 2.000 ps, ratio 0.068
+PASS sky130_fd_sc_hd__lpflow_clkbufkapwr_1/A->X cell_fall (extracted) at (0.0143502, 0.0781527): ours 0.39634, direct 0.39629, error +0.050 ps (+0.013 %), allowed 19.815 ps, ratio 0.003
+PASS sky130_fd_sc_hd__lpflow_clkbufkapwr_1/A->X fall_transition (extracted) at (0.0143502, 0.0781527): ours 0.43659, direct 0.436557, error +0.033 ps (+0.008 %), allowed 21.828 ps, ratio 0.002
+PASS sky130_fd_sc_hd__lpflow_clkinvkapwr_1/A->Y cell_rise (extracted) at (0.033078, 0.11113): ours 0.451576, direct 0.451591, error -0.014 ps (-0.003 %), allowed 22.580 ps, ratio 0.001
+PASS sky130_fd_sc_hd__lpflow_clkinvkapwr_1/A->Y rise_transition (extracted) at (0.033078, 0.11113): ours 0.626672, direct 0.626674, error -0.001 ps (-0.000 %), allowed 31.334 ps, ratio 0.000
+PASS sky130_fd_sc_hd__lpflow_clkinvkapwr_1/A->Y cell_fall (extracted) at (0.0762466, 0.00568061): ours 0.0773074, direct 0.0774419, error -0.135 ps (-0.174 %), allowed 3.872 ps, ratio 0.035
+PASS sky130_fd_sc_hd__lpflow_clkinvkapwr_1/A->Y fall_transition (extracted) at (0.0762466, 0.00568061): ours 0.0540584, direct 0.0528992, error +1.159 ps (+2.191 %), allowed 2.645 ps, ratio 0.438
+PASS sky130_fd_sc_hd__lpflow_clkinvkapwr_1/A->Y cell_fall (extracted) at (0.175753, 0.0412431): ours 0.311503, direct 0.311426, error +0.077 ps (+0.025 %), allowed 15.571 ps, ratio 0.005
+PASS sky130_fd_sc_hd__lpflow_clkinvkapwr_1/A->Y fall_transition (extracted) at (0.175753, 0.0412431): ours 0.307179, direct 0.305939, error +1.240 ps (+0.405 %), allowed 15.297 ps, ratio 0.081
+PASS sky130_fd_sc_hd__lpflow_clkinvkapwr_1/A->Y cell_rise (extracted) at (0.0762466, 0.00568061): ours 0.0664308, direct 0.0672388, error -0.808 ps (-1.202 %), allowed 3.362 ps, ratio 0.240
+PASS sky130_fd_sc_hd__lpflow_clkinvkapwr_1/A->Y rise_transition (extracted) at (0.0762466, 0.00568061): ours 0.0460979, direct 0.0449305, error +1.167 ps (+2.598 %), allowed 2.247 ps, ratio 0.520
+PASS sky130_fd_sc_hd__lpflow_clkinvkapwr_1/A->Y cell_fall (extracted) at (0.405122, 0.00210822): ours 0.10701, direct 0.110659, error -3.649 ps (-3.297 %), allowed 5.533 ps, ratio 0.659
+PASS sky130_fd_sc_hd__lpflow_clkinvkapwr_1/A->Y fall_transition (extracted) at (0.405122, 0.00210822): ours 0.0815914, direct 0.0841451, error -2.554 ps (-3.035 %), allowed 4.207 ps, ratio 0.607
+PASS sky130_fd_sc_hd__lpflow_clkbufkapwr_1/A->X cell_rise (extracted) at (0.0143502, 0.0781527): ours 0.670937, direct 0.670893, error +0.043 ps (+0.006 %), allowed 33.545 ps, ratio 0.001
+PASS sky130_fd_sc_hd__lpflow_clkbufkapwr_1/A->X rise_transition (extracted) at (0.0143502, 0.0781527): ours 0.916335, direct 0.916337, error -0.002 ps (-0.000 %), allowed 45.817 ps, ratio 0.000
+PASS sky130_fd_sc_hd__lpflow_clkinvkapwr_1/A->Y cell_rise (extracted) at (0.175753, 0.0412431): ours 0.248046, direct 0.248012, error +0.034 ps (+0.014 %), allowed 12.401 ps, ratio 0.003
+PASS sky130_fd_sc_hd__lpflow_clkinvkapwr_1/A->Y rise_transition (extracted) at (0.175753, 0.0412431): ours 0.241168, direct 0.238257, error +2.912 ps (+1.222 %), allowed 11.913 ps, ratio 0.244
+PASS sky130_fd_sc_hd__lpflow_clkinvkapwr_1/A->Y cell_fall (extracted) at (0.933829, 0.0153064): ours 0.347295, direct 0.358477, error -11.183 ps (-3.120 %), allowed 17.924 ps, ratio 0.624
+PASS sky130_fd_sc_hd__lpflow_clkinvkapwr_1/A->Y fall_transition (extracted) at (0.933829, 0.0153064): ours 0.268759, direct 0.276076, error -7.317 ps (-2.650 %), allowed 13.804 ps, ratio 0.530
+PASS sky130_fd_sc_hd__lpflow_clkinvkapwr_1/A->Y cell_rise (extracted) at (0.405122, 0.00210822): ours 0.102066, direct 0.105931, error -3.865 ps (-3.648 %), allowed 5.297 ps, ratio 0.730
+PASS sky130_fd_sc_hd__lpflow_clkinvkapwr_1/A->Y rise_transition (extracted) at (0.405122, 0.00210822): ours 0.0825121, direct 0.08516, error -2.648 ps (-3.109 %), allowed 4.258 ps, ratio 0.622
+PASS sky130_fd_sc_hd__lpflow_clkinvkapwr_1/A->Y cell_fall (extracted) at (0.933829, 0.11113): ours 0.983026, direct 0.989327, error -6.302 ps (-0.637 %), allowed 49.466 ps, ratio 0.127
+PASS sky130_fd_sc_hd__lpflow_clkinvkapwr_1/A->Y fall_transition (extracted) at (0.933829, 0.11113): ours 0.860274, direct 0.829823, error +30.451 ps (+3.670 %), allowed 41.491 ps, ratio 0.734
+PASS sky130_fd_sc_hd__lpflow_clkinvkapwr_1/A->Y cell_rise (extracted) at (0.933829, 0.0153064): ours 0.332365, direct 0.344081, error -11.717 ps (-3.405 %), allowed 17.204 ps, ratio 0.681
+PASS sky130_fd_sc_hd__lpflow_clkinvkapwr_1/A->Y rise_transition (extracted) at (0.933829, 0.0153064): ours 0.255229, direct 0.262027, error -6.798 ps (-2.595 %), allowed 13.101 ps, ratio 0.519
+PASS sky130_fd_sc_hd__lpflow_clkinvkapwr_1/A->Y cell_rise (extracted) at (0.933829, 0.11113): ours 0.839995, direct 0.85388, error -13.885 ps (-1.626 %), allowed 42.694 ps, ratio 0.325
+PASS sky130_fd_sc_hd__lpflow_clkinvkapwr_1/A->Y rise_transition (extracted) at (0.933829, 0.11113): ours 0.700355, direct 0.671913, error +28.442 ps (+4.233 %), allowed 33.596 ps, ratio 0.847
+PASS sky130_fd_sc_hd__lpflow_clkinvkapwr_1/A->Y cell_rise (extracted) at (0.933829, 0.000782417): ours 0.107706, direct 0.11072, error -3.014 ps (-2.722 %), allowed 5.536 ps, ratio 0.544
+PASS sky130_fd_sc_hd__lpflow_clkinvkapwr_1/A->Y rise_transition (extracted) at (0.933829, 0.000782417): ours 0.116926, direct 0.119072, error -2.146 ps (-1.802 %), allowed 5.954 ps, ratio 0.360
+PASS sky130_fd_sc_hd__lpflow_clkinvkapwr_1/A->Y cell_fall (extracted) at (0.933829, 0.000782417): ours 0.11236, direct 0.115346, error -2.986 ps (-2.589 %), allowed 5.767 ps, ratio 0.518
+PASS sky130_fd_sc_hd__lpflow_clkinvkapwr_1/A->Y fall_transition (extracted) at (0.933829, 0.000782417): ours 0.111445, direct 0.113429, error -1.984 ps (-1.749 %), allowed 5.671 ps, ratio 0.350
+PASS sky130_fd_sc_hd__lpflow_clkinvkapwr_1/A->Y cell_fall (extracted) at (0.0143502, 0.11113): ours 0.629779, direct 0.62979, error -0.011 ps (-0.002 %), allowed 31.489 ps, ratio 0.000
+PASS sky130_fd_sc_hd__lpflow_clkinvkapwr_1/A->Y fall_transition (extracted) at (0.0143502, 0.11113): ours 0.806525, direct 0.806526, error -0.001 ps (-0.000 %), allowed 40.326 ps, ratio 0.000
+PASS sky130_fd_sc_hd__lpflow_clkinvkapwr_1/A->Y cell_rise (extracted) at (0.0143502, 0.11113): ours 0.443307, direct 0.443312, error -0.006 ps (-0.001 %), allowed 22.166 ps, ratio 0.000
+PASS sky130_fd_sc_hd__lpflow_clkinvkapwr_1/A->Y rise_transition (extracted) at (0.0143502, 0.11113): ours 0.626672, direct 0.626677, error -0.005 ps (-0.001 %), allowed 31.334 ps, ratio 0.000
+worst point: sky130_fd_sc_hd__lpflow_clkinvkapwr_1/A->Y rise_transition (extracted) at (0.933829, 0.11113): ours 0.700355, direct 0.671913, error +28.442 ps (+4.233 %), allowed 33.596 ps, ratio 0.847
+GATE unseen_points: PASS (72 of 72 points within max(5.000 %, 2.000 ps))
 ```
 
 ## Gate f: leakage per state and pg_pin
 
 ```
-PASS sky130_fd_sc_hd__lpflow_clkbufkapwr_1 when "!A" pg_pin KAPWR: ours 0.000324342 nW, reference 0.000324342 nW, error -0.000000 nW, bound 0.005 nW
-PASS sky130_fd_sc_hd__lpflow_clkbufkapwr_1 when "!A" pg_pin VPB: ours 4.17166e-06 nW, reference 4.1217e-06 nW, error +0.000000 nW, bound 0.005 nW
-PASS sky130_fd_sc_hd__lpflow_clkbufkapwr_1 when "!A" pg_pin VPWR: ours 0 nW, reference -0 nW, error +0.000000 nW, bound 0.005 nW
-PASS sky130_fd_sc_hd__lpflow_clkbufkapwr_1 when "A" pg_pin KAPWR: ours 0.000324342 nW, reference 0.000324342 nW, error +0.000000 nW, bound 0.005 nW
-PASS sky130_fd_sc_hd__lpflow_clkbufkapwr_1 when "A" pg_pin VPB: ours 4.17166e-06 nW, reference 4.17166e-06 nW, error +0.000000 nW, bound 0.005 nW
-PASS sky130_fd_sc_hd__lpflow_clkbufkapwr_1 when "A" pg_pin VPWR: ours 0 nW, reference -0 nW, error +0.000000 nW, bound 0.005 nW
-PASS sky130_fd_sc_hd__lpflow_clkinvkapwr_1 when "!A" pg_pin KAPWR: ours 5.84589e-05 nW, reference 5.84591e-05 nW, error -0.000000 nW, bound 0.005 nW
-PASS sky130_fd_sc_hd__lpflow_clkinvkapwr_1 when "!A" pg_pin VPB: ours 0 nW, reference -0 nW, error +0.000000 nW, bound 0.005 nW
-PASS sky130_fd_sc_hd__lpflow_clkinvkapwr_1 when "!A" pg_pin VPWR: ours 0 nW, reference -0 nW, error +0.000000 nW, bound 0.005 nW
-PASS sky130_fd_sc_hd__lpflow_clkinvkapwr_1 when "A" pg_pin KAPWR: ours 0.000260074 nW, reference 0.000260074 nW, error -0.000000 nW, bound 0.005 nW
-PASS sky130_fd_sc_hd__lpflow_clkinvkapwr_1 when "A" pg_pin VPB: ours 0.00102178 nW, reference 0.00102176 nW, error +0.000000 nW, bound 0.005 nW
-PASS sky130_fd_sc_hd__lpflow_clkinvkapwr_1 when "A" pg_pin VPWR: ours 0 nW, reference -0 nW, error +0.000000 nW, bound 0.005 nW
-PASS sky130_fd_sc_hd__lpflow_clkbufkapwr_1 when "!A" total: ours 0.000328514 nW, kit 0.001181 nW, error -0.000852 nW, bound 0.005 nW
-PASS sky130_fd_sc_hd__lpflow_clkbufkapwr_1 when "A" total: ours 0.000328514 nW, kit 0.001181 nW, error -0.000852 nW, bound 0.005 nW
-PASS sky130_fd_sc_hd__lpflow_clkinvkapwr_1 when "!A" total: ours 5.84589e-05 nW, kit 0.0002364 nW, error -0.000178 nW, bound 0.005 nW
-PASS sky130_fd_sc_hd__lpflow_clkinvkapwr_1 when "A" total: ours 0.00128186 nW, kit 0.0028987 nW, error -0.001617 nW, bound 0.005 nW
-worst pg_pin entry: sky130_fd_sc_hd__lpflow_clkbufkapwr_1 when "!A" pg_pin VPB, error +0.000000 nW
-worst state total: sky130_fd_sc_hd__lpflow_clkinvkapwr_1 when "A", error -0.001617 nW
-error histogram (error / bound, bound 0.005 nW, 16 entries):
+PASS sky130_fd_sc_hd__lpflow_clkbufkapwr_1 when "!A" pg_pin KAPWR: ours 0.00100388 nW, reference 0.00100387 nW, error +0.000000 nW, bound 0.003 nW
+PASS sky130_fd_sc_hd__lpflow_clkbufkapwr_1 when "!A" pg_pin VPB: ours 4.26534e-06 nW, reference 4.26534e-06 nW, error -0.000000 nW, bound 0.003 nW
+PASS sky130_fd_sc_hd__lpflow_clkbufkapwr_1 when "!A" pg_pin VPWR: ours 0 nW, reference -0 nW, error +0.000000 nW, bound 0.003 nW
+PASS sky130_fd_sc_hd__lpflow_clkbufkapwr_1 when "A" pg_pin KAPWR: ours 0.00100389 nW, reference 0.00100389 nW, error +0.000000 nW, bound 0.003 nW
+PASS sky130_fd_sc_hd__lpflow_clkbufkapwr_1 when "A" pg_pin VPB: ours 4.25909e-06 nW, reference 4.33403e-06 nW, error -0.000000 nW, bound 0.003 nW
+PASS sky130_fd_sc_hd__lpflow_clkbufkapwr_1 when "A" pg_pin VPWR: ours 0 nW, reference -0 nW, error +0.000000 nW, bound 0.003 nW
+PASS sky130_fd_sc_hd__lpflow_clkinvkapwr_1 when "!A" pg_pin KAPWR: ours 2.98183e-05 nW, reference 2.98215e-05 nW, error -0.000000 nW, bound 0.003 nW
+PASS sky130_fd_sc_hd__lpflow_clkinvkapwr_1 when "!A" pg_pin VPB: ours -4.05925e-08 nW, reference -3.1225e-08 nW, error -0.000000 nW, bound 0.003 nW
+PASS sky130_fd_sc_hd__lpflow_clkinvkapwr_1 when "!A" pg_pin VPWR: ours 0 nW, reference -0 nW, error +0.000000 nW, bound 0.003 nW
+PASS sky130_fd_sc_hd__lpflow_clkinvkapwr_1 when "A" pg_pin KAPWR: ours 0.00198158 nW, reference 0.00198158 nW, error -0.000000 nW, bound 0.003 nW
+PASS sky130_fd_sc_hd__lpflow_clkinvkapwr_1 when "A" pg_pin VPB: ours 0.00102183 nW, reference 0.00102181 nW, error +0.000000 nW, bound 0.003 nW
+PASS sky130_fd_sc_hd__lpflow_clkinvkapwr_1 when "A" pg_pin VPWR: ours 0 nW, reference -0 nW, error +0.000000 nW, bound 0.003 nW
+PASS sky130_fd_sc_hd__lpflow_clkbufkapwr_1 when "!A" total: ours 0.00100814 nW, kit 0.001181 nW, error -0.000173 nW, bound 0.003 nW
+PASS sky130_fd_sc_hd__lpflow_clkbufkapwr_1 when "A" total: ours 0.00100815 nW, kit 0.001181 nW, error -0.000173 nW, bound 0.003 nW
+PASS sky130_fd_sc_hd__lpflow_clkinvkapwr_1 when "!A" total: ours 2.97777e-05 nW, kit 0.0002364 nW, error -0.000207 nW, bound 0.003 nW
+PASS sky130_fd_sc_hd__lpflow_clkinvkapwr_1 when "A" total: ours 0.00300341 nW, kit 0.0028987 nW, error +0.000105 nW, bound 0.003 nW
+worst pg_pin entry: sky130_fd_sc_hd__lpflow_clkbufkapwr_1 when "A" pg_pin VPB, error -0.000000 nW
+worst state total: sky130_fd_sc_hd__lpflow_clkinvkapwr_1 when "!A", error -0.000207 nW
+error histogram (error / bound, bound 0.003 nW, 16 entries):
   < -2          x bound |  0
   [-2, -1)      x bound |  0
   [-1, -0.5)    x bound |  0
-  [-0.5, -0.25) x bound | # 1
-  [-0.25, 0)    x bound | ###### 6
-  [0, 0.25]     x bound | ######### 9
+  [-0.5, -0.25) x bound |  0
+  [-0.25, 0)    x bound | ######## 8
+  [0, 0.25]     x bound | ######## 8
   (0.25, 0.5]   x bound |  0
   (0.5, 1]      x bound |  0
   (1, 2]        x bound |  0
   > 2           x bound |  0
-GATE leakage: PASS (16 of 16 entries within 0.005 nW)
+GATE leakage: PASS (16 of 16 entries within 0.003 nW)
 ```
 
 ## Gate g: written entries against independent ngspice runs
 
 ```
-PASS cell(sky130_fd_sc_hd__lpflow_clkbufkapwr_1)/pin(X)/timing(A)/cell_rise[0][0] (time): written 4.89327e-11 s, rerun 4.89332e-11 s, error -4.54555e-16 s (-0.001 %), allowed 4.89332e-13 s
-PASS cell(sky130_fd_sc_hd__lpflow_clkbufkapwr_1)/pin(X)/timing(A)/rise_transition[0][0] (time): written 2.14935e-11 s, rerun 2.14914e-11 s, error 2.1104e-15 s (+0.010 %), allowed 2.14914e-13 s
-PASS cell(sky130_fd_sc_hd__lpflow_clkbufkapwr_1)/pin(X)/timing(A)/timing_sense (timing_sense): written positive_unate, rerun positive_unate
-PASS cell(sky130_fd_sc_hd__lpflow_clkbufkapwr_1)/pin(X)/timing(A)/cell_fall[0][0] (time): written 6.274e-11 s, rerun 6.27462e-11 s, error -6.20106e-15 s (-0.010 %), allowed 6.27462e-13 s
-PASS cell(sky130_fd_sc_hd__lpflow_clkbufkapwr_1)/pin(X)/timing(A)/fall_transition[0][0] (time): written 1.47175e-11 s, rerun 1.47025e-11 s, error 1.50355e-14 s (+0.102 %), allowed 1.47025e-13 s
-PASS cell(sky130_fd_sc_hd__lpflow_clkbufkapwr_1)/pin(X)/timing(A)/cell_rise[3][3] (time): written 1.46735e-10 s, rerun 1.46734e-10 s, error 1.12285e-15 s (+0.001 %), allowed 1.46734e-12 s
-PASS cell(sky130_fd_sc_hd__lpflow_clkbufkapwr_1)/pin(X)/timing(A)/rise_transition[3][3] (time): written 1.11596e-10 s, rerun 1.11595e-10 s, error 1.19957e-15 s (+0.001 %), allowed 1.11595e-12 s
-PASS cell(sky130_fd_sc_hd__lpflow_clkbufkapwr_1)/pin(X)/timing(A)/cell_fall[3][3] (time): written 1.4935e-10 s, rerun 1.49349e-10 s, error 4.39637e-16 s (+0.000 %), allowed 1.49349e-12 s
-PASS cell(sky130_fd_sc_hd__lpflow_clkbufkapwr_1)/pin(X)/timing(A)/fall_transition[3][3] (time): written 4.93454e-11 s, rerun 4.93416e-11 s, error 3.79308e-15 s (+0.008 %), allowed 4.93416e-13 s
-PASS cell(sky130_fd_sc_hd__lpflow_clkbufkapwr_1)/pin(X)/timing(A)/cell_rise[6][6] (time): written 1.20731e-09 s, rerun 1.20731e-09 s, error -2.22428e-15 s (-0.000 %), allowed 1.20731e-11 s
-PASS cell(sky130_fd_sc_hd__lpflow_clkbufkapwr_1)/pin(X)/timing(A)/rise_transition[6][6] (time): written 1.57452e-09 s, rerun 1.57452e-09 s, error -6.43169e-17 s (-0.000 %), allowed 1.57452e-11 s
-PASS cell(sky130_fd_sc_hd__lpflow_clkbufkapwr_1)/pin(X)/timing(A)/cell_fall[6][6] (time): written 9.46569e-10 s, rerun 9.4657e-10 s, error -8.26051e-16 s (-0.000 %), allowed 9.4657e-12 s
-PASS cell(sky130_fd_sc_hd__lpflow_clkbufkapwr_1)/pin(X)/timing(A)/fall_transition[6][6] (time): written 6.30494e-10 s, rerun 6.30496e-10 s, error -1.8351e-15 s (-0.000 %), allowed 6.30496e-12 s
-PASS cell(sky130_fd_sc_hd__lpflow_clkbufkapwr_1)/pin(X)/timing(A)/cell_rise[1][5] (time): written 4.85167e-10 s, rerun 4.85168e-10 s, error -8.80563e-16 s (-0.000 %), allowed 4.85168e-12 s
-PASS cell(sky130_fd_sc_hd__lpflow_clkbufkapwr_1)/pin(X)/timing(A)/rise_transition[1][5] (time): written 6.31246e-10 s, rerun 6.31246e-10 s, error 4.16902e-16 s (+0.000 %), allowed 6.31246e-12 s
-PASS cell(sky130_fd_sc_hd__lpflow_clkbufkapwr_1)/pin(X)/timing(A)/cell_fall[1][5] (time): written 2.62821e-10 s, rerun 2.62825e-10 s, error -4.22595e-15 s (-0.002 %), allowed 2.62825e-12 s
-PASS cell(sky130_fd_sc_hd__lpflow_clkbufkapwr_1)/pin(X)/timing(A)/fall_transition[1][5] (time): written 2.52506e-10 s, rerun 2.52505e-10 s, error 5.00479e-16 s (+0.000 %), allowed 2.52505e-12 s
-PASS cell(sky130_fd_sc_hd__lpflow_clkbufkapwr_1)/pin(X)/timing(A)/cell_rise[5][1] (time): written 1.24345e-10 s, rerun 1.24344e-10 s, error 4.18006e-16 s (+0.000 %), allowed 1.24344e-12 s
-PASS cell(sky130_fd_sc_hd__lpflow_clkbufkapwr_1)/pin(X)/timing(A)/rise_transition[5][1] (time): written 3.96772e-11 s, rerun 3.96655e-11 s, error 1.16759e-14 s (+0.029 %), allowed 3.96655e-13 s
-PASS cell(sky130_fd_sc_hd__lpflow_clkbufkapwr_1)/leakage(!A)/KAPWR (power): written 3.24342e-13 W, rerun 3.24342e-13 W, error -4.34484e-20 W (-0.000 %), allowed 3.24342e-15 W
-PASS cell(sky130_fd_sc_hd__lpflow_clkbufkapwr_1)/leakage(!A)/VPB (power): written 4.17166e-15 W, rerun 4.1217e-15 W, error 4.996e-17 W (+1.212 %), allowed 2e-16 W
+PASS cell(sky130_fd_sc_hd__lpflow_clkbufkapwr_1)/pin(X)/timing(A)/cell_rise[3][3] (time): written 1.49301e-10 s, rerun 1.49301e-10 s, error 5.65642e-16 s (+0.000 %), allowed 1.49301e-12 s
+PASS cell(sky130_fd_sc_hd__lpflow_clkbufkapwr_1)/pin(X)/timing(A)/rise_transition[3][3] (time): written 1.08762e-10 s, rerun 1.0876e-10 s, error 1.15686e-15 s (+0.001 %), allowed 1.0876e-12 s
+PASS cell(sky130_fd_sc_hd__lpflow_clkbufkapwr_1)/pin(X)/timing(A)/cell_fall[3][3] (time): written 1.51352e-10 s, rerun 1.51351e-10 s, error 7.25353e-16 s (+0.000 %), allowed 1.51351e-12 s
+PASS cell(sky130_fd_sc_hd__lpflow_clkbufkapwr_1)/pin(X)/timing(A)/fall_transition[3][3] (time): written 5.63568e-11 s, rerun 5.63531e-11 s, error 3.73493e-15 s (+0.007 %), allowed 5.63531e-13 s
+PASS cell(sky130_fd_sc_hd__lpflow_clkbufkapwr_1)/pin(X)/timing(A)/cell_rise[7][6] (time): written 1.20495e-09 s, rerun 1.20495e-09 s, error -5.70665e-15 s (-0.000 %), allowed 1.20495e-11 s
+PASS cell(sky130_fd_sc_hd__lpflow_clkbufkapwr_1)/pin(X)/timing(A)/rise_transition[7][6] (time): written 1.52597e-09 s, rerun 1.52597e-09 s, error -1.84459e-16 s (-0.000 %), allowed 1.52597e-11 s
+PASS cell(sky130_fd_sc_hd__lpflow_clkbufkapwr_1)/pin(X)/timing(A)/cell_fall[7][6] (time): written 9.41784e-10 s, rerun 9.41783e-10 s, error 1.07348e-15 s (+0.000 %), allowed 9.41783e-12 s
+PASS cell(sky130_fd_sc_hd__lpflow_clkbufkapwr_1)/pin(X)/timing(A)/fall_transition[7][6] (time): written 7.29127e-10 s, rerun 7.2913e-10 s, error -2.89611e-15 s (-0.000 %), allowed 7.2913e-12 s
+PASS cell(sky130_fd_sc_hd__lpflow_clkbufkapwr_1)/pin(X)/timing(A)/cell_fall[0][0] (time): written 6.39586e-11 s, rerun 6.39741e-11 s, error -1.54776e-14 s (-0.024 %), allowed 6.39741e-13 s
+PASS cell(sky130_fd_sc_hd__lpflow_clkbufkapwr_1)/pin(X)/timing(A)/fall_transition[0][0] (time): written 1.61943e-11 s, rerun 1.61784e-11 s, error 1.5893e-14 s (+0.098 %), allowed 1.61784e-13 s
+PASS cell(sky130_fd_sc_hd__lpflow_clkbufkapwr_1)/pin(X)/timing(A)/cell_rise[5][1] (time): written 1.46746e-10 s, rerun 1.46742e-10 s, error 3.45936e-15 s (+0.002 %), allowed 1.46742e-12 s
+PASS cell(sky130_fd_sc_hd__lpflow_clkbufkapwr_1)/pin(X)/timing(A)/rise_transition[5][1] (time): written 4.10914e-11 s, rerun 4.10802e-11 s, error 1.12335e-14 s (+0.027 %), allowed 4.10802e-13 s
+PASS cell(sky130_fd_sc_hd__lpflow_clkbufkapwr_1)/pin(X)/timing(A)/cell_fall[5][1] (time): written 2.46473e-10 s, rerun 2.46475e-10 s, error -1.76474e-15 s (-0.001 %), allowed 2.46475e-12 s
+PASS cell(sky130_fd_sc_hd__lpflow_clkbufkapwr_1)/pin(X)/timing(A)/fall_transition[5][1] (time): written 3.60857e-11 s, rerun 3.60821e-11 s, error 3.61397e-15 s (+0.010 %), allowed 3.60821e-13 s
+PASS cell(sky130_fd_sc_hd__lpflow_clkbufkapwr_1)/leakage(!A)/KAPWR (power): written 1.00388e-12 W, rerun 1.00387e-12 W, error 7.80622e-18 W (+0.001 %), allowed 1.00387e-14 W
+PASS cell(sky130_fd_sc_hd__lpflow_clkbufkapwr_1)/leakage(!A)/VPB (power): written 4.26534e-15 W, rerun 4.26534e-15 W, error -3.23999e-25 W (-0.000 %), allowed 2e-16 W
 PASS cell(sky130_fd_sc_hd__lpflow_clkbufkapwr_1)/leakage(!A)/VPWR (power): written 0 W, rerun -0 W, error 0 W, allowed 2e-16 W
-PASS cell(sky130_fd_sc_hd__lpflow_clkbufkapwr_1)/leakage_current(!A)/KAPWR (current): written 1.8019e-13 A, rerun 1.8019e-13 A, error -2.4138e-20 A (-0.000 %), allowed 1.8019e-15 A
-PASS cell(sky130_fd_sc_hd__lpflow_clkbufkapwr_1)/leakage_current(!A)/VGND (current): written -1.80143e-13 A, rerun -1.80143e-13 A, error -3.98e-23 A (-0.000 %), allowed 1.80143e-15 A
-PASS cell(sky130_fd_sc_hd__lpflow_clkbufkapwr_1)/leakage_current(!A)/VNB (current): written -2.41744e-15 A, rerun -2.41744e-15 A, error 8.99972e-27 A (+0.000 %), allowed 1e-16 A
-PASS cell(sky130_fd_sc_hd__lpflow_clkbufkapwr_1)/leakage_current(!A)/VPB (current): written 2.31759e-15 A, rerun 2.28983e-15 A, error 2.77556e-17 A (+1.212 %), allowed 1e-16 A
+PASS cell(sky130_fd_sc_hd__lpflow_clkbufkapwr_1)/leakage_current(!A)/KAPWR (current): written 5.57709e-13 A, rerun 5.57705e-13 A, error 4.33679e-18 A (+0.001 %), allowed 5.57705e-15 A
+PASS cell(sky130_fd_sc_hd__lpflow_clkbufkapwr_1)/leakage_current(!A)/VGND (current): written -5.57715e-13 A, rerun -5.57715e-13 A, error -5.30003e-24 A (-0.000 %), allowed 5.57715e-15 A
+PASS cell(sky130_fd_sc_hd__lpflow_clkbufkapwr_1)/leakage_current(!A)/VNB (current): written -2.37369e-15 A, rerun -2.37369e-15 A, error -4e-26 A (-0.000 %), allowed 1e-16 A
+PASS cell(sky130_fd_sc_hd__lpflow_clkbufkapwr_1)/leakage_current(!A)/VPB (current): written 2.36963e-15 A, rerun 2.36963e-15 A, error -1.8e-25 A (-0.000 %), allowed 1e-16 A
 PASS cell(sky130_fd_sc_hd__lpflow_clkbufkapwr_1)/leakage_current(!A)/VPWR (current): written 0 A, rerun -0 A, error 0 A, allowed 1e-16 A
-PASS cell(sky130_fd_sc_hd__lpflow_clkbufkapwr_1)/leakage(!A) (power): written 3.28514e-13 W, rerun 3.28464e-13 W, error 4.99167e-17 W (+0.015 %), allowed 3.28464e-15 W
-PASS cell(sky130_fd_sc_hd__lpflow_clkbufkapwr_1)/pin(X)/timing(A)/cell_fall[5][1] (time): written 2.74848e-10 s, rerun 2.74849e-10 s, error -1.26343e-15 s (-0.000 %), allowed 2.74849e-12 s
-PASS cell(sky130_fd_sc_hd__lpflow_clkbufkapwr_1)/pin(X)/timing(A)/fall_transition[5][1] (time): written 3.47056e-11 s, rerun 3.47023e-11 s, error 3.32022e-15 s (+0.010 %), allowed 3.47023e-13 s
-PASS cell(sky130_fd_sc_hd__lpflow_clkbufkapwr_1)/leakage(A)/KAPWR (power): written 3.24342e-13 W, rerun 3.24342e-13 W, error 1.94882e-19 W (+0.000 %), allowed 3.24342e-15 W
-PASS cell(sky130_fd_sc_hd__lpflow_clkbufkapwr_1)/leakage(A)/VPB (power): written 4.17166e-15 W, rerun 4.17166e-15 W, error 1.62e-25 W (+0.000 %), allowed 2e-16 W
+PASS cell(sky130_fd_sc_hd__lpflow_clkbufkapwr_1)/leakage(!A) (power): written 1.00814e-12 W, rerun 1.00813e-12 W, error 7.80626e-18 W (+0.001 %), allowed 1.00813e-14 W
+PASS cell(sky130_fd_sc_hd__lpflow_clkbufkapwr_1)/leakage(A)/KAPWR (power): written 1.00389e-12 W, rerun 1.00389e-12 W, error 5.4001e-24 W (+0.000 %), allowed 1.00389e-14 W
+PASS cell(sky130_fd_sc_hd__lpflow_clkbufkapwr_1)/leakage(A)/VPB (power): written 4.25909e-15 W, rerun 4.33403e-15 W, error -7.49401e-17 W (-1.729 %), allowed 2e-16 W
 PASS cell(sky130_fd_sc_hd__lpflow_clkbufkapwr_1)/leakage(A)/VPWR (power): written 0 W, rerun -0 W, error 0 W, allowed 2e-16 W
-PASS cell(sky130_fd_sc_hd__lpflow_clkbufkapwr_1)/leakage_current(A)/KAPWR (current): written 1.8019e-13 A, rerun 1.8019e-13 A, error 1.08268e-19 A (+0.000 %), allowed 1.8019e-15 A
-PASS cell(sky130_fd_sc_hd__lpflow_clkbufkapwr_1)/leakage_current(A)/VGND (current): written -1.80143e-13 A, rerun -1.80143e-13 A, error -1.01e-23 A (-0.000 %), allowed 1.80143e-15 A
-PASS cell(sky130_fd_sc_hd__lpflow_clkbufkapwr_1)/leakage_current(A)/VNB (current): written -2.41744e-15 A, rerun -2.41744e-15 A, error 2.07e-25 A (+0.000 %), allowed 1e-16 A
-PASS cell(sky130_fd_sc_hd__lpflow_clkbufkapwr_1)/leakage_current(A)/VPB (current): written 2.31759e-15 A, rerun 2.31759e-15 A, error 9e-26 A (+0.000 %), allowed 1e-16 A
+PASS cell(sky130_fd_sc_hd__lpflow_clkbufkapwr_1)/leakage_current(A)/KAPWR (current): written 5.57719e-13 A, rerun 5.57719e-13 A, error 3.00004e-24 A (+0.000 %), allowed 5.57719e-15 A
+PASS cell(sky130_fd_sc_hd__lpflow_clkbufkapwr_1)/leakage_current(A)/VGND (current): written -5.57715e-13 A, rerun -5.57715e-13 A, error -4.40005e-24 A (-0.000 %), allowed 5.57715e-15 A
+PASS cell(sky130_fd_sc_hd__lpflow_clkbufkapwr_1)/leakage_current(A)/VNB (current): written -2.37369e-15 A, rerun -2.37369e-15 A, error -1.8e-25 A (-0.000 %), allowed 1e-16 A
+PASS cell(sky130_fd_sc_hd__lpflow_clkbufkapwr_1)/leakage_current(A)/VPB (current): written 2.36616e-15 A, rerun 2.4078e-15 A, error -4.16334e-17 A (-1.729 %), allowed 1e-16 A
 PASS cell(sky130_fd_sc_hd__lpflow_clkbufkapwr_1)/leakage_current(A)/VPWR (current): written 0 A, rerun -0 A, error 0 A, allowed 1e-16 A
-PASS cell(sky130_fd_sc_hd__lpflow_clkbufkapwr_1)/leakage(A) (power): written 3.28514e-13 W, rerun 3.28513e-13 W, error 1.94918e-19 W (+0.000 %), allowed 3.28513e-15 W
-PASS cell(sky130_fd_sc_hd__lpflow_clkbufkapwr_1)/pin(A)/rise_capacitance (capacitance): written 2.32989e-15 F, rerun 2.32981e-15 F, error 8.07893e-20 F (+0.003 %), allowed 2.32981e-17 F
-PASS cell(sky130_fd_sc_hd__lpflow_clkbufkapwr_1)/pin(A)/fall_capacitance (capacitance): written 2.32994e-15 F, rerun 2.32987e-15 F, error 6.71317e-20 F (+0.003 %), allowed 2.32987e-17 F
-PASS cell(sky130_fd_sc_hd__lpflow_clkinvkapwr_1)/pin(Y)/timing(A)/cell_fall[0][0] (time): written 2.06202e-11 s, rerun 2.06205e-11 s, error -2.66507e-16 s (-0.001 %), allowed 2.06205e-13 s
-PASS cell(sky130_fd_sc_hd__lpflow_clkinvkapwr_1)/pin(Y)/timing(A)/fall_transition[0][0] (time): written 1.21912e-11 s, rerun 1.21861e-11 s, error 5.06761e-15 s (+0.042 %), allowed 1.21861e-13 s
+PASS cell(sky130_fd_sc_hd__lpflow_clkbufkapwr_1)/leakage(A) (power): written 1.00815e-12 W, rerun 1.00823e-12 W, error -7.494e-17 W (-0.007 %), allowed 1.00823e-14 W
+PASS cell(sky130_fd_sc_hd__lpflow_clkbufkapwr_1)/pin(X)/timing(A)/cell_rise[0][0] (time): written 5.21965e-11 s, rerun 5.22008e-11 s, error -4.34537e-15 s (-0.008 %), allowed 5.22008e-13 s
+PASS cell(sky130_fd_sc_hd__lpflow_clkbufkapwr_1)/pin(X)/timing(A)/rise_transition[0][0] (time): written 2.20017e-11 s, rerun 2.19935e-11 s, error 8.23278e-15 s (+0.037 %), allowed 2.19935e-13 s
+PASS cell(sky130_fd_sc_hd__lpflow_clkbufkapwr_1)/pin(X)/timing(A)/timing_sense (timing_sense): written positive_unate, rerun positive_unate
+PASS cell(sky130_fd_sc_hd__lpflow_clkbufkapwr_1)/pin(X)/timing(A)/cell_rise[1][5] (time): written 4.64922e-10 s, rerun 4.64923e-10 s, error -8.87664e-16 s (-0.000 %), allowed 4.64923e-12 s
+PASS cell(sky130_fd_sc_hd__lpflow_clkbufkapwr_1)/pin(X)/timing(A)/rise_transition[1][5] (time): written 6.12097e-10 s, rerun 6.12097e-10 s, error 6.694e-17 s (+0.000 %), allowed 6.12097e-12 s
+PASS cell(sky130_fd_sc_hd__lpflow_clkbufkapwr_1)/pin(A)/rise_capacitance (capacitance): written 2.44076e-15 F, rerun 2.44077e-15 F, error -9.48935e-21 F (-0.000 %), allowed 2.44077e-17 F
+PASS cell(sky130_fd_sc_hd__lpflow_clkbufkapwr_1)/pin(A)/fall_capacitance (capacitance): written 2.0893e-15 F, rerun 2.0892e-15 F, error 1.01718e-19 F (+0.005 %), allowed 2.0892e-17 F
+PASS cell(sky130_fd_sc_hd__lpflow_clkbufkapwr_1)/pin(X)/timing(A)/cell_fall[1][5] (time): written 2.90189e-10 s, rerun 2.90191e-10 s, error -1.72052e-15 s (-0.001 %), allowed 2.90191e-12 s
+PASS cell(sky130_fd_sc_hd__lpflow_clkbufkapwr_1)/pin(X)/timing(A)/fall_transition[1][5] (time): written 2.9213e-10 s, rerun 2.92129e-10 s, error 8.23572e-16 s (+0.000 %), allowed 2.92129e-12 s
+PASS cell(sky130_fd_sc_hd__lpflow_clkinvkapwr_1)/pin(Y)/timing(A)/cell_rise[4][3] (time): written 1.03647e-10 s, rerun 1.03647e-10 s, error 4.7802e-16 s (+0.000 %), allowed 1.03647e-12 s
+PASS cell(sky130_fd_sc_hd__lpflow_clkinvkapwr_1)/pin(Y)/timing(A)/rise_transition[4][3] (time): written 7.15928e-11 s, rerun 7.15903e-11 s, error 2.49181e-15 s (+0.003 %), allowed 7.15903e-13 s
+PASS cell(sky130_fd_sc_hd__lpflow_clkinvkapwr_1)/pin(Y)/timing(A)/cell_rise[7][8] (time): written 1.41346e-09 s, rerun 1.41346e-09 s, error -4.99478e-16 s (-0.000 %), allowed 1.41346e-11 s
+PASS cell(sky130_fd_sc_hd__lpflow_clkinvkapwr_1)/pin(Y)/timing(A)/rise_transition[7][8] (time): written 1.13625e-09 s, rerun 1.13625e-09 s, error -6.28488e-15 s (-0.001 %), allowed 1.13625e-11 s
+PASS cell(sky130_fd_sc_hd__lpflow_clkinvkapwr_1)/pin(Y)/timing(A)/cell_fall[4][3] (time): written 1.18049e-10 s, rerun 1.18049e-10 s, error -6.69077e-16 s (-0.001 %), allowed 1.18049e-12 s
+PASS cell(sky130_fd_sc_hd__lpflow_clkinvkapwr_1)/pin(Y)/timing(A)/fall_transition[4][3] (time): written 8.46437e-11 s, rerun 8.46424e-11 s, error 1.34355e-15 s (+0.002 %), allowed 8.46424e-13 s
+PASS cell(sky130_fd_sc_hd__lpflow_clkinvkapwr_1)/pin(Y)/timing(A)/cell_fall[7][8] (time): written 1.64839e-09 s, rerun 1.64839e-09 s, error 1.68563e-16 s (+0.000 %), allowed 1.64839e-11 s
+PASS cell(sky130_fd_sc_hd__lpflow_clkinvkapwr_1)/pin(Y)/timing(A)/fall_transition[7][8] (time): written 1.41206e-09 s, rerun 1.41206e-09 s, error -2.96508e-15 s (-0.000 %), allowed 1.41206e-11 s
+PASS cell(sky130_fd_sc_hd__lpflow_clkinvkapwr_1)/pin(Y)/timing(A)/cell_rise[0][0] (time): written 1.76777e-11 s, rerun 1.76786e-11 s, error -9.18156e-16 s (-0.005 %), allowed 1.76786e-13 s
+PASS cell(sky130_fd_sc_hd__lpflow_clkinvkapwr_1)/pin(Y)/timing(A)/rise_transition[0][0] (time): written 1.16363e-11 s, rerun 1.16304e-11 s, error 5.92828e-15 s (+0.051 %), allowed 1.16304e-13 s
+PASS cell(sky130_fd_sc_hd__lpflow_clkinvkapwr_1)/pin(Y)/timing(A)/cell_fall[0][0] (time): written 2.4045e-11 s, rerun 2.40697e-11 s, error -2.46716e-14 s (-0.103 %), allowed 2.40697e-13 s
+PASS cell(sky130_fd_sc_hd__lpflow_clkinvkapwr_1)/pin(Y)/timing(A)/fall_transition[0][0] (time): written 1.41375e-11 s, rerun 1.4129e-11 s, error 8.54337e-15 s (+0.060 %), allowed 1.4129e-13 s
 PASS cell(sky130_fd_sc_hd__lpflow_clkinvkapwr_1)/pin(Y)/timing(A)/timing_sense (timing_sense): written negative_unate, rerun negative_unate
-PASS cell(sky130_fd_sc_hd__lpflow_clkinvkapwr_1)/pin(Y)/timing(A)/cell_rise[0][0] (time): written 1.68536e-11 s, rerun 1.68555e-11 s, error -1.88919e-15 s (-0.011 %), allowed 1.68555e-13 s
-PASS cell(sky130_fd_sc_hd__lpflow_clkinvkapwr_1)/pin(Y)/timing(A)/rise_transition[0][0] (time): written 1.12379e-11 s, rerun 1.12274e-11 s, error 1.05447e-14 s (+0.094 %), allowed 1.12274e-13 s
-PASS cell(sky130_fd_sc_hd__lpflow_clkinvkapwr_1)/pin(Y)/timing(A)/cell_fall[3][3] (time): written 1.08029e-10 s, rerun 1.08029e-10 s, error 5.25032e-17 s (+0.000 %), allowed 1.08029e-12 s
-PASS cell(sky130_fd_sc_hd__lpflow_clkinvkapwr_1)/pin(Y)/timing(A)/fall_transition[3][3] (time): written 7.6736e-11 s, rerun 7.67343e-11 s, error 1.71173e-15 s (+0.002 %), allowed 7.67343e-13 s
-PASS cell(sky130_fd_sc_hd__lpflow_clkinvkapwr_1)/pin(Y)/timing(A)/cell_rise[3][3] (time): written 1.07111e-10 s, rerun 1.0711e-10 s, error 2.71485e-16 s (+0.000 %), allowed 1.0711e-12 s
-PASS cell(sky130_fd_sc_hd__lpflow_clkinvkapwr_1)/pin(Y)/timing(A)/rise_transition[3][3] (time): written 6.90808e-11 s, rerun 6.90815e-11 s, error -7.43757e-16 s (-0.001 %), allowed 6.90815e-13 s
-PASS cell(sky130_fd_sc_hd__lpflow_clkinvkapwr_1)/pin(Y)/timing(A)/cell_fall[6][6] (time): written 1.51373e-09 s, rerun 1.51372e-09 s, error 1.91965e-16 s (+0.000 %), allowed 1.51373e-11 s
-PASS cell(sky130_fd_sc_hd__lpflow_clkinvkapwr_1)/pin(Y)/timing(A)/fall_transition[6][6] (time): written 1.26502e-09 s, rerun 1.26503e-09 s, error -3.62409e-15 s (-0.000 %), allowed 1.26503e-11 s
-PASS cell(sky130_fd_sc_hd__lpflow_clkinvkapwr_1)/pin(Y)/timing(A)/cell_rise[6][6] (time): written 1.4779e-09 s, rerun 1.4779e-09 s, error -3.08714e-16 s (-0.000 %), allowed 1.4779e-11 s
-PASS cell(sky130_fd_sc_hd__lpflow_clkinvkapwr_1)/pin(Y)/timing(A)/rise_transition[6][6] (time): written 1.11439e-09 s, rerun 1.11439e-09 s, error -2.45262e-15 s (-0.000 %), allowed 1.11439e-11 s
-PASS cell(sky130_fd_sc_hd__lpflow_clkinvkapwr_1)/pin(Y)/timing(A)/cell_rise[1][5] (time): written 3.0161e-10 s, rerun 3.01615e-10 s, error -4.8554e-15 s (-0.002 %), allowed 3.01615e-12 s
-PASS cell(sky130_fd_sc_hd__lpflow_clkinvkapwr_1)/pin(Y)/timing(A)/rise_transition[1][5] (time): written 4.02174e-10 s, rerun 4.02174e-10 s, error 3.70699e-16 s (+0.000 %), allowed 4.02174e-12 s
-PASS cell(sky130_fd_sc_hd__lpflow_clkinvkapwr_1)/pin(Y)/timing(A)/cell_fall[1][5] (time): written 3.68263e-10 s, rerun 3.68266e-10 s, error -2.59132e-15 s (-0.001 %), allowed 3.68266e-12 s
-PASS cell(sky130_fd_sc_hd__lpflow_clkinvkapwr_1)/pin(Y)/timing(A)/fall_transition[1][5] (time): written 4.56573e-10 s, rerun 4.56571e-10 s, error 1.37023e-15 s (+0.000 %), allowed 4.56571e-12 s
-PASS cell(sky130_fd_sc_hd__lpflow_clkinvkapwr_1)/pin(Y)/timing(A)/cell_fall[5][1] (time): written 8.81171e-11 s, rerun 8.81177e-11 s, error -5.94765e-16 s (-0.001 %), allowed 8.81177e-13 s
-PASS cell(sky130_fd_sc_hd__lpflow_clkinvkapwr_1)/pin(Y)/timing(A)/fall_transition[5][1] (time): written 9.86576e-11 s, rerun 9.86561e-11 s, error 1.47172e-15 s (+0.001 %), allowed 9.86561e-13 s
-PASS cell(sky130_fd_sc_hd__lpflow_clkinvkapwr_1)/leakage(!A)/KAPWR (power): written 5.84589e-14 W, rerun 5.84591e-14 W, error -2.37667e-19 W (-0.000 %), allowed 5.84591e-16 W
-PASS cell(sky130_fd_sc_hd__lpflow_clkinvkapwr_1)/leakage(!A)/VPB (power): written 0 W, rerun -0 W, error 0 W, allowed 2e-16 W
-PASS cell(sky130_fd_sc_hd__lpflow_clkinvkapwr_1)/leakage(!A)/VPWR (power): written 0 W, rerun -0 W, error 0 W, allowed 2e-16 W
-PASS cell(sky130_fd_sc_hd__lpflow_clkinvkapwr_1)/leakage_current(!A)/KAPWR (current): written 3.24772e-14 A, rerun 3.24773e-14 A, error -1.32037e-19 A (-0.000 %), allowed 3.24773e-16 A
-PASS cell(sky130_fd_sc_hd__lpflow_clkinvkapwr_1)/leakage_current(!A)/VGND (current): written -3.01902e-14 A, rerun -3.01902e-14 A, error 4.99948e-26 A (+0.000 %), allowed 3.01902e-16 A
-PASS cell(sky130_fd_sc_hd__lpflow_clkinvkapwr_1)/leakage_current(!A)/VNB (current): written -2.28703e-15 A, rerun -2.28703e-15 A, error -3.6e-25 A (-0.000 %), allowed 1e-16 A
-PASS cell(sky130_fd_sc_hd__lpflow_clkinvkapwr_1)/leakage_current(!A)/VPB (current): written 0 A, rerun -0 A, error 0 A, allowed 1e-16 A
-PASS cell(sky130_fd_sc_hd__lpflow_clkinvkapwr_1)/leakage_current(!A)/VPWR (current): written 0 A, rerun -0 A, error 0 A, allowed 1e-16 A
-PASS cell(sky130_fd_sc_hd__lpflow_clkinvkapwr_1)/leakage(!A) (power): written 5.84589e-14 W, rerun 5.84591e-14 W, error -2.37672e-19 W (-0.000 %), allowed 5.84591e-16 W
-PASS cell(sky130_fd_sc_hd__lpflow_clkinvkapwr_1)/pin(Y)/timing(A)/cell_rise[5][1] (time): written 1.46389e-10 s, rerun 1.46389e-10 s, error -2.64624e-16 s (-0.000 %), allowed 1.46389e-12 s
-PASS cell(sky130_fd_sc_hd__lpflow_clkinvkapwr_1)/pin(Y)/timing(A)/rise_transition[5][1] (time): written 1.04061e-10 s, rerun 1.0406e-10 s, error 1.34442e-15 s (+0.001 %), allowed 1.0406e-12 s
-PASS cell(sky130_fd_sc_hd__lpflow_clkinvkapwr_1)/leakage(A)/KAPWR (power): written 2.60074e-13 W, rerun 2.60074e-13 W, error -2.34e-23 W (-0.000 %), allowed 2.60074e-15 W
-PASS cell(sky130_fd_sc_hd__lpflow_clkinvkapwr_1)/leakage(A)/VPB (power): written 1.02178e-12 W, rerun 1.02176e-12 W, error 2.498e-17 W (+0.002 %), allowed 1.02176e-14 W
+PASS cell(sky130_fd_sc_hd__lpflow_clkinvkapwr_1)/leakage(A)/KAPWR (power): written 1.98158e-12 W, rerun 1.98158e-12 W, error -1.56157e-18 W (-0.000 %), allowed 1.98158e-14 W
+PASS cell(sky130_fd_sc_hd__lpflow_clkinvkapwr_1)/leakage(A)/VPB (power): written 1.02183e-12 W, rerun 1.02181e-12 W, error 1.87351e-17 W (+0.002 %), allowed 1.02181e-14 W
 PASS cell(sky130_fd_sc_hd__lpflow_clkinvkapwr_1)/leakage(A)/VPWR (power): written 0 W, rerun -0 W, error 0 W, allowed 2e-16 W
-PASS cell(sky130_fd_sc_hd__lpflow_clkinvkapwr_1)/leakage_current(A)/KAPWR (current): written 1.44486e-13 A, rerun 1.44486e-13 A, error -1.3e-23 A (-0.000 %), allowed 1.44486e-15 A
-PASS cell(sky130_fd_sc_hd__lpflow_clkinvkapwr_1)/leakage_current(A)/VGND (current): written -7.12155e-13 A, rerun -7.12155e-13 A, error 4.99923e-25 A (+0.000 %), allowed 7.12155e-15 A
-PASS cell(sky130_fd_sc_hd__lpflow_clkinvkapwr_1)/leakage_current(A)/VNB (current): written -1.98762e-23 A, rerun -1.98762e-23 A, error -4.76e-33 A (-0.000 %), allowed 1e-16 A
-PASS cell(sky130_fd_sc_hd__lpflow_clkinvkapwr_1)/leakage_current(A)/VPB (current): written 5.67657e-13 A, rerun 5.67643e-13 A, error 1.38778e-17 A (+0.002 %), allowed 5.67643e-15 A
+PASS cell(sky130_fd_sc_hd__lpflow_clkinvkapwr_1)/leakage_current(A)/KAPWR (current): written 1.10088e-12 A, rerun 1.10088e-12 A, error -8.6754e-19 A (-0.000 %), allowed 1.10088e-14 A
+PASS cell(sky130_fd_sc_hd__lpflow_clkinvkapwr_1)/leakage_current(A)/VGND (current): written -1.66856e-12 A, rerun -1.66856e-12 A, error -3.07e-22 A (-0.000 %), allowed 1.66856e-14 A
+PASS cell(sky130_fd_sc_hd__lpflow_clkinvkapwr_1)/leakage_current(A)/VNB (current): written -6.11429e-23 A, rerun -6.11429e-23 A, error -4.108e-32 A (-0.000 %), allowed 1e-16 A
+PASS cell(sky130_fd_sc_hd__lpflow_clkinvkapwr_1)/leakage_current(A)/VPB (current): written 5.67685e-13 A, rerun 5.67674e-13 A, error 1.04084e-17 A (+0.002 %), allowed 5.67674e-15 A
 PASS cell(sky130_fd_sc_hd__lpflow_clkinvkapwr_1)/leakage_current(A)/VPWR (current): written 0 A, rerun -0 A, error 0 A, allowed 1e-16 A
-PASS cell(sky130_fd_sc_hd__lpflow_clkinvkapwr_1)/leakage(A) (power): written 1.28186e-12 W, rerun 1.28183e-12 W, error 2.498e-17 W (+0.002 %), allowed 1.28183e-14 W
-PASS cell(sky130_fd_sc_hd__lpflow_clkinvkapwr_1)/pin(A)/rise_capacitance (capacitance): written 3.38123e-15 F, rerun 3.38106e-15 F, error 1.72241e-19 F (+0.005 %), allowed 3.38106e-17 F
-PASS cell(sky130_fd_sc_hd__lpflow_clkinvkapwr_1)/pin(A)/fall_capacitance (capacitance): written 3.38164e-15 F, rerun 3.3816e-15 F, error 4.27192e-20 F (+0.001 %), allowed 3.3816e-17 F
-PASS cell(sky130_fd_sc_hd__lpflow_clkbufkapwr_1)/cell_leakage_power (power): written 3.28514e-13 W, rerun 3.28489e-13 W, error 2.50558e-17 W (+0.008 %), allowed 3.28489e-15 W
-PASS cell(sky130_fd_sc_hd__lpflow_clkinvkapwr_1)/cell_leakage_power (power): written 6.70158e-13 W, rerun 6.70146e-13 W, error 1.23712e-17 W (+0.002 %), allowed 6.70146e-15 W
+PASS cell(sky130_fd_sc_hd__lpflow_clkinvkapwr_1)/leakage(A) (power): written 3.00341e-12 W, rerun 3.00339e-12 W, error 1.71738e-17 W (+0.001 %), allowed 3.00339e-14 W
+PASS cell(sky130_fd_sc_hd__lpflow_clkinvkapwr_1)/pin(Y)/timing(A)/cell_rise[6][1] (time): written 1.11462e-10 s, rerun 1.1146e-10 s, error 2.08199e-15 s (+0.002 %), allowed 1.1146e-12 s
+PASS cell(sky130_fd_sc_hd__lpflow_clkinvkapwr_1)/pin(Y)/timing(A)/rise_transition[6][1] (time): written 1.03757e-10 s, rerun 1.03738e-10 s, error 1.90219e-14 s (+0.018 %), allowed 1.03738e-12 s
+PASS cell(sky130_fd_sc_hd__lpflow_clkinvkapwr_1)/leakage(!A)/KAPWR (power): written 2.98183e-14 W, rerun 2.98215e-14 W, error -3.12251e-18 W (-0.010 %), allowed 2.98215e-16 W
+PASS cell(sky130_fd_sc_hd__lpflow_clkinvkapwr_1)/leakage(!A)/VPB (power): written -4.05925e-17 W, rerun -3.1225e-17 W, error -9.36751e-18 W (-30.000 %), allowed 2e-16 W
+PASS cell(sky130_fd_sc_hd__lpflow_clkinvkapwr_1)/leakage(!A)/VPWR (power): written 0 W, rerun -0 W, error 0 W, allowed 2e-16 W
+PASS cell(sky130_fd_sc_hd__lpflow_clkinvkapwr_1)/leakage_current(!A)/KAPWR (current): written 1.65657e-14 A, rerun 1.65675e-14 A, error -1.73473e-18 A (-0.010 %), allowed 1.65675e-16 A
+PASS cell(sky130_fd_sc_hd__lpflow_clkinvkapwr_1)/leakage_current(!A)/VGND (current): written -1.43007e-14 A, rerun -1.43007e-14 A, error 3.84e-24 A (+0.000 %), allowed 1.43007e-16 A
+PASS cell(sky130_fd_sc_hd__lpflow_clkinvkapwr_1)/leakage_current(!A)/VNB (current): written -2.27557e-15 A, rerun -2.27557e-15 A, error 5.22e-25 A (+0.000 %), allowed 1e-16 A
+PASS cell(sky130_fd_sc_hd__lpflow_clkinvkapwr_1)/leakage_current(!A)/VPB (current): written -2.25514e-17 A, rerun -1.73472e-17 A, error -5.20417e-18 A (-30.000 %), allowed 1e-16 A
+PASS cell(sky130_fd_sc_hd__lpflow_clkinvkapwr_1)/leakage_current(!A)/VPWR (current): written 0 A, rerun -0 A, error 0 A, allowed 1e-16 A
+PASS cell(sky130_fd_sc_hd__lpflow_clkinvkapwr_1)/leakage(!A) (power): written 2.97777e-14 W, rerun 2.97902e-14 W, error -1.249e-17 W (-0.042 %), allowed 2.97902e-16 W
+PASS cell(sky130_fd_sc_hd__lpflow_clkinvkapwr_1)/pin(A)/rise_capacitance (capacitance): written 3.25091e-15 F, rerun 3.25087e-15 F, error 4.23707e-20 F (+0.001 %), allowed 3.25087e-17 F
+PASS cell(sky130_fd_sc_hd__lpflow_clkinvkapwr_1)/pin(A)/fall_capacitance (capacitance): written 3.03409e-15 F, rerun 3.03372e-15 F, error 3.654e-19 F (+0.012 %), allowed 3.03372e-17 F
+PASS cell(sky130_fd_sc_hd__lpflow_clkinvkapwr_1)/pin(Y)/timing(A)/cell_fall[6][1] (time): written 1.15826e-10 s, rerun 1.15843e-10 s, error -1.71832e-14 s (-0.015 %), allowed 1.15843e-12 s
+PASS cell(sky130_fd_sc_hd__lpflow_clkinvkapwr_1)/pin(Y)/timing(A)/fall_transition[6][1] (time): written 9.99597e-11 s, rerun 9.99608e-11 s, error -1.08312e-15 s (-0.001 %), allowed 9.99608e-13 s
+PASS cell(sky130_fd_sc_hd__lpflow_clkinvkapwr_1)/pin(Y)/timing(A)/cell_fall[1][7] (time): written 4.15102e-10 s, rerun 4.15104e-10 s, error -1.61191e-15 s (-0.000 %), allowed 4.15104e-12 s
+PASS cell(sky130_fd_sc_hd__lpflow_clkinvkapwr_1)/pin(Y)/timing(A)/fall_transition[1][7] (time): written 5.19202e-10 s, rerun 5.19204e-10 s, error -1.86913e-15 s (-0.000 %), allowed 5.19204e-12 s
+PASS cell(sky130_fd_sc_hd__lpflow_clkinvkapwr_1)/pin(Y)/timing(A)/cell_rise[1][7] (time): written 2.94041e-10 s, rerun 2.94045e-10 s, error -4.6113e-15 s (-0.002 %), allowed 2.94045e-12 s
+PASS cell(sky130_fd_sc_hd__lpflow_clkinvkapwr_1)/pin(Y)/timing(A)/rise_transition[1][7] (time): written 4.0372e-10 s, rerun 4.03719e-10 s, error 7.28615e-16 s (+0.000 %), allowed 4.03719e-12 s
+PASS cell(sky130_fd_sc_hd__lpflow_clkbufkapwr_1)/pin(A)/capacitance (capacitance): written 2.26503e-15 F, rerun 2.26499e-15 F, error 4.61144e-20 F (+0.002 %), allowed 2.26499e-17 F
+PASS cell(sky130_fd_sc_hd__lpflow_clkinvkapwr_1)/pin(A)/capacitance (capacitance): written 3.1425e-15 F, rerun 3.1423e-15 F, error 2.03885e-19 F (+0.006 %), allowed 3.1423e-17 F
+PASS cell(sky130_fd_sc_hd__lpflow_clkbufkapwr_1)/cell_leakage_power (power): written 1.00815e-12 W, rerun 1.00818e-12 W, error -3.35669e-17 W (-0.003 %), allowed 1.00818e-14 W
+PASS cell(sky130_fd_sc_hd__lpflow_clkinvkapwr_1)/cell_leakage_power (power): written 1.51659e-12 W, rerun 1.51659e-12 W, error 2.3419e-18 W (+0.000 %), allowed 1.51659e-14 W
 tolerance: max(1.000 %, floor 1e-13 s | 1e-18 F | 2e-16 W | 1e-16 A); 11 numeric entries where the floor is half the rerun value or more
-GATE self_check: PASS (84 of 84 entries within tolerance)
+GATE self_check: PASS (86 of 86 entries within tolerance)
 ```
 
 ## Gate g: OpenSTA report_power leakage per state against Wulk's per-state total
 
 ```
-PASS sky130_fd_sc_hd__lpflow_clkbufkapwr_1 !A: OpenSTA 3.285135e-13 W, Wulk 3.285135e-13 W, difference -0.0000 %, allowed 0.1000 %
-PASS sky130_fd_sc_hd__lpflow_clkbufkapwr_1 A: OpenSTA 3.285136e-13 W, Wulk 3.285136e-13 W, difference +0.0000 %, allowed 0.1000 %
-PASS sky130_fd_sc_hd__lpflow_clkinvkapwr_1 !A: OpenSTA 5.845890e-14 W, Wulk 5.845890e-14 W, difference -0.0000 %, allowed 0.1000 %
-PASS sky130_fd_sc_hd__lpflow_clkinvkapwr_1 A: OpenSTA 1.281857e-12 W, Wulk 1.281857e-12 W, difference +0.0000 %, allowed 0.1000 %
+PASS sky130_fd_sc_hd__lpflow_clkbufkapwr_1 !A: OpenSTA 1.008142e-12 W, Wulk 1.008142e-12 W, difference +0.0000 %, allowed 0.1000 %
+PASS sky130_fd_sc_hd__lpflow_clkbufkapwr_1 A: OpenSTA 1.008153e-12 W, Wulk 1.008153e-12 W, difference +0.0000 %, allowed 0.1000 %
+PASS sky130_fd_sc_hd__lpflow_clkinvkapwr_1 !A: OpenSTA 2.977774e-14 W, Wulk 2.977774e-14 W, difference -0.0000 %, allowed 0.1000 %
+PASS sky130_fd_sc_hd__lpflow_clkinvkapwr_1 A: OpenSTA 3.003408e-12 W, Wulk 3.003408e-12 W, difference -0.0000 %, allowed 0.1000 %
 GATE sta_leakage: PASS (4 of 4 states within 0.1 %, none below zero beyond 2e-16 W)
 ```
 
@@ -341,9 +419,9 @@ GATE sta_leakage: PASS (4 of 4 states within 0.1 %, none below zero beyond 2e-16
 Chain: sky130_fd_sc_hd__lpflow_clkbufkapwr_1, sky130_fd_sc_hd__lpflow_clkinvkapwr_1, sky130_fd_sc_hd__lpflow_clkbufkapwr_1, sky130_fd_sc_hd__lpflow_clkinvkapwr_1, sky130_fd_sc_hd__lpflow_clkbufkapwr_1, sky130_fd_sc_hd__lpflow_clkinvkapwr_1 (the specification's timed_path.cells).
 
 ```
-PASS in rise -> out: sta 0.9014, spice 0.94025, error -4.132 % (-38.850 ps), limit 10.000 %
-PASS in fall -> out: sta 0.8354, spice 0.867904, error -3.745 % (-32.504 ps), limit 10.000 %
-worst path: in rise -> out: sta 0.9014, spice 0.94025, error -4.132 % (-38.850 ps), limit 10.000 %
+PASS in rise -> out: sta 0.9251, spice 0.98109, error -5.707 % (-55.990 ps), limit 10.000 %
+PASS in fall -> out: sta 0.8565, spice 0.903453, error -5.197 % (-46.953 ps), limit 10.000 %
+worst path: in rise -> out: sta 0.9251, spice 0.98109, error -5.707 % (-55.990 ps), limit 10.000 %
 GATE timed_path: PASS (2 of 2 paths within limit)
 ```
 
@@ -352,15 +430,12 @@ GATE timed_path: PASS (2 of 2 paths within limit)
 ```
 file: /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 tool    seconds  verdict  note
-wulk      0.615  PASS     428 cells (parse and read, in-process)
-sta       0.921  PASS     428 cells, 0.823 s inside sta (without start-up)
-yosys     0.246  PASS     428 cells
-wall time of sta and yosys includes their start-up; logs in /tmp/ci2.yMjI/wulk/build/ci-run/parse_time
+wulk      0.311  PASS     428 cells (parse and read, in-process)
+sta       0.602  PASS     428 cells, 0.549 s inside sta (without start-up)
+yosys     0.177  PASS     428 cells
+wall time of sta and yosys includes their start-up; logs in /tmp/ci3.34wA/wulk/build/ci-run/parse_time
 ```
 
 ## Unmet rows from this run
 
-- figure sky130_fd_sc_hd__lpflow_clkbufkapwr_1/A->X: kit median 10.87 % > the 10 % limit (fall_transition, extracted netlist); written under the class bound 20 %
-- figure sky130_fd_sc_hd__lpflow_clkinvkapwr_1/A->Y: kit median 13.67 % > the 10 % limit (cell_fall, extracted netlist); written under the class bound 20 %
-- figure sky130_fd_sc_hd__lpflow_clkinvkapwr_1/A->Y: kit median 13.05 % > the 10 % limit (fall_transition, extracted netlist); written under the class bound 20 %
-- figure sky130_fd_sc_hd__lpflow_clkinvkapwr_1/A->Y cell_fall (extracted): unseen points beyond max(5 %, 2 ps): unseen points gate: 1 point(s) outside the limit, worst sky130_fd_sc_hd__lpflow_clkinvkapwr_1/A->Y cell_fall (extracted) at (1.07537, 0.0180688): ours 0.345744, direct 0.365837, error -20.093 ps (-5.492 %), allowed 18.292 ps, ratio 1.098; within the class bound of docs/SPEC.md section 5
+None from this run (the static rows are in spec/unmet.json).

@@ -84,9 +84,12 @@ power_down_function and pg_pin types. The area is the abutment box of the kit's 
   the parameters those need and the section's options. The CTest cases `ModelDeckKit.*` run the same
   transient of each cell on the whole section and on the trimmed deck, for both model sets, and
   require equal results within 1e-6 relative (the difference was 0 in every vector). ngspice's own
-  load time: ngspice set 22.8-34.1 s whole, 0.13-0.22 s trimmed; combined set 7.0-9.6 s whole,
+  load time (its `rusage netloadtime`, an elapsed time): ngspice set 22.8-34.1 s whole, 0.13-0.22 s trimmed; combined set 7.0-9.6 s whole,
   0.11-0.15 s trimmed (those cases, run twice on a shared machine). A device with no definition in
-  the section is an error naming the device, the netlist, the kit file and the section.
+  the section is an error naming the device, the netlist, the kit file and the section. The report
+  splits each run's CPU into model loading (the CPU the ngspice process had used when its circuit
+  and models were loaded, read from /proc by `scripts/ngspice_cpu.sh`, which every control deck runs
+  with `shell sh` right after `source`) and simulation (the rest), in total and per kind of deck.
 - Time of one arc-sweep point: the first ramp, then settle_s = max(8 ns, 40 ns/pF x load) so that the
   output has settled before the second ramp starts from it, the second ramp, then max(1 ns, 40 ns/pF
   x load) for that edge's own measurement and settling check (the output within 2 % of its rail).
