@@ -271,10 +271,14 @@ bug); each must be caught by a value outside its tolerance on the arc it touches
    (`fault_output_threshold_40_pct`).
 8. One supply's term of the leakage sum with the wrong sign: the characterisation stops with the
    negative-leakage error (`fault_leakage_sign_flipped`).
+9. The R+C netlist written without the capacitance correction (`capacitance_uncorrected.patch`,
+   case `extract_rc_uncorrected`): the extraction's own per-net check refuses it.
+10. The R+C netlist written without the CDL's stress parameters (`stress_unannotated.patch`, case
+    `extract_rc_unannotated`): the extraction's own per-device check refuses it.
 
 Cases 1-4 and 6-7 pass only when the patched copy's `wulk run` ends with exit 3 and a `MISS gate`
 line of the named gate on the arc or cell the fault touches; case 8 when it ends with exit 1 and the
-error.
+error; cases 9 and 10 when the patched copy's extraction stops with the check's error.
 
 ## 9. The independent path and what it shares with the main path
 
