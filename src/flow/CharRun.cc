@@ -87,21 +87,7 @@ NldmArc toArc(const ch::NldmResult &r) {
   a.index_2_F = r.index_2_F;
   for (const ch::NldmTable *t : {&r.cell_rise, &r.cell_fall, &r.rise_transition, &r.fall_transition})
     a.tables_s[t->name] = t->values_s;
-  for (const auto &b : r.added) {
-    AddedBreakpoint x;
-    x.axis = b.axis;
-    x.value = b.value;
-    x.lower = b.lower;
-    x.upper = b.upper;
-    x.round = b.round;
-    x.tables = b.tables;
-    x.worst_miss_ratio = b.worst_miss_ratio;
-    x.worst_table = b.worst_table;
-    x.worst_other = b.worst_other;
-    x.worst_interpolated_s = b.worst_interpolated;
-    x.worst_run_s = b.worst_run;
-    a.added_breakpoints.push_back(x);
-  }
+  a.added_breakpoints = r.added;
   a.refinement_points = r.refinement_points;
   a.refinement_rounds = r.refinement_rounds;
   a.refinement_count_reached = r.refinement_count_reached;

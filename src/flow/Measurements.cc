@@ -6,8 +6,17 @@
 namespace wulk::flow {
 
 NLOHMANN_DEFINE_TYPE_NON_INTRUSIVE(LeakageState, when, inputs, pg_pin_power_W, pg_pin_current_A, total_W)
+
+}  // namespace wulk::flow
+
+// The refiner's record of an added breakpoint, as measurements.json keeps it.
+namespace wulk::characterisation {
 NLOHMANN_DEFINE_TYPE_NON_INTRUSIVE(AddedBreakpoint, axis, value, lower, upper, round, tables, worst_miss_ratio,
-                                   worst_table, worst_other, worst_interpolated_s, worst_run_s)
+                                   worst_table, worst_other, worst_interpolated, worst_run)
+}  // namespace wulk::characterisation
+
+namespace wulk::flow {
+
 NLOHMANN_DEFINE_TYPE_NON_INTRUSIVE(NldmArc, related_pin, pin, timing_sense, index_1_s, index_2_F, tables_s,
                                    added_breakpoints, refinement_points, refinement_rounds, refinement_count_reached,
                                    refinement_misses_not_added)

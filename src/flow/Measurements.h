@@ -8,6 +8,8 @@
 #include <string>
 #include <vector>
 
+#include "char/BreakpointRefiner.h"
+
 namespace wulk::flow {
 
 /// @brief Leakage of one input state: power per pg_pin (W, sum of -V*I of that pin's source) and total.
@@ -20,19 +22,9 @@ struct LeakageState {
   double total_W = 0.0;
 };
 
-/// @brief A breakpoint the characterisation added to an arc's grid (SI units; see
-/// characterisation::BreakpointRefiner): where, in which round, and the miss that made it.
-struct AddedBreakpoint {
-  int axis = 1;                               ///< 1: index_1 (input_net_transition, s), 2: index_2 (load, F)
-  double value = 0.0;                         ///< the midpoint of lower and upper
-  double lower = 0.0, upper = 0.0;            ///< the interval it split
-  int round = 1;
-  std::vector<std::string> tables;            ///< tables whose linear interpolation missed the run there
-  double worst_miss_ratio = 0.0;              ///< greatest |interpolated - run| / threshold
-  std::string worst_table;
-  double worst_other = 0.0;                   ///< the other axis' breakpoint of that miss
-  double worst_interpolated_s = 0.0, worst_run_s = 0.0;
-};
+/// @brief A breakpoint the refinement added to an arc's grid (values in s and F, as the arc's
+/// grid): the refiner's own record, kept as it is.
+using AddedBreakpoint = characterisation::AddedBreakpoint;
 
 /// @brief One combinational arc's four NLDM tables (seconds), on the grid index_1 (s) x index_2 (F):
 /// the kit's breakpoints and those added by the refinement (added_breakpoints), which the written

@@ -75,8 +75,8 @@ void breakpointSection(std::ostringstream &o, const ReportInputs &in) {
              << (t ? "index_1 " : "index_2 ") << fmt("%.6g", b.value * s) << (t ? " ns" : " pF") << " | "
              << fmt("%.6g", b.lower * s) << "-" << fmt("%.6g", b.upper * s) << " | " << b.round << " | " << tables
              << " | " << b.worst_table << " at " << (t ? "index_2 " : "index_1 ") << fmt("%.6g", b.worst_other * so)
-             << (t ? " pF" : " ns") << ": interpolated " << fmt("%.4f", b.worst_interpolated_s * 1e12) << " ps, run "
-             << fmt("%.4f", b.worst_run_s * 1e12) << " ps (" << fmt("%.2f", b.worst_miss_ratio) << " x the threshold) |\n";
+             << (t ? " pF" : " ns") << ": interpolated " << fmt("%.4f", b.worst_interpolated * 1e12) << " ps, run "
+             << fmt("%.4f", b.worst_run * 1e12) << " ps (" << fmt("%.2f", b.worst_miss_ratio) << " x the threshold) |\n";
       }
     }
   if (rows.str().empty()) {
