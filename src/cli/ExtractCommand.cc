@@ -60,13 +60,19 @@ int cmdExtract(const std::vector<std::string> &args) {
   if (r.pex_written) {
     std::cout << "  R+C extraction: " << r.resistors << " resistors; extresist extracted " << r.extresist_nets_extracted
               << " of " << r.extresist_nets_total << " nets\n";
-    int restored = 0;
-    for (const auto &p : r.capacitance_correction) restored += p.restored ? 1 : 0;
+    int restored = 0, removed = 0;
+    for (const auto &p : r.capacitance_correction) {
+      restored += p.restored ? 1 : 0;
+      removed += p.double_count_removed ? 1 : 0;
+    }
     std::cout << "  capacitance correction: " << r.capacitance_correction.size() << " pairs of nets, " << restored
-              << " restored (lost by extresist):\n";
+              << " restored (lost by extresist), " << removed
+              << " removed (a net's couplings that extresist put on the substrate, where the C-only extraction has "
+                 "none):\n";
     for (const auto &p : r.capacitance_correction)
       std::cout << "    " << p.net_a << "-" << p.net_b << ": extresist " << femto(p.magic_F) << " fF -> "
                 << femto(p.written_F) << " fF (C-only " << femto(p.conly_F) << ")" << (p.restored ? " restored" : "")
+                << (p.double_count_removed ? " removed: the net's couplings counted again" : "")
                 << "\n";
     std::cout << "  " << r.capacitance_check << "\n  wrote " << r.pex_netlist << " (" << r.rc_resistors
               << " resistors, " << r.resistors_shorted << " below 10 ohm shorted; " << r.rc_capacitors

@@ -1,5 +1,7 @@
 #include "layout/CapacitanceCorrection.h"
 
+#include <cmath>
+#include <cstdio>
 #include <map>
 #include <set>
 #include <utility>
@@ -14,6 +16,12 @@ namespace {
 using Pair = std::pair<std::string, std::string>;
 
 Pair ordered(const std::string &a, const std::string &b) { return a < b ? Pair{a, b} : Pair{b, a}; }
+
+std::string farads(double f) {
+  char b[40];
+  std::snprintf(b, sizeof b, "%.5g fF", f * 1e15);
+  return b;
+}
 
 // Where a restored coupling of `net` attaches, with weights summing to 1: the node named after the
 // net when the R+C netlist has one, else every node of the net by its share of the capacitance
@@ -46,7 +54,8 @@ int CapacitanceCorrection::restoredPairs() const {
   return n;
 }
 
-CapacitanceCorrection CapacitanceCorrection::apply(const SpiceSubckt &rc, const SpiceSubckt &conly) {
+CapacitanceCorrection CapacitanceCorrection::apply(const SpiceSubckt &rc, const SpiceSubckt &conly,
+                                                   const std::string &substrate) {
   NodeNets nn = NodeNets::map(rc, conly);
   std::map<Pair, double> want, have;
   std::map<Pair, int> have_count;
@@ -56,19 +65,51 @@ CapacitanceCorrection CapacitanceCorrection::apply(const SpiceSubckt &rc, const 
                   " has both ends on net " + c.node_a);
     want[ordered(c.node_a, c.node_b)] += c.farad;
   }
+  // Each net's couplings in the C-only netlist (capacitance to nets other than the substrate).
+  // Magic's ext2spice writes a capacitance below 1 aF as 0, so each coupling written as 0 may hide
+  // up to kPrintedZero_F of the sum.
+  std::map<std::string, double> couplings;
+  std::map<std::string, int> printed_zero;
+  for (const auto &c : conly.capacitors)
+    if (c.node_a != substrate && c.node_b != substrate) {
+      couplings[c.node_a] += c.farad;
+      couplings[c.node_b] += c.farad;
+      if (c.farad == 0.0) {
+        printed_zero[c.node_a] += 1;
+        printed_zero[c.node_b] += 1;
+      }
+    }
+  // Pairs of a net and the substrate that the C-only netlist lacks: checked below, once summed.
+  std::map<Pair, std::vector<int>> missing_substrate;
   std::map<std::string, double> node_cap;
   for (const auto &c : rc.capacitors) {
     Pair p = ordered(nn.net(c.node_a), nn.net(c.node_b));
     std::string at = "in " + rc.path + ", line " + std::to_string(c.line) + ": capacitor " + c.name + " (" +
                      c.node_a + ", " + c.node_b + ")";
     if (p.first == p.second) throw Error(at + " has both ends on net " + p.first + "; the C-only extraction has no such capacitance");
-    if (!want.count(p))
-      throw Error(at + " lies between nets " + p.first + " and " + p.second +
-                  ", between which the C-only extraction " + conly.path + " has no capacitance to scale it to");
+    if (!want.count(p)) {
+      if (substrate.empty() || (p.first != substrate && p.second != substrate))
+        throw Error(at + " lies between nets " + p.first + " and " + p.second +
+                    ", between which the C-only extraction " + conly.path + " has no capacitance to scale it to");
+      missing_substrate[p].push_back(c.line);
+    }
     have[p] += c.farad;
     have_count[p] += 1;
     node_cap[c.node_a] += c.farad;
     node_cap[c.node_b] += c.farad;
+  }
+
+  for (const auto &[p, lines] : missing_substrate) {
+    const std::string &net = p.first == substrate ? p.second : p.first;
+    double c = couplings.count(net) ? couplings[net] : 0.0;
+    int zeros = printed_zero.count(net) ? printed_zero[net] : 0;
+    if (!(std::fabs(have[p] - c) <= kDoubleCountRel * c + zeros * kPrintedZero_F))
+      throw Error("in " + rc.path + ", line " + std::to_string(lines.front()) + ": " + std::to_string(lines.size()) +
+                  " capacitor(s) put " + farads(have[p]) + " between net " + net + " and the substrate " + substrate +
+                  ", between which the C-only extraction " + conly.path + " has no capacitance; it is not " + net +
+                  "'s couplings counted again (" + farads(c) + ", " + std::to_string(zeros) +
+                  " of them written as 0), so there is nothing to scale it to");
+    want[p] = 0.0;
   }
 
   CapacitanceCorrection r;
@@ -84,6 +125,7 @@ CapacitanceCorrection CapacitanceCorrection::apply(const SpiceSubckt &rc, const 
     x.conly_F = f;
     x.magic_F = have.count(p) ? have[p] : 0.0;
     x.magic_capacitors = have_count.count(p) ? have_count[p] : 0;
+    x.double_count_removed = missing_substrate.count(p) > 0;
     rec[p] = x;
   }
   // Scaled: every capacitor of a pair by the same factor, so extresist's spread over the nodes stays.
@@ -91,6 +133,7 @@ CapacitanceCorrection CapacitanceCorrection::apply(const SpiceSubckt &rc, const 
     Pair p = ordered(nn.net(c.node_a), nn.net(c.node_b));
     NetPairCorrection &x = rec[p];
     if (!(x.magic_F > 0.0)) continue;  // all of this pair's capacitors are zero: restored below
+    if (x.double_count_removed) continue;  // extresist's double count where the C-only has none
     SpiceCapacitor k = c;
     k.farad = c.farad * (x.conly_F / x.magic_F);
     r.corrected.capacitors.push_back(k);
@@ -107,7 +150,7 @@ CapacitanceCorrection CapacitanceCorrection::apply(const SpiceSubckt &rc, const 
     return n;
   };
   for (auto &[p, x] : rec) {
-    if (x.magic_F > 0.0) continue;
+    if (x.magic_F > 0.0 || x.double_count_removed) continue;
     x.restored = true;
     for (const auto &[na, wa] : anchors(nn, node_cap, p.first, rc.path))
       for (const auto &[nb, wb] : anchors(nn, node_cap, p.second, rc.path)) {

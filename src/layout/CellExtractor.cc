@@ -4,6 +4,7 @@
 #include <cmath>
 #include <cstdlib>
 #include <filesystem>
+#include <fstream>
 #include <sstream>
 #include <tuple>
 
@@ -252,6 +253,28 @@ void runMagic(const Kit &kit, const std::string &magic, const std::string &magic
     throw Error("magic ended with " + pr.describe() + " in the " + what + " of " + r.cell + " (log: " + out + ")");
 }
 
+// The net Magic's extraction declares as the substrate: the `substrate "NAME" ...` line of its .ext
+// file. Exactly one such line, else an error naming the file.
+std::string magicSubstrate(const std::string &ext_path) {
+  std::ifstream in(ext_path);
+  if (!in) throw Error("cannot read Magic's extraction " + ext_path);
+  std::string line, found;
+  int n = 0, at = 0;
+  while (std::getline(in, line)) {
+    ++n;
+    if (line.rfind("substrate ", 0) != 0) continue;
+    auto a = line.find('"'), b = a == std::string::npos ? a : line.find('"', a + 1);
+    if (b == std::string::npos || !found.empty())
+      throw Error("in " + ext_path + ", line " + std::to_string(n) +
+                  (found.empty() ? ": substrate line without a quoted net name"
+                                 : ": a second substrate line (the first is line " + std::to_string(at) + ")"));
+    found = line.substr(a + 1, b - a - 1);
+    at = n;
+  }
+  if (found.empty()) throw Error("in " + ext_path + ": Magic declared no substrate net");
+  return found;
+}
+
 std::string stressText(const SpiceInstance &d) {
   std::string s;
   for (const auto &k : StressAnnotation::keys()) {
@@ -366,7 +389,8 @@ ExtractResult extractCell(const Kit &kit, const Spec &spec, const std::string &c
       SpiceSubckt rc = readRcNetlist(r, n.lvs);
 
       // Capacitance: Magic's R+C netlist corrected to the C-only one, pair of nets by pair.
-      CapacitanceCorrection corr = CapacitanceCorrection::apply(rc, n.conly);
+      CapacitanceCorrection corr =
+          CapacitanceCorrection::apply(rc, n.conly, magicSubstrate(r.work_dir + "/" + cell + ".ext"));
       r.capacitance_correction = corr.pairs;
       // Resistors below 10 ohm shorted: their conductance drowns the leakage currents in rounding.
       ResistorMerge rm = ResistorMerge::apply(corr.corrected);

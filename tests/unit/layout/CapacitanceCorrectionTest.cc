@@ -111,4 +111,75 @@ TEST(CapacitanceCorrection, CapacitanceWithNothingToScaleToIsAnError) {
   EXPECT_EQ(errorOf(rc, c), "in rc.sp, line 1: port list differs from the one in c.sp");
 }
 
+TEST(CapacitanceCorrection, SubstrateDoubleCountOfANetWithoutSubstrateCapacitanceIsRemoved) {
+  // Net n has couplings 2 fF (to g) and 0.4 fF (to a) and no substrate capacitance in the C-only
+  // netlist (a p-diffusion node inside the well); extresist put its whole 2.4 fF on substrate s.
+  auto c = SpiceSubckt::parse(".subckt c a g s\nC0 n# g 2f\nC1 n# a 0.4f\nC2 a s 1f\n.ends\n", "c.sp", "c");
+  auto rc = SpiceSubckt::parse(".subckt c a g s\nR0 n.t0 n.t1 10\nC0 n.t0 s 1.2f\nC1 n.t1 s 1.2f\nC2 a s 1f\n.ends\n",
+                               "rc.sp", "c");
+  auto k = CapacitanceCorrection::apply(rc, c, "s");
+  for (const auto &x : k.corrected.capacitors) EXPECT_FALSE(x.node_b == "s" && x.node_a.rfind("n.", 0) == 0) << x.name;
+  bool seen = false;
+  for (const auto &p : k.pairs)
+    if (p.net_a == "n#" && p.net_b == "s") {
+      seen = true;
+      EXPECT_TRUE(p.double_count_removed);
+      EXPECT_EQ(p.conly_F, 0.0);
+      EXPECT_NEAR(p.magic_F * 1e15, 2.4, 1e-12);
+      EXPECT_EQ(p.written_F, 0.0);
+    }
+  EXPECT_TRUE(seen);
+  EXPECT_EQ(k.restoredPairs(), 2);  // n#-g and n#-a
+  // Without the substrate's name the capacitance has nothing to scale to.
+  EXPECT_NE(errorOf(rc, c).find("line 3: capacitor C0 (n.t0, s) lies between nets n# and s"), std::string::npos)
+      << errorOf(rc, c);
+  // Just past the agreement on each side: not the double count, an error.
+  for (const char *v : {"1.2025f", "1.1975f"}) {
+    auto off = SpiceSubckt::parse(std::string(".subckt c a g s\nR0 n.t0 n.t1 10\nC0 n.t0 s 1.2f\nC1 n.t1 s ") + v +
+                                      "\nC2 a s 1f\n.ends\n",
+                                  "rc.sp", "c");
+    try {
+      CapacitanceCorrection::apply(off, c, "s");
+      ADD_FAILURE() << v << ": no error";
+    } catch (const wulk::Error &e) {
+      EXPECT_NE(std::string(e.what()).find("it is not n#'s couplings counted again (2.4 fF, 0 of them written as 0)"),
+                std::string::npos)
+          << e.what();
+    }
+  }
+  // Inside the agreement on each side: removed.
+  for (const char *v : {"1.2023f", "1.1977f"}) {
+    auto in = SpiceSubckt::parse(std::string(".subckt c a g s\nR0 n.t0 n.t1 10\nC0 n.t0 s 1.2f\nC1 n.t1 s ") + v +
+                                     "\nC2 a s 1f\n.ends\n",
+                                 "rc.sp", "c");
+    EXPECT_NO_THROW(CapacitanceCorrection::apply(in, c, "s")) << v;
+  }
+  // A coupling the C-only netlist writes as 0 (Magic: below 1 aF) may hide up to 1 aF of the sum:
+  // 2.4 fF + 1 aF + 1e-3 of 2.4 fF allowed, just past it not.
+  auto c0 = SpiceSubckt::parse(".subckt c a g s\nC0 n# g 2f\nC1 n# a 0.4f\nC2 a s 1f\nC3 n# s2 0\n.ends\n", "c.sp", "c");
+  for (auto [v, ok] : std::vector<std::pair<const char *, bool>>{{"1.2033f", true}, {"1.2035f", false}}) {
+    auto x = SpiceSubckt::parse(std::string(".subckt c a g s\nR0 n.t0 n.t1 10\nC0 n.t0 s 1.2f\nC1 n.t1 s ") + v +
+                                    "\nC2 a s 1f\nC3 n.t0 s2 0\n.ends\n",
+                                "rc.sp", "c");
+    bool threw = false;
+    try {
+      CapacitanceCorrection::apply(x, c0, "s");
+    } catch (const wulk::Error &e) {
+      threw = true;
+      EXPECT_NE(std::string(e.what()).find("1 of them written as 0"), std::string::npos) << e.what();
+    }
+    EXPECT_EQ(threw, !ok) << v;
+  }
+  // A pair of two other nets that the C-only netlist lacks stays an error with the substrate named.
+  auto other = SpiceSubckt::parse(".subckt c a g s\nR0 n.t0 n.t1 10\nC0 n.t0 s 1.2f\nC1 n.t1 s 1.2f\nC2 a s 1f\nC3 a g 1f\n.ends\n",
+                                  "rc.sp", "c");
+  try {
+    CapacitanceCorrection::apply(other, c, "s");
+    ADD_FAILURE() << "no error";
+  } catch (const wulk::Error &e) {
+    EXPECT_NE(std::string(e.what()).find("line 6: capacitor C3 (a, g) lies between nets a and g"), std::string::npos)
+        << e.what();
+  }
+}
+
 }  // namespace
