@@ -32,17 +32,14 @@ struct CharSetup {
   spice::Thresholds thresholds;
   DriverWaveform driver;
   std::string run_dir;                ///< one per worker; created
-  /// Least time after the first input ramp of a point, so that the output has settled before the
-  /// second ramp starts from it (the second edge's delay depends on where the output starts).
-  double settle_s = 8e-9;
-  /// Least time after the second input ramp: only that edge's own measurement and its settling check
-  /// (within 2 % of the rail) need it, so it is shorter than settle_s; it too follows the load.
-  double tail_s = 1e-9;
-  /// Time after each input ramp per farad of load, when that is longer than settle_s (or tail_s):
-  /// 40 ns/pF.
+  /// Least time after the input ramp of each edge's run before it stops: the output must be within
+  /// 2 % of its rail by then (runArcSweep runs a point again with the time doubled when it is not).
+  double settle_s = 1e-9;
+  /// Time after the input ramp per farad of load, when that is longer than settle_s: 40 ns/pF.
   /// Measured on the kit grid (ngspice set, plain netlists): to stay within 2 % of its rail the
   /// output needs 3.6 ns after the ramp at 0.131 pF (clkbufkapwr_1, 27 ns/pF) and 2.5 ns at
-  /// 0.191 pF (clkinvkapwr_1, 13 ns/pF); both largest kit loads stay under 8 ns with this figure.
+  /// 0.191 pF (clkinvkapwr_1, 13 ns/pF). A weaker output needs longer (isobufsrc_1's rise: 1.738 V
+  /// of 1.8 V 1.4 ns after the ramp at 35 fF) and is run again with the time doubled.
   double settle_per_load_s_per_F = 40e-9 / 1e-12;
   double max_step_s = 1e-12;          ///< largest transient step (further limited to ramp / 20)
   double start_s = 0.1e-9;            ///< time of the first input ramp

@@ -144,7 +144,7 @@ EdgeMeasurement measureEdge(const std::vector<double> &t, const std::vector<doub
   } else if (v0 > mid && v1 < mid) {
     m.output_edge = Edge::fall;
   } else {
-    throw Error(what + ": output does not switch (" + num(v0) + " V at " + num(t_from) + " s, " + num(v1) +
+    throw NotSettledError(what + ": output does not switch (" + num(v0) + " V at " + num(t_from) + " s, " + num(v1) +
                 " V at " + num(t_to) + " s)");
   }
   if (expect_output && *expect_output != m.output_edge)
@@ -152,7 +152,7 @@ EdgeMeasurement measureEdge(const std::vector<double> &t, const std::vector<doub
                 toString(m.output_edge));
   double rail = m.output_edge == Edge::rise ? high : low;
   if (std::fabs(v1 - rail) > 0.02 * swing)
-    throw Error(what + ": output did not settle: " + num(v1) + " V at " + num(t_to) + " s, rail " + num(rail) + " V");
+    throw NotSettledError(what + ": output did not settle: " + num(v1) + " V at " + num(t_to) + " s, rail " + num(rail) + " V");
   bool rise = m.output_edge == Edge::rise;
   double out_level = low + swing * (rise ? th.output_rise : th.output_fall);
   m.output_time = settlingCrossing(t, vout, out_level, m.output_edge, t_from, t_to, what + " (output threshold)");

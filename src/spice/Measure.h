@@ -7,7 +7,17 @@
 #include <string>
 #include <vector>
 
+#include "util/Error.h"
+
 namespace wulk::spice {
+
+/// @brief measureEdge's error for an output that did not switch, or switched but did not reach
+/// within 2 % of its rail, by the end of its window: a longer window may settle it (the output may
+/// also have been still on its way from the edge before), unlike the other errors.
+class NotSettledError : public Error {
+ public:
+  explicit NotSettledError(const std::string &what) : Error(what) {}
+};
 
 /// @brief Direction of a signal edge.
 enum class Edge { rise, fall };

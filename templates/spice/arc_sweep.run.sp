@@ -1,4 +1,4 @@
-* Run {{INDEX}}: input transition {{TRANSITION}} s (ramp {{RAMP}} s), load {{LOAD}} F, settle {{SETTLE}} s after the first ramp, {{TAIL}} s after the second
+* Run {{INDEX}}, input {{EDGE}}: transition {{TRANSITION}} s (ramp {{RAMP}} s), load {{LOAD}} F, {{SETTLE}} s after the ramp; from the DC operating point at the input's starting value
 alter @vin[pwl] = [ {{PWL}} ]
 alter cload = {{LOAD}}
 tran {{TSTEP}} {{TSTOP}} 0 {{TMAX}}

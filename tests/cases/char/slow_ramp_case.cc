@@ -78,13 +78,13 @@ int run(const std::vector<std::string> &args) {
   const double swing = setup.logic_high_V - setup.logic_low_V;
   for (std::size_t k = 0; k < res.points.size(); ++k) {
     const auto &p = res.points[k];
-    auto w = wulk::spice::Waveforms::readWrdata(p.wave_path);
-    const auto &t = w.scale();
-    const auto &vout = w.column("v(" + node(arc.pin) + ")");
-    // What runArcSweep's 2 % check saw, as fractions of the swing: the output before the falling
-    // ramp and at the stop time, against the rail it went to.
-    double before_fall = wulk::spice::valueAt(t, vout, p.timing.fall_at_s);
-    double at_stop = wulk::spice::valueAt(t, vout, p.timing.stop_s);
+    // What runArcSweep's 2 % check saw, as fractions of the swing: each edge's run's output at its
+    // stop time, against the rail it went to.
+    auto atStop = [&](const std::string &path) {
+      auto w = wulk::spice::Waveforms::readWrdata(path);
+      return wulk::spice::valueAt(w.scale(), w.column("v(" + node(arc.pin) + ")"), p.timing.stop_s);
+    };
+    double rise_stop = atStop(p.wave_path), fall_stop = atStop(p.wave_path_fall);
     double rail1 = p.input_rise.edge.output_edge == wulk::spice::Edge::rise ? setup.logic_high_V : setup.logic_low_V;
     double rail2 = p.input_fall.edge.output_edge == wulk::spice::Edge::rise ? setup.logic_high_V : setup.logic_low_V;
     std::cout << "ramp x" << scale_text << ": kit transition " << fmt("%.6g", p.point.transition_s * 1e9)
@@ -93,8 +93,8 @@ int run(const std::vector<std::string> &args) {
               << fmt("%.6g", p.timing.settle_s * 1e9) << " ns, stop " << fmt("%.6g", p.timing.stop_s * 1e9)
               << " ns; delay rise-in " << fmt("%.6g", p.input_rise.edge.delay * 1e12) << " ps, fall-in "
               << fmt("%.6g", p.input_fall.edge.delay * 1e12) << " ps; off the rail "
-              << fmt("%.3g", std::fabs(before_fall - rail1) / swing * 100) << " % before the falling ramp, "
-              << fmt("%.3g", std::fabs(at_stop - rail2) / swing * 100) << " % at stop\n";
+              << fmt("%.3g", std::fabs(rise_stop - rail1) / swing * 100) << " % at the input-rise run's stop, "
+              << fmt("%.3g", std::fabs(fall_stop - rail2) / swing * 100) << " % at the input-fall run's stop\n";
   }
   std::cout << "slow ramp x" << scale_text << " " << cell_name << ": PASS (deck " << res.control_path << ")\n";
   return 0;

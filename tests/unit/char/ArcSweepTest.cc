@@ -76,22 +76,24 @@ TEST(ArcSweepTiming, MalformedBreakpointsAreErrors) {
   EXPECT_THROW(fixedStepClearance({0.0, 2e-10}, 1e-12, 0.0), wulk::Error);
 }
 
-TEST(ArcSweepTiming, KitGridKeepsTheFormerStepLimitAndSecondEdgeStart) {
+TEST(ArcSweepTiming, KitGridKeepsTheFormerStepLimit) {
   auto s = kitLikeSetup();
   for (const auto *loads : {&kInvLoads, &kBufLoads})
     for (double tr : kTransitions)
       for (double c : *loads) {
         auto t = sweepTiming(s, tr, c);
         double ramp = s.driver.duration(tr);
-        double fall_at = s.start_s + ramp + s.settle_s;
         EXPECT_EQ(t.ramp_s, ramp);
-        EXPECT_EQ(t.settle_s, s.settle_s) << "transition " << tr << " load " << c;
-        EXPECT_EQ(t.rise_at_s, s.start_s);
-        EXPECT_EQ(t.fall_at_s, fall_at);
-        EXPECT_EQ(t.tail_s, std::max(s.tail_s, s.settle_per_load_s_per_F * c));
-        EXPECT_EQ(t.stop_s, fall_at + ramp + t.tail_s);
+        EXPECT_EQ(t.settle_s, std::max(s.settle_s, s.settle_per_load_s_per_F * c)) << "transition " << tr << " load " << c;
+        EXPECT_EQ(t.start_s, s.start_s);
+        EXPECT_EQ(t.stop_s, s.start_s + ramp + t.settle_s);
+        EXPECT_EQ(t.settle_factor, 1.0);
         EXPECT_EQ(t.tmax_s, written(std::min(s.max_step_s, ramp / 20.0))) << "transition " << tr << " load " << c;
       }
+  // A retry doubles the time after the ramp; a factor below 1 is an error.
+  auto t2 = sweepTiming(s, kTransitions[0], kInvLoads.back(), 2.0);
+  EXPECT_EQ(t2.settle_s, 2.0 * sweepTiming(s, kTransitions[0], kInvLoads.back()).settle_s);
+  EXPECT_THROW(sweepTiming(s, kTransitions[0], kInvLoads.back(), 0.5), wulk::Error);
 }
 
 TEST(ArcSweepTiming, SlowRampsGetAClearStepLimit) {
@@ -107,26 +109,19 @@ TEST(ArcSweepTiming, SlowRampsGetAClearStepLimit) {
       bp.push_back(written(t.stop_s));
       EXPECT_GE(worst(fixedStepClearance(bp, t.tmax_s, t.tmax_s)), 0.01) << "x" << scale << " load " << c;
     }
-  // x1.25 is the slowed ramp that aborted: 1 ps would land on its corners, so it is lowered.
-  auto t = sweepTiming(s, 1.875e-9, kInvLoads.back());
-  EXPECT_LT(t.tmax_s, 1e-12);
-  EXPECT_EQ(t.tmax_s, written(0.999e-12));
 }
 
 TEST(ArcSweepTiming, SettleFollowsTheLoad) {
   auto s = kitLikeSetup();
   auto t = sweepTiming(s, 0.1e-9, 0.5e-12);   // 0.5 pF at 40 ns/pF: 20 ns
   EXPECT_NEAR(t.settle_s, 20e-9, 1e-20);
-  EXPECT_NEAR(t.tail_s, 20e-9, 1e-20);
-  EXPECT_NEAR(t.stop_s, s.start_s + 2 * (t.ramp_s + 20e-9), 1e-20);
+  EXPECT_NEAR(t.stop_s, s.start_s + t.ramp_s + 20e-9, 1e-20);
   auto bp = sweepCorners(s, 0.1e-9, t);
-  ASSERT_EQ(bp.size(), 7u);
+  ASSERT_EQ(bp.size(), 4u);   // 0 and the ramp's three points
   EXPECT_EQ(bp[0], 0.0);
-  // Corners are written with 10 digits: 2.026666667e-08 is within 5e-18 s of the sum.
-  EXPECT_NEAR(bp[4] - bp[3], 20e-9, 1e-17);
+  EXPECT_NEAR(bp[3] - bp[1], t.ramp_s, 1e-18);
   s.settle_per_load_s_per_F = 0.0;
   EXPECT_EQ(sweepTiming(s, 0.1e-9, 0.5e-12).settle_s, s.settle_s);
-  EXPECT_EQ(sweepTiming(s, 0.1e-9, 0.5e-12).tail_s, s.tail_s);
 }
 
 TEST(ArcSweepTiming, CornersAreTheDeckText) {
