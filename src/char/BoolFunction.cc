@@ -1,5 +1,7 @@
 #include "char/BoolFunction.h"
 
+#include <algorithm>
+
 #include <cctype>
 
 #include "util/Error.h"
@@ -207,6 +209,57 @@ std::map<std::string, int> BoolFunction::sensitize(const std::string &pin, const
     }
   }
   throw Error(origin_ + ": function \"" + text_ + "\" does not depend on pin " + pin);
+}
+
+std::vector<std::map<std::string, int>> BoolFunction::sensitizingStates(const std::string &pin,
+                                                                        const std::vector<std::string> &inputs) const {
+  auto o = others(pin, inputs);
+  std::vector<std::map<std::string, int>> out;
+  for (unsigned m = 0; m < (1u << o.size()); ++m) {
+    std::map<std::string, int> v;
+    for (std::size_t k = 0; k < o.size(); ++k) v[o[k]] = (m >> k) & 1;
+    v[pin] = 0;
+    bool f0 = eval(v);
+    v[pin] = 1;
+    bool f1 = eval(v);
+    if (f0 != f1) {
+      v.erase(pin);
+      out.push_back(v);
+    }
+  }
+  if (out.empty()) throw Error(origin_ + ": function \"" + text_ + "\" does not depend on pin " + pin);
+  return out;
+}
+
+bool sameWhen(const std::string &a, const std::string &b, const std::string &origin) {
+  if (a == b) return true;
+  BoolFunction fa(a, origin + ": when \"" + a + "\""), fb(b, origin + ": when \"" + b + "\"");
+  std::vector<std::string> pins = fa.pins();
+  for (const auto &p : fb.pins())
+    if (std::find(pins.begin(), pins.end(), p) == pins.end()) pins.push_back(p);
+  if (pins.size() > 16) throw Error(origin + ": when strings with more than 16 pins are not compared");
+  for (unsigned m = 0; m < (1u << pins.size()); ++m) {
+    std::map<std::string, int> v;
+    for (std::size_t k = 0; k < pins.size(); ++k) v[pins[k]] = (m >> k) & 1;
+    if (fa.eval(v) != fb.eval(v)) return false;
+  }
+  return true;
+}
+
+std::vector<std::string> whenPinOrder(const std::string &function, const std::vector<std::string> &inputs,
+                                      const std::string &origin) {
+  std::vector<std::string> out;
+  for (const auto &p : BoolFunction(function, origin).pins())
+    if (std::find(inputs.begin(), inputs.end(), p) != inputs.end()) out.push_back(p);
+  for (const auto &p : inputs)
+    if (std::find(out.begin(), out.end(), p) == out.end()) out.push_back(p);
+  return out;
+}
+
+std::string sideStateString(const std::map<std::string, int> &values) {
+  std::string s;
+  for (const auto &[p, v] : values) s += (s.empty() ? "" : "&") + std::string(v ? "" : "!") + p;
+  return s.empty() ? "(none)" : s;
 }
 
 std::string whenString(const std::vector<std::string> &pins, const std::map<std::string, int> &values) {

@@ -65,7 +65,10 @@ LeakageResult characteriseLeakage(const CharSetup &setup, const CellNetlist &cel
   std::string netlist = cell.extractTo(runner.runDir() + "/" + cell.subckt + ".subckt.spice");
   std::string label = "leakage_" + cell.subckt + "_states" + std::to_string(1u << cell.inputs.size()) + "_gmin" +
                       deckNumber(setup.gmin_S) + "_abstol" + deckNumber(setup.abstol_A);
+  // States counted over the inputs in .subckt order; their when strings name the pins in the
+  // function's order, as the kit's Liberty does ("!SLEEP&A" for "(!SLEEP&A)").
   auto states = inputStates(cell.inputs);
+  const auto when_pins = whenPinOrder(cell.function, cell.inputs, "cell " + cell.subckt);
   auto copy_t = spice::DeckTemplate::named("leakage.copy.sp");
   std::string copies, vectors;
   auto src = [](const std::string &p, std::size_t k) { return lower("v_" + p + "_" + std::to_string(k)); };
@@ -85,7 +88,7 @@ LeakageResult characteriseLeakage(const CharSetup &setup, const CellNetlist &cel
     }
     for (const auto &p : cell.ports) ports += (ports.empty() ? "" : " ") + nd(p, k);
     copies += copy_t.fill({{"INDEX", std::to_string(k)},
-                           {"WHEN", whenString(cell.inputs, states[k])},
+                           {"WHEN", whenString(when_pins, states[k])},
                            {"SOURCES", sources},
                            {"PORTS", ports},
                            {"SUBCKT", cell.subckt}});
@@ -112,7 +115,7 @@ LeakageResult characteriseLeakage(const CharSetup &setup, const CellNetlist &cel
   for (std::size_t k = 0; k < states.size(); ++k) {
     LeakageState s;
     s.inputs = states[k];
-    s.when = whenString(cell.inputs, states[k]);
+    s.when = whenString(when_pins, states[k]);
     for (const auto &p : cell.pg_pins) {
       double i = w.column("i(" + src(p, k) + ")").front();
       double v = setup.supply_V.at(p);

@@ -1,6 +1,8 @@
 #include "char/Nldm.h"
 
 #include <algorithm>
+#include <cmath>
+#include <map>
 
 #include "char/BoolFunction.h"
 #include "util/Error.h"
@@ -14,9 +16,13 @@ std::string senseFromEdges(spice::Edge r, spice::Edge f, const std::string &what
               "; not a unate arc");
 }
 
-NldmResult characteriseNldm(const CharSetup &setup, const CellNetlist &cell, const std::string &related_pin,
-                            const std::string &pin, const std::vector<double> &index_1_s,
-                            const std::vector<double> &index_2_F) {
+namespace {
+
+// One side state's tables; `tag` ends the deck label ("" for an arc with one sensitising state).
+NldmResult characteriseNldmState(const CharSetup &setup, const CellNetlist &cell, const std::string &related_pin,
+                                 const std::string &pin, const std::vector<double> &index_1_s,
+                                 const std::vector<double> &index_2_F, const std::map<std::string, int> &side,
+                                 const std::string &tag) {
   if (index_1_s.empty() || index_2_F.empty())
     throw Error("NLDM of " + cell.subckt + " " + related_pin + "->" + pin + ": empty index_1 or index_2");
   NldmResult res;
@@ -30,8 +36,8 @@ NldmResult characteriseNldm(const CharSetup &setup, const CellNetlist &cell, con
   std::string label = "nldm_" + cell.subckt + "_" + related_pin + "-" + pin + "_t" + std::to_string(index_1_s.size()) +
                       "_" + deckNumber(index_1_s.front()) + "-" + deckNumber(index_1_s.back()) + "s_c" +
                       std::to_string(index_2_F.size()) + "_" + deckNumber(index_2_F.front()) + "-" +
-                      deckNumber(index_2_F.back()) + "F";
-  res.sweep = runArcSweep(setup, cell, related_pin, pin, pts, label);
+                      deckNumber(index_2_F.back()) + "F" + tag;
+  res.sweep = runArcSweep(setup, cell, related_pin, pin, pts, label, side);
   std::string what = "NLDM of " + cell.subckt + " " + related_pin + "->" + pin;
   const auto &first = res.sweep.points.front();
   res.timing_sense = senseFromEdges(first.input_rise.edge.output_edge, first.input_fall.edge.output_edge, what);
@@ -62,6 +68,81 @@ NldmResult characteriseNldm(const CharSetup &setup, const CellNetlist &cell, con
   return res;
 }
 
+double delaySum(const NldmResult &r) {
+  double s = 0.0;
+  for (double v : r.cell_rise.values_s) s += v;
+  for (double v : r.cell_fall.values_s) s += v;
+  return s;
+}
+
+// A deck-name tag of a side state: input names with their values, e.g. "_side_A1_B0".
+std::string sideTag(const std::map<std::string, int> &side) {
+  std::string t = "_side";
+  for (const auto &[p, v] : side) t += "_" + p + std::to_string(v);
+  return t;
+}
+
+}  // namespace
+
+std::size_t worstSideState(const std::vector<NldmResult> &states) {
+  if (states.empty()) throw Error("worst side state: no states");
+  std::size_t w = 0;
+  for (std::size_t k = 1; k < states.size(); ++k)
+    if (delaySum(states[k]) > delaySum(states[w])) w = k;
+  return w;
+}
+
+std::vector<SideStateSpread> sideStateSpread(const NldmResult &worst, const std::vector<NldmResult> &states) {
+  NldmTable NldmResult::*const kTables[] = {&NldmResult::cell_rise, &NldmResult::cell_fall, &NldmResult::rise_transition,
+                                            &NldmResult::fall_transition};
+  std::vector<SideStateSpread> out;
+  for (const auto &st : states) {
+    SideStateSpread sp;
+    sp.side = st.sweep.side_inputs;
+    sp.delay_sum_s = delaySum(st);
+    sp.written = st.sweep.side_inputs == worst.sweep.side_inputs;
+    for (auto t : kTables) {
+      const auto &a = (worst.*t).values_s, &b = (st.*t).values_s;
+      if (a.size() != b.size())
+        throw Error("side states of " + worst.related_pin + "->" + worst.pin + ": " + (worst.*t).name + " sizes differ");
+      SideStateSpread::Table x;
+      x.name = (worst.*t).name;
+      for (std::size_t k = 0; k < a.size(); ++k) {
+        double d = b[k] - a[k];
+        if (std::fabs(d) > std::fabs(x.worst_diff_s)) x.worst_diff_s = d;
+        if (a[k] != 0.0 && std::fabs(d / a[k]) > std::fabs(x.worst_rel)) x.worst_rel = d / a[k];
+        if (d > 0.0) ++x.entries_above_written;
+      }
+      sp.tables.push_back(x);
+    }
+    out.push_back(sp);
+  }
+  return out;
+}
+
+NldmResult characteriseNldm(const CharSetup &setup, const CellNetlist &cell, const std::string &related_pin,
+                            const std::string &pin, const std::vector<double> &index_1_s,
+                            const std::vector<double> &index_2_F) {
+  BoolFunction f(cell.function, "cell " + cell.subckt + " pin " + pin);
+  auto sides = f.sensitizingStates(related_pin, cell.inputs);
+  std::vector<NldmResult> each;
+  for (const auto &side : sides)
+    each.push_back(characteriseNldmState(setup, cell, related_pin, pin, index_1_s, index_2_F, side,
+                                         sides.size() == 1 ? "" : sideTag(side)));
+  // The worst side state: the greatest sum of cell_rise and cell_fall over the grid; its tables are
+  // the arc's, the others are reported as its spread.
+  std::size_t w = worstSideState(each);
+  for (std::size_t k = 0; k < each.size(); ++k)
+    if (each[k].timing_sense != each[w].timing_sense)
+      throw Error("NLDM of " + cell.subckt + " " + related_pin + "->" + pin + ": side state " +
+                  sideStateString(each[k].sweep.side_inputs) + " gives " + each[k].timing_sense + ", side state " +
+                  sideStateString(each[w].sweep.side_inputs) + " " + each[w].timing_sense +
+                  "; an arc whose sense depends on the side state (non_unate) is not built");
+  NldmResult res = each[w];
+  res.side_states = sideStateSpread(res, each);
+  return res;
+}
+
 NldmResult refineNldm(const CharSetup &setup, const CellNetlist &cell, const NldmResult &grid,
                       const BreakpointRefiner::Limits &limits) {
   const std::string what = "NLDM refinement of " + cell.subckt + " " + grid.related_pin + "->" + grid.pin;
@@ -88,7 +169,7 @@ NldmResult refineNldm(const CharSetup &setup, const CellNetlist &cell, const Nld
                               std::to_string(axis) + "_round" + std::to_string(round) + "_n" +
                               std::to_string(pts.size()) + "_t" + deckNumber(t0) + "-" + deckNumber(t1) + "s_c" +
                               deckNumber(c0) + "-" + deckNumber(c1) + "F";
-    auto sweep = runArcSweep(setup, cell, grid.related_pin, grid.pin, pts, label);
+    auto sweep = runArcSweep(setup, cell, grid.related_pin, grid.pin, pts, label, grid.sweep.side_inputs);
     std::vector<std::vector<double>> out;
     for (std::size_t k = 0; k < sweep.points.size(); ++k) {
       const auto &p = sweep.points[k];

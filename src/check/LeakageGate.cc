@@ -90,7 +90,7 @@ GateResult LeakageGate::run(const std::vector<PgPinEntry> &pg_pins, const std::v
     if (ok)
       ++passed;
     else
-      r.misses.push_back({UnmetKind::figure, "leakage " + name, "leakage gate: " + fig, UnmetSubject{e.cell, "", ""}});
+      r.misses.push_back({UnmetKind::figure, "leakage " + name, "leakage gate: " + fig, UnmetSubject{e.cell, "", "", e.state}});
     r.pass = r.pass && ok;
   }
   for (std::size_t i = 0; i < states.size(); ++i) {
@@ -104,7 +104,7 @@ GateResult LeakageGate::run(const std::vector<PgPinEntry> &pg_pins, const std::v
     if (ok)
       ++passed;
     else
-      r.misses.push_back({UnmetKind::figure, "leakage " + name, "leakage gate: " + fig, UnmetSubject{e.cell, "", ""}});
+      r.misses.push_back({UnmetKind::figure, "leakage " + name, "leakage gate: " + fig, UnmetSubject{e.cell, "", "", e.state}});
     r.pass = r.pass && ok;
   }
   // A state's total below zero by more than the solver's floor is no measurement, however near its
@@ -123,20 +123,22 @@ GateResult LeakageGate::run(const std::vector<PgPinEntry> &pg_pins, const std::v
     it->independent += e.reference_nW;
   }
   std::size_t negative = 0;
-  auto sign = [&](const std::string &cell, const std::string &name, const char *what, double v) {
+  auto sign = [&](const std::string &cell, const std::string &state, const std::string &name, const char *what,
+                  double v) {
     if (v >= -floor_nW) return;
     std::string fig = what + (" " + general(v)) + " nW is below zero by more than the floor " + general(floor_nW) +
                       " nW";
     r.lines.push_back("FAIL " + name + ": " + fig);
     r.misses.push_back(
-        {UnmetKind::figure, "leakage " + name + " below zero", "leakage gate: " + fig, UnmetSubject{cell, "", ""}});
+        {UnmetKind::figure, "leakage " + name + " below zero", "leakage gate: " + fig, UnmetSubject{cell, "", "", state}});
     r.pass = false;
     ++negative;
   };
-  for (const auto &e : states) sign(e.cell, stateName(e.cell, e.state) + " total", "written total", e.ours_nW);
+  for (const auto &e : states) sign(e.cell, e.state, stateName(e.cell, e.state) + " total", "written total", e.ours_nW);
   for (const auto &x : sums) {
-    sign(x.cell, stateName(x.cell, x.state) + " total", "sum of the written split over pg_pins", x.split);
-    sign(x.cell, stateName(x.cell, x.state) + " total", "sum of the independent runs over pg_pins", x.independent);
+    sign(x.cell, x.state, stateName(x.cell, x.state) + " total", "sum of the written split over pg_pins", x.split);
+    sign(x.cell, x.state, stateName(x.cell, x.state) + " total", "sum of the independent runs over pg_pins",
+         x.independent);
   }
   std::size_t wp = sp.worstAbsIndex(), ws = ss.worstAbsIndex();
   r.lines.push_back("worst pg_pin entry: " + stateName(pg_pins[wp].cell, pg_pins[wp].state) + " pg_pin " +

@@ -19,8 +19,12 @@ std::optional<UnmetKind> unmetKindFromString(const std::string &s);
 /// with related_pin and pin empty, a whole cell. The main job leaves it out of the library.
 struct UnmetSubject {
   std::string cell, related_pin, pin;
+  /// A leakage state (its `when` string) when the subject is that state of the cell's leakage.
+  std::string state = {};
   /// @brief True when the subject is the whole cell.
-  bool wholeCell() const { return related_pin.empty() && pin.empty(); }
+  bool wholeCell() const { return related_pin.empty() && pin.empty() && state.empty(); }
+  /// @brief True when the subject is one leakage state of the cell.
+  bool leakageState() const { return !state.empty(); }
 };
 
 /// @brief One unmet row: kind, the name of the thing, and its reason or measured error; a gate's

@@ -7,6 +7,7 @@
 #include <nlohmann/json.hpp>
 #include <sstream>
 
+#include "char/BoolFunction.h"
 #include "char/IndependentCheck.h"
 #include "char/IndependentSetup.h"
 #include "spice/ModelDeck.h"
@@ -144,7 +145,7 @@ int cmdChar(const std::vector<std::string> &args) {
       for (const auto &s : lk.states) {
         double kit_nw = std::nan("");
         for (const auto &lp : kit_cell->leakage_powers)
-          if (lp.when && *lp.when == s.when) kit_nw = lp.value * header.leakage_power_unit_W / 1e-9;
+          if (lp.when && ch::sameWhen(*lp.when, s.when, "cell " + cname)) kit_nw = lp.value * header.leakage_power_unit_W / 1e-9;
         std::cout << "    when \"" << s.when << "\": total " << fmt("%.6g", s.total_W * 1e9) << " nW (kit "
                   << fmt("%.6g", kit_nw) << " nW, " << fmt("%+.1f", 100.0 * (s.total_W * 1e9 - kit_nw) / kit_nw)
                   << " %); input source " << fmt("%.4g", s.input_power_W * 1e9) << " nW; KCL sum "

@@ -83,6 +83,7 @@ void removeStaleOutputs(const std::string &run_dir) {
 }
 
 std::string describe(const wulk::check::UnmetSubject &s) {
+  if (s.leakageState()) return "leakage state " + s.cell + " when \"" + s.state + "\"";
   return s.wholeCell() ? "cell " + s.cell : "arc " + s.cell + "/" + s.related_pin + "->" + s.pin;
 }
 
@@ -213,6 +214,7 @@ int cmdRun(const std::vector<std::string> &args) {
   // gate c included) is left out and the rest is built and judged again, until every gate is met by
   // what remains. Each round only removes arcs or cells, so the rounds are bounded by their count.
   auto leaveOut = [&](const wulk::check::UnmetSubject &s) {
+    if (s.leakageState()) return choice.left_out_states.insert(wulk::flow::stateKey(s.cell, s.state)).second;
     if (s.wholeCell()) {
       auto it = std::find(choice.cells.begin(), choice.cells.end(), s.cell);
       if (it == choice.cells.end()) return false;

@@ -92,6 +92,9 @@ NldmArc toArc(const ch::NldmResult &r) {
   a.refinement_rounds = r.refinement_rounds;
   a.refinement_count_reached = r.refinement_count_reached;
   a.refinement_misses_not_added = r.refinement_misses_not_added;
+  a.side_inputs = r.sweep.side_inputs;
+  a.side_states = r.side_states;
+  a.settle_retried_points = r.sweep.settle_retried_points;
   return a;
 }
 

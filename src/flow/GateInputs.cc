@@ -1,5 +1,7 @@
 #include "flow/GateInputs.h"
 
+#include "char/BoolFunction.h"
+
 #include <algorithm>
 #include <cmath>
 #include <cstdio>
@@ -11,6 +13,8 @@
 #include "util/Error.h"
 
 namespace wulk::flow {
+
+namespace ch = wulk::characterisation;
 
 using check::TableKind;
 
@@ -221,7 +225,7 @@ void leakageGateEntries(const liberty::Library &written, const liberty::Library 
     for (const auto &[when, w] : totals.at(c.name)) {
       const liberty::LeakagePower *kl = nullptr;
       for (const auto &k : kc->leakage_powers)
-        if (k.when && *k.when == when && !k.related_pg_pin) kl = &k;
+        if (k.when && !k.related_pg_pin && ch::sameWhen(*k.when, when, "cell " + c.name)) kl = &k;
       if (!kl) throw Error("kit cell " + c.name + " has no leakage_power for state " + when);
       states.push_back({c.name, when, w / nW, kl->value * klu / nW});
     }
@@ -250,8 +254,19 @@ std::vector<check::SelfCheckGate::Entry> selfCheckEntries(const liberty::Library
     std::smatch sm;
     check::SelfCheckGate::Entry e;
     e.name = "cell(" + v.cell + ")/" + v.entry;
-    // A timing entry's miss leaves its arc out; any other entry's miss the whole cell.
+    // A timing entry's miss leaves its arc out, a leakage entry's its state; any other entry's miss
+    // the whole cell.
     e.subject = check::UnmetSubject{v.cell, "", ""};
+    // A state the written cell lacks was left out after a miss on the list: the builder then writes
+    // no cell_leakage_power either (it is the mean over every state). A state missing from a cell
+    // that has cell_leakage_power is an error of the file, not a state left out.
+    auto stateLeftOut = [&](const std::string &when) {
+      auto it = leak.find(v.cell);
+      if (it != leak.end() && it->second.count(when)) return false;
+      if (c->cell_leakage_power)
+        throw Error(e.name + ": state \"" + when + "\" is not in the written library, which has cell_leakage_power");
+      return true;
+    };
     if (v.kind == "table" && std::regex_match(v.entry, sm, table_re)) {
       e.subject = check::UnmetSubject{v.cell, sm[2], sm[1]};
       const liberty::Timing *t = findTiming(written, v.cell, sm[1], sm[2]);
@@ -274,6 +289,8 @@ std::vector<check::SelfCheckGate::Entry> selfCheckEntries(const liberty::Library
       e.rerun = v.value;
     } else if (v.kind == "leakage_pg_pin" && std::regex_match(v.entry, sm, pg_re)) {
       const std::string when = sm[1], pg = sm[2];
+      if (stateLeftOut(when)) continue;
+      e.subject = check::UnmetSubject{v.cell, "", "", when};
       const double volts = pgPinVoltage(written, *c, pg);
       if (volts == 0.0) continue;  // a pin at 0 V: its power is 0 by definition; its current is checked
       auto it = currents.find(v.cell);
@@ -284,6 +301,8 @@ std::vector<check::SelfCheckGate::Entry> selfCheckEntries(const liberty::Library
       e.rerun = v.value;
     } else if (v.kind == "leakage_pg_current" && std::regex_match(v.entry, sm, current_re)) {
       const std::string when = sm[1], pg = sm[2];
+      if (stateLeftOut(when)) continue;
+      e.subject = check::UnmetSubject{v.cell, "", "", when};
       auto it = currents.find(v.cell);
       if (it == currents.end() || !it->second.count(when) || !it->second.at(when).count(pg))
         throw Error(e.name + ": no pg_current written for it");
@@ -291,6 +310,8 @@ std::vector<check::SelfCheckGate::Entry> selfCheckEntries(const liberty::Library
       e.written = it->second.at(when).at(pg);
       e.rerun = v.value;
     } else if (v.kind == "leakage" && std::regex_match(v.entry, sm, state_re)) {
+      if (stateLeftOut(sm[1])) continue;
+      e.subject = check::UnmetSubject{v.cell, "", "", sm[1]};
       e.quantity = Q::power;
       auto it = leak.find(v.cell);
       if (it == leak.end() || !it->second.count(sm[1])) throw Error(e.name + ": no such state in the written library");
@@ -343,7 +364,16 @@ std::vector<check::SelfCheckGate::Entry> selfCheckEntries(const liberty::Library
   // cell_leakage_power against the mean of the independent state totals.
   for (const auto &[cell, totals] : indep_state_totals) {
     const liberty::Cell *c = written.findCell(cell);
-    if (!c->cell_leakage_power) throw Error("cell(" + cell + "): cell_leakage_power not written");
+    if (!c->cell_leakage_power) {
+      // Not written because a state was left out (its row is on the list); with every state written
+      // it must be there.
+      auto it = leak.find(cell);
+      std::size_t measured = 0;
+      for (const auto &v : m.independent) measured += v.cell == cell && v.kind == "leakage" ? 1 : 0;
+      if (it != leak.end() && it->second.size() == measured)
+        throw Error("cell(" + cell + "): cell_leakage_power not written");
+      continue;
+    }
     check::SelfCheckGate::Entry e;
     e.name = "cell(" + cell + ")/cell_leakage_power";
     e.subject = check::UnmetSubject{cell, "", ""};
@@ -365,6 +395,13 @@ std::vector<StaLeakageRow> staLeakageRows(const liberty::Library &written, const
   for (const auto &c : written.cells) {
     const auto &cm = m.char_results.at(m.model_set).at(m.netlist_kinds.back()).at(c.name);
     for (const auto &st : cm.leakage) {
+      auto wt = totals.find(c.name);
+      // A state not written was left out after a miss on the list (no cell_leakage_power then).
+      if (wt == totals.end() || !wt->second.count(st.when)) {
+        if (c.cell_leakage_power)
+          throw Error("cell(" + c.name + "): state \"" + st.when + "\" not written, yet cell_leakage_power is");
+        continue;
+      }
       sta::StaLeakageQuery q;
       q.liberty = lib_path;
       q.cell = c.name;

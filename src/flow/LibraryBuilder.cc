@@ -2,6 +2,7 @@
 
 #include <cmath>
 #include <cstdio>
+#include <map>
 #include <numeric>
 
 #include "util/Error.h"
@@ -9,6 +10,8 @@
 namespace wulk::flow {
 
 using liberty::Library;
+
+std::string stateKey(const std::string &cell, const std::string &when) { return cell + "|" + when; }
 
 std::string arcKey(const std::string &cell, const std::string &related_pin, const std::string &pin) {
   return cell + "/" + related_pin + "/" + pin;
@@ -43,6 +46,27 @@ liberty::ast::Node simpleNumber(const std::string &name, double x) {
   v.text = buf;
   n.values.push_back(v);
   return n;
+}
+
+// Attributes that describe what a cell or pin is, not how it performs: taken from the kit as they
+// stand (Liberty's names; Liberty Reference Manual, cell and pin group attributes).
+const char *const kCellStructure[] = {"is_isolation_cell", "is_level_shifter", "always_on", "switch_cell_type",
+                                      "retention_cell"};
+const char *const kPinStructure[] = {"isolation_cell_data_pin", "isolation_cell_enable_pin", "level_shifter_data_pin",
+                                     "level_shifter_enable_pin", "always_on", "switch_pin", "retention_pin"};
+
+template <std::size_t N>
+void copyStructure(const liberty::Extras &from, const char *const (&names)[N], liberty::Extras &to,
+                   const std::string &where) {
+  for (const char *name : names)
+    for (const auto &n : from.nodes)
+      if (n.name == name) {
+        if (n.kind != liberty::ast::Node::Kind::simple_attribute || n.values.size() != 1)
+          throw Error(where + ": the kit's " + name + " is not a simple attribute with one value (" + n.loc.str() + ")");
+        liberty::ast::Node c = n;
+        c.children.clear();
+        to.nodes.push_back(c);
+      }
 }
 
 const CellMeasurement &measured(const Measurements &m, const BuildChoice &c, const std::string &cell) {
@@ -172,6 +196,7 @@ Library buildLibrary(const Library &kit, const Measurements &m, const BuildChoic
     for (const char *attr : {"driver_waveform_rise", "driver_waveform_fall"})
       for (const auto &n : kc->extras.nodes)
         if (n.name == attr && !n.values.empty()) c.extras.nodes.push_back(simpleString(attr, n.values[0].text));
+    copyStructure(kc->extras, kCellStructure, c.extras, "cell(" + cell_name + ")");
 
     for (const auto &kp : kc->pins) {
       liberty::Pin p;
@@ -180,6 +205,7 @@ Library buildLibrary(const Library &kit, const Measurements &m, const BuildChoic
       p.related_power_pin = kp.related_power_pin;
       p.related_ground_pin = kp.related_ground_pin;
       const std::string where = "cell(" + cell_name + ")/pin(" + kp.name + ")";
+      copyStructure(kp.extras, kPinStructure, p.extras, where);
       if (kp.direction && *kp.direction == "input") {
         auto pc = cm.pin_caps.find(kp.name);
         if (pc == cm.pin_caps.end()) throw Error(where + ": measurements hold no pin capacitance");
@@ -220,7 +246,13 @@ Library buildLibrary(const Library &kit, const Measurements &m, const BuildChoic
     if (cm.leakage.empty()) throw Error("cell(" + cell_name + "): measurements hold no leakage states");
     const double current_unit_A = unitSi(kit.current_unit, "current_unit", kit);
     double sum_W = 0.0;
+    bool all_states = true;
     for (const auto &st : cm.leakage) {
+      sum_W += st.total_W;
+      if (choice.left_out_states.count(stateKey(cell_name, st.when))) {
+        all_states = false;
+        continue;
+      }
       // Per state, the total in one leakage_power group without related_pg_pin, and the split per
       // pg_pin as Liberty's leakage_current group with one pg_current per pin. OpenSTA 3.1 counts
       // only leakage_power groups without related_pg_pin or with a primary_power pin, so a split
@@ -249,22 +281,57 @@ Library buildLibrary(const Library &kit, const Measurements &m, const BuildChoic
         lc.children.push_back(pc);
       }
       c.extras.nodes.push_back(lc);
-      sum_W += st.total_W;
     }
     // Equal probability of every state: "A Comparative Analysis of Gate Leakage and Performance of
     // High-K Nanoscale CMOS Logic Gates", Section 4.1, Eq. 3.
-    c.cell_leakage_power = sum_W / cm.leakage.size() / leak_unit_W;
+    // The mean over every state, so only when every state is written.
+    if (all_states) c.cell_leakage_power = sum_W / cm.leakage.size() / leak_unit_W;
     lib.cells.push_back(c);
   }
 
   for (const auto &[name, v] : kit.voltage_map)
     if (voltage_names.count(name)) lib.voltage_map.emplace_back(name, v);
+  // A table whose grid has breakpoints added no longer has its kit template's size; ABC's Liberty
+  // reader (Yosys abc -liberty) stops on such a table, and the Liberty Reference Manual makes a
+  // table's size that of its template. Each such shape gets a template of its own, named after the
+  // kit's with the shape appended (del_1_7_7_8x7), with the kit template's variables and the
+  // first such table's breakpoints; every table still gives its own index_1 and index_2.
+  std::map<std::string, liberty::LuTableTemplate> derived;
+  for (auto &c : lib.cells)
+    for (auto &p : c.pins)
+      for (auto &t : p.timings)
+        for (auto *tab : {&t.cell_rise, &t.cell_fall, &t.rise_transition, &t.fall_transition}) {
+          if (!*tab) continue;
+          const liberty::LuTableTemplate *kt = kit.findTemplate((*tab)->template_name);
+          if (!kt) throw Error("kit library " + kit.name + " has no lu_table_template " + (*tab)->template_name);
+          if (kt->index_1.size() == (*tab)->index_1.size() && kt->index_2.size() == (*tab)->index_2.size()) continue;
+          const std::string name = kt->name + "_" + std::to_string((*tab)->index_1.size()) + "x" +
+                                   std::to_string((*tab)->index_2.size());
+          if (kit.findTemplate(name)) throw Error("kit library " + kit.name + " already has a template named " + name);
+          if (!derived.count(name)) {
+            liberty::LuTableTemplate d = *kt;
+            d.extras = {};
+            d.name = name;
+            d.index_1 = (*tab)->index_1;
+            d.index_2 = (*tab)->index_2;
+            derived[name] = d;
+          }
+          (*tab)->template_name = name;
+        }
+  std::set<std::string> used;
+  for (const auto &w : lib.normalized_driver_waveforms) used.insert(w.template_name);
+  for (const auto &c : lib.cells)
+    for (const auto &p : c.pins)
+      for (const auto &t : p.timings)
+        for (const auto *tab : {&t.cell_rise, &t.cell_fall, &t.rise_transition, &t.fall_transition})
+          if (*tab) used.insert((*tab)->template_name);
   for (const auto &t : kit.lu_table_templates)
-    if (templates.count(t.name)) {
+    if (templates.count(t.name) && used.count(t.name)) {
       liberty::LuTableTemplate tt = t;
       tt.extras = {};
       lib.lu_table_templates.push_back(tt);
     }
+  for (const auto &[name, d] : derived) lib.lu_table_templates.push_back(d);
   return lib;
 }
 

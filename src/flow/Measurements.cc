@@ -13,13 +13,15 @@ NLOHMANN_DEFINE_TYPE_NON_INTRUSIVE(LeakageState, when, inputs, pg_pin_power_W, p
 namespace wulk::characterisation {
 NLOHMANN_DEFINE_TYPE_NON_INTRUSIVE(AddedBreakpoint, axis, value, lower, upper, round, tables, worst_miss_ratio,
                                    worst_table, worst_other, worst_interpolated, worst_run)
+NLOHMANN_DEFINE_TYPE_NON_INTRUSIVE(SideStateSpread::Table, name, worst_diff_s, worst_rel, entries_above_written)
+NLOHMANN_DEFINE_TYPE_NON_INTRUSIVE(SideStateSpread, side, written, delay_sum_s, tables)
 }  // namespace wulk::characterisation
 
 namespace wulk::flow {
 
 NLOHMANN_DEFINE_TYPE_NON_INTRUSIVE(NldmArc, related_pin, pin, timing_sense, index_1_s, index_2_F, tables_s,
                                    added_breakpoints, refinement_points, refinement_rounds, refinement_count_reached,
-                                   refinement_misses_not_added)
+                                   refinement_misses_not_added, side_inputs, side_states, settle_retried_points)
 void to_json(nlohmann::json &j, const PinCap &c) {
   j = nlohmann::json{{"method", PinCap::kMethod}, {"rise_F", c.rise_F}, {"fall_F", c.fall_F}};
 }

@@ -9,6 +9,7 @@
 #include <vector>
 
 #include "char/BreakpointRefiner.h"
+#include "char/Nldm.h"
 
 namespace wulk::flow {
 
@@ -41,6 +42,12 @@ struct NldmArc {
   /// interval, and the midpoints that missed but that the count left out.
   std::vector<int> refinement_count_reached;
   int refinement_misses_not_added = 0;
+  /// Values of the other inputs while the written tables were run (the worst side state), and every
+  /// side state that sensitises the arc with its spread against the written one.
+  std::map<std::string, int> side_inputs;
+  std::vector<characterisation::SideStateSpread> side_states;
+  /// Points of the first grid run again because the output had not settled (ArcSweep).
+  int settle_retried_points = 0;
 };
 
 /// @brief Input pin capacitance (F), per input edge: the charge into the pin inside the input's slew

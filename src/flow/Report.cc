@@ -10,6 +10,7 @@
 
 #include "check/ErrorStats.h"
 #include "check/Spec.h"
+#include "char/BoolFunction.h"
 #include "cli/ParseTimeCommand.h"
 #include "flow/CharRun.h"
 #include "flow/GateInputs.h"
@@ -20,6 +21,8 @@
 #include "util/SourceDir.h"
 
 namespace wulk::flow {
+
+namespace ch = wulk::characterisation;
 
 namespace {
 
@@ -85,6 +88,41 @@ void breakpointSection(std::ostringstream &o, const ReportInputs &in) {
   }
   o << "\n| arc | breakpoint added | interval split | round | tables that missed | greatest miss |\n|---|---|---|---|---|---|\n"
     << rows.str();
+}
+
+// Per arc of the library's model set and netlist kind: the side states that sensitise it (the
+// function's Boolean difference), the one written, the others' spread, and the settle retries.
+void sideStateSection(std::ostringstream &o, const ReportInputs &in) {
+  const auto &m = in.m;
+  const std::string kind = in.netlist_kinds.back();
+  section(o, "Side states of each arc (other inputs held so that the output follows the related pin)");
+  o << "Every value of the other inputs for which the pin's function follows the related pin (its Boolean "
+    << "difference) was run on the kit's grid; the state with the greatest sum of cell_rise and cell_fall is "
+    << "written as the arc, the others are given as their largest difference per table against it (other minus "
+    << "written). Model set `" << m.model_set << "`, " << kind << " netlists. Settle retries: points whose output "
+    << "had not reached its rail within the settle or tail time and ran again with both doubled.\n\n";
+  auto ms = m.char_results.find(m.model_set);
+  if (ms == m.char_results.end() || !ms->second.count(kind)) {
+    o << "No " << kind << " results for model set " << m.model_set << ".\n";
+    return;
+  }
+  o << "| cell | arc | side states | written | spread per table (cell_rise, cell_fall, rise_transition, "
+       "fall_transition) | settle retries |\n|---|---|---|---|---|---|\n";
+  for (const auto &[cell, cm] : ms->second.at(kind))
+    for (const auto &arc : cm.arcs) {
+      o << "| " << cell << " | " << arc.related_pin << "->" << arc.pin << " | " << arc.side_states.size() << " | "
+        << ch::sideStateString(arc.side_inputs) << " | ";
+      bool any = false;
+      for (const auto &st : arc.side_states) {
+        if (st.written) continue;
+        o << (any ? "; " : "") << ch::sideStateString(st.side) << ":";
+        for (const auto &t : st.tables)
+          o << " " << fmt("%+.2f", 100.0 * t.worst_rel) << " % (" << t.entries_above_written << " above)";
+        any = true;
+      }
+      if (!any) o << "one state only";
+      o << " | " << arc.settle_retried_points << " |\n";
+    }
 }
 
 void gateBlock(std::ostringstream &o, const check::GateResult &g) {
@@ -167,7 +205,7 @@ std::string writeReport(const ReportInputs &in, check::UnmetList &run_unmet) {
           double kit_nW = NAN;
           if (const auto *kc = in.kit_lib.findCell(cell))
             for (const auto &k : kc->leakage_powers)
-              if (k.when && *k.when == st.when && !k.related_pg_pin)
+              if (k.when && !k.related_pg_pin && ch::sameWhen(*k.when, st.when, "cell " + cell))
                 kit_nW = k.value * in.kit_lib.leakage_power_unit->si() / 1e-9;
           const double ours_nW = st.total_W / 1e-9;
           o << "| " << cell << " | " << st.when << " | " << fmt("%.6f", ours_nW) << " | " << fmt("%.6f", kit_nW)
@@ -210,6 +248,7 @@ std::string writeReport(const ReportInputs &in, check::UnmetList &run_unmet) {
         }
     }
   breakpointSection(o, in);
+  sideStateSection(o, in);
 
   section(o, "Gate c: kit median per table");
   try {

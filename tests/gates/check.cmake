@@ -40,7 +40,7 @@ wulk_check_case(check.gate.missing_input 1 "cannot|no such|No such"
                 gate kit-median --input ${WULK_CHECK_CASES}/no_such_input.json --spec ${WULK_CHECK_CASES}/spec.json)
 wulk_check_case(check.gate.unknown_gate 1 "unknown gate 'median'"
                 gate median --input ${WULK_CHECK_CASES}/kit_median_pass.json --spec ${WULK_CHECK_CASES}/spec.json)
-wulk_check_case(check.unmet.static 0 "UNMET LIST \\([0-9]+ rows\\)\n  cell   sky130_fd_sc_hd__lpflow_inputiso0p_1 \\|" unmet)
+wulk_check_case(check.unmet.static 0 "UNMET LIST \\([0-9]+ rows\\)\n  cell   sky130_fd_sc_hd__lpflow_inputisolatch_1 \\|" unmet)
 wulk_check_case(check.unmet.run 0 "  arc    sky130_fd_sc_hd__lpflow_clkinvkapwr_1/A->Y cell_rise \\(extracted\\) \\| kit median gate"
                 unmet --run ${WULK_CHECK_CASES}/run)
 wulk_check_case(check.unmet.missing_run 1 "unmet\\.json" unmet --run ${WULK_CHECK_CASES}/no_such_run)

@@ -4,7 +4,7 @@
 # tests/unit/check/.
 set(WULK_EXPECT ${CMAKE_CURRENT_SOURCE_DIR}/gates/expect.sh)
 
-add_test(NAME main_run COMMAND $<TARGET_FILE:wulk> run --run ${WULK_CI_RUN})
+add_test(NAME main_run COMMAND ${CMAKE_CURRENT_SOURCE_DIR}/gates/main_run.sh $<TARGET_FILE:wulk> ${WULK_CI_RUN})
 set_tests_properties(main_run PROPERTIES FIXTURES_SETUP ci_run LABELS main TIMEOUT 3000)
 
 foreach(g kit-median unseen leakage self-check sta-leakage)
@@ -69,3 +69,22 @@ add_test(NAME gate_sample_library_garbled
                  $<TARGET_FILE:wulk> check sample --run ${WULK_CI_RUN}
                  --sample ${CMAKE_CURRENT_SOURCE_DIR}/cases/main/garbled_library.lib)
 set_tests_properties(gate_sample_library_garbled PROPERTIES FIXTURES_REQUIRED ci_run LABELS gate)
+
+# The fixture's own verdict (tests/gates/main_run.sh) on stand-in runs: a leakage state's total
+# against the kit, left out and listed, passes; any other miss, a miss missing from unmet.json, or an
+# error fails.
+set(WULK_MAIN_RUN_CASES ${CMAKE_CURRENT_SOURCE_DIR}/cases/main/main_run)
+add_test(NAME main_run_verdict_listed_leakage_passes
+         COMMAND ${WULK_EXPECT} 0 "main_run: PASS with 1 listed misses" --
+                 ${CMAKE_CURRENT_SOURCE_DIR}/gates/main_run.sh ${WULK_MAIN_RUN_CASES}/fake_wulk.sh ${WULK_MAIN_RUN_CASES}/listed)
+add_test(NAME main_run_verdict_other_miss_fails
+         COMMAND ${WULK_EXPECT} 1 "main_run: FAIL: misses other than a leakage state's total against the kit" --
+                 ${CMAKE_CURRENT_SOURCE_DIR}/gates/main_run.sh ${WULK_MAIN_RUN_CASES}/fake_wulk.sh ${WULK_MAIN_RUN_CASES}/other)
+add_test(NAME main_run_verdict_unlisted_miss_fails
+         COMMAND ${WULK_EXPECT} 1 "main_run: FAIL: 'leakage cellx when \"A&!B\" total' is not in" --
+                 ${CMAKE_CURRENT_SOURCE_DIR}/gates/main_run.sh ${WULK_MAIN_RUN_CASES}/fake_wulk.sh ${WULK_MAIN_RUN_CASES}/unlisted)
+add_test(NAME main_run_verdict_error_fails
+         COMMAND ${WULK_EXPECT} 1 "main_run: FAIL: wulk run ended with exit status 1" --
+                 ${CMAKE_CURRENT_SOURCE_DIR}/gates/main_run.sh ${WULK_MAIN_RUN_CASES}/fake_wulk.sh ${WULK_MAIN_RUN_CASES}/error)
+set_tests_properties(main_run_verdict_listed_leakage_passes main_run_verdict_other_miss_fails
+                     main_run_verdict_unlisted_miss_fails main_run_verdict_error_fails PROPERTIES LABELS gate)

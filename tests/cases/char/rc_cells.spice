@@ -25,3 +25,16 @@ CIN A VGND 1f
 RIN A VGND 1meg
 RKG KAPWR VGND 1meg
 .ends
+* rc_ao: X follows A through 10k (function A&(B|C) in the tests); a switch closed while C is high
+* adds 10 fF on X, so the side states with C high are the slower ones. 2 fF from A, B and C to VGND.
+.subckt rc_ao A B C KAPWR VGND VNB VPB VPWR X
+E1 xi VGND A VGND 1
+R1 xi X 10k
+CIN A VGND 2f
+CB B VGND 2f
+CC C VGND 2f
+S1 X xc C VGND swc
+CX xc VGND 10f
+RKG KAPWR VGND 1meg
+.model swc sw vt=0.9 vh=0 ron=1 roff=1e12
+.ends

@@ -1,5 +1,8 @@
 #include <gtest/gtest.h>
 
+#include <map>
+#include <vector>
+
 #include "char/BoolFunction.h"
 #include "util/Error.h"
 
@@ -32,6 +35,27 @@ TEST(BoolFunction, SensitizeFindsSideValues) {
   auto w = BoolFunction("A|B", "t").sensitize("A", {"A", "B"});
   EXPECT_EQ(w.at("B"), 0);
   EXPECT_THROW(BoolFunction("B", "t").sensitize("A", {"A", "B"}), wulk::Error);
+}
+
+TEST(BoolFunction, SensitizingStatesAreTheBooleanDifference) {
+  using S = std::vector<std::map<std::string, int>>;
+  // The isolation cells' functions: one state each.
+  EXPECT_EQ(BoolFunction("(!SLEEP&A)", "t").sensitizingStates("A", {"A", "SLEEP"}), (S{{{"SLEEP", 0}}}));
+  EXPECT_EQ(BoolFunction("(!SLEEP&A)", "t").sensitizingStates("SLEEP", {"A", "SLEEP"}), (S{{{"A", 1}}}));
+  EXPECT_EQ(BoolFunction("(A) | (SLEEP)", "t").sensitizingStates("SLEEP", {"A", "SLEEP"}), (S{{{"A", 0}}}));
+  EXPECT_EQ(BoolFunction("(A&!SLEEP)", "t").sensitizingStates("SLEEP", {"A", "SLEEP"}), (S{{{"A", 1}}}));
+  // Three states of A in A&(B|C), counted up with the first other input least significant; the
+  // first is sensitize's.
+  auto ao = BoolFunction("A&(B|C)", "t");
+  S want{{{"B", 1}, {"C", 0}}, {{"B", 0}, {"C", 1}}, {{"B", 1}, {"C", 1}}};
+  EXPECT_EQ(ao.sensitizingStates("A", {"A", "B", "C"}), want);
+  EXPECT_EQ(ao.sensitize("A", {"A", "B", "C"}), want.front());
+  EXPECT_EQ(ao.sensitizingStates("B", {"A", "B", "C"}), (S{{{"A", 1}, {"C", 0}}}));
+  // Both values of B sensitise A in an XOR.
+  EXPECT_EQ(BoolFunction("A^B", "t").sensitizingStates("A", {"A", "B"}), (S{{{"B", 0}}, {{"B", 1}}}));
+  EXPECT_THROW(BoolFunction("B", "t").sensitizingStates("A", {"A", "B"}), wulk::Error);
+  EXPECT_EQ(wulk::characterisation::sideStateString({{"C", 1}, {"B", 0}}), "!B&C");
+  EXPECT_EQ(wulk::characterisation::sideStateString({}), "(none)");
 }
 
 TEST(BoolFunction, SyntaxErrorsNameOriginAndPosition) {

@@ -2,6 +2,7 @@
 
 #include <cmath>
 #include <functional>
+#include <map>
 
 #include "TestCells.h"
 #include "char/IndependentCheck.h"
@@ -109,14 +110,90 @@ TEST(Nldm, FunctionDisagreeingWithMeasuredSenseIsAnError) {
 
 TEST(Nldm, OutputThatDoesNotSettleIsAnError) {
   auto s = test::rcSetup("nldm_nosettle");
-  s.settle_s = 1.5e-9;   // tau = 10k * 100 fF = 1 ns: past 50 % but 22 % of the swing off the rail
+  // tau = 10k * 100 fF = 1 ns; after two retries the settle time is 4 x 0.25 ns = 1 ns, still
+  // about 37 % of the swing off the rail.
+  s.settle_s = 0.25e-9;
   s.settle_per_load_s_per_F = 0.0;   // no longer settle for the larger load
   try {
     characteriseNldm(s, test::rcCell("rc_inv", "(!A)"), "A", "Y", {0.05e-9}, {100e-15});
     FAIL();
   } catch (const wulk::Error &e) {
     EXPECT_NE(std::string(e.what()).find("output did not settle"), std::string::npos) << e.what();
+    EXPECT_NE(std::string(e.what()).find("still unsettled after 2 retries with settle times 4 times the rule's"),
+              std::string::npos)
+        << e.what();
   }
+}
+
+TEST(Nldm, OutputThatSettlesOnlyWithALongerWindowIsRunAgain) {
+  auto s = test::rcSetup("nldm_retry");
+  // tau = 1 ns: 1.5 ns leaves 22 % of the swing, 3 ns 5 %, 6 ns 0.25 %: two retries, then the
+  // analytic values.
+  s.settle_s = 1.5e-9;
+  s.settle_per_load_s_per_F = 0.0;
+  auto r = characteriseNldm(s, test::rcCell("rc_inv", "(!A)"), "A", "Y", {0.05e-9, 0.1e-9}, {1e-15, 100e-15});
+  EXPECT_EQ(r.sweep.settle_retried_points, 2 + 2);   // the two 100 fF points, twice
+  EXPECT_EQ(r.sweep.points[1].timing.settle_factor, 4.0);
+  EXPECT_EQ(r.sweep.points[0].timing.settle_factor, 1.0);
+  auto e = analytic(0.1e-9, 100e-15);
+  EXPECT_NEAR(r.cell_rise.values_s[3], e.delay, 0.01 * e.delay);
+  EXPECT_NEAR(r.rise_transition.values_s[3], e.transition, 0.01 * e.transition);
+}
+
+TEST(Nldm, WorstOfSeveralSideStatesIsWrittenWithTheSpread) {
+  // rc_ao with function A&(B|C): A is sensitised by B1C0, B0C1 and B1C1; C high adds 10 fF.
+  CellNetlist cell = CellNetlist::fromSpice(test::rcCellsPath(), "rc_ao", {"A", "B", "C"}, "X", "A&(B|C)",
+                                            {"KAPWR", "VGND", "VNB", "VPB", "VPWR"});
+  auto r = characteriseNldm(test::rcSetup("nldm_sides"), cell, "A", "X", {0.05e-9}, {5e-15});
+  EXPECT_EQ(r.sweep.side_inputs, (std::map<std::string, int>{{"B", 0}, {"C", 1}}));
+  ASSERT_EQ(r.side_states.size(), 3u);
+  auto e = analytic(0.05e-9, 15e-15);
+  EXPECT_NEAR(r.cell_rise.values_s[0], e.delay, 0.01 * e.delay);
+  for (const auto &st : r.side_states) {
+    EXPECT_EQ(st.written, st.side == r.sweep.side_inputs);
+    ASSERT_EQ(st.tables.size(), 4u);
+    const double rel = st.tables[0].worst_rel;   // cell_rise
+    if (st.side.at("C") == 0) {
+      // 5 fF against 15 fF: the faster state lies below the written one.
+      EXPECT_LT(rel, -0.5) << rel;
+      EXPECT_EQ(st.tables[0].entries_above_written, 0);
+    } else {
+      EXPECT_NEAR(rel, 0.0, 1e-3);
+    }
+  }
+}
+
+TEST(Nldm, WorstSideStateIsTheGreatestDelaySumInEitherOrder) {
+  NldmResult slow, fast;
+  slow.cell_rise.values_s = {2e-10, 3e-10};
+  slow.cell_fall.values_s = {2e-10, 3e-10};
+  fast.cell_rise.values_s = {1e-10, 3e-10};
+  fast.cell_fall.values_s = {2e-10, 3e-10};
+  EXPECT_EQ(worstSideState({slow, fast}), 0u);
+  EXPECT_EQ(worstSideState({fast, slow}), 1u);
+  EXPECT_THROW(worstSideState({}), wulk::Error);
+}
+
+TEST(Nldm, SideStateSpreadIsSignedAgainstTheWrittenState) {
+  auto make = [](double a, double b, int side) {
+    NldmResult r;
+    for (NldmTable *t : {&r.cell_rise, &r.cell_fall, &r.rise_transition, &r.fall_transition}) t->values_s = {a, b};
+    r.cell_rise.name = "cell_rise";
+    r.sweep.side_inputs = {{"B", side}};
+    return r;
+  };
+  NldmResult w = make(2e-10, 4e-10, 1), o = make(1e-10, 4.5e-10, 0);
+  auto sp = sideStateSpread(w, {w, o});
+  ASSERT_EQ(sp.size(), 2u);
+  EXPECT_TRUE(sp[0].written);
+  EXPECT_FALSE(sp[1].written);
+  EXPECT_EQ(sp[1].tables[0].name, "cell_rise");
+  // Entry 0: -1e-10 (-50 %), entry 1: +0.5e-10 (+12.5 %): the greatest difference and the greatest
+  // relative one are entry 0's; one entry lies above the written.
+  EXPECT_NEAR(sp[1].tables[0].worst_diff_s, -1e-10, 1e-22);
+  EXPECT_NEAR(sp[1].tables[0].worst_rel, -0.5, 1e-12);
+  EXPECT_EQ(sp[1].tables[0].entries_above_written, 1);
+  EXPECT_EQ(sp[0].tables[0].worst_diff_s, 0.0);
 }
 
 TEST(Nldm, PointsOffTheGridAndIndependentMeasureAgree) {

@@ -38,6 +38,54 @@ TEST(LeakageGate, PgPinEntryJustPastFailsBothSides) {
     EXPECT_FALSE(r.pass) << "KAPWR in state A off by " << err << " nW, bound 0.01 nW\n" << report(r);
     ASSERT_EQ(r.misses.size(), 1u) << report(r);
     EXPECT_EQ(r.misses[0].name, "leakage " + kInv + " when \"A\" pg_pin KAPWR");
+    // The miss leaves that state out, not the cell.
+    ASSERT_TRUE(r.misses[0].subject);
+    EXPECT_EQ(r.misses[0].subject->cell, kInv);
+    EXPECT_EQ(r.misses[0].subject->state, "A");
+    EXPECT_TRUE(r.misses[0].subject->leakageState());
+    EXPECT_FALSE(r.misses[0].subject->wholeCell());
+  }
+}
+
+// A four-state cell (an isolation cell's states, made-up values in nW): one state's total, or one
+// pg_pin of one state, just past the bound on either side while the other fifteen items pass.
+TEST(LeakageGate, FourStateCellOneItemPastTheBoundOnEitherSide) {
+  const std::string iso = "sky130_fd_sc_hd__lpflow_inputiso0p_1";
+  const std::vector<std::string> when{"!SLEEP&!A", "!SLEEP&A", "SLEEP&!A", "SLEEP&A"};
+  auto pg = [&](const std::string &bad_state, const std::string &bad_pin, double err) {
+    std::vector<LeakageGate::PgPinEntry> v;
+    double k = 0.0;
+    for (const auto &w : when)
+      for (const char *p : {"VPWR", "VPB", "VGND", "VNB"}) {
+        k += 0.001;
+        double e = (w == bad_state && p == bad_pin) ? err : 0.0;
+        v.push_back({iso, w, p, k + e, k});
+      }
+    return v;
+  };
+  auto st = [&](const std::string &bad_state, double err) {
+    std::vector<LeakageGate::StateEntry> v;
+    double k = 0.0;
+    for (const auto &w : when) {
+      k += 0.02;   // well above the bound, so a total lowered by it stays above zero
+      v.push_back({iso, w, k + (w == bad_state ? err : 0.0), k});
+    }
+    return v;
+  };
+  for (double err : {0.01001, -0.01001}) {
+    auto a = LeakageGate::run(pg("SLEEP&!A", "VPB", err), st("", 0.0), kLimits);
+    EXPECT_FALSE(a.pass) << report(a);
+    ASSERT_EQ(a.misses.size(), 1u) << report(a);
+    EXPECT_EQ(a.misses[0].subject->state, "SLEEP&!A");
+    auto b = LeakageGate::run(pg("", "", 0.0), st("!SLEEP&A", err), kLimits);
+    EXPECT_FALSE(b.pass) << report(b);
+    ASSERT_EQ(b.misses.size(), 1u) << report(b);
+    EXPECT_EQ(b.misses[0].name, "leakage " + iso + " when \"!SLEEP&A\" total");
+    EXPECT_EQ(b.misses[0].subject->state, "!SLEEP&A");
+  }
+  for (double err : {0.00999, -0.00999}) {
+    EXPECT_TRUE(LeakageGate::run(pg("SLEEP&!A", "VPB", err), st("", 0.0), kLimits).pass) << err;
+    EXPECT_TRUE(LeakageGate::run(pg("", "", 0.0), st("!SLEEP&A", err), kLimits).pass) << err;
   }
 }
 

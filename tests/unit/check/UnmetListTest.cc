@@ -102,9 +102,11 @@ TEST(UnmetList, StaticListHoldsTheRowsOfTheSpecification) {
       return r.kind == k && r.name == name && r.reason.rfind("not built in this release", 0) == 0;
     });
   };
+  EXPECT_TRUE(has(UnmetKind::cell, "sky130_fd_sc_hd__lpflow_inputisolatch_1"));
+  // The isolation cells are built: no row says they are not.
   for (const char *c : {"sky130_fd_sc_hd__lpflow_inputiso0p_1", "sky130_fd_sc_hd__lpflow_inputiso1p_1",
-                        "sky130_fd_sc_hd__lpflow_isobufsrc_1", "sky130_fd_sc_hd__lpflow_inputisolatch_1"})
-    EXPECT_TRUE(has(UnmetKind::cell, c)) << c;
+                        "sky130_fd_sc_hd__lpflow_isobufsrc_1"})
+    EXPECT_FALSE(has(UnmetKind::cell, c)) << c;
   const std::string latch = "sky130_fd_sc_hd__lpflow_inputisolatch_1/";
   for (const char *a : {"D->Q combinational", "SLEEP_B->Q rising_edge", "SLEEP_B->D setup_falling",
                         "SLEEP_B->D hold_falling", "SLEEP_B min_pulse_width"})
@@ -116,8 +118,10 @@ TEST(UnmetList, StaticListHoldsTheRowsOfTheSpecification) {
   EXPECT_TRUE(has(UnmetKind::fault, "VDD fit inverted"));
   for (const char *c : {"edit", "merge", "subset", "scale"})
     EXPECT_TRUE(has(UnmetKind::format, std::string("wulk ") + c + " command")) << c;
-  EXPECT_TRUE(has(UnmetKind::cell, "sky130_fd_sc_hdll__clkbuf_1 (hdll twin of sky130_fd_sc_hd__lpflow_clkbufkapwr_1)"));
-  EXPECT_TRUE(has(UnmetKind::cell, "sky130_fd_sc_hdll__clkinv_1 (hdll twin of sky130_fd_sc_hd__lpflow_clkinvkapwr_1)"));
+  for (const char *c : {"inputiso0p_1", "inputiso1p_1", "isobufsrc_1"})
+    EXPECT_TRUE(has(UnmetKind::cell, std::string("sky130_fd_sc_hdll__") + c + " (hdll twin of sky130_fd_sc_hd__lpflow_" +
+                                         c + ")"))
+        << c;
 }
 
 TEST(UnmetCommand, MissingRunListIsAnError) {

@@ -130,6 +130,22 @@ TEST(LibraryBuilder, LeftOutArcIsNotWritten) {
   EXPECT_EQ(lib.findCell(kBuf)->findPin("X")->timings.size(), 1u);
 }
 
+TEST(LibraryBuilder, LeftOutLeakageStateIsNotWrittenNorTheCellMean) {
+  auto ch = choice();
+  ch.left_out_states.insert(wulk::flow::stateKey(kBuf, "!A"));
+  auto lib = wulk::flow::buildLibrary(standInKit(), measurements(), ch);
+  const auto *buf = lib.findCell(kBuf);
+  ASSERT_EQ(buf->leakage_powers.size(), 1u);
+  EXPECT_EQ(*buf->leakage_powers[0].when, "A");
+  EXPECT_FALSE(buf->cell_leakage_power);   // the mean over every state cannot be written
+  int currents = 0;
+  for (const auto &n : buf->extras.nodes) currents += n.name == "leakage_current" ? 1 : 0;
+  EXPECT_EQ(currents, 1);
+  // The other cell keeps both states and its mean.
+  EXPECT_EQ(lib.findCell(kInv)->leakage_powers.size(), 2u);
+  EXPECT_TRUE(lib.findCell(kInv)->cell_leakage_power);
+}
+
 TEST(LibraryBuilder, MissingMeasurementIsAnErrorNamingIt) {
   auto m = measurements();
   m.char_results["set"]["extracted"].erase(kInv);
@@ -218,7 +234,8 @@ TEST(LibraryBuilder, WritesEachTableWithItsOwnIndexesWhereBreakpointsWereAdded) 
   auto back = wulk::liberty::readLibertyFile(path);
   const auto &t = back.findCell(kInv)->findPin("Y")->timings.at(0);
   for (const auto *tab : {&*t.cell_rise, &*t.cell_fall, &*t.rise_transition, &*t.fall_transition}) {
-    EXPECT_EQ(tab->template_name, "del_1_7_7");
+    // A 9x8 table takes a template of its own size, named after the kit's 7x7 one.
+    EXPECT_EQ(tab->template_name, "del_1_7_7_9x8");
     ASSERT_EQ(tab->index_1.size(), 9u) << path;
     ASSERT_EQ(tab->index_2.size(), 8u) << path;
     EXPECT_NEAR(tab->index_1[3], 0.0877, 1e-12);
@@ -231,10 +248,23 @@ TEST(LibraryBuilder, WritesEachTableWithItsOwnIndexesWhereBreakpointsWereAdded) 
   EXPECT_NEAR(t.cell_fall->at(7, 6), value(1, 1.075, 0.0912) * 1e9, 1e-9);
   EXPECT_NEAR(t.cell_fall->at(8, 7), value(1, 1.5, 0.13093) * 1e9, 1e-9);
   EXPECT_NEAR(t.rise_transition->at(3, 0), value(2, 0.0877, 0.0005) * 1e9, 1e-9);
-  // The template keeps the kit's own index.
-  const auto *tpl = back.findTemplate("del_1_7_7");
+  // The derived template has the table's size and the kit template's variables; the kit's own
+  // template is still written for the buffer's 7x7 tables.
+  const auto *tpl = back.findTemplate("del_1_7_7_9x8");
   ASSERT_NE(tpl, nullptr);
-  EXPECT_EQ(tpl->index_1.size(), 7u);
+  EXPECT_EQ(tpl->index_1.size(), 9u);
+  EXPECT_EQ(tpl->index_2.size(), 8u);
+  EXPECT_EQ(tpl->variable_1, "input_net_transition");
+  EXPECT_EQ(tpl->variable_2, "total_output_net_capacitance");
+  for (const auto &c : back.cells)
+    for (const auto &p : c.pins)
+      for (const auto &tm : p.timings)
+        for (const auto *tab : {&*tm.cell_rise, &*tm.cell_fall, &*tm.rise_transition, &*tm.fall_transition}) {
+          const auto *own = back.findTemplate(tab->template_name);
+          ASSERT_NE(own, nullptr) << tab->template_name;
+          EXPECT_EQ(own->index_1.size(), tab->index_1.size()) << c.name;
+          EXPECT_EQ(own->index_2.size(), tab->index_2.size()) << c.name;
+        }
   EXPECT_NEAR(*back.findCell(kInv)->findPin("Y")->max_capacitance, 0.13093, 1e-12);
 }
 
