@@ -23,16 +23,20 @@ std::string lower(std::string s) {
   return s;
 }
 
-// A cell's one-input function with spaces and outer parentheses taken away: "A" or "!A".
-std::string bareFunction(std::string f) {
-  f.erase(std::remove_if(f.begin(), f.end(), [](unsigned char c) { return std::isspace(c); }), f.end());
-  while (f.size() >= 2 && f.front() == '(' && f.back() == ')') f = f.substr(1, f.size() - 2);
-  return f;
+// One Yosys run of a filled script in `dir`; its stdout and stderr together.
+std::string runYosys(const std::string &dir, const std::string &name, const std::string &script, ProcessResult &how) {
+  writeFile(dir + "/" + name + ".ys", script);
+  how = runProcess({"yosys", "-l", dir + "/" + name + ".log", dir + "/" + name + ".ys"}, dir, dir + "/" + name + ".out",
+                   dir + "/" + name + ".err");
+  return readFile(dir + "/" + name + ".out") + readFile(dir + "/" + name + ".err");
 }
 
-struct OneInputCell {
-  std::string cell, in, out;
-};
+std::string joined(const std::vector<std::string> &items, std::size_t most) {
+  std::string s;
+  for (std::size_t i = 0; i < items.size() && i < most; ++i) s += (i ? ", " : "") + items[i];
+  if (items.size() > most) s += " and " + std::to_string(items.size() - most) + " more";
+  return s;
+}
 
 }  // namespace
 
@@ -85,68 +89,84 @@ LogVerdict YosysMapCheck::judgeLog(const ProcessResult &how, const std::string &
   return v;
 }
 
+LogVerdict YosysMapCheck::judgeProof(const ProcessResult &how, const std::string &log) {
+  // A counterexample is the plainest reason, so it goes before the ERROR line that follows it.
+  if (log.find(kProofFailure) != std::string::npos)
+    return {false, "sat found input values for which an output of the mapped netlist differs from the design's "
+                   "(\"" + std::string(kProofFailure) + "\"; the values are in the log)"};
+  LogVerdict v = judgeLog(how, log);
+  if (v.pass && log.find(kProofSuccess) == std::string::npos)
+    v = {false, "yosys printed no \"" + std::string(kProofSuccess) + "\""};
+  return v;
+}
+
+std::vector<ClassUse> YosysMapCheck::classUse(const std::vector<CellClass> &classes, const AsciiAiger &design,
+                                               const std::map<std::string, int> &cells) {
+  // Each output bit as a function of the inputs it depends on. A bit that more than
+  // kMaxReachingInputs inputs reach is not tabulated (2^16 rows at most); it could only fit a cell
+  // of that many pins if most of them changed nothing.
+  std::vector<OutputFunction> functions;
+  for (std::size_t o = 0; o < design.outputs().size(); ++o)
+    if (auto f = design.function(o, kMaxReachingInputs)) functions.push_back(*f);
+  std::vector<ClassUse> use;
+  for (const auto &k : classes) {
+    ClassUse u{k, {}, 0};
+    for (const auto &c : k.cells) {
+      auto it = cells.find(c);
+      if (it != cells.end()) u.instances += it->second;
+    }
+    if (k.table.inputs <= TruthTable::kMaxPermutedInputs)
+      for (const auto &f : functions)
+        if (f.table.sameUpToInputOrder(k.table)) u.fits.push_back(f.output);
+    use.push_back(u);
+  }
+  return use;
+}
+
 YosysMapResult YosysMapCheck::run(const YosysMapInputs &in) {
   YosysMapResult r;
-  if (in.mapper != "bufinv" && in.mapper != "abc")
-    throw Error("yosys check: mapper must be bufinv or abc, not '" + in.mapper + "'");
-  for (const auto &f : {in.liberty, in.design})
+  std::vector<std::string> files{in.liberty, in.design};
+  if (!in.mapped.empty()) files.push_back(in.mapped);
+  for (const auto &f : files)
     if (!std::filesystem::is_regular_file(f)) {
       r.verdict.reason = "file missing: " + f;
       return r;
     }
+  std::string liberty = std::filesystem::absolute(in.liberty).string();
+  liberty::Library lib = liberty::readLibertyFile(liberty);
+  // ABC's read_lib counts the same classes and refuses fewer than three; counted here first, the
+  // refusal names the library and its classes instead of ending in ABC's log.
+  std::vector<CellClass> classes = CellClasses::of(lib);
+  if (static_cast<int>(classes.size()) < CellClasses::kAbcMinClasses)
+    throw Error("in " + liberty + ": library " + lib.name + " has " + std::to_string(classes.size()) +
+                " cell class(es) (distinct functions of single-output combinational cells: " +
+                (classes.empty() ? std::string("none") : CellClasses::describe(classes)) + "); ABC maps onto " +
+                std::to_string(CellClasses::kAbcMinClasses) + " or more, so gate b cannot run");
   if (findOnPath("yosys").empty()) throw Error("Yosys ('yosys') is not on PATH");
   std::filesystem::create_directories(in.run_dir);
   std::string dir = std::filesystem::absolute(in.run_dir).string();
-  std::string liberty = std::filesystem::absolute(in.liberty).string();
-  liberty::Library lib = liberty::readLibertyFile(liberty);
-  r.mapped = dir + "/mapped.v";
-  std::filesystem::remove(r.mapped);
-
-  std::map<std::string, std::string> values{{"LIBERTY", liberty},
-                                            {"DESIGN", std::filesystem::absolute(in.design).string()},
-                                            {"TOP", in.top},
-                                            {"MAPPED", r.mapped}};
-  if (in.mapper == "bufinv") {
-    OneInputCell buf, inv;
-    for (const auto &c : lib.cells) {
-      std::vector<const liberty::Pin *> ins, outs;
-      for (const auto &p : c.pins) {
-        if (p.direction == "input") ins.push_back(&p);
-        if (p.direction == "output") outs.push_back(&p);
-      }
-      if (ins.size() != 1 || outs.size() != 1 || !outs[0]->function) continue;
-      std::string f = bareFunction(*outs[0]->function);
-      if (f == ins[0]->name && buf.cell.empty()) buf = {c.name, ins[0]->name, outs[0]->name};
-      bool inverts = f == "!" + ins[0]->name || f == ins[0]->name + "'";
-      if (inverts && inv.cell.empty()) inv = {c.name, ins[0]->name, outs[0]->name};
-    }
-    if (buf.cell.empty() || inv.cell.empty())
-      throw Error("in " + liberty + ": library " + lib.name + " lacks a buffer (function A) or an inverter "
-                  "(function !A) for the bufinv mapping");
-    auto map = spice::DeckTemplate::load(StaRun::sourcePath("tcl/yosys/bufinv_map.v.tpl"))
-                   .fill({{"INV_CELL", inv.cell}, {"INV_IN", inv.in}, {"INV_OUT", inv.out},
-                          {"BUF_CELL", buf.cell}, {"BUF_IN", buf.in}, {"BUF_OUT", buf.out}});
-    writeFile(dir + "/bufinv_map.v", map);
-    values["TECHMAP"] = dir + "/bufinv_map.v";
-    values["BUF_CELL"] = buf.cell;
-    values["BUF_IN"] = buf.in;
-    values["BUF_OUT"] = buf.out;
-  }
-  std::string script = spice::DeckTemplate::load(StaRun::sourcePath("tcl/yosys/map_" + in.mapper + ".ys.tpl"))
-                           .fill(values);
-  writeFile(dir + "/map.ys", script);
+  std::string design = std::filesystem::absolute(in.design).string();
   // Yosys's abc hangs where TERM is unset or dumb and TMPDIR is long; the child gets both set.
   setenv("TMPDIR", "/tmp", 1);
   const char *term = getenv("TERM");
   if (!term || std::string(term).empty() || std::string(term) == "dumb") setenv("TERM", "xterm", 1);
-  auto how = runProcess({"yosys", "-l", dir + "/yosys.log", dir + "/map.ys"}, dir, dir + "/yosys.out",
-                        dir + "/yosys.err");
-  std::string log = readFile(dir + "/yosys.out") + readFile(dir + "/yosys.err");
-  r.verdict = judgeLog(how, log);
-  if (!r.verdict.pass) return r;
-  if (!std::filesystem::is_regular_file(r.mapped)) {
-    r.verdict = {false, "yosys wrote no mapped netlist " + r.mapped};
-    return r;
+
+  ProcessResult how;
+  if (in.mapped.empty()) {
+    std::string mapped = dir + "/mapped.v";
+    std::filesystem::remove(mapped);
+    std::string script = spice::DeckTemplate::load(StaRun::sourcePath("tcl/yosys/map_abc.ys.tpl"))
+                             .fill({{"LIBERTY", liberty}, {"DESIGN", design}, {"TOP", in.top}, {"MAPPED", mapped}});
+    std::string log = runYosys(dir, "map", script, how);
+    r.verdict = judgeLog(how, log);
+    if (!r.verdict.pass) return r;
+    if (!std::filesystem::is_regular_file(mapped)) {
+      r.verdict = {false, "yosys wrote no mapped netlist " + mapped};
+      return r;
+    }
+    r.mapped = mapped;
+  } else {
+    r.mapped = std::filesystem::absolute(in.mapped).string();
   }
   r.cells = countInstances(readFile(r.mapped));
   if (r.cells.count("assign")) {
@@ -159,11 +179,29 @@ YosysMapResult YosysMapCheck::run(const YosysMapInputs &in) {
       r.verdict = {false, "the mapped netlist instantiates " + cell + ", which is not a cell of library " + lib.name};
       return r;
     }
-  for (const auto &c : lib.cells)
-    if (!r.cells.count(c.name)) {
-      r.verdict = {false, "the mapped netlist instantiates no " + c.name};
+
+  std::string aiger = dir + "/design.aag";
+  std::filesystem::remove(aiger);
+  std::string proof = spice::DeckTemplate::load(StaRun::sourcePath("tcl/yosys/prove_equiv.ys.tpl"))
+                          .fill({{"LIBERTY", liberty}, {"DESIGN", design}, {"TOP", in.top}, {"MAPPED", r.mapped},
+                                 {"AIGER", aiger}});
+  std::string log = runYosys(dir, "prove", proof, how);
+  LogVerdict proved = judgeProof(how, log);
+  if (!proved.pass) {
+    r.verdict = {false, "equivalence proof of the mapped netlist against the design (" + dir + "/prove.log): " +
+                            proved.reason};
+    return r;
+  }
+
+  r.classes = classUse(classes, AsciiAiger::read(aiger), r.cells);
+  for (const auto &u : r.classes)
+    if (!u.fits.empty() && u.instances == 0) {
+      r.verdict = {false, "cell class " + u.cls.function + " (" + joined(u.cls.cells, 4) +
+                              ") is the function of design output " + joined(u.fits, 3) +
+                              ", but the mapped netlist instantiates none of its cells"};
       return r;
     }
+
   StaReadInputs sta_in;
   sta_in.liberty = {liberty};
   sta_in.verilog = r.mapped;

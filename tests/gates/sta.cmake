@@ -50,17 +50,62 @@ wulk_expect_case(timed_path_no_run "sta" 1 "wulk timed-path: error: option --run
 wulk_expect_case(sta_leakage_no_run "sta" 1 "wulk sta-leakage: error: option --run is required"
                  sta-leakage --liberty ${STA_CASES}/leakage/encoding_current.lib --cell ${STA_INV} --state A=0)
 
-# Gate b.
-sta_case(yosys_map_bufinv_pass pass "Yosys check: PASS"
-         yosys-check --liberty ${STA_LIB} --run ${STA_RUNS}/yosys_bufinv)
-sta_case(yosys_map_abc_refuses_two_cells fail "Yosys check: FAIL yosys log line [0-9]+: ABC: Error: Current library is not available"
-         yosys-check --liberty ${STA_LIB} --mapper abc --run ${STA_RUNS}/yosys_abc)
+# Gate b: ABC maps tests/cases/yosys/isolated_bus.v onto a test Liberty, Yosys proves the mapped
+# netlist equivalent to the design, each cell class whose function is some output bit's is
+# instantiated, and OpenSTA reads the netlist. --mapped judges a given netlist instead of ABC's.
+set(YOSYS_CASES ${CMAKE_CURRENT_SOURCE_DIR}/cases/yosys)
+set(YOSYS_LIB ${YOSYS_CASES}/wulk_yosys_test.lib)
+sta_case(yosys_map_abc_pass pass "Yosys check: PASS \\(netlist .*/yosys_abc/mapped.v, mapped by abc\\)"
+         yosys-check --liberty ${YOSYS_LIB} --run ${STA_RUNS}/yosys_abc)
+# Three cell classes, the fewest ABC maps onto (pass), and two (an error before Yosys runs, exit 1):
+# three cells of which two share one function, and the two-cell buffer/inverter library.
+sta_case(yosys_map_three_classes_pass pass "Yosys check: PASS"
+         yosys-check --liberty ${YOSYS_CASES}/wulk_yosys_test_three_classes.lib --run ${STA_RUNS}/yosys_three_classes)
+wulk_expect_case(yosys_map_two_classes_error "gate;sta" 1
+                 "wulk yosys-check: error: in .*/wulk_yosys_test_two_classes.lib: library wulk_yosys_test_two_classes has 2 cell class\\(es\\) .*ABC maps onto 3 or more, so gate b cannot run"
+                 yosys-check --liberty ${YOSYS_CASES}/wulk_yosys_test_two_classes.lib --run ${STA_RUNS}/yosys_two_classes)
+wulk_expect_case(yosys_map_two_cells_error "gate;sta" 1
+                 "wulk yosys-check: error: in .*/wulk_sta_test.lib: library wulk_sta_test has 2 cell class\\(es\\)"
+                 yosys-check --liberty ${STA_LIB} --run ${STA_RUNS}/yosys_two_cells)
+# A class the design needs is absent. Without the OR-type cell ABC warns that the library has no
+# AND2, NAND2, OR2 or NOR2, and the warning fails the gate; the netlist that builds OR from the
+# inverter and the A&!SLEEP cell passes on that library (no class of it has OR's function). Without
+# an A&!SLEEP cell ABC builds it from the inverter and the OR-type cell (yosys_map_three_classes_pass).
+# Without a buffer ABC stops.
+sta_case(yosys_map_fail_no_or fail
+         "Yosys check: FAIL yosys log line [0-9]+: ABC: Warnings: genlib library reader cannot detect the AND2, NAND2, OR2, and NOR2 gate"
+         yosys-check --liberty ${YOSYS_CASES}/wulk_yosys_test_no_or.lib --run ${STA_RUNS}/yosys_no_or)
+sta_case(yosys_mapped_or_built_no_or_pass pass "Yosys check: PASS \\(netlist .*isolated_bus_or_built.v, given with --mapped\\)"
+         yosys-check --liberty ${YOSYS_CASES}/wulk_yosys_test_no_or.lib --mapped ${YOSYS_CASES}/isolated_bus_or_built.v
+         --run ${STA_RUNS}/yosys_no_or_built)
+sta_case(yosys_map_fail_no_buffer fail "Yosys check: FAIL yosys log line [0-9]+: .*(ABC failed|cannot detect the buffer gate)"
+         yosys-check --liberty ${YOSYS_CASES}/wulk_yosys_test_no_buffer.lib --run ${STA_RUNS}/yosys_no_buffer)
+# Netlists planted with one fault each, all else as ABC wrote it.
+sta_case(yosys_mapped_pass pass "Yosys check: PASS \\(netlist .*isolated_bus_mapped.v, given with --mapped\\)"
+         yosys-check --liberty ${YOSYS_LIB} --mapped ${YOSYS_CASES}/isolated_bus_mapped.v --run ${STA_RUNS}/yosys_mapped)
+sta_case(yosys_mapped_fail_swapped_pins fail
+         "Yosys check: FAIL equivalence proof of the mapped netlist against the design .*: sat found input values"
+         yosys-check --liberty ${YOSYS_LIB} --mapped ${YOSYS_CASES}/isolated_bus_swapped_pins.v --run ${STA_RUNS}/yosys_swapped_pins)
+sta_case(yosys_mapped_fail_class_unused fail
+         "Yosys check: FAIL cell class \\(A\\) \\| \\(SLEEP\\) \\(sky130_fd_sc_hd__lpflow_inputiso1p_1\\) is the function of design output z\\[0\\], z\\[1\\], but the mapped netlist instantiates none of its cells"
+         yosys-check --liberty ${YOSYS_LIB} --mapped ${YOSYS_CASES}/isolated_bus_or_built.v --run ${STA_RUNS}/yosys_class_unused)
+sta_case(yosys_mapped_fail_assign fail "Yosys check: FAIL the mapped netlist still holds 1 assign statement"
+         yosys-check --liberty ${YOSYS_LIB} --mapped ${YOSYS_CASES}/isolated_bus_assign.v --run ${STA_RUNS}/yosys_assign)
+sta_case(yosys_mapped_fail_foreign_cell fail
+         "Yosys check: FAIL the mapped netlist instantiates sky130_fd_sc_hd__lpflow_inputiso1p_1, which is not a cell of library wulk_yosys_test_no_or"
+         yosys-check --liberty ${YOSYS_CASES}/wulk_yosys_test_no_or.lib --mapped ${YOSYS_CASES}/isolated_bus_mapped.v
+         --run ${STA_RUNS}/yosys_foreign_cell)
+# Inputs removed or garbled.
 sta_case(yosys_map_fail_garbled_design fail "Yosys check: FAIL yosys log line [0-9]+: .*ERROR: syntax error"
-         yosys-check --liberty ${STA_LIB} --design ${CMAKE_CURRENT_SOURCE_DIR}/cases/yosys/garbled.v
-         --run ${STA_RUNS}/yosys_garbled)
-sta_case(yosys_map_fail_missing_design fail "Yosys check: FAIL file missing"
-         yosys-check --liberty ${STA_LIB} --design ${CMAKE_CURRENT_SOURCE_DIR}/cases/yosys/absent.v
-         --run ${STA_RUNS}/yosys_missing)
+         yosys-check --liberty ${YOSYS_LIB} --design ${YOSYS_CASES}/garbled.v --run ${STA_RUNS}/yosys_garbled)
+sta_case(yosys_map_fail_missing_design fail "Yosys check: FAIL file missing: .*absent.v"
+         yosys-check --liberty ${YOSYS_LIB} --design ${YOSYS_CASES}/absent.v --run ${STA_RUNS}/yosys_missing)
+sta_case(yosys_map_fail_missing_liberty fail "Yosys check: FAIL file missing: .*absent.lib"
+         yosys-check --liberty ${YOSYS_CASES}/absent.lib --run ${STA_RUNS}/yosys_missing_liberty)
+sta_case(yosys_map_fail_missing_mapped fail "Yosys check: FAIL file missing: .*absent_mapped.v"
+         yosys-check --liberty ${YOSYS_LIB} --mapped ${YOSYS_CASES}/absent_mapped.v --run ${STA_RUNS}/yosys_missing_mapped)
+wulk_expect_case(yosys_map_garbled_liberty "gate;sta" 1 "wulk yosys-check: error: .*bad_syntax.lib, line [0-9]+"
+                 yosys-check --liberty ${STA_CASES}/bad_syntax.lib --run ${STA_RUNS}/yosys_garbled_liberty)
 
 # Gate e on the test Liberty (made-up values: the figures say nothing of a real library), then
 # check 6 on the files that run used.

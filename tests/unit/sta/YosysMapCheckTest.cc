@@ -2,12 +2,17 @@
 
 #include <gtest/gtest.h>
 
+#include "liberty/LibertyIO.h"
 #include "util/Process.h"
 
 namespace {
 
 using wulk::ProcessResult;
+using wulk::sta::AsciiAiger;
+using wulk::sta::CellClasses;
 using wulk::sta::YosysMapCheck;
+
+const std::string kCases = std::string(WULK_TESTS_DIR) + "/cases/yosys/";
 
 ProcessResult exited(int code) {
   ProcessResult r;
@@ -15,13 +20,14 @@ ProcessResult exited(int code) {
   return r;
 }
 
-// Written by Yosys 0.69 (write_verilog -noattr) for tests/cases/yosys/clock_fanout.v, bufinv mapper.
-TEST(YosysMapCheck, CountsInstancesOfTheMappedFixture) {
-  auto c = YosysMapCheck::countInstances(
-      wulk::readFile(std::string(WULK_TESTS_DIR) + "/fixtures/sta/yosys_mapped.v"));
-  EXPECT_EQ(c.size(), 2u);
-  EXPECT_EQ(c["sky130_fd_sc_hd__lpflow_clkbufkapwr_1"], 3);
-  EXPECT_EQ(c["sky130_fd_sc_hd__lpflow_clkinvkapwr_1"], 3);
+// Written by Yosys 0.69 (synth, abc -liberty, write_verilog -noattr) for isolated_bus.v on
+// wulk_yosys_test.lib.
+TEST(YosysMapCheck, CountsInstancesOfTheMappedNetlist) {
+  auto c = YosysMapCheck::countInstances(wulk::readFile(kCases + "isolated_bus_mapped.v"));
+  EXPECT_EQ(c.size(), 3u);
+  EXPECT_EQ(c["sky130_fd_sc_hd__lpflow_clkinvkapwr_1"], 1);
+  EXPECT_EQ(c["sky130_fd_sc_hd__lpflow_inputiso0p_1"], 4);
+  EXPECT_EQ(c["sky130_fd_sc_hd__lpflow_inputiso1p_1"], 2);
 }
 
 TEST(YosysMapCheck, CountsAssignsAndOtherCells) {
@@ -38,11 +44,56 @@ TEST(YosysMapCheck, LogVerdict) {
   EXPECT_EQ(err.reason, "yosys log line 2: ABC: Error: Current library is not available.");
   auto warn = YosysMapCheck::judgeLog(exited(0), "Warning: Resizing cell port y.\n");
   EXPECT_FALSE(warn.pass);
+  // ABC's other warnings are not let through.
+  EXPECT_FALSE(YosysMapCheck::judgeLog(exited(0), "ABC: Warnings: genlib library reader cannot detect the buffer gate.\n").pass);
   EXPECT_FALSE(YosysMapCheck::judgeLog(exited(3), "").pass);
   ProcessResult crash;
   crash.signaled = true;
   crash.signal = 6;
   EXPECT_FALSE(YosysMapCheck::judgeLog(crash, "").pass);
+}
+
+TEST(YosysMapCheck, ProofPassesOnlyWithItsSuccessLine) {
+  std::string ok = "Solving problem with 140 variables and 349 clauses..\nSAT proof finished - no model found: SUCCESS!\n";
+  EXPECT_TRUE(YosysMapCheck::judgeProof(exited(0), ok).pass);
+  auto silent = YosysMapCheck::judgeProof(exited(0), "Solving problem with 140 variables and 349 clauses..\n");
+  EXPECT_FALSE(silent.pass);
+  EXPECT_EQ(silent.reason, "yosys printed no \"SAT proof finished - no model found: SUCCESS!\"");
+  EXPECT_FALSE(YosysMapCheck::judgeProof(exited(1), ok).pass);
+  EXPECT_FALSE(YosysMapCheck::judgeProof(exited(0), "Warning: wire y is used but has no driver.\n" + ok).pass);
+  auto counter = YosysMapCheck::judgeProof(
+      exited(1), "SAT proof finished - model found: FAIL!\n  \\in_a  4  4  0100\nERROR: Called with -verify and proof did fail!\n");
+  EXPECT_FALSE(counter.pass);
+  EXPECT_NE(counter.reason.find("sat found input values"), std::string::npos) << counter.reason;
+}
+
+TEST(YosysMapCheck, ClassUseOfTheIsolatedBus) {
+  // The design's graph as the proof script writes it, here by hand: y = a & ~s, z = b | s, n = ~c.
+  auto design = AsciiAiger::parse("aag 6 4 0 3 2\n2\n4\n6\n8\n10\n13\n7\n10 2 9\n12 5 9\n"
+                                  "i0 a\ni1 b\ni2 c\ni3 s\no0 y\no1 z\no2 n\n",
+                                  "bus.aag");
+  auto classes = CellClasses::of(wulk::liberty::readLibertyFile(kCases + "wulk_yosys_test.lib"));
+  std::map<std::string, int> cells{{"sky130_fd_sc_hd__lpflow_isobufsrc_1", 1},
+                                   {"sky130_fd_sc_hd__lpflow_clkinvkapwr_1", 3}};
+  auto use = YosysMapCheck::classUse(classes, design, cells);
+  ASSERT_EQ(use.size(), 4u);
+  EXPECT_TRUE(use[0].fits.empty());   // buffer: no output is an input passed through
+  EXPECT_EQ(use[0].instances, 0);
+  EXPECT_EQ(use[1].fits, (std::vector<std::string>{"n"}));
+  EXPECT_EQ(use[1].instances, 3);
+  EXPECT_EQ(use[2].fits, (std::vector<std::string>{"y"}));
+  EXPECT_EQ(use[2].instances, 1);     // either cell of the class counts
+  EXPECT_EQ(use[3].fits, (std::vector<std::string>{"z"}));
+  EXPECT_EQ(use[3].instances, 0);
+}
+
+TEST(YosysMapCheck, AFunctionWithItsInputsInTheOtherOrderFits) {
+  // o = !a & s: the class A&!SLEEP with A on s and SLEEP on a.
+  auto design = AsciiAiger::parse("aag 3 2 0 1 1\n2\n4\n6\n6 3 4\ni0 a\ni1 s\no0 o\n", "t.aag");
+  auto classes = CellClasses::of(wulk::liberty::readLibertyFile(kCases + "wulk_yosys_test.lib"));
+  auto use = YosysMapCheck::classUse(classes, design, {});
+  EXPECT_EQ(use[2].fits, (std::vector<std::string>{"o"}));
+  EXPECT_TRUE(use[3].fits.empty());
 }
 
 }  // namespace
