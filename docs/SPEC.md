@@ -120,7 +120,7 @@ power_down_function and pg_pin types. The area is the abutment box of the kit's 
 | gate | CTest case(s) | limit (spec key) |
 |---|---|---|
 | a. OpenSTA reads every written Liberty, SPEF, SDF with no Warning/Error | `sta_*`, `gate_a_*` | none may appear |
-| b. Yosys maps a design with the library; OpenSTA reads the netlist | `yosys_*`, `gate_b_*` | every cell from the library, no warning |
+| b. Yosys maps a design with the library (ABC); the mapped netlist is proved equivalent to the design; OpenSTA reads it | `yosys_*`, `gate_b_*` | at least 3 cell classes; every class whose function an output bit of the design has is instantiated; only the library's cells, no assign; proof ends in SUCCESS; no warning |
 | c. kit median per table | `gate_kit-median` | extracted 10 % (`limits.kit_median_extracted_pct`); plain 25 % (`limits.kit_median_plain_pct`); no wider bound (section 5) |
 | d. unseen points | `gate_unseen` | worst error <= max(5 %, 2 ps) (`limits.unseen_worst_pct`, `limits.unseen_worst_ps`) at every point, no wider bound |
 | e. timed path | `gate_e_timed_path`, `timed_path_*`, `gate_e_spec_check*` | 10 % (`limits.timed_path_pct`) |
@@ -131,6 +131,31 @@ power_down_function and pg_pin types. The area is the abutment box of the kit's 
 | deck temperature | `gate_deck_temperature`, `deck_temperature_*` | every characterisation, unseen-point, independent and timed-path deck carries exactly one temperature, equal to the kit Liberty's nom_temperature (read by the check itself) |
 | model deck | `ModelDeckKit.*` | the trimmed deck gives the whole section's transient within 1e-6 relative |
 | sample library | `gate_sample_library` | the committed sample equals the regenerated library within 2 % per value (`limits.sample_rel`) |
+
+Gate b (`wulk yosys-check --liberty LIB --run DIR`; the design is `tests/cases/yosys/isolated_bus.v`,
+a bus isolated from a switchable power domain, unless `--design` and `--top` name another). Before
+Yosys runs, Wulk groups the Liberty's single-output combinational cells into cell classes as ABC's
+`read_lib` does (the same truth table of the output's `function` over the input pins in the
+Liberty's order; a cell with an ff, latch or statetable group, dont_use, three_state, an inout pin
+or a second output is in none) and stops with an error (exit 1) naming the classes when there are
+fewer than three, ABC's own minimum. Yosys then maps the design with `synth`, `abc -liberty` and
+`stat -liberty` (`tcl/yosys/map_abc.ys.tpl`), and proves the mapped netlist, each cell's function
+read from the same Liberty by `read_liberty` without `-lib`, equivalent to the design
+(`tcl/yosys/prove_equiv.ys.tpl`: `miter -equiv`, `sat -verify -prove-asserts`; the gate needs
+Yosys's SUCCESS line). The gate fails on a warning or error line of Yosys or ABC (but ABC's "The
+network is combinational"), on an assign or a cell not in the Liberty left in the mapped netlist,
+on a proof that finds differing outputs or ends without SUCCESS, on a cell class whose function (in some
+order of its pins) is that of an output bit of the design, over the inputs the bit depends on, and
+none of whose cells is instantiated, and on gate a failing on the Liberty and the mapped netlist. A
+class that no output bit's function matches is not required: the buffer, since ABC puts no cell on
+a plain wire and the design has no output that only passes an input on. A function of the design
+that no class has is built by ABC from other classes and is no failure: the test Liberty without
+an A&!SLEEP cell passes, with each such bit made of an inverter and the OR-type cell. ABC needs
+more of a library than three classes: without a buffer it stops (`yosys_map_fail_no_buffer`), and
+with none of AND2, NAND2, OR2 and NOR2 it warns, which fails the gate (`yosys_map_fail_no_or`, the
+five cells without the OR-type one). `--mapped FILE` judges a netlist mapped elsewhere in place of
+ABC's; each planted netlist of `tests/cases/yosys/` fails it (one cell's pins swapped: the proof;
+OR built from other cells: the class check; an assign; a cell of another library).
 
 The main job judges gates c, d, e, f and g (self-check and OpenSTA leakage) on the library before
 it writes it, first with every arc and cell. An arc or cell that misses any of them is left out of
