@@ -3,6 +3,7 @@
 #include <algorithm>
 #include <cctype>
 #include <filesystem>
+#include <optional>
 #include <regex>
 #include <set>
 #include <sstream>
@@ -89,6 +90,37 @@ LogVerdict YosysMapCheck::judgeLog(const ProcessResult &how, const std::string &
   return v;
 }
 
+LogVerdict YosysMapCheck::judgeTableShapes(const liberty::Library &lib) {
+  std::vector<std::string> misfits;
+  for (const auto &c : lib.cells)
+    for (const auto &p : c.pins)
+      for (const auto &t : p.timings) {
+        const std::pair<const char *, const std::optional<liberty::Table> *> tables[] = {
+            {"cell_rise", &t.cell_rise},
+            {"cell_fall", &t.cell_fall},
+            {"rise_transition", &t.rise_transition},
+            {"fall_transition", &t.fall_transition}};
+        for (const auto &[name, table] : tables) {
+          if (!*table) continue;
+          const liberty::Table &tab = **table;
+          const liberty::LuTableTemplate *tpl = lib.findTemplate(tab.template_name);
+          if (!tpl) continue;
+          bool one = !tpl->index_1.empty() && tab.index_1.size() != tpl->index_1.size();
+          bool two = !tpl->index_2.empty() && tab.index_2.size() != tpl->index_2.size();
+          if (!one && !two) continue;
+          misfits.push_back("in " + tab.loc.str() + ", cell(" + c.name + ")/pin(" + p.name + ")/timing(related_pin " +
+                            t.related_pin + ")/" + name + ": index_1 and index_2 have " +
+                            std::to_string(tab.index_1.size()) + " and " + std::to_string(tab.index_2.size()) +
+                            " entries, those of its lu_table_template " + tpl->name + " " +
+                            std::to_string(tpl->index_1.size()) + " and " + std::to_string(tpl->index_2.size()));
+        }
+      }
+  if (misfits.empty()) return {true, ""};
+  std::string more = misfits.size() > 1 ? " (and " + std::to_string(misfits.size() - 1) + " more table(s))" : "";
+  return {false, misfits.front() + more +
+                     "; ABC's Liberty reader stops on a table whose index differs in size from its template's"};
+}
+
 LogVerdict YosysMapCheck::judgeProof(const ProcessResult &how, const std::string &log) {
   // A counterexample is the plainest reason, so it goes before the ERROR line that follows it.
   if (log.find(kProofFailure) != std::string::npos)
@@ -142,6 +174,9 @@ YosysMapResult YosysMapCheck::run(const YosysMapInputs &in) {
                 " cell class(es) (distinct functions of single-output combinational cells: " +
                 (classes.empty() ? std::string("none") : CellClasses::describe(classes)) + "); ABC maps onto " +
                 std::to_string(CellClasses::kAbcMinClasses) + " or more, so gate b cannot run");
+  r.verdict = judgeTableShapes(lib);
+  if (!r.verdict.pass) return r;
+  r.verdict.pass = false;
   if (findOnPath("yosys").empty()) throw Error("Yosys ('yosys') is not on PATH");
   std::filesystem::create_directories(in.run_dir);
   std::string dir = std::filesystem::absolute(in.run_dir).string();

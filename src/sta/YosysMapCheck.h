@@ -39,7 +39,8 @@ struct YosysMapResult {
 };
 
 /// @brief Gate b. Before Yosys runs, the Liberty's cell classes are counted (CellClasses); fewer
-/// than ABC's three is an error. Yosys then maps the design (tcl/yosys/map_abc.ys.tpl: synth,
+/// than ABC's three is an error, and a timing table of another size than its lu_table_template
+/// fails the gate (judgeTableShapes). Yosys then maps the design (tcl/yosys/map_abc.ys.tpl: synth,
 /// abc -liberty, stat -liberty) and proves the mapped netlist, with each cell's function read from
 /// the Liberty, equivalent to the design (tcl/yosys/prove_equiv.ys.tpl: miter and sat -prove).
 /// The gate fails on a Yosys crash, a non-zero exit, an ERROR or warning line (but ABC's "The
@@ -55,6 +56,11 @@ class YosysMapCheck {
   /// @brief Instances per cell type in a structural Verilog netlist as write_verilog writes it
   /// ("CELL NAME (" at the start of a statement); "assign" statements count under "assign".
   static std::map<std::string, int> countInstances(const std::string &verilog);
+  /// @brief Fails on a timing table (cell_rise, cell_fall, rise_transition, fall_transition) whose
+  /// index_1 or index_2 has another number of entries than the same index of the lu_table_template
+  /// it names: ABC's Liberty reader stops on an assertion there (its table scan requires equal
+  /// sizes), with nothing in Yosys's log that names the table. Names file, line and item.
+  static LogVerdict judgeTableShapes(const liberty::Library &lib);
   /// @brief The verdict on one Yosys log (exit, crash, error and warning lines).
   static LogVerdict judgeLog(const ProcessResult &how, const std::string &log);
   /// @brief The line that Yosys's `sat -prove` prints when no input makes the miter's outputs differ.

@@ -80,6 +80,11 @@ sta_case(yosys_mapped_or_built_no_or_pass pass "Yosys check: PASS \\(netlist .*i
          --run ${STA_RUNS}/yosys_no_or_built)
 sta_case(yosys_map_fail_no_buffer fail "Yosys check: FAIL yosys log line [0-9]+: .*(ABC failed|cannot detect the buffer gate)"
          yosys-check --liberty ${YOSYS_CASES}/wulk_yosys_test_no_buffer.lib --run ${STA_RUNS}/yosys_no_buffer)
+# One table of 8 x 7 entries under a 7 x 7 lu_table_template, which ABC's Liberty reader stops on:
+# named with file and line before Yosys runs.
+sta_case(yosys_map_fail_table_shape fail
+         "Yosys check: FAIL in .*/wulk_yosys_test_table_shape.lib, line [0-9]+, cell\\(sky130_fd_sc_hd__lpflow_isobufsrc_1\\)/pin\\(X\\)/timing\\(related_pin A\\)/cell_rise: index_1 and index_2 have 8 and 7 entries, those of its lu_table_template del_1_7_7 7 and 7; ABC"
+         yosys-check --liberty ${YOSYS_CASES}/wulk_yosys_test_table_shape.lib --run ${STA_RUNS}/yosys_table_shape)
 # Netlists planted with one fault each, all else as ABC wrote it.
 sta_case(yosys_mapped_pass pass "Yosys check: PASS \\(netlist .*isolated_bus_mapped.v, given with --mapped\\)"
          yosys-check --liberty ${YOSYS_LIB} --mapped ${YOSYS_CASES}/isolated_bus_mapped.v --run ${STA_RUNS}/yosys_mapped)

@@ -53,6 +53,34 @@ TEST(YosysMapCheck, LogVerdict) {
   EXPECT_FALSE(YosysMapCheck::judgeLog(crash, "").pass);
 }
 
+TEST(YosysMapCheck, TableShapesAgainstTheirTemplates) {
+  auto ok = YosysMapCheck::judgeTableShapes(wulk::liberty::readLibertyFile(kCases + "wulk_yosys_test.lib"));
+  EXPECT_TRUE(ok.pass) << ok.reason;
+  auto one = YosysMapCheck::judgeTableShapes(wulk::liberty::readLibertyFile(kCases + "wulk_yosys_test_table_shape.lib"));
+  EXPECT_FALSE(one.pass);
+  EXPECT_NE(one.reason.find("wulk_yosys_test_table_shape.lib, line 642, cell(sky130_fd_sc_hd__lpflow_isobufsrc_1)/pin(X)/"
+                            "timing(related_pin A)/cell_rise: index_1 and index_2 have 8 and 7 entries, those of its "
+                            "lu_table_template del_1_7_7 7 and 7; ABC"),
+            std::string::npos)
+      << one.reason;
+  EXPECT_EQ(one.reason.find("more table"), std::string::npos) << one.reason;
+  // A table short of its template's index_2, and one that leaves its index to the template.
+  auto lib = wulk::liberty::readLibertyText(
+      "library (t) {\n  lu_table_template (d22) { variable_1 : input_net_transition; "
+      "variable_2 : total_output_net_capacitance; index_1 (\"1, 2\"); index_2 (\"1, 2\"); }\n"
+      "  cell (c) {\n    pin (A) { direction : input; }\n    pin (Y) { direction : output; function : \"!A\";\n"
+      "      timing () { related_pin : \"A\";\n"
+      "        cell_rise (d22) { index_1 (\"0.1, 0.2\"); index_2 (\"0.01\"); values (\"1\", \"2\"); }\n"
+      "        cell_fall (d22) { values (\"1, 2\", \"3, 4\"); }\n      }\n    }\n  }\n}\n",
+      "t.lib");
+  auto short2 = YosysMapCheck::judgeTableShapes(lib);
+  EXPECT_FALSE(short2.pass);
+  EXPECT_NE(short2.reason.find("in t.lib, line 7, cell(c)/pin(Y)/timing(related_pin A)/cell_rise: index_1 and index_2 "
+                               "have 2 and 1 entries, those of its lu_table_template d22 2 and 2"),
+            std::string::npos)
+      << short2.reason;
+}
+
 TEST(YosysMapCheck, ProofPassesOnlyWithItsSuccessLine) {
   std::string ok = "Solving problem with 140 variables and 349 clauses..\nSAT proof finished - no model found: SUCCESS!\n";
   EXPECT_TRUE(YosysMapCheck::judgeProof(exited(0), ok).pass);

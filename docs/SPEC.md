@@ -138,7 +138,10 @@ Yosys runs, Wulk groups the Liberty's single-output combinational cells into cel
 `read_lib` does (the same truth table of the output's `function` over the input pins in the
 Liberty's order; a cell with an ff, latch or statetable group, dont_use, three_state, an inout pin
 or a second output is in none) and stops with an error (exit 1) naming the classes when there are
-fewer than three, ABC's own minimum. Yosys then maps the design with `synth`, `abc -liberty` and
+fewer than three, ABC's own minimum; it also fails the gate, naming file, line and table, on a
+timing table whose index_1 or index_2 has another number of entries than that of the
+lu_table_template it names, since ABC's Liberty reader stops on an assertion there
+(`yosys_map_fail_table_shape`). Yosys then maps the design with `synth`, `abc -liberty` and
 `stat -liberty` (`tcl/yosys/map_abc.ys.tpl`), and proves the mapped netlist, each cell's function
 read from the same Liberty by `read_liberty` without `-lib`, equivalent to the design
 (`tcl/yosys/prove_equiv.ys.tpl`: `miter -equiv`, `sat -verify -prove-asserts`; the gate needs
