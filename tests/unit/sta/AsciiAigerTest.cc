@@ -8,8 +8,9 @@ namespace {
 
 using wulk::sta::AsciiAiger;
 
-// Written by Yosys 0.69 (techmap, aigmap, write_aiger -ascii -symbols) for an earlier form of
-// tests/cases/yosys/isolated_bus.v: y = a & ~sleep (4 bits), z = b | sleep (2 bits), n = ~c.
+// Written by Yosys 0.69 (techmap, aigmap, write_aiger -ascii -symbols) for a design of the kind of
+// tests/cases/yosys/isolated_bus.v with other port names: y = a & ~sleep (4 bits), z = b | sleep
+// (2 bits), n = ~c.
 const char *kIsolatedBus =
     "aag 14 8 0 7 6\n2\n4\n6\n8\n10\n12\n14\n16\n18\n20\n22\n24\n27\n29\n15\n"
     "18 17 2\n20 17 4\n22 17 6\n24 17 8\n26 17 11\n28 17 13\n"
