@@ -249,7 +249,8 @@ bool sameWhen(const std::string &a, const std::string &b, const std::string &ori
 std::vector<std::string> whenPinOrder(const std::string &function, const std::vector<std::string> &inputs,
                                       const std::string &origin) {
   std::vector<std::string> out;
-  for (const auto &p : BoolFunction(function, origin).pins())
+  const BoolFunction f(function, origin);   // pins() refers into it: it must outlive the loop
+  for (const auto &p : f.pins())
     if (std::find(inputs.begin(), inputs.end(), p) != inputs.end()) out.push_back(p);
   for (const auto &p : inputs)
     if (std::find(out.begin(), out.end(), p) == out.end()) out.push_back(p);

@@ -190,6 +190,26 @@ std::map<std::string, std::map<std::string, std::map<std::string, double>>> writ
   return out;
 }
 
+namespace {
+
+// An independent run's entry with its `when` string replaced by the written library's string for
+// the same state (the independent runs write their own, in the cell's input order; the library's
+// follow the function's): "leakage(W)...", "leakage_current(W)..." with W matched by value. An
+// entry of no written state, or of no state at all, is returned as it is.
+std::string writtenEntry(const liberty::Library &written, const std::string &cell, const std::string &entry) {
+  static const std::regex re(R"(^(leakage|leakage_current)\(([^)]*)\)(.*)$)");
+  std::smatch sm;
+  if (!std::regex_match(entry, sm, re)) return entry;
+  const liberty::Cell *c = written.findCell(cell);
+  if (!c) return entry;
+  for (const auto &lp : c->leakage_powers)
+    if (lp.when && ch::sameWhen(*lp.when, sm[2], "cell " + cell))
+      return std::string(sm[1]) + "(" + *lp.when + ")" + std::string(sm[3]);
+  return entry;
+}
+
+}  // namespace
+
 double pgPinVoltage(const liberty::Library &lib, const liberty::Cell &c, const std::string &pin) {
   const liberty::PgPin *p = c.findPgPin(pin);
   if (!p || !p->voltage_name) throw Error("cell(" + c.name + "): pg_pin " + pin + " has no voltage_name");
@@ -205,7 +225,7 @@ void leakageGateEntries(const liberty::Library &written, const liberty::Library 
   const double nW = 1e-9;
   std::map<std::string, double> indep;   // "cell|entry" -> W
   for (const auto &v : m.independent)
-    if (v.kind == "leakage_pg_pin") indep[v.cell + "|" + v.entry] = v.value;
+    if (v.kind == "leakage_pg_pin") indep[v.cell + "|" + writtenEntry(written, v.cell, v.entry)] = v.value;
   const auto currents = writtenPgCurrents(written);
   const auto totals = writtenStateLeakage(written);
   for (const auto &c : written.cells) {
@@ -248,9 +268,11 @@ std::vector<check::SelfCheckGate::Entry> selfCheckEntries(const liberty::Library
   static const std::regex pg_re(R"(leakage\((.*)\)/(\w+))");
   static const std::regex state_re(R"(leakage\((.*)\))");
   static const std::regex cap_re(R"(pin\((\w+)\)/(rise_capacitance|fall_capacitance))");
-  for (const auto &v : m.independent) {
-    const liberty::Cell *c = written.findCell(v.cell);
+  for (const auto &v0 : m.independent) {
+    const liberty::Cell *c = written.findCell(v0.cell);
     if (!c) continue;  // the cell is not in the written library (it stands on the unmet list)
+    IndependentValue v = v0;
+    v.entry = writtenEntry(written, v.cell, v.entry);
     std::smatch sm;
     check::SelfCheckGate::Entry e;
     e.name = "cell(" + v.cell + ")/" + v.entry;

@@ -22,12 +22,18 @@ add_test(NAME fault_timing_sense_wrong
 add_test(NAME fault_when_strings_swapped
          COMMAND ${WULK_FAULTS}/run_code_fault.sh ${CMAKE_SOURCE_DIR} ${WULK_CI_RUN} ${WULK_FAULT_WORK}/when
                  ${WULK_FAULTS}/when_strings_swapped.patch self-check "cell\\(sky130_fd_sc_hd__lpflow_clkinvkapwr_1\\)/leakage\\(")
+# The same on a four-state isolation cell: two of its states swapped.
+add_test(NAME fault_when_swapped_four_state
+         COMMAND ${WULK_FAULTS}/run_code_fault.sh ${CMAKE_SOURCE_DIR} ${WULK_CI_RUN} ${WULK_FAULT_WORK}/when4
+                 ${WULK_FAULTS}/when_swapped_four_state.patch self-check
+                 "cell\\(sky130_fd_sc_hd__lpflow_inputiso1p_1\\)/leakage\\(")
 add_test(NAME fault_transistor_length_doubled
          COMMAND ${WULK_FAULTS}/run_netlist_fault.sh $<TARGET_FILE:wulk> ${WULK_FAULT_WORK}/double_length
                  sky130_fd_sc_hd__lpflow_clkbufkapwr_1 ${WULK_FAULTS}/double_length.patch unseen
                  "clkbufkapwr_1/A->X" ngspice)
 set_tests_properties(fault_leakage_power_unit_off_by_1000 fault_rise_fall_swapped fault_timing_sense_wrong
-                     fault_when_strings_swapped PROPERTIES FIXTURES_REQUIRED "ci_run;fault_cache" LABELS fault)
+                     fault_when_strings_swapped fault_when_swapped_four_state
+                     PROPERTIES FIXTURES_REQUIRED "ci_run;fault_cache" LABELS fault)
 set_tests_properties(fault_transistor_length_doubled PROPERTIES LABELS fault)
 
 # Planted faults in the characterisation itself, caught by the independent runs (gates d and g),

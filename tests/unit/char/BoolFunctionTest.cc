@@ -58,6 +58,21 @@ TEST(BoolFunction, SensitizingStatesAreTheBooleanDifference) {
   EXPECT_EQ(wulk::characterisation::sideStateString({}), "(none)");
 }
 
+TEST(BoolFunction, WhenStringsFollowTheFunctionAndCompareByValue) {
+  using wulk::characterisation::sameWhen;
+  using wulk::characterisation::whenPinOrder;
+  using V = std::vector<std::string>;
+  EXPECT_EQ(whenPinOrder("(!SLEEP&A)", {"A", "SLEEP"}, "t"), (V{"SLEEP", "A"}));
+  EXPECT_EQ(whenPinOrder("(A) | (SLEEP)", {"A", "SLEEP"}, "t"), (V{"A", "SLEEP"}));
+  EXPECT_EQ(whenPinOrder("(A&!SLEEP)", {"SLEEP", "A"}, "t"), (V{"A", "SLEEP"}));
+  EXPECT_EQ(whenPinOrder("(!A)", {"A", "B"}, "t"), (V{"A", "B"}));   // an input not in the function last
+  EXPECT_TRUE(sameWhen("!SLEEP&A", "A&!SLEEP", "t"));
+  EXPECT_TRUE(sameWhen("!A&!B", "!B&!A", "t"));
+  EXPECT_FALSE(sameWhen("!SLEEP&A", "SLEEP&A", "t"));
+  EXPECT_FALSE(sameWhen("A", "A&B", "t"));
+  EXPECT_THROW(sameWhen("A&", "A", "t"), wulk::Error);
+}
+
 TEST(BoolFunction, SyntaxErrorsNameOriginAndPosition) {
   try {
     BoolFunction("(A&B", "cell x pin Y");

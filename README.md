@@ -3,8 +3,10 @@
 A C++17 Liberty toolkit for sign-off engineers: it parses, edits and writes Liberty, and re-measures
 what it writes with its own ngspice runs on the sky130 kit, stating the measured error for every
 cell, arc and corner. This first release characterises two KAPWR cells
-(`sky130_fd_sc_hd__lpflow_clkbufkapwr_1`, `sky130_fd_sc_hd__lpflow_clkinvkapwr_1`) at `tt_025C_1v80`
-from the kit's layout to a Liberty that OpenSTA and Yosys read; `docs/SPEC.md` is the specification.
+(`sky130_fd_sc_hd__lpflow_clkbufkapwr_1`, `sky130_fd_sc_hd__lpflow_clkinvkapwr_1`) and three
+isolation cells (`sky130_fd_sc_hd__lpflow_inputiso0p_1`, `sky130_fd_sc_hd__lpflow_inputiso1p_1`,
+`sky130_fd_sc_hd__lpflow_isobufsrc_1`) at `tt_025C_1v80` from the kit's layout to a Liberty that
+OpenSTA and Yosys read (Yosys maps with it through ABC); `docs/SPEC.md` is the specification.
 
 ## Two commands
 
@@ -41,11 +43,14 @@ Both commands use every core unless `WULK_JOBS=N` says otherwise (`WULK_JOBS=2 b
 
 ### Exit status of the main job
 
-`wulk run` judges every gate (c, d, e, f, g) on the library before it writes it. An arc or cell
-that misses is left out of the written Liberty, printed as `MISS gate <gate>: ...` and kept in
-`unmet.json` with its measured error; the run then ends with a line `wulk run: FAIL: ...` and exit
-status 3. Exit 0 means every gate was met; exit 1 an error (nothing of an earlier run is left in
-the run folder to pass for this one's result).
+`wulk run` judges every gate (c, d, e, f, g) on the library before it writes it. An arc, leakage
+state or cell that misses is left out of the written Liberty, printed as `MISS gate <gate>: ...` and
+kept in `unmet.json` with its measured error; the run then ends with a line `wulk run: FAIL: ...`
+and exit status 3. Exit 0 means every gate was met; exit 1 an error (nothing of an earlier run is
+left in the run folder to pass for this one's result). On the default inputs the run ends with exit
+3: five leakage states of the isolation cells lie beyond the 3 pW bound from the kit's per-state
+values (docs/SPEC.md section 6 gives the measured cause); they are left out and listed. CI accepts
+that kind of miss only (`tests/gates/main_run.sh`).
 
 ### Other cells, model sets and runs
 

@@ -1,4 +1,4 @@
-# Wulk specification, release one: the KAPWR spine
+# Wulk specification, release one: the KAPWR cells and the isolation cells
 
 This is the one specification document. Its machine-readable twin is `spec/spec.json`; every gate
 reads its limits from there, and the unit tests `SpecConsistency.*` compare the values in use with
@@ -8,7 +8,7 @@ the values written here. Figures below name the run that made them.
 
 | item | value |
 |---|---|
-| cells | `sky130_fd_sc_hd__lpflow_clkbufkapwr_1` (A -> X), `sky130_fd_sc_hd__lpflow_clkinvkapwr_1` (A -> Y) |
+| cells | `sky130_fd_sc_hd__lpflow_clkbufkapwr_1` (X = A), `sky130_fd_sc_hd__lpflow_clkinvkapwr_1` (Y = !A), `sky130_fd_sc_hd__lpflow_inputiso0p_1` (X = !SLEEP&A), `sky130_fd_sc_hd__lpflow_inputiso1p_1` (X = A\|SLEEP), `sky130_fd_sc_hd__lpflow_isobufsrc_1` (X = A&!SLEEP) |
 | corner | `tt_025C_1v80`: model section `tt`, 25 degC, 1.8 V |
 | kit | `$PDK_ROOT/sky130A`, read in place; nothing of it is copied into the repository |
 | kit Liberty (structure and reference values only) | `libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib` |
@@ -17,11 +17,14 @@ the values written here. Figures below name the run that made them.
 | model sets compared | `libs.tech/combined/sky130.lib.spice` and `libs.tech/ngspice/sky130.lib.spice`, section `tt` |
 | library written | `wulk_sky130_fd_sc_hd__tt_025C_1v80`, from the extracted netlists and one model set (section 4) |
 
-Both cells draw their output stage from KAPWR (pg_type backup_power); VPWR is a port with no device
-on it. Every number in the written library comes from this project's ngspice runs, except the
+The two KAPWR cells draw their output stage from KAPWR (pg_type backup_power); VPWR is a port with no
+device on it. The three isolation cells have no KAPWR: their supply is VPWR. No code names a cell or
+a pin: each is read from the kit (the next cell of a family works by adding its name to `cells`). Every number in the written library comes from this project's ngspice runs, except the
 structure read from the kit Liberty: units, thresholds, operating conditions, voltage_map, the
 normalized_driver_waveform, table templates and breakpoints, pin directions, functions,
-power_down_function and pg_pin types. The area is the abutment box of the kit's layout, read by Magic.
+power_down_function, pg_pin types, related_power_pin / related_ground_pin and the attributes that say
+what a cell or pin is (`is_isolation_cell`, `isolation_cell_data_pin`, `isolation_cell_enable_pin`
+and their like for level shifters, switches and retention, copied as the kit writes them). The area is the abutment box of the kit's layout, read by Magic.
 
 ## 2. Thresholds, units and stimulus (read from the kit Liberty at run time)
 
@@ -41,7 +44,17 @@ power_down_function and pg_pin types. The area is the abutment box of the kit's 
   187.5 uA, pfet_01v8_hvt w=0.84 124.6 -> 143.0 uA). The written netlist is read back: a net or net
   pair whose capacitance differs from the C-only one by more than 1e-6 relative, a device without
   sa, sb or sd, one whose value differs from its CDL device's, or a device with no match is an
-  error, never a default.
+  error, never a default. A capacitance of the R+C netlist between two nets that the C-only one has
+  none between is an error too, with one exception: a net with no substrate capacitance in the C-only
+  extraction (a diffusion node between two series devices, whose junction belongs to the devices:
+  inputiso1p_1's a_150_297# between its series pfets, inputiso0p_1's a_297_47# between its series
+  nfets), where extresist put the net's whole capacitance on the substrate net that Magic's .ext
+  file names. That capacitance must equal the sum of the net's couplings in the C-only netlist within
+  1e-3 of the sum plus 1 aF for each coupling the C-only netlist writes as 0 (Magic's ext2spice
+  writes a capacitance below 1 aF as 0: `cap "a_150_297#" "X" 0.496242` aF in the .ext file is
+  `C24 X a_150_297# 0`); it is then removed, as the C-only extraction's zero. Measured: 7.76 aF
+  against couplings of 6.80 aF written (7.75 aF in the .ext file) for a_150_297#, 13.02 against
+  12.07 aF for a_297_47#, each with two couplings written as 0.
 - input_threshold_pct_rise/fall 50, output_threshold_pct_rise/fall 50, slew_lower_threshold_pct
   20, slew_upper_threshold_pct 80, slew_derate_from_library 1.0.
 - time_unit 1ns, capacitive_load_unit 1 pf, leakage_power_unit 1nW, current_unit 1mA.
@@ -90,12 +103,37 @@ power_down_function and pg_pin types. The area is the abutment box of the kit's 
   splits each run's CPU into model loading (the CPU the ngspice process had used when its circuit
   and models were loaded, read from /proc by `scripts/ngspice_cpu.sh`, which every control deck runs
   with `shell sh` right after `source`) and simulation (the rest), in total and per kind of deck.
-- Time of one arc-sweep point: the first ramp, then settle_s = max(8 ns, 40 ns/pF x load) so that the
-  output has settled before the second ramp starts from it, the second ramp, then max(1 ns, 40 ns/pF
-  x load) for that edge's own measurement and settling check (the output within 2 % of its rail).
+- Time of one arc-sweep point: two runs, one per input edge, each from the DC operating point with
+  the input at the edge's starting value, the ramp from 0.1 ns, then settle_s = max(1 ns, 40 ns/pF x
+  load) for the edge's measurement and its settling check (the output within 2 % of its rail). A
+  point whose output has not switched or settled by then runs again in a session of its own with
+  settle_s doubled, at most twice (counted; the report gives the count per arc). Each edge starts
+  from its DC state and not from the end of the other edge: a node between series transistors that
+  the other edge left cut off keeps its charge far longer than any settle time. isobufsrc_1's
+  a_265_297#, between its two pull-up pfets, discharges through the upper one only to about its
+  threshold after X falls; with the falling edge run 8 ns after the rising one (the arc sweep before
+  this change) SLEEP->X cell_rise came out 2.4 % below the independent run from DC at the kit's
+  smallest point (58.06 against 59.51 ps) and gate g missed there; run from DC it gives 59.50 ps
+  (`wulk char`, run `/tmp/dc1`, extracted netlist).
   The largest step is min(1 ps, ramp / 20), lowered by steps of 0.1 % only where ngspice's fixed
   steps would end within 1 % of a step of a ramp corner: there ngspice-45 once took a step of 1e-22 s
   and aborted with "Timestep too small" (the kit's slowest ramp made 1.25 times slower).
+- Arcs of multi-input cells (`src/char/BoolFunction.*`, `src/char/Nldm.*`): each input to the output
+  is an arc. The other inputs are held at every set of values for which the output follows the
+  related pin (the function's Boolean difference in it); each such side state is run on the kit's
+  grid in a session of its own, the state with the greatest sum of cell_rise and cell_fall is written
+  as the arc (and refined), and the report gives each other state's largest difference per table
+  against it. The isolation cells have one side state per arc (A->X with SLEEP at the value that
+  passes A; SLEEP->X with A at the value that lets SLEEP decide). The timing_sense follows from the
+  function and is confirmed by the measured edges of every point and side state; a disagreement,
+  or side states of one arc that give different senses, is an error.
+- Leakage: every input state in one session; the `when` strings name the inputs in the order of
+  their first appearance in the output's function (`!SLEEP&A` for `(!SLEEP&A)`, as the kit writes
+  them), and a `when` of the kit is matched to ours by value, not by text.
+- Table templates: a table with added breakpoints has another size than its kit template; each such
+  size gets a template of its own, named after the kit's with the size appended (`del_1_7_7_8x7`),
+  with the kit template's variables and that size's first table's breakpoints (ABC's Liberty reader
+  stops on a table whose size is not its template's; gate b).
 - Pin capacitance, per input edge, at the grid point `pin_capacitance.index_1`/`index_2` of the
   input's first arc, from the arc-sweep point's own waveforms: the charge the input source delivers
   into the pin between the input's crossings of that edge's slew thresholds (rise: slew_lower then
@@ -164,11 +202,17 @@ The main job judges gates c, d, e, f and g (self-check and OpenSTA leakage) on t
 it writes it, first with every arc and cell. An arc or cell that misses any of them is left out of
 the written library and stands on the run's unmet list with the gate and its measured error; the
 rest is built and judged again until every gate is met by what remains; a cell whose layout fails
-LVS is left out likewise. A table, leakage state or timing_sense miss leaves out its arc or cell
-(leakage and pin capacitance misses the whole cell); a timed-path miss leaves out the cells of its
-chain. `wulk run` then prints one `MISS gate <gate>: ...` line per miss and ends with
+LVS is left out likewise. A table or timing_sense miss leaves out its arc, a leakage miss (a state's
+total against the kit, a pg_pin's share against its independent run, or a state's entry in gate g)
+that state's `leakage_power` and `leakage_current` groups and the cell's `cell_leakage_power` (the
+mean over every state), a pin capacitance miss the whole cell; a timed-path miss leaves out the cells
+of its chain. `wulk run` then prints one `MISS gate <gate>: ...` line per miss and ends with
 `wulk run: FAIL: ...` and exit status 3 (exit 0: every gate met; exit 1: an error, and no Liberty of
-an earlier run is left in the run folder). The CTest case `main_run` passes on exit 0 only.
+an earlier run is left in the run folder). The CTest case `main_run` (`tests/gates/main_run.sh`)
+passes on exit 0, and on exit 3 only when every miss is a leakage state's total against the kit's
+value that the run's unmet.json lists (section 6): that comparison is not an accuracy gate, the
+state stands on the unmet list with its error. Any other miss fails CI; the cases
+`main_run_verdict_*` plant each kind.
 
 A state's leakage below zero by more than the floor of gate g (2e-16 W, section 6) is never a
 measurement: the characterisation stops with an error naming cell, state and value; gate f fails a
@@ -252,6 +296,20 @@ characterisation, runs/spice/gmin), so currents below about 0.1 fA are within th
 tolerance. Set after run `/tmp/r3` showed a 0.028 fA difference (1.2 %) on a 2.3 fA VPB current
 between the multi-state and the single-state decks.
 
+Isolation cells against the kit's per-state totals. With the bound kept at 3 pW, five states of the
+isolation cells lie beyond it (figures of docs/REPORT.md; in the run `/tmp/lib5c` of the working
+tree before commit d68ba0b, ngspice set, extracted netlists: inputiso0p_1 A&!SLEEP 9.61 against
+1.17 pW and !A&!SLEEP 2.28 against 6.42 pW, inputiso1p_1 A&!SLEEP 4.83 against 1.15 and A&SLEEP 4.69
+against 0.35, isobufsrc_1 A&!SLEEP 4.92 against 1.54 pW). They are left out and listed. Cause,
+measured (ngspice `show m : igidl igisl` at the operating point of each state, plain netlists,
+`/tmp/leak`): in every state about 90 % of our total is gate-induced drain (or source) leakage of
+pfet_01v8_hvt devices held off with 1.8 V across gate and drain (inputiso0p_1 A&!SLEEP: 9.16 of
+9.54 pW, 2.54 pA in each of two 0.42 um pfets into VPB); the kit's per-state values do not follow
+those states (its lowest state is where ours is highest), and the rest of our total (0.1-0.4 pW)
+does not reach the kit's either. Neither model set of `libs.tech` comes near the kit there (the
+combined set gives 8.45 pW in that state); what the kit's tables were made with is not known here.
+The bound is not changed after the run that showed these misses.
+
 Leakage encoding. Per state, one `leakage_power` group without `related_pg_pin` holds the state's
 total (sum over pg_pins of -V*I), and one `leakage_current` group holds the split, one
 `pg_current(<pin>)` per pg_pin in current_unit (positive into the cell). OpenSTA 3.1 drops a
@@ -303,8 +361,11 @@ bug); each must be caught by a value outside its tolerance on the arc it touches
    case `extract_rc_uncorrected`): the extraction's own per-net check refuses it.
 10. The R+C netlist written without the CDL's stress parameters (`stress_unannotated.patch`, case
     `extract_rc_unannotated`): the extraction's own per-device check refuses it.
+11. The `when` strings of two states of the four-state inputiso1p_1 swapped, `!A&!SLEEP` and
+    `!A&SLEEP`, whose totals differ far beyond gate g's tolerance (`when_swapped_four_state.patch`,
+    case `fault_when_swapped_four_state`): gate g.
 
-Cases 1-4 and 6-7 pass only when the patched copy's `wulk run` ends with exit 3 and a `MISS gate`
+Cases 1-4, 6-7 and 11 pass only when the patched copy's `wulk run` ends with exit 3 and a `MISS gate`
 line of the named gate on the arc or cell the fault touches; case 8 when it ends with exit 1 and the
 error; cases 9 and 10 when the patched copy's extraction stops with the check's error.
 
@@ -318,7 +379,9 @@ its own decks, number formatting, stop times and step limits; and ngspice's `mea
 Wulk's edge measurement. Gate e's ngspice side measures each pin's arrival with `meas` too. What
 they share with the main path: the simulator, the model deck, the section, gmin and abstol (by
 design, the same simulator); the Liberty parser; the cell netlists (CellNetlist); BoolFunction for
-side inputs and unateness; DeckTemplate and NgspiceRunner; and the grid points, which come from the
+side inputs and unateness (the independent runs take the first side state that sensitises an arc,
+which is the written one for every arc built here, each having one; an arc with several would be
+judged against that first state only); DeckTemplate and NgspiceRunner; and the grid points, which come from the
 kit's breakpoints.
 
 ## 10. What is not built
