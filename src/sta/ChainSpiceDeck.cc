@@ -163,27 +163,48 @@ ChainSpiceDeck ChainSpiceDeck::build(const ChainDesign &design, const liberty::L
   };
   d.pin_node[ChainDesign::kInPort] = "in";
   d.pin_node[ChainDesign::kOutPort] = "out";
+  std::string tie_lines;
   for (const auto &st : design.stages()) {
     auto ports = subcktPorts(netlist, st.cell);
     if (ports.empty())
       throw Error("in " + netlist_names + ": no .subckt " + st.cell + " (needed by stage " + st.instance + ")");
     const liberty::Cell *cell = lib.findCell(st.cell);
+    const std::string where = "inside library(" + lib.name + ")/cell(" + st.cell + ")";
+    std::map<std::string, std::string> tie_node;
+    for (const auto &t : st.ties) {
+      // A side input is held by a DC source at the voltage of its related_power_pin (value 1) or
+      // related_ground_pin (value 0), the rails its cell's input stage swings between.
+      const liberty::Pin *pin = cell->findPin(t.pin);
+      const auto &rail = t.value ? pin->related_power_pin : pin->related_ground_pin;
+      const char *attr = t.value ? "related_power_pin" : "related_ground_pin";
+      if (!rail || !supplies.count(*rail))
+        throw Error(where + "/pin(" + t.pin + "): no " + attr + " with a voltage, so side input " + t.pin +
+                    " of stage " + st.instance + " cannot be held at " + std::to_string(t.value));
+      tie_node[t.pin] = lower(t.port);
+      tie_lines += "V" + t.port + " " + lower(t.port) + " 0 " + num(supplies.at(*rail)) + "\n";
+    }
     std::string line = "X" + st.instance;
     std::set<std::string> seen;
     for (const auto &p : ports) {
       std::string node;
       if (p == st.in_pin) node = loadNode(st.in_net);
       else if (p == st.out_pin) node = driverNode(st.out_net);
+      else if (tie_node.count(p)) node = tie_node.at(p);
       else if (cell->findPgPin(p)) node = lower(p);
       else
         throw Error("in " + netlist_names + ": .subckt " + st.cell + " has port " + p +
-                    ", which is neither a pin nor a pg_pin of the cell in library " + lib.name);
+                    ", which is neither a pin of the path, a side input nor a pg_pin of the cell in library " +
+                    lib.name);
       seen.insert(p);
       line += " " + node;
     }
     if (!seen.count(st.in_pin) || !seen.count(st.out_pin))
       throw Error("in " + netlist_names + ": .subckt " + st.cell + " lacks port " + st.in_pin + " or " +
                   st.out_pin);
+    for (const auto &t : st.ties)
+      if (!seen.count(t.pin))
+        throw Error("in " + netlist_names + ": .subckt " + st.cell + " lacks port " + t.pin + " (side input of stage " +
+                    st.instance + ")");
     stage_lines += line + " " + st.cell + "\n";
     d.pin_node[st.instance + "/" + st.in_pin] = loadNode(st.in_net);
     d.pin_node[st.instance + "/" + st.out_pin] = driverNode(st.out_net);
@@ -210,6 +231,7 @@ ChainSpiceDeck ChainSpiceDeck::build(const ChainDesign &design, const liberty::L
                          {"TEMP_C", num(in.temp_c)},
                          {"GMIN", num(in.gmin_s)},
                          {"SUPPLIES", supply_lines},
+                         {"TIES", tie_lines.empty() ? "* (no side inputs)\n" : tie_lines},
                          {"IN_NODE", "in"},
                          {"PWL", pwl},
                          {"STAGES", stage_lines},

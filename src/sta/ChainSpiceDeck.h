@@ -1,8 +1,11 @@
 #pragma once
 /// @file ChainSpiceDeck.h
 /// @brief The transistor-level ngspice deck of the timed path: the chain's cells as subcircuits of
-/// the kit (or extracted) netlist, the same RC ladders as the SPEF as R and C elements, the same
-/// input transition as a normalized ramp and the same output load. ngspice's own `meas` gives each
+/// the kit (or extracted) netlist, each port joined by name to the path's nets, to the DC source of
+/// a side input or to the source of its pg_pin (one per pg_pin name of the chain's cells, at its
+/// voltage_map voltage: a cell with KAPWR gets KAPWR and VPWR, one without only those it has), the
+/// same RC ladders as the SPEF as R and C elements, the same input transition as a normalized ramp
+/// and the same output load. ngspice's own `meas` gives each
 /// pin's arrival (its last crossing of the library's output threshold in the edge's window, less the
 /// input's crossing of the input threshold), and the deck checks that every node settled.
 
@@ -32,10 +35,11 @@ struct ChainSpiceInputs {
 class ChainSpiceDeck {
  public:
   /// @brief Builds the deck texts; the control deck prints its measurements to `out_file` (in the
-  /// run folder). Throws wulk::Error naming the netlist files when a cell's .subckt is missing or has
-  /// a port that is neither a pin nor a pg_pin of the cell in `lib`, and naming the library when a
-  /// pg_pin has no voltage in voltage_map, a threshold is missing or a stage's arc has no
-  /// positive_unate or negative_unate timing_sense.
+  /// run folder). Throws wulk::Error naming the netlist files when a cell's .subckt is missing, lacks
+  /// a pin of the stage or has a port that is neither a pin of the stage nor a pg_pin of the cell in
+  /// `lib`, and naming the library when a pg_pin has no voltage in voltage_map, a side input has no
+  /// related_power_pin (held at 1) or related_ground_pin (held at 0) with a voltage, a threshold is
+  /// missing or a stage's arc has no positive_unate or negative_unate timing_sense.
   static ChainSpiceDeck build(const ChainDesign &design, const liberty::Library &lib,
                               const ChainSpiceInputs &in, const std::string &circuit_file,
                               const std::string &out_file);

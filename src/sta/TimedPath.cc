@@ -1,5 +1,6 @@
 #include "sta/TimedPath.h"
 
+#include <cstdio>
 #include <filesystem>
 #include <map>
 #include <nlohmann/json.hpp>
@@ -40,25 +41,36 @@ TimedPathResult TimedPath::run(const TimedPathOptions &opt) {
 
   Spec spec = Spec::load(opt.spec);
   Spec keys = opt.timed_path_keys.empty() ? spec : Spec::load(opt.timed_path_keys);
-  TimedPathSetup setup = TimedPathSetup::fromSpec(keys, spec);
+  TimedPathSetup setup = TimedPathSetup::fromSpec(keys, spec, opt.path_key);
   if (!opt.cells.empty()) {
     if (opt.cells.size() != setup.cells.size())
-      throw Error("timed path: a chain of " + std::to_string(opt.cells.size()) + " stages given, the specification's has " +
-                  std::to_string(setup.cells.size()));
+      throw Error("timed path " + opt.path_key + ": a chain of " + std::to_string(opt.cells.size()) +
+                  " stages given, the specification's has " + std::to_string(setup.cells.size()));
     setup.cells = opt.cells;
   }
+  r.path_key = setup.key;
+  r.cells = setup.cells;
   liberty::Library lib = liberty::readLibertyFile(opt.liberty);
   ChainDesign design = ChainDesign::build(setup, lib);
+  nlohmann::json side = nlohmann::json::array();
+  for (const auto &st : design.stages())
+    for (const auto &t : st.ties) {
+      r.side_inputs.push_back(st.instance + "/" + t.pin + " = " + std::to_string(t.value));
+      side.push_back({{"instance", st.instance}, {"cell", st.cell}, {"pin", t.pin}, {"value", t.value},
+                      {"port", t.port}});
+    }
 
   writeFile(dir + "/chain.v", design.verilog());
   writeFile(dir + "/chain.spef", design.spef());
   writeFile(dir + "/chain.sdc", design.sdc());
-  nlohmann::json used = {{"spec", std::filesystem::absolute(opt.spec).string()},
+  nlohmann::json used = {{"path", setup.key},
+                         {"spec", std::filesystem::absolute(opt.spec).string()},
                          {"timed_path_keys", std::filesystem::absolute(keys.path()).string()},
                          {"liberty", std::filesystem::absolute(opt.liberty).string()},
                          {"netlist_kind", opt.netlist_kind},
                          {"cells", setup.cells},
-                         {"chain_source", opt.chain_source.empty() ? "the specification's timed_path.cells"
+                         {"side_inputs", side},
+                         {"chain_source", opt.chain_source.empty() ? "the specification's " + setup.key + ".cells"
                                                                    : opt.chain_source},
                          {"extracted_netlists", extracted},
                          {"limit_pct", setup.limit_pct},
@@ -80,7 +92,7 @@ TimedPathResult TimedPath::run(const TimedPathOptions &opt) {
                           {"wulk_out_port", StaRun::tclWord(ChainDesign::kOutPort)}});
   r.sta_log = StaLogVerdict::judge("sta", sta.how, sta.out, sta.err, "WULK_TIMED_PATH_END", true);
   if (!r.sta_log.pass) {
-    r.reason = "OpenSTA run of the timed path failed: " + r.sta_log.reason + " (log " + dir + "/timed_path.out)";
+    r.reason = "OpenSTA run of timed path " + setup.key + " failed: " + r.sta_log.reason + " (log " + dir + "/timed_path.out)";
     return r;
   }
   StaReadInputs back;
@@ -91,7 +103,7 @@ TimedPathResult TimedPath::run(const TimedPathOptions &opt) {
   back.sdf = dir + "/chain.sdf";
   r.read_back = StaReadCheck::run(back, dir + "/read_back");
   if (!r.read_back.pass) {
-    r.reason = "gate a on the timed path's Verilog, SPEF and SDF failed: " + r.read_back.reason;
+    r.reason = "gate a on the Verilog, SPEF and SDF of timed path " + setup.key + " failed: " + r.read_back.reason;
     return r;
   }
 
@@ -132,6 +144,17 @@ TimedPathResult TimedPath::run(const TimedPathOptions &opt) {
     if (rep.startpoint != ChainDesign::kInPort || rep.endpoint != ChainDesign::kOutPort)
       throw Error("in " + dir + "/" + edge + ".json: the path runs from " + rep.startpoint + " to " +
                   rep.endpoint + ", not from in to out");
+    // The path OpenSTA timed must run through the chain's path pins, one stage after the other: a
+    // side input left untied, or a path through a side input, would show here.
+    std::vector<std::string> pins;
+    for (const auto &p : rep.points) pins.push_back(p.pin);
+    if (pins != design.pathPins()) {
+      std::string got, want;
+      for (const auto &p : pins) got += " " + p;
+      for (const auto &p : design.pathPins()) want += " " + p;
+      throw Error("in " + dir + "/" + edge + ".json: the path runs through" + got + ", not through the chain's pins" +
+                  want);
+    }
     double t0 = rep.arrivalAt(ChainDesign::kInPort);
     TimedPathEdge e;
     e.input_edge = edge;
@@ -155,12 +178,18 @@ TimedPathResult TimedPath::run(const TimedPathOptions &opt) {
       throw Error("in " + dir + "/" + edge + ".json: data_arrival_time differs from the arrival at out");
     r.edges.push_back(e);
   }
-  r.gate = TimedPathVerdict::judge(r.edges, setup.limit_pct);
+  r.gate = TimedPathVerdict::judge(r.edges, setup.limit_pct, setup.key);
   // Check 6 on the files this run used: SDC, SPEF, netlist and limit against the specification.
   r.spec_differences = TimedPathSpecCheck::differences(setup, dir);
   r.pass = r.gate.pass && r.spec_differences.empty();
-  nlohmann::json result = {{"pass", r.pass}, {"limit_pct", setup.limit_pct}, {"gate", r.gate.lines},
-                           {"spec_differences", r.spec_differences}, {"edges", nlohmann::json::array()}};
+  nlohmann::json result = {{"path", setup.key},
+                           {"pass", r.pass},
+                           {"limit_pct", setup.limit_pct},
+                           {"cells", setup.cells},
+                           {"side_inputs", side},
+                           {"gate", r.gate.lines},
+                           {"spec_differences", r.spec_differences},
+                           {"edges", nlohmann::json::array()}};
   for (const auto &e : r.edges) {
     nlohmann::json points = nlohmann::json::array();
     for (const auto &p : e.points) points.push_back({{"pin", p.pin}, {"sta_ns", p.sta_ns}, {"spice_ns", p.spice_ns}});
@@ -168,6 +197,15 @@ TimedPathResult TimedPath::run(const TimedPathOptions &opt) {
                                {"points", points}});
   }
   writeFile(dir + "/timed_path_result.json", result.dump(2) + "\n");
+  // The same arrivals as a table, one line per pin, for tools that read text.
+  std::string tsv = "input_edge\tpin\tsta_ns\tspice_ns\n";
+  for (const auto &e : r.edges)
+    for (const auto &p : e.points) {
+      char b[96];
+      std::snprintf(b, sizeof b, "\t%.9g\t%.9g\n", p.sta_ns, p.spice_ns);
+      tsv += e.input_edge + "\t" + p.pin + b;
+    }
+  writeFile(dir + "/timed_path_result.tsv", tsv);
   return r;
 }
 

@@ -1,7 +1,7 @@
 #pragma once
 /// @file TimedPath.h
-/// @brief Gate e: the chain's path delay by OpenSTA (Liberty + SPEF + SDC) against ngspice at
-/// transistor level with the same RC, input transition and load.
+/// @brief Gate e: a timed path's delay by OpenSTA (Liberty + SPEF + SDC) against ngspice at
+/// transistor level with the same RC, input transition, load and side-input values.
 
 #include <string>
 #include <vector>
@@ -19,8 +19,9 @@ struct TimedPathOptions {
   std::vector<std::string> extracted_netlists;   ///< with "extracted": more such files
   std::string run_dir;            ///< folder for every file of the run (created)
   std::string spec;               ///< spec/spec.json (kit, corner, ngspice options, the limit)
-  std::string timed_path_keys;    ///< file with the timed_path.* keys; "" = take them from `spec`
-  std::vector<std::string> cells; ///< the chain to time; empty = the specification's timed_path.cells
+  std::string path_key = "timed_path";   ///< the path's key in the specification (see timed_paths)
+  std::string timed_path_keys;    ///< file with the path's keys; "" = take them from `spec`
+  std::vector<std::string> cells; ///< the chain to time; empty = the specification's <path_key>.cells
   std::string chain_source;       ///< where `cells` came from, recorded in timed_path_used.json
 };
 
@@ -43,6 +44,9 @@ struct TimedPathEdge {
 /// design's Verilog, SPEF and the SDF that OpenSTA wrote.
 struct TimedPathResult {
   bool pass = false;
+  std::string path_key;                        ///< the path's key in the specification
+  std::vector<std::string> cells;              ///< the chain that was timed
+  std::vector<std::string> side_inputs;        ///< "u2/SLEEP = 0" per side input held by case analysis
   std::string reason;   ///< why it failed before the delays could be judged
   std::vector<TimedPathEdge> edges;
   check::GateResult gate;
@@ -57,8 +61,8 @@ class TimedPath {
   /// @brief Writes chain.v, chain.spef, chain.sdc, runs OpenSTA (tcl/sta/timed_path.tcl) and
   /// ngspice (templates/spice/chain.*.sp), and judges. Files: the run folder; timed_path_used.json
   /// there records the spec files and the values the run used, timed_path_result.json the figures
-  /// and the verdict. Throws wulk::Error on a failed ngspice run, an unreadable report or a bad
-  /// input, naming the file.
+  /// and the verdict, timed_path_result.tsv the arrivals (input_edge, pin, sta_ns, spice_ns). Throws wulk::Error on a failed ngspice run, an unreadable report, a report
+  /// whose path is not the chain's pins in order, or a bad input, naming the file.
   static TimedPathResult run(const TimedPathOptions &opt);
 };
 

@@ -8,6 +8,7 @@
 #include <regex>
 #include <sstream>
 
+#include "sta/ChainDesign.h"
 #include "util/Process.h"
 
 namespace wulk::sta {
@@ -40,7 +41,14 @@ std::vector<std::string> words(const std::string &line) {
   return w;
 }
 
-void checkSdc(const TimedPathSetup &e, const std::string &path, std::vector<std::string> &diffs) {
+// The SDC's set_case_analysis values, by port, and where each was set.
+struct CaseValue {
+  int value = 0;
+  std::string where;
+};
+
+void checkSdc(const TimedPathSetup &e, const std::string &path, std::vector<std::string> &diffs,
+              std::map<std::string, CaseValue> &cases) {
   std::string text = readFile(path);
   // Each command the SDC template writes, with the word holding its value and the spec's value.
   struct Expect {
@@ -49,14 +57,15 @@ void checkSdc(const TimedPathSetup &e, const std::string &path, std::vector<std:
     double value;
     int seen = 0;
   };
+  const std::string k = e.key + ".";
   std::map<std::string, Expect> expect{
-      {"create_clock", {"timed_path.clock_period_ns", 4, e.clock_period_ns}},
-      {"set_input_delay", {"timed_path.input_delay_ns", 1, e.input_delay_ns}},
-      {"set_output_delay", {"timed_path.output_delay_ns", 1, e.output_delay_ns}},
-      {"set_input_transition", {"timed_path.input_transition_ns", 1, e.input_transition_ns}},
-      {"set_load", {"timed_path.output_load_pf", 1, e.output_load_pf}},
-      {"set_timing_derate -early", {"timed_path.derate", 2, e.derate}},
-      {"set_timing_derate -late", {"timed_path.derate", 2, e.derate}}};
+      {"create_clock", {k + "clock_period_ns", 4, e.clock_period_ns}},
+      {"set_input_delay", {k + "input_delay_ns", 1, e.input_delay_ns}},
+      {"set_output_delay", {k + "output_delay_ns", 1, e.output_delay_ns}},
+      {"set_input_transition", {k + "input_transition_ns", 1, e.input_transition_ns}},
+      {"set_load", {k + "output_load_pf", 1, e.output_load_pf}},
+      {"set_timing_derate -early", {k + "derate", 2, e.derate}},
+      {"set_timing_derate -late", {k + "derate", 2, e.derate}}};
   std::istringstream in(text);
   std::string line;
   int n = 0;
@@ -67,6 +76,21 @@ void checkSdc(const TimedPathSetup &e, const std::string &path, std::vector<std:
     std::string cmd = w[0];
     if (cmd == "set_timing_derate" && w.size() > 1) cmd += " " + w[1];
     std::string where = "in " + path + ", line " + std::to_string(n) + ": ";
+    if (cmd == "set_case_analysis") {
+      // set_case_analysis VALUE [get_ports PORT]
+      if (w.size() != 4 || (w[1] != "0" && w[1] != "1") || w[2] != "[get_ports" || w[3].size() < 2 ||
+          w[3].back() != ']') {
+        diffs.push_back(where + "set_case_analysis not read (expected 'set_case_analysis 0|1 [get_ports PORT]'): " +
+                        line);
+        continue;
+      }
+      std::string port = w[3].substr(0, w[3].size() - 1);
+      if (cases.count(port))
+        diffs.push_back(where + "set_case_analysis on port " + port + " again (first " + cases[port].where + ")");
+      else
+        cases[port] = {w[1] == "1" ? 1 : 0, "line " + std::to_string(n)};
+      continue;
+    }
     auto it = expect.find(cmd);
     if (it == expect.end()) {
       diffs.push_back(where + "command '" + cmd + "' is not one the specification sets");
@@ -136,34 +160,106 @@ void checkSpef(const TimedPathSetup &e, const std::string &path, std::vector<std
   for (const auto &[name, net] : nets) {
     std::string where = "in " + path + ", net " + name + ": ";
     if (!same(net.cap, e.wire_cap_pf))
-      diffs.push_back(where + "total *CAP " + num(net.cap) + " pF, specification timed_path.wire_cap_pf " +
+      diffs.push_back(where + "total *CAP " + num(net.cap) + " pF, specification " + e.key + ".wire_cap_pf " +
                       num(e.wire_cap_pf));
     if (!same(net.total, net.cap))
       diffs.push_back(where + "*D_NET total " + num(net.total) + " differs from the sum of *CAP " + num(net.cap));
     if (!same(net.res, e.wire_res_ohm))
-      diffs.push_back(where + "total *RES " + num(net.res) + " ohm, specification timed_path.wire_res_ohm " +
+      diffs.push_back(where + "total *RES " + num(net.res) + " ohm, specification " + e.key + ".wire_res_ohm " +
                       num(e.wire_res_ohm));
     if (net.res_count != e.wire_segments)
-      diffs.push_back(where + std::to_string(net.res_count) + " resistors, specification timed_path.wire_segments " +
+      diffs.push_back(where + std::to_string(net.res_count) + " resistors, specification " + e.key + ".wire_segments " +
                       std::to_string(e.wire_segments));
   }
 }
 
-void checkVerilog(const TimedPathSetup &e, const std::string &path, std::vector<std::string> &diffs) {
-  std::regex instance(R"(^\s*(\S+)\s+(u[0-9]+)\s*\()");
+// One instance of chain.v: its cell and its connections (pin -> net or port), with its line.
+struct Instance {
+  std::string name, cell;
+  std::map<std::string, std::string> pins;
+  int line = 0;
+};
+
+void checkVerilog(const TimedPathSetup &e, const std::string &path, const std::map<std::string, CaseValue> &cases,
+                  const std::string &sdc_path, std::vector<std::string> &diffs) {
+  const std::regex instance(R"(^\s*(\S+)\s+(u[0-9]+)\s*\((.*)\);\s*$)");
+  const std::regex connection(R"(\.([^\s(]+)\s*\(\s*([^\s)]*)\s*\))");
+  const std::regex input(R"(^\s*input\s+([^\s;]+)\s*;)");
   std::istringstream in(readFile(path));
   std::string line;
-  std::vector<std::string> cells;
+  std::vector<Instance> insts;
+  std::vector<std::string> inputs;
+  int n = 0;
   while (std::getline(in, line)) {
+    ++n;
     std::smatch m;
-    if (std::regex_search(line, m, instance)) cells.push_back(m[1].str());
+    if (std::regex_search(line, m, input)) {
+      inputs.push_back(m[1].str());
+    } else if (std::regex_search(line, m, instance)) {
+      Instance i{m[2].str(), m[1].str(), {}, n};
+      std::string conns = m[3].str();
+      for (auto it = std::sregex_iterator(conns.begin(), conns.end(), connection); it != std::sregex_iterator(); ++it)
+        i.pins[(*it)[1].str()] = (*it)[2].str();
+      insts.push_back(i);
+    }
   }
+  std::vector<std::string> cells;
+  for (const auto &i : insts) cells.push_back(i.cell);
   if (cells != e.cells) {
     std::string got, want;
     for (const auto &c : cells) got += " " + c;
     for (const auto &c : e.cells) want += " " + c;
-    diffs.push_back("in " + path + ": stages" + got + "; specification timed_path.cells" + want);
+    diffs.push_back("in " + path + ": stages" + got + "; specification " + e.key + ".cells" + want);
+    return;
   }
+  // Side inputs: instance pins on an input port other than the path's own; each must be held by a
+  // set_case_analysis at the specification's value, and every such value must hold a side input.
+  std::map<std::string, bool> port_used;
+  for (const auto &p : inputs)
+    if (p != ChainDesign::kInPort) port_used[p] = false;
+  for (std::size_t k = 0; k < insts.size(); ++k) {
+    const Instance &i = insts[k];
+    const std::string where = "in " + path + ", line " + std::to_string(i.line) + ", stage " + std::to_string(k + 1) +
+                              " (" + i.name + "): ";
+    const std::string in_net = k == 0 ? std::string(ChainDesign::kInPort) : "n" + std::to_string(k);
+    if (!e.pins.empty()) {
+      auto p = i.pins.find(e.pins[k]);
+      if (p == i.pins.end() || p->second != in_net)
+        diffs.push_back(where + "the path does not enter through pin " + e.pins[k] + " (specification " + e.key +
+                        ".pins), net " + (p == i.pins.end() ? std::string("(none)") : p->second) + ", expected " + in_net);
+    }
+    std::map<std::string, int> held;
+    for (const auto &[pin, net] : i.pins) {
+      if (!port_used.count(net)) continue;
+      port_used[net] = true;
+      auto c = cases.find(net);
+      if (c == cases.end()) {
+        diffs.push_back(where + "side input " + pin + " on port " + net + " has no set_case_analysis in " + sdc_path);
+        continue;
+      }
+      held[pin] = c->second.value;
+    }
+    const auto &want = e.case_analysis.at(k);
+    for (const auto &[pin, v] : held) {
+      auto w = want.find(pin);
+      if (w == want.end())
+        diffs.push_back(where + "side input " + pin + " held at " + std::to_string(v) + ", specification " + e.key +
+                        ".case_analysis names no value for it");
+      else if (w->second != v)
+        diffs.push_back(where + "side input " + pin + " held at " + std::to_string(v) + " (" + sdc_path +
+                        "), specification " + e.key + ".case_analysis " + std::to_string(w->second));
+    }
+    for (const auto &[pin, v] : want)
+      if (!held.count(pin))
+        diffs.push_back(where + "pin " + pin + " is not a side input held by set_case_analysis; specification " + e.key +
+                        ".case_analysis " + std::to_string(v));
+  }
+  for (const auto &[port, used] : port_used)
+    if (!used) diffs.push_back("in " + path + ": input port " + port + " drives no stage pin");
+  for (const auto &[port, c] : cases)
+    if (!port_used.count(port))
+      diffs.push_back("in " + sdc_path + ", " + c.where + ": set_case_analysis on " + port +
+                      ", which is no side-input port of " + path);
 }
 
 }  // namespace
@@ -175,9 +271,10 @@ std::vector<std::string> TimedPathSpecCheck::differences(const TimedPathSetup &e
   for (const auto &f : {sdc, spef, v, used})
     if (!std::filesystem::is_regular_file(f)) diffs.push_back("file missing: " + f);
   if (!diffs.empty()) return diffs;
-  checkSdc(e, sdc, diffs);
+  std::map<std::string, CaseValue> cases;
+  checkSdc(e, sdc, diffs, cases);
   checkSpef(e, spef, diffs);
-  checkVerilog(e, v, diffs);
+  checkVerilog(e, v, cases, sdc, diffs);
   nlohmann::json j;
   try {
     j = nlohmann::json::parse(readFile(used));
@@ -185,6 +282,10 @@ std::vector<std::string> TimedPathSpecCheck::differences(const TimedPathSetup &e
     diffs.push_back("in " + used + ": not JSON: " + err.what());
     return diffs;
   }
+  if (!j.contains("path") || !j["path"].is_string())
+    diffs.push_back("in " + used + ": no string path");
+  else if (j["path"].get<std::string>() != e.key)
+    diffs.push_back("in " + used + ": path " + j["path"].get<std::string>() + ", specification key " + e.key);
   if (!j.contains("limit_pct") || !j["limit_pct"].is_number())
     diffs.push_back("in " + used + ": no number limit_pct");
   else if (!same(j["limit_pct"].get<double>(), e.limit_pct))

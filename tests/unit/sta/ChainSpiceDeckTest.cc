@@ -118,3 +118,108 @@ TEST(ChainSpiceDeck, RefusesASubcktPortTheCellLacks) {
 }
 
 }  // namespace
+
+namespace {
+
+using namespace wulk::sta;
+
+// Made-up subcircuits of the isolation chain's cells with the kit's port names; the isolation
+// cells have VPWR and no KAPWR.
+const char *kIsoCells = R"(* test cells
+.subckt sky130_fd_sc_hd__lpflow_clkbufkapwr_1 A KAPWR VGND VNB VPB VPWR X
+R1 A X 1k
+.ends
+.subckt sky130_fd_sc_hd__lpflow_clkinvkapwr_1 A KAPWR VGND VNB VPB VPWR Y
+R1 A Y 1k
+.ends
+.subckt sky130_fd_sc_hd__lpflow_inputiso0p_1 A SLEEP VGND VNB VPB VPWR X
+R1 A X 1k
+.ends
+.subckt sky130_fd_sc_hd__lpflow_isobufsrc_1 A SLEEP VGND VNB VPB VPWR X
+R1 A X 1k
+.ends
+)";
+
+struct IsoDeck {
+  std::string dir;
+  wulk::liberty::Library lib;
+  TimedPathSetup setup;
+  ChainSpiceInputs in;
+};
+
+IsoDeck isoDeck(const std::string &name, const std::string &cells = kIsoCells) {
+  IsoDeck d;
+  d.dir = (std::filesystem::temp_directory_path() / ("wulk_chain_deck_iso_" + name + "_" + std::to_string(getpid())))
+              .string();
+  wulk::writeFile(d.dir + "/cells.spice", cells);
+  d.lib = wulk::liberty::readLibertyFile(kCases + "wulk_sta_test_iso.lib");
+  auto spec = wulk::Spec::load(wulk::Spec::defaultPath());
+  d.setup = TimedPathSetup::fromSpec(spec, spec, "timed_path_isolation");
+  d.in.cell_netlists = {d.dir + "/cells.spice"};
+  d.in.netlist_kind = "plain";
+  return d;
+}
+
+TEST(ChainSpiceDeck, SideInputsHeldAtTheirRelatedGroundAndEachCellOnItsOwnPgPins) {
+  auto t = isoDeck("ground");
+  auto d = ChainSpiceDeck::build(ChainDesign::build(t.setup, t.lib), t.lib, t.in, t.dir + "/c.sp", "m.txt");
+  // SLEEP = 0: a DC source at the voltage of related_ground_pin VGND.
+  EXPECT_NE(d.circuit.find("Vu2_SLEEP u2_sleep 0 0\nVu4_SLEEP u4_sleep 0 0\n"), std::string::npos) << d.circuit;
+  EXPECT_NE(d.circuit.find("Xu2 n1_3 u2_sleep vgnd vnb vpb vpwr n2_0 sky130_fd_sc_hd__lpflow_inputiso0p_1"),
+            std::string::npos)
+      << d.circuit;
+  // A KAPWR cell on kapwr and vpwr; one source per pg_pin name of the chain.
+  EXPECT_NE(d.circuit.find("Xu3 n2_3 kapwr vgnd vnb vpb vpwr n3_0 sky130_fd_sc_hd__lpflow_clkinvkapwr_1"),
+            std::string::npos)
+      << d.circuit;
+  EXPECT_NE(d.circuit.find("VKAPWR kapwr 0 1.8\nVVGND vgnd 0 0\nVVNB vnb 0 0\nVVPB vpb 0 1.8\nVVPWR vpwr 0 1.8\n"),
+            std::string::npos)
+      << d.circuit;
+  // The side inputs are not timed: only the path's nodes have a measurement.
+  EXPECT_EQ(d.control.find("u2_sleep"), std::string::npos) << d.control;
+  // u3 inverts: n3 falls when the input rises; the isolation stages follow their data pin.
+  EXPECT_TRUE(d.node_rises.at("n2_0"));
+  EXPECT_FALSE(d.node_rises.at("n3_0"));
+  EXPECT_FALSE(d.node_rises.at("out"));
+}
+
+TEST(ChainSpiceDeck, ASideInputAtOneIsHeldAtItsRelatedPower) {
+  auto t = isoDeck("power");
+  // The enable made active-high in the data path: X = A & SLEEP needs SLEEP = 1.
+  auto *x = t.lib.findCell("sky130_fd_sc_hd__lpflow_isobufsrc_1")->findPin("X");
+  x->function = "(A&SLEEP)";
+  t.lib.findCell("sky130_fd_sc_hd__lpflow_isobufsrc_1")->findPin("SLEEP")->related_power_pin = "VPB";
+  auto d = ChainSpiceDeck::build(ChainDesign::build(t.setup, t.lib), t.lib, t.in, t.dir + "/c.sp", "m.txt");
+  EXPECT_NE(d.circuit.find("Vu4_SLEEP u4_sleep 0 1.8\n"), std::string::npos) << d.circuit;
+}
+
+TEST(ChainSpiceDeck, RefusesASideInputWithoutItsRail) {
+  auto t = isoDeck("norail");
+  t.lib.findCell("sky130_fd_sc_hd__lpflow_inputiso0p_1")->findPin("SLEEP")->related_ground_pin.reset();
+  try {
+    ChainSpiceDeck::build(ChainDesign::build(t.setup, t.lib), t.lib, t.in, t.dir + "/c.sp", "m.txt");
+    FAIL();
+  } catch (const wulk::Error &e) {
+    EXPECT_EQ(std::string(e.what()),
+              "inside library(wulk_sta_test_iso)/cell(sky130_fd_sc_hd__lpflow_inputiso0p_1)/pin(SLEEP): no "
+              "related_ground_pin with a voltage, so side input SLEEP of stage u2 cannot be held at 0");
+  }
+}
+
+TEST(ChainSpiceDeck, RefusesASubcktWithoutTheSideInput) {
+  std::string cells = kIsoCells;
+  const std::string with = "isobufsrc_1 A SLEEP VGND";
+  cells.replace(cells.find(with), with.size(), "isobufsrc_1 A VGND");
+  auto t = isoDeck("noside", cells);
+  try {
+    ChainSpiceDeck::build(ChainDesign::build(t.setup, t.lib), t.lib, t.in, t.dir + "/c.sp", "m.txt");
+    FAIL();
+  } catch (const wulk::Error &e) {
+    EXPECT_NE(std::string(e.what()).find(": .subckt sky130_fd_sc_hd__lpflow_isobufsrc_1 lacks port SLEEP (side input "
+                                         "of stage u4)"),
+              std::string::npos)
+        << e.what();
+  }
+}
+
+}  // namespace

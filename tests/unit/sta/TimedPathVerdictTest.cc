@@ -66,3 +66,41 @@ TEST(TimedPathVerdict, RefusesNoEdgesAndNonPositiveSpice) {
 }
 
 }  // namespace
+
+namespace {
+
+using wulk::sta::TimedPathVerdict;
+
+TEST(TimedPathVerdict, APathNameNamesEveryLineAndMiss) {
+  TimedPathEdge e;
+  e.input_edge = "rise";
+  e.points.push_back({"out", 0.6, 0.5});
+  auto r = TimedPathVerdict::judge({e}, 10.0, "timed_path_isolation");
+  ASSERT_EQ(r.misses.size(), 1u);
+  EXPECT_EQ(r.misses[0].name, "timed path timed_path_isolation in rise -> out");
+  EXPECT_EQ(r.lines[0].rfind("FAIL timed_path_isolation in rise -> out: ", 0), 0u) << r.lines[0];
+}
+
+using Cells = std::vector<std::string>;
+
+// A missed path leaves out the cells no passing path times; the order of the passing chains and of
+// the missed chain's cells does not change which.
+TEST(TimedPathVerdict, LeaveOutSparesCellsAPassingPathTimes) {
+  const Cells first{"buf", "inv", "buf", "inv"};
+  const Cells second{"buf", "iso0", "inv", "iso1", "buf"};
+  EXPECT_EQ(TimedPathVerdict::leaveOut(second, {first}), (Cells{"iso0", "iso1"}));
+  EXPECT_EQ(TimedPathVerdict::leaveOut(Cells(second.rbegin(), second.rend()), {first}), (Cells{"iso1", "iso0"}));
+  EXPECT_EQ(TimedPathVerdict::leaveOut(second, {Cells{"iso0"}, first}), (Cells{"iso1"}));
+  EXPECT_EQ(TimedPathVerdict::leaveOut(second, {first, Cells{"iso0"}}), (Cells{"iso1"}));
+}
+
+TEST(TimedPathVerdict, LeaveOutTakesTheWholeChainWhenPassingPathsTimeEachCell) {
+  const Cells first{"buf", "inv", "buf", "inv"};
+  const Cells second{"buf", "iso0", "inv", "iso1", "buf"};
+  // The first path misses while the second passes: every cell of the first is in the second.
+  EXPECT_EQ(TimedPathVerdict::leaveOut(first, {second}), (Cells{"buf", "inv"}));
+  // No path passes: every cell of the missed chain, each once.
+  EXPECT_EQ(TimedPathVerdict::leaveOut(second, {}), (Cells{"buf", "iso0", "inv", "iso1"}));
+}
+
+}  // namespace
