@@ -43,7 +43,9 @@ const char *kUsage =
     "  --measurements builds the Liberty and the report from an earlier run's measurements.json\n"
     "  instead of measuring. --no-report writes the Liberty and unmet.json only.\n"
     "  Every gate (c, d, e, f, g) is judged before the Liberty is written: an arc or cell that misses is\n"
-    "  left out, printed as 'MISS gate <gate>: ...' and kept in unmet.json with its error.\n"
+    "  left out, printed as 'MISS gate <gate>: ...' and kept in unmet.json with its error. A timed path\n"
+    "  of gate e (spec timed_paths) whose cells or arcs are not all in the library is printed as\n"
+    "  'NOT JUDGED gate timed-path: ...' and kept in unmet.json with the reason.\n"
     "  Exit status: 0 every gate met; 3 a gate missed (the Liberty holds the rest); 1 an error (no Liberty).\n";
 
 // What a run writes, listed in its folder so that the next run removes them first: a run that fails
@@ -290,6 +292,10 @@ int cmdRun(const std::vector<std::string> &args) {
     left_out.insert(describe(*mi.row.subject));
   }
   run_unmet.add(figures);
+  // Gate e's paths that could not be timed on the written library: never a silent skip.
+  run_unmet.add(verdict.not_judged);
+  for (const auto &r : verdict.not_judged)
+    std::printf("NOT JUDGED gate timed-path: %s: %s\n", r.name.c_str(), r.reason.c_str());
   std::string report = "(not written: --no-report)";
   if (!no_report) {
     wulk::flow::ReportInputs ri{spec, kit, kit_lib, written, m, lib_path, run_dir, o.netlist_kinds, &verdict};

@@ -9,10 +9,10 @@
 #include "util/Process.h"
 
 int cmdSpef(const std::vector<std::string> &args) {
-  wulk::OptionList o("spef", args, {"liberty", "out", "verilog", "spec", "timed-path-keys"});
+  wulk::OptionList o("spef", args, {"liberty", "out", "verilog", "spec", "timed-path-keys", "path"});
   wulk::Spec spec = wulk::Spec::load(o.get("spec", wulk::Spec::defaultPath()));
   wulk::Spec keys = o.has("timed-path-keys") ? wulk::Spec::load(o.get("timed-path-keys")) : spec;
-  auto setup = wulk::sta::TimedPathSetup::fromSpec(keys, spec);
+  auto setup = wulk::sta::TimedPathSetup::fromSpec(keys, spec, o.get("path", "timed_path"));
   auto lib = wulk::liberty::readLibertyFile(o.required("liberty"));
   auto design = wulk::sta::ChainDesign::build(setup, lib);
   std::string out = o.required("out");

@@ -1,6 +1,7 @@
 #pragma once
 /// @file SpefCommand.h
-/// @brief `wulk spef`: writes the SPEF of the timed path's nets (gate e's chain) from the specification.
+/// @brief `wulk spef`: writes the SPEF of a timed path's nets (gate e's chain; `--path KEY`, default
+/// timed_path) from the specification.
 
 #include <string>
 #include <vector>

@@ -1,7 +1,8 @@
 #pragma once
 /// @file StaSpecCheckCommand.h
-/// @brief `wulk sta-spec-check`: check 6, the SDC, derates, limit, wire RC and cells a timed-path
-/// run used against the specification.
+/// @brief `wulk sta-spec-check`: check 6, the SDC, derates, case analysis, limit, wire RC and cells a
+/// timed-path run used against the specification's keys of the path (`--path KEY`, default
+/// timed_path).
 
 #include <string>
 #include <vector>
