@@ -230,15 +230,31 @@ std::string writeReport(const ReportInputs &in, check::UnmetList &run_unmet) {
     gateBlock(o, v.gates.self_check);
     section(o, "Gate g: OpenSTA report_power leakage per state against Wulk's per-state total");
     gateBlock(o, v.sta_leakage_gate);
-    section(o, "Gate e: timed path");
-    if (!v.timed_path_judged) {
+    section(o, "Gate e: timed paths");
+    if (!v.timed_path_judged && v.timed_paths.empty()) {
       o << "Not judged: " << (v.timed_path_note.empty() ? std::string("(no reason recorded)") : v.timed_path_note)
         << ".\n";
-    } else {
+    }
+    for (const auto &p : v.timed_paths) {
+      o << "### " << p.key << "\n\n";
+      if (!p.judged) {
+        o << "Not judged: " << (p.note.empty() ? std::string("(no reason recorded)") : p.note)
+          << " (a row of the run's unmet list).\n\n";
+        continue;
+      }
       o << "Chain: ";
-      for (std::size_t k = 0; k < v.chain.cells.size(); ++k) o << (k ? ", " : "") << v.chain.cells[k];
-      o << " (" << v.chain.source << ").\n\n";
-      gateBlock(o, v.timed_path.gate);
+      for (std::size_t k = 0; k < p.chain.cells.size(); ++k) o << (k ? ", " : "") << p.chain.cells[k];
+      o << " (" << p.chain.source << ").\n";
+      o << "Side inputs held by set_case_analysis (SPICE: DC sources): ";
+      for (std::size_t k = 0; k < p.result.side_inputs.size(); ++k) o << (k ? ", " : "") << p.result.side_inputs[k];
+      o << (p.result.side_inputs.empty() ? "none" : "") << ". Run folder " << p.result.run_dir << ".\n\n";
+      o << "| input edge | STA ns | ngspice ns | error % |\n|---|---|---|---|\n";
+      for (const auto &e : p.result.edges)
+        o << "| " << e.input_edge << " | " << fmt("%.4f", e.sta_ns()) << " | " << fmt("%.4f", e.spice_ns()) << " | "
+          << fmt("%+.2f", 100.0 * (e.sta_ns() - e.spice_ns()) / e.spice_ns()) << " |\n";
+      o << "\n";
+      gateBlock(o, p.result.gate);
+      o << "\n";
     }
   }
 

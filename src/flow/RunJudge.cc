@@ -6,7 +6,10 @@
 
 #include "check/Format.h"
 #include "check/Spec.h"
+#include "sta/ChainDesign.h"
 #include "sta/StaLeakage.h"
+#include "sta/TimedPathSetup.h"
+#include "sta/TimedPathVerdict.h"
 #include "util/Error.h"
 #include "util/Process.h"
 
@@ -139,36 +142,67 @@ CandidateVerdict judgeEntries(const JudgeInputs &in, const liberty::Library &wri
 
 void judgeTimedPath(const JudgeInputs &in, const liberty::Library &written, const std::string &lib_path,
                     CandidateVerdict &v) {
-  v.chain = chooseChain(in.spec.strings("timed_path.cells"), written);
-  sta::TimedPathOptions tp;
-  tp.liberty = lib_path;
-  tp.netlist_kind = in.netlist_kinds.back();
-  tp.cells = v.chain.cells;
-  tp.chain_source = v.chain.source;
-  if (tp.netlist_kind == "extracted") {
-    std::string all;
-    std::set<std::string> done;
-    for (const auto &cell : v.chain.cells) {
-      if (!done.insert(cell).second) continue;
-      auto lay = in.m.layout.find(cell);
-      if (lay == in.m.layout.end()) throw Error("timed path: no extracted netlist of " + cell + " in this run");
-      all += readFile(lay->second.pex_netlist) + "\n";
+  const auto keys = sta::TimedPathSetup::pathKeys(in.spec);
+  v.timed_paths.clear();
+  v.not_judged.clear();
+  for (const auto &key : keys) {
+    TimedPathJudgement j;
+    j.key = key;
+    const bool first = key == keys.front();
+    if (first) {
+      j.chain = chooseChain(in.spec.strings(key + ".cells"), written);
+    } else {
+      // Another path times its own cells or none: a chain of other cells would not time them.
+      const auto setup = sta::TimedPathSetup::fromSpec(in.spec, in.spec, key);
+      j.note = sta::ChainDesign::missing(setup, written);
+      if (!j.note.empty()) {
+        v.not_judged.push_back({check::UnmetKind::gate, "timed path " + key,
+                                "gate e not judged on this path: " + j.note});
+        v.timed_paths.push_back(j);
+        continue;
+      }
+      j.chain = {setup.cells, "the specification's " + key + ".cells"};
     }
-    tp.extracted_netlist = in.run_dir + "/timed_path/extracted_cells.spice";
-    writeFile(tp.extracted_netlist, all);
+    sta::TimedPathOptions tp;
+    tp.liberty = lib_path;
+    tp.path_key = key;
+    tp.netlist_kind = in.netlist_kinds.back();
+    tp.cells = j.chain.cells;
+    tp.chain_source = j.chain.source;
+    tp.run_dir = in.run_dir + "/timed_path" + (first ? "" : "/" + key);
+    if (tp.netlist_kind == "extracted") {
+      std::string all;
+      std::set<std::string> done;
+      for (const auto &cell : j.chain.cells) {
+        if (!done.insert(cell).second) continue;
+        auto lay = in.m.layout.find(cell);
+        if (lay == in.m.layout.end())
+          throw Error("timed path " + key + ": no extracted netlist of " + cell + " in this run");
+        all += readFile(lay->second.pex_netlist) + "\n";
+      }
+      tp.extracted_netlist = tp.run_dir + "/extracted_cells.spice";
+      writeFile(tp.extracted_netlist, all);
+    }
+    tp.spec = in.spec.path();
+    j.result = sta::TimedPath::run(tp);
+    j.judged = true;
+    v.timed_path_judged = true;
+    if (!j.result.reason.empty())
+      throw Error("timed path " + key + " did not run to a verdict: " + j.result.reason);
+    if (!j.result.spec_differences.empty())
+      throw Error("timed path " + key + ": the files it used differ from the specification: " +
+                  j.result.spec_differences.front());
+    v.timed_paths.push_back(j);
   }
-  tp.run_dir = in.run_dir + "/timed_path";
-  tp.spec = in.spec.path();
-  v.timed_path = sta::TimedPath::run(tp);
-  v.timed_path_judged = true;
-  if (!v.timed_path.reason.empty()) throw Error("timed path did not run to a verdict: " + v.timed_path.reason);
-  if (!v.timed_path.spec_differences.empty())
-    throw Error("timed path: the files it used differ from the specification: " + v.timed_path.spec_differences.front());
-  // A path that misses leaves the cells of its chain out: the miss cannot be put on one arc.
-  for (const auto &r : v.timed_path.gate.misses) {
-    std::set<std::string> done;
-    for (const auto &cell : v.chain.cells)
-      if (done.insert(cell).second) {
+  // A path that misses leaves cells of its chain out: the miss cannot be put on one arc, and a cell
+  // that a passing path times is not the one to blame while the path has cells no passing path times.
+  std::vector<std::vector<std::string>> passed;
+  for (const auto &j : v.timed_paths)
+    if (j.judged && j.result.gate.pass) passed.push_back(j.chain.cells);
+  for (const auto &j : v.timed_paths) {
+    if (!j.judged) continue;
+    for (const auto &r : j.result.gate.misses)
+      for (const auto &cell : sta::TimedPathVerdict::leaveOut(j.chain.cells, passed)) {
         check::UnmetRow row = r;
         row.subject = check::UnmetSubject{cell, "", ""};
         v.misses.push_back({"timed-path", row});

@@ -33,6 +33,16 @@ struct ChainChoice {
   std::string source;   ///< "the specification's timed_path.cells" or how it was built
 };
 
+/// @brief One timed path of gate e (a key of the specification's timed_paths) as the main job
+/// judged it, or why it did not.
+struct TimedPathJudgement {
+  std::string key;
+  ChainChoice chain;
+  bool judged = false;          ///< the path ran to a verdict (`result`)
+  std::string note;             ///< why it was not judged, when it was not
+  sta::TimedPathResult result;
+};
+
 /// @brief Whether `c` can be a stage of the timed path: one input and one output pin with a
 /// positive_unate or negative_unate arc between them.
 bool chainable(const liberty::Cell &c);
@@ -56,12 +66,14 @@ struct CandidateVerdict {
   RunGates gates;                          ///< kit_median (the library's netlist kind), unseen, leakage, self_check
   std::vector<StaLeakageRow> sta_leakage;
   check::GateResult sta_leakage_gate;
-  sta::TimedPathResult timed_path;
-  ChainChoice chain;
+  std::vector<TimedPathJudgement> timed_paths;   ///< gate e, one per key of timed_paths, in its order
   bool judged = false;                     ///< false when the library held no cell (nothing to judge)
   bool timed_path_judged = false;          ///< gate e ran (see judgeTimedPath)
   std::string timed_path_note;             ///< why gate e did not run, when it did not
   std::vector<GateMiss> misses;            ///< every miss of d, f, g and e, each with its subject
+  /// Gate e's paths that were not judged (their cells or arcs are not all in the library), one row
+  /// each (kind gate, no subject): the run's unmet list and report say why.
+  std::vector<check::UnmetRow> not_judged;
 };
 
 /// @brief What judging a candidate needs.
@@ -78,9 +90,14 @@ struct JudgeInputs {
 /// nothing to judge (every arc left out after earlier misses) says so in its lines.
 CandidateVerdict judgeEntries(const JudgeInputs &in, const liberty::Library &written, const std::string &lib_path);
 
-/// @brief Gate e on the candidate, after its entries passed judgeEntries: chooses the chain, runs
-/// the timed path and adds a miss per cell of the chain for each path that misses. Throws
-/// wulk::Error when the path cannot be timed.
+/// @brief Gate e on the candidate, after its entries passed judgeEntries: every path of the
+/// specification's timed_paths. The first path's chain is chooseChain's; every other path is
+/// timed only when its cells and arcs are all in `written` (sta::ChainDesign::missing), else it
+/// gets a row in `not_judged`. The first path runs in <run_dir>/timed_path, the others in
+/// <run_dir>/timed_path/<key>. A path that misses adds a miss per cell of its chain that no
+/// passing path times (every cell of its chain when all are timed by passing paths): a cell both
+/// paths time is not left out for the other path's miss. Throws wulk::Error when a path cannot be
+/// timed.
 void judgeTimedPath(const JudgeInputs &in, const liberty::Library &written, const std::string &lib_path,
                     CandidateVerdict &v);
 
