@@ -56,6 +56,46 @@ add_test(NAME gate_e_spec_check_other_rc
                  --timed-path-keys ${CMAKE_CURRENT_SOURCE_DIR}/cases/sta/timed_path_spec_other_rc.json)
 set_tests_properties(gate_e_spec_check gate_e_spec_check_other_rc PROPERTIES FIXTURES_REQUIRED "ci_run;gate_e_run" LABELS gate)
 
+# Gate e's second path (timed_path_isolation): buf, inputiso0p, inv, isobufsrc, buf, each SLEEP held
+# by set_case_analysis (a DC source in ngspice), on the library the main job wrote and its extracted
+# netlists. Then check 6 on the files it used (must pass) and against a keys file with stage 4's
+# case value changed (must fail); then the planted stage: one isolation cell's cell_rise and
+# cell_fall scaled so that this path misses by just over the limit (+10.5 %, -10.5 %) while the
+# first path, on the same Liberty, passes.
+set(_gate_e_cells sky130_fd_sc_hd__lpflow_clkbufkapwr_1 sky130_fd_sc_hd__lpflow_inputiso0p_1
+    sky130_fd_sc_hd__lpflow_clkinvkapwr_1 sky130_fd_sc_hd__lpflow_isobufsrc_1)
+set(_gate_e_extracted)
+foreach(c ${_gate_e_cells})
+  list(APPEND _gate_e_extracted --extracted ${WULK_CI_RUN}/layout/${c}/${c}.pex.spice)
+endforeach()
+add_test(NAME gate_e_timed_path_isolation
+         COMMAND $<TARGET_FILE:wulk> timed-path --liberty ${WULK_CI_LIB} --path timed_path_isolation
+                 --netlist-kind extracted ${_gate_e_extracted} --run ${WULK_CI_RUN}/gate_e_isolation)
+set_tests_properties(gate_e_timed_path_isolation PROPERTIES FIXTURES_REQUIRED ci_run FIXTURES_SETUP gate_e_isolation_run
+                     LABELS gate)
+add_test(NAME gate_e_spec_check_isolation
+         COMMAND $<TARGET_FILE:wulk> sta-spec-check --path timed_path_isolation --run ${WULK_CI_RUN}/gate_e_isolation)
+add_test(NAME gate_e_spec_check_isolation_other_case
+         COMMAND ${WULK_EXPECT} 1 "^DIFF .*stage 4 \\(u4\\): side input SLEEP held at 0 .*case_analysis 1$" --
+                 $<TARGET_FILE:wulk> sta-spec-check --path timed_path_isolation --run ${WULK_CI_RUN}/gate_e_isolation
+                 --timed-path-keys ${CMAKE_CURRENT_SOURCE_DIR}/cases/sta/timed_path_isolation_other_case.json)
+foreach(side slow fast)
+  if(side STREQUAL "slow")
+    set(_cell sky130_fd_sc_hd__lpflow_inputiso0p_1)
+    set(_pct 10.5)
+  else()
+    set(_cell sky130_fd_sc_hd__lpflow_isobufsrc_1)
+    set(_pct -10.5)
+  endif()
+  add_test(NAME gate_e_planted_stage_${side}
+           COMMAND ${WULK_EXPECT} 1 "^Timed paths: FAIL \\(timed_path PASS, timed_path_isolation FAIL\\)$" --
+                   ${CMAKE_CURRENT_SOURCE_DIR}/cases/sta/planted_stage.sh $<TARGET_FILE:wulk> ${WULK_CI_LIB}
+                   ${WULK_CI_RUN}/gate_e_isolation ${_cell} ${_pct} ${WULK_CI_RUN}/gate_e_planted_${side} --
+                   --path timed_path --path timed_path_isolation --netlist-kind extracted ${_gate_e_extracted})
+endforeach()
+set_tests_properties(gate_e_spec_check_isolation gate_e_spec_check_isolation_other_case gate_e_planted_stage_slow
+                     gate_e_planted_stage_fast PROPERTIES FIXTURES_REQUIRED "ci_run;gate_e_isolation_run" LABELS gate)
+
 # Bad input to the main job: a clear error naming what and where, exit 1, no Liberty written.
 foreach(c nokit wrong_root missing_kit_liberty malformed_kit_liberty model_section_missing failed_ngspice jobs_not_a_number jobs_zero
           run_folder_not_makeable stale_liberty)

@@ -75,6 +75,21 @@ sta_case(timed_path_fail_fast_liberty fail "GATE timed_path: FAIL"
          timed-path --liberty ${STA_CASES}/wulk_sta_test_fast.lib --timed-path-keys ${STA_KEYS}
          --run ${STA_RUNS}/timed_path_fast)
 
+# The second path (timed_path_isolation of spec/spec.json) on a test Liberty with the isolation cells
+# (made-up values) and the kit's plain netlists: without the isolation cells in the Liberty it stops
+# naming the stage; with a keys file whose case value of stage 4 is not the one the cell's function
+# gives, the run's check 6 fails; an unknown path key stops naming it.
+set(STA_ISO_LIB ${STA_CASES}/wulk_sta_test_iso.lib)
+sta_case(timed_path_isolation_fail_cell_missing fail
+         "Timed path: FAIL timed path timed_path_isolation stage 2: cell sky130_fd_sc_hd__lpflow_inputiso0p_1 is not in library wulk_sta_test"
+         timed-path --liberty ${STA_LIB} --path timed_path_isolation --run ${STA_RUNS}/timed_path_iso_missing)
+sta_case(timed_path_isolation_fail_other_case fail
+         "spec check DIFF .*stage 4 \\(u4\\): side input SLEEP held at 0 .*case_analysis 1"
+         timed-path --liberty ${STA_ISO_LIB} --path timed_path_isolation
+         --timed-path-keys ${STA_CASES}/timed_path_isolation_other_case.json --run ${STA_RUNS}/timed_path_iso_other_case)
+sta_case(timed_path_fail_unknown_path fail "Timed path: FAIL .*the specification has no key 'nokit_path.cells'"
+         timed-path --liberty ${STA_ISO_LIB} --path nokit_path --run ${STA_RUNS}/timed_path_unknown)
+
 # OpenSTA's leakage for gate g: the proposed encoding gives the state total; a Liberty whose
 # groups OpenSTA drops (related_pg_pin KAPWR) makes the comparison fail.
 sta_case(sta_leakage_encoding_pass pass "STA leakage check: PASS"

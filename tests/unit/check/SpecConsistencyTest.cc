@@ -2,8 +2,10 @@
 // gates use) against the specification document's values (docs/SPEC.md).
 #include <gtest/gtest.h>
 
+#include <map>
 #include <regex>
 #include <string>
+#include <vector>
 
 #include "check/KitMedianGate.h"
 #include "check/LeakageGate.h"
@@ -46,7 +48,8 @@ TEST(SpecConsistency, GateLimitsInUseEqualTheDocument) {
   EXPECT_DOUBLE_EQ(un.worst_ps, 2.0);
   expectDocSays("worst error <= max(5 %, 2 ps)");
   EXPECT_DOUBLE_EQ(wulk::check::TimedPathGate::Limits::fromSpec(spec).timed_path_pct, 10.0);
-  expectDocSays("| e. timed path | `gate_e_timed_path`, `timed_path_*`, `gate_e_spec_check*` | 10 % (`limits.timed_path_pct`) |");
+  expectDocSays("| e. timed paths | `gate_e_timed_path*`, `timed_path_*`, `gate_e_spec_check*`, `gate_e_planted_stage_*` | "
+                "10 % (`limits.timed_path_pct`) on each path and input edge |");
   EXPECT_DOUBLE_EQ(wulk::check::LeakageGate::boundFromSpec(spec).bound_nW, 0.003);
   expectDocSays("0.003 nW absolute (`limits.leakage_abs_nW`");
   const auto sc = wulk::check::SelfCheckGate::Tolerances::fromSpec(spec);
@@ -93,6 +96,36 @@ TEST(SpecConsistency, TimedPathSdcDeratesAndRcEqualTheDocument) {
   expectDocSays("1.0 early and late (`set_timing_derate`)");
   EXPECT_EQ(spec.string("corner.name"), "tt_025C_1v80");
   expectDocSays("timing corner tt_025C_1v80 with the nominal wire RC above (one pair)");
+}
+
+TEST(SpecConsistency, IsolationTimedPathEqualsTheDocument) {
+  const auto spec = wulk::Spec::load(kSpecJson);
+  EXPECT_EQ(wulk::sta::TimedPathSetup::pathKeys(spec), (std::vector<std::string>{"timed_path", "timed_path_isolation"}));
+  expectDocSays("each path that `timed_paths` lists (`timed_path`, `timed_path_isolation`)");
+  const auto first = wulk::sta::TimedPathSetup::fromSpec(spec, spec);
+  const auto tp = wulk::sta::TimedPathSetup::fromSpec(spec, spec, "timed_path_isolation");
+  EXPECT_EQ(tp.cells, (std::vector<std::string>{"sky130_fd_sc_hd__lpflow_clkbufkapwr_1", "sky130_fd_sc_hd__lpflow_inputiso0p_1",
+                                                "sky130_fd_sc_hd__lpflow_clkinvkapwr_1", "sky130_fd_sc_hd__lpflow_isobufsrc_1",
+                                                "sky130_fd_sc_hd__lpflow_clkbufkapwr_1"}));
+  expectDocSays("| chain | buf, inputiso0p, inv, isobufsrc, buf (five stages: clkbufkapwr_1, inputiso0p_1, clkinvkapwr_1, "
+                "isobufsrc_1, clkbufkapwr_1) |");
+  EXPECT_EQ(tp.pins, std::vector<std::string>(5, "A"));
+  expectDocSays("| path pins | A of every stage (`pins`)");
+  const std::vector<std::map<std::string, int>> cases{{}, {{"SLEEP", 0}}, {}, {{"SLEEP", 0}}, {}};
+  EXPECT_EQ(tp.case_analysis, cases);
+  expectDocSays("| side inputs | SLEEP of inputiso0p and of isobufsrc held at 0 (`case_analysis`) |");
+  // Constraints and RC as the first path's.
+  EXPECT_DOUBLE_EQ(tp.input_transition_ns, first.input_transition_ns);
+  EXPECT_DOUBLE_EQ(tp.output_load_pf, first.output_load_pf);
+  EXPECT_DOUBLE_EQ(tp.wire_res_ohm, first.wire_res_ohm);
+  EXPECT_DOUBLE_EQ(tp.wire_cap_pf, first.wire_cap_pf);
+  EXPECT_EQ(tp.wire_segments, first.wire_segments);
+  EXPECT_DOUBLE_EQ(tp.clock_period_ns, first.clock_period_ns);
+  EXPECT_DOUBLE_EQ(tp.input_delay_ns, first.input_delay_ns);
+  EXPECT_DOUBLE_EQ(tp.output_delay_ns, first.output_delay_ns);
+  EXPECT_DOUBLE_EQ(tp.derate, first.derate);
+  expectDocSays("| input, output, wire, derates, corner-RC pair | as the first path: 0.1 ns, 0.01 pF, 1000 ohm and 0.01 pF "
+                "in 3 segments, 1.0, tt_025C_1v80 |");
 }
 
 TEST(SpecConsistency, CornerAndModelSetEqualTheDocument) {

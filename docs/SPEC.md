@@ -123,7 +123,7 @@ power_down_function and pg_pin types. The area is the abutment box of the kit's 
 | b. Yosys maps a design with the library; OpenSTA reads the netlist | `yosys_*`, `gate_b_*` | every cell from the library, no warning |
 | c. kit median per table | `gate_kit-median` | extracted 10 % (`limits.kit_median_extracted_pct`); plain 25 % (`limits.kit_median_plain_pct`); no wider bound (section 5) |
 | d. unseen points | `gate_unseen` | worst error <= max(5 %, 2 ps) (`limits.unseen_worst_pct`, `limits.unseen_worst_ps`) at every point, no wider bound |
-| e. timed path | `gate_e_timed_path`, `timed_path_*`, `gate_e_spec_check*` | 10 % (`limits.timed_path_pct`) |
+| e. timed paths | `gate_e_timed_path*`, `timed_path_*`, `gate_e_spec_check*`, `gate_e_planted_stage_*` | 10 % (`limits.timed_path_pct`) on each path and input edge |
 | f. leakage per state and pg_pin | `gate_leakage` | 0.003 nW absolute (`limits.leakage_abs_nW`, section 6) |
 | g. entries against independent runs | `gate_self-check`, `gate_sta-leakage` | 1 % with floors 0.1 ps, 1e-18 F, 2e-16 W, 1e-16 A (section 6); OpenSTA leakage within 0.1 % |
 | h. planted faults | `fault_*` | each must be caught by a value outside its tolerance |
@@ -138,7 +138,8 @@ the written library and stands on the run's unmet list with the gate and its mea
 rest is built and judged again until every gate is met by what remains; a cell whose layout fails
 LVS is left out likewise. A table, leakage state or timing_sense miss leaves out its arc or cell
 (leakage and pin capacitance misses the whole cell); a timed-path miss leaves out the cells of its
-chain. `wulk run` then prints one `MISS gate <gate>: ...` line per miss and ends with
+chain that no passing path times (all of them when a passing path times each; section 7). `wulk run`
+then prints one `MISS gate <gate>: ...` line per miss (a timed-path miss names its path) and ends with
 `wulk run: FAIL: ...` and exit status 3 (exit 0: every gate met; exit 1: an error, and no Liberty of
 an earlier run is left in the run folder). The CTest case `main_run` passes on exit 0 only.
 
@@ -233,7 +234,10 @@ encoding `report_power` gives the state's total (gate `gate_sta-leakage`). `cell
 mean over the states, each state taken as equally likely ("A Comparative Analysis of Gate Leakage and
 Performance of High-K Nanoscale CMOS Logic Gates", Section 4.1, the average over input states).
 
-## 7. Timed path, SDC, derates and corner-RC pair
+## 7. Timed paths, SDC, derates and corner-RC pair
+
+Gate e times each path that `timed_paths` lists (`timed_path`, `timed_path_isolation`), each from
+its own keys; the limit is the same for both.
 
 | item | value (`timed_path.*`) |
 |---|---|
@@ -245,10 +249,41 @@ Performance of High-K Nanoscale CMOS Logic Gates", Section 4.1, the average over
 | derates | 1.0 early and late (`set_timing_derate`) |
 | corner-RC pair | timing corner tt_025C_1v80 with the nominal wire RC above (one pair) |
 
+The second path runs through isolation cells:
+
+| item | value (`timed_path_isolation.*`) |
+|---|---|
+| chain | buf, inputiso0p, inv, isobufsrc, buf (five stages: clkbufkapwr_1, inputiso0p_1, clkinvkapwr_1, isobufsrc_1, clkbufkapwr_1) |
+| path pins | A of every stage (`pins`); a path without `pins` takes a stage's only input pin, else its input with `isolation_cell_data_pin : true` |
+| side inputs | SLEEP of inputiso0p and of isobufsrc held at 0 (`case_analysis`) |
+| input, output, wire, derates, corner-RC pair | as the first path: 0.1 ns, 0.01 pF, 1000 ohm and 0.01 pF in 3 segments, 1.0, tt_025C_1v80 |
+| when its cells are not all in the library | not timed: the report and the run's unmet list (a `gate` row `timed path timed_path_isolation`) name each stage whose cell or arc is missing; the main job prints `NOT JUDGED gate timed-path: ...`; no chain of other cells stands in for it |
+
+A stage's side inputs (its input pins off the path) are held at the values that make its output
+follow the path pin: the first values, counting up in binary in the cell's pin order, at which the
+Boolean difference of the output's `function` in the path pin is 1 (A&!SLEEP and !SLEEP&A: SLEEP
+= 0; A|SLEEP: SLEEP = 0; A&B: B = 1). Wulk derives them from the written Liberty's function, never
+from these keys: in the Verilog each side input gets a port of its own held by `set_case_analysis`
+in the SDC, in ngspice a DC source at the voltage of the pin's related_ground_pin (0) or
+related_power_pin (1). Each cell keeps the supplies of its own pg_pins (a KAPWR cell on KAPWR and
+VPWR, an isolation cell on VPWR). The `case_analysis` values above are what the run must have used:
+check 6 compares them with the SDC.
+
 OpenSTA's path delay with the written Liberty and SPEF is compared with ngspice on the same chain at
-transistor level (extracted netlists, same RC, same ramp and load). The test
-`gate_e_spec_check` compares the SDC, derates and RC the run used with these values, and
-`SpecConsistency.TimedPathSdcDeratesAndRcEqualTheDocument` the specification file with this table.
+transistor level (extracted netlists, same RC, same ramp and load, same side-input values), for a
+rising and a falling input; OpenSTA's path must run through the chain's path pins in order (a side
+input left untied, or a path through one, fails the run). The first path of `timed_paths` is
+timed on every run with a library (when its cells are not all in it, on a chain built as above); a
+path that misses leaves out the cells of its chain that no passing path times, so an isolation
+cell's miss does not take out the buffer and inverter that the first path times within the limit.
+The tests `gate_e_spec_check` and `gate_e_spec_check_isolation` compare the SDC (derates, case
+analysis), the cells and path pins, and the RC each run used with these values (and must fail
+against a keys file with one value changed: `gate_e_spec_check_other_rc`,
+`gate_e_spec_check_isolation_other_case`); `gate_e_planted_stage_slow` and `_fast` scale the delays
+of one isolation cell in the written library so that the second path misses by just over 10 %
+(+10.5 %, -10.5 %) while the first passes; `SpecConsistency.TimedPathSdcDeratesAndRcEqualTheDocument`
+and `SpecConsistency.IsolationTimedPathEqualsTheDocument` compare the specification file with these
+tables.
 
 ## 8. Planted faults (run on every CI run)
 
