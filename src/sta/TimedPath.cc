@@ -144,8 +144,9 @@ TimedPathResult TimedPath::run(const TimedPathOptions &opt) {
     if (rep.startpoint != ChainDesign::kInPort || rep.endpoint != ChainDesign::kOutPort)
       throw Error("in " + dir + "/" + edge + ".json: the path runs from " + rep.startpoint + " to " +
                   rep.endpoint + ", not from in to out");
-    // The path OpenSTA timed must run through the chain's path pins, one stage after the other: a
-    // side input left untied, or a path through a side input, would show here.
+    // The path OpenSTA timed must be the chain's path pins in order, each stage entered through its
+    // path pin (a side input held at its controlling value leaves OpenSTA no path at all, which
+    // StaPathReport refuses; an untied side input is check 6's).
     std::vector<std::string> pins;
     for (const auto &p : rep.points) pins.push_back(p.pin);
     if (pins != design.pathPins()) {
