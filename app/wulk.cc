@@ -39,7 +39,7 @@ const Command kCommands[] = {
     {"check", "judges one gate (kit-median, unseen, leakage, self-check, sta-leakage, sample) on a run folder", cmdCheck},
     {"timed-path", "gate e: path delay of a cell chain, OpenSTA against ngspice", cmdTimedPath},
     {"sta-leakage", "OpenSTA report_power leakage (W) of one cell instance held in one state", cmdStaLeakage},
-    {"yosys-check", "gate b: Yosys maps a small design onto the Liberty's cells; OpenSTA reads it", cmdYosysCheck},
+    {"yosys-check", "gate b: Yosys maps a small design onto the Liberty's cells with ABC and proves it equivalent; OpenSTA reads it", cmdYosysCheck},
     {"sta-spec-check", "check 6: SDC, derates, limit, wire RC of a timed-path run against the spec", cmdStaSpecCheck},
     {"spef", "writes the SPEF (and Verilog) of the timed path's chain from the specification", cmdSpef},
     {"sta-check", "gate a: OpenSTA reads Liberty, Verilog, SPEF, SDF without a word", cmdStaCheck},

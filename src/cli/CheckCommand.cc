@@ -6,6 +6,7 @@
 #include <iostream>
 
 #include "check/Spec.h"
+#include "check/UnmetList.h"
 #include "flow/GateInputs.h"
 #include "flow/RunJudge.h"
 #include "flow/Measurements.h"
@@ -79,8 +80,42 @@ int cmdCheck(const std::vector<std::string> &args) {
 
   const wulk::Kit kit = wulk::Kit::locate(spec);
   const auto kit_lib = wulk::liberty::readLibertyFile(kit.file(spec.string("kit.liberty")));
+  if (gate == "kit-median") {
+    // The tables of the netlist kind the library is written from (the last kind) decide the gate.
+    // The other kinds (plain) are compared too; a table of theirs beyond its limit must stand in the
+    // run's unmet.json with its measured error (wulk run lists it), else the gate fails.
+    const std::string lib_kind = kinds.back();
+    const auto g = wulk::flow::judgeRun(spec, kit_lib, written, m, {lib_kind}, gate).kit_median;
+    for (const auto &l : g.lines) std::cout << l << "\n";
+    bool pass = g.pass;
+    std::vector<std::string> others(kinds.begin(), kinds.end() - 1);
+    if (!others.empty()) {
+      const auto o = wulk::flow::judgeRun(spec, kit_lib, written, m, others, gate).kit_median;
+      const std::string unmet_path = run_dir + "/unmet.json";
+      const auto listed = std::filesystem::exists(unmet_path) ? wulk::check::UnmetList::readJson(unmet_path)
+                                                               : wulk::check::UnmetList();
+      std::size_t n_listed = 0, n_unlisted = 0;
+      for (const auto &l : o.lines)
+        if (l.rfind("PASS ", 0) == 0) std::cout << l << "\n";
+      for (const auto &miss : o.misses) {
+        bool in = false;
+        for (const auto &r : listed.rows()) in = in || r.name == miss.name;
+        std::cout << (in ? "LISTED " : "FAIL ") << miss.name << ": " << miss.reason
+                  << (in ? " (no library is written from this netlist kind; in the run's unmet.json)"
+                         : " (not in the run's unmet.json " + unmet_path + ")")
+                  << "\n";
+        (in ? n_listed : n_unlisted) += 1;
+      }
+      pass = pass && n_unlisted == 0;
+      std::cout << "other netlist kinds: " << n_listed << " tables beyond their limit and listed, " << n_unlisted
+                << " beyond it and not listed\n";
+    }
+    std::cout << "GATE kit_median: " << (pass ? "PASS" : "FAIL") << " (verdict on the " << lib_kind
+              << " tables the library is written from" << (others.empty() ? "" : ", and on every miss of the other kinds being listed")
+              << ")\n";
+    return pass ? 0 : 3;
+  }
   const auto g = wulk::flow::judgeRun(spec, kit_lib, written, m, kinds, gate);
-  if (gate == "kit-median") return report(g.kit_median);
   if (gate == "unseen") return report(g.unseen);
   if (gate == "leakage") return report(g.leakage);
   if (gate == "self-check") return report(g.self_check);

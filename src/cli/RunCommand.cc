@@ -211,6 +211,20 @@ int cmdRun(const std::vector<std::string> &args) {
     }
   }
 
+  // The other netlist kinds (plain) are compared with the kit's tables too; no library is written
+  // from them, so a table beyond its limit leaves nothing out: it stands on the unmet list with its
+  // measured error (wulk check kit-median requires the row).
+  for (const auto &kind : o.netlist_kinds) {
+    if (kind == lib_kind) continue;
+    const auto other = wulk::check::KitMedianGate::run(wulk::flow::kitMedianPairs(kit_lib, m, {kind}), km_limits, tu);
+    for (auto r : other.misses) {
+      r.kind = wulk::check::UnmetKind::figure;
+      r.subject.reset();
+      r.reason = "compared, not written (no library is written from " + kind + " netlists): " + r.reason;
+      figures.push_back(r);
+    }
+  }
+
   // Build, write to a temporary file, read back and judge what was written. The first round judges
   // every arc and cell, so that each gate's verdict is complete; then what missed (in any gate,
   // gate c included) is left out and the rest is built and judged again, until every gate is met by

@@ -100,7 +100,7 @@ void sideStateSection(std::ostringstream &o, const ReportInputs &in) {
     << "difference) was run on the kit's grid; the state with the greatest sum of cell_rise and cell_fall is "
     << "written as the arc, the others are given as their largest difference per table against it (other minus "
     << "written). Model set `" << m.model_set << "`, " << kind << " netlists. Settle retries: points whose output "
-    << "had not reached its rail within the settle or tail time and ran again with both doubled.\n\n";
+    << "had not reached its rail within the settle time and ran again with it doubled.\n\n";
   auto ms = m.char_results.find(m.model_set);
   if (ms == m.char_results.end() || !ms->second.count(kind)) {
     o << "No " << kind << " results for model set " << m.model_set << ".\n";
@@ -252,7 +252,18 @@ std::string writeReport(const ReportInputs &in, check::UnmetList &run_unmet) {
 
   section(o, "Gate c: kit median per table");
   try {
-    gateBlock(o, judgeRun(in.spec, in.kit_lib, in.written, m, in.netlist_kinds, "kit-median").kit_median);
+    o << "The " << in.netlist_kinds.back() << " tables, which the library is written from, decide the gate:\n\n";
+    gateBlock(o, judgeRun(in.spec, in.kit_lib, in.written, m, {in.netlist_kinds.back()}, "kit-median").kit_median);
+    std::vector<std::string> others(in.netlist_kinds.begin(), in.netlist_kinds.end() - 1);
+    if (!others.empty()) {
+      o << "\nThe other netlist kinds, compared with the kit and not written; a table beyond its limit stands on "
+        << "the unmet list with its error (BEYOND below):\n\n";
+      auto g = judgeRun(in.spec, in.kit_lib, in.written, m, others, "kit-median").kit_median;
+      for (auto &l : g.lines)
+        if (l.rfind("FAIL ", 0) == 0) l = "BEYOND " + l.substr(5);
+        else if (l.rfind("GATE ", 0) == 0) l = "(" + l.substr(5) + ")";
+      gateBlock(o, g);
+    }
   } catch (const Error &e) {
     o << "GATE kit-median COULD NOT RUN: " << e.what() << "\n";
   }

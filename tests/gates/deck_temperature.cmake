@@ -12,8 +12,9 @@ set(_dt_kit kit:libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib)
 
 add_test(NAME gate_deck_temperature
          COMMAND ${WULK_EXPECT} 0 "^deck temperature: PASS" --
-                 ${_dt_script} ${_dt_kit} ${WULK_CI_RUN} char unseen independent timed_path gate_e)
-set_tests_properties(gate_deck_temperature PROPERTIES FIXTURES_REQUIRED "ci_run;gate_e_run" LABELS gate)
+                 ${_dt_script} ${_dt_kit} ${WULK_CI_RUN} char unseen independent timed_path gate_e gate_e_isolation)
+set_tests_properties(gate_deck_temperature PROPERTIES FIXTURES_REQUIRED "ci_run;gate_e_run;gate_e_isolation_run"
+                     LABELS gate)
 
 add_test(NAME deck_temperature_cases_good
          COMMAND ${WULK_EXPECT} 0 "^deck temperature: PASS \\(2 circuit decks and 1 control decks at 25" --

@@ -58,9 +58,11 @@ that kind of miss only (`tests/gates/main_run.sh`).
   kit's hd library or one model set only (defaults: the specification's `cells` and
   `model_sets_compared`; the library always uses the specification's `model_set`, which must be
   among those measured). A cell needs a layout and a schematic in the kit and a function and timing
-  in the kit's Liberty; the timed path (gate e) uses the specification's chain when all its cells
-  are in the library and otherwise builds one from the library's one-input cells, and the report
-  says which.
+  in the kit's Liberty. Gate e times every path of the specification's `timed_paths`: the first
+  (buffers and inverters) uses its chain when all its cells are in the library and otherwise
+  builds one from the library's one-input cells; the second (through the isolation cells, their
+  SLEEP inputs held by case analysis) runs only when its cells and arcs are in the library, and
+  otherwise stands on the unmet list as not judged. The report says which.
 - `build/wulk run --measurements DIR/measurements.json --run DIR2` builds and judges again from an
   earlier run's measurements without characterising again.
 - `build/wulk run --help` lists every option.
