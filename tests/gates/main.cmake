@@ -128,3 +128,11 @@ add_test(NAME main_run_verdict_error_fails
                  ${CMAKE_CURRENT_SOURCE_DIR}/gates/main_run.sh ${WULK_MAIN_RUN_CASES}/fake_wulk.sh ${WULK_MAIN_RUN_CASES}/error)
 set_tests_properties(main_run_verdict_listed_leakage_passes main_run_verdict_other_miss_fails
                      main_run_verdict_unlisted_miss_fails main_run_verdict_error_fails PROPERTIES LABELS gate)
+
+# Gate c on the plain tables: with the plain limit lowered to 5 % in a copy of the specification,
+# plain tables lie beyond it that the run's unmet.json does not list, and the check must fail.
+add_test(NAME gate_kit-median_plain_miss_unlisted
+         COMMAND sh -c "rm -rf \"$1\" && mkdir -p \"$1\" && cp \"$2/measurements.json\" \"$2/$3.lib\" \"$1/\" && sed 's/\"kit_median_plain_pct\": 25.0/\"kit_median_plain_pct\": 5.0/' \"$4\" > \"$1/spec.json\" && grep -q '\"kit_median_plain_pct\": 5.0' \"$1/spec.json\" && exec \"$5\" 3 ' [1-9][0-9]* beyond it and not listed' -- \"$6\" check kit-median --run \"$1\" --spec \"$1/spec.json\""
+                 sh ${WULK_CI_RUN}/kit_median_unlisted ${WULK_CI_RUN} ${WULK_LIB_NAME} ${CMAKE_SOURCE_DIR}/spec/spec.json
+                 ${WULK_EXPECT} $<TARGET_FILE:wulk>)
+set_tests_properties(gate_kit-median_plain_miss_unlisted PROPERTIES FIXTURES_REQUIRED ci_run LABELS gate)
