@@ -38,7 +38,7 @@ TEST(SpecConsistency, GateLimitsInUseEqualTheDocument) {
   EXPECT_FALSE(spec.json().contains("wider_bounds"));
   expectDocSays("extracted 10 % (`limits.kit_median_extracted_pct`)");
   expectDocSays("plain 25 % (`limits.kit_median_plain_pct`)");
-  expectDocSays("extracted 10 % (`limits.kit_median_extracted_pct`); plain 25 % (`limits.kit_median_plain_pct`); no wider bound (section 5)");
+  expectDocSays("extracted 10 % (`limits.kit_median_extracted_pct`), the verdict; plain 25 % (`limits.kit_median_plain_pct`), each table beyond it listed (section 5); no wider bound");
   const auto un = wulk::check::UnseenPointsGate::Limits::fromSpec(spec);
   EXPECT_DOUBLE_EQ(spec.number("limits.unseen_worst_pct"), 5.0);
   EXPECT_DOUBLE_EQ(un.worst_pct, 5.0);
