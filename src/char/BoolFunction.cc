@@ -195,20 +195,7 @@ std::string BoolFunction::unateness(const std::string &pin, const std::vector<st
 }
 
 std::map<std::string, int> BoolFunction::sensitize(const std::string &pin, const std::vector<std::string> &inputs) const {
-  auto o = others(pin, inputs);
-  for (unsigned m = 0; m < (1u << o.size()); ++m) {
-    std::map<std::string, int> v;
-    for (std::size_t k = 0; k < o.size(); ++k) v[o[k]] = (m >> k) & 1;
-    v[pin] = 0;
-    bool f0 = eval(v);
-    v[pin] = 1;
-    bool f1 = eval(v);
-    if (f0 != f1) {
-      v.erase(pin);
-      return v;
-    }
-  }
-  throw Error(origin_ + ": function \"" + text_ + "\" does not depend on pin " + pin);
+  return sensitizingStates(pin, inputs).front();
 }
 
 std::vector<std::map<std::string, int>> BoolFunction::sensitizingStates(const std::string &pin,
