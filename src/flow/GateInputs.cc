@@ -232,7 +232,11 @@ void leakageGateEntries(const liberty::Library &written, const liberty::Library 
     const liberty::Cell *kc = kit.findCell(c.name);
     if (!kc) throw Error("kit library has no cell " + c.name);
     auto cc = currents.find(c.name);
-    if (cc == currents.end()) throw Error("cell(" + c.name + "): no leakage_current groups written");
+    if (cc == currents.end()) {
+      // Every state left out after misses on the list: no state and no cell_leakage_power written.
+      if (c.leakage_powers.empty() && !c.cell_leakage_power) continue;
+      throw Error("cell(" + c.name + "): no leakage_current groups written");
+    }
     for (const auto &[when, pins] : cc->second)
       for (const auto &[pin, i] : pins) {
         const double v = pgPinVoltage(written, c, pin);

@@ -126,7 +126,11 @@ CandidateVerdict judgeEntries(const JudgeInputs &in, const liberty::Library &wri
   std::vector<check::LeakageGate::PgPinEntry> pg;
   std::vector<check::LeakageGate::StateEntry> st;
   leakageGateEntries(written, in.kit_lib, in.m, pg, st);
-  v.gates.leakage = check::LeakageGate::run(pg, st, check::LeakageGate::boundFromSpec(in.spec));
+  bool any_state = false;
+  for (const auto &c : written.cells) any_state = any_state || !c.leakage_powers.empty() || c.cell_leakage_power;
+  v.gates.leakage = pg.empty() && st.empty() && !any_state
+                        ? nothingLeft("leakage", "no leakage state is left in the library")
+                        : check::LeakageGate::run(pg, st, check::LeakageGate::boundFromSpec(in.spec));
   v.gates.self_check = check::SelfCheckGate::run(selfCheckEntries(written, in.m),
                                                  check::SelfCheckGate::Tolerances::fromSpec(in.spec));
   addMisses(v, "unseen", v.gates.unseen);

@@ -11,6 +11,8 @@
 {{SUPPLIES}}
 * Input: a 100 ps rise at 0.1 ns and a 100 ps fall at 2.1 ns
 VIN_{{INPUT}} {{INPUT}} 0 PWL(0 {{LOW}} 0.1n {{LOW}} 0.2n {{HIGH}} 2.1n {{HIGH}} 2.2n {{LOW}})
+* Other inputs held at values for which the output follows the driven one
+{{SIDE_INPUTS}}
 * Load
 CLOAD {{OUTPUT}} 0 5f
 * The cell

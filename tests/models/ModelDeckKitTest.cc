@@ -15,6 +15,7 @@
 #include <string>
 #include <vector>
 
+#include "char/BoolFunction.h"
 #include "char/KitHeader.h"
 #include "char/KitSetup.h"
 #include "check/Spec.h"
@@ -100,7 +101,7 @@ TEST_P(ModelDeckKit, TransientOnFullSectionEqualsTrimmedDeck) {
   auto lib = wulk::liberty::readLibertyFile(kit.file(spec.string("kit.liberty")));
   auto header = ch::readKitHeader(lib, {c.cell});
   const ch::KitCell &kc = header.cell(c.cell);
-  ASSERT_EQ(kc.inputs.size(), 1u) << "this check drives one input; " << c.cell << " has " << kc.inputs.size();
+  ASSERT_FALSE(kc.inputs.empty()) << c.cell << " has no input";
   auto netlist = ch::netlistForCell(kc, kit.file(spec.string("kit.spice")));
   std::string cell_path = netlist.extractTo(run_dir + "/" + c.cell + ".spice");
 
@@ -123,6 +124,12 @@ TEST_P(ModelDeckKit, TransientOnFullSectionEqualsTrimmedDeck) {
   ASSERT_TRUE(have_low && have_high) << c.cell << ": related_power_pin or related_ground_pin is not a pg_pin";
   std::string ports;
   for (const auto &p : netlist.ports) ports += (ports.empty() ? "" : " ") + p;
+  // The first input is driven; the others are held where the output follows it (the function's
+  // Boolean difference), so that the transient switches the cell in either deck.
+  std::string sides;
+  for (const auto &[pin, v] : ch::BoolFunction(kc.function, c.cell).sensitize(kc.inputs.front(), kc.inputs))
+    sides += "VSIDE_" + pin + " " + pin + " 0 " + std::to_string(v ? high : low) + "\n";
+  if (sides.empty()) sides = "* (none)\n";
   std::ostringstream temp;
   temp << spec.number("corner.temperature_C");
 
@@ -137,6 +144,7 @@ TEST_P(ModelDeckKit, TransientOnFullSectionEqualsTrimmedDeck) {
                                      {"TEMP_C", temp.str()},
                                      {"SUPPLIES", supplies},
                                      {"INPUT", kc.inputs.front()},
+                                     {"SIDE_INPUTS", sides},
                                      {"LOW", std::to_string(low)},
                                      {"HIGH", std::to_string(high)},
                                      {"OUTPUT", kc.output},
