@@ -35,9 +35,10 @@ Both commands use every core unless `WULK_JOBS=N` says otherwise (`WULK_JOBS=2 b
 `wulk run --jobs N` does the same for one run. Each ngspice, Magic or Netgen process uses one thread.
 
 - The main job (`scripts/run.sh`): building the wulk command takes about 6 CPU-minutes (about 3
-  minutes on 2 cores); the run itself spends about 300 s of ngspice CPU (docs/REPORT.md gives the
-  figure of its CI run, split into model loading and simulation and by kind of deck), so expect 3
-  to 4 minutes on 2 cores and about a minute and a half on 8.
+  minutes on 2 cores); the run itself spends about 1000 s of ngspice CPU for the five cells and both
+  model sets (docs/REPORT.md gives the figure of its CI run, split into model loading and simulation
+  and by kind of deck; run `/tmp/lib7d` of commit b1edeee's tree: 1012 s of ngspice CPU, 236 s wall
+  on 8 cores), so expect 9 to 10 minutes on 2 cores and about 4 on 8.
 - The tests (`scripts/test.sh`): docs/REPORT.md names the CI run it comes from and that run's wall
   time; on 2 cores expect two to three times as long as on 8.
 
