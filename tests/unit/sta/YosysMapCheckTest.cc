@@ -96,7 +96,7 @@ TEST(YosysMapCheck, ProofPassesOnlyWithItsSuccessLine) {
 }
 
 TEST(YosysMapCheck, ClassUseOfTheIsolatedBus) {
-  // The design's graph as the proof script writes it, here by hand: y = a & ~s, z = b | s, n = ~c.
+  // The design's graph as the proof script writes it, written out in this test: y = a & ~s, z = b | s, n = ~c.
   auto design = AsciiAiger::parse("aag 6 4 0 3 2\n2\n4\n6\n8\n10\n13\n7\n10 2 9\n12 5 9\n"
                                   "i0 a\ni1 b\ni2 c\ni3 s\no0 y\no1 z\no2 n\n",
                                   "bus.aag");
