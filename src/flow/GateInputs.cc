@@ -7,6 +7,7 @@
 #include <cstdio>
 #include <optional>
 #include <regex>
+#include <set>
 
 #include "check/Spec.h"
 #include "sta/StaLeakage.h"
@@ -208,6 +209,18 @@ std::string writtenEntry(const liberty::Library &written, const std::string &cel
   return entry;
 }
 
+// Whether a state that the written cell lacks was left out after a miss on the list. The builder
+// then writes no cell_leakage_power (the mean over every state), so a missing state of a cell that
+// has cell_leakage_power is an error of the file, thrown naming `what`.
+bool stateLeftOut(const liberty::Cell &c, const std::map<std::string, std::map<std::string, double>> &written_states,
+                  const std::string &when, const std::string &what) {
+  auto it = written_states.find(c.name);
+  if (it != written_states.end() && it->second.count(when)) return false;
+  if (c.cell_leakage_power)
+    throw Error(what + ": state \"" + when + "\" is not in the written library, which has cell_leakage_power");
+  return true;
+}
+
 }  // namespace
 
 double pgPinVoltage(const liberty::Library &lib, const liberty::Cell &c, const std::string &pin) {
@@ -266,6 +279,7 @@ std::vector<check::SelfCheckGate::Entry> selfCheckEntries(const liberty::Library
   const auto currents = writtenPgCurrents(written);
   static const std::regex current_re(R"(leakage_current\((.*)\)/(\w+))");
   std::map<std::string, std::vector<double>> indep_state_totals;
+  std::set<std::string> cells_with_states_left_out;
   // cell -> pin -> the independent rise and fall capacitance, for the pin's capacitance entry.
   std::map<std::string, std::map<std::string, std::map<std::string, double>>> indep_caps;
   static const std::regex table_re(R"(pin\((\w+)\)/timing\((\w+)\)/(\w+)\[(\d+)\]\[(\d+)\])");
@@ -283,14 +297,9 @@ std::vector<check::SelfCheckGate::Entry> selfCheckEntries(const liberty::Library
     // A timing entry's miss leaves its arc out, a leakage entry's its state; any other entry's miss
     // the whole cell.
     e.subject = check::UnmetSubject{v.cell, "", ""};
-    // A state the written cell lacks was left out after a miss on the list: the builder then writes
-    // no cell_leakage_power either (it is the mean over every state). A state missing from a cell
-    // that has cell_leakage_power is an error of the file, not a state left out.
-    auto stateLeftOut = [&](const std::string &when) {
-      auto it = leak.find(v.cell);
-      if (it != leak.end() && it->second.count(when)) return false;
-      if (c->cell_leakage_power)
-        throw Error(e.name + ": state \"" + when + "\" is not in the written library, which has cell_leakage_power");
+    auto leftOut = [&](const std::string &when) {
+      if (!stateLeftOut(*c, leak, when, e.name)) return false;
+      cells_with_states_left_out.insert(v.cell);
       return true;
     };
     if (v.kind == "table" && std::regex_match(v.entry, sm, table_re)) {
@@ -315,7 +324,7 @@ std::vector<check::SelfCheckGate::Entry> selfCheckEntries(const liberty::Library
       e.rerun = v.value;
     } else if (v.kind == "leakage_pg_pin" && std::regex_match(v.entry, sm, pg_re)) {
       const std::string when = sm[1], pg = sm[2];
-      if (stateLeftOut(when)) continue;
+      if (leftOut(when)) continue;
       e.subject = check::UnmetSubject{v.cell, "", "", when};
       const double volts = pgPinVoltage(written, *c, pg);
       if (volts == 0.0) continue;  // a pin at 0 V: its power is 0 by definition; its current is checked
@@ -327,7 +336,7 @@ std::vector<check::SelfCheckGate::Entry> selfCheckEntries(const liberty::Library
       e.rerun = v.value;
     } else if (v.kind == "leakage_pg_current" && std::regex_match(v.entry, sm, current_re)) {
       const std::string when = sm[1], pg = sm[2];
-      if (stateLeftOut(when)) continue;
+      if (leftOut(when)) continue;
       e.subject = check::UnmetSubject{v.cell, "", "", when};
       auto it = currents.find(v.cell);
       if (it == currents.end() || !it->second.count(when) || !it->second.at(when).count(pg))
@@ -336,7 +345,7 @@ std::vector<check::SelfCheckGate::Entry> selfCheckEntries(const liberty::Library
       e.written = it->second.at(when).at(pg);
       e.rerun = v.value;
     } else if (v.kind == "leakage" && std::regex_match(v.entry, sm, state_re)) {
-      if (stateLeftOut(sm[1])) continue;
+      if (leftOut(sm[1])) continue;
       e.subject = check::UnmetSubject{v.cell, "", "", sm[1]};
       e.quantity = Q::power;
       auto it = leak.find(v.cell);
@@ -393,11 +402,7 @@ std::vector<check::SelfCheckGate::Entry> selfCheckEntries(const liberty::Library
     if (!c->cell_leakage_power) {
       // Not written because a state was left out (its row is on the list); with every state written
       // it must be there.
-      auto it = leak.find(cell);
-      std::size_t measured = 0;
-      for (const auto &v : m.independent) measured += v.cell == cell && v.kind == "leakage" ? 1 : 0;
-      if (it != leak.end() && it->second.size() == measured)
-        throw Error("cell(" + cell + "): cell_leakage_power not written");
+      if (!cells_with_states_left_out.count(cell)) throw Error("cell(" + cell + "): cell_leakage_power not written");
       continue;
     }
     check::SelfCheckGate::Entry e;
@@ -421,13 +426,7 @@ std::vector<StaLeakageRow> staLeakageRows(const liberty::Library &written, const
   for (const auto &c : written.cells) {
     const auto &cm = m.char_results.at(m.model_set).at(m.netlist_kinds.back()).at(c.name);
     for (const auto &st : cm.leakage) {
-      auto wt = totals.find(c.name);
-      // A state not written was left out after a miss on the list (no cell_leakage_power then).
-      if (wt == totals.end() || !wt->second.count(st.when)) {
-        if (c.cell_leakage_power)
-          throw Error("cell(" + c.name + "): state \"" + st.when + "\" not written, yet cell_leakage_power is");
-        continue;
-      }
+      if (stateLeftOut(c, totals, st.when, "cell(" + c.name + ")")) continue;
       sta::StaLeakageQuery q;
       q.liberty = lib_path;
       q.cell = c.name;
