@@ -149,6 +149,31 @@ TEST(VddFit, SampleOrderDoesNotChangeTheFit) {
   }
 }
 
+TEST(VddFit, TheResidualMinimisedIsRelative) {
+  // Each form's data at five voltages, perturbed by up to 1 % so that no curve of the form passes
+  // through every sample. At the least-squares optimum the residual is orthogonal to each basis
+  // column, and the constant column gives: exponential and inverse_overdrive, with residuals
+  // r_i = (fit_i - t_i)/t_i weighted by 1/t_i, sum(r_i/t_i) = 0; alpha_power, fitted in logs,
+  // sum(ln(fit_i/t_i)) = 0. An unweighted fit would instead give sum(fit_i - t_i) = 0.
+  const std::vector<double> noise = {0.01, -0.01, 0.005, -0.008, 0.01};
+  for (Form f : kForms) {
+    std::vector<double> t = synthetic(f, kV5);
+    for (std::size_t i = 0; i < t.size(); ++i) t[i] *= 1 + noise[i];
+    const Fit fit = fitPoint(f, kV5, t, kWhere);
+    double sum = 0, scale = 0, absolute = 0;
+    for (std::size_t i = 0; i < t.size(); ++i) {
+      const double got = fit.at(kV5[i], kWhere);
+      const double term = f == Form::alpha_power ? std::log(got / t[i]) : (got - t[i]) / t[i] / (t[i] / kPs);
+      sum += term;
+      scale += std::fabs(term);
+      absolute += got - t[i];
+    }
+    EXPECT_GT(fit.worst_rel, 1e-3) << toString(f) << ": the perturbed samples are not fitted exactly";
+    EXPECT_LT(std::fabs(sum), 1e-6 * scale) << toString(f) << ": sum " << sum << ", sum of magnitudes " << scale;
+    EXPECT_GT(std::fabs(absolute), 1e-4 * kPs) << toString(f) << ": the absolute residuals sum to zero";
+  }
+}
+
 TEST(VddFit, TwoSamplesAreTooFew) {
   const std::string m = fitErrorOf([] { fitPoint(Form::inverse_overdrive, {1.28, 1.76}, ps({80, 50}), kWhere); });
   EXPECT_EQ(m, kWhere + ": inverse_overdrive fit: needs at least 3 samples, has 2 (samples 1.28 V: 8e-11 s, "
