@@ -4,6 +4,12 @@
 #include <cctype>
 #include <cmath>
 #include <cstdio>
+#include <filesystem>
+#include <functional>
+#include <sstream>
+#include <thread>
+
+#include <unistd.h>
 
 #include "char/ArcSweep.h"
 #include "char/BoolFunction.h"
@@ -19,6 +25,25 @@ namespace {
 std::string lower(std::string s) {
   std::transform(s.begin(), s.end(), s.begin(), [](unsigned char c) { return std::tolower(c); });
   return s;
+}
+
+std::vector<std::string> tokens(const std::string &line) {
+  std::istringstream in(line);
+  std::vector<std::string> t;
+  for (std::string w; in >> w;) t.push_back(w);
+  return t;
+}
+
+// The net a node of an R+C extraction belongs to: "a_265_297.t0" and "VPWR.n0" are pieces of
+// a_265_297 and VPWR (Magic's extresist writes a wire's nodes as <net>.t<k> and <net>.n<k>).
+std::string netOf(const std::string &node) {
+  auto dot = node.rfind('.');
+  if (dot == std::string::npos || dot == 0 || dot + 2 >= node.size()) return node;
+  char kind = static_cast<char>(std::tolower(static_cast<unsigned char>(node[dot + 1])));
+  if (kind != 't' && kind != 'n') return node;
+  for (std::size_t k = dot + 2; k < node.size(); ++k)
+    if (!std::isdigit(static_cast<unsigned char>(node[k]))) return node;
+  return node.substr(0, dot);
 }
 
 std::string watts(double w) {
@@ -44,6 +69,73 @@ void checkStateTotal(const std::string &cell, const LeakageState &s, const std::
                 watts(*floor_W) + " W (limits.self_check_floor_power_W): a leakage power below zero is no measurement");
 }
 
+std::string shortNetResistors(const std::string &text, const std::string &origin, int &shorted) {
+  shorted = 0;
+  std::vector<std::string> lines;
+  {
+    std::istringstream in(text);
+    for (std::string l; std::getline(in, l);) lines.push_back(l);
+  }
+  // Nodes are compared as ngspice does, without case.
+  std::map<std::string, std::string> parent;
+  std::function<std::string(const std::string &)> root = [&](const std::string &n) {
+    auto it = parent.find(n);
+    if (it == parent.end() || it->second == n) return n;
+    return it->second = root(it->second);
+  };
+  std::vector<bool> drop(lines.size(), false);
+  for (std::size_t i = 0; i < lines.size(); ++i) {
+    auto t = tokens(lines[i]);
+    if (t.empty() || (t[0][0] != 'R' && t[0][0] != 'r')) continue;
+    if (t.size() < 3)
+      throw Error("in " + origin + ", line " + std::to_string(i + 1) + ": resistor " + t[0] +
+                  " has fewer than two nodes");
+    std::string a = lower(t[1]), b = lower(t[2]);
+    if (netOf(a) != netOf(b)) continue;
+    drop[i] = true;
+    ++shorted;
+    parent.emplace(a, a);
+    parent.emplace(b, b);
+    std::string ra = root(a), rb = root(b);
+    if (ra != rb) parent[rb] = ra;
+  }
+  // Each group of shorted nodes is named after its net when the net's own node is in the group
+  // (a port keeps its name), else after its first node in name order.
+  std::map<std::string, std::string> groupName;
+  for (const auto &kv : parent) {
+    std::string r = root(kv.first);
+    auto it = groupName.find(r);
+    if (netOf(kv.first) == kv.first) groupName[r] = kv.first;
+    else if (it == groupName.end()) groupName[r] = kv.first;
+  }
+  std::map<std::string, std::string> rename;  // lower-case node -> node name as written
+  std::map<std::string, std::string> written;
+  for (const auto &l : lines)
+    for (const auto &w : tokens(l)) written.emplace(lower(w), w);
+  for (const auto &kv : parent) rename[kv.first] = written.at(groupName.at(root(kv.first)));
+  std::string out;
+  for (std::size_t i = 0; i < lines.size(); ++i) {
+    if (drop[i]) continue;
+    auto t = tokens(lines[i]);
+    if (t.empty() || t[0][0] == '*' || t[0][0] == '.') {
+      out += lines[i] + "\n";
+      continue;
+    }
+    // Node names on element and continuation lines; the element's name and name=value parameters
+    // are never node names.
+    for (std::size_t k = t[0] == "+" ? 0 : 1; k < t.size(); ++k) {
+      if (t[k].find('=') != std::string::npos) continue;
+      auto it = rename.find(lower(t[k]));
+      if (it != rename.end()) t[k] = it->second;
+    }
+    if ((t[0][0] == 'C' || t[0][0] == 'c') && t.size() >= 3 && lower(t[1]) == lower(t[2])) continue;
+    std::string l;
+    for (const auto &w : t) l += (l.empty() ? "" : " ") + w;
+    out += l + "\n";
+  }
+  return out;
+}
+
 std::vector<std::map<std::string, int>> inputStates(const std::vector<std::string> &inputs) {
   std::vector<std::map<std::string, int>> out;
   std::size_t n = inputs.size();
@@ -62,7 +154,19 @@ LeakageResult characteriseLeakage(const CharSetup &setup, const CellNetlist &cel
   res.abstol_A = setup.abstol_A;
   res.temperature_C = setup.temperature_C;
   spice::NgspiceRunner runner(setup.ngspice, setup.run_dir, setup.spinit);
-  std::string netlist = cell.extractTo(runner.runDir() + "/" + cell.subckt + ".subckt.spice");
+  std::string full = cell.extractTo(runner.runDir() + "/" + cell.subckt + ".subckt.spice");
+  // The operating point runs on the netlist with the wires inside each net shorted (see
+  // shortNetResistors); written under a unique name and renamed, as extractTo does, since jobs may
+  // share the run folder.
+  int shorted = 0;
+  std::string dc = shortNetResistors(readFile(full), full, shorted);
+  std::string netlist = runner.runDir() + "/" + cell.subckt + ".leakage.subckt.spice";
+  {
+    std::ostringstream tmp;
+    tmp << netlist << ".tmp" << getpid() << "_" << std::this_thread::get_id();
+    writeFile(tmp.str(), dc);
+    std::filesystem::rename(tmp.str(), netlist);
+  }
   std::string label = "leakage_" + cell.subckt + "_states" + std::to_string(1u << cell.inputs.size()) + "_gmin" +
                       deckNumber(setup.gmin_S) + "_abstol" + deckNumber(setup.abstol_A);
   // States counted over the inputs in .subckt order; their when strings name the pins in the
@@ -98,6 +202,8 @@ LeakageResult characteriseLeakage(const CharSetup &setup, const CellNetlist &cel
                                {"MODEL_LIB", setup.model_lib},
                                {"MODEL_SECTION", setup.model_section},
                                {"CELL_NETLIST", netlist},
+                               {"CELL_NETLIST_FROM", full},
+                               {"SHORTED_R", std::to_string(shorted)},
                                {"TEMP_C", deckNumber(setup.temperature_C)},
                                {"GMIN", deckNumber(setup.gmin_S)},
                                {"ABSTOL", deckNumber(setup.abstol_A)},

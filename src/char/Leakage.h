@@ -49,6 +49,21 @@ LeakageResult characteriseLeakage(const CharSetup &setup, const CellNetlist &cel
 void checkStateTotal(const std::string &cell, const LeakageState &s, const std::optional<double> &floor_W,
                      const std::string &origin);
 
+/// @brief The subcircuit text `text` (read from `origin`) with every resistor inside one net shorted,
+/// for the DC operating point of the leakage deck. A resistor is inside one net when its two nodes
+/// are that net's name or its name with a ".t<k>" / ".n<k>" suffix, as Magic's extresist names the
+/// pieces of a wire; its nodes become one, named after the net when the net's own node is among
+/// them. Other resistors (between two nets) are kept. A capacitor whose two nodes become one is left
+/// out (open at DC either way). `shorted` receives the number of resistors shorted. Throws
+/// wulk::Error "in FILE, line N: ..." for a resistor line with fewer than two nodes.
+///
+/// Why: at -40 degC a node between two series pfets that are both off has only the junctions' gmin and fA channel leakage, about 1e-15 S, to the rest of the
+/// circuit, while its two pieces are joined by a 41 ohm wire (0.024 S). Stored as 0.024 + 1e-15 in
+/// a double, the small conductance keeps only two or three digits, the Newton step on that node is
+/// that noisy, and ngspice's op then failed (NaN node voltages with Sparse, gmin and source stepping
+/// failing). The wires carry only leakage at DC (fA to pA through at most a few kOhm: below 1e-8 V).
+std::string shortNetResistors(const std::string &text, const std::string &origin, int &shorted);
+
 /// @brief The input states of `inputs` in the order characteriseLeakage uses.
 std::vector<std::map<std::string, int>> inputStates(const std::vector<std::string> &inputs);
 

@@ -66,6 +66,67 @@ TEST(Leakage, MissingSupplyVoltageIsAnError) {
   }
 }
 
+TEST(Leakage, ResistorsInsideOneNetAreShortedForTheOperatingPoint) {
+  // Pieces of nets as Magic's extresist writes them; RB joins two nets and stays.
+  const std::string in =
+      "* cell\n"
+      ".subckt c1 A VPWR Y\n"
+      "X0 Y.t0 A.t1 mid.t0 VPWR.t1 pfet w=1\n"
+      "X1 mid.t1 A.t0\n"
+      "+ VPWR.t0 VPWR.t2 pfet l=0.15\n"
+      "R0 A A.t0 120.5\n"
+      "R1 A.t0 A.t1 80\n"
+      "r2 MID.T0 mid.t1 41.37\n"
+      "R3 VPWR VPWR.t0 25\n"
+      "R4 VPWR.t0 VPWR.t1 30\n"
+      "R5 VPWR.t1 VPWR.t2 35\n"
+      "RB Y.t0 VPWR.t2 1meg\n"
+      "C0 mid.t0 mid.t1 0.01f\n"
+      "C1 A.t1 Y.t0 0.02f\n"
+      ".ends\n";
+  int shorted = -1;
+  std::string out = shortNetResistors(in, "c1.spice", shorted);
+  EXPECT_EQ(shorted, 6);
+  EXPECT_EQ(out,
+            "* cell\n"
+            ".subckt c1 A VPWR Y\n"
+            "X0 Y.t0 A mid.t0 VPWR pfet w=1\n"
+            "X1 mid.t0 A\n"
+            "+ VPWR VPWR pfet l=0.15\n"
+            "RB Y.t0 VPWR 1meg\n"
+            "C1 A Y.t0 0.02f\n"
+            ".ends\n");
+}
+
+TEST(Leakage, PiecesOfOneNetNotJoinedByAResistorStayApart) {
+  const std::string in =
+      ".subckt c2 A Y\n"
+      "R0 n.t0 n.t1 10\n"
+      "R1 n.t2 n.t3 10\n"
+      "X0 n.t1 A n.t3 Y dev\n"
+      ".ends\n";
+  int shorted = 0;
+  EXPECT_EQ(shortNetResistors(in, "c2.spice", shorted), ".subckt c2 A Y\nX0 n.t0 A n.t2 Y dev\n.ends\n");
+  EXPECT_EQ(shorted, 2);
+}
+
+TEST(Leakage, ResistorsBetweenNetsAndTheStandInCellsAreKept) {
+  const std::string in = ".subckt c3 A Y\nR1 yi Y 10k\nRKG A Y.t0 1meg\nR2 Y.x Y.t0 5\nR3 Y Y.t 5\n.ends\n";
+  int shorted = -1;
+  EXPECT_EQ(shortNetResistors(in, "c3.spice", shorted), in);
+  EXPECT_EQ(shorted, 0);
+}
+
+TEST(Leakage, ResistorWithOneNodeIsAnErrorNamingFileAndLine) {
+  int shorted = 0;
+  try {
+    shortNetResistors("* c\n.subckt c4 A\nR7 A\n.ends\n", "c4.spice", shorted);
+    FAIL();
+  } catch (const wulk::Error &e) {
+    EXPECT_EQ(std::string(e.what()), "in c4.spice, line 3: resistor R7 has fewer than two nodes");
+  }
+}
+
 TEST(Leakage, InputStatesCountUpFirstInputMostSignificant) {
   auto st = inputStates({"A", "B"});
   ASSERT_EQ(st.size(), 4u);
