@@ -23,6 +23,7 @@
 #include "cli/CharCommand.h"
 #include "cli/CheckCommand.h"
 #include "cli/RunCommand.h"
+#include "cli/VddCommand.h"
 #include "util/Error.h"
 
 namespace {
@@ -36,6 +37,7 @@ struct Command {
 // Subcommands are added here as modules provide them.
 const Command kCommands[] = {
     {"run", "the main job: characterise the spec's cells at its corner, write the Liberty and the report", cmdRun},
+    {"vdd", "the VDD sweep: characterise at the spec's sample voltages, fit against VDD, write the library at the target voltage", cmdVdd},
     {"check", "judges one gate (kit-median, unseen, leakage, self-check, sta-leakage, sample) on a run folder", cmdCheck},
     {"timed-path", "gate e: path delay of a cell chain, OpenSTA against ngspice", cmdTimedPath},
     {"sta-leakage", "OpenSTA report_power leakage (W) of one cell instance held in one state", cmdStaLeakage},

@@ -20,8 +20,17 @@ else
   echo "=== no report: the main-job run did not finish ($run/report.md missing) ==="
   ctest_status=1
 fi
+vdd="$build/ci-vdd"
 echo
-"$build/wulk" unmet --run "$run" || ctest_status=1
+if [ -f "$vdd/vdd_report.md" ]; then
+  echo "=== report of the CTest VDD-sweep run ($vdd/vdd_report.md) ==="
+  cat "$vdd/vdd_report.md"
+else
+  echo "=== no VDD report: the VDD-sweep run did not finish ($vdd/vdd_report.md missing) ==="
+  ctest_status=1
+fi
+echo
+"$build/wulk" unmet --run "$run" --run "$vdd" || ctest_status=1
 
 summary=$(grep -E 'tests passed, [0-9]+ tests failed out of [0-9]+' "$build/ctest.out" | tail -1)
 if [ -n "$summary" ]; then

@@ -86,7 +86,7 @@ EdgeDeck edgeCircuit(const IndependentSetup &s, const CellNetlist &cell, const s
     sides += "VSIDE_" + kv.first + " " + node(kv.first) + " 0 " + indepNumber(kv.second ? s.high(kv.first) : s.low(kv.first)) + "\n";
   if (sides.empty()) sides = "* (none)\n";
   EdgeDeck d;
-  d.w = independentWindow(independentRamp(s.thresholds, input_edge, transition_s), load_F);
+  d.w = independentWindow(independentRamp(s.thresholds, input_edge, transition_s), load_F, s.sim.settle_scale);
   double lo = s.low(related_pin), hi = s.high(related_pin);
   bool rise = input_edge == spice::Edge::rise;
   std::string netlist = cell.extractTo(run_dir + "/" + s.cell + ".subckt.spice");
@@ -153,13 +153,15 @@ std::string independentPwl(double start_s, double ramp_s, double from_V, double 
          indepNumber(start_s + ramp_s) + " " + indepNumber(to_V);
 }
 
-IndependentWindow independentWindow(double ramp_s, double load_F) {
+IndependentWindow independentWindow(double ramp_s, double load_F, double settle_scale) {
+  if (!(settle_scale >= 1.0))
+    throw Error("independent window: settle scale " + indepNumber(settle_scale) + " is below 1");
   if (!(ramp_s > 0.0)) throw Error("independent window: ramp " + indepNumber(ramp_s) + " s is not positive");
   if (!(load_F >= 0.0)) throw Error("independent window: load " + indepNumber(load_F) + " F is negative");
   IndependentWindow w;
   w.start_s = kStartS;
   w.ramp_s = ramp_s;
-  double settle = kSettleFloorS + kSettlePerF * load_F;
+  double settle = settle_scale * (kSettleFloorS + kSettlePerF * load_F);
   w.stop_s = w.start_s + ramp_s + settle;
   w.max_step_s = std::min(ramp_s / kStepsPerRamp, settle / kStepsPerSettle);
   return w;

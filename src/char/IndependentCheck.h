@@ -70,8 +70,9 @@ std::string independentPwl(double start_s, double ramp_s, double from_V, double 
 /// @brief The window of one edge run, following the ramp and the load: the stop leaves the output
 /// time to settle after the ramp (a floor plus a time proportional to the load), the largest step
 /// is a fraction of the ramp and of that settling time. Throws wulk::Error for a non-positive ramp
-/// or a negative load.
-IndependentWindow independentWindow(double ramp_s, double load_F);
+/// or a negative load. `settle_scale` (IndependentSimulator::settle_scale, at least 1) multiplies the
+/// settling time for corners slower than the one the constants were set at.
+IndependentWindow independentWindow(double ramp_s, double load_F, double settle_scale = 1.0);
 
 /// @brief The cell's netlist read from `spice_path` with the pins of `setup`.
 CellNetlist independentNetlist(const IndependentSetup &setup, const std::string &spice_path);

@@ -23,6 +23,9 @@ struct IndependentSimulator {
   double gmin_S = 1e-15;             ///< ngspice option gmin
   double op_abstol_A = 1e-18;        ///< abstol of the leakage operating point
   double tran_abstol_A = 1e-12;      ///< abstol of the transients
+  /// Multiplies the settling time of each edge run (independentWindow): 1 at tt; the VDD sweep's
+  /// slower corners give theirs (spec vdd_fit).
+  double settle_scale = 1.0;
 };
 
 /// @brief The library's thresholds as written: percent of the swing, and slew_derate_from_library.

@@ -204,4 +204,60 @@ NldmResult refineNldm(const CharSetup &setup, const CellNetlist &cell, const Nld
   return res;
 }
 
+NldmResult extendNldm(const CharSetup &setup, const CellNetlist &cell, const NldmResult &have,
+                      const std::vector<double> &index_1_s, const std::vector<double> &index_2_F,
+                      const std::string &label_prefix) {
+  const std::string what = "NLDM grid extension of " + cell.subckt + " " + have.related_pin + "->" + have.pin;
+  auto find = [](const std::vector<double> &g, double x) -> int {
+    for (std::size_t k = 0; k < g.size(); ++k)
+      if (std::fabs(g[k] - x) <= 1e-9 * std::max(std::fabs(g[k]), std::fabs(x))) return static_cast<int>(k);
+    return -1;
+  };
+  for (double x : have.index_1_s)
+    if (find(index_1_s, x) < 0) throw Error(what + ": the new grid lacks index_1 breakpoint " + deckNumber(x) + " s");
+  for (double x : have.index_2_F)
+    if (find(index_2_F, x) < 0) throw Error(what + ": the new grid lacks index_2 breakpoint " + deckNumber(x) + " F");
+  NldmTable NldmResult::*const kTables[] = {&NldmResult::cell_rise, &NldmResult::cell_fall, &NldmResult::rise_transition,
+                                            &NldmResult::fall_transition};
+  const std::size_t n1 = index_1_s.size(), n2 = index_2_F.size(), h2 = have.index_2_F.size();
+  NldmResult res = have;
+  res.index_1_s = index_1_s;
+  res.index_2_F = index_2_F;
+  for (auto t : kTables) {
+    NldmTable &tab = res.*t;
+    if ((have.*t).input_edge.empty()) throw Error(what + ": the grid it extends has no " + tab.name + " entries");
+    tab.values_s.assign(n1 * n2, 0.0);
+    tab.input_edge.assign(n1 * n2, (have.*t).input_edge.front());
+  }
+  std::vector<SweepPoint> pts;
+  std::vector<std::size_t> at;
+  for (std::size_t i = 0; i < n1; ++i)
+    for (std::size_t j = 0; j < n2; ++j) {
+      const int hi = find(have.index_1_s, index_1_s[i]), hj = find(have.index_2_F, index_2_F[j]);
+      if (hi >= 0 && hj >= 0) {
+        for (auto t : kTables) (res.*t).values_s[i * n2 + j] = (have.*t).values_s.at(hi * h2 + hj);
+      } else {
+        pts.push_back({index_1_s[i], index_2_F[j]});
+        at.push_back(i * n2 + j);
+      }
+    }
+  if (pts.empty()) return res;
+  const std::string label = label_prefix + "_" + cell.subckt + "_" + have.related_pin + "-" + have.pin + "_n" +
+                            std::to_string(pts.size()) + "_t" + std::to_string(n1) + "_c" + std::to_string(n2);
+  auto sweep = runArcSweep(setup, cell, have.related_pin, have.pin, pts, label, have.sweep.side_inputs);
+  for (std::size_t k = 0; k < sweep.points.size(); ++k) {
+    const auto &p = sweep.points[k];
+    const std::string where = what + ", " + label + " point " + std::to_string(k);
+    const std::string sense = senseFromEdges(p.input_rise.edge.output_edge, p.input_fall.edge.output_edge, where);
+    if (sense != have.timing_sense) throw Error(where + ": " + sense + ", the grid it extends " + have.timing_sense);
+    for (const SweepEdge *e : {&p.input_rise, &p.input_fall}) {
+      const bool out_rise = e->edge.output_edge == spice::Edge::rise;
+      (res.*kTables[out_rise ? 0 : 1]).values_s[at[k]] = e->edge.delay;
+      (res.*kTables[out_rise ? 2 : 3]).values_s[at[k]] = e->edge.transition;
+    }
+  }
+  res.sweep.settle_retried_points += sweep.settle_retried_points;
+  return res;
+}
+
 }  // namespace wulk::characterisation

@@ -73,6 +73,15 @@ NldmResult characteriseNldm(const CharSetup &setup, const CellNetlist &cell, con
 NldmResult refineNldm(const CharSetup &setup, const CellNetlist &cell, const NldmResult &grid,
                       const BreakpointRefiner::Limits &limits);
 
+/// @brief `have` (a result of characteriseNldm or refineNldm for the same cell and arc) on the grid
+/// index_1_s x index_2_F, which must hold every breakpoint of `have`'s grid (matched by value within
+/// 1e-9 relative): the points `have` already holds are kept, the others are run in one ngspice session
+/// of runArcSweep with `have`'s side inputs, and every one must give `have`'s timing_sense, or it is
+/// a wulk::Error. `sweep` stays `have`'s.
+NldmResult extendNldm(const CharSetup &setup, const CellNetlist &cell, const NldmResult &have,
+                      const std::vector<double> &index_1_s, const std::vector<double> &index_2_F,
+                      const std::string &label_prefix = "extend");
+
 /// @brief Index of the worst of `states`: the greatest sum of cell_rise and cell_fall (the first
 /// of equals). Throws wulk::Error when `states` is empty.
 std::size_t worstSideState(const std::vector<NldmResult> &states);

@@ -25,6 +25,13 @@ Spec Spec::load(const std::string &path) {
   return s;
 }
 
+Spec Spec::fromJson(const nlohmann::json &j, const std::string &path) {
+  Spec s;
+  s.path_ = path;
+  s.j_ = j;
+  return s;
+}
+
 std::string Spec::defaultPath() {
   if (const char *e = std::getenv("WULK_SPEC")) return e;
   return wulk::sourceDir() + "/spec/spec.json";

@@ -14,6 +14,9 @@ class Spec {
  public:
   /// @brief Loads the file; throws wulk::Error on a missing file or a JSON syntax error (with line).
   static Spec load(const std::string &path);
+  /// @brief A specification held in memory (e.g. one corner of the VDD sweep derived from the file's
+  /// own); `path` names it in error messages.
+  static Spec fromJson(const nlohmann::json &j, const std::string &path);
   /// @brief The default specification of the source tree (spec/spec.json of the source tree),
   /// or $WULK_SPEC when set.
   static std::string defaultPath();

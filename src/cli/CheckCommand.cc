@@ -45,11 +45,9 @@ int cmdCheck(const std::vector<std::string> &args) {
   const wulk::Spec spec = wulk::Spec::load(spec_path);
   if (lib_path.empty()) lib_path = run_dir + "/" + spec.string("library_name") + ".lib";
   if (meas_path.empty()) meas_path = run_dir + "/measurements.json";
-  const wulk::flow::Measurements m = wulk::flow::Measurements::load(meas_path);
   const wulk::liberty::Library written = wulk::liberty::readLibertyFile(lib_path);
-  const std::vector<std::string> kinds = m.netlist_kinds;
-  if (kinds.empty()) throw wulk::Error("in " + meas_path + ": no netlist kinds");
 
+  // The sample gate compares two Liberty files only; it reads no measurements.
   if (gate == "sample") {
     if (sample_path.empty()) throw wulk::Error("sample: --sample FILE is required");
     const auto sample = wulk::liberty::readLibertyFile(sample_path);
@@ -69,6 +67,10 @@ int cmdCheck(const std::vector<std::string> &args) {
     std::cout << "GATE sample: " << (diffs.empty() ? "PASS" : "FAIL") << "\n";
     return diffs.empty() ? 0 : 3;
   }
+  const wulk::flow::Measurements m = wulk::flow::Measurements::load(meas_path);
+  const std::vector<std::string> kinds = m.netlist_kinds;
+  if (kinds.empty()) throw wulk::Error("in " + meas_path + ": no netlist kinds");
+
   if (gate == "sta-leakage") {
     // Gate g: OpenSTA's report_power for one instance held in each state equals Wulk's per-state total,
     // and neither is below zero beyond the solver's floor (the main job judges the same way).

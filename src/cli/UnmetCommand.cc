@@ -8,15 +8,16 @@
 
 namespace {
 
-const char *kUsage = "usage: wulk unmet [--run DIR] [--static FILE]";
+const char *kUsage = "usage: wulk unmet [--run DIR]... [--static FILE]";
 
-std::map<std::string, std::string> options(const std::vector<std::string> &args) {
-  std::map<std::string, std::string> out;
+std::multimap<std::string, std::string> options(const std::vector<std::string> &args) {
+  std::multimap<std::string, std::string> out;
   for (std::size_t i = 0; i < args.size(); ++i) {
     if (args[i] != "--run" && args[i] != "--static")
       throw wulk::Error("unknown argument '" + args[i] + "'; " + kUsage);
     if (i + 1 >= args.size()) throw wulk::Error(args[i] + " needs a value; " + kUsage);
-    out[args[i]] = args[i + 1];
+    if (args[i] == "--static" && out.count("--static")) throw wulk::Error("--static given twice; " + std::string(kUsage));
+    out.emplace(args[i], args[i + 1]);
     ++i;
   }
   return out;
@@ -26,11 +27,13 @@ std::map<std::string, std::string> options(const std::vector<std::string> &args)
 
 int cmdUnmet(const std::vector<std::string> &args) {
   auto o = options(args);
-  auto list = wulk::check::UnmetList::readJson(o.count("--static") ? o["--static"]
+  auto list = wulk::check::UnmetList::readJson(o.count("--static") ? o.find("--static")->second
                                                                    : wulk::check::UnmetList::defaultStaticPath());
   // A run folder named on the command line must hold its list: a missing file is an error, not an
   // empty list.
-  if (o.count("--run")) list.add(wulk::check::UnmetList::readJson(o["--run"] + "/unmet.json").rows());
+  auto runs = o.equal_range("--run");
+  for (auto it = runs.first; it != runs.second; ++it)
+    list.add(wulk::check::UnmetList::readJson(it->second + "/unmet.json").rows());
   std::cout << list.print();
   return 0;
 }

@@ -81,7 +81,8 @@ struct Samples {
 };
 
 // Checks what every fit needs and sorts; the count against the form's parameters is left to fitPoint.
-Samples prepare(Form f, const std::vector<double> &v, const std::vector<double> &t, const std::string &where) {
+Samples prepare(Form f, const std::vector<double> &v, const std::vector<double> &t, const std::string &where,
+                bool require_falling) {
   if (v.size() != t.size())
     fail(where, f, std::to_string(v.size()) + " voltages but " + std::to_string(t.size()) + " values", v, t);
   for (std::size_t i = 0; i < v.size(); ++i) {
@@ -103,7 +104,7 @@ Samples prepare(Form f, const std::vector<double> &v, const std::vector<double> 
     if (s.v[i] == s.v[i - 1])
       fail(where, f, "voltages not all distinct: " + num(s.v[i]) + " V appears twice (" + num(s.t[i - 1]) +
                          " s and " + num(s.t[i]) + " s)", s.v, s.t);
-    if (!(s.t[i] < s.t[i - 1]))
+    if (require_falling && !(s.t[i] < s.t[i - 1]))
       fail(where, f, "the samples do not fall strictly as V rises: T(" + num(s.v[i - 1]) + " V) = " +
                          num(s.t[i - 1]) + " s, T(" + num(s.v[i]) + " V) = " + num(s.t[i]) + " s", s.v, s.t);
   }
@@ -324,7 +325,12 @@ Optimum minimise(Form f, const Samples &s, const std::string &where) {
 // constraints met T falls monotonically over [vmin, vmax] (the falling condition of alpha_power,
 // (alpha - 1)*V + Vt > 0, is linear in V and so holds inside when it holds at both ends), hence its
 // smallest value over the range is at vmax, and checking both ends checks the whole range.
-void checkConstraints(const Fit &fit, const Samples &s, const std::string &where) {
+// With `falling` false (a transition, whose samples need not fall) only what keeps the form defined
+// and positive over the range is required: the exponential may take either sign of A and beta (it is
+// monotone either way), inverse_overdrive's pole Vt must lie outside the range (below or above it),
+// alpha_power needs Vt below the range and a > 0; T > 0 at both ends as before, and the caller judges
+// the fit against its own samples.
+void checkConstraints(const Fit &fit, const Samples &s, const std::string &where, bool falling) {
   const std::vector<double> &p = fit.params;
   auto violates = [&](const std::string &constraint) {
     fail(where, fit.form, "the fitted parameters violate " + constraint + ": " + paramsText(fit.form, p), s.v, s.t);
@@ -333,7 +339,12 @@ void checkConstraints(const Fit &fit, const Samples &s, const std::string &where
     if (!std::isfinite(p[i]))
       violates(std::string("finite parameters (") + kParamNames[static_cast<int>(fit.form)][i] + " is not finite)");
   const std::string below = "Vt < lowest sample voltage " + num(s.vmin) + " V";
-  switch (fit.form) {
+  if (!falling) {
+    if (fit.form == Form::inverse_overdrive && !(p[2] < s.vmin || p[2] > s.vmax))
+      violates("Vt outside " + num(s.vmin) + " .. " + num(s.vmax) + " V (no pole inside the range)");
+    if (fit.form == Form::alpha_power && !(p[2] < s.vmin)) violates(below);
+    if (fit.form == Form::alpha_power && !(p[0] > 0)) violates("a > 0");
+  } else switch (fit.form) {
     case Form::exponential:
       if (!(p[1] > 0)) violates("beta > 0");
       if (!(p[0] > 0)) violates("A > 0");
@@ -399,11 +410,12 @@ double Fit::at(double v, const std::string &where) const {
 // an exponential decrease of delay with rising supply. inverse_overdrive is the delay of a current
 // that grows linearly with the overdrive V - Vt; alpha_power is the delay of the alpha-power law of
 // Sakurai and Newton, C*V/I_D with I_D proportional to (V - Vt)^alpha.
-Fit fitPoint(Form f, const std::vector<double> &v, const std::vector<double> &t, const std::string &where) {
+Fit fitPoint(Form f, const std::vector<double> &v, const std::vector<double> &t, const std::string &where,
+             bool require_falling) {
   if (v.size() == t.size() && static_cast<int>(v.size()) < parameterCount(f))
     fail(where, f, "needs at least " + std::to_string(parameterCount(f)) + " samples, has " +
                        std::to_string(v.size()), v, t);
-  const Samples s = prepare(f, v, t, where);
+  const Samples s = prepare(f, v, t, where, require_falling);
   const Optimum o = minimise(f, s, where);
   Fit fit;
   fit.form = f;
@@ -411,15 +423,15 @@ Fit fitPoint(Form f, const std::vector<double> &v, const std::vector<double> &t,
   fit.vmin = s.vmin;
   fit.vmax = s.vmax;
   fit.samples = static_cast<int>(s.v.size());
-  checkConstraints(fit, s, where);
+  checkConstraints(fit, s, where, require_falling);
   for (std::size_t i = 0; i < s.v.size(); ++i)
     fit.worst_rel = std::max(fit.worst_rel, std::fabs(evaluate(f, fit.params, s.v[i]) - s.t[i]) / s.t[i]);
   return fit;
 }
 
 std::vector<HoldOut> leaveOneOut(Form f, const std::vector<double> &v, const std::vector<double> &t,
-                                 const std::string &where) {
-  const Samples s = prepare(f, v, t, where);
+                                 const std::string &where, bool require_falling) {
+  const Samples s = prepare(f, v, t, where, require_falling);
   // Voltages are distinct and sorted, so a sample lies strictly inside the range of the others
   // exactly when it is neither the first nor the last.
   if (s.v.size() < 3)
@@ -436,7 +448,7 @@ std::vector<HoldOut> leaveOneOut(Form f, const std::vector<double> &v, const std
     // The message names the left-out voltage; where() stays the caller's location.
     const std::string w = where + ", leaving out the sample at " + num(s.v[k]) + " V";
     try {
-      const Fit fit = fitPoint(f, v_rest, t_rest, w);
+      const Fit fit = fitPoint(f, v_rest, t_rest, w, require_falling);
       out.push_back({s.v[k], s.t[k], fit.at(s.v[k], w)});
     } catch (const FitError &e) {
       throw FitError(where, e.what());

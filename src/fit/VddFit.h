@@ -63,7 +63,11 @@ struct Fit {
 /// is not finite or not > 0, voltages not all distinct, samples not strictly falling as V rises (the
 /// two voltages and values are named), a scan optimum on the end of its bracket (not a converged
 /// fit), and a constraint the fitted parameters violate (the constraint and the values are named).
-Fit fitPoint(Form f, const std::vector<double> &v, const std::vector<double> &t, const std::string &where);
+/// `require_falling` false drops the check that the samples fall strictly (for a transition, which
+/// may level off or turn up slightly as V rises while the delay falls); the fitted parameters must
+/// still meet the form's constraints, so the fit itself falls.
+Fit fitPoint(Form f, const std::vector<double> &v, const std::vector<double> &t, const std::string &where,
+             bool require_falling = true);
 
 /// @brief One sample left out of a fit and the fit's value at its voltage.
 struct HoldOut {
@@ -83,7 +87,7 @@ struct HoldOut {
 /// FitError naming `where` when that check fails, when no sample is interior, and when a fit of the
 /// other samples fails (the message then also names the left-out voltage; where() is `where`).
 std::vector<HoldOut> leaveOneOut(Form f, const std::vector<double> &v, const std::vector<double> &t,
-                                 const std::string &where);
+                                 const std::string &where, bool require_falling = true);
 
 /// @brief The judging rule used everywhere: |predicted - reference| <= max(rel*|reference|, abs).
 /// `rel` is a fraction (0.05 for 5 %), `abs` is in the values' unit. False for a non-finite input.

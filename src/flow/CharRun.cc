@@ -78,7 +78,9 @@ std::vector<std::pair<int, int>> intPairs(const Spec &spec, const std::string &k
   return out;
 }
 
-NldmArc toArc(const ch::NldmResult &r) {
+}  // namespace
+
+NldmArc toNldmArc(const ch::NldmResult &r) {
   NldmArc a;
   a.related_pin = r.related_pin;
   a.pin = r.pin;
@@ -97,6 +99,8 @@ NldmArc toArc(const ch::NldmResult &r) {
   a.settle_retried_points = r.sweep.settle_retried_points;
   return a;
 }
+
+namespace {
 
 std::string edgeTable(spice::Edge out, bool transition) {
   if (transition) return out == spice::Edge::rise ? "rise_transition" : "fall_transition";
@@ -252,7 +256,7 @@ Measurements measure(const Spec &spec, const Kit &kit, const CharRunOptions &o) 
                                                           arc.index_2_F);
                             if (o.refine && ms == m.model_set && kind == lib_kind)
                               r = ch::refineNldm(setup, net, r, refine_limits);
-                            cm.arcs.push_back(toArc(r));
+                            cm.arcs.push_back(toNldmArc(r));
                           }
                           // Pin capacitance at the spec's grid point of the first arc of each input.
                           const int pi = static_cast<int>(spec.number("pin_capacitance.index_1"));

@@ -38,6 +38,9 @@ std::map<std::string, spice::ModelDeck> writeModelDecks(const Spec &spec, const 
                                                         const std::vector<std::string> &model_sets,
                                                         const std::string &dir);
 
+/// @brief The measurement record of one characterised arc (its tables, grid, refinement and side states).
+NldmArc toNldmArc(const characterisation::NldmResult &r);
+
 /// @brief Measures everything and returns it; throws wulk::Error (listing every failed job) when any
 /// ngspice, Magic or Netgen run fails. An LVS mismatch is not an error: it is recorded in `layout`.
 Measurements measure(const Spec &spec, const Kit &kit, const CharRunOptions &options);

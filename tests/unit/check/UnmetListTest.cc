@@ -111,11 +111,12 @@ TEST(UnmetList, StaticListHoldsTheRowsOfTheSpecification) {
   for (const char *a : {"D->Q combinational", "SLEEP_B->Q rising_edge", "SLEEP_B->D setup_falling",
                         "SLEEP_B->D hold_falling", "SLEEP_B min_pulse_width"})
     EXPECT_TRUE(has(UnmetKind::arc, latch + a)) << a;
-  EXPECT_TRUE(has(UnmetKind::figure, "delay and transition fit against VDD"));
-  EXPECT_TRUE(has(UnmetKind::figure, "scaled NLDM tables at a VDD between the kit's shipped corners"));
-  EXPECT_TRUE(has(UnmetKind::corner, "ss"));
+  // The VDD fit, its scaled tables and its planted fault are built: no row says they are not.
+  EXPECT_FALSE(has(UnmetKind::figure, "delay and transition fit against VDD"));
+  EXPECT_FALSE(has(UnmetKind::figure, "scaled NLDM tables at a VDD between the kit's shipped corners"));
+  EXPECT_FALSE(has(UnmetKind::fault, "VDD fit inverted"));
+  EXPECT_TRUE(has(UnmetKind::corner, "ss (other than the ss_n40C VDD sweep)"));
   EXPECT_TRUE(has(UnmetKind::corner, "ff"));
-  EXPECT_TRUE(has(UnmetKind::fault, "VDD fit inverted"));
   for (const char *c : {"edit", "merge", "subset", "scale"})
     EXPECT_TRUE(has(UnmetKind::format, std::string("wulk ") + c + " command")) << c;
   for (const char *c : {"inputiso0p_1", "inputiso1p_1", "isobufsrc_1"})
@@ -144,6 +145,26 @@ TEST(UnmetCommand, PrintsStaticAndRunRows) {
             "UNMET LIST (2 rows)\n"
             "  corner ss | not built\n"
             "  arc    c/A->Y cell_rise (extracted) | kit median gate: median |err| 12.000 %\n");
+}
+
+TEST(UnmetCommand, PrintsTheRowsOfEveryRunFolderNamed) {
+  UnmetList a, b;
+  a.add({UnmetKind::arc, "c/A->Y cell_rise (extracted)", "from the first run"});
+  b.add({UnmetKind::figure, "ss_n40C_1v28 c/A->Y cell_fall (extracted)", "from the second run"});
+  const std::string da = ::testing::TempDir() + "/unmet_run_a", db = ::testing::TempDir() + "/unmet_run_b";
+  a.writeJson(da + "/unmet.json");
+  b.writeJson(db + "/unmet.json");
+  auto st = tmpFile("unmet_static2.json", R"({"rows":[]})");
+  ::testing::internal::CaptureStdout();
+  int rc = cmdUnmet({"--static", st, "--run", da, "--run", db});
+  std::string out = ::testing::internal::GetCapturedStdout();
+  EXPECT_EQ(rc, 0);
+  EXPECT_EQ(out,
+            "UNMET LIST (2 rows)\n"
+            "  arc    c/A->Y cell_rise (extracted) | from the first run\n"
+            "  figure ss_n40C_1v28 c/A->Y cell_fall (extracted) | from the second run\n");
+  // One of the folders without its list: an error, not a shorter list.
+  EXPECT_THROW(cmdUnmet({"--static", st, "--run", da, "--run", ::testing::TempDir() + "/no_such_run"}), wulk::Error);
 }
 
 }  // namespace

@@ -382,3 +382,24 @@ TEST(VddFit, AFitWithAParameterSignFlippedMissesAtTheMidVoltage) {
 }
 
 }  // namespace
+
+// A transition (require_falling false) may level off or turn up slightly; the fit must still stay
+// positive, and the same samples as a delay are refused.
+TEST(VddFit, TransitionThatLevelsOffAndTurnsUpIsFittedWhenFallingIsNotRequired) {
+  const std::vector<double> t{59.0e-12, 34.77e-12, 30.19e-12, 30.64e-12};
+  EXPECT_THROW(wulk::fit::fitPoint(wulk::fit::Form::exponential, kV4, t, "here"), wulk::fit::FitError);
+  const auto f = wulk::fit::fitPoint(wulk::fit::Form::exponential, kV4, t, "here", false);
+  for (std::size_t i = 0; i < kV4.size(); ++i) EXPECT_NEAR(f.at(kV4[i], "here"), t[i], 0.05 * t[i]);
+}
+
+TEST(VddFit, ConcaveNearlyFlatTransitionIsFittedWithEitherSignWhenFallingIsNotRequired) {
+  const std::vector<double> t{224.93e-12, 222.10e-12, 220.59e-12, 216.73e-12};
+  // As a delay the exponential form would need beta < 0: refused.
+  EXPECT_THROW(wulk::fit::fitPoint(wulk::fit::Form::exponential, kV4, t, "here"), wulk::fit::FitError);
+  const auto f = wulk::fit::fitPoint(wulk::fit::Form::exponential, kV4, t, "here", false);
+  for (std::size_t i = 0; i < kV4.size(); ++i) EXPECT_NEAR(f.at(kV4[i], "here"), t[i], 0.01 * t[i]);
+  // Order of the samples does not matter.
+  const auto g = wulk::fit::fitPoint(wulk::fit::Form::exponential, {1.76, 1.60, 1.44, 1.28},
+                                     {t[3], t[2], t[1], t[0]}, "here", false);
+  EXPECT_NEAR(g.at(1.5, "here"), f.at(1.5, "here"), 1e-9 * f.at(1.5, "here"));
+}

@@ -15,8 +15,10 @@ sky130A kit in `$PDK_ROOT`, default `/opt/pdk`), from the top of the repository:
 
 ```sh
 # Set-up and the main job: installs the build packages, builds the wulk command (not the tests),
-# characterises the cells at tt and prints the report and the unmet list (run folder runs/main:
-# the Liberty, measurements.json, report.md, unmet.json).
+# characterises the cells at tt (run folder runs/main: the Liberty, measurements.json, report.md,
+# unmet.json), then runs the VDD sweep and writes the library at 1.50 V, ss, -40 degC (run folder
+# runs/vdd: wulk_sky130_fd_sc_hd__ss_n40C_1v50.lib, vdd_measurements.json, vdd_report.md,
+# vdd_plot.svg, unmet.json), and prints both reports and the unmet list.
 bash .ci/setup && bash scripts/run.sh
 
 # Set-up and the tests (what CI runs): builds everything, runs every CTest case (unit tests, the
@@ -53,6 +55,19 @@ left in the run folder to pass for this one's result). On the default inputs the
 values (docs/SPEC.md section 6 gives the measured cause); they are left out and listed. CI accepts
 that kind of miss only (`tests/gates/main_run.sh`).
 
+### The VDD fit and the library at 1.50 V (`wulk vdd`)
+
+`build/wulk vdd --run DIR` characterises the cells at the kit's ss_n40C sample voltages (1.28, 1.44,
+1.60 and 1.76 V, each against that corner's kit Liberty), fits every table point's delay and
+transition against VDD (three forms compared by leave-one-voltage-out, the best used), and writes
+`wulk_sky130_fd_sc_hd__ss_n40C_1v50.lib` with leakage and pin capacitance measured directly at
+1.50 V. It checks the fit with direct runs at 1.36, 1.50 and 1.68 V off the grid and times a path at
+1.50 V; docs/SPEC.md section 10 gives every rule. It refuses a voltage outside the samples' range.
+[[vdd-time]] `--measurements DIR/vdd_measurements.json` rebuilds and judges without ngspice.
+Exit status as `wulk run`: on the default inputs it ends with exit 3 when an arc lost sample
+voltages to gate c and is left out (listed in unmet.json; `tests/gates/vdd_run.sh` accepts that
+kind of miss only).
+
 ### Other cells, model sets and runs
 
 - `build/wulk run --run DIR --cells C1,C2 --model-sets ngspice` characterises other cells of the
@@ -86,7 +101,8 @@ committed sample to compare with: `--sample samples/wulk_sky130_fd_sc_hd__tt_025
 | `src/layout/` | Magic extraction, Netgen LVS and its verdict |
 | `src/sta/` | OpenSTA and Yosys checks, SPEF writer, timed path, OpenSTA leakage |
 | `src/check/` | the specification, gate verdicts, class bounds, the unmet list |
-| `src/flow/` | the main job: measuring, building the library, judging it before writing, the report |
+| `src/flow/` | the main job: measuring, building the library, judging it before writing, the report; the VDD sweep and its fit |
+| `src/fit/` | the fit of delay and transition against VDD (Eigen) |
 | `templates/spice/`, `tcl/` | ngspice deck templates; Tcl for OpenSTA, Magic and Yosys |
 | `spec/` | `spec.json` (limits every gate reads) and `unmet.json` (what is not built) |
 | `samples/` | the committed sample Liberty, regenerated and compared by CI |
@@ -94,7 +110,7 @@ committed sample to compare with: `--sample samples/wulk_sky130_fd_sc_hd__tt_025
 
 ## Commands of `wulk`
 
-`wulk run` (main job), `wulk check <gate>`, `wulk extract`, `wulk lvs`, `wulk char`, `wulk sta-check`,
+`wulk run` (main job), `wulk vdd` (VDD fit), `wulk check <gate>`, `wulk extract`, `wulk lvs`, `wulk char`, `wulk sta-check`,
 `wulk yosys-check`, `wulk timed-path`, `wulk sta-leakage`, `wulk spef`, `wulk parse-time`,
 `wulk liberty-roundtrip`, `wulk liberty-compare`, `wulk gate`, `wulk unmet`. `wulk` alone lists them.
 `sta-check`, `yosys-check`, `timed-path` and `parse-time` write into the folder given with `--run`,

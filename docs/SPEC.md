@@ -1,4 +1,4 @@
-# Wulk specification, release one: the KAPWR cells and the isolation cells
+# Wulk specification, release one: the KAPWR cells, the isolation cells and the VDD fit
 
 This is the one specification document. Its machine-readable twin is `spec/spec.json`; every gate
 reads its limits from there, and the unit tests `SpecConsistency.*` compare the values in use with
@@ -16,6 +16,7 @@ the values written here. Figures below name the run that made them.
 | layout | `libs.ref/sky130_fd_sc_hd/mag/<cell>.mag`, extracted by Magic with parasitic resistance and capacitance, every device with the CDL's stress parameters ("extracted", section 2) |
 | model sets compared | `libs.tech/combined/sky130.lib.spice` and `libs.tech/ngspice/sky130.lib.spice`, section `tt` |
 | library written | `wulk_sky130_fd_sc_hd__tt_025C_1v80`, from the extracted netlists and one model set (section 4) |
+| VDD sweep (section 10) | `ss_n40C` at 1.28, 1.44, 1.60 and 1.76 V (model section `ss`, -40 degC), each against its kit Liberty; library `wulk_sky130_fd_sc_hd__ss_n40C_1v50` at 1.50 V from the fit |
 
 The two KAPWR cells draw their output stage from KAPWR (pg_type backup_power); VPWR is a port with no
 device on it. The three isolation cells have no KAPWR: their supply is VPWR. No code names a cell or
@@ -169,6 +170,7 @@ and their like for level shifters, switches and retention, copied as the kit wri
 | deck temperature | `gate_deck_temperature`, `deck_temperature_*` | every characterisation, unseen-point, independent and timed-path deck carries exactly one temperature, equal to the kit Liberty's nom_temperature (read by the check itself) |
 | model deck | `ModelDeckKit.*` | the trimmed deck gives the whole section's transient within 1e-6 relative |
 | sample library | `gate_sample_library` | the committed sample equals the regenerated library within 2 % per value (`limits.sample_rel`) |
+| VDD fit (section 10) | `vdd_run`, `gate_vdd_*`, `vdd_*`, `fault_vdd_fit_inverted` | gate c at each sample voltage (10 %); the fit's constraints; unseen voltages max(5 %, 2 ps); gate g at 1.50 V; the timed path at 1.50 V (10 %); gates a and b and the sample on the 1.50 V library |
 
 Gate b (`wulk yosys-check --liberty LIB --run DIR`; the design is `tests/cases/yosys/isolated_bus.v`,
 a bus isolated from a switchable power domain, unless `--design` and `--top` name another). Before
@@ -325,6 +327,19 @@ does not reach the kit's either. Neither model set of `libs.tech` comes near the
 combined set gives 8.45 pW in that state); what the kit's tables were made with is not known here.
 The bound is not changed after the run that showed these misses.
 
+Wires in the leakage operating point. The leakage deck shorts every resistor between two pieces of
+one net (Magic's extresist names them `net`, `net.tK`, `net.nK`; `shortNetResistors` in
+`src/char/Leakage.cc`) and keeps resistors between nets. At ss, -40 degC the operating point of the
+extracted isobufsrc_1 did not converge with them (gmin stepping, source stepping and ngspice's
+transient op all failed at gmin 1e-15 S, run `/tmp/ss128`): its node a_265_297#, between two series
+pfets, is split in two by a 41 ohm resistor (0.024 S) while its only other path is about 1e-15 S of
+off-device leakage and gmin, which a double holds to two or three digits next to 0.024. Shorted
+(at DC a wire carries pA, at most 2677 ohm here: below 1e-8 V), the five cells' decks converged at
+1.28, 1.50 and 1.76 V and gmin 1e-15 to 1e-18 S on extracted and plain netlists with no stepping;
+the tt values moved by at most 1.2e-16 W per state, inside gate g's floors. At ss, -40 degC the
+source currents of one copy close within 1.6e-16 A (plain netlists, which keep their deck, 1.3e-16 A),
+a little above the 1e-16 A seen at tt. The independent leakage deck keeps the wires.
+
 Leakage encoding. Per state, one `leakage_power` group without `related_pg_pin` holds the state's
 total (sum over pg_pins of -V*I), and one `leakage_current` group holds the split, one
 `pg_current(<pin>)` per pg_pin in current_unit (positive into the cell). OpenSTA 3.1 drops a
@@ -414,6 +429,10 @@ bug); each must be caught by a value outside its tolerance on the arc it touches
     `!A&SLEEP`, whose totals differ far beyond gate g's tolerance (`when_swapped_four_state.patch`,
     case `fault_when_swapped_four_state`): gate g.
 
+12. The VDD fit read with the voltage axis reversed (`vdd_fit_inverted.patch`, case
+    `fault_vdd_fit_inverted`; the copy rebuilds the 1.50 V library from the CI sweep's
+    measurements): the unseen-voltage gate at 1.36 and 1.68 V.
+
 Cases 1-4, 6-7 and 11 pass only when the patched copy's `wulk run` ends with exit 3 and a `MISS gate`
 line of the named gate on the arc or cell the fault touches; case 8 when it ends with exit 1 and the
 error; cases 9 and 10 when the patched copy's extraction stops with the check's error.
@@ -431,9 +450,153 @@ design, the same simulator); the Liberty parser; the cell netlists (CellNetlist)
 side inputs and unateness (the independent runs take the first side state that sensitises an arc,
 which is the written one for every arc built here, each having one; an arc with several would be
 judged against that first state only); DeckTemplate and NgspiceRunner; and the grid points, which come from the
-kit's breakpoints.
+kit's breakpoints. At the VDD sweep's unseen voltages the independent runs read their setup from the
+1.44 V kit file and are given, by the sweep, the voltage (every supply above 0 V) and the settle
+scale; the unseen points and the pin-capacitance point come from that file's grid, as on tt.
 
-## 10. What is not built
+## 10. The VDD fit and the library at 1.50 V (`vdd_fit`, `wulk vdd`)
+
+`wulk vdd` (`src/flow/VddSweep.*`, `src/flow/VddBuild.*`, `src/fit/VddFit.*`,
+`src/cli/VddCommand.cc`) characterises the cells of `cells` at the sample voltages of one corner
+family of the kit, fits each table point's delay and transition against VDD, and writes the library
+at a VDD the kit does not ship. Its keys:
+
+| item | value |
+|---|---|
+| corner family | `ss_n40C`: model section `ss`, -40 degC |
+| sample voltages (`samples`) | 1.28, 1.44, 1.60, 1.76 V, each read from its kit Liberty `libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__ss_n40C_1v28.lib` (and `_1v44`, `_1v60`, `_1v76`) |
+| settle scale and largest step (`settle_scale`, `max_step_s`) | 1.28 V: 6, 4 ps; 1.44 V: 4, 3 ps; 1.60 V: 3, 2 ps; 1.76 V: 2, 2 ps; target 1.50 V: 4, 3 ps |
+| common grid (`grid_sample_V`, `refine_at_V`) | per cell and arc, the kit grid at 1.44 V with every breakpoint that its refinement at 1.28 V and at 1.76 V adds |
+| forms compared (`forms`) | exponential, inverse_overdrive, alpha_power |
+| target (`target`, `library_name`) | 1.50 V, corner `ss_n40C_1v50`, library `wulk_sky130_fd_sc_hd__ss_n40C_1v50` |
+| unseen voltages (`unseen_voltages`) | 1.36, 1.50, 1.68 V (no kit corner); settle scale of the independent runs 5, 4, 3 |
+| timed path at the target (`timed_path`) | the first path of section 7, `timed_path`, with the SDC, derates and wire RC of section 7 |
+
+The model set is `model_set` (ngspice), the netlists the extracted ones (section 2), every limit
+that of section 3. Each sample corner's header (units, thresholds, temperature, operating
+conditions, voltage_map, driver waveform, the cells' pins, functions and arcs) is read from its kit
+Liberty; the four must agree in everything but the voltages and grids, or the run stops naming the
+two files. The target's header is the 1.44 V kit file's structure with the operating conditions
+renamed `ss_n40C_1v50`, `nom_voltage` and every voltage_map entry above 0 V at 1.50 V.
+
+Steps, one ngspice session per voltage, cell and arc (jobs run side by side):
+
+1. Gate c at each sample voltage: every arc on that voltage's own kit grid, against that voltage's
+   kit tables, extracted limit 10 %. A (voltage, arc) that misses is left out of that arc's fit and
+   stands on the run's unmet list as a figure row with its error; an arc left with fewer sample
+   voltages than the form's parameters is not fitted, not written, and stands on the list as a miss
+   of gate `vdd-fit`.
+2. The common grid: at 1.28 V and 1.76 V the 1.44 V kit grid is run and refined as on tt (section 2,
+   `refinement`); the union of the breakpoints added there and the 1.44 V kit grid is each arc's
+   common grid, and every sample voltage runs the points of it that it does not hold yet. Why both
+   ends: with the 1.44 V grid refined alone (run `/tmp/vdd2`), one unseen point missed at 1.68 V,
+   inputiso1p_1 A->X fall_transition at (1.01 ns, 2.08 fF), 74.64 against 70.82 ps (+5.39 %): above
+   1.6 V that transition bends between the slews 0.63 and 1.77 ns (direct runs at 2.08 fF, 0.63 /
+   1.01 / 1.77 ns: 69.8 / 70.8 / 85.8 ps at 1.68 V against 116.5 / 116.6 / 117.0 ps at 1.44 V), where
+   the 1.44 V refinement saw no need for a breakpoint. Refined at 1.28 and 1.76 V (run `/tmp/vdd3`),
+   1.76 V adds 1.20 ns there and every judged unseen point passes. 1.28 V adds breakpoints that 1.76 V
+   does not (clkinvkapwr_1: 0.325 ns and 8.05 fF; inputiso0p_1 A->X: 4.19 ns).
+3. Settle times and steps: the settle rule of section 2 (max(1 ns, 40 ns/pF x load) after the ramp)
+   is multiplied by `settle_scale`; a point not settled within 2 % of its rail runs again with it
+   doubled, as on tt. The scales follow the slowest output measured at each voltage: in the run
+   `/tmp/vdd1` (scale 8, 5, 4, 3) the output of isobufsrc_1 A->X rise at 7.9 fF needed 5.5, 3.2, 2.2
+   and 1.7 times the rule at 1.28, 1.44, 1.60 and 1.76 V to come within 2 % of its rail. The largest
+   step is min(`max_step_s`, ramp / 20). Measured effect (clkinvkapwr_1, extracted, 0.5 fF, the kit's
+   three smallest slews above 20 ps): at 1.28 V 4 ps against 1 ps moves the delay by at most 0.12 %
+   (0.08 ps) and the transition by 0.19 % (0.08 ps); at 1.76 V 2 ps against 1 ps by 0.02 % and 0.27 %
+   (0.05 ps). The independent runs keep their own window rule (section 9) with their own scale.
+4. Leakage per state and pg_pin and the pin capacitances of the target library are measured directly
+   at 1.50 V (operating points, and the slew-window charge of section 2 at the pin-capacitance grid
+   point of the 1.44 V kit grid), not fitted; the library's header comment says so. The leakage
+   operating point shorts the resistors inside each net (`shortNetResistors`, section 6).
+5. The fit: for every arc, table and point of the common grid, T(V) over the sample voltages kept by
+   step 1 is fitted by each form with Eigen (variable projection: the nonlinear parameter by a fixed
+   scan of 400 points and 100 golden-section steps, the two linear ones by QR least squares, the
+   residual relative; `src/fit/VddFit.*`). Forms: exponential T = A exp(-V/beta) + T0 ("A
+   Comparative Analysis of Gate Leakage and Performance of High-K Nanoscale CMOS Logic Gates",
+   Section 6, Table 1), inverse_overdrive T = c0 + c1/(V - Vt), alpha_power T = a V/(V - Vt)^alpha.
+   Leave-one-voltage-out on the interior samples (1.44 and 1.60 V; an end sample would need
+   extrapolation) chooses the form, for all cells and tables alike: the most held-out points within
+   max(5 %, 2 ps), then the fewest fits the form could not make, then the smallest worst point.
+   Constraints, per point, an error with its location (the arc is not written) and never clamped:
+   a delay's samples fall strictly as V rises, and its fit meets the form's signs (A > 0 and
+   beta > 0; c1 > 0 and Vt below the lowest sample; a > 0, alpha > 0, Vt below the lowest sample and
+   alpha V > V - Vt over the range); a transition's samples may level off or turn up slightly (a
+   small load driven from a slow input ramp follows the ramp: clkinvkapwr_1 A->Y rise_transition at
+   0.22 ns, 0.5 fF was 30.19 ps at 1.60 V and 30.64 ps at 1.76 V in `/tmp/vdd2`), so its fit needs
+   only what keeps the form defined and positive (T > 0 at both ends; inverse_overdrive's pole
+   outside the range; alpha_power's Vt below it and a > 0); every fit must meet its own samples
+   within max(5 %, 2 ps). The report lists the transition points whose samples do not fall.
+6. No extrapolation: a target or unseen voltage outside the samples' range, or fewer samples than a
+   form's parameters, stops `wulk vdd` before anything runs, naming the range; nothing is written
+   (`vdd_target_outside_range_refused`, `vdd_unseen_outside_range_refused`,
+   `vdd_two_samples_refused`). A fit evaluated outside its own range (an arc whose end sample gate c
+   left out) refuses likewise; at an unseen voltage outside an arc's range the arc is not judged
+   there and stands on the list as a `gate` row, judged at the other unseen voltages.
+7. Unseen voltages (gate `unseen-voltage`): the independent path (section 9; its setup read from the
+   1.44 V kit file, every supply above 0 V moved to the voltage) runs each arc at 1.36, 1.50 and
+   1.68 V at the unseen points of section 2 on the 1.44 V kit grid (`unseen.intervals`,
+   `unseen.fraction`: off the grid in both axes, the last interval of each included) and at the
+   pin-capacitance grid point (the fit alone, without interpolation). The fitted tables at that
+   voltage, interpolated as a Liberty reader does, must lie within max(5 %, 2 ps) of every run
+   (`limits.unseen_worst_pct`, `limits.unseen_worst_ps`, the judge of gate d); an arc that misses
+   is left out. Gate g at 1.50 V: the written leakage (per state, per pg_pin, currents) and pin
+   capacitances against the independent runs at 1.50 V, with section 6's tolerances.
+8. The timed path at 1.50 V: gate e's first path on the written library and its SPEF against
+   ngspice on the extracted netlists at 1.50 V, ss, -40 degC, 10 %.
+9. Gates a and b, the round trip and the committed sample on the written library:
+   `gate_vdd_a_sta_reads_library`, `gate_vdd_b_yosys_maps_with_library`, `vdd_library_roundtrip`,
+   `gate_vdd_sample_library` (`samples/wulk_sky130_fd_sc_hd__ss_n40C_1v50.lib`).
+
+The CTest fixture `vdd_run` (`tests/gates/vdd_run.sh`) passes on exit 0, and on exit 3 only when
+every miss is an arc that gate c left with too few sample voltages, listed in the run's
+unmet.json with its gate c rows; any other miss fails CI.
+
+Figures of the run `/tmp/vdd3` (`wulk vdd --run /tmp/vdd3 --jobs 8` of the working tree before
+the commit that adds this section, its measurements rebuilt by the same tree's final build with
+`--measurements`; 648 ngspice runs, 2895 s of ngspice CPU, 7.1 min wall on 8 cores; the committed
+report docs/REPORT_VDD.md is the CI run's):
+
+- Gate c at the sample voltages: 1.28 V 22 of 32 tables within 10 %, 1.44 V 31 of 32, 1.60 V and
+  1.76 V 32 of 32. Every miss is of an isolation cell, and every one is ours faster than the kit's,
+  by more the lower the voltage (median |error| at 1.28 / 1.44 / 1.60 / 1.76 V): inputiso0p_1 A->X
+  cell_fall 19.9 / 10.4 / 8.2 / 6.6 %, inputiso0p_1 SLEEP->X cell_fall 16.5 / 8.3 / 5.0 / 4.7 %,
+  inputiso1p_1 SLEEP->X cell_fall 10.7 / 5.2 / 2.5 / 1.1 %, isobufsrc_1 SLEEP->X rise_transition
+  13.1 / 6.6 / 3.3 / 2.4 %. The combined model set is further off at 1.28 V (inputiso0p_1 A->X
+  cell_fall 31.3 % against the ngspice set's 19.9 %, `wulk char --models combined`, run
+  `/tmp/c128_combined`). A gap that grows as VDD approaches the thresholds points at the devices'
+  threshold or body effect in the kit's characterisation differing from both model sets of
+  `libs.tech`; what the kit's ss tables were made with is not known here, and this is not verified.
+  The limit is not changed; the (voltage, table) rows stand on the run's unmet list.
+- Leave-one-voltage-out (the 1.44 and 1.60 V samples held out; median / worst |error| and points
+  within max(5 %, 2 ps)):
+
+  | form | delays (cell_rise, cell_fall) | transitions (rise, fall) | within |
+  |---|---|---|---|
+  | exponential | 2.23 / 3.22 %, 1.47 / 3.21 % | 2.65 / 9.41 %, 1.69 / 4.30 % | 1642 of 1646, 2 fits not made |
+  | inverse_overdrive | 0.47 / 2.46 %, 0.22 / 2.33 % | 0.88 / 14.27 %, 0.45 / 9.90 % | 1604 of 1641, 7 fits not made |
+  | alpha_power | 0.22 / 2.51 %, 0.23 / 2.42 % | 0.37 / 13.43 %, 0.36 / 7.98 % | 1486 of 1577, 71 fits not made |
+
+  **The exponential form is used** for every cell and table: it keeps the most held-out points
+  within the limit. inverse_overdrive and alpha_power follow the delays closer (medians 0.2-0.5 %
+  against 1.5-2.2 %) but miss more transitions, and alpha_power cannot make 71 of the fits (its
+  curve has no floor: a scan optimum on the bracket end or alpha V > V - Vt broken), so they lose
+  by the rule. The issue's earlier study on the kit's own tables ranked inverse_overdrive first
+  (99.6 % of held-out points within the limit against 97.7 %); on Wulk's runs the exponential
+  ranks first (99.8 % against 97.7 %).
+- Fit constraints: every delay point fell strictly; two transition points turn up slightly from
+  1.60 to 1.76 V (clkinvkapwr_1 rise_transition 74.66 to 74.68 ps, isobufsrc_1 SLEEP->X 213.5 to
+  213.7 ps). Two arcs are not fitted and not written: inputiso0p_1 A->X (gate c left it 1.60 and
+  1.76 V only) and isobufsrc_1 SLEEP->X (1.44, 1.60, 1.76 V: at rise_transition[9][0] the three
+  samples fall then turn up, 227.6, 213.5, 213.7 ps, which no exponential through three points
+  makes).
+- Unseen voltages: 80 points at 1.36 V (four arcs whose fit lost 1.28 V are not judged there), 240 at
+  1.50 V, 240 at 1.68 V; worst clkbufkapwr_1 A->X fall_transition at 1.36 V, (1.01 ns, 1.9 fF),
+  +2.71 % (1.81 ps), 0.54 of the limit. Gate g at 1.50 V: 149 of 149 entries within tolerance.
+- Timed path at 1.50 V: -8.27 % (rise), -8.53 % (fall), within 10 % (at tt -4.70 % and -2.39 %).
+- The library: 5 cells, 6 of 8 arcs.
+
+## 11. What is not built
 
 The unmet list (`spec/unmet.json` plus the rows each run adds; printed by CI at the end) names every
 cell, arc, corner, format and fault of the specification not built yet, and every figure not met.

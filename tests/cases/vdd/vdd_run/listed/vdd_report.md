@@ -1,0 +1,1 @@
+stand-in of a report for tests/gates/vdd_run.sh
