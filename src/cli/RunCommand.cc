@@ -52,18 +52,6 @@ const char *kUsage =
 // must not leave an earlier run's Liberty behind for this one's.
 const char *kManifest = "wulk-run-outputs.txt";
 
-int jobsFrom(const std::string &text, const std::string &origin) {
-  std::size_t used = 0;
-  int n = 0;
-  try {
-    n = std::stoi(text, &used);
-  } catch (const std::exception &) {
-    used = 0;
-  }
-  if (used == 0 || used != text.size() || n < 1)
-    throw wulk::Error(origin + " wants a whole number of at least 1, got '" + text + "'");
-  return n;
-}
 
 void removeStaleOutputs(const std::string &run_dir) {
   namespace fs = std::filesystem;
@@ -95,7 +83,7 @@ int cmdRun(const std::vector<std::string> &args) {
   namespace fs = std::filesystem;
   std::string run_dir = "runs/main", spec_path = wulk::Spec::defaultPath(), pdk_root, pdk;
   int jobs = wulk::usableCores();
-  if (const char *e = std::getenv("WULK_JOBS")) jobs = jobsFrom(e, "WULK_JOBS");
+  if (const char *e = std::getenv("WULK_JOBS")) jobs = wulk::jobsFrom(e, "WULK_JOBS");
   std::vector<std::string> cells, model_sets;
   std::string measurements_in;
   bool no_report = false;
@@ -110,7 +98,7 @@ int cmdRun(const std::vector<std::string> &args) {
     else if (a == "--spec") spec_path = value();
     else if (a == "--pdk-root") pdk_root = value();
     else if (a == "--pdk") pdk = value();
-    else if (a == "--jobs") jobs = jobsFrom(value(), "--jobs");
+    else if (a == "--jobs") jobs = wulk::jobsFrom(value(), "--jobs");
     else if (a == "--cells") cells = wulk::splitCommaList(value());
     else if (a == "--model-sets") model_sets = wulk::splitCommaList(value());
     else if (a == "--measurements") measurements_in = fs::absolute(value()).string();

@@ -58,17 +58,6 @@ struct Miss {
   check::UnmetRow row;
 };
 
-int jobsFrom(const std::string &text) {
-  std::size_t used = 0;
-  int n = 0;
-  try {
-    n = std::stoi(text, &used);
-  } catch (const std::exception &) {
-    used = 0;
-  }
-  if (used == 0 || used != text.size() || n < 1) throw wulk::Error("--jobs wants a whole number of at least 1, got '" + text + "'");
-  return n;
-}
 
 std::string pct(double x) { return check::signedFixed(100.0 * x, 2); }
 
@@ -110,7 +99,7 @@ std::string describe(const check::UnmetSubject &s) {
 int cmdVdd(const std::vector<std::string> &args) {
   std::string run_dir = "runs/vdd", spec_path = wulk::Spec::defaultPath(), pdk_root, pdk, measurements_in;
   int jobs = wulk::usableCores();
-  if (const char *e = std::getenv("WULK_JOBS")) jobs = jobsFrom(e);
+  if (const char *e = std::getenv("WULK_JOBS")) jobs = wulk::jobsFrom(e, "WULK_JOBS");
   std::vector<std::string> cells;
   bool no_report = false;
   for (std::size_t i = 0; i < args.size(); ++i) {
@@ -123,7 +112,7 @@ int cmdVdd(const std::vector<std::string> &args) {
     else if (a == "--spec") spec_path = value();
     else if (a == "--pdk-root") pdk_root = value();
     else if (a == "--pdk") pdk = value();
-    else if (a == "--jobs") jobs = jobsFrom(value());
+    else if (a == "--jobs") jobs = wulk::jobsFrom(value(), "--jobs");
     else if (a == "--cells") cells = wulk::splitCommaList(value());
     else if (a == "--measurements") measurements_in = fs::absolute(value()).string();
     else if (a == "--no-report") no_report = true;
@@ -140,7 +129,7 @@ int cmdVdd(const std::vector<std::string> &args) {
   const flow::VddFitSpec f = flow::VddFitSpec::fromSpec(spec);
   const std::string lib_path = run_dir + "/" + f.library_name + ".lib";
   // Nothing of an earlier run may pass for this one's result.
-  for (const std::string n : {lib_path, run_dir + "/vdd_report.md", run_dir + "/unmet.json", run_dir + "/vdd_plot.svg"}) {
+  for (const std::string &n : {lib_path, run_dir + "/vdd_report.md", run_dir + "/unmet.json", run_dir + "/vdd_plot.svg"}) {
     std::error_code ec;
     fs::remove(n, ec);
     if (ec) throw wulk::Error("cannot remove " + n + " left by an earlier run: " + ec.message());

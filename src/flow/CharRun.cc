@@ -80,6 +80,91 @@ std::vector<std::pair<int, int>> intPairs(const Spec &spec, const std::string &k
 
 }  // namespace
 
+LayoutFacts measureLayout(const Kit &kit, const Spec &spec, const std::string &cell, const std::string &dir) {
+  auto ex = layout::extractCell(kit, spec, cell, dir);
+  auto lvs = layout::runLvs(kit, spec, cell, dir);
+  LayoutFacts f;
+  f.area_um2 = ex.area_um2;
+  f.pex_netlist = ex.pex_netlist;
+  f.parasitic_caps = static_cast<int>(ex.rc_capacitors);
+  f.parasitic_resistors = static_cast<int>(ex.rc_resistors);
+  f.conly_netlist = ex.conly_netlist;
+  f.lvs_netlist = ex.lvs_netlist;
+  f.lvs_pass = lvs.verdict.pass() && ex.cdl_verdict.pass();
+  f.lvs_verdict = lvs.verdict.line() + "; CDL " + ex.cdl_verdict.line();
+  return f;
+}
+
+LeakageState toLeakageState(const ch::LeakageState &s) {
+  LeakageState ls;
+  ls.when = s.when;
+  ls.inputs = s.inputs;
+  ls.pg_pin_power_W = s.pg_pin_power_W;
+  // ngspice's branch current flows + to - through the source: a feeding supply has i < 0, so the
+  // current into the cell's pin is -i.
+  for (const auto &[pg, i] : s.pg_pin_current_A) ls.pg_pin_current_A[pg] = -i;
+  ls.total_W = s.total_W;
+  return ls;
+}
+
+std::vector<IndependentValue> independentLeakageValues(const std::string &cell, const ch::IndependentLeakage &r) {
+  std::vector<IndependentValue> vals;
+  for (const auto &[pg, w] : r.power_W) {
+    IndependentValue v;
+    v.cell = cell;
+    v.kind = "leakage_pg_pin";
+    v.entry = "leakage(" + r.when + ")/" + pg;
+    v.value = w;
+    vals.push_back(v);
+  }
+  for (const auto &[pg, i] : r.current_A) {
+    IndependentValue v;
+    v.cell = cell;
+    v.kind = "leakage_pg_current";
+    v.entry = "leakage_current(" + r.when + ")/" + pg;
+    v.value = -i;  // into the cell's pin, as written in Liberty
+    vals.push_back(v);
+  }
+  IndependentValue t;
+  t.cell = cell;
+  t.kind = "leakage";
+  t.entry = "leakage(" + r.when + ")";
+  t.value = r.total_W;
+  vals.push_back(t);
+  return vals;
+}
+
+void useSimulatorOf(ch::IndependentSetup &s, const ch::CharSetup &main) {
+  s.sim.ngspice = main.ngspice;
+  s.sim.model_lib = main.model_lib;
+  s.sim.model_section = main.model_section;
+  s.sim.spinit = main.spinit;
+  s.sim.gmin_S = main.gmin_S;
+  s.sim.op_abstol_A = main.abstol_A;
+  s.sim.tran_abstol_A = main.tran_abstol_A;
+}
+
+RunStatsDelta runStatsSince(const spice::RunStats &stats0) {
+  const auto stats = spice::RunStats::current();
+  RunStatsDelta d;
+  d.runs = stats.runs - stats0.runs;
+  d.cpu_s = stats.cpu_s - stats0.cpu_s;
+  d.load_cpu_s = stats.load_cpu_s - stats0.load_cpu_s;
+  d.runs_with_load = stats.runs_with_load - stats0.runs_with_load;
+  for (const auto &[kind, k] : stats.by_kind) {
+    spice::RunKindStats k0;
+    if (auto it = stats0.by_kind.find(kind); it != stats0.by_kind.end()) k0 = it->second;
+    if (k.runs == k0.runs) continue;
+    d.by_kind[kind] = {{"runs", k.runs - k0.runs}, {"cpu_s", k.cpu_s - k0.cpu_s}, {"load_cpu_s", k.load_cpu_s - k0.load_cpu_s}};
+  }
+  return d;
+}
+
+std::string tableOfEdge(spice::Edge out, bool transition) {
+  if (transition) return out == spice::Edge::rise ? "rise_transition" : "fall_transition";
+  return out == spice::Edge::rise ? "cell_rise" : "cell_fall";
+}
+
 NldmArc toNldmArc(const ch::NldmResult &r) {
   NldmArc a;
   a.related_pin = r.related_pin;
@@ -102,10 +187,6 @@ NldmArc toNldmArc(const ch::NldmResult &r) {
 
 namespace {
 
-std::string edgeTable(spice::Edge out, bool transition) {
-  if (transition) return out == spice::Edge::rise ? "rise_transition" : "fall_transition";
-  return out == spice::Edge::rise ? "cell_rise" : "cell_fall";
-}
 
 }  // namespace
 
@@ -162,19 +243,7 @@ Measurements measure(const Spec &spec, const Kit &kit, const CharRunOptions &o) 
     std::vector<Job> jobs;
     for (const auto &cell : o.cells)
       jobs.push_back({"layout " + cell, [&, cell]() {
-                        const std::string dir = o.run_dir + "/layout/" + cell;
-                        auto ex = layout::extractCell(kit, spec, cell, dir);
-                        auto lvs = layout::runLvs(kit, spec, cell, dir);
-                        LayoutFacts f;
-                        f.area_um2 = ex.area_um2;
-                        f.pex_netlist = ex.pex_netlist;
-                        f.parasitic_caps = static_cast<int>(ex.rc_capacitors);
-                        f.parasitic_resistors = static_cast<int>(ex.rc_resistors);
-                        f.conly_netlist = ex.conly_netlist;
-                        f.lvs_netlist = ex.lvs_netlist;
-                        // The characterised netlist exists only when the layout matches the CDL too.
-                        f.lvs_pass = lvs.verdict.pass() && ex.cdl_verdict.pass();
-                        f.lvs_verdict = lvs.verdict.line() + "; CDL " + ex.cdl_verdict.line();
+                        LayoutFacts f = measureLayout(kit, spec, cell, o.run_dir + "/layout/" + cell);
                         std::lock_guard<std::mutex> lock(mu);
                         m.layout[cell] = f;
                       }});
@@ -240,17 +309,7 @@ Measurements measure(const Spec &spec, const Kit &kit, const CharRunOptions &o) 
                           cm.cell = cell;
                           cm.netlist_path = netlist_path;
                           auto leak = ch::characteriseLeakage(setup, net);
-                          for (const auto &s : leak.states) {
-                            LeakageState ls;
-                            ls.when = s.when;
-                            ls.inputs = s.inputs;
-                            ls.pg_pin_power_W = s.pg_pin_power_W;
-                            // ngspice's branch current flows + to - through the source: a feeding
-                            // supply has i < 0, so the current into the cell's pin is -i.
-                            for (const auto &[pg, i] : s.pg_pin_current_A) ls.pg_pin_current_A[pg] = -i;
-                            ls.total_W = s.total_W;
-                            cm.leakage.push_back(ls);
-                          }
+                          for (const auto &s : leak.states) cm.leakage.push_back(toLeakageState(s));
                           for (const auto &arc : kc.arcs) {
                             auto r = ch::characteriseNldm(setup, net, arc.related_pin, arc.pin, arc.index_1_s,
                                                           arc.index_2_F);
@@ -293,13 +352,7 @@ Measurements measure(const Spec &spec, const Kit &kit, const CharRunOptions &o) 
     for (const auto &cell : o.cells) {
       const ch::CharSetup main = setupFor(cell, m.model_set, o.run_dir);
       ch::IndependentSetup s = ch::readIndependentSetup(kit_ast, cell);
-      s.sim.ngspice = main.ngspice;
-      s.sim.model_lib = main.model_lib;
-      s.sim.model_section = main.model_section;
-      s.sim.spinit = main.spinit;
-      s.sim.gmin_S = main.gmin_S;
-      s.sim.op_abstol_A = main.abstol_A;
-      s.sim.tran_abstol_A = main.tran_abstol_A;
+      useSimulatorOf(s, main);
       for (const auto &arc : header.cell(cell).arcs)
         if (arc.pin != s.output)
           throw Error("cell " + cell + ": arc " + arc.related_pin + "->" + arc.pin + " does not end at the output " +
@@ -334,7 +387,7 @@ Measurements measure(const Spec &spec, const Kit &kit, const CharRunOptions &o) 
                                 p.cell = cell;
                                 p.related_pin = arc.related_pin;
                                 p.pin = arc.pin;
-                                p.table = edgeTable(r.output_edge, tr);
+                                p.table = tableOfEdge(r.output_edge, tr);
                                 p.transition_s = x1;
                                 p.load_F = x2;
                                 p.value_s = tr ? r.transition_s : r.delay_s;
@@ -367,7 +420,7 @@ Measurements measure(const Spec &spec, const Kit &kit, const CharRunOptions &o) 
                                 v.cell = cell;
                                 v.kind = "table";
                                 v.entry = "pin(" + arc.pin + ")/timing(" + arc.related_pin + ")/" +
-                                          edgeTable(r.output_edge, tr) + at;
+                                          tableOfEdge(r.output_edge, tr) + at;
                                 v.value = tr ? r.transition_s : r.delay_s;
                                 v.transition_s = arc.index_1_s.at(i);
                                 v.load_F = arc.index_2_F.at(j);
@@ -393,29 +446,7 @@ Measurements measure(const Spec &spec, const Kit &kit, const CharRunOptions &o) 
                           for (const auto &[p, v] : state) tag += p + std::to_string(v);
                           const std::string dir = o.run_dir + "/independent/" + cell + "/leakage_" + tag;
                           auto r = ch::independentLeakage(indepFor(cell, dir), netPath(cell), state);
-                          std::vector<IndependentValue> vals;
-                          for (const auto &[pg, w] : r.power_W) {
-                            IndependentValue v;
-                            v.cell = cell;
-                            v.kind = "leakage_pg_pin";
-                            v.entry = "leakage(" + r.when + ")/" + pg;
-                            v.value = w;
-                            vals.push_back(v);
-                          }
-                          for (const auto &[pg, i] : r.current_A) {
-                            IndependentValue v;
-                            v.cell = cell;
-                            v.kind = "leakage_pg_current";
-                            v.entry = "leakage_current(" + r.when + ")/" + pg;
-                            v.value = -i;  // into the cell's pin, as written in Liberty
-                            vals.push_back(v);
-                          }
-                          IndependentValue t;
-                          t.cell = cell;
-                          t.kind = "leakage";
-                          t.entry = "leakage(" + r.when + ")";
-                          t.value = r.total_W;
-                          vals.push_back(t);
+                          std::vector<IndependentValue> vals = independentLeakageValues(cell, r);
                           std::lock_guard<std::mutex> lock(mu);
                           m.independent.insert(m.independent.end(), vals.begin(), vals.end());
                         }});
@@ -447,18 +478,12 @@ Measurements measure(const Spec &spec, const Kit &kit, const CharRunOptions &o) 
   }
   if (!jobs.empty()) runJobs(jobs, o.workers, "check runs");
 
-  auto stats = spice::RunStats::current();
-  m.ngspice_runs = stats.runs - stats0.runs;
-  m.ngspice_cpu_s = stats.cpu_s - stats0.cpu_s;
-  m.ngspice_load_cpu_s = stats.load_cpu_s - stats0.load_cpu_s;
-  m.ngspice_runs_with_load = stats.runs_with_load - stats0.runs_with_load;
-  for (const auto &[kind, k] : stats.by_kind) {
-    spice::RunKindStats k0;
-    if (auto it = stats0.by_kind.find(kind); it != stats0.by_kind.end()) k0 = it->second;
-    if (k.runs == k0.runs) continue;
-    m.ngspice_by_kind[kind] = {{"runs", k.runs - k0.runs}, {"cpu_s", k.cpu_s - k0.cpu_s},
-                               {"load_cpu_s", k.load_cpu_s - k0.load_cpu_s}};
-  }
+  const RunStatsDelta d = runStatsSince(stats0);
+  m.ngspice_runs = d.runs;
+  m.ngspice_cpu_s = d.cpu_s;
+  m.ngspice_load_cpu_s = d.load_cpu_s;
+  m.ngspice_runs_with_load = d.runs_with_load;
+  m.ngspice_by_kind = d.by_kind;
   m.wall_s = std::chrono::duration<double>(std::chrono::steady_clock::now() - t0).count();
   return m;
 }

@@ -8,8 +8,13 @@
 #include <vector>
 
 #include "char/BreakpointRefiner.h"
+#include "char/CharSetup.h"
+#include "char/IndependentCheck.h"
+#include "char/IndependentSetup.h"
+#include "char/Leakage.h"
 #include "flow/Measurements.h"
 #include "spice/ModelDeck.h"
+#include "spice/RunStats.h"
 
 namespace wulk {
 class Spec;
@@ -37,6 +42,34 @@ std::map<std::string, spice::ModelDeck> writeModelDecks(const Spec &spec, const 
                                                         const std::vector<std::string> &netlists,
                                                         const std::vector<std::string> &model_sets,
                                                         const std::string &dir);
+
+/// @brief Extraction with parasitics, the device-only extraction and LVS of `cell` in `dir`, as the
+/// record of a run (the characterised netlist exists only when the layout matches the CDL too).
+LayoutFacts measureLayout(const Kit &kit, const Spec &spec, const std::string &cell, const std::string &dir);
+
+/// @brief The record of one leakage state: ngspice's branch currents turned into currents into the
+/// cell's pins (a feeding supply has i < 0, so the current into the pin is -i).
+LeakageState toLeakageState(const characterisation::LeakageState &s);
+
+/// @brief The independent runs' values of one leakage state of `cell`: per pg_pin power and current
+/// (into the pin), and the state's total.
+std::vector<IndependentValue> independentLeakageValues(const std::string &cell,
+                                                       const characterisation::IndependentLeakage &r);
+
+/// @brief `s` with the simulator, model deck, section, spinit and solver options of `main`: the check
+/// runs the same ngspice on the same models by design.
+void useSimulatorOf(characterisation::IndependentSetup &s, const characterisation::CharSetup &main);
+
+/// @brief ngspice runs and CPU since `before`: total, model loading, and per kind of deck.
+struct RunStatsDelta {
+  long runs = 0, runs_with_load = 0;
+  double cpu_s = 0.0, load_cpu_s = 0.0;
+  std::map<std::string, std::map<std::string, double>> by_kind;
+};
+RunStatsDelta runStatsSince(const spice::RunStats &before);
+
+/// @brief The table an output edge fills: cell_rise / cell_fall, or rise_ / fall_transition.
+std::string tableOfEdge(spice::Edge out, bool transition);
 
 /// @brief The measurement record of one characterised arc (its tables, grid, refinement and side states).
 NldmArc toNldmArc(const characterisation::NldmResult &r);

@@ -128,10 +128,6 @@ Measurements emptyMeasurements(const std::string &corner, const std::string &mod
   return m;
 }
 
-std::string edgeTable(spice::Edge out, bool transition) {
-  if (transition) return out == spice::Edge::rise ? "rise_transition" : "fall_transition";
-  return out == spice::Edge::rise ? "cell_rise" : "cell_fall";
-}
 
 }  // namespace
 
@@ -294,18 +290,7 @@ VddMeasurements measureVdd(const Spec &spec, const Kit &kit, const std::vector<s
     std::vector<Job> jobs;
     for (const auto &cell : cells)
       jobs.push_back({"layout " + cell, [&, cell]() {
-                        const std::string dir = run_dir + "/layout/" + cell;
-                        auto ex = layout::extractCell(kit, spec, cell, dir);
-                        auto lvs = layout::runLvs(kit, spec, cell, dir);
-                        LayoutFacts lf;
-                        lf.area_um2 = ex.area_um2;
-                        lf.pex_netlist = ex.pex_netlist;
-                        lf.parasitic_caps = static_cast<int>(ex.rc_capacitors);
-                        lf.parasitic_resistors = static_cast<int>(ex.rc_resistors);
-                        lf.conly_netlist = ex.conly_netlist;
-                        lf.lvs_netlist = ex.lvs_netlist;
-                        lf.lvs_pass = lvs.verdict.pass() && ex.cdl_verdict.pass();
-                        lf.lvs_verdict = lvs.verdict.line() + "; CDL " + ex.cdl_verdict.line();
+                        LayoutFacts lf = measureLayout(kit, spec, cell, run_dir + "/layout/" + cell);
                         std::lock_guard<std::mutex> lock(mu);
                         vm.layout[cell] = lf;
                       }});
@@ -358,13 +343,7 @@ VddMeasurements measureVdd(const Spec &spec, const Kit &kit, const std::vector<s
     ch::IndependentSetup s = ch::readIndependentSetup(grid_ast, cell);
     for (auto &[pg, volt] : s.supply_V)
       if (volt != 0.0) volt = v.voltage_V;
-    s.sim.ngspice = main.ngspice;
-    s.sim.model_lib = main.model_lib;
-    s.sim.model_section = main.model_section;
-    s.sim.spinit = main.spinit;
-    s.sim.gmin_S = main.gmin_S;
-    s.sim.op_abstol_A = main.abstol_A;
-    s.sim.tran_abstol_A = main.tran_abstol_A;
+    useSimulatorOf(s, main);
     s.sim.settle_scale = v.settle_scale;
     s.run_dir = dir;
     return s;
@@ -423,15 +402,8 @@ VddMeasurements measureVdd(const Spec &spec, const Kit &kit, const std::vector<s
                       CellMeasurement cm;
                       cm.cell = cell;
                       cm.netlist_path = vm.layout.at(cell).pex_netlist;
-                      for (const auto &st : ch::characteriseLeakage(setup, net).states) {
-                        LeakageState ls;
-                        ls.when = st.when;
-                        ls.inputs = st.inputs;
-                        ls.pg_pin_power_W = st.pg_pin_power_W;
-                        for (const auto &[pg, i] : st.pg_pin_current_A) ls.pg_pin_current_A[pg] = -i;
-                        ls.total_W = st.total_W;
-                        cm.leakage.push_back(ls);
-                      }
+                      for (const auto &st : ch::characteriseLeakage(setup, net).states)
+                        cm.leakage.push_back(toLeakageState(st));
                       // Pin capacitance at the spec's grid point of the common grid's first arc of each input.
                       for (const auto &in : kc.inputs)
                         for (const auto &arc : kc.arcs) {
@@ -451,12 +423,7 @@ VddMeasurements measureVdd(const Spec &spec, const Kit &kit, const std::vector<s
                         for (const auto &[p, v] : state) tag += p + std::to_string(v);
                         const std::string dir = run_dir + "/independent/" + f.target.corner + "/" + cell + "/leakage_" + tag;
                         auto r = ch::independentLeakage(indepAt(f.target, cell, dir), vm.layout.at(cell).pex_netlist, state);
-                        std::vector<IndependentValue> vals;
-                        for (const auto &[pg, w] : r.power_W)
-                          vals.push_back({cell, "leakage(" + r.when + ")/" + pg, "leakage_pg_pin", w, "", 0.0, 0.0});
-                        for (const auto &[pg, i] : r.current_A)
-                          vals.push_back({cell, "leakage_current(" + r.when + ")/" + pg, "leakage_pg_current", -i, "", 0.0, 0.0});
-                        vals.push_back({cell, "leakage(" + r.when + ")", "leakage", r.total_W, "", 0.0, 0.0});
+                        std::vector<IndependentValue> vals = independentLeakageValues(cell, r);
                         std::lock_guard<std::mutex> lock(mu);
                         vm.target.independent.insert(vm.target.independent.end(), vals.begin(), vals.end());
                       }});
@@ -553,7 +520,7 @@ VddMeasurements measureVdd(const Spec &spec, const Kit &kit, const std::vector<s
                                                              arc.related_pin, e, x1, x2);
                               std::vector<DirectPoint> pts;
                               for (bool tr : {false, true})
-                                pts.push_back({cell, arc.related_pin, arc.pin, edgeTable(r.output_edge, tr), x1, x2,
+                                pts.push_back({cell, arc.related_pin, arc.pin, tableOfEdge(r.output_edge, tr), x1, x2,
                                                tr ? r.transition_s : r.delay_s});
                               std::lock_guard<std::mutex> lock(mu);
                               auto &u = vm.unseen[v.corner].unseen;
@@ -564,17 +531,11 @@ VddMeasurements measureVdd(const Spec &spec, const Kit &kit, const std::vector<s
   }
   runJobs(jobs, workers, "vdd sweep: common grid and unseen voltages");
 
-  auto stats = spice::RunStats::current();
-  vm.ngspice_runs = stats.runs - stats0.runs;
-  vm.ngspice_cpu_s = stats.cpu_s - stats0.cpu_s;
-  vm.ngspice_load_cpu_s = stats.load_cpu_s - stats0.load_cpu_s;
-  for (const auto &[kind, k] : stats.by_kind) {
-    spice::RunKindStats k0;
-    if (auto it = stats0.by_kind.find(kind); it != stats0.by_kind.end()) k0 = it->second;
-    if (k.runs == k0.runs) continue;
-    vm.ngspice_by_kind[kind] = {{"runs", k.runs - k0.runs}, {"cpu_s", k.cpu_s - k0.cpu_s},
-                                {"load_cpu_s", k.load_cpu_s - k0.load_cpu_s}};
-  }
+  const RunStatsDelta d = runStatsSince(stats0);
+  vm.ngspice_runs = d.runs;
+  vm.ngspice_cpu_s = d.cpu_s;
+  vm.ngspice_load_cpu_s = d.load_cpu_s;
+  vm.ngspice_by_kind = d.by_kind;
   vm.wall_s = std::chrono::duration<double>(std::chrono::steady_clock::now() - t0).count();
   return vm;
 }

@@ -53,4 +53,17 @@ std::vector<std::string> splitCommaList(const std::string &s) {
   return out;
 }
 
+int jobsFrom(const std::string &text, const std::string &origin) {
+  std::size_t used = 0;
+  int n = 0;
+  try {
+    n = std::stoi(text, &used);
+  } catch (const std::exception &) {
+    used = 0;
+  }
+  if (used == 0 || used != text.size() || n < 1)
+    throw Error(origin + " wants a whole number of at least 1, got '" + text + "'");
+  return n;
+}
+
 }  // namespace wulk

@@ -37,4 +37,8 @@ class OptionList {
 /// @brief The items of a comma-separated option value, empty items dropped ("a,,b" -> a, b).
 std::vector<std::string> splitCommaList(const std::string &s);
 
+/// @brief A count of parallel jobs given as `text` (by `origin`, e.g. "--jobs" or "WULK_JOBS"):
+/// a whole number of at least 1, else a wulk::Error naming origin and text.
+int jobsFrom(const std::string &text, const std::string &origin);
+
 }  // namespace wulk
