@@ -1,6 +1,7 @@
 #include "char/ArcSweep.h"
 
 #include <algorithm>
+#include <filesystem>
 #include <cctype>
 #include <cmath>
 #include <cstdio>
@@ -301,6 +302,11 @@ ArcSweepResult runArcSweep(const CharSetup &setup, const CellNetlist &cell, cons
         again.push_back(k);
         if (last_unsettled.empty()) last_unsettled = e.what();
         continue;
+      }
+      if (!setup.keep_waveforms) {
+        std::error_code ec;
+        std::filesystem::remove(r.wave_path, ec);
+        std::filesystem::remove(r.wave_path_fall, ec);
       }
       res.points[k] = r;
     }

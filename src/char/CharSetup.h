@@ -43,6 +43,10 @@ struct CharSetup {
   double settle_per_load_s_per_F = 40e-9 / 1e-12;
   double max_step_s = 1e-12;          ///< largest transient step (further limited to ramp / 20)
   double start_s = 0.1e-9;            ///< time of the first input ramp
+  /// Keep each point's wrdata files after they are measured (the main job keeps them in its run
+  /// folder); false removes them once measured (the VDD sweep: some 3 GB of waveforms otherwise).
+  /// A point that fails keeps its files either way.
+  bool keep_waveforms = true;
 };
 
 }  // namespace wulk::characterisation

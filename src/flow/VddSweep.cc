@@ -316,6 +316,7 @@ VddMeasurements measureVdd(const Spec &spec, const Kit &kit, const std::vector<s
     s.settle_s *= v.settle_scale;
     s.settle_per_load_s_per_F *= v.settle_scale;
     if (v.max_step_s > 0.0) s.max_step_s = v.max_step_s;
+    s.keep_waveforms = false;
     return s;
   };
   auto netOf = [&](const std::string &cell) {

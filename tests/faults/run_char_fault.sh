@@ -18,6 +18,7 @@ unset WULK_TEMPLATES
 "$work/build/wulk" run --run "$work/run" --cells "$cell" --model-sets "$model_set" --no-report \
   --jobs "${WULK_FAULT_JOBS:-2}" >"$work/run.out" 2>&1
 got=$?
+"$(dirname "$0")/drop_copy.sh" "$work"
 grep -E '^(MISS gate |wulk run: )' "$work/run.out"
 if [ "$got" -ne "$want" ]; then
   tail -20 "$work/run.out"

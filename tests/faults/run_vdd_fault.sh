@@ -10,5 +10,8 @@ src=$1; ci_run=$2; work=$3; patch_file=$4; gate=$5; pattern=$6
 [ -f "$ci_run/vdd_measurements.json" ] || { echo "FAULT: no VDD-sweep measurements in $ci_run"; exit 1; }
 unset WULK_TEMPLATES
 "$(dirname "$0")/build_copy.sh" "$src" "$work" "$patch_file" || exit 1
-exec "$(dirname "$0")/../gates/expect.sh" 3 "^MISS gate $gate: .*$pattern" -- \
+"$(dirname "$0")/../gates/expect.sh" 3 "^MISS gate $gate: .*$pattern" -- \
   "$work/build/wulk" vdd --measurements "$ci_run/vdd_measurements.json" --run "$work/run" --no-report
+status=$?
+"$(dirname "$0")/drop_copy.sh" "$work"
+exit $status

@@ -7,7 +7,9 @@ set(WULK_FAULT_WORK ${CMAKE_BINARY_DIR}/faults)
 
 # The pristine copy, built first: it fills the compiler cache that every patched copy then draws on
 # for the files its patch leaves alone (build_copy.sh).
-add_test(NAME fault_build_cache COMMAND ${WULK_FAULTS}/build_copy.sh ${CMAKE_SOURCE_DIR} ${WULK_FAULT_WORK}/pristine -)
+add_test(NAME fault_build_cache
+         COMMAND sh -c "\"$1\" \"$2\" \"$3\" - && \"$4\" \"$3\"" sh ${WULK_FAULTS}/build_copy.sh ${CMAKE_SOURCE_DIR}
+                 ${WULK_FAULT_WORK}/pristine ${WULK_FAULTS}/drop_copy.sh)
 set_tests_properties(fault_build_cache PROPERTIES FIXTURES_SETUP fault_cache LABELS fault)
 
 add_test(NAME fault_leakage_power_unit_off_by_1000
