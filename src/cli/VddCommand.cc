@@ -444,9 +444,9 @@ int cmdVdd(const std::vector<std::string> &args) {
     rep << (f.refine_at_V.empty() ? "" : " added") << ".\n";
     rep << "\n## Gate c at each sample voltage (extracted netlists, limit "
         << check::fixed(km_limits.extracted_pct, 0) << " %)\n" << km_rep.str();
-    rep << "\n## Leave-one-voltage-out per form (interior samples held out; limit max("
+    rep << "\n## Leave-one-voltage-out per form (interior samples left out one at a time; limit max("
         << check::fixed(rel * 100, 0) << " %, " << check::fixed(abs_s * 1e12, 0) << " ps))\n\n"
-        << "| form | table | held out | within | failed fits | median abs % | worst abs % | worst / limit | worst at |\n"
+        << "| form | table | left out | within | failed fits | median abs % | worst abs % | worst / limit | worst at |\n"
         << "|---|---|---|---|---|---|---|---|---|\n";
     for (const auto &[form, per] : fr.holdout)
       for (const auto &[table, st] : per) {
@@ -459,7 +459,7 @@ int cmdVdd(const std::vector<std::string> &args) {
       }
     rep << "\nChosen: **" << fr.chosen << "** (" << fr.choice_reason << ").\n";
     if (!fr.not_held_out.empty()) {
-      rep << "\nNot held out (gate c left out sample voltages, so leaving one more out leaves fewer samples than "
+      rep << "\nNot left out one at a time (gate c left out sample voltages, so leaving one more out leaves fewer samples than "
              "parameters):";
       for (const auto &a : fr.not_held_out) rep << " " << a << ";";
       rep << "\n";

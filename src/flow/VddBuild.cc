@@ -91,7 +91,7 @@ VddFitResult fitVdd(const VddMeasurements &m, const VddFitSpec &f, const std::st
     auto &per_table = out.holdout[fit::toString(form)];
     for (const auto &as : arcs) {
       // Leaving one of three samples out leaves fewer samples than a form's parameters: such an arc
-      // (its other voltages left out by gate c) cannot be held out at all, for any form.
+      // (its other voltages left out by gate c) cannot have one left out at all, for any form.
       if (static_cast<int>(as.at.size()) <= fit::parameterCount(form)) continue;
       const std::size_t n = as.fit.index_1_s.size() * as.fit.index_2_F.size();
       for (const char *table : kTables) {
@@ -112,7 +112,7 @@ VddFitResult fitVdd(const VddMeasurements &m, const VddFitSpec &f, const std::st
               if (ratio > st.worst_ratio) {
                 st.worst_ratio = ratio;
                 char b[64];
-                std::snprintf(b, sizeof b, " held out at %.2f V", h.v);
+                std::snprintf(b, sizeof b, " left out at %.2f V", h.v);
                 st.worst_where = where + b;
               }
             }
@@ -124,9 +124,7 @@ VddFitResult fitVdd(const VddMeasurements &m, const VddFitSpec &f, const std::st
       }
     }
   }
-  // The form with the most held-out points within the limit over every table kind (a failed fit
-  // counts as a miss); of equals, the one whose worst point is nearest the limit.
-  // The form with the most held-out points within the limit over every table kind (a fit the form
+  // The form with the most left-out points within the limit over every table kind (a fit the form
   // could not make counts as a miss); of equals, the one with fewer failed fits, then the one whose
   // worst point is nearest the limit.
   int best_within = -1, best_failed = 0, best_total = 0;
@@ -151,7 +149,7 @@ VddFitResult fitVdd(const VddMeasurements &m, const VddFitSpec &f, const std::st
   }
   {
     char b[200];
-    std::snprintf(b, sizeof b, "%d of %d held-out points within the limit, %d fits it could not make, worst judged "
+    std::snprintf(b, sizeof b, "%d of %d left-out points within the limit, %d fits it could not make, worst judged "
                   "point at %.3g times the limit", best_within, best_total, best_failed, best_worst);
     out.choice_reason = b;
   }

@@ -16,12 +16,12 @@
 namespace wulk::flow {
 
 /// @brief Leave-one-voltage-out figures of one form for one table kind: the relative and absolute
-/// error of every interior held-out sample, and how many lie within max(rel, abs).
+/// error of every interior left-out sample, and how many lie within max(rel, abs).
 struct HoldOutStats {
   std::vector<double> rel;        ///< (predicted - sample) / sample
   std::vector<double> abs_s;      ///< predicted - sample, seconds
-  int within = 0;                 ///< held-out points within the limit
-  int failed = 0;                 ///< held-out fits that the form could not make (FitError)
+  int within = 0;                 ///< left-out points within the limit
+  int failed = 0;                 ///< left-out fits that the form could not make (FitError)
   double worst_ratio = 0.0;       ///< greatest |error| / allowed
   std::string worst_where;        ///< where that was
   std::string first_failure;      ///< the first FitError's message
@@ -41,14 +41,14 @@ struct ArcFit {
 struct VddFitResult {
   /// form -> table kind -> leave-one-voltage-out figures
   std::map<std::string, std::map<std::string, HoldOutStats>> holdout;
-  std::string chosen;           ///< the form chosen (most held-out points within the limit, then least worst ratio)
+  std::string chosen;           ///< the form chosen (most left-out points within the limit, then least worst ratio)
   std::string choice_reason;
   std::vector<ArcFit> arcs;     ///< arcs fitted with the chosen form
   /// Arcs that could not be fitted: "cell/related->pin" -> the error (with its location)
   std::map<std::string, std::string> not_fitted;
   /// Transition points of the fitted arcs whose samples do not fall all the way (where and how)
   std::vector<std::string> transitions_not_falling;
-  /// Arcs not held out (fewer sample voltages than one more than the parameters), with their count
+  /// Arcs with no sample left out (fewer sample voltages than one more than the parameters), with their count
   std::vector<std::string> not_held_out;
 };
 

@@ -516,7 +516,7 @@ Steps, one ngspice session per voltage, cell and arc (jobs run side by side):
    Comparative Analysis of Gate Leakage and Performance of High-K Nanoscale CMOS Logic Gates",
    Section 6, Table 1), inverse_overdrive T = c0 + c1/(V - Vt), alpha_power T = a V/(V - Vt)^alpha.
    Leave-one-voltage-out on the interior samples (1.44 and 1.60 V; an end sample would need
-   extrapolation) chooses the form, for all cells and tables alike: the most held-out points within
+   extrapolation) chooses the form, for all cells and tables alike: the most left-out points within
    max(5 %, 2 ps), then the fewest fits the form could not make, then the smallest worst point.
    Constraints, per point, an error with its location (the arc is not written) and never clamped:
    a delay's samples fall strictly as V rises, and its fit meets the form's signs (A > 0 and
@@ -568,7 +568,7 @@ report docs/REPORT_VDD.md is the CI run's):
   threshold or body effect in the kit's characterisation differing from both model sets of
   `libs.tech`; what the kit's ss tables were made with is not known here, and this is not verified.
   The limit is not changed; the (voltage, table) rows stand on the run's unmet list.
-- Leave-one-voltage-out (the 1.44 and 1.60 V samples held out; median / worst |error| and points
+- Leave-one-voltage-out (the 1.44 and 1.60 V samples left out one at a time; median / worst |error| and points
   within max(5 %, 2 ps)):
 
   | form | delays (cell_rise, cell_fall) | transitions (rise, fall) | within |
@@ -577,12 +577,12 @@ report docs/REPORT_VDD.md is the CI run's):
   | inverse_overdrive | 0.47 / 2.46 %, 0.22 / 2.33 % | 0.88 / 14.27 %, 0.45 / 9.90 % | 1604 of 1641, 7 fits not made |
   | alpha_power | 0.22 / 2.51 %, 0.23 / 2.42 % | 0.37 / 13.43 %, 0.36 / 7.98 % | 1486 of 1577, 71 fits not made |
 
-  **The exponential form is used** for every cell and table: it keeps the most held-out points
+  **The exponential form is used** for every cell and table: it keeps the most left-out points
   within the limit. inverse_overdrive and alpha_power follow the delays closer (medians 0.2-0.5 %
   against 1.5-2.2 %) but miss more transitions, and alpha_power cannot make 71 of the fits (its
   curve has no floor: a scan optimum on the bracket end or alpha V > V - Vt broken), so they lose
-  by the rule. The issue's earlier study on the kit's own tables ranked inverse_overdrive first
-  (99.6 % of held-out points within the limit against 97.7 %); on Wulk's runs the exponential
+  by the rule. An earlier study on the kit's own ss_n40C tables ranked inverse_overdrive first
+  (99.6 % of left-out points within the limit against 97.7 %); on Wulk's runs the exponential
   ranks first (99.8 % against 97.7 %).
 - Fit constraints: every delay point fell strictly; two transition points turn up slightly from
   1.60 to 1.76 V (clkinvkapwr_1 rise_transition 74.66 to 74.68 ps, isobufsrc_1 SLEEP->X 213.5 to
