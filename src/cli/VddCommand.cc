@@ -129,7 +129,9 @@ int cmdVdd(const std::vector<std::string> &args) {
   const flow::VddFitSpec f = flow::VddFitSpec::fromSpec(spec);
   const std::string lib_path = run_dir + "/" + f.library_name + ".lib";
   // Nothing of an earlier run may pass for this one's result.
-  for (const std::string &n : {lib_path, run_dir + "/vdd_report.md", run_dir + "/unmet.json", run_dir + "/vdd_plot.svg"}) {
+  std::vector<std::string> stale{lib_path, run_dir + "/vdd_report.md", run_dir + "/unmet.json", run_dir + "/vdd_plot.svg"};
+  for (const auto &v : f.unseen) stale.push_back(run_dir + "/unseen_" + v.corner + ".txt");
+  for (const std::string &n : stale) {
     std::error_code ec;
     fs::remove(n, ec);
     if (ec) throw wulk::Error("cannot remove " + n + " left by an earlier run: " + ec.message());
@@ -261,7 +263,19 @@ int cmdVdd(const std::vector<std::string> &args) {
     if (pts.empty()) continue;
     const auto g = check::UnseenPointsGate::run(pts, up_limits, tu);
     uv_rep << "\n### " << v.corner << " (" << check::fixed(v.voltage_V, 2) << " V, no kit corner)\n\n```\n";
-    for (const auto &l : g.lines) uv_rep << l << "\n";
+    // Every point and its figure goes to the run folder's file; the report keeps what missed and
+    // the gate's summary, so that it stays short.
+    std::string all;
+    std::size_t passed = 0;
+    for (const auto &l : g.lines) {
+      all += l + "\n";
+      if (l.rfind("PASS ", 0) == 0) ++passed;
+      else uv_rep << l << "\n";
+    }
+    const std::string points_file = "unseen_" + v.corner + ".txt";
+    wulk::writeFile(run_dir + "/" + points_file, all);
+    uv_rep << "(" << passed << " points within the limit, each with its figures in " << points_file
+           << " of the run folder)\n";
     uv_rep << "```\n";
     for (auto r : g.misses) {
       r.name = v.corner + " " + r.name;
