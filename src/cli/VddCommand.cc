@@ -450,7 +450,7 @@ int cmdVdd(const std::vector<std::string> &args) {
       rep << "| " << kind << " | " << static_cast<long>(k.at("runs")) << " | " << check::fixed(k.at("cpu_s"), 1) << " |\n";
     rep << "\nSample voltages:";
     for (const auto &s : f.samples)
-      rep << " " << s.corner << " (settle x" << check::fixed(s.settle_scale, 0) << ", largest step "
+      rep << " " << s.corner << " (settle x" << check::general(s.settle_scale) << ", largest step "
           << check::fixed(s.max_step_s * 1e12, 1) << " ps)";
     rep << "; common grid: the kit grid of " << f.gridSample().corner
         << (f.refine_at_V.empty() ? std::string() : " with the breakpoints that its refinement at each of");

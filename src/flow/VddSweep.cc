@@ -496,9 +496,14 @@ VddMeasurements measureVdd(const Spec &spec, const Kit &kit, const std::vector<s
                         }});
     }
   // Stage 3: the independent path's direct runs at the unseen voltages, at the unseen points of the
-  // grid sample's kit grid (spec unseen.intervals and unseen.fraction).
+  // grid sample's kit grid (spec vdd_fit.unseen_intervals and unseen.fraction).
   std::vector<std::pair<int, int>> intervals;
-  for (const auto &p : spec.at("unseen.intervals")) intervals.emplace_back(p.at(0).get<int>(), p.at(1).get<int>());
+  for (const auto &p : spec.at("vdd_fit.unseen_intervals")) {
+    if (!p.is_array() || p.size() != 2 || !p[0].is_number_integer() || !p[1].is_number_integer())
+      throw Error("in " + spec.path() + ": each entry of 'vdd_fit.unseen_intervals' must be a pair of whole numbers");
+    intervals.emplace_back(p[0].get<int>(), p[1].get<int>());
+  }
+  if (intervals.empty()) throw Error("in " + spec.path() + ": 'vdd_fit.unseen_intervals' is empty");
   const double fraction = spec.number("unseen.fraction");
   for (const auto &v : f.unseen) {
     vm.unseen[v.corner] = emptyMeasurements(v.corner, ms, vm.layout);

@@ -18,7 +18,10 @@ if [ "$patch_file" != "-" ]; then
     || { cat "$work/patch.out"; echo "FAULT: the patch does not apply"; exit 1; }
 fi
 export CCACHE_DIR="$faults/ccache" CCACHE_BASEDIR="$faults" CCACHE_NOHASHDIR=true
-cmake -S "$work/src" -B "$work/build" -DCMAKE_BUILD_TYPE=RelWithDebInfo -DCMAKE_CXX_COMPILER_LAUNCHER=ccache \
+# The product's optimisation (-O2, as RelWithDebInfo) without its debug information: the copy only runs
+# once, and its compile and link take less time and disk without it.
+cmake -S "$work/src" -B "$work/build" -DCMAKE_BUILD_TYPE=RelWithDebInfo "-DCMAKE_CXX_FLAGS_RELWITHDEBINFO=-O2 -DNDEBUG" \
+  -DCMAKE_CXX_COMPILER_LAUNCHER=ccache \
   >"$work/configure.out" 2>&1 || { cat "$work/configure.out"; echo "FAULT: configure failed"; exit 1; }
 cmake --build "$work/build" --target wulk -j "${WULK_FAULT_JOBS:-2}" >"$work/build.out" 2>&1 \
   || { tail -30 "$work/build.out"; echo "FAULT: build of the copy failed"; exit 1; }

@@ -5,7 +5,7 @@
 set(WULK_EXPECT ${CMAKE_CURRENT_SOURCE_DIR}/gates/expect.sh)
 
 add_test(NAME main_run COMMAND ${CMAKE_CURRENT_SOURCE_DIR}/gates/main_run.sh $<TARGET_FILE:wulk> ${WULK_CI_RUN})
-set_tests_properties(main_run PROPERTIES FIXTURES_SETUP ci_run LABELS main TIMEOUT 3000)
+set_tests_properties(main_run PROPERTIES FIXTURES_SETUP ci_run LABELS main TIMEOUT 3000 COST 500)
 
 foreach(g kit-median unseen leakage self-check sta-leakage)
   add_test(NAME gate_${g} COMMAND $<TARGET_FILE:wulk> check ${g} --run ${WULK_CI_RUN})

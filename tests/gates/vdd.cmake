@@ -6,7 +6,9 @@ set(WULK_VDD_LIB ${WULK_CI_VDD}/${WULK_VDD_LIB_NAME}.lib)
 set(WULK_VDD_GATES ${CMAKE_CURRENT_SOURCE_DIR}/gates)
 
 add_test(NAME vdd_run COMMAND ${WULK_VDD_GATES}/vdd_run.sh $<TARGET_FILE:wulk> ${WULK_CI_VDD})
-set_tests_properties(vdd_run PROPERTIES FIXTURES_SETUP ci_vdd LABELS main TIMEOUT 3300)
+# The longest case starts first (CTest starts higher COST first on a fresh build with no timing
+# data): on 2 cores the others fill the time beside it instead of delaying its start.
+set_tests_properties(vdd_run PROPERTIES FIXTURES_SETUP ci_vdd LABELS main TIMEOUT 3300 COST 1000)
 
 # Gates a and b, the round trip and the committed sample, on the written library.
 add_test(NAME gate_vdd_a_sta_reads_library

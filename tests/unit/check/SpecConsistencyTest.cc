@@ -149,7 +149,7 @@ TEST(SpecConsistency, VddFitEqualsTheDocument) {
   EXPECT_DOUBLE_EQ(f.temperature_C, -40.0);
   expectDocSays("| corner family | `ss_n40C`: model section `ss`, -40 degC |");
   ASSERT_EQ(f.samples.size(), 4u);
-  const double v[] = {1.28, 1.44, 1.60, 1.76}, settle[] = {6, 4, 3, 2}, step[] = {4e-12, 3e-12, 2e-12, 2e-12};
+  const double v[] = {1.28, 1.44, 1.60, 1.76}, settle[] = {3, 2, 2, 1.5}, step[] = {4e-12, 3e-12, 2e-12, 2e-12};
   for (int k = 0; k < 4; ++k) {
     EXPECT_DOUBLE_EQ(f.samples[k].voltage_V, v[k]);
     EXPECT_DOUBLE_EQ(f.samples[k].settle_scale, settle[k]);
@@ -157,18 +157,21 @@ TEST(SpecConsistency, VddFitEqualsTheDocument) {
   }
   expectDocSays("| sample voltages (`samples`) | 1.28, 1.44, 1.60, 1.76 V, each read from its kit Liberty "
                 "`libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__ss_n40C_1v28.lib` (and `_1v44`, `_1v60`, `_1v76`) |");
-  expectDocSays("| settle scale and largest step (`settle_scale`, `max_step_s`) | 1.28 V: 6, 4 ps; 1.44 V: 4, 3 ps; "
-                "1.60 V: 3, 2 ps; 1.76 V: 2, 2 ps; target 1.50 V: 4, 3 ps |");
+  expectDocSays("| settle scale and largest step (`settle_scale`, `max_step_s`) | 1.28 V: 3, 4 ps; 1.44 V: 2, 3 ps; "
+                "1.60 V: 2, 2 ps; 1.76 V: 1.5, 2 ps; target 1.50 V: 2, 3 ps |");
   EXPECT_DOUBLE_EQ(f.grid_sample_V, 1.44);
-  EXPECT_EQ(f.refine_at_V, (std::vector<double>{1.28, 1.76}));
+  EXPECT_EQ(f.refine_at_V, (std::vector<double>{1.76}));
   expectDocSays("| common grid (`grid_sample_V`, `refine_at_V`) | per cell and arc, the kit grid at 1.44 V with every "
-                "breakpoint that its refinement at 1.28 V and at 1.76 V adds |");
+                "breakpoint that its refinement at 1.76 V adds |");
+  EXPECT_EQ(spec.at("vdd_fit.unseen_intervals"), nlohmann::json::parse("[[0,0],[2,2],[5,5],[0,5],[5,0]]"));
+  expectDocSays("| unseen intervals (`unseen_intervals`) | (0, 0), (2, 2), (5, 5), (0, 5), (5, 0) of the 1.44 V kit "
+                "grid, at `unseen.fraction` (1/3) of each in both axes |");
   EXPECT_EQ(f.forms, (std::vector<std::string>{"exponential", "inverse_overdrive", "alpha_power"}));
   expectDocSays("| forms compared (`forms`) | exponential, inverse_overdrive, alpha_power |");
   EXPECT_DOUBLE_EQ(f.target.voltage_V, 1.5);
   EXPECT_EQ(f.target.corner, "ss_n40C_1v50");
   EXPECT_EQ(f.library_name, "wulk_sky130_fd_sc_hd__ss_n40C_1v50");
-  EXPECT_DOUBLE_EQ(f.target.settle_scale, 4.0);
+  EXPECT_DOUBLE_EQ(f.target.settle_scale, 2.0);
   EXPECT_DOUBLE_EQ(f.target.max_step_s, 3e-12);
   expectDocSays("| target (`target`, `library_name`) | 1.50 V, corner `ss_n40C_1v50`, library "
                 "`wulk_sky130_fd_sc_hd__ss_n40C_1v50` |");

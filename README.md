@@ -38,7 +38,7 @@ Both commands use every core unless `WULK_JOBS=N` says otherwise (`WULK_JOBS=2 b
 
 - The main job (`scripts/run.sh`): building the wulk command takes about 6 CPU-minutes (about 3
   minutes on 2 cores); `wulk run` spends about 1000 s of ngspice CPU for the five cells and both
-  model sets, and `wulk vdd` about 2900 s more (next section) (docs/REPORT.md gives the figure of its CI run, split into model loading and simulation
+  model sets, and `wulk vdd` about 2700 s more (next section) (docs/REPORT.md gives the figure of its CI run, split into model loading and simulation
   and by kind of deck; run `/tmp/lib7d` of commit b1edeee's tree: 1012 s of ngspice CPU, 236 s wall
   on 8 cores), so expect 9 to 10 minutes on 2 cores and about 4 on 8 for `wulk run`, and 25 and 7 minutes for
   `wulk vdd`.
@@ -64,7 +64,7 @@ transition against VDD (three forms compared by leave-one-voltage-out, the best 
 `wulk_sky130_fd_sc_hd__ss_n40C_1v50.lib` with leakage and pin capacitance measured directly at
 1.50 V. It checks the fit with direct runs at 1.36, 1.50 and 1.68 V off the grid and times a path at
 1.50 V; docs/SPEC.md section 10 gives every rule. It refuses a voltage outside the samples' range.
-It spends about 2900 s of ngspice CPU (run `/tmp/vdd3`: 648 runs, 7.1 minutes wall on 8 cores), so expect about 25 minutes on 2 cores. `--measurements DIR/vdd_measurements.json` rebuilds and judges without ngspice.
+It spends about 2700 s of ngspice CPU (run `/tmp/vdd5`: 449 runs, 6.6 minutes wall on 8 cores), so expect about 25 minutes on 2 cores. `--measurements DIR/vdd_measurements.json` rebuilds and judges without ngspice.
 Exit status as `wulk run`: on the default inputs it ends with exit 3 when an arc lost sample
 voltages to gate c and is left out (listed in unmet.json; `tests/gates/vdd_run.sh` accepts that
 kind of miss only).

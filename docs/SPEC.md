@@ -465,11 +465,12 @@ at a VDD the kit does not ship. Its keys:
 |---|---|
 | corner family | `ss_n40C`: model section `ss`, -40 degC |
 | sample voltages (`samples`) | 1.28, 1.44, 1.60, 1.76 V, each read from its kit Liberty `libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__ss_n40C_1v28.lib` (and `_1v44`, `_1v60`, `_1v76`) |
-| settle scale and largest step (`settle_scale`, `max_step_s`) | 1.28 V: 6, 4 ps; 1.44 V: 4, 3 ps; 1.60 V: 3, 2 ps; 1.76 V: 2, 2 ps; target 1.50 V: 4, 3 ps |
-| common grid (`grid_sample_V`, `refine_at_V`) | per cell and arc, the kit grid at 1.44 V with every breakpoint that its refinement at 1.28 V and at 1.76 V adds |
+| settle scale and largest step (`settle_scale`, `max_step_s`) | 1.28 V: 3, 4 ps; 1.44 V: 2, 3 ps; 1.60 V: 2, 2 ps; 1.76 V: 1.5, 2 ps; target 1.50 V: 2, 3 ps |
+| common grid (`grid_sample_V`, `refine_at_V`) | per cell and arc, the kit grid at 1.44 V with every breakpoint that its refinement at 1.76 V adds |
 | forms compared (`forms`) | exponential, inverse_overdrive, alpha_power |
 | target (`target`, `library_name`) | 1.50 V, corner `ss_n40C_1v50`, library `wulk_sky130_fd_sc_hd__ss_n40C_1v50` |
 | unseen voltages (`unseen_voltages`) | 1.36, 1.50, 1.68 V (no kit corner); settle scale of the independent runs 5, 4, 3 |
+| unseen intervals (`unseen_intervals`) | (0, 0), (2, 2), (5, 5), (0, 5), (5, 0) of the 1.44 V kit grid, at `unseen.fraction` (1/3) of each in both axes |
 | timed path at the target (`timed_path`) | the first path of section 7, `timed_path`, with the SDC, derates and wire RC of section 7 |
 
 The model set is `model_set` (ngspice), the netlists the extracted ones (section 2), every limit
@@ -486,21 +487,27 @@ Steps, one ngspice session per voltage, cell and arc (jobs run side by side):
    stands on the run's unmet list as a figure row with its error; an arc left with fewer sample
    voltages than the form's parameters is not fitted, not written, and stands on the list as a miss
    of gate `vdd-fit`.
-2. The common grid: at 1.28 V and 1.76 V the 1.44 V kit grid is run and refined as on tt (section 2,
-   `refinement`); the union of the breakpoints added there and the 1.44 V kit grid is each arc's
-   common grid, and every sample voltage runs the points of it that it does not hold yet. Why both
-   ends: with the 1.44 V grid refined alone (run `/tmp/vdd2`), one unseen point missed at 1.68 V,
-   inputiso1p_1 A->X fall_transition at (1.01 ns, 2.08 fF), 74.64 against 70.82 ps (+5.39 %): above
-   1.6 V that transition bends between the slews 0.63 and 1.77 ns (direct runs at 2.08 fF, 0.63 /
-   1.01 / 1.77 ns: 69.8 / 70.8 / 85.8 ps at 1.68 V against 116.5 / 116.6 / 117.0 ps at 1.44 V), where
-   the 1.44 V refinement saw no need for a breakpoint. Refined at 1.28 and 1.76 V (run `/tmp/vdd3`),
-   1.76 V adds 1.20 ns there and every judged unseen point passes. 1.28 V adds breakpoints that 1.76 V
-   does not (clkinvkapwr_1: 0.325 ns and 8.05 fF; inputiso0p_1 A->X: 4.19 ns).
+2. The common grid: at 1.76 V the 1.44 V kit grid is run and refined as on tt (section 2,
+   `refinement`); the 1.44 V kit grid with the breakpoints added there is each arc's common grid,
+   and every sample voltage runs the points of it that it does not hold yet. Why 1.76 V: with the
+   1.44 V grid refined alone (run `/tmp/vdd2`), one unseen point missed at 1.68 V, inputiso1p_1
+   A->X fall_transition at (1.01 ns, 2.08 fF), 74.64 against 70.82 ps (+5.39 %): above 1.6 V that
+   transition bends between the slews 0.63 and 1.77 ns (direct runs at 2.08 fF, 0.63 / 1.01 /
+   1.77 ns: 69.8 / 70.8 / 85.8 ps at 1.68 V against 116.5 / 116.6 / 117.0 ps at 1.44 V), where the
+   1.44 V refinement saw no need for a breakpoint; the 1.76 V refinement adds 1.20 ns there. The
+   CI run of commit 2d6e268 refined at 1.28 V too: 1.28 V added three breakpoints that 1.76 V did
+   not (clkinvkapwr_1: 0.325 ns and 8.05 fF; inputiso0p_1 A->X: 4.19 ns), at some 600 s of ngspice
+   CPU of 2900. With those three rows and columns taken out of that run's common grids and the fit
+   made again (`wulk vdd --measurements`), every unseen point still passed and the worst stayed at
+   0.54 of the limit; the 1.28 V refinement is left out so that CI ends within its hour on 2 cores.
 3. Settle times and steps: the settle rule of section 2 (max(1 ns, 40 ns/pF x load) after the ramp)
    is multiplied by `settle_scale`; a point not settled within 2 % of its rail runs again with it
-   doubled, as on tt. The scales follow the slowest output measured at each voltage: in the run
-   `/tmp/vdd1` (scale 8, 5, 4, 3) the output of isobufsrc_1 A->X rise at 7.9 fF needed 5.5, 3.2, 2.2
-   and 1.7 times the rule at 1.28, 1.44, 1.60 and 1.76 V to come within 2 % of its rail. The largest
+   doubled, at most twice, as on tt. The scales are set so that few points need the retry: in the
+   run `/tmp/vdd3` (scales 6, 4, 3, 2, waveforms kept) the time each point's output took to come
+   within 2 % of its rail, over the rule's time, was above 3 at 96 of 1568 point edges of its nldm sessions at 1.28 V
+   (at most 5.3), above 2 at 36 of 784 at 1.44 V (at most 3.1) and at 32 of 2022 at 1.60 V (at most
+   2.1), and above 1.5 at 34 of 1568 at 1.76 V (at most 1.6): those run again, the rest run for a
+   shorter time than with the scales of that run (half as long at 1.28 and 1.44 V). The largest
    step is min(`max_step_s`, ramp / 20). Measured effect (clkinvkapwr_1, extracted, 0.5 fF, the kit's
    three smallest slews above 20 ps): at 1.28 V 4 ps against 1 ps moves the delay by at most 0.12 %
    (0.08 ps) and the transition by 0.19 % (0.08 ps); at 1.76 V 2 ps against 1 ps by 0.02 % and 0.27 %
@@ -535,9 +542,10 @@ Steps, one ngspice session per voltage, cell and arc (jobs run side by side):
    there and stands on the list as a `gate` row, judged at the other unseen voltages.
 7. Unseen voltages (gate `unseen-voltage`): the independent path (section 9; its setup read from the
    1.44 V kit file, every supply above 0 V moved to the voltage) runs each arc at 1.36, 1.50 and
-   1.68 V at the unseen points of section 2 on the 1.44 V kit grid (`unseen.intervals`,
-   `unseen.fraction`: off the grid in both axes, the last interval of each included) and at the
-   pin-capacitance grid point (the fit alone, without interpolation). The fitted tables at that
+   1.68 V at the unseen points of `unseen_intervals` on the 1.44 V kit grid (at `unseen.fraction`:
+   off the grid in both axes, the last interval of each included; 5 of the 9 intervals of tt, for
+   CI's hour on 2 cores: with all 9, the CI run of 2d6e268, every point passed, worst 0.54 of the
+   limit) and at the pin-capacitance grid point (the fit alone, without interpolation). The fitted tables at that
    voltage, interpolated as a Liberty reader does, must lie within max(5 %, 2 ps) of every run
    (`limits.unseen_worst_pct`, `limits.unseen_worst_ps`, the judge of gate d); an arc that misses
    is left out. Gate g at 1.50 V: the written leakage (per state, per pg_pin, currents) and pin
@@ -552,10 +560,9 @@ The CTest fixture `vdd_run` (`tests/gates/vdd_run.sh`) passes on exit 0, and on 
 every miss is an arc that gate c left with too few sample voltages, listed in the run's
 unmet.json with its gate c rows; any other miss fails CI.
 
-Figures of the run `/tmp/vdd3` (`wulk vdd --run /tmp/vdd3 --jobs 8` of the working tree before
-the commit that adds this section, its measurements rebuilt by the same tree's final build with
-`--measurements`; 648 ngspice runs, 2895 s of ngspice CPU, 7.1 min wall on 8 cores; the committed
-report docs/REPORT_VDD.md is the CI run's):
+Figures of the run `/tmp/vdd5` (`wulk vdd --run /tmp/vdd5 --jobs 8` with the keys above, from the
+working tree of the commit that sets them; 449 ngspice runs, 2670 s of ngspice CPU, 6.6 min wall on
+8 cores; the committed report docs/REPORT_VDD.md is a CI run's):
 
 - Gate c at the sample voltages: 1.28 V 22 of 32 tables within 10 %, 1.44 V 31 of 32, 1.60 V and
   1.76 V 32 of 32. Every miss is of an isolation cell, and every one is ours faster than the kit's,
@@ -568,32 +575,33 @@ report docs/REPORT_VDD.md is the CI run's):
   threshold or body effect in the kit's characterisation differing from both model sets of
   `libs.tech`; what the kit's ss tables were made with is not known here, and this is not verified.
   The limit is not changed; the (voltage, table) rows stand on the run's unmet list.
-- Leave-one-voltage-out (the 1.44 and 1.60 V samples left out one at a time; median / worst |error| and points
-  within max(5 %, 2 ps)):
+- Leave-one-voltage-out (the 1.44 and 1.60 V samples left out one at a time; median / worst |error|,
+  and the points within max(5 %, 2 ps) of all judged, the fits the form could not make counted as
+  misses):
 
   | form | delays (cell_rise, cell_fall) | transitions (rise, fall) | within |
   |---|---|---|---|
-  | exponential | 2.23 / 3.22 %, 1.47 / 3.21 % | 2.65 / 9.41 %, 1.69 / 4.30 % | 1642 of 1646, 2 fits not made |
-  | inverse_overdrive | 0.47 / 2.46 %, 0.22 / 2.33 % | 0.88 / 14.27 %, 0.45 / 9.90 % | 1604 of 1641, 7 fits not made |
-  | alpha_power | 0.22 / 2.51 %, 0.23 / 2.42 % | 0.37 / 13.43 %, 0.36 / 7.98 % | 1486 of 1577, 71 fits not made |
+  | exponential | 2.27 / 3.22 %, 1.51 / 3.21 % | 2.65 / 9.41 %, 1.69 / 4.30 % | 1458 of 1462 (99.7 %), 2 fits not made |
+  | inverse_overdrive | 0.48 / 2.46 %, 0.24 / 2.33 % | 0.88 / 14.27 %, 0.45 / 9.90 % | 1426 of 1457 (97.9 %), 7 fits not made |
+  | alpha_power | 0.23 / 2.51 %, 0.23 / 2.42 % | 0.37 / 13.43 %, 0.36 / 7.98 % | 1320 of 1400 (94.3 %), 64 fits not made |
 
   **The exponential form is used** for every cell and table: it keeps the most left-out points
   within the limit. inverse_overdrive and alpha_power follow the delays closer (medians 0.2-0.5 %
-  against 1.5-2.2 %) but miss more transitions, and alpha_power cannot make 71 of the fits (its
-  curve has no floor: a scan optimum on the bracket end or alpha V > V - Vt broken), so they lose
+  against 1.5-2.3 %) but miss more transitions, and alpha_power cannot make 64 of the fits (its
+  curve has no floor: a scan optimum on the bracket end, or alpha V > V - Vt broken), so they lose
   by the rule. An earlier study on the kit's own ss_n40C tables ranked inverse_overdrive first
-  (99.6 % of left-out points within the limit against 97.7 %); on Wulk's runs the exponential
-  ranks first (99.8 % against 97.7 %).
+  (99.6 % of left-out points within the limit against 97.7 %); on Wulk's runs the exponential ranks
+  first (99.7 % against 97.9 %).
 - Fit constraints: every delay point fell strictly; two transition points turn up slightly from
   1.60 to 1.76 V (clkinvkapwr_1 rise_transition 74.66 to 74.68 ps, isobufsrc_1 SLEEP->X 213.5 to
   213.7 ps). Two arcs are not fitted and not written: inputiso0p_1 A->X (gate c left it 1.60 and
   1.76 V only) and isobufsrc_1 SLEEP->X (1.44, 1.60, 1.76 V: at rise_transition[9][0] the three
   samples fall then turn up, 227.6, 213.5, 213.7 ps, which no exponential through three points
   makes).
-- Unseen voltages: 80 points at 1.36 V (four arcs whose fit lost 1.28 V are not judged there), 240 at
-  1.50 V, 240 at 1.68 V; worst clkbufkapwr_1 A->X fall_transition at 1.36 V, (1.01 ns, 1.9 fF),
-  +2.71 % (1.81 ps), 0.54 of the limit. Gate g at 1.50 V: 149 of 149 entries within tolerance.
-- Timed path at 1.50 V: -8.27 % (rise), -8.53 % (fall), within 10 % (at tt -4.70 % and -2.39 %).
+- Unseen voltages: 48 points at 1.36 V (four arcs whose fit lost 1.28 V are not judged there), 144 at
+  1.50 V, 144 at 1.68 V; worst clkinvkapwr_1 A->Y fall_transition at 1.68 V, (0.127 ns, 6.75 fF),
+  +2.14 % (1.68 ps), 0.43 of the limit. Gate g at 1.50 V: 149 of 149 entries within tolerance.
+- Timed path at 1.50 V: -8.35 % (rise), -8.53 % (fall), within 10 % (at tt -4.70 % and -2.39 %).
 - The library: 5 cells, 6 of 8 arcs.
 
 ## 11. What is not built
