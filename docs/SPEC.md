@@ -485,8 +485,8 @@ Steps, one ngspice session per voltage, cell and arc (jobs run side by side):
 1. Gate c at each sample voltage: every arc on that voltage's own kit grid, against that voltage's
    kit tables, extracted limit 10 %. A (voltage, arc) that misses is left out of that arc's fit and
    stands on the run's unmet list as a figure row with its error; an arc left with fewer sample
-   voltages than the form's parameters is not fitted, not written, and stands on the list as a miss
-   of gate `vdd-fit`.
+   voltages than the form's parameters, or with voltages the form cannot fit, is not fitted, not
+   written, and stands on the list as a miss of gate `vdd-fit`.
 2. The common grid: at 1.76 V the 1.44 V kit grid is run and refined as on tt (section 2,
    `refinement`); the 1.44 V kit grid with the breakpoints added there is each arc's common grid,
    and every sample voltage runs the points of it that it does not hold yet. Why 1.76 V: with the
@@ -557,8 +557,9 @@ Steps, one ngspice session per voltage, cell and arc (jobs run side by side):
    `gate_vdd_sample_library` (`samples/wulk_sky130_fd_sc_hd__ss_n40C_1v50.lib`).
 
 The CTest fixture `vdd_run` (`tests/gates/vdd_run.sh`) passes on exit 0, and on exit 3 only when
-every miss is an arc that gate c left with too few sample voltages, listed in the run's
-unmet.json with its gate c rows; any other miss fails CI.
+every miss is the fit (gate `vdd-fit`) of an arc that lost sample voltages to gate c (too few left,
+or ones the form cannot fit), listed in the run's unmet.json with its gate c rows; any other miss
+fails CI (cases `vdd_run_verdict_*`).
 
 Figures of the run `/tmp/vdd5` (`wulk vdd --run /tmp/vdd5 --jobs 8` with the keys above, from the
 working tree of the commit that sets them; 449 ngspice runs, 2670 s of ngspice CPU, 6.6 min wall on
