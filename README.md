@@ -37,13 +37,13 @@ Both commands use every core unless `WULK_JOBS=N` says otherwise (`WULK_JOBS=2 b
 `wulk run --jobs N` does the same for one run. Each ngspice, Magic or Netgen process uses one thread.
 
 - The main job (`scripts/run.sh`): building the wulk command takes about 6 CPU-minutes (about 3
-  minutes on 2 cores); `wulk run` spends about 1000 s of ngspice CPU for the five cells and both
-  model sets, and `wulk vdd` about 2700 s more (next section) (docs/REPORT.md gives the figure of its CI run, split into model loading and simulation
-  and by kind of deck; run `/tmp/lib7d` of commit b1edeee's tree: 1012 s of ngspice CPU, 236 s wall
-  on 8 cores), so expect 9 to 10 minutes on 2 cores and about 4 on 8 for `wulk run`, and 25 and 7 minutes for
-  `wulk vdd`.
-- The tests (`scripts/test.sh`): docs/REPORT.md names the CI run it comes from and that run's wall
-  time; on 2 cores expect two to three times as long as on 8.
+  minutes on 2 cores). `wulk run` spends about 1000 s of ngspice CPU for the five cells and both
+  model sets (run `/tmp/lib7d` of commit b1edeee's tree: 1012 s, 236 s wall on 8 cores; the CI run
+  of docs/REPORT.md: 788 s on 2 cores), so expect 9 to 10 minutes on 2 cores and about 4 on 8.
+  `wulk vdd` spends about 1700 s more on 2 cores (next section): about 25 minutes on 2 cores and 7
+  on 8.
+- The tests (`scripts/test.sh`): the CI run of docs/REPORT.md and docs/REPORT_VDD.md (commit
+  686465b) took 2140 s on 2 cores with nothing else running, 777 CTest cases passed.
 
 ### Exit status of the main job
 
@@ -64,7 +64,7 @@ transition against VDD (three forms compared by leave-one-voltage-out, the best 
 `wulk_sky130_fd_sc_hd__ss_n40C_1v50.lib` with leakage and pin capacitance measured directly at
 1.50 V. It checks the fit with direct runs at 1.36, 1.50 and 1.68 V off the grid and times a path at
 1.50 V; docs/SPEC.md section 10 gives every rule. It refuses a voltage outside the samples' range.
-It spends about 2700 s of ngspice CPU (run `/tmp/vdd5`: 449 runs, 6.6 minutes wall on 8 cores), so expect about 25 minutes on 2 cores. `--measurements DIR/vdd_measurements.json` rebuilds and judges without ngspice.
+It runs 449 ngspice runs: 1730 s of ngspice CPU on 2 cores with nothing else running (the CI run of commit 686465b, where it took 26 minutes beside the tt run; docs/REPORT_VDD.md is its report), and 2670 s of CPU, 6.6 minutes wall, with 8 running at once on 8 cores (run `/tmp/vdd5`). `--measurements DIR/vdd_measurements.json` rebuilds and judges without ngspice.
 Exit status as `wulk run`: on the default inputs it ends with exit 3 when an arc lost sample
 voltages to gate c and is left out (listed in unmet.json; `tests/gates/vdd_run.sh` accepts that
 kind of miss only).

@@ -1,24 +1,24 @@
-<!-- Committed copy of build/ci-run/report.md, written by the CTest case main_run when .ci/run ran on a fresh clone of commit 2d6e268 with an empty HOME on 2026-12-17 on 6 cores (taskset -c 2-7, while a 2-core CI run used the other two; CI wall time 1283 s, 777 CTest cases passed, 0 failed). Regenerate with: bash scripts/test.sh, then copy build/ci-run/report.md. -->
+<!-- Committed copy of build/ci-run/report.md, written by the CTest case main_run when .ci/run ran on a fresh clone of commit 686465b with an empty HOME on 2026-12-17 on 2 cores (taskset -c 0,1, nothing else running; CI wall time 2140 s, 777 CTest cases passed, 0 failed). Regenerate with: bash scripts/test.sh, then copy build/ci-run/report.md. -->
 
 # Wulk characterisation report, corner tt_025C_1v80
 
-Made by `wulk run` into run folder `/tmp/ci6.tE36/wulk/build/ci-run` from source commit 2d6e268, specification `spec/spec.json`, kit sky130A. Every figure below comes from that run.
+Made by `wulk run` into run folder `/tmp/ci2.HS8z/wulk/build/ci-run` from source commit 686465b, specification `spec/spec.json`, kit sky130A. Every figure below comes from that run.
 
 ## Runs
 
-- ngspice runs: 378, ngspice CPU time 997.0 s; measuring wall time 564.1 s.
-- ngspice CPU split: model loading 58.3 s, simulation 938.6 s (loading: the CPU each ngspice process had used when its circuit and models were loaded, read from /proc by scripts/ngspice_cpu.sh right after `source`, in 378 of 378 runs; simulation: the rest of each process's CPU).
+- ngspice runs: 378, ngspice CPU time 787.5 s; measuring wall time 859.8 s.
+- ngspice CPU split: model loading 42.4 s, simulation 745.1 s (loading: the CPU each ngspice process had used when its circuit and models were loaded, read from /proc by scripts/ngspice_cpu.sh right after `source`, in 378 of 378 runs; simulation: the rest of each process's CPU).
 - ngspice CPU per kind of deck (nldm: the kit-grid arc sweeps; refine: the breakpoint refinement's runs; pincap and leakage: characterisation; indep: the independent runs of gates d and g):
 
 | kind | runs | CPU s | model loading s |
 |---|---|---|---|
-| indep | 256 | 166.7 | 39.4 |
-| leakage | 20 | 4.1 | 3.5 |
-| nldm | 40 | 485.5 | 6.1 |
-| pincap | 32 | 9.3 | 4.2 |
-| refine | 30 | 331.4 | 5.1 |
+| indep | 256 | 121.3 | 28.1 |
+| leakage | 20 | 3.0 | 2.5 |
+| nldm | 40 | 394.4 | 4.7 |
+| pincap | 32 | 7.7 | 3.5 |
+| refine | 30 | 261.1 | 3.5 |
 
-Without the refinement's runs (work release one's spine did not do): 665.5 s of ngspice CPU.
+Without the refinement's runs (work release one's spine did not do): 526.4 s of ngspice CPU.
 
 - Library written: `wulk_sky130_fd_sc_hd__tt_025C_1v80.lib` with 5 cells, model set `ngspice`, netlist kind `extracted`.
 
@@ -505,18 +505,20 @@ PASS sky130_fd_sc_hd__lpflow_isobufsrc_1/SLEEP->X fall_transition (plain): media
 ## Gate d: unseen points (direct runs off the grid against the written tables)
 
 ```
-PASS sky130_fd_sc_hd__lpflow_clkbufkapwr_1/A->X cell_fall (extracted) at (0.0762466, 0.00482959): ours 0.115607, direct 0.116185, error -0.579 ps (-0.498 %), allowed 5.809 ps, ratio 0.100
-PASS sky130_fd_sc_hd__lpflow_clkbufkapwr_1/A->X fall_transition (extracted) at (0.0762466, 0.00482959): ours 0.0394256, direct 0.0393309, error +0.095 ps (+0.241 %), allowed 2.000 ps, ratio 0.047
-PASS sky130_fd_sc_hd__lpflow_clkbufkapwr_1/A->X cell_rise (extracted) at (0.0143502, 0.000754893): ours 0.055981, direct 0.0560117, error -0.031 ps (-0.055 %), allowed 2.801 ps, ratio 0.011
-PASS sky130_fd_sc_hd__lpflow_clkbufkapwr_1/A->X rise_transition (extracted) at (0.0143502, 0.000754893): ours 0.0248304, direct 0.0248036, error +0.027 ps (+0.108 %), allowed 2.000 ps, ratio 0.013
-PASS sky130_fd_sc_hd__lpflow_clkbufkapwr_1/A->X cell_rise (extracted) at (0.175753, 0.0308982): ours 0.339374, direct 0.341301, error -1.927 ps (-0.565 %), allowed 17.065 ps, ratio 0.113
-PASS sky130_fd_sc_hd__lpflow_clkbufkapwr_1/A->X rise_transition (extracted) at (0.175753, 0.0308982): ours 0.371663, direct 0.371528, error +0.135 ps (+0.036 %), allowed 18.576 ps, ratio 0.007
 PASS sky130_fd_sc_hd__lpflow_clkbufkapwr_1/A->X cell_fall (extracted) at (0.0143502, 0.000754893): ours 0.0673351, direct 0.0673493, error -0.014 ps (-0.021 %), allowed 3.367 ps, ratio 0.004
 PASS sky130_fd_sc_hd__lpflow_clkbufkapwr_1/A->X fall_transition (extracted) at (0.0143502, 0.000754893): ours 0.0176406, direct 0.0176542, error -0.014 ps (-0.077 %), allowed 2.000 ps, ratio 0.007
+PASS sky130_fd_sc_hd__lpflow_clkbufkapwr_1/A->X cell_rise (extracted) at (0.0143502, 0.000754893): ours 0.055981, direct 0.0560117, error -0.031 ps (-0.055 %), allowed 2.801 ps, ratio 0.011
+PASS sky130_fd_sc_hd__lpflow_clkbufkapwr_1/A->X rise_transition (extracted) at (0.0143502, 0.000754893): ours 0.0248304, direct 0.0248036, error +0.027 ps (+0.108 %), allowed 2.000 ps, ratio 0.013
+PASS sky130_fd_sc_hd__lpflow_clkbufkapwr_1/A->X cell_fall (extracted) at (0.033078, 0.0781527): ours 0.404049, direct 0.403928, error +0.120 ps (+0.030 %), allowed 20.196 ps, ratio 0.006
+PASS sky130_fd_sc_hd__lpflow_clkbufkapwr_1/A->X fall_transition (extracted) at (0.033078, 0.0781527): ours 0.436591, direct 0.436557, error +0.033 ps (+0.008 %), allowed 21.828 ps, ratio 0.002
 PASS sky130_fd_sc_hd__lpflow_clkbufkapwr_1/A->X cell_rise (extracted) at (0.033078, 0.0781527): ours 0.677884, direct 0.677855, error +0.029 ps (+0.004 %), allowed 33.893 ps, ratio 0.001
 PASS sky130_fd_sc_hd__lpflow_clkbufkapwr_1/A->X rise_transition (extracted) at (0.033078, 0.0781527): ours 0.916336, direct 0.916337, error -0.001 ps (-0.000 %), allowed 45.817 ps, ratio 0.000
 PASS sky130_fd_sc_hd__lpflow_clkbufkapwr_1/A->X cell_rise (extracted) at (0.0762466, 0.00482959): ours 0.110004, direct 0.111155, error -1.151 ps (-1.035 %), allowed 5.558 ps, ratio 0.207
 PASS sky130_fd_sc_hd__lpflow_clkbufkapwr_1/A->X rise_transition (extracted) at (0.0762466, 0.00482959): ours 0.071303, direct 0.0710964, error +0.207 ps (+0.291 %), allowed 3.555 ps, ratio 0.058
+PASS sky130_fd_sc_hd__lpflow_clkbufkapwr_1/A->X cell_fall (extracted) at (0.0762466, 0.00482959): ours 0.115607, direct 0.116185, error -0.579 ps (-0.498 %), allowed 5.809 ps, ratio 0.100
+PASS sky130_fd_sc_hd__lpflow_clkbufkapwr_1/A->X fall_transition (extracted) at (0.0762466, 0.00482959): ours 0.0394256, direct 0.0393309, error +0.095 ps (+0.241 %), allowed 2.000 ps, ratio 0.047
+PASS sky130_fd_sc_hd__lpflow_clkbufkapwr_1/A->X cell_rise (extracted) at (0.175753, 0.0308982): ours 0.339374, direct 0.341301, error -1.927 ps (-0.565 %), allowed 17.065 ps, ratio 0.113
+PASS sky130_fd_sc_hd__lpflow_clkbufkapwr_1/A->X rise_transition (extracted) at (0.175753, 0.0308982): ours 0.371663, direct 0.371528, error +0.135 ps (+0.036 %), allowed 18.576 ps, ratio 0.007
 PASS sky130_fd_sc_hd__lpflow_clkbufkapwr_1/A->X cell_fall (extracted) at (0.175753, 0.0308982): ours 0.266088, direct 0.268476, error -2.388 ps (-0.889 %), allowed 13.424 ps, ratio 0.178
 PASS sky130_fd_sc_hd__lpflow_clkbufkapwr_1/A->X fall_transition (extracted) at (0.175753, 0.0308982): ours 0.179008, direct 0.17832, error +0.688 ps (+0.386 %), allowed 8.916 ps, ratio 0.077
 PASS sky130_fd_sc_hd__lpflow_clkbufkapwr_1/A->X cell_rise (extracted) at (0.405122, 0.0019094): ours 0.133608, direct 0.136681, error -3.072 ps (-2.248 %), allowed 6.834 ps, ratio 0.450
@@ -525,136 +527,138 @@ PASS sky130_fd_sc_hd__lpflow_clkbufkapwr_1/A->X cell_fall (extracted) at (0.4051
 PASS sky130_fd_sc_hd__lpflow_clkbufkapwr_1/A->X fall_transition (extracted) at (0.405122, 0.0019094): ours 0.0327561, direct 0.0330469, error -0.291 ps (-0.880 %), allowed 2.000 ps, ratio 0.145
 PASS sky130_fd_sc_hd__lpflow_clkbufkapwr_1/A->X cell_rise (extracted) at (0.933829, 0.0122158): ours 0.248616, direct 0.249898, error -1.282 ps (-0.513 %), allowed 12.495 ps, ratio 0.103
 PASS sky130_fd_sc_hd__lpflow_clkbufkapwr_1/A->X rise_transition (extracted) at (0.933829, 0.0122158): ours 0.159553, direct 0.158581, error +0.972 ps (+0.613 %), allowed 7.929 ps, ratio 0.123
-PASS sky130_fd_sc_hd__lpflow_clkbufkapwr_1/A->X cell_fall (extracted) at (0.033078, 0.0781527): ours 0.404049, direct 0.403928, error +0.120 ps (+0.030 %), allowed 20.196 ps, ratio 0.006
-PASS sky130_fd_sc_hd__lpflow_clkbufkapwr_1/A->X fall_transition (extracted) at (0.033078, 0.0781527): ours 0.436591, direct 0.436557, error +0.033 ps (+0.008 %), allowed 21.828 ps, ratio 0.002
 PASS sky130_fd_sc_hd__lpflow_clkbufkapwr_1/A->X cell_fall (extracted) at (0.933829, 0.0122158): ours 0.355908, direct 0.358981, error -3.074 ps (-0.856 %), allowed 17.949 ps, ratio 0.171
 PASS sky130_fd_sc_hd__lpflow_clkbufkapwr_1/A->X fall_transition (extracted) at (0.933829, 0.0122158): ours 0.0925959, direct 0.091816, error +0.780 ps (+0.849 %), allowed 4.591 ps, ratio 0.170
-PASS sky130_fd_sc_hd__lpflow_clkbufkapwr_1/A->X cell_fall (extracted) at (0.933829, 0.0781527): ours 0.635917, direct 0.637807, error -1.890 ps (-0.296 %), allowed 31.890 ps, ratio 0.059
-PASS sky130_fd_sc_hd__lpflow_clkbufkapwr_1/A->X fall_transition (extracted) at (0.933829, 0.0781527): ours 0.43999, direct 0.439821, error +0.169 ps (+0.038 %), allowed 21.991 ps, ratio 0.008
 PASS sky130_fd_sc_hd__lpflow_clkbufkapwr_1/A->X cell_rise (extracted) at (0.933829, 0.0781527): ours 0.77273, direct 0.774228, error -1.498 ps (-0.193 %), allowed 38.711 ps, ratio 0.039
 PASS sky130_fd_sc_hd__lpflow_clkbufkapwr_1/A->X rise_transition (extracted) at (0.933829, 0.0781527): ours 0.917374, direct 0.917372, error +0.002 ps (+0.000 %), allowed 45.869 ps, ratio 0.000
-PASS sky130_fd_sc_hd__lpflow_clkbufkapwr_1/A->X cell_fall (extracted) at (0.933829, 0.000754893): ours 0.283604, direct 0.285358, error -1.755 ps (-0.615 %), allowed 14.268 ps, ratio 0.123
-PASS sky130_fd_sc_hd__lpflow_clkbufkapwr_1/A->X fall_transition (extracted) at (0.933829, 0.000754893): ours 0.0382183, direct 0.038598, error -0.380 ps (-0.984 %), allowed 2.000 ps, ratio 0.190
+PASS sky130_fd_sc_hd__lpflow_clkbufkapwr_1/A->X cell_fall (extracted) at (0.933829, 0.0781527): ours 0.635917, direct 0.637807, error -1.890 ps (-0.296 %), allowed 31.890 ps, ratio 0.059
+PASS sky130_fd_sc_hd__lpflow_clkbufkapwr_1/A->X fall_transition (extracted) at (0.933829, 0.0781527): ours 0.43999, direct 0.439821, error +0.169 ps (+0.038 %), allowed 21.991 ps, ratio 0.008
+PASS sky130_fd_sc_hd__lpflow_clkbufkapwr_1/A->X cell_rise (extracted) at (0.0143502, 0.0781527): ours 0.670937, direct 0.670893, error +0.043 ps (+0.006 %), allowed 33.545 ps, ratio 0.001
+PASS sky130_fd_sc_hd__lpflow_clkbufkapwr_1/A->X rise_transition (extracted) at (0.0143502, 0.0781527): ours 0.916335, direct 0.916337, error -0.002 ps (-0.000 %), allowed 45.817 ps, ratio 0.000
+PASS sky130_fd_sc_hd__lpflow_clkbufkapwr_1/A->X cell_fall (extracted) at (0.0143502, 0.0781527): ours 0.396351, direct 0.39629, error +0.061 ps (+0.015 %), allowed 19.815 ps, ratio 0.003
+PASS sky130_fd_sc_hd__lpflow_clkbufkapwr_1/A->X fall_transition (extracted) at (0.0143502, 0.0781527): ours 0.43659, direct 0.436557, error +0.033 ps (+0.008 %), allowed 21.828 ps, ratio 0.002
 PASS sky130_fd_sc_hd__lpflow_clkbufkapwr_1/A->X cell_rise (extracted) at (0.933829, 0.000754893): ours 0.149076, direct 0.150672, error -1.596 ps (-1.059 %), allowed 7.534 ps, ratio 0.212
 PASS sky130_fd_sc_hd__lpflow_clkbufkapwr_1/A->X rise_transition (extracted) at (0.933829, 0.000754893): ours 0.0420273, direct 0.042233, error -0.206 ps (-0.487 %), allowed 2.112 ps, ratio 0.097
+PASS sky130_fd_sc_hd__lpflow_clkbufkapwr_1/A->X cell_fall (extracted) at (0.933829, 0.000754893): ours 0.283604, direct 0.285358, error -1.755 ps (-0.615 %), allowed 14.268 ps, ratio 0.123
+PASS sky130_fd_sc_hd__lpflow_clkbufkapwr_1/A->X fall_transition (extracted) at (0.933829, 0.000754893): ours 0.0382183, direct 0.038598, error -0.380 ps (-0.984 %), allowed 2.000 ps, ratio 0.190
+PASS sky130_fd_sc_hd__lpflow_clkinvkapwr_1/A->Y cell_fall (extracted) at (0.0143502, 0.000782417): ours 0.0270658, direct 0.0269694, error +0.096 ps (+0.358 %), allowed 2.000 ps, ratio 0.048
+PASS sky130_fd_sc_hd__lpflow_clkinvkapwr_1/A->Y fall_transition (extracted) at (0.0143502, 0.000782417): ours 0.016155, direct 0.0161457, error +0.009 ps (+0.058 %), allowed 2.000 ps, ratio 0.005
 PASS sky130_fd_sc_hd__lpflow_clkinvkapwr_1/A->Y cell_rise (extracted) at (0.0143502, 0.000782417): ours 0.0207006, direct 0.0206614, error +0.039 ps (+0.190 %), allowed 2.000 ps, ratio 0.020
 PASS sky130_fd_sc_hd__lpflow_clkinvkapwr_1/A->Y rise_transition (extracted) at (0.0143502, 0.000782417): ours 0.0133444, direct 0.0132088, error +0.136 ps (+1.026 %), allowed 2.000 ps, ratio 0.068
 PASS sky130_fd_sc_hd__lpflow_clkinvkapwr_1/A->Y cell_fall (extracted) at (0.033078, 0.11113): ours 0.636928, direct 0.636964, error -0.036 ps (-0.006 %), allowed 31.848 ps, ratio 0.001
 PASS sky130_fd_sc_hd__lpflow_clkinvkapwr_1/A->Y fall_transition (extracted) at (0.033078, 0.11113): ours 0.806525, direct 0.806526, error -0.001 ps (-0.000 %), allowed 40.326 ps, ratio 0.000
-PASS sky130_fd_sc_hd__lpflow_clkbufkapwr_1/A->X cell_fall (extracted) at (0.0143502, 0.0781527): ours 0.396351, direct 0.39629, error +0.061 ps (+0.015 %), allowed 19.815 ps, ratio 0.003
-PASS sky130_fd_sc_hd__lpflow_clkbufkapwr_1/A->X fall_transition (extracted) at (0.0143502, 0.0781527): ours 0.43659, direct 0.436557, error +0.033 ps (+0.008 %), allowed 21.828 ps, ratio 0.002
-PASS sky130_fd_sc_hd__lpflow_clkbufkapwr_1/A->X cell_rise (extracted) at (0.0143502, 0.0781527): ours 0.670937, direct 0.670893, error +0.043 ps (+0.006 %), allowed 33.545 ps, ratio 0.001
-PASS sky130_fd_sc_hd__lpflow_clkbufkapwr_1/A->X rise_transition (extracted) at (0.0143502, 0.0781527): ours 0.916335, direct 0.916337, error -0.002 ps (-0.000 %), allowed 45.817 ps, ratio 0.000
-PASS sky130_fd_sc_hd__lpflow_clkinvkapwr_1/A->Y cell_fall (extracted) at (0.0143502, 0.000782417): ours 0.0270658, direct 0.0269694, error +0.096 ps (+0.358 %), allowed 2.000 ps, ratio 0.048
-PASS sky130_fd_sc_hd__lpflow_clkinvkapwr_1/A->Y fall_transition (extracted) at (0.0143502, 0.000782417): ours 0.016155, direct 0.0161457, error +0.009 ps (+0.058 %), allowed 2.000 ps, ratio 0.005
-PASS sky130_fd_sc_hd__lpflow_clkinvkapwr_1/A->Y cell_fall (extracted) at (0.175753, 0.0412431): ours 0.311503, direct 0.311426, error +0.077 ps (+0.025 %), allowed 15.571 ps, ratio 0.005
-PASS sky130_fd_sc_hd__lpflow_clkinvkapwr_1/A->Y fall_transition (extracted) at (0.175753, 0.0412431): ours 0.307179, direct 0.305939, error +1.240 ps (+0.405 %), allowed 15.297 ps, ratio 0.081
-PASS sky130_fd_sc_hd__lpflow_clkinvkapwr_1/A->Y cell_rise (extracted) at (0.0762466, 0.00568061): ours 0.0664308, direct 0.0672388, error -0.808 ps (-1.202 %), allowed 3.362 ps, ratio 0.240
-PASS sky130_fd_sc_hd__lpflow_clkinvkapwr_1/A->Y rise_transition (extracted) at (0.0762466, 0.00568061): ours 0.0460979, direct 0.0449305, error +1.167 ps (+2.598 %), allowed 2.247 ps, ratio 0.520
-PASS sky130_fd_sc_hd__lpflow_clkinvkapwr_1/A->Y cell_rise (extracted) at (0.175753, 0.0412431): ours 0.248046, direct 0.248012, error +0.034 ps (+0.014 %), allowed 12.401 ps, ratio 0.003
-PASS sky130_fd_sc_hd__lpflow_clkinvkapwr_1/A->Y rise_transition (extracted) at (0.175753, 0.0412431): ours 0.241168, direct 0.238257, error +2.912 ps (+1.222 %), allowed 11.913 ps, ratio 0.244
-PASS sky130_fd_sc_hd__lpflow_clkinvkapwr_1/A->Y cell_fall (extracted) at (0.0762466, 0.00568061): ours 0.0773074, direct 0.0774419, error -0.135 ps (-0.174 %), allowed 3.872 ps, ratio 0.035
-PASS sky130_fd_sc_hd__lpflow_clkinvkapwr_1/A->Y fall_transition (extracted) at (0.0762466, 0.00568061): ours 0.0540584, direct 0.0528992, error +1.159 ps (+2.191 %), allowed 2.645 ps, ratio 0.438
 PASS sky130_fd_sc_hd__lpflow_clkinvkapwr_1/A->Y cell_rise (extracted) at (0.033078, 0.11113): ours 0.451576, direct 0.451591, error -0.014 ps (-0.003 %), allowed 22.580 ps, ratio 0.001
 PASS sky130_fd_sc_hd__lpflow_clkinvkapwr_1/A->Y rise_transition (extracted) at (0.033078, 0.11113): ours 0.626672, direct 0.626674, error -0.001 ps (-0.000 %), allowed 31.334 ps, ratio 0.000
-PASS sky130_fd_sc_hd__lpflow_clkinvkapwr_1/A->Y cell_fall (extracted) at (0.933829, 0.0153064): ours 0.347295, direct 0.358477, error -11.183 ps (-3.120 %), allowed 17.924 ps, ratio 0.624
-PASS sky130_fd_sc_hd__lpflow_clkinvkapwr_1/A->Y fall_transition (extracted) at (0.933829, 0.0153064): ours 0.268759, direct 0.276076, error -7.317 ps (-2.650 %), allowed 13.804 ps, ratio 0.530
-PASS sky130_fd_sc_hd__lpflow_clkinvkapwr_1/A->Y cell_rise (extracted) at (0.405122, 0.00210822): ours 0.102066, direct 0.105931, error -3.865 ps (-3.648 %), allowed 5.297 ps, ratio 0.730
-PASS sky130_fd_sc_hd__lpflow_clkinvkapwr_1/A->Y rise_transition (extracted) at (0.405122, 0.00210822): ours 0.0825121, direct 0.08516, error -2.648 ps (-3.109 %), allowed 4.258 ps, ratio 0.622
+PASS sky130_fd_sc_hd__lpflow_clkinvkapwr_1/A->Y cell_fall (extracted) at (0.0762466, 0.00568061): ours 0.0773074, direct 0.0774419, error -0.135 ps (-0.174 %), allowed 3.872 ps, ratio 0.035
+PASS sky130_fd_sc_hd__lpflow_clkinvkapwr_1/A->Y fall_transition (extracted) at (0.0762466, 0.00568061): ours 0.0540584, direct 0.0528992, error +1.159 ps (+2.191 %), allowed 2.645 ps, ratio 0.438
+PASS sky130_fd_sc_hd__lpflow_clkinvkapwr_1/A->Y cell_rise (extracted) at (0.0762466, 0.00568061): ours 0.0664308, direct 0.0672388, error -0.808 ps (-1.202 %), allowed 3.362 ps, ratio 0.240
+PASS sky130_fd_sc_hd__lpflow_clkinvkapwr_1/A->Y rise_transition (extracted) at (0.0762466, 0.00568061): ours 0.0460979, direct 0.0449305, error +1.167 ps (+2.598 %), allowed 2.247 ps, ratio 0.520
+PASS sky130_fd_sc_hd__lpflow_clkinvkapwr_1/A->Y cell_fall (extracted) at (0.175753, 0.0412431): ours 0.311503, direct 0.311426, error +0.077 ps (+0.025 %), allowed 15.571 ps, ratio 0.005
+PASS sky130_fd_sc_hd__lpflow_clkinvkapwr_1/A->Y fall_transition (extracted) at (0.175753, 0.0412431): ours 0.307179, direct 0.305939, error +1.240 ps (+0.405 %), allowed 15.297 ps, ratio 0.081
+PASS sky130_fd_sc_hd__lpflow_clkinvkapwr_1/A->Y cell_rise (extracted) at (0.175753, 0.0412431): ours 0.248046, direct 0.248012, error +0.034 ps (+0.014 %), allowed 12.401 ps, ratio 0.003
+PASS sky130_fd_sc_hd__lpflow_clkinvkapwr_1/A->Y rise_transition (extracted) at (0.175753, 0.0412431): ours 0.241168, direct 0.238257, error +2.912 ps (+1.222 %), allowed 11.913 ps, ratio 0.244
 PASS sky130_fd_sc_hd__lpflow_clkinvkapwr_1/A->Y cell_fall (extracted) at (0.405122, 0.00210822): ours 0.10701, direct 0.110659, error -3.649 ps (-3.297 %), allowed 5.533 ps, ratio 0.659
 PASS sky130_fd_sc_hd__lpflow_clkinvkapwr_1/A->Y fall_transition (extracted) at (0.405122, 0.00210822): ours 0.0815914, direct 0.0841451, error -2.554 ps (-3.035 %), allowed 4.207 ps, ratio 0.607
+PASS sky130_fd_sc_hd__lpflow_clkinvkapwr_1/A->Y cell_rise (extracted) at (0.405122, 0.00210822): ours 0.102066, direct 0.105931, error -3.865 ps (-3.648 %), allowed 5.297 ps, ratio 0.730
+PASS sky130_fd_sc_hd__lpflow_clkinvkapwr_1/A->Y rise_transition (extracted) at (0.405122, 0.00210822): ours 0.0825121, direct 0.08516, error -2.648 ps (-3.109 %), allowed 4.258 ps, ratio 0.622
+PASS sky130_fd_sc_hd__lpflow_clkinvkapwr_1/A->Y cell_fall (extracted) at (0.933829, 0.0153064): ours 0.347295, direct 0.358477, error -11.183 ps (-3.120 %), allowed 17.924 ps, ratio 0.624
+PASS sky130_fd_sc_hd__lpflow_clkinvkapwr_1/A->Y fall_transition (extracted) at (0.933829, 0.0153064): ours 0.268759, direct 0.276076, error -7.317 ps (-2.650 %), allowed 13.804 ps, ratio 0.530
 PASS sky130_fd_sc_hd__lpflow_clkinvkapwr_1/A->Y cell_rise (extracted) at (0.933829, 0.0153064): ours 0.332365, direct 0.344081, error -11.717 ps (-3.405 %), allowed 17.204 ps, ratio 0.681
 PASS sky130_fd_sc_hd__lpflow_clkinvkapwr_1/A->Y rise_transition (extracted) at (0.933829, 0.0153064): ours 0.255229, direct 0.262027, error -6.798 ps (-2.595 %), allowed 13.101 ps, ratio 0.519
 PASS sky130_fd_sc_hd__lpflow_clkinvkapwr_1/A->Y cell_fall (extracted) at (0.933829, 0.11113): ours 0.983026, direct 0.989327, error -6.302 ps (-0.637 %), allowed 49.466 ps, ratio 0.127
 PASS sky130_fd_sc_hd__lpflow_clkinvkapwr_1/A->Y fall_transition (extracted) at (0.933829, 0.11113): ours 0.860274, direct 0.829823, error +30.451 ps (+3.670 %), allowed 41.491 ps, ratio 0.734
 PASS sky130_fd_sc_hd__lpflow_clkinvkapwr_1/A->Y cell_rise (extracted) at (0.933829, 0.11113): ours 0.839995, direct 0.85388, error -13.885 ps (-1.626 %), allowed 42.694 ps, ratio 0.325
 PASS sky130_fd_sc_hd__lpflow_clkinvkapwr_1/A->Y rise_transition (extracted) at (0.933829, 0.11113): ours 0.700355, direct 0.671913, error +28.442 ps (+4.233 %), allowed 33.596 ps, ratio 0.847
+PASS sky130_fd_sc_hd__lpflow_clkinvkapwr_1/A->Y cell_fall (extracted) at (0.0143502, 0.11113): ours 0.629779, direct 0.62979, error -0.011 ps (-0.002 %), allowed 31.489 ps, ratio 0.000
+PASS sky130_fd_sc_hd__lpflow_clkinvkapwr_1/A->Y fall_transition (extracted) at (0.0143502, 0.11113): ours 0.806525, direct 0.806526, error -0.001 ps (-0.000 %), allowed 40.326 ps, ratio 0.000
+PASS sky130_fd_sc_hd__lpflow_clkinvkapwr_1/A->Y cell_rise (extracted) at (0.0143502, 0.11113): ours 0.443307, direct 0.443312, error -0.005 ps (-0.001 %), allowed 22.166 ps, ratio 0.000
+PASS sky130_fd_sc_hd__lpflow_clkinvkapwr_1/A->Y rise_transition (extracted) at (0.0143502, 0.11113): ours 0.626672, direct 0.626677, error -0.005 ps (-0.001 %), allowed 31.334 ps, ratio 0.000
 PASS sky130_fd_sc_hd__lpflow_clkinvkapwr_1/A->Y cell_fall (extracted) at (0.933829, 0.000782417): ours 0.11236, direct 0.115346, error -2.986 ps (-2.589 %), allowed 5.767 ps, ratio 0.518
 PASS sky130_fd_sc_hd__lpflow_clkinvkapwr_1/A->Y fall_transition (extracted) at (0.933829, 0.000782417): ours 0.111445, direct 0.113429, error -1.984 ps (-1.749 %), allowed 5.671 ps, ratio 0.350
 PASS sky130_fd_sc_hd__lpflow_clkinvkapwr_1/A->Y cell_rise (extracted) at (0.933829, 0.000782417): ours 0.107706, direct 0.11072, error -3.014 ps (-2.722 %), allowed 5.536 ps, ratio 0.544
 PASS sky130_fd_sc_hd__lpflow_clkinvkapwr_1/A->Y rise_transition (extracted) at (0.933829, 0.000782417): ours 0.116926, direct 0.119072, error -2.146 ps (-1.802 %), allowed 5.954 ps, ratio 0.360
-PASS sky130_fd_sc_hd__lpflow_clkinvkapwr_1/A->Y cell_fall (extracted) at (0.0143502, 0.11113): ours 0.629779, direct 0.62979, error -0.011 ps (-0.002 %), allowed 31.489 ps, ratio 0.000
-PASS sky130_fd_sc_hd__lpflow_clkinvkapwr_1/A->Y fall_transition (extracted) at (0.0143502, 0.11113): ours 0.806525, direct 0.806526, error -0.001 ps (-0.000 %), allowed 40.326 ps, ratio 0.000
-PASS sky130_fd_sc_hd__lpflow_inputiso0p_1/A->X cell_fall (extracted) at (0.0143502, 0.00077338): ours 0.11552, direct 0.115588, error -0.068 ps (-0.059 %), allowed 5.779 ps, ratio 0.012
-PASS sky130_fd_sc_hd__lpflow_inputiso0p_1/A->X fall_transition (extracted) at (0.0143502, 0.00077338): ours 0.0245619, direct 0.0246043, error -0.042 ps (-0.172 %), allowed 2.000 ps, ratio 0.021
 PASS sky130_fd_sc_hd__lpflow_inputiso0p_1/A->X cell_rise (extracted) at (0.0143502, 0.00077338): ours 0.0921487, direct 0.0923719, error -0.223 ps (-0.242 %), allowed 4.619 ps, ratio 0.048
 PASS sky130_fd_sc_hd__lpflow_inputiso0p_1/A->X rise_transition (extracted) at (0.0143502, 0.00077338): ours 0.0285424, direct 0.0285519, error -0.010 ps (-0.033 %), allowed 2.000 ps, ratio 0.005
-PASS sky130_fd_sc_hd__lpflow_inputiso0p_1/A->X cell_rise (extracted) at (0.0762466, 0.00539129): ours 0.145589, direct 0.146126, error -0.537 ps (-0.367 %), allowed 7.306 ps, ratio 0.073
-PASS sky130_fd_sc_hd__lpflow_inputiso0p_1/A->X rise_transition (extracted) at (0.0762466, 0.00539129): ours 0.068941, direct 0.0687128, error +0.228 ps (+0.332 %), allowed 3.436 ps, ratio 0.066
-PASS sky130_fd_sc_hd__lpflow_clkinvkapwr_1/A->Y cell_rise (extracted) at (0.0143502, 0.11113): ours 0.443307, direct 0.443312, error -0.005 ps (-0.001 %), allowed 22.166 ps, ratio 0.000
-PASS sky130_fd_sc_hd__lpflow_clkinvkapwr_1/A->Y rise_transition (extracted) at (0.0143502, 0.11113): ours 0.626672, direct 0.626677, error -0.005 ps (-0.001 %), allowed 31.334 ps, ratio 0.000
-PASS sky130_fd_sc_hd__lpflow_inputiso0p_1/A->X cell_fall (extracted) at (0.0762466, 0.00539129): ours 0.167421, direct 0.168054, error -0.633 ps (-0.376 %), allowed 8.403 ps, ratio 0.075
-PASS sky130_fd_sc_hd__lpflow_inputiso0p_1/A->X fall_transition (extracted) at (0.0762466, 0.00539129): ours 0.0448949, direct 0.0450611, error -0.166 ps (-0.369 %), allowed 2.253 ps, ratio 0.074
-PASS sky130_fd_sc_hd__lpflow_inputiso0p_1/A->X cell_fall (extracted) at (0.175753, 0.037583): ours 0.328571, direct 0.329419, error -0.848 ps (-0.258 %), allowed 16.471 ps, ratio 0.052
-PASS sky130_fd_sc_hd__lpflow_inputiso0p_1/A->X fall_transition (extracted) at (0.175753, 0.037583): ours 0.178205, direct 0.177241, error +0.964 ps (+0.544 %), allowed 8.862 ps, ratio 0.109
-PASS sky130_fd_sc_hd__lpflow_inputiso0p_1/A->X cell_rise (extracted) at (0.175753, 0.037583): ours 0.380824, direct 0.382302, error -1.478 ps (-0.387 %), allowed 19.115 ps, ratio 0.077
-PASS sky130_fd_sc_hd__lpflow_inputiso0p_1/A->X rise_transition (extracted) at (0.175753, 0.037583): ours 0.362955, direct 0.362692, error +0.263 ps (+0.073 %), allowed 18.135 ps, ratio 0.015
-PASS sky130_fd_sc_hd__lpflow_inputiso0p_1/A->X cell_rise (extracted) at (0.405122, 0.00204194): ours 0.187415, direct 0.191387, error -3.972 ps (-2.075 %), allowed 9.569 ps, ratio 0.415
-PASS sky130_fd_sc_hd__lpflow_inputiso0p_1/A->X rise_transition (extracted) at (0.405122, 0.00204194): ours 0.0446086, direct 0.0444898, error +0.119 ps (+0.267 %), allowed 2.224 ps, ratio 0.053
-PASS sky130_fd_sc_hd__lpflow_inputiso0p_1/A->X cell_fall (extracted) at (0.033078, 0.0992299): ours 0.469919, direct 0.469872, error +0.046 ps (+0.010 %), allowed 23.494 ps, ratio 0.002
-PASS sky130_fd_sc_hd__lpflow_inputiso0p_1/A->X fall_transition (extracted) at (0.033078, 0.0992299): ours 0.443503, direct 0.443065, error +0.438 ps (+0.099 %), allowed 22.153 ps, ratio 0.020
+PASS sky130_fd_sc_hd__lpflow_inputiso0p_1/A->X cell_fall (extracted) at (0.0143502, 0.00077338): ours 0.11552, direct 0.115588, error -0.068 ps (-0.059 %), allowed 5.779 ps, ratio 0.012
+PASS sky130_fd_sc_hd__lpflow_inputiso0p_1/A->X fall_transition (extracted) at (0.0143502, 0.00077338): ours 0.0245619, direct 0.0246043, error -0.042 ps (-0.172 %), allowed 2.000 ps, ratio 0.021
 PASS sky130_fd_sc_hd__lpflow_inputiso0p_1/A->X cell_rise (extracted) at (0.033078, 0.0992299): ours 0.738843, direct 0.738896, error -0.053 ps (-0.007 %), allowed 36.945 ps, ratio 0.001
 PASS sky130_fd_sc_hd__lpflow_inputiso0p_1/A->X rise_transition (extracted) at (0.033078, 0.0992299): ours 0.932116, direct 0.932116, error -0.000 ps (-0.000 %), allowed 46.606 ps, ratio 0.000
-PASS sky130_fd_sc_hd__lpflow_inputiso0p_1/A->X cell_rise (extracted) at (0.933829, 0.0142345): ours 0.334752, direct 0.337215, error -2.463 ps (-0.731 %), allowed 16.861 ps, ratio 0.146
-PASS sky130_fd_sc_hd__lpflow_inputiso0p_1/A->X rise_transition (extracted) at (0.933829, 0.0142345): ours 0.154664, direct 0.153237, error +1.427 ps (+0.931 %), allowed 7.662 ps, ratio 0.186
+PASS sky130_fd_sc_hd__lpflow_inputiso0p_1/A->X cell_fall (extracted) at (0.033078, 0.0992299): ours 0.469919, direct 0.469872, error +0.046 ps (+0.010 %), allowed 23.494 ps, ratio 0.002
+PASS sky130_fd_sc_hd__lpflow_inputiso0p_1/A->X fall_transition (extracted) at (0.033078, 0.0992299): ours 0.443503, direct 0.443065, error +0.438 ps (+0.099 %), allowed 22.153 ps, ratio 0.020
+PASS sky130_fd_sc_hd__lpflow_inputiso0p_1/A->X cell_rise (extracted) at (0.0762466, 0.00539129): ours 0.145589, direct 0.146126, error -0.537 ps (-0.367 %), allowed 7.306 ps, ratio 0.073
+PASS sky130_fd_sc_hd__lpflow_inputiso0p_1/A->X rise_transition (extracted) at (0.0762466, 0.00539129): ours 0.068941, direct 0.0687128, error +0.228 ps (+0.332 %), allowed 3.436 ps, ratio 0.066
+PASS sky130_fd_sc_hd__lpflow_inputiso0p_1/A->X cell_fall (extracted) at (0.0762466, 0.00539129): ours 0.167421, direct 0.168054, error -0.633 ps (-0.376 %), allowed 8.403 ps, ratio 0.075
+PASS sky130_fd_sc_hd__lpflow_inputiso0p_1/A->X fall_transition (extracted) at (0.0762466, 0.00539129): ours 0.0448949, direct 0.0450611, error -0.166 ps (-0.369 %), allowed 2.253 ps, ratio 0.074
+PASS sky130_fd_sc_hd__lpflow_inputiso0p_1/A->X cell_rise (extracted) at (0.175753, 0.037583): ours 0.380824, direct 0.382302, error -1.478 ps (-0.387 %), allowed 19.115 ps, ratio 0.077
+PASS sky130_fd_sc_hd__lpflow_inputiso0p_1/A->X rise_transition (extracted) at (0.175753, 0.037583): ours 0.362955, direct 0.362692, error +0.263 ps (+0.073 %), allowed 18.135 ps, ratio 0.015
+PASS sky130_fd_sc_hd__lpflow_inputiso0p_1/A->X cell_fall (extracted) at (0.175753, 0.037583): ours 0.328571, direct 0.329419, error -0.848 ps (-0.258 %), allowed 16.471 ps, ratio 0.052
+PASS sky130_fd_sc_hd__lpflow_inputiso0p_1/A->X fall_transition (extracted) at (0.175753, 0.037583): ours 0.178205, direct 0.177241, error +0.964 ps (+0.544 %), allowed 8.862 ps, ratio 0.109
+PASS sky130_fd_sc_hd__lpflow_inputiso0p_1/A->X cell_rise (extracted) at (0.405122, 0.00204194): ours 0.187415, direct 0.191387, error -3.972 ps (-2.075 %), allowed 9.569 ps, ratio 0.415
+PASS sky130_fd_sc_hd__lpflow_inputiso0p_1/A->X rise_transition (extracted) at (0.405122, 0.00204194): ours 0.0446086, direct 0.0444898, error +0.119 ps (+0.267 %), allowed 2.224 ps, ratio 0.053
 PASS sky130_fd_sc_hd__lpflow_inputiso0p_1/A->X cell_fall (extracted) at (0.405122, 0.00204194): ours 0.282997, direct 0.289172, error -6.174 ps (-2.135 %), allowed 14.459 ps, ratio 0.427
 PASS sky130_fd_sc_hd__lpflow_inputiso0p_1/A->X fall_transition (extracted) at (0.405122, 0.00204194): ours 0.0357998, direct 0.0361487, error -0.349 ps (-0.965 %), allowed 2.000 ps, ratio 0.174
-PASS sky130_fd_sc_hd__lpflow_inputiso0p_1/A->X cell_fall (extracted) at (0.933829, 0.0992299): ours 0.790045, direct 0.793383, error -3.339 ps (-0.421 %), allowed 39.669 ps, ratio 0.084
-PASS sky130_fd_sc_hd__lpflow_inputiso0p_1/A->X fall_transition (extracted) at (0.933829, 0.0992299): ours 0.447081, direct 0.445817, error +1.264 ps (+0.284 %), allowed 22.291 ps, ratio 0.057
+PASS sky130_fd_sc_hd__lpflow_inputiso0p_1/A->X cell_rise (extracted) at (0.933829, 0.0142345): ours 0.334752, direct 0.337215, error -2.463 ps (-0.731 %), allowed 16.861 ps, ratio 0.146
+PASS sky130_fd_sc_hd__lpflow_inputiso0p_1/A->X rise_transition (extracted) at (0.933829, 0.0142345): ours 0.154664, direct 0.153237, error +1.427 ps (+0.931 %), allowed 7.662 ps, ratio 0.186
 PASS sky130_fd_sc_hd__lpflow_inputiso0p_1/A->X cell_fall (extracted) at (0.933829, 0.0142345): ours 0.497514, direct 0.502316, error -4.802 ps (-0.956 %), allowed 25.116 ps, ratio 0.191
 PASS sky130_fd_sc_hd__lpflow_inputiso0p_1/A->X fall_transition (extracted) at (0.933829, 0.0142345): ours 0.0958702, direct 0.095447, error +0.423 ps (+0.443 %), allowed 4.772 ps, ratio 0.089
 PASS sky130_fd_sc_hd__lpflow_inputiso0p_1/A->X cell_rise (extracted) at (0.933829, 0.0992299): ours 0.884629, direct 0.886728, error -2.099 ps (-0.237 %), allowed 44.336 ps, ratio 0.047
 PASS sky130_fd_sc_hd__lpflow_inputiso0p_1/A->X rise_transition (extracted) at (0.933829, 0.0992299): ours 0.933118, direct 0.93308, error +0.038 ps (+0.004 %), allowed 46.654 ps, ratio 0.001
+PASS sky130_fd_sc_hd__lpflow_inputiso0p_1/A->X cell_fall (extracted) at (0.933829, 0.0992299): ours 0.790045, direct 0.793383, error -3.339 ps (-0.421 %), allowed 39.669 ps, ratio 0.084
+PASS sky130_fd_sc_hd__lpflow_inputiso0p_1/A->X fall_transition (extracted) at (0.933829, 0.0992299): ours 0.447081, direct 0.445817, error +1.264 ps (+0.284 %), allowed 22.291 ps, ratio 0.057
+PASS sky130_fd_sc_hd__lpflow_inputiso0p_1/A->X cell_rise (extracted) at (0.0143502, 0.0992299): ours 0.732687, direct 0.732748, error -0.061 ps (-0.008 %), allowed 36.637 ps, ratio 0.002
+PASS sky130_fd_sc_hd__lpflow_inputiso0p_1/A->X rise_transition (extracted) at (0.0143502, 0.0992299): ours 0.932116, direct 0.932115, error +0.001 ps (+0.000 %), allowed 46.606 ps, ratio 0.000
+PASS sky130_fd_sc_hd__lpflow_inputiso0p_1/A->X cell_fall (extracted) at (0.0143502, 0.0992299): ours 0.46234, direct 0.462345, error -0.005 ps (-0.001 %), allowed 23.117 ps, ratio 0.000
+PASS sky130_fd_sc_hd__lpflow_inputiso0p_1/A->X fall_transition (extracted) at (0.0143502, 0.0992299): ours 0.443504, direct 0.443065, error +0.439 ps (+0.099 %), allowed 22.153 ps, ratio 0.020
 PASS sky130_fd_sc_hd__lpflow_inputiso0p_1/A->X cell_rise (extracted) at (0.933829, 0.00077338): ours 0.230291, direct 0.232435, error -2.145 ps (-0.923 %), allowed 11.622 ps, ratio 0.185
 PASS sky130_fd_sc_hd__lpflow_inputiso0p_1/A->X rise_transition (extracted) at (0.933829, 0.00077338): ours 0.0439191, direct 0.044149, error -0.230 ps (-0.521 %), allowed 2.207 ps, ratio 0.104
 PASS sky130_fd_sc_hd__lpflow_inputiso0p_1/A->X cell_fall (extracted) at (0.933829, 0.00077338): ours 0.420753, direct 0.423645, error -2.892 ps (-0.683 %), allowed 21.182 ps, ratio 0.137
 PASS sky130_fd_sc_hd__lpflow_inputiso0p_1/A->X fall_transition (extracted) at (0.933829, 0.00077338): ours 0.042998, direct 0.043347, error -0.349 ps (-0.805 %), allowed 2.167 ps, ratio 0.161
 PASS sky130_fd_sc_hd__lpflow_inputiso0p_1/SLEEP->X cell_fall (extracted) at (0.0143502, 0.00077338): ours 0.136868, direct 0.137014, error -0.146 ps (-0.106 %), allowed 6.851 ps, ratio 0.021
 PASS sky130_fd_sc_hd__lpflow_inputiso0p_1/SLEEP->X fall_transition (extracted) at (0.0143502, 0.00077338): ours 0.0239004, direct 0.0239498, error -0.049 ps (-0.206 %), allowed 2.000 ps, ratio 0.025
-PASS sky130_fd_sc_hd__lpflow_inputiso0p_1/SLEEP->X cell_fall (extracted) at (0.0762466, 0.00539129): ours 0.182982, direct 0.184735, error -1.753 ps (-0.949 %), allowed 9.237 ps, ratio 0.190
-PASS sky130_fd_sc_hd__lpflow_inputiso0p_1/SLEEP->X fall_transition (extracted) at (0.0762466, 0.00539129): ours 0.044433, direct 0.0446096, error -0.177 ps (-0.396 %), allowed 2.230 ps, ratio 0.079
 PASS sky130_fd_sc_hd__lpflow_inputiso0p_1/SLEEP->X cell_rise (extracted) at (0.0143502, 0.00077338): ours 0.159472, direct 0.159456, error +0.017 ps (+0.011 %), allowed 7.973 ps, ratio 0.002
 PASS sky130_fd_sc_hd__lpflow_inputiso0p_1/SLEEP->X rise_transition (extracted) at (0.0143502, 0.00077338): ours 0.0288532, direct 0.0288621, error -0.009 ps (-0.031 %), allowed 2.000 ps, ratio 0.004
-PASS sky130_fd_sc_hd__lpflow_inputiso0p_1/A->X cell_fall (extracted) at (0.0143502, 0.0992299): ours 0.46234, direct 0.462345, error -0.005 ps (-0.001 %), allowed 23.117 ps, ratio 0.000
-PASS sky130_fd_sc_hd__lpflow_inputiso0p_1/A->X fall_transition (extracted) at (0.0143502, 0.0992299): ours 0.443504, direct 0.443065, error +0.439 ps (+0.099 %), allowed 22.153 ps, ratio 0.020
-PASS sky130_fd_sc_hd__lpflow_inputiso0p_1/SLEEP->X cell_rise (extracted) at (0.0762466, 0.00539129): ours 0.22022, direct 0.220517, error -0.297 ps (-0.135 %), allowed 11.026 ps, ratio 0.027
-PASS sky130_fd_sc_hd__lpflow_inputiso0p_1/SLEEP->X rise_transition (extracted) at (0.0762466, 0.00539129): ours 0.0690903, direct 0.0688774, error +0.213 ps (+0.309 %), allowed 3.444 ps, ratio 0.062
 PASS sky130_fd_sc_hd__lpflow_inputiso0p_1/SLEEP->X cell_fall (extracted) at (0.033078, 0.0992299): ours 0.490613, direct 0.490685, error -0.071 ps (-0.015 %), allowed 24.534 ps, ratio 0.003
 PASS sky130_fd_sc_hd__lpflow_inputiso0p_1/SLEEP->X fall_transition (extracted) at (0.033078, 0.0992299): ours 0.443335, direct 0.442892, error +0.443 ps (+0.100 %), allowed 22.145 ps, ratio 0.020
+PASS sky130_fd_sc_hd__lpflow_inputiso0p_1/SLEEP->X cell_rise (extracted) at (0.033078, 0.0992299): ours 0.80859, direct 0.8084, error +0.190 ps (+0.023 %), allowed 40.420 ps, ratio 0.005
+PASS sky130_fd_sc_hd__lpflow_inputiso0p_1/SLEEP->X rise_transition (extracted) at (0.033078, 0.0992299): ours 0.932116, direct 0.932114, error +0.002 ps (+0.000 %), allowed 46.606 ps, ratio 0.000
+PASS sky130_fd_sc_hd__lpflow_inputiso0p_1/SLEEP->X cell_fall (extracted) at (0.0762466, 0.00539129): ours 0.182982, direct 0.184735, error -1.753 ps (-0.949 %), allowed 9.237 ps, ratio 0.190
+PASS sky130_fd_sc_hd__lpflow_inputiso0p_1/SLEEP->X fall_transition (extracted) at (0.0762466, 0.00539129): ours 0.044433, direct 0.0446096, error -0.177 ps (-0.396 %), allowed 2.230 ps, ratio 0.079
+PASS sky130_fd_sc_hd__lpflow_inputiso0p_1/SLEEP->X cell_rise (extracted) at (0.0762466, 0.00539129): ours 0.22022, direct 0.220517, error -0.297 ps (-0.135 %), allowed 11.026 ps, ratio 0.027
+PASS sky130_fd_sc_hd__lpflow_inputiso0p_1/SLEEP->X rise_transition (extracted) at (0.0762466, 0.00539129): ours 0.0690903, direct 0.0688774, error +0.213 ps (+0.309 %), allowed 3.444 ps, ratio 0.062
 PASS sky130_fd_sc_hd__lpflow_inputiso0p_1/SLEEP->X cell_fall (extracted) at (0.175753, 0.037583): ours 0.322187, direct 0.324573, error -2.386 ps (-0.735 %), allowed 16.229 ps, ratio 0.147
 PASS sky130_fd_sc_hd__lpflow_inputiso0p_1/SLEEP->X fall_transition (extracted) at (0.175753, 0.037583): ours 0.17797, direct 0.177069, error +0.901 ps (+0.509 %), allowed 8.853 ps, ratio 0.102
 PASS sky130_fd_sc_hd__lpflow_inputiso0p_1/SLEEP->X cell_rise (extracted) at (0.175753, 0.037583): ours 0.472297, direct 0.474278, error -1.981 ps (-0.418 %), allowed 23.714 ps, ratio 0.084
 PASS sky130_fd_sc_hd__lpflow_inputiso0p_1/SLEEP->X rise_transition (extracted) at (0.175753, 0.037583): ours 0.362864, direct 0.362694, error +0.170 ps (+0.047 %), allowed 18.135 ps, ratio 0.009
-PASS sky130_fd_sc_hd__lpflow_inputiso0p_1/SLEEP->X cell_fall (extracted) at (0.405122, 0.00204194): ours 0.218323, direct 0.221536, error -3.213 ps (-1.450 %), allowed 11.077 ps, ratio 0.290
-PASS sky130_fd_sc_hd__lpflow_inputiso0p_1/SLEEP->X fall_transition (extracted) at (0.405122, 0.00204194): ours 0.0301952, direct 0.0303187, error -0.124 ps (-0.407 %), allowed 2.000 ps, ratio 0.062
-PASS sky130_fd_sc_hd__lpflow_inputiso0p_1/A->X cell_rise (extracted) at (0.0143502, 0.0992299): ours 0.732687, direct 0.732748, error -0.061 ps (-0.008 %), allowed 36.637 ps, ratio 0.002
-PASS sky130_fd_sc_hd__lpflow_inputiso0p_1/A->X rise_transition (extracted) at (0.0143502, 0.0992299): ours 0.932116, direct 0.932115, error +0.001 ps (+0.000 %), allowed 46.606 ps, ratio 0.000
 PASS sky130_fd_sc_hd__lpflow_inputiso0p_1/SLEEP->X cell_rise (extracted) at (0.405122, 0.00204194): ours 0.314851, direct 0.31978, error -4.929 ps (-1.541 %), allowed 15.989 ps, ratio 0.308
 PASS sky130_fd_sc_hd__lpflow_inputiso0p_1/SLEEP->X rise_transition (extracted) at (0.405122, 0.00204194): ours 0.0403331, direct 0.0403335, error -0.000 ps (-0.001 %), allowed 2.017 ps, ratio 0.000
-PASS sky130_fd_sc_hd__lpflow_inputiso0p_1/SLEEP->X cell_rise (extracted) at (0.033078, 0.0992299): ours 0.80859, direct 0.8084, error +0.190 ps (+0.023 %), allowed 40.420 ps, ratio 0.005
-PASS sky130_fd_sc_hd__lpflow_inputiso0p_1/SLEEP->X rise_transition (extracted) at (0.033078, 0.0992299): ours 0.932116, direct 0.932114, error +0.002 ps (+0.000 %), allowed 46.606 ps, ratio 0.000
+PASS sky130_fd_sc_hd__lpflow_inputiso0p_1/SLEEP->X cell_fall (extracted) at (0.405122, 0.00204194): ours 0.218323, direct 0.221536, error -3.213 ps (-1.450 %), allowed 11.077 ps, ratio 0.290
+PASS sky130_fd_sc_hd__lpflow_inputiso0p_1/SLEEP->X fall_transition (extracted) at (0.405122, 0.00204194): ours 0.0301952, direct 0.0303187, error -0.124 ps (-0.407 %), allowed 2.000 ps, ratio 0.062
 PASS sky130_fd_sc_hd__lpflow_inputiso0p_1/SLEEP->X cell_fall (extracted) at (0.933829, 0.0142345): ours 0.30513, direct 0.310774, error -5.644 ps (-1.816 %), allowed 15.539 ps, ratio 0.363
 PASS sky130_fd_sc_hd__lpflow_inputiso0p_1/SLEEP->X fall_transition (extracted) at (0.933829, 0.0142345): ours 0.0809898, direct 0.080794, error +0.196 ps (+0.242 %), allowed 4.040 ps, ratio 0.048
-PASS sky130_fd_sc_hd__lpflow_inputiso0p_1/SLEEP->X cell_rise (extracted) at (0.933829, 0.0142345): ours 0.520157, direct 0.527551, error -7.395 ps (-1.402 %), allowed 26.378 ps, ratio 0.280
-PASS sky130_fd_sc_hd__lpflow_inputiso0p_1/SLEEP->X rise_transition (extracted) at (0.933829, 0.0142345): ours 0.149263, direct 0.148791, error +0.472 ps (+0.317 %), allowed 7.440 ps, ratio 0.063
 PASS sky130_fd_sc_hd__lpflow_inputiso0p_1/SLEEP->X cell_fall (extracted) at (0.933829, 0.0992299): ours 0.591029, direct 0.595657, error -4.628 ps (-0.777 %), allowed 29.783 ps, ratio 0.155
 PASS sky130_fd_sc_hd__lpflow_inputiso0p_1/SLEEP->X fall_transition (extracted) at (0.933829, 0.0992299): ours 0.443381, direct 0.442909, error +0.472 ps (+0.107 %), allowed 22.145 ps, ratio 0.021
+PASS sky130_fd_sc_hd__lpflow_inputiso0p_1/SLEEP->X cell_rise (extracted) at (0.933829, 0.0142345): ours 0.520157, direct 0.527551, error -7.395 ps (-1.402 %), allowed 26.378 ps, ratio 0.280
+PASS sky130_fd_sc_hd__lpflow_inputiso0p_1/SLEEP->X rise_transition (extracted) at (0.933829, 0.0142345): ours 0.149263, direct 0.148791, error +0.472 ps (+0.317 %), allowed 7.440 ps, ratio 0.063
 PASS sky130_fd_sc_hd__lpflow_inputiso0p_1/SLEEP->X cell_rise (extracted) at (0.933829, 0.0992299): ours 1.06878, direct 1.07592, error -7.138 ps (-0.663 %), allowed 53.796 ps, ratio 0.133
 PASS sky130_fd_sc_hd__lpflow_inputiso0p_1/SLEEP->X rise_transition (extracted) at (0.933829, 0.0992299): ours 0.932171, direct 0.932154, error +0.017 ps (+0.002 %), allowed 46.608 ps, ratio 0.000
-PASS sky130_fd_sc_hd__lpflow_inputiso1p_1/A->X cell_rise (extracted) at (0.0143502, 0.000771377): ours 0.0638318, direct 0.0638943, error -0.062 ps (-0.098 %), allowed 3.195 ps, ratio 0.020
-PASS sky130_fd_sc_hd__lpflow_inputiso1p_1/A->X rise_transition (extracted) at (0.0143502, 0.000771377): ours 0.025199, direct 0.0251799, error +0.019 ps (+0.076 %), allowed 2.000 ps, ratio 0.010
+PASS sky130_fd_sc_hd__lpflow_inputiso0p_1/SLEEP->X cell_fall (extracted) at (0.0143502, 0.0992299): ours 0.483969, direct 0.484037, error -0.068 ps (-0.014 %), allowed 24.202 ps, ratio 0.003
+PASS sky130_fd_sc_hd__lpflow_inputiso0p_1/SLEEP->X fall_transition (extracted) at (0.0143502, 0.0992299): ours 0.443335, direct 0.442892, error +0.443 ps (+0.100 %), allowed 22.145 ps, ratio 0.020
+PASS sky130_fd_sc_hd__lpflow_inputiso0p_1/SLEEP->X cell_rise (extracted) at (0.0143502, 0.0992299): ours 0.801505, direct 0.801382, error +0.123 ps (+0.015 %), allowed 40.069 ps, ratio 0.003
+PASS sky130_fd_sc_hd__lpflow_inputiso0p_1/SLEEP->X rise_transition (extracted) at (0.0143502, 0.0992299): ours 0.932116, direct 0.932114, error +0.002 ps (+0.000 %), allowed 46.606 ps, ratio 0.000
 PASS sky130_fd_sc_hd__lpflow_inputiso0p_1/SLEEP->X cell_rise (extracted) at (0.933829, 0.00077338): ours 0.425316, direct 0.432538, error -7.223 ps (-1.670 %), allowed 21.627 ps, ratio 0.334
 PASS sky130_fd_sc_hd__lpflow_inputiso0p_1/SLEEP->X rise_transition (extracted) at (0.933829, 0.00077338): ours 0.0307029, direct 0.030659, error +0.044 ps (+0.143 %), allowed 2.000 ps, ratio 0.022
 PASS sky130_fd_sc_hd__lpflow_inputiso0p_1/SLEEP->X cell_fall (extracted) at (0.933829, 0.00077338): ours 0.243594, direct 0.248337, error -4.744 ps (-1.910 %), allowed 12.417 ps, ratio 0.382
 PASS sky130_fd_sc_hd__lpflow_inputiso0p_1/SLEEP->X fall_transition (extracted) at (0.933829, 0.00077338): ours 0.0243874, direct 0.024377, error +0.010 ps (+0.043 %), allowed 2.000 ps, ratio 0.005
+PASS sky130_fd_sc_hd__lpflow_inputiso1p_1/A->X cell_rise (extracted) at (0.0143502, 0.000771377): ours 0.0638318, direct 0.0638943, error -0.062 ps (-0.098 %), allowed 3.195 ps, ratio 0.020
+PASS sky130_fd_sc_hd__lpflow_inputiso1p_1/A->X rise_transition (extracted) at (0.0143502, 0.000771377): ours 0.025199, direct 0.0251799, error +0.019 ps (+0.076 %), allowed 2.000 ps, ratio 0.010
 PASS sky130_fd_sc_hd__lpflow_inputiso1p_1/A->X cell_fall (extracted) at (0.0143502, 0.000771377): ours 0.176597, direct 0.176563, error +0.034 ps (+0.019 %), allowed 8.828 ps, ratio 0.004
 PASS sky130_fd_sc_hd__lpflow_inputiso1p_1/A->X fall_transition (extracted) at (0.0143502, 0.000771377): ours 0.0377372, direct 0.0378131, error -0.076 ps (-0.201 %), allowed 2.000 ps, ratio 0.038
-PASS sky130_fd_sc_hd__lpflow_inputiso1p_1/A->X cell_rise (extracted) at (0.0762466, 0.00532843): ours 0.118041, direct 0.118942, error -0.901 ps (-0.758 %), allowed 5.947 ps, ratio 0.152
-PASS sky130_fd_sc_hd__lpflow_inputiso1p_1/A->X rise_transition (extracted) at (0.0762466, 0.00532843): ours 0.0656024, direct 0.0653685, error +0.234 ps (+0.358 %), allowed 3.268 ps, ratio 0.072
-PASS sky130_fd_sc_hd__lpflow_inputiso1p_1/A->X cell_fall (extracted) at (0.033078, 0.0967385): ours 0.549084, direct 0.549345, error -0.261 ps (-0.047 %), allowed 27.467 ps, ratio 0.009
-PASS sky130_fd_sc_hd__lpflow_inputiso1p_1/A->X fall_transition (extracted) at (0.033078, 0.0967385): ours 0.443154, direct 0.441257, error +1.897 ps (+0.430 %), allowed 22.063 ps, ratio 0.086
 PASS sky130_fd_sc_hd__lpflow_inputiso1p_1/A->X cell_rise (extracted) at (0.033078, 0.0967385): ours 0.686022, direct 0.686049, error -0.027 ps (-0.004 %), allowed 34.302 ps, ratio 0.001
 PASS sky130_fd_sc_hd__lpflow_inputiso1p_1/A->X rise_transition (extracted) at (0.033078, 0.0967385): ours 0.898357, direct 0.898359, error -0.002 ps (-0.000 %), allowed 44.918 ps, ratio 0.000
+PASS sky130_fd_sc_hd__lpflow_inputiso1p_1/A->X cell_fall (extracted) at (0.033078, 0.0967385): ours 0.549084, direct 0.549345, error -0.261 ps (-0.047 %), allowed 27.467 ps, ratio 0.009
+PASS sky130_fd_sc_hd__lpflow_inputiso1p_1/A->X fall_transition (extracted) at (0.033078, 0.0967385): ours 0.443154, direct 0.441257, error +1.897 ps (+0.430 %), allowed 22.063 ps, ratio 0.086
+PASS sky130_fd_sc_hd__lpflow_inputiso1p_1/A->X cell_rise (extracted) at (0.0762466, 0.00532843): ours 0.118041, direct 0.118942, error -0.901 ps (-0.758 %), allowed 5.947 ps, ratio 0.152
+PASS sky130_fd_sc_hd__lpflow_inputiso1p_1/A->X rise_transition (extracted) at (0.0762466, 0.00532843): ours 0.0656024, direct 0.0653685, error +0.234 ps (+0.358 %), allowed 3.268 ps, ratio 0.072
 PASS sky130_fd_sc_hd__lpflow_inputiso1p_1/A->X cell_fall (extracted) at (0.0762466, 0.00532843): ours 0.229308, direct 0.230127, error -0.819 ps (-0.356 %), allowed 11.506 ps, ratio 0.071
 PASS sky130_fd_sc_hd__lpflow_inputiso1p_1/A->X fall_transition (extracted) at (0.0762466, 0.00532843): ours 0.0612628, direct 0.0617294, error -0.467 ps (-0.756 %), allowed 3.086 ps, ratio 0.151
 PASS sky130_fd_sc_hd__lpflow_inputiso1p_1/A->X cell_rise (extracted) at (0.175753, 0.0368071): ours 0.347636, direct 0.34994, error -2.304 ps (-0.658 %), allowed 17.497 ps, ratio 0.132
@@ -665,18 +669,18 @@ PASS sky130_fd_sc_hd__lpflow_inputiso1p_1/A->X cell_rise (extracted) at (0.40512
 PASS sky130_fd_sc_hd__lpflow_inputiso1p_1/A->X rise_transition (extracted) at (0.405122, 0.00202737): ours 0.0427507, direct 0.0424658, error +0.285 ps (+0.671 %), allowed 2.123 ps, ratio 0.134
 PASS sky130_fd_sc_hd__lpflow_inputiso1p_1/A->X cell_fall (extracted) at (0.405122, 0.00202737): ours 0.333175, direct 0.339418, error -6.243 ps (-1.839 %), allowed 16.971 ps, ratio 0.368
 PASS sky130_fd_sc_hd__lpflow_inputiso1p_1/A->X fall_transition (extracted) at (0.405122, 0.00202737): ours 0.0486535, direct 0.0483171, error +0.336 ps (+0.696 %), allowed 2.416 ps, ratio 0.139
-PASS sky130_fd_sc_hd__lpflow_inputiso1p_1/A->X cell_fall (extracted) at (0.933829, 0.0140044): ours 0.564141, direct 0.569639, error -5.498 ps (-0.965 %), allowed 28.482 ps, ratio 0.193
-PASS sky130_fd_sc_hd__lpflow_inputiso1p_1/A->X fall_transition (extracted) at (0.933829, 0.0140044): ours 0.11309, direct 0.113223, error -0.133 ps (-0.117 %), allowed 5.661 ps, ratio 0.023
-PASS sky130_fd_sc_hd__lpflow_inputiso0p_1/SLEEP->X cell_rise (extracted) at (0.0143502, 0.0992299): ours 0.801505, direct 0.801382, error +0.123 ps (+0.015 %), allowed 40.069 ps, ratio 0.003
-PASS sky130_fd_sc_hd__lpflow_inputiso0p_1/SLEEP->X rise_transition (extracted) at (0.0143502, 0.0992299): ours 0.932116, direct 0.932114, error +0.002 ps (+0.000 %), allowed 46.606 ps, ratio 0.000
 PASS sky130_fd_sc_hd__lpflow_inputiso1p_1/A->X cell_rise (extracted) at (0.933829, 0.0140044): ours 0.28768, direct 0.289498, error -1.818 ps (-0.628 %), allowed 14.475 ps, ratio 0.126
 PASS sky130_fd_sc_hd__lpflow_inputiso1p_1/A->X rise_transition (extracted) at (0.933829, 0.0140044): ours 0.149449, direct 0.14791, error +1.539 ps (+1.040 %), allowed 7.396 ps, ratio 0.208
-PASS sky130_fd_sc_hd__lpflow_inputiso1p_1/A->X cell_fall (extracted) at (0.933829, 0.0967385): ours 0.864228, direct 0.868706, error -4.478 ps (-0.515 %), allowed 43.435 ps, ratio 0.103
-PASS sky130_fd_sc_hd__lpflow_inputiso1p_1/A->X fall_transition (extracted) at (0.933829, 0.0967385): ours 0.44878, direct 0.446058, error +2.722 ps (+0.610 %), allowed 22.303 ps, ratio 0.122
-PASS sky130_fd_sc_hd__lpflow_inputiso0p_1/SLEEP->X cell_fall (extracted) at (0.0143502, 0.0992299): ours 0.483969, direct 0.484037, error -0.068 ps (-0.014 %), allowed 24.202 ps, ratio 0.003
-PASS sky130_fd_sc_hd__lpflow_inputiso0p_1/SLEEP->X fall_transition (extracted) at (0.0143502, 0.0992299): ours 0.443335, direct 0.442892, error +0.443 ps (+0.100 %), allowed 22.145 ps, ratio 0.020
+PASS sky130_fd_sc_hd__lpflow_inputiso1p_1/A->X cell_fall (extracted) at (0.933829, 0.0140044): ours 0.564141, direct 0.569639, error -5.498 ps (-0.965 %), allowed 28.482 ps, ratio 0.193
+PASS sky130_fd_sc_hd__lpflow_inputiso1p_1/A->X fall_transition (extracted) at (0.933829, 0.0140044): ours 0.11309, direct 0.113223, error -0.133 ps (-0.117 %), allowed 5.661 ps, ratio 0.023
 PASS sky130_fd_sc_hd__lpflow_inputiso1p_1/A->X cell_rise (extracted) at (0.933829, 0.0967385): ours 0.81552, direct 0.817456, error -1.937 ps (-0.237 %), allowed 40.873 ps, ratio 0.047
 PASS sky130_fd_sc_hd__lpflow_inputiso1p_1/A->X rise_transition (extracted) at (0.933829, 0.0967385): ours 0.899219, direct 0.899187, error +0.032 ps (+0.004 %), allowed 44.959 ps, ratio 0.001
+PASS sky130_fd_sc_hd__lpflow_inputiso1p_1/A->X cell_fall (extracted) at (0.933829, 0.0967385): ours 0.864228, direct 0.868706, error -4.478 ps (-0.515 %), allowed 43.435 ps, ratio 0.103
+PASS sky130_fd_sc_hd__lpflow_inputiso1p_1/A->X fall_transition (extracted) at (0.933829, 0.0967385): ours 0.44878, direct 0.446058, error +2.722 ps (+0.610 %), allowed 22.303 ps, ratio 0.122
+PASS sky130_fd_sc_hd__lpflow_inputiso1p_1/A->X cell_rise (extracted) at (0.0143502, 0.0967385): ours 0.678787, direct 0.678827, error -0.041 ps (-0.006 %), allowed 33.941 ps, ratio 0.001
+PASS sky130_fd_sc_hd__lpflow_inputiso1p_1/A->X rise_transition (extracted) at (0.0143502, 0.0967385): ours 0.898357, direct 0.898359, error -0.002 ps (-0.000 %), allowed 44.918 ps, ratio 0.000
+PASS sky130_fd_sc_hd__lpflow_inputiso1p_1/A->X cell_fall (extracted) at (0.0143502, 0.0967385): ours 0.544192, direct 0.544608, error -0.416 ps (-0.076 %), allowed 27.230 ps, ratio 0.015
+PASS sky130_fd_sc_hd__lpflow_inputiso1p_1/A->X fall_transition (extracted) at (0.0143502, 0.0967385): ours 0.443156, direct 0.441259, error +1.897 ps (+0.430 %), allowed 22.063 ps, ratio 0.086
 PASS sky130_fd_sc_hd__lpflow_inputiso1p_1/A->X cell_rise (extracted) at (0.933829, 0.000771377): ours 0.19096, direct 0.192929, error -1.969 ps (-1.021 %), allowed 9.646 ps, ratio 0.204
 PASS sky130_fd_sc_hd__lpflow_inputiso1p_1/A->X rise_transition (extracted) at (0.933829, 0.000771377): ours 0.0455551, direct 0.045844, error -0.289 ps (-0.630 %), allowed 2.292 ps, ratio 0.126
 PASS sky130_fd_sc_hd__lpflow_inputiso1p_1/A->X cell_fall (extracted) at (0.933829, 0.000771377): ours 0.476706, direct 0.479721, error -3.015 ps (-0.629 %), allowed 23.986 ps, ratio 0.126
@@ -687,112 +691,108 @@ PASS sky130_fd_sc_hd__lpflow_inputiso1p_1/SLEEP->X cell_fall (extracted) at (0.0
 PASS sky130_fd_sc_hd__lpflow_inputiso1p_1/SLEEP->X fall_transition (extracted) at (0.0143502, 0.000771377): ours 0.0377374, direct 0.037813, error -0.076 ps (-0.200 %), allowed 2.000 ps, ratio 0.038
 PASS sky130_fd_sc_hd__lpflow_inputiso1p_1/SLEEP->X cell_rise (extracted) at (0.033078, 0.0967385): ours 0.687806, direct 0.687768, error +0.038 ps (+0.006 %), allowed 34.388 ps, ratio 0.001
 PASS sky130_fd_sc_hd__lpflow_inputiso1p_1/SLEEP->X rise_transition (extracted) at (0.033078, 0.0967385): ours 0.898499, direct 0.898498, error +0.001 ps (+0.000 %), allowed 44.925 ps, ratio 0.000
-PASS sky130_fd_sc_hd__lpflow_inputiso1p_1/A->X cell_fall (extracted) at (0.0143502, 0.0967385): ours 0.544192, direct 0.544608, error -0.416 ps (-0.076 %), allowed 27.230 ps, ratio 0.015
-PASS sky130_fd_sc_hd__lpflow_inputiso1p_1/A->X fall_transition (extracted) at (0.0143502, 0.0967385): ours 0.443156, direct 0.441259, error +1.897 ps (+0.430 %), allowed 22.063 ps, ratio 0.086
-PASS sky130_fd_sc_hd__lpflow_inputiso1p_1/SLEEP->X cell_fall (extracted) at (0.0762466, 0.00532843): ours 0.246424, direct 0.247627, error -1.203 ps (-0.486 %), allowed 12.381 ps, ratio 0.097
-PASS sky130_fd_sc_hd__lpflow_inputiso1p_1/SLEEP->X fall_transition (extracted) at (0.0762466, 0.00532843): ours 0.0612718, direct 0.0617359, error -0.464 ps (-0.752 %), allowed 3.087 ps, ratio 0.150
 PASS sky130_fd_sc_hd__lpflow_inputiso1p_1/SLEEP->X cell_fall (extracted) at (0.033078, 0.0967385): ours 0.566146, direct 0.566653, error -0.508 ps (-0.090 %), allowed 28.333 ps, ratio 0.018
 PASS sky130_fd_sc_hd__lpflow_inputiso1p_1/SLEEP->X fall_transition (extracted) at (0.033078, 0.0967385): ours 0.443183, direct 0.441279, error +1.905 ps (+0.432 %), allowed 22.064 ps, ratio 0.086
-PASS sky130_fd_sc_hd__lpflow_inputiso1p_1/SLEEP->X cell_rise (extracted) at (0.175753, 0.0368071): ours 0.35294, direct 0.355328, error -2.388 ps (-0.672 %), allowed 17.766 ps, ratio 0.134
-PASS sky130_fd_sc_hd__lpflow_inputiso1p_1/SLEEP->X rise_transition (extracted) at (0.175753, 0.0368071): ours 0.352176, direct 0.352082, error +0.094 ps (+0.027 %), allowed 17.604 ps, ratio 0.005
 PASS sky130_fd_sc_hd__lpflow_inputiso1p_1/SLEEP->X cell_rise (extracted) at (0.0762466, 0.00532843): ours 0.122066, direct 0.122771, error -0.704 ps (-0.574 %), allowed 6.139 ps, ratio 0.115
 PASS sky130_fd_sc_hd__lpflow_inputiso1p_1/SLEEP->X rise_transition (extracted) at (0.0762466, 0.00532843): ours 0.065893, direct 0.0656814, error +0.212 ps (+0.322 %), allowed 3.284 ps, ratio 0.064
-PASS sky130_fd_sc_hd__lpflow_inputiso1p_1/A->X cell_rise (extracted) at (0.0143502, 0.0967385): ours 0.678787, direct 0.678827, error -0.041 ps (-0.006 %), allowed 33.941 ps, ratio 0.001
-PASS sky130_fd_sc_hd__lpflow_inputiso1p_1/A->X rise_transition (extracted) at (0.0143502, 0.0967385): ours 0.898357, direct 0.898359, error -0.002 ps (-0.000 %), allowed 44.918 ps, ratio 0.000
+PASS sky130_fd_sc_hd__lpflow_inputiso1p_1/SLEEP->X cell_fall (extracted) at (0.0762466, 0.00532843): ours 0.246424, direct 0.247627, error -1.203 ps (-0.486 %), allowed 12.381 ps, ratio 0.097
+PASS sky130_fd_sc_hd__lpflow_inputiso1p_1/SLEEP->X fall_transition (extracted) at (0.0762466, 0.00532843): ours 0.0612718, direct 0.0617359, error -0.464 ps (-0.752 %), allowed 3.087 ps, ratio 0.150
+PASS sky130_fd_sc_hd__lpflow_inputiso1p_1/SLEEP->X cell_rise (extracted) at (0.175753, 0.0368071): ours 0.35294, direct 0.355328, error -2.388 ps (-0.672 %), allowed 17.766 ps, ratio 0.134
+PASS sky130_fd_sc_hd__lpflow_inputiso1p_1/SLEEP->X rise_transition (extracted) at (0.175753, 0.0368071): ours 0.352176, direct 0.352082, error +0.094 ps (+0.027 %), allowed 17.604 ps, ratio 0.005
 PASS sky130_fd_sc_hd__lpflow_inputiso1p_1/SLEEP->X cell_fall (extracted) at (0.175753, 0.0368071): ours 0.41103, direct 0.413035, error -2.005 ps (-0.485 %), allowed 20.652 ps, ratio 0.097
 PASS sky130_fd_sc_hd__lpflow_inputiso1p_1/SLEEP->X fall_transition (extracted) at (0.175753, 0.0368071): ours 0.191263, direct 0.190396, error +0.867 ps (+0.456 %), allowed 9.520 ps, ratio 0.091
 PASS sky130_fd_sc_hd__lpflow_inputiso1p_1/SLEEP->X cell_rise (extracted) at (0.405122, 0.00202737): ours 0.17039, direct 0.174454, error -4.064 ps (-2.330 %), allowed 8.723 ps, ratio 0.466
 PASS sky130_fd_sc_hd__lpflow_inputiso1p_1/SLEEP->X rise_transition (extracted) at (0.405122, 0.00202737): ours 0.0422195, direct 0.0419436, error +0.276 ps (+0.658 %), allowed 2.097 ps, ratio 0.132
 PASS sky130_fd_sc_hd__lpflow_inputiso1p_1/SLEEP->X cell_fall (extracted) at (0.405122, 0.00202737): ours 0.331027, direct 0.335697, error -4.670 ps (-1.391 %), allowed 16.785 ps, ratio 0.278
 PASS sky130_fd_sc_hd__lpflow_inputiso1p_1/SLEEP->X fall_transition (extracted) at (0.405122, 0.00202737): ours 0.047763, direct 0.0482272, error -0.464 ps (-0.962 %), allowed 2.411 ps, ratio 0.192
-PASS sky130_fd_sc_hd__lpflow_inputiso1p_1/SLEEP->X cell_fall (extracted) at (0.933829, 0.0140044): ours 0.538189, direct 0.542868, error -4.679 ps (-0.862 %), allowed 27.143 ps, ratio 0.172
-PASS sky130_fd_sc_hd__lpflow_inputiso1p_1/SLEEP->X fall_transition (extracted) at (0.933829, 0.0140044): ours 0.111178, direct 0.111832, error -0.654 ps (-0.585 %), allowed 5.592 ps, ratio 0.117
 PASS sky130_fd_sc_hd__lpflow_inputiso1p_1/SLEEP->X cell_rise (extracted) at (0.933829, 0.0140044): ours 0.305267, direct 0.3072, error -1.934 ps (-0.629 %), allowed 15.360 ps, ratio 0.126
 PASS sky130_fd_sc_hd__lpflow_inputiso1p_1/SLEEP->X rise_transition (extracted) at (0.933829, 0.0140044): ours 0.148997, direct 0.147664, error +1.333 ps (+0.903 %), allowed 7.383 ps, ratio 0.181
+PASS sky130_fd_sc_hd__lpflow_inputiso1p_1/SLEEP->X cell_fall (extracted) at (0.933829, 0.0140044): ours 0.538189, direct 0.542868, error -4.679 ps (-0.862 %), allowed 27.143 ps, ratio 0.172
+PASS sky130_fd_sc_hd__lpflow_inputiso1p_1/SLEEP->X fall_transition (extracted) at (0.933829, 0.0140044): ours 0.111178, direct 0.111832, error -0.654 ps (-0.585 %), allowed 5.592 ps, ratio 0.117
 PASS sky130_fd_sc_hd__lpflow_inputiso1p_1/SLEEP->X cell_rise (extracted) at (0.933829, 0.0967385): ours 0.832319, direct 0.8343, error -1.981 ps (-0.237 %), allowed 41.715 ps, ratio 0.047
 PASS sky130_fd_sc_hd__lpflow_inputiso1p_1/SLEEP->X rise_transition (extracted) at (0.933829, 0.0967385): ours 0.899384, direct 0.899362, error +0.022 ps (+0.002 %), allowed 44.968 ps, ratio 0.000
 PASS sky130_fd_sc_hd__lpflow_inputiso1p_1/SLEEP->X cell_fall (extracted) at (0.933829, 0.0967385): ours 0.839283, direct 0.842894, error -3.611 ps (-0.428 %), allowed 42.145 ps, ratio 0.086
 PASS sky130_fd_sc_hd__lpflow_inputiso1p_1/SLEEP->X fall_transition (extracted) at (0.933829, 0.0967385): ours 0.448694, direct 0.445936, error +2.758 ps (+0.619 %), allowed 22.297 ps, ratio 0.124
+PASS sky130_fd_sc_hd__lpflow_inputiso1p_1/SLEEP->X cell_rise (extracted) at (0.0143502, 0.0967385): ours 0.680557, direct 0.680544, error +0.012 ps (+0.002 %), allowed 34.027 ps, ratio 0.000
+PASS sky130_fd_sc_hd__lpflow_inputiso1p_1/SLEEP->X rise_transition (extracted) at (0.0143502, 0.0967385): ours 0.898499, direct 0.898496, error +0.003 ps (+0.000 %), allowed 44.925 ps, ratio 0.000
+PASS sky130_fd_sc_hd__lpflow_inputiso1p_1/SLEEP->X cell_fall (extracted) at (0.0143502, 0.0967385): ours 0.560241, direct 0.56067, error -0.429 ps (-0.077 %), allowed 28.033 ps, ratio 0.015
+PASS sky130_fd_sc_hd__lpflow_inputiso1p_1/SLEEP->X fall_transition (extracted) at (0.0143502, 0.0967385): ours 0.443185, direct 0.441281, error +1.904 ps (+0.432 %), allowed 22.064 ps, ratio 0.086
 PASS sky130_fd_sc_hd__lpflow_inputiso1p_1/SLEEP->X cell_rise (extracted) at (0.933829, 0.000771377): ours 0.210034, direct 0.21211, error -2.076 ps (-0.979 %), allowed 10.606 ps, ratio 0.196
 PASS sky130_fd_sc_hd__lpflow_inputiso1p_1/SLEEP->X rise_transition (extracted) at (0.933829, 0.000771377): ours 0.0437175, direct 0.043964, error -0.246 ps (-0.561 %), allowed 2.198 ps, ratio 0.112
 PASS sky130_fd_sc_hd__lpflow_inputiso1p_1/SLEEP->X cell_fall (extracted) at (0.933829, 0.000771377): ours 0.452144, direct 0.4543, error -2.156 ps (-0.475 %), allowed 22.715 ps, ratio 0.095
 PASS sky130_fd_sc_hd__lpflow_inputiso1p_1/SLEEP->X fall_transition (extracted) at (0.933829, 0.000771377): ours 0.0497267, direct 0.049858, error -0.131 ps (-0.263 %), allowed 2.493 ps, ratio 0.053
-PASS sky130_fd_sc_hd__lpflow_isobufsrc_1/A->X cell_fall (extracted) at (0.0143502, 0.000723587): ours 0.101461, direct 0.101462, error -0.000 ps (-0.000 %), allowed 5.073 ps, ratio 0.000
-PASS sky130_fd_sc_hd__lpflow_isobufsrc_1/A->X fall_transition (extracted) at (0.0143502, 0.000723587): ours 0.0249259, direct 0.024936, error -0.010 ps (-0.041 %), allowed 2.000 ps, ratio 0.005
 PASS sky130_fd_sc_hd__lpflow_isobufsrc_1/A->X cell_rise (extracted) at (0.0143502, 0.000723587): ours 0.0798765, direct 0.0799067, error -0.030 ps (-0.038 %), allowed 3.995 ps, ratio 0.008
 PASS sky130_fd_sc_hd__lpflow_isobufsrc_1/A->X rise_transition (extracted) at (0.0143502, 0.000723587): ours 0.0504143, direct 0.0504117, error +0.003 ps (+0.005 %), allowed 2.521 ps, ratio 0.001
-PASS sky130_fd_sc_hd__lpflow_isobufsrc_1/A->X cell_rise (extracted) at (0.0762466, 0.00396726): ours 0.144562, direct 0.145531, error -0.969 ps (-0.666 %), allowed 7.277 ps, ratio 0.133
-PASS sky130_fd_sc_hd__lpflow_isobufsrc_1/A->X rise_transition (extracted) at (0.0762466, 0.00396726): ours 0.10693, direct 0.106948, error -0.018 ps (-0.017 %), allowed 5.347 ps, ratio 0.003
-PASS sky130_fd_sc_hd__lpflow_isobufsrc_1/A->X cell_fall (extracted) at (0.033078, 0.0509317): ours 0.295648, direct 0.29566, error -0.012 ps (-0.004 %), allowed 14.783 ps, ratio 0.001
-PASS sky130_fd_sc_hd__lpflow_isobufsrc_1/A->X fall_transition (extracted) at (0.033078, 0.0509317): ours 0.241213, direct 0.240678, error +0.535 ps (+0.222 %), allowed 12.034 ps, ratio 0.044
-PASS sky130_fd_sc_hd__lpflow_isobufsrc_1/A->X cell_fall (extracted) at (0.0762466, 0.00396726): ours 0.145916, direct 0.146216, error -0.300 ps (-0.205 %), allowed 7.311 ps, ratio 0.041
-PASS sky130_fd_sc_hd__lpflow_isobufsrc_1/A->X fall_transition (extracted) at (0.0762466, 0.00396726): ours 0.0395041, direct 0.0395856, error -0.082 ps (-0.206 %), allowed 2.000 ps, ratio 0.041
-PASS sky130_fd_sc_hd__lpflow_inputiso1p_1/SLEEP->X cell_rise (extracted) at (0.0143502, 0.0967385): ours 0.680557, direct 0.680544, error +0.012 ps (+0.002 %), allowed 34.027 ps, ratio 0.000
-PASS sky130_fd_sc_hd__lpflow_inputiso1p_1/SLEEP->X rise_transition (extracted) at (0.0143502, 0.0967385): ours 0.898499, direct 0.898496, error +0.003 ps (+0.000 %), allowed 44.925 ps, ratio 0.000
+PASS sky130_fd_sc_hd__lpflow_isobufsrc_1/A->X cell_fall (extracted) at (0.0143502, 0.000723587): ours 0.101461, direct 0.101462, error -0.000 ps (-0.000 %), allowed 5.073 ps, ratio 0.000
+PASS sky130_fd_sc_hd__lpflow_isobufsrc_1/A->X fall_transition (extracted) at (0.0143502, 0.000723587): ours 0.0249259, direct 0.024936, error -0.010 ps (-0.041 %), allowed 2.000 ps, ratio 0.005
 PASS sky130_fd_sc_hd__lpflow_isobufsrc_1/A->X cell_rise (extracted) at (0.033078, 0.0509317): ours 0.722432, direct 0.722535, error -0.102 ps (-0.014 %), allowed 36.127 ps, ratio 0.003
 PASS sky130_fd_sc_hd__lpflow_isobufsrc_1/A->X rise_transition (extracted) at (0.033078, 0.0509317): ours 0.919999, direct 0.920012, error -0.013 ps (-0.001 %), allowed 46.001 ps, ratio 0.000
+PASS sky130_fd_sc_hd__lpflow_isobufsrc_1/A->X cell_fall (extracted) at (0.033078, 0.0509317): ours 0.295648, direct 0.29566, error -0.012 ps (-0.004 %), allowed 14.783 ps, ratio 0.001
+PASS sky130_fd_sc_hd__lpflow_isobufsrc_1/A->X fall_transition (extracted) at (0.033078, 0.0509317): ours 0.241213, direct 0.240678, error +0.535 ps (+0.222 %), allowed 12.034 ps, ratio 0.044
+PASS sky130_fd_sc_hd__lpflow_isobufsrc_1/A->X cell_rise (extracted) at (0.0762466, 0.00396726): ours 0.144562, direct 0.145531, error -0.969 ps (-0.666 %), allowed 7.277 ps, ratio 0.133
+PASS sky130_fd_sc_hd__lpflow_isobufsrc_1/A->X rise_transition (extracted) at (0.0762466, 0.00396726): ours 0.10693, direct 0.106948, error -0.018 ps (-0.017 %), allowed 5.347 ps, ratio 0.003
+PASS sky130_fd_sc_hd__lpflow_isobufsrc_1/A->X cell_fall (extracted) at (0.0762466, 0.00396726): ours 0.145916, direct 0.146216, error -0.300 ps (-0.205 %), allowed 7.311 ps, ratio 0.041
+PASS sky130_fd_sc_hd__lpflow_isobufsrc_1/A->X fall_transition (extracted) at (0.0762466, 0.00396726): ours 0.0395041, direct 0.0395856, error -0.082 ps (-0.206 %), allowed 2.000 ps, ratio 0.041
 PASS sky130_fd_sc_hd__lpflow_isobufsrc_1/A->X cell_rise (extracted) at (0.175753, 0.0217515): ours 0.396601, direct 0.397413, error -0.812 ps (-0.204 %), allowed 19.871 ps, ratio 0.041
 PASS sky130_fd_sc_hd__lpflow_isobufsrc_1/A->X rise_transition (extracted) at (0.175753, 0.0217515): ours 0.415068, direct 0.415092, error -0.025 ps (-0.006 %), allowed 20.755 ps, ratio 0.001
-PASS sky130_fd_sc_hd__lpflow_isobufsrc_1/A->X cell_rise (extracted) at (0.405122, 0.0016943): ours 0.173079, direct 0.176273, error -3.194 ps (-1.812 %), allowed 8.814 ps, ratio 0.362
-PASS sky130_fd_sc_hd__lpflow_isobufsrc_1/A->X rise_transition (extracted) at (0.405122, 0.0016943): ours 0.0699033, direct 0.0694906, error +0.413 ps (+0.594 %), allowed 3.475 ps, ratio 0.119
 PASS sky130_fd_sc_hd__lpflow_isobufsrc_1/A->X cell_fall (extracted) at (0.175753, 0.0217515): ours 0.259395, direct 0.260156, error -0.761 ps (-0.292 %), allowed 13.008 ps, ratio 0.058
 PASS sky130_fd_sc_hd__lpflow_isobufsrc_1/A->X fall_transition (extracted) at (0.175753, 0.0217515): ours 0.114515, direct 0.114044, error +0.471 ps (+0.413 %), allowed 5.702 ps, ratio 0.083
+PASS sky130_fd_sc_hd__lpflow_isobufsrc_1/A->X cell_rise (extracted) at (0.405122, 0.0016943): ours 0.173079, direct 0.176273, error -3.194 ps (-1.812 %), allowed 8.814 ps, ratio 0.362
+PASS sky130_fd_sc_hd__lpflow_isobufsrc_1/A->X rise_transition (extracted) at (0.405122, 0.0016943): ours 0.0699033, direct 0.0694906, error +0.413 ps (+0.594 %), allowed 3.475 ps, ratio 0.119
 PASS sky130_fd_sc_hd__lpflow_isobufsrc_1/A->X cell_fall (extracted) at (0.405122, 0.0016943): ours 0.25883, direct 0.264298, error -5.468 ps (-2.069 %), allowed 13.215 ps, ratio 0.414
 PASS sky130_fd_sc_hd__lpflow_isobufsrc_1/A->X fall_transition (extracted) at (0.405122, 0.0016943): ours 0.037093, direct 0.0373965, error -0.303 ps (-0.812 %), allowed 2.000 ps, ratio 0.152
 PASS sky130_fd_sc_hd__lpflow_isobufsrc_1/A->X cell_rise (extracted) at (0.933829, 0.00928944): ours 0.312495, direct 0.313958, error -1.464 ps (-0.466 %), allowed 15.698 ps, ratio 0.093
 PASS sky130_fd_sc_hd__lpflow_isobufsrc_1/A->X rise_transition (extracted) at (0.933829, 0.00928944): ours 0.201267, direct 0.200782, error +0.485 ps (+0.242 %), allowed 10.039 ps, ratio 0.048
-PASS sky130_fd_sc_hd__lpflow_inputiso1p_1/SLEEP->X cell_fall (extracted) at (0.0143502, 0.0967385): ours 0.560241, direct 0.56067, error -0.429 ps (-0.077 %), allowed 28.033 ps, ratio 0.015
-PASS sky130_fd_sc_hd__lpflow_inputiso1p_1/SLEEP->X fall_transition (extracted) at (0.0143502, 0.0967385): ours 0.443185, direct 0.441281, error +1.904 ps (+0.432 %), allowed 22.064 ps, ratio 0.086
 PASS sky130_fd_sc_hd__lpflow_isobufsrc_1/A->X cell_fall (extracted) at (0.933829, 0.00928944): ours 0.438497, direct 0.442424, error -3.928 ps (-0.888 %), allowed 22.121 ps, ratio 0.178
 PASS sky130_fd_sc_hd__lpflow_isobufsrc_1/A->X fall_transition (extracted) at (0.933829, 0.00928944): ours 0.0813919, direct 0.081416, error -0.024 ps (-0.030 %), allowed 4.071 ps, ratio 0.006
 PASS sky130_fd_sc_hd__lpflow_isobufsrc_1/A->X cell_rise (extracted) at (0.933829, 0.0509317): ours 0.836716, direct 0.83849, error -1.774 ps (-0.212 %), allowed 41.925 ps, ratio 0.042
 PASS sky130_fd_sc_hd__lpflow_isobufsrc_1/A->X rise_transition (extracted) at (0.933829, 0.0509317): ours 0.920616, direct 0.920612, error +0.004 ps (+0.000 %), allowed 46.031 ps, ratio 0.000
 PASS sky130_fd_sc_hd__lpflow_isobufsrc_1/A->X cell_fall (extracted) at (0.933829, 0.0509317): ours 0.593339, direct 0.596388, error -3.050 ps (-0.511 %), allowed 29.819 ps, ratio 0.102
 PASS sky130_fd_sc_hd__lpflow_isobufsrc_1/A->X fall_transition (extracted) at (0.933829, 0.0509317): ours 0.248826, direct 0.24736, error +1.466 ps (+0.593 %), allowed 12.368 ps, ratio 0.119
+PASS sky130_fd_sc_hd__lpflow_isobufsrc_1/A->X cell_rise (extracted) at (0.0143502, 0.0509317): ours 0.715383, direct 0.715461, error -0.078 ps (-0.011 %), allowed 35.773 ps, ratio 0.002
+PASS sky130_fd_sc_hd__lpflow_isobufsrc_1/A->X rise_transition (extracted) at (0.0143502, 0.0509317): ours 0.919999, direct 0.920012, error -0.013 ps (-0.001 %), allowed 46.001 ps, ratio 0.000
+PASS sky130_fd_sc_hd__lpflow_isobufsrc_1/A->X cell_fall (extracted) at (0.0143502, 0.0509317): ours 0.288138, direct 0.288225, error -0.087 ps (-0.030 %), allowed 14.411 ps, ratio 0.006
+PASS sky130_fd_sc_hd__lpflow_isobufsrc_1/A->X fall_transition (extracted) at (0.0143502, 0.0509317): ours 0.241214, direct 0.240678, error +0.536 ps (+0.223 %), allowed 12.034 ps, ratio 0.045
 PASS sky130_fd_sc_hd__lpflow_isobufsrc_1/A->X cell_rise (extracted) at (0.933829, 0.000723587): ours 0.201755, direct 0.203504, error -1.750 ps (-0.860 %), allowed 10.175 ps, ratio 0.172
 PASS sky130_fd_sc_hd__lpflow_isobufsrc_1/A->X rise_transition (extracted) at (0.933829, 0.000723587): ours 0.0627818, direct 0.062745, error +0.037 ps (+0.059 %), allowed 3.137 ps, ratio 0.012
 PASS sky130_fd_sc_hd__lpflow_isobufsrc_1/A->X cell_fall (extracted) at (0.933829, 0.000723587): ours 0.383663, direct 0.386152, error -2.489 ps (-0.645 %), allowed 19.308 ps, ratio 0.129
 PASS sky130_fd_sc_hd__lpflow_isobufsrc_1/A->X fall_transition (extracted) at (0.933829, 0.000723587): ours 0.0470865, direct 0.047433, error -0.346 ps (-0.730 %), allowed 2.372 ps, ratio 0.146
 PASS sky130_fd_sc_hd__lpflow_isobufsrc_1/SLEEP->X cell_fall (extracted) at (0.0143502, 0.000723587): ours 0.021509, direct 0.021492, error +0.017 ps (+0.079 %), allowed 2.000 ps, ratio 0.008
 PASS sky130_fd_sc_hd__lpflow_isobufsrc_1/SLEEP->X fall_transition (extracted) at (0.0143502, 0.000723587): ours 0.0157588, direct 0.0156295, error +0.129 ps (+0.827 %), allowed 2.000 ps, ratio 0.065
-PASS sky130_fd_sc_hd__lpflow_isobufsrc_1/A->X cell_rise (extracted) at (0.0143502, 0.0509317): ours 0.715383, direct 0.715461, error -0.078 ps (-0.011 %), allowed 35.773 ps, ratio 0.002
-PASS sky130_fd_sc_hd__lpflow_isobufsrc_1/A->X rise_transition (extracted) at (0.0143502, 0.0509317): ours 0.919999, direct 0.920012, error -0.013 ps (-0.001 %), allowed 46.001 ps, ratio 0.000
-PASS sky130_fd_sc_hd__lpflow_isobufsrc_1/SLEEP->X cell_fall (extracted) at (0.033078, 0.0509317): ours 0.192951, direct 0.192991, error -0.040 ps (-0.021 %), allowed 9.650 ps, ratio 0.004
-PASS sky130_fd_sc_hd__lpflow_isobufsrc_1/SLEEP->X fall_transition (extracted) at (0.033078, 0.0509317): ours 0.227825, direct 0.227802, error +0.022 ps (+0.010 %), allowed 11.390 ps, ratio 0.002
 PASS sky130_fd_sc_hd__lpflow_isobufsrc_1/SLEEP->X cell_rise (extracted) at (0.0143502, 0.000723587): ours 0.0641193, direct 0.064037, error +0.082 ps (+0.129 %), allowed 3.202 ps, ratio 0.026
 PASS sky130_fd_sc_hd__lpflow_isobufsrc_1/SLEEP->X rise_transition (extracted) at (0.0143502, 0.000723587): ours 0.0505067, direct 0.0505048, error +0.002 ps (+0.004 %), allowed 2.525 ps, ratio 0.001
+PASS sky130_fd_sc_hd__lpflow_isobufsrc_1/SLEEP->X cell_fall (extracted) at (0.033078, 0.0509317): ours 0.192951, direct 0.192991, error -0.040 ps (-0.021 %), allowed 9.650 ps, ratio 0.004
+PASS sky130_fd_sc_hd__lpflow_isobufsrc_1/SLEEP->X fall_transition (extracted) at (0.033078, 0.0509317): ours 0.227825, direct 0.227802, error +0.022 ps (+0.010 %), allowed 11.390 ps, ratio 0.002
 PASS sky130_fd_sc_hd__lpflow_isobufsrc_1/SLEEP->X cell_rise (extracted) at (0.033078, 0.0509317): ours 0.704333, direct 0.704633, error -0.301 ps (-0.043 %), allowed 35.232 ps, ratio 0.009
 PASS sky130_fd_sc_hd__lpflow_isobufsrc_1/SLEEP->X rise_transition (extracted) at (0.033078, 0.0509317): ours 0.919999, direct 0.920012, error -0.013 ps (-0.001 %), allowed 46.001 ps, ratio 0.000
-PASS sky130_fd_sc_hd__lpflow_isobufsrc_1/SLEEP->X cell_rise (extracted) at (0.0762466, 0.00396726): ours 0.129078, direct 0.12917, error -0.092 ps (-0.071 %), allowed 6.458 ps, ratio 0.014
-PASS sky130_fd_sc_hd__lpflow_isobufsrc_1/SLEEP->X rise_transition (extracted) at (0.0762466, 0.00396726): ours 0.107067, direct 0.107006, error +0.061 ps (+0.057 %), allowed 5.350 ps, ratio 0.011
 PASS sky130_fd_sc_hd__lpflow_isobufsrc_1/SLEEP->X cell_fall (extracted) at (0.0762466, 0.00396726): ours 0.0559873, direct 0.0566806, error -0.693 ps (-1.223 %), allowed 2.834 ps, ratio 0.245
 PASS sky130_fd_sc_hd__lpflow_isobufsrc_1/SLEEP->X fall_transition (extracted) at (0.0762466, 0.00396726): ours 0.0358627, direct 0.0354082, error +0.455 ps (+1.284 %), allowed 2.000 ps, ratio 0.227
+PASS sky130_fd_sc_hd__lpflow_isobufsrc_1/SLEEP->X cell_rise (extracted) at (0.0762466, 0.00396726): ours 0.129078, direct 0.12917, error -0.092 ps (-0.071 %), allowed 6.458 ps, ratio 0.014
+PASS sky130_fd_sc_hd__lpflow_isobufsrc_1/SLEEP->X rise_transition (extracted) at (0.0762466, 0.00396726): ours 0.107067, direct 0.107006, error +0.061 ps (+0.057 %), allowed 5.350 ps, ratio 0.011
 PASS sky130_fd_sc_hd__lpflow_isobufsrc_1/SLEEP->X cell_fall (extracted) at (0.175753, 0.0217515): ours 0.152944, direct 0.154087, error -1.144 ps (-0.742 %), allowed 7.704 ps, ratio 0.148
 PASS sky130_fd_sc_hd__lpflow_isobufsrc_1/SLEEP->X fall_transition (extracted) at (0.175753, 0.0217515): ours 0.116324, direct 0.113905, error +2.419 ps (+2.124 %), allowed 5.695 ps, ratio 0.425
-PASS sky130_fd_sc_hd__lpflow_isobufsrc_1/A->X cell_fall (extracted) at (0.0143502, 0.0509317): ours 0.288138, direct 0.288225, error -0.087 ps (-0.030 %), allowed 14.411 ps, ratio 0.006
-PASS sky130_fd_sc_hd__lpflow_isobufsrc_1/A->X fall_transition (extracted) at (0.0143502, 0.0509317): ours 0.241214, direct 0.240678, error +0.536 ps (+0.223 %), allowed 12.034 ps, ratio 0.045
 PASS sky130_fd_sc_hd__lpflow_isobufsrc_1/SLEEP->X cell_rise (extracted) at (0.175753, 0.0217515): ours 0.388644, direct 0.388746, error -0.102 ps (-0.026 %), allowed 19.437 ps, ratio 0.005
 PASS sky130_fd_sc_hd__lpflow_isobufsrc_1/SLEEP->X rise_transition (extracted) at (0.175753, 0.0217515): ours 0.415089, direct 0.415092, error -0.004 ps (-0.001 %), allowed 20.755 ps, ratio 0.000
 PASS sky130_fd_sc_hd__lpflow_isobufsrc_1/SLEEP->X cell_fall (extracted) at (0.405122, 0.0016943): ours 0.0887965, direct 0.0899365, error -1.140 ps (-1.268 %), allowed 4.497 ps, ratio 0.254
 PASS sky130_fd_sc_hd__lpflow_isobufsrc_1/SLEEP->X fall_transition (extracted) at (0.405122, 0.0016943): ours 0.074506, direct 0.0751725, error -0.667 ps (-0.887 %), allowed 3.759 ps, ratio 0.177
 PASS sky130_fd_sc_hd__lpflow_isobufsrc_1/SLEEP->X cell_rise (extracted) at (0.405122, 0.0016943): ours 0.184414, direct 0.18608, error -1.667 ps (-0.896 %), allowed 9.304 ps, ratio 0.179
 PASS sky130_fd_sc_hd__lpflow_isobufsrc_1/SLEEP->X rise_transition (extracted) at (0.405122, 0.0016943): ours 0.108035, direct 0.108329, error -0.294 ps (-0.271 %), allowed 5.416 ps, ratio 0.054
-PASS sky130_fd_sc_hd__lpflow_isobufsrc_1/SLEEP->X cell_rise (extracted) at (0.933829, 0.00928944): ours 0.438299, direct 0.44571, error -7.411 ps (-1.663 %), allowed 22.286 ps, ratio 0.333
-PASS sky130_fd_sc_hd__lpflow_isobufsrc_1/SLEEP->X rise_transition (extracted) at (0.933829, 0.00928944): ours 0.296253, direct 0.298581, error -2.328 ps (-0.780 %), allowed 14.929 ps, ratio 0.156
 PASS sky130_fd_sc_hd__lpflow_isobufsrc_1/SLEEP->X cell_fall (extracted) at (0.933829, 0.00928944): ours 0.205126, direct 0.210421, error -5.296 ps (-2.517 %), allowed 10.521 ps, ratio 0.503
 PASS sky130_fd_sc_hd__lpflow_isobufsrc_1/SLEEP->X fall_transition (extracted) at (0.933829, 0.00928944): ours 0.191028, direct 0.194435, error -3.407 ps (-1.752 %), allowed 9.722 ps, ratio 0.350
 PASS sky130_fd_sc_hd__lpflow_isobufsrc_1/SLEEP->X cell_fall (extracted) at (0.933829, 0.0509317): ours 0.480007, direct 0.494449, error -14.442 ps (-2.921 %), allowed 24.722 ps, ratio 0.584
 PASS sky130_fd_sc_hd__lpflow_isobufsrc_1/SLEEP->X fall_transition (extracted) at (0.933829, 0.0509317): ours 0.369711, direct 0.375522, error -5.811 ps (-1.547 %), allowed 18.776 ps, ratio 0.309
+PASS sky130_fd_sc_hd__lpflow_isobufsrc_1/SLEEP->X cell_rise (extracted) at (0.933829, 0.00928944): ours 0.438299, direct 0.44571, error -7.411 ps (-1.663 %), allowed 22.286 ps, ratio 0.333
+PASS sky130_fd_sc_hd__lpflow_isobufsrc_1/SLEEP->X rise_transition (extracted) at (0.933829, 0.00928944): ours 0.296253, direct 0.298581, error -2.328 ps (-0.780 %), allowed 14.929 ps, ratio 0.156
 PASS sky130_fd_sc_hd__lpflow_isobufsrc_1/SLEEP->X cell_rise (extracted) at (0.933829, 0.0509317): ours 1.02062, direct 1.02126, error -0.633 ps (-0.062 %), allowed 51.063 ps, ratio 0.012
 PASS sky130_fd_sc_hd__lpflow_isobufsrc_1/SLEEP->X rise_transition (extracted) at (0.933829, 0.0509317): ours 0.943748, direct 0.933626, error +10.122 ps (+1.084 %), allowed 46.681 ps, ratio 0.217
-PASS sky130_fd_sc_hd__lpflow_isobufsrc_1/SLEEP->X cell_fall (extracted) at (0.933829, 0.000723587): ours 0.0898691, direct 0.0911163, error -1.247 ps (-1.369 %), allowed 4.556 ps, ratio 0.274
-PASS sky130_fd_sc_hd__lpflow_isobufsrc_1/SLEEP->X fall_transition (extracted) at (0.933829, 0.000723587): ours 0.113033, direct 0.113733, error -0.700 ps (-0.615 %), allowed 5.687 ps, ratio 0.123
-PASS sky130_fd_sc_hd__lpflow_isobufsrc_1/SLEEP->X cell_rise (extracted) at (0.933829, 0.000723587): ours 0.232778, direct 0.233891, error -1.113 ps (-0.476 %), allowed 11.695 ps, ratio 0.095
-PASS sky130_fd_sc_hd__lpflow_isobufsrc_1/SLEEP->X rise_transition (extracted) at (0.933829, 0.000723587): ours 0.150187, direct 0.151294, error -1.107 ps (-0.732 %), allowed 7.565 ps, ratio 0.146
 PASS sky130_fd_sc_hd__lpflow_isobufsrc_1/SLEEP->X cell_fall (extracted) at (0.0143502, 0.0509317): ours 0.185873, direct 0.185911, error -0.038 ps (-0.021 %), allowed 9.296 ps, ratio 0.004
 PASS sky130_fd_sc_hd__lpflow_isobufsrc_1/SLEEP->X fall_transition (extracted) at (0.0143502, 0.0509317): ours 0.227826, direct 0.227802, error +0.024 ps (+0.010 %), allowed 11.390 ps, ratio 0.002
 PASS sky130_fd_sc_hd__lpflow_isobufsrc_1/SLEEP->X cell_rise (extracted) at (0.0143502, 0.0509317): ours 0.696552, direct 0.696619, error -0.067 ps (-0.010 %), allowed 34.831 ps, ratio 0.002
 PASS sky130_fd_sc_hd__lpflow_isobufsrc_1/SLEEP->X rise_transition (extracted) at (0.0143502, 0.0509317): ours 0.919999, direct 0.920011, error -0.012 ps (-0.001 %), allowed 46.001 ps, ratio 0.000
+PASS sky130_fd_sc_hd__lpflow_isobufsrc_1/SLEEP->X cell_fall (extracted) at (0.933829, 0.000723587): ours 0.0898691, direct 0.0911163, error -1.247 ps (-1.369 %), allowed 4.556 ps, ratio 0.274
+PASS sky130_fd_sc_hd__lpflow_isobufsrc_1/SLEEP->X fall_transition (extracted) at (0.933829, 0.000723587): ours 0.113033, direct 0.113733, error -0.700 ps (-0.615 %), allowed 5.687 ps, ratio 0.123
+PASS sky130_fd_sc_hd__lpflow_isobufsrc_1/SLEEP->X cell_rise (extracted) at (0.933829, 0.000723587): ours 0.232778, direct 0.233891, error -1.113 ps (-0.476 %), allowed 11.695 ps, ratio 0.095
+PASS sky130_fd_sc_hd__lpflow_isobufsrc_1/SLEEP->X rise_transition (extracted) at (0.933829, 0.000723587): ours 0.150187, direct 0.151294, error -1.107 ps (-0.732 %), allowed 7.565 ps, ratio 0.146
 worst point: sky130_fd_sc_hd__lpflow_clkinvkapwr_1/A->Y rise_transition (extracted) at (0.933829, 0.11113): ours 0.700355, direct 0.671913, error +28.442 ps (+4.233 %), allowed 33.596 ps, ratio 0.847
 GATE unseen_points: PASS (288 of 288 points within max(5.000 %, 2.000 ps))
 ```
@@ -856,19 +856,27 @@ GATE leakage: PASS (37 of 37 entries within 0.003 nW)
 ## Gate g: written entries against independent ngspice runs
 
 ```
-PASS cell(sky130_fd_sc_hd__lpflow_clkbufkapwr_1)/pin(X)/timing(A)/cell_rise[3][3] (time): written 1.49301e-10 s, rerun 1.49301e-10 s, error 5.65642e-16 s (+0.000 %), allowed 1.49301e-12 s
-PASS cell(sky130_fd_sc_hd__lpflow_clkbufkapwr_1)/pin(X)/timing(A)/rise_transition[3][3] (time): written 1.08762e-10 s, rerun 1.0876e-10 s, error 1.15686e-15 s (+0.001 %), allowed 1.0876e-12 s
 PASS cell(sky130_fd_sc_hd__lpflow_clkbufkapwr_1)/pin(X)/timing(A)/cell_rise[0][0] (time): written 5.21965e-11 s, rerun 5.22008e-11 s, error -4.34537e-15 s (-0.008 %), allowed 5.22008e-13 s
 PASS cell(sky130_fd_sc_hd__lpflow_clkbufkapwr_1)/pin(X)/timing(A)/rise_transition[0][0] (time): written 2.20017e-11 s, rerun 2.19935e-11 s, error 8.23278e-15 s (+0.037 %), allowed 2.19935e-13 s
 PASS cell(sky130_fd_sc_hd__lpflow_clkbufkapwr_1)/pin(X)/timing(A)/timing_sense (timing_sense): written positive_unate, rerun positive_unate
-PASS cell(sky130_fd_sc_hd__lpflow_clkbufkapwr_1)/pin(X)/timing(A)/cell_rise[7][6] (time): written 1.20495e-09 s, rerun 1.20495e-09 s, error -5.70665e-15 s (-0.000 %), allowed 1.20495e-11 s
-PASS cell(sky130_fd_sc_hd__lpflow_clkbufkapwr_1)/pin(X)/timing(A)/rise_transition[7][6] (time): written 1.52597e-09 s, rerun 1.52597e-09 s, error -1.84459e-16 s (-0.000 %), allowed 1.52597e-11 s
-PASS cell(sky130_fd_sc_hd__lpflow_clkbufkapwr_1)/pin(X)/timing(A)/cell_fall[3][3] (time): written 1.51352e-10 s, rerun 1.51351e-10 s, error 7.25555e-16 s (+0.000 %), allowed 1.51351e-12 s
-PASS cell(sky130_fd_sc_hd__lpflow_clkbufkapwr_1)/pin(X)/timing(A)/fall_transition[3][3] (time): written 5.63568e-11 s, rerun 5.63531e-11 s, error 3.73494e-15 s (+0.007 %), allowed 5.63531e-13 s
+PASS cell(sky130_fd_sc_hd__lpflow_clkbufkapwr_1)/pin(X)/timing(A)/cell_rise[3][3] (time): written 1.49301e-10 s, rerun 1.49301e-10 s, error 5.65642e-16 s (+0.000 %), allowed 1.49301e-12 s
+PASS cell(sky130_fd_sc_hd__lpflow_clkbufkapwr_1)/pin(X)/timing(A)/rise_transition[3][3] (time): written 1.08762e-10 s, rerun 1.0876e-10 s, error 1.15686e-15 s (+0.001 %), allowed 1.0876e-12 s
 PASS cell(sky130_fd_sc_hd__lpflow_clkbufkapwr_1)/pin(X)/timing(A)/cell_fall[0][0] (time): written 6.39586e-11 s, rerun 6.39741e-11 s, error -1.54778e-14 s (-0.024 %), allowed 6.39741e-13 s
 PASS cell(sky130_fd_sc_hd__lpflow_clkbufkapwr_1)/pin(X)/timing(A)/fall_transition[0][0] (time): written 1.61943e-11 s, rerun 1.61784e-11 s, error 1.5893e-14 s (+0.098 %), allowed 1.61784e-13 s
+PASS cell(sky130_fd_sc_hd__lpflow_clkbufkapwr_1)/pin(X)/timing(A)/cell_fall[3][3] (time): written 1.51352e-10 s, rerun 1.51351e-10 s, error 7.25555e-16 s (+0.000 %), allowed 1.51351e-12 s
+PASS cell(sky130_fd_sc_hd__lpflow_clkbufkapwr_1)/pin(X)/timing(A)/fall_transition[3][3] (time): written 5.63568e-11 s, rerun 5.63531e-11 s, error 3.73494e-15 s (+0.007 %), allowed 5.63531e-13 s
+PASS cell(sky130_fd_sc_hd__lpflow_clkbufkapwr_1)/pin(X)/timing(A)/cell_rise[7][6] (time): written 1.20495e-09 s, rerun 1.20495e-09 s, error -5.70665e-15 s (-0.000 %), allowed 1.20495e-11 s
+PASS cell(sky130_fd_sc_hd__lpflow_clkbufkapwr_1)/pin(X)/timing(A)/rise_transition[7][6] (time): written 1.52597e-09 s, rerun 1.52597e-09 s, error -1.84459e-16 s (-0.000 %), allowed 1.52597e-11 s
 PASS cell(sky130_fd_sc_hd__lpflow_clkbufkapwr_1)/pin(X)/timing(A)/cell_fall[7][6] (time): written 9.41785e-10 s, rerun 9.41783e-10 s, error 1.88993e-15 s (+0.000 %), allowed 9.41783e-12 s
 PASS cell(sky130_fd_sc_hd__lpflow_clkbufkapwr_1)/pin(X)/timing(A)/fall_transition[7][6] (time): written 7.29127e-10 s, rerun 7.2913e-10 s, error -2.90403e-15 s (-0.000 %), allowed 7.2913e-12 s
+PASS cell(sky130_fd_sc_hd__lpflow_clkbufkapwr_1)/pin(X)/timing(A)/cell_rise[1][5] (time): written 4.64922e-10 s, rerun 4.64923e-10 s, error -8.87664e-16 s (-0.000 %), allowed 4.64923e-12 s
+PASS cell(sky130_fd_sc_hd__lpflow_clkbufkapwr_1)/pin(X)/timing(A)/rise_transition[1][5] (time): written 6.12097e-10 s, rerun 6.12097e-10 s, error 6.694e-17 s (+0.000 %), allowed 6.12097e-12 s
+PASS cell(sky130_fd_sc_hd__lpflow_clkbufkapwr_1)/pin(X)/timing(A)/cell_fall[1][5] (time): written 2.90189e-10 s, rerun 2.90191e-10 s, error -1.72052e-15 s (-0.001 %), allowed 2.90191e-12 s
+PASS cell(sky130_fd_sc_hd__lpflow_clkbufkapwr_1)/pin(X)/timing(A)/fall_transition[1][5] (time): written 2.9213e-10 s, rerun 2.92129e-10 s, error 8.23572e-16 s (+0.000 %), allowed 2.92129e-12 s
+PASS cell(sky130_fd_sc_hd__lpflow_clkbufkapwr_1)/pin(X)/timing(A)/cell_rise[5][1] (time): written 1.46746e-10 s, rerun 1.46742e-10 s, error 3.45936e-15 s (+0.002 %), allowed 1.46742e-12 s
+PASS cell(sky130_fd_sc_hd__lpflow_clkbufkapwr_1)/pin(X)/timing(A)/rise_transition[5][1] (time): written 4.10914e-11 s, rerun 4.10802e-11 s, error 1.12335e-14 s (+0.027 %), allowed 4.10802e-13 s
+PASS cell(sky130_fd_sc_hd__lpflow_clkbufkapwr_1)/pin(X)/timing(A)/cell_fall[5][1] (time): written 2.46473e-10 s, rerun 2.46475e-10 s, error -1.76552e-15 s (-0.001 %), allowed 2.46475e-12 s
+PASS cell(sky130_fd_sc_hd__lpflow_clkbufkapwr_1)/pin(X)/timing(A)/fall_transition[5][1] (time): written 3.60857e-11 s, rerun 3.60821e-11 s, error 3.61389e-15 s (+0.010 %), allowed 3.60821e-13 s
 PASS cell(sky130_fd_sc_hd__lpflow_clkbufkapwr_1)/leakage(!A)/KAPWR (power): written 1.00389e-12 W, rerun 1.00387e-12 W, error 1.70211e-17 W (+0.002 %), allowed 1.00387e-14 W
 PASS cell(sky130_fd_sc_hd__lpflow_clkbufkapwr_1)/leakage(!A)/VPB (power): written 4.18415e-15 W, rerun 4.26534e-15 W, error -8.11851e-17 W (-1.903 %), allowed 2e-16 W
 PASS cell(sky130_fd_sc_hd__lpflow_clkbufkapwr_1)/leakage(!A)/VPWR (power): written 0 W, rerun -0 W, error 0 W, allowed 2e-16 W
@@ -878,9 +886,6 @@ PASS cell(sky130_fd_sc_hd__lpflow_clkbufkapwr_1)/leakage_current(!A)/VNB (curren
 PASS cell(sky130_fd_sc_hd__lpflow_clkbufkapwr_1)/leakage_current(!A)/VPB (current): written 2.32453e-15 A, rerun 2.36963e-15 A, error -4.51028e-17 A (-1.903 %), allowed 1e-16 A
 PASS cell(sky130_fd_sc_hd__lpflow_clkbufkapwr_1)/leakage_current(!A)/VPWR (current): written 0 A, rerun -0 A, error 0 A, allowed 1e-16 A
 PASS cell(sky130_fd_sc_hd__lpflow_clkbufkapwr_1)/leakage(!A) (power): written 1.00807e-12 W, rerun 1.00813e-12 W, error -6.41639e-17 W (-0.006 %), allowed 1.00813e-14 W
-PASS cell(sky130_fd_sc_hd__lpflow_clkbufkapwr_1)/pin(A)/rise_capacitance (capacitance): written 2.44076e-15 F, rerun 2.44077e-15 F, error -9.48935e-21 F (-0.000 %), allowed 2.44077e-17 F
-PASS cell(sky130_fd_sc_hd__lpflow_clkbufkapwr_1)/pin(X)/timing(A)/cell_rise[5][1] (time): written 1.46746e-10 s, rerun 1.46742e-10 s, error 3.45936e-15 s (+0.002 %), allowed 1.46742e-12 s
-PASS cell(sky130_fd_sc_hd__lpflow_clkbufkapwr_1)/pin(X)/timing(A)/rise_transition[5][1] (time): written 4.10914e-11 s, rerun 4.10802e-11 s, error 1.12335e-14 s (+0.027 %), allowed 4.10802e-13 s
 PASS cell(sky130_fd_sc_hd__lpflow_clkbufkapwr_1)/leakage(A)/KAPWR (power): written 1.00389e-12 W, rerun 1.00389e-12 W, error -7.90397e-18 W (-0.001 %), allowed 1.00389e-14 W
 PASS cell(sky130_fd_sc_hd__lpflow_clkbufkapwr_1)/leakage(A)/VPB (power): written 4.19664e-15 W, rerun 4.33403e-15 W, error -1.3739e-16 W (-3.170 %), allowed 2e-16 W
 PASS cell(sky130_fd_sc_hd__lpflow_clkbufkapwr_1)/leakage(A)/VPWR (power): written 0 W, rerun -0 W, error 0 W, allowed 2e-16 W
@@ -890,26 +895,29 @@ PASS cell(sky130_fd_sc_hd__lpflow_clkbufkapwr_1)/leakage_current(A)/VNB (current
 PASS cell(sky130_fd_sc_hd__lpflow_clkbufkapwr_1)/leakage_current(A)/VPB (current): written 2.33147e-15 A, rerun 2.4078e-15 A, error -7.63278e-17 A (-3.170 %), allowed 1e-16 A
 PASS cell(sky130_fd_sc_hd__lpflow_clkbufkapwr_1)/leakage_current(A)/VPWR (current): written 0 A, rerun -0 A, error 0 A, allowed 1e-16 A
 PASS cell(sky130_fd_sc_hd__lpflow_clkbufkapwr_1)/leakage(A) (power): written 1.00808e-12 W, rerun 1.00823e-12 W, error -1.45294e-16 W (-0.014 %), allowed 1.00823e-14 W
-PASS cell(sky130_fd_sc_hd__lpflow_clkbufkapwr_1)/pin(X)/timing(A)/cell_fall[5][1] (time): written 2.46473e-10 s, rerun 2.46475e-10 s, error -1.76552e-15 s (-0.001 %), allowed 2.46475e-12 s
-PASS cell(sky130_fd_sc_hd__lpflow_clkbufkapwr_1)/pin(X)/timing(A)/fall_transition[5][1] (time): written 3.60857e-11 s, rerun 3.60821e-11 s, error 3.61389e-15 s (+0.010 %), allowed 3.60821e-13 s
-PASS cell(sky130_fd_sc_hd__lpflow_clkbufkapwr_1)/pin(X)/timing(A)/cell_fall[1][5] (time): written 2.90189e-10 s, rerun 2.90191e-10 s, error -1.72052e-15 s (-0.001 %), allowed 2.90191e-12 s
-PASS cell(sky130_fd_sc_hd__lpflow_clkbufkapwr_1)/pin(X)/timing(A)/fall_transition[1][5] (time): written 2.9213e-10 s, rerun 2.92129e-10 s, error 8.23572e-16 s (+0.000 %), allowed 2.92129e-12 s
+PASS cell(sky130_fd_sc_hd__lpflow_clkbufkapwr_1)/pin(A)/rise_capacitance (capacitance): written 2.44076e-15 F, rerun 2.44077e-15 F, error -9.48935e-21 F (-0.000 %), allowed 2.44077e-17 F
 PASS cell(sky130_fd_sc_hd__lpflow_clkbufkapwr_1)/pin(A)/fall_capacitance (capacitance): written 2.0893e-15 F, rerun 2.0892e-15 F, error 1.01719e-19 F (+0.005 %), allowed 2.0892e-17 F
+PASS cell(sky130_fd_sc_hd__lpflow_clkinvkapwr_1)/pin(Y)/timing(A)/cell_fall[0][0] (time): written 2.4045e-11 s, rerun 2.40697e-11 s, error -2.46716e-14 s (-0.103 %), allowed 2.40697e-13 s
+PASS cell(sky130_fd_sc_hd__lpflow_clkinvkapwr_1)/pin(Y)/timing(A)/fall_transition[0][0] (time): written 1.41375e-11 s, rerun 1.4129e-11 s, error 8.54337e-15 s (+0.060 %), allowed 1.4129e-13 s
+PASS cell(sky130_fd_sc_hd__lpflow_clkinvkapwr_1)/pin(Y)/timing(A)/timing_sense (timing_sense): written negative_unate, rerun negative_unate
 PASS cell(sky130_fd_sc_hd__lpflow_clkinvkapwr_1)/pin(Y)/timing(A)/cell_fall[4][3] (time): written 1.18049e-10 s, rerun 1.18049e-10 s, error -6.69077e-16 s (-0.001 %), allowed 1.18049e-12 s
 PASS cell(sky130_fd_sc_hd__lpflow_clkinvkapwr_1)/pin(Y)/timing(A)/fall_transition[4][3] (time): written 8.46437e-11 s, rerun 8.46424e-11 s, error 1.34355e-15 s (+0.002 %), allowed 8.46424e-13 s
-PASS cell(sky130_fd_sc_hd__lpflow_clkbufkapwr_1)/pin(X)/timing(A)/cell_rise[1][5] (time): written 4.64922e-10 s, rerun 4.64923e-10 s, error -8.87664e-16 s (-0.000 %), allowed 4.64923e-12 s
-PASS cell(sky130_fd_sc_hd__lpflow_clkbufkapwr_1)/pin(X)/timing(A)/rise_transition[1][5] (time): written 6.12097e-10 s, rerun 6.12097e-10 s, error 6.694e-17 s (+0.000 %), allowed 6.12097e-12 s
 PASS cell(sky130_fd_sc_hd__lpflow_clkinvkapwr_1)/pin(Y)/timing(A)/cell_rise[4][3] (time): written 1.03647e-10 s, rerun 1.03647e-10 s, error 4.78232e-16 s (+0.000 %), allowed 1.03647e-12 s
 PASS cell(sky130_fd_sc_hd__lpflow_clkinvkapwr_1)/pin(Y)/timing(A)/rise_transition[4][3] (time): written 7.15928e-11 s, rerun 7.15903e-11 s, error 2.49189e-15 s (+0.003 %), allowed 7.15903e-13 s
+PASS cell(sky130_fd_sc_hd__lpflow_clkinvkapwr_1)/pin(Y)/timing(A)/cell_rise[0][0] (time): written 1.76777e-11 s, rerun 1.76786e-11 s, error -9.18314e-16 s (-0.005 %), allowed 1.76786e-13 s
+PASS cell(sky130_fd_sc_hd__lpflow_clkinvkapwr_1)/pin(Y)/timing(A)/rise_transition[0][0] (time): written 1.16363e-11 s, rerun 1.16304e-11 s, error 5.92829e-15 s (+0.051 %), allowed 1.16304e-13 s
 PASS cell(sky130_fd_sc_hd__lpflow_clkinvkapwr_1)/pin(Y)/timing(A)/cell_fall[7][8] (time): written 1.64839e-09 s, rerun 1.64839e-09 s, error 1.68563e-16 s (+0.000 %), allowed 1.64839e-11 s
 PASS cell(sky130_fd_sc_hd__lpflow_clkinvkapwr_1)/pin(Y)/timing(A)/fall_transition[7][8] (time): written 1.41206e-09 s, rerun 1.41206e-09 s, error -2.96508e-15 s (-0.000 %), allowed 1.41206e-11 s
 PASS cell(sky130_fd_sc_hd__lpflow_clkinvkapwr_1)/pin(Y)/timing(A)/cell_rise[7][8] (time): written 1.41346e-09 s, rerun 1.41346e-09 s, error -4.77026e-16 s (-0.000 %), allowed 1.41346e-11 s
 PASS cell(sky130_fd_sc_hd__lpflow_clkinvkapwr_1)/pin(Y)/timing(A)/rise_transition[7][8] (time): written 1.13625e-09 s, rerun 1.13625e-09 s, error -6.297e-15 s (-0.001 %), allowed 1.13625e-11 s
-PASS cell(sky130_fd_sc_hd__lpflow_clkinvkapwr_1)/pin(Y)/timing(A)/cell_rise[0][0] (time): written 1.76777e-11 s, rerun 1.76786e-11 s, error -9.18314e-16 s (-0.005 %), allowed 1.76786e-13 s
-PASS cell(sky130_fd_sc_hd__lpflow_clkinvkapwr_1)/pin(Y)/timing(A)/rise_transition[0][0] (time): written 1.16363e-11 s, rerun 1.16304e-11 s, error 5.92829e-15 s (+0.051 %), allowed 1.16304e-13 s
-PASS cell(sky130_fd_sc_hd__lpflow_clkinvkapwr_1)/pin(Y)/timing(A)/cell_fall[0][0] (time): written 2.4045e-11 s, rerun 2.40697e-11 s, error -2.46716e-14 s (-0.103 %), allowed 2.40697e-13 s
-PASS cell(sky130_fd_sc_hd__lpflow_clkinvkapwr_1)/pin(Y)/timing(A)/fall_transition[0][0] (time): written 1.41375e-11 s, rerun 1.4129e-11 s, error 8.54337e-15 s (+0.060 %), allowed 1.4129e-13 s
-PASS cell(sky130_fd_sc_hd__lpflow_clkinvkapwr_1)/pin(Y)/timing(A)/timing_sense (timing_sense): written negative_unate, rerun negative_unate
+PASS cell(sky130_fd_sc_hd__lpflow_clkinvkapwr_1)/pin(Y)/timing(A)/cell_fall[1][7] (time): written 4.15102e-10 s, rerun 4.15104e-10 s, error -1.61191e-15 s (-0.000 %), allowed 4.15104e-12 s
+PASS cell(sky130_fd_sc_hd__lpflow_clkinvkapwr_1)/pin(Y)/timing(A)/fall_transition[1][7] (time): written 5.19202e-10 s, rerun 5.19204e-10 s, error -1.86913e-15 s (-0.000 %), allowed 5.19204e-12 s
+PASS cell(sky130_fd_sc_hd__lpflow_clkinvkapwr_1)/pin(Y)/timing(A)/cell_rise[1][7] (time): written 2.94041e-10 s, rerun 2.94045e-10 s, error -4.6113e-15 s (-0.002 %), allowed 2.94045e-12 s
+PASS cell(sky130_fd_sc_hd__lpflow_clkinvkapwr_1)/pin(Y)/timing(A)/rise_transition[1][7] (time): written 4.0372e-10 s, rerun 4.03719e-10 s, error 7.28615e-16 s (+0.000 %), allowed 4.03719e-12 s
+PASS cell(sky130_fd_sc_hd__lpflow_clkinvkapwr_1)/pin(Y)/timing(A)/cell_fall[6][1] (time): written 1.15826e-10 s, rerun 1.15843e-10 s, error -1.71832e-14 s (-0.015 %), allowed 1.15843e-12 s
+PASS cell(sky130_fd_sc_hd__lpflow_clkinvkapwr_1)/pin(Y)/timing(A)/fall_transition[6][1] (time): written 9.99597e-11 s, rerun 9.99608e-11 s, error -1.08312e-15 s (-0.001 %), allowed 9.99608e-13 s
+PASS cell(sky130_fd_sc_hd__lpflow_clkinvkapwr_1)/pin(Y)/timing(A)/cell_rise[6][1] (time): written 1.11462e-10 s, rerun 1.1146e-10 s, error 2.08167e-15 s (+0.002 %), allowed 1.1146e-12 s
+PASS cell(sky130_fd_sc_hd__lpflow_clkinvkapwr_1)/pin(Y)/timing(A)/rise_transition[6][1] (time): written 1.03757e-10 s, rerun 1.03738e-10 s, error 1.90215e-14 s (+0.018 %), allowed 1.03738e-12 s
 PASS cell(sky130_fd_sc_hd__lpflow_clkinvkapwr_1)/leakage(!A)/KAPWR (power): written 2.98369e-14 W, rerun 2.98215e-14 W, error 1.54173e-17 W (+0.052 %), allowed 2.98215e-16 W
 PASS cell(sky130_fd_sc_hd__lpflow_clkinvkapwr_1)/leakage(!A)/VPB (power): written 0 W, rerun -3.1225e-17 W, error 3.1225e-17 W (+100.000 %), allowed 2e-16 W
 PASS cell(sky130_fd_sc_hd__lpflow_clkinvkapwr_1)/leakage(!A)/VPWR (power): written 0 W, rerun -0 W, error 0 W, allowed 2e-16 W
@@ -928,52 +936,50 @@ PASS cell(sky130_fd_sc_hd__lpflow_clkinvkapwr_1)/leakage_current(A)/VNB (current
 PASS cell(sky130_fd_sc_hd__lpflow_clkinvkapwr_1)/leakage_current(A)/VPB (current): written 5.67671e-13 A, rerun 5.67674e-13 A, error -3.46943e-18 A (-0.001 %), allowed 5.67674e-15 A
 PASS cell(sky130_fd_sc_hd__lpflow_clkinvkapwr_1)/leakage_current(A)/VPWR (current): written 0 A, rerun -0 A, error 0 A, allowed 1e-16 A
 PASS cell(sky130_fd_sc_hd__lpflow_clkinvkapwr_1)/leakage(A) (power): written 3.0034e-12 W, rerun 3.00339e-12 W, error 1.16727e-17 W (+0.000 %), allowed 3.00339e-14 W
-PASS cell(sky130_fd_sc_hd__lpflow_clkinvkapwr_1)/pin(Y)/timing(A)/cell_fall[6][1] (time): written 1.15826e-10 s, rerun 1.15843e-10 s, error -1.71832e-14 s (-0.015 %), allowed 1.15843e-12 s
-PASS cell(sky130_fd_sc_hd__lpflow_clkinvkapwr_1)/pin(Y)/timing(A)/fall_transition[6][1] (time): written 9.99597e-11 s, rerun 9.99608e-11 s, error -1.08312e-15 s (-0.001 %), allowed 9.99608e-13 s
 PASS cell(sky130_fd_sc_hd__lpflow_clkinvkapwr_1)/pin(A)/rise_capacitance (capacitance): written 3.25091e-15 F, rerun 3.25087e-15 F, error 4.23707e-20 F (+0.001 %), allowed 3.25087e-17 F
-PASS cell(sky130_fd_sc_hd__lpflow_clkinvkapwr_1)/pin(Y)/timing(A)/cell_rise[1][7] (time): written 2.94041e-10 s, rerun 2.94045e-10 s, error -4.6113e-15 s (-0.002 %), allowed 2.94045e-12 s
-PASS cell(sky130_fd_sc_hd__lpflow_clkinvkapwr_1)/pin(Y)/timing(A)/rise_transition[1][7] (time): written 4.0372e-10 s, rerun 4.03719e-10 s, error 7.28615e-16 s (+0.000 %), allowed 4.03719e-12 s
 PASS cell(sky130_fd_sc_hd__lpflow_clkinvkapwr_1)/pin(A)/fall_capacitance (capacitance): written 3.03409e-15 F, rerun 3.03372e-15 F, error 3.654e-19 F (+0.012 %), allowed 3.03372e-17 F
-PASS cell(sky130_fd_sc_hd__lpflow_clkinvkapwr_1)/pin(Y)/timing(A)/cell_rise[6][1] (time): written 1.11462e-10 s, rerun 1.1146e-10 s, error 2.08167e-15 s (+0.002 %), allowed 1.1146e-12 s
-PASS cell(sky130_fd_sc_hd__lpflow_clkinvkapwr_1)/pin(Y)/timing(A)/rise_transition[6][1] (time): written 1.03757e-10 s, rerun 1.03738e-10 s, error 1.90215e-14 s (+0.018 %), allowed 1.03738e-12 s
-PASS cell(sky130_fd_sc_hd__lpflow_clkinvkapwr_1)/pin(Y)/timing(A)/cell_fall[1][7] (time): written 4.15102e-10 s, rerun 4.15104e-10 s, error -1.61191e-15 s (-0.000 %), allowed 4.15104e-12 s
-PASS cell(sky130_fd_sc_hd__lpflow_clkinvkapwr_1)/pin(Y)/timing(A)/fall_transition[1][7] (time): written 5.19202e-10 s, rerun 5.19204e-10 s, error -1.86913e-15 s (-0.000 %), allowed 5.19204e-12 s
+PASS cell(sky130_fd_sc_hd__lpflow_inputiso0p_1)/pin(X)/timing(A)/cell_rise[0][0] (time): written 8.81396e-11 s, rerun 8.81443e-11 s, error -4.70042e-15 s (-0.005 %), allowed 8.81443e-13 s
+PASS cell(sky130_fd_sc_hd__lpflow_inputiso0p_1)/pin(X)/timing(A)/rise_transition[0][0] (time): written 2.61402e-11 s, rerun 2.61279e-11 s, error 1.23267e-14 s (+0.047 %), allowed 2.61279e-13 s
+PASS cell(sky130_fd_sc_hd__lpflow_inputiso0p_1)/pin(X)/timing(A)/timing_sense (timing_sense): written positive_unate, rerun positive_unate
+PASS cell(sky130_fd_sc_hd__lpflow_inputiso0p_1)/pin(X)/timing(A)/cell_fall[0][0] (time): written 1.11786e-10 s, rerun 1.11796e-10 s, error -9.82979e-15 s (-0.009 %), allowed 1.11796e-12 s
+PASS cell(sky130_fd_sc_hd__lpflow_inputiso0p_1)/pin(X)/timing(A)/fall_transition[0][0] (time): written 2.31793e-11 s, rerun 2.31691e-11 s, error 1.02494e-14 s (+0.044 %), allowed 2.31691e-13 s
+PASS cell(sky130_fd_sc_hd__lpflow_inputiso0p_1)/pin(X)/timing(A)/cell_rise[3][3] (time): written 1.84708e-10 s, rerun 1.84706e-10 s, error 1.5945e-15 s (+0.001 %), allowed 1.84706e-12 s
+PASS cell(sky130_fd_sc_hd__lpflow_inputiso0p_1)/pin(X)/timing(A)/rise_transition[3][3] (time): written 1.02596e-10 s, rerun 1.02594e-10 s, error 1.82307e-15 s (+0.002 %), allowed 1.02594e-12 s
 PASS cell(sky130_fd_sc_hd__lpflow_inputiso0p_1)/pin(X)/timing(A)/cell_fall[3][3] (time): written 2.0522e-10 s, rerun 2.05223e-10 s, error -3.63824e-15 s (-0.002 %), allowed 2.05223e-12 s
 PASS cell(sky130_fd_sc_hd__lpflow_inputiso0p_1)/pin(X)/timing(A)/fall_transition[3][3] (time): written 6.05536e-11 s, rerun 6.05491e-11 s, error 4.52243e-15 s (+0.007 %), allowed 6.05491e-13 s
 PASS cell(sky130_fd_sc_hd__lpflow_inputiso0p_1)/pin(X)/timing(A)/cell_rise[7][6] (time): written 1.3759e-09 s, rerun 1.3759e-09 s, error -2.34429e-15 s (-0.000 %), allowed 1.3759e-11 s
 PASS cell(sky130_fd_sc_hd__lpflow_inputiso0p_1)/pin(X)/timing(A)/rise_transition[7][6] (time): written 1.58133e-09 s, rerun 1.58133e-09 s, error -3.6662e-16 s (-0.000 %), allowed 1.58133e-11 s
-PASS cell(sky130_fd_sc_hd__lpflow_inputiso0p_1)/pin(X)/timing(A)/cell_rise[3][3] (time): written 1.84708e-10 s, rerun 1.84706e-10 s, error 1.5945e-15 s (+0.001 %), allowed 1.84706e-12 s
-PASS cell(sky130_fd_sc_hd__lpflow_inputiso0p_1)/pin(X)/timing(A)/rise_transition[3][3] (time): written 1.02596e-10 s, rerun 1.02594e-10 s, error 1.82307e-15 s (+0.002 %), allowed 1.02594e-12 s
-PASS cell(sky130_fd_sc_hd__lpflow_inputiso0p_1)/pin(X)/timing(A)/cell_rise[0][0] (time): written 8.81396e-11 s, rerun 8.81443e-11 s, error -4.70042e-15 s (-0.005 %), allowed 8.81443e-13 s
-PASS cell(sky130_fd_sc_hd__lpflow_inputiso0p_1)/pin(X)/timing(A)/rise_transition[0][0] (time): written 2.61402e-11 s, rerun 2.61279e-11 s, error 1.23267e-14 s (+0.047 %), allowed 2.61279e-13 s
-PASS cell(sky130_fd_sc_hd__lpflow_inputiso0p_1)/pin(X)/timing(A)/timing_sense (timing_sense): written positive_unate, rerun positive_unate
 PASS cell(sky130_fd_sc_hd__lpflow_inputiso0p_1)/pin(X)/timing(A)/cell_fall[7][6] (time): written 1.15459e-09 s, rerun 1.15459e-09 s, error -5.78351e-15 s (-0.001 %), allowed 1.15459e-11 s
 PASS cell(sky130_fd_sc_hd__lpflow_inputiso0p_1)/pin(X)/timing(A)/fall_transition[7][6] (time): written 7.5165e-10 s, rerun 7.51652e-10 s, error -2.04591e-15 s (-0.000 %), allowed 7.51652e-12 s
-PASS cell(sky130_fd_sc_hd__lpflow_inputiso0p_1)/pin(X)/timing(A)/cell_fall[0][0] (time): written 1.11786e-10 s, rerun 1.11796e-10 s, error -9.82979e-15 s (-0.009 %), allowed 1.11796e-12 s
-PASS cell(sky130_fd_sc_hd__lpflow_inputiso0p_1)/pin(X)/timing(A)/fall_transition[0][0] (time): written 2.31793e-11 s, rerun 2.31691e-11 s, error 1.02494e-14 s (+0.044 %), allowed 2.31691e-13 s
-PASS cell(sky130_fd_sc_hd__lpflow_inputiso0p_1)/pin(X)/timing(A)/cell_fall[5][1] (time): written 3.59029e-10 s, rerun 3.59039e-10 s, error -1.06412e-14 s (-0.003 %), allowed 3.59039e-12 s
-PASS cell(sky130_fd_sc_hd__lpflow_inputiso0p_1)/pin(X)/timing(A)/fall_transition[5][1] (time): written 3.97181e-11 s, rerun 3.97189e-11 s, error -8.00008e-16 s (-0.002 %), allowed 3.97189e-13 s
+PASS cell(sky130_fd_sc_hd__lpflow_inputiso0p_1)/pin(X)/timing(A)/cell_rise[1][5] (time): written 5.10007e-10 s, rerun 5.10008e-10 s, error -1.18821e-15 s (-0.000 %), allowed 5.10008e-12 s
+PASS cell(sky130_fd_sc_hd__lpflow_inputiso0p_1)/pin(X)/timing(A)/rise_transition[1][5] (time): written 6.08071e-10 s, rerun 6.0807e-10 s, error 1.6718e-15 s (+0.000 %), allowed 6.0807e-12 s
 PASS cell(sky130_fd_sc_hd__lpflow_inputiso0p_1)/pin(X)/timing(A)/cell_fall[1][5] (time): written 3.49712e-10 s, rerun 3.49717e-10 s, error -4.12703e-15 s (-0.001 %), allowed 3.49717e-12 s
 PASS cell(sky130_fd_sc_hd__lpflow_inputiso0p_1)/pin(X)/timing(A)/fall_transition[1][5] (time): written 2.90972e-10 s, rerun 2.90972e-10 s, error 1.29574e-16 s (+0.000 %), allowed 2.90972e-12 s
 PASS cell(sky130_fd_sc_hd__lpflow_inputiso0p_1)/pin(X)/timing(A)/cell_rise[5][1] (time): written 2.1512e-10 s, rerun 2.15121e-10 s, error -3.56895e-16 s (-0.000 %), allowed 2.15121e-12 s
 PASS cell(sky130_fd_sc_hd__lpflow_inputiso0p_1)/pin(X)/timing(A)/rise_transition[5][1] (time): written 4.32357e-11 s, rerun 4.32268e-11 s, error 8.877e-15 s (+0.021 %), allowed 4.32268e-13 s
-PASS cell(sky130_fd_sc_hd__lpflow_inputiso0p_1)/pin(X)/timing(SLEEP)/cell_fall[3][3] (time): written 2.13542e-10 s, rerun 2.1354e-10 s, error 1.32048e-15 s (+0.001 %), allowed 2.1354e-12 s
-PASS cell(sky130_fd_sc_hd__lpflow_inputiso0p_1)/pin(X)/timing(SLEEP)/fall_transition[3][3] (time): written 6.0188e-11 s, rerun 6.01824e-11 s, error 5.57735e-15 s (+0.009 %), allowed 6.01824e-13 s
-PASS cell(sky130_fd_sc_hd__lpflow_inputiso0p_1)/pin(X)/timing(SLEEP)/cell_rise[3][3] (time): written 2.67075e-10 s, rerun 2.67074e-10 s, error 1.11074e-15 s (+0.000 %), allowed 2.67074e-12 s
-PASS cell(sky130_fd_sc_hd__lpflow_inputiso0p_1)/pin(X)/timing(SLEEP)/rise_transition[3][3] (time): written 1.02665e-10 s, rerun 1.02664e-10 s, error 1.36744e-15 s (+0.001 %), allowed 1.02664e-12 s
-PASS cell(sky130_fd_sc_hd__lpflow_inputiso0p_1)/pin(X)/timing(A)/cell_rise[1][5] (time): written 5.10007e-10 s, rerun 5.10008e-10 s, error -1.18821e-15 s (-0.000 %), allowed 5.10008e-12 s
-PASS cell(sky130_fd_sc_hd__lpflow_inputiso0p_1)/pin(X)/timing(A)/rise_transition[1][5] (time): written 6.08071e-10 s, rerun 6.0807e-10 s, error 1.6718e-15 s (+0.000 %), allowed 6.0807e-12 s
+PASS cell(sky130_fd_sc_hd__lpflow_inputiso0p_1)/pin(X)/timing(A)/cell_fall[5][1] (time): written 3.59029e-10 s, rerun 3.59039e-10 s, error -1.06412e-14 s (-0.003 %), allowed 3.59039e-12 s
+PASS cell(sky130_fd_sc_hd__lpflow_inputiso0p_1)/pin(X)/timing(A)/fall_transition[5][1] (time): written 3.97181e-11 s, rerun 3.97189e-11 s, error -8.00008e-16 s (-0.002 %), allowed 3.97189e-13 s
 PASS cell(sky130_fd_sc_hd__lpflow_inputiso0p_1)/pin(X)/timing(SLEEP)/cell_fall[0][0] (time): written 1.33234e-10 s, rerun 1.33227e-10 s, error 7.08662e-15 s (+0.005 %), allowed 1.33227e-12 s
 PASS cell(sky130_fd_sc_hd__lpflow_inputiso0p_1)/pin(X)/timing(SLEEP)/fall_transition[0][0] (time): written 2.24922e-11 s, rerun 2.24894e-11 s, error 2.80569e-15 s (+0.012 %), allowed 2.24894e-13 s
 PASS cell(sky130_fd_sc_hd__lpflow_inputiso0p_1)/pin(X)/timing(SLEEP)/timing_sense (timing_sense): written negative_unate, rerun negative_unate
 PASS cell(sky130_fd_sc_hd__lpflow_inputiso0p_1)/pin(X)/timing(SLEEP)/cell_rise[0][0] (time): written 1.55501e-10 s, rerun 1.55505e-10 s, error -3.82522e-15 s (-0.002 %), allowed 1.55505e-12 s
 PASS cell(sky130_fd_sc_hd__lpflow_inputiso0p_1)/pin(X)/timing(SLEEP)/rise_transition[0][0] (time): written 2.64629e-11 s, rerun 2.64493e-11 s, error 1.36303e-14 s (+0.052 %), allowed 2.64493e-13 s
+PASS cell(sky130_fd_sc_hd__lpflow_inputiso0p_1)/pin(X)/timing(SLEEP)/cell_fall[3][3] (time): written 2.13542e-10 s, rerun 2.1354e-10 s, error 1.32048e-15 s (+0.001 %), allowed 2.1354e-12 s
+PASS cell(sky130_fd_sc_hd__lpflow_inputiso0p_1)/pin(X)/timing(SLEEP)/fall_transition[3][3] (time): written 6.0188e-11 s, rerun 6.01824e-11 s, error 5.57735e-15 s (+0.009 %), allowed 6.01824e-13 s
+PASS cell(sky130_fd_sc_hd__lpflow_inputiso0p_1)/pin(X)/timing(SLEEP)/cell_rise[3][3] (time): written 2.67075e-10 s, rerun 2.67074e-10 s, error 1.11074e-15 s (+0.000 %), allowed 2.67074e-12 s
+PASS cell(sky130_fd_sc_hd__lpflow_inputiso0p_1)/pin(X)/timing(SLEEP)/rise_transition[3][3] (time): written 1.02665e-10 s, rerun 1.02664e-10 s, error 1.36744e-15 s (+0.001 %), allowed 1.02664e-12 s
 PASS cell(sky130_fd_sc_hd__lpflow_inputiso0p_1)/pin(X)/timing(SLEEP)/cell_fall[6][6] (time): written 8.44708e-10 s, rerun 8.44719e-10 s, error -1.07067e-14 s (-0.001 %), allowed 8.44719e-12 s
 PASS cell(sky130_fd_sc_hd__lpflow_inputiso0p_1)/pin(X)/timing(SLEEP)/fall_transition[6][6] (time): written 7.48397e-10 s, rerun 7.48399e-10 s, error -1.92704e-15 s (-0.000 %), allowed 7.48399e-12 s
 PASS cell(sky130_fd_sc_hd__lpflow_inputiso0p_1)/pin(X)/timing(SLEEP)/cell_rise[6][6] (time): written 1.62783e-09 s, rerun 1.62783e-09 s, error 4.7582e-15 s (+0.000 %), allowed 1.62783e-11 s
 PASS cell(sky130_fd_sc_hd__lpflow_inputiso0p_1)/pin(X)/timing(SLEEP)/rise_transition[6][6] (time): written 1.58023e-09 s, rerun 1.58023e-09 s, error -3.46089e-16 s (-0.000 %), allowed 1.58023e-11 s
+PASS cell(sky130_fd_sc_hd__lpflow_inputiso0p_1)/pin(X)/timing(SLEEP)/cell_fall[1][5] (time): written 3.71141e-10 s, rerun 3.71145e-10 s, error -4.56368e-15 s (-0.001 %), allowed 3.71145e-12 s
+PASS cell(sky130_fd_sc_hd__lpflow_inputiso0p_1)/pin(X)/timing(SLEEP)/fall_transition[1][5] (time): written 2.90799e-10 s, rerun 2.90798e-10 s, error 8.91024e-16 s (+0.000 %), allowed 2.90798e-12 s
+PASS cell(sky130_fd_sc_hd__lpflow_inputiso0p_1)/pin(X)/timing(SLEEP)/cell_rise[1][5] (time): written 5.78576e-10 s, rerun 5.78577e-10 s, error -6.98707e-16 s (-0.000 %), allowed 5.78577e-12 s
+PASS cell(sky130_fd_sc_hd__lpflow_inputiso0p_1)/pin(X)/timing(SLEEP)/rise_transition[1][5] (time): written 6.08072e-10 s, rerun 6.0807e-10 s, error 1.72256e-15 s (+0.000 %), allowed 6.0807e-12 s
 PASS cell(sky130_fd_sc_hd__lpflow_inputiso0p_1)/pin(X)/timing(SLEEP)/cell_fall[5][1] (time): written 2.37026e-10 s, rerun 2.37027e-10 s, error -1.16779e-15 s (-0.000 %), allowed 2.37027e-12 s
 PASS cell(sky130_fd_sc_hd__lpflow_inputiso0p_1)/pin(X)/timing(SLEEP)/fall_transition[5][1] (time): written 2.6995e-11 s, rerun 2.69895e-11 s, error 5.5289e-15 s (+0.020 %), allowed 2.69895e-13 s
+PASS cell(sky130_fd_sc_hd__lpflow_inputiso0p_1)/pin(X)/timing(SLEEP)/cell_rise[5][1] (time): written 3.77283e-10 s, rerun 3.77276e-10 s, error 6.36575e-15 s (+0.002 %), allowed 3.77276e-12 s
+PASS cell(sky130_fd_sc_hd__lpflow_inputiso0p_1)/pin(X)/timing(SLEEP)/rise_transition[5][1] (time): written 3.46719e-11 s, rerun 3.4663e-11 s, error 8.90861e-15 s (+0.026 %), allowed 3.4663e-13 s
 PASS cell(sky130_fd_sc_hd__lpflow_inputiso0p_1)/leakage(SLEEP&!A)/VPB (power): written 6.00217e-12 W, rerun 6.00219e-12 W, error -1.24894e-17 W (-0.000 %), allowed 6.00219e-14 W
 PASS cell(sky130_fd_sc_hd__lpflow_inputiso0p_1)/leakage(SLEEP&!A)/VPWR (power): written 9.75747e-13 W, rerun 9.75742e-13 W, error 4.78131e-18 W (+0.000 %), allowed 9.75742e-15 W
 PASS cell(sky130_fd_sc_hd__lpflow_inputiso0p_1)/leakage_current(SLEEP&!A)/VGND (current): written -3.87396e-12 A, rerun -3.87396e-12 A, error -5.8028e-20 A (-0.000 %), allowed 3.87396e-14 A
@@ -988,48 +994,52 @@ PASS cell(sky130_fd_sc_hd__lpflow_inputiso0p_1)/leakage_current(SLEEP&A)/VNB (cu
 PASS cell(sky130_fd_sc_hd__lpflow_inputiso0p_1)/leakage_current(SLEEP&A)/VPB (current): written 3.33453e-12 A, rerun 3.33456e-12 A, error -2.42859e-17 A (-0.001 %), allowed 3.33456e-14 A
 PASS cell(sky130_fd_sc_hd__lpflow_inputiso0p_1)/leakage_current(SLEEP&A)/VPWR (current): written 5.5504e-13 A, rerun 5.55032e-13 A, error 8.15809e-18 A (+0.001 %), allowed 5.55032e-15 A
 PASS cell(sky130_fd_sc_hd__lpflow_inputiso0p_1)/leakage(SLEEP&A) (power): written 7.00123e-12 W, rerun 7.00126e-12 W, error -2.90304e-17 W (-0.000 %), allowed 7.00126e-14 W
-PASS cell(sky130_fd_sc_hd__lpflow_inputiso0p_1)/pin(X)/timing(SLEEP)/cell_fall[1][5] (time): written 3.71141e-10 s, rerun 3.71145e-10 s, error -4.56368e-15 s (-0.001 %), allowed 3.71145e-12 s
-PASS cell(sky130_fd_sc_hd__lpflow_inputiso0p_1)/pin(X)/timing(SLEEP)/fall_transition[1][5] (time): written 2.90799e-10 s, rerun 2.90798e-10 s, error 8.91024e-16 s (+0.000 %), allowed 2.90798e-12 s
-PASS cell(sky130_fd_sc_hd__lpflow_inputiso0p_1)/pin(X)/timing(SLEEP)/cell_rise[5][1] (time): written 3.77283e-10 s, rerun 3.77276e-10 s, error 6.36575e-15 s (+0.002 %), allowed 3.77276e-12 s
-PASS cell(sky130_fd_sc_hd__lpflow_inputiso0p_1)/pin(X)/timing(SLEEP)/rise_transition[5][1] (time): written 3.46719e-11 s, rerun 3.4663e-11 s, error 8.90861e-15 s (+0.026 %), allowed 3.4663e-13 s
 PASS cell(sky130_fd_sc_hd__lpflow_inputiso0p_1)/pin(A)/rise_capacitance (capacitance): written 1.84912e-15 F, rerun 1.84919e-15 F, error -6.96222e-20 F (-0.004 %), allowed 1.84919e-17 F
-PASS cell(sky130_fd_sc_hd__lpflow_inputiso0p_1)/pin(X)/timing(SLEEP)/cell_rise[1][5] (time): written 5.78576e-10 s, rerun 5.78577e-10 s, error -6.98707e-16 s (-0.000 %), allowed 5.78577e-12 s
-PASS cell(sky130_fd_sc_hd__lpflow_inputiso0p_1)/pin(X)/timing(SLEEP)/rise_transition[1][5] (time): written 6.08072e-10 s, rerun 6.0807e-10 s, error 1.72256e-15 s (+0.000 %), allowed 6.0807e-12 s
 PASS cell(sky130_fd_sc_hd__lpflow_inputiso0p_1)/pin(A)/fall_capacitance (capacitance): written 1.65514e-15 F, rerun 1.65514e-15 F, error -5.5624e-21 F (-0.000 %), allowed 1.65514e-17 F
 PASS cell(sky130_fd_sc_hd__lpflow_inputiso0p_1)/pin(SLEEP)/rise_capacitance (capacitance): written 1.88792e-15 F, rerun 1.88793e-15 F, error -1.18907e-20 F (-0.001 %), allowed 1.88793e-17 F
 PASS cell(sky130_fd_sc_hd__lpflow_inputiso0p_1)/pin(SLEEP)/fall_capacitance (capacitance): written 1.57596e-15 F, rerun 1.57597e-15 F, error -9.02067e-21 F (-0.001 %), allowed 1.57597e-17 F
-PASS cell(sky130_fd_sc_hd__lpflow_inputiso1p_1)/pin(X)/timing(A)/cell_rise[3][3] (time): written 1.58373e-10 s, rerun 1.58372e-10 s, error 7.12599e-16 s (+0.000 %), allowed 1.58372e-12 s
-PASS cell(sky130_fd_sc_hd__lpflow_inputiso1p_1)/pin(X)/timing(A)/rise_transition[3][3] (time): written 9.93167e-11 s, rerun 9.93154e-11 s, error 1.33584e-15 s (+0.001 %), allowed 9.93154e-13 s
-PASS cell(sky130_fd_sc_hd__lpflow_inputiso1p_1)/pin(X)/timing(A)/cell_rise[7][6] (time): written 1.27475e-09 s, rerun 1.27476e-09 s, error -3.42776e-15 s (-0.000 %), allowed 1.27476e-11 s
-PASS cell(sky130_fd_sc_hd__lpflow_inputiso1p_1)/pin(X)/timing(A)/rise_transition[7][6] (time): written 1.51991e-09 s, rerun 1.51991e-09 s, error -2.25489e-16 s (-0.000 %), allowed 1.51991e-11 s
-PASS cell(sky130_fd_sc_hd__lpflow_inputiso1p_1)/pin(X)/timing(A)/cell_fall[3][3] (time): written 2.68522e-10 s, rerun 2.68527e-10 s, error -5.64679e-15 s (-0.002 %), allowed 2.68527e-12 s
-PASS cell(sky130_fd_sc_hd__lpflow_inputiso1p_1)/pin(X)/timing(A)/fall_transition[3][3] (time): written 7.8256e-11 s, rerun 7.82519e-11 s, error 4.08447e-15 s (+0.005 %), allowed 7.82519e-13 s
 PASS cell(sky130_fd_sc_hd__lpflow_inputiso1p_1)/pin(X)/timing(A)/cell_rise[0][0] (time): written 6.00632e-11 s, rerun 6.00617e-11 s, error 1.54259e-15 s (+0.003 %), allowed 6.00617e-13 s
 PASS cell(sky130_fd_sc_hd__lpflow_inputiso1p_1)/pin(X)/timing(A)/rise_transition[0][0] (time): written 2.28808e-11 s, rerun 2.28735e-11 s, error 7.27221e-15 s (+0.032 %), allowed 2.28735e-13 s
 PASS cell(sky130_fd_sc_hd__lpflow_inputiso1p_1)/pin(X)/timing(A)/timing_sense (timing_sense): written positive_unate, rerun positive_unate
 PASS cell(sky130_fd_sc_hd__lpflow_inputiso1p_1)/pin(X)/timing(A)/cell_fall[0][0] (time): written 1.73083e-10 s, rerun 1.73089e-10 s, error -5.84594e-15 s (-0.003 %), allowed 1.73089e-12 s
 PASS cell(sky130_fd_sc_hd__lpflow_inputiso1p_1)/pin(X)/timing(A)/fall_transition[0][0] (time): written 3.60053e-11 s, rerun 3.60034e-11 s, error 1.89785e-15 s (+0.005 %), allowed 3.60034e-13 s
+PASS cell(sky130_fd_sc_hd__lpflow_inputiso1p_1)/pin(X)/timing(A)/cell_rise[3][3] (time): written 1.58373e-10 s, rerun 1.58372e-10 s, error 7.12599e-16 s (+0.000 %), allowed 1.58372e-12 s
+PASS cell(sky130_fd_sc_hd__lpflow_inputiso1p_1)/pin(X)/timing(A)/rise_transition[3][3] (time): written 9.93167e-11 s, rerun 9.93154e-11 s, error 1.33584e-15 s (+0.001 %), allowed 9.93154e-13 s
+PASS cell(sky130_fd_sc_hd__lpflow_inputiso1p_1)/pin(X)/timing(A)/cell_fall[3][3] (time): written 2.68522e-10 s, rerun 2.68527e-10 s, error -5.64679e-15 s (-0.002 %), allowed 2.68527e-12 s
+PASS cell(sky130_fd_sc_hd__lpflow_inputiso1p_1)/pin(X)/timing(A)/fall_transition[3][3] (time): written 7.8256e-11 s, rerun 7.82519e-11 s, error 4.08447e-15 s (+0.005 %), allowed 7.82519e-13 s
+PASS cell(sky130_fd_sc_hd__lpflow_inputiso1p_1)/pin(X)/timing(A)/cell_rise[7][6] (time): written 1.27475e-09 s, rerun 1.27476e-09 s, error -3.42776e-15 s (-0.000 %), allowed 1.27476e-11 s
+PASS cell(sky130_fd_sc_hd__lpflow_inputiso1p_1)/pin(X)/timing(A)/rise_transition[7][6] (time): written 1.51991e-09 s, rerun 1.51991e-09 s, error -2.25489e-16 s (-0.000 %), allowed 1.51991e-11 s
 PASS cell(sky130_fd_sc_hd__lpflow_inputiso1p_1)/pin(X)/timing(A)/cell_fall[7][6] (time): written 1.2325e-09 s, rerun 1.2325e-09 s, error 3.36891e-15 s (+0.000 %), allowed 1.2325e-11 s
 PASS cell(sky130_fd_sc_hd__lpflow_inputiso1p_1)/pin(X)/timing(A)/fall_transition[7][6] (time): written 7.41396e-10 s, rerun 7.41399e-10 s, error -3.29166e-15 s (-0.000 %), allowed 7.41399e-12 s
+PASS cell(sky130_fd_sc_hd__lpflow_inputiso1p_1)/pin(X)/timing(A)/cell_rise[1][5] (time): written 4.65771e-10 s, rerun 4.65772e-10 s, error -7.32414e-16 s (-0.000 %), allowed 4.65772e-12 s
+PASS cell(sky130_fd_sc_hd__lpflow_inputiso1p_1)/pin(X)/timing(A)/rise_transition[1][5] (time): written 5.88055e-10 s, rerun 5.88055e-10 s, error 2.03603e-16 s (+0.000 %), allowed 5.88055e-12 s
+PASS cell(sky130_fd_sc_hd__lpflow_inputiso1p_1)/pin(X)/timing(A)/cell_fall[1][5] (time): written 4.32661e-10 s, rerun 4.32676e-10 s, error -1.48401e-14 s (-0.003 %), allowed 4.32676e-12 s
+PASS cell(sky130_fd_sc_hd__lpflow_inputiso1p_1)/pin(X)/timing(A)/fall_transition[1][5] (time): written 2.97028e-10 s, rerun 2.97028e-10 s, error -3.38495e-16 s (-0.000 %), allowed 2.97028e-12 s
 PASS cell(sky130_fd_sc_hd__lpflow_inputiso1p_1)/pin(X)/timing(A)/cell_rise[5][1] (time): written 1.81686e-10 s, rerun 1.81686e-10 s, error -2.69747e-16 s (-0.000 %), allowed 1.81686e-12 s
 PASS cell(sky130_fd_sc_hd__lpflow_inputiso1p_1)/pin(X)/timing(A)/rise_transition[5][1] (time): written 4.32296e-11 s, rerun 4.3221e-11 s, error 8.57371e-15 s (+0.020 %), allowed 4.3221e-13 s
 PASS cell(sky130_fd_sc_hd__lpflow_inputiso1p_1)/pin(X)/timing(A)/cell_fall[5][1] (time): written 4.12094e-10 s, rerun 4.12102e-10 s, error -7.72514e-15 s (-0.002 %), allowed 4.12102e-12 s
 PASS cell(sky130_fd_sc_hd__lpflow_inputiso1p_1)/pin(X)/timing(A)/fall_transition[5][1] (time): written 5.17181e-11 s, rerun 5.1719e-11 s, error -9.33973e-16 s (-0.002 %), allowed 5.1719e-13 s
-PASS cell(sky130_fd_sc_hd__lpflow_inputiso1p_1)/pin(X)/timing(A)/cell_rise[1][5] (time): written 4.65771e-10 s, rerun 4.65772e-10 s, error -7.32414e-16 s (-0.000 %), allowed 4.65772e-12 s
-PASS cell(sky130_fd_sc_hd__lpflow_inputiso1p_1)/pin(X)/timing(A)/rise_transition[1][5] (time): written 5.88055e-10 s, rerun 5.88055e-10 s, error 2.03603e-16 s (+0.000 %), allowed 5.88055e-12 s
-PASS cell(sky130_fd_sc_hd__lpflow_inputiso1p_1)/pin(X)/timing(SLEEP)/cell_rise[3][3] (time): written 1.63209e-10 s, rerun 1.63208e-10 s, error 1.06309e-15 s (+0.001 %), allowed 1.63208e-12 s
-PASS cell(sky130_fd_sc_hd__lpflow_inputiso1p_1)/pin(X)/timing(SLEEP)/rise_transition[3][3] (time): written 9.95366e-11 s, rerun 9.95354e-11 s, error 1.23373e-15 s (+0.001 %), allowed 9.95354e-13 s
 PASS cell(sky130_fd_sc_hd__lpflow_inputiso1p_1)/pin(X)/timing(SLEEP)/cell_rise[0][0] (time): written 6.4107e-11 s, rerun 6.41157e-11 s, error -8.73054e-15 s (-0.014 %), allowed 6.41157e-13 s
 PASS cell(sky130_fd_sc_hd__lpflow_inputiso1p_1)/pin(X)/timing(SLEEP)/rise_transition[0][0] (time): written 2.33268e-11 s, rerun 2.33181e-11 s, error 8.65731e-15 s (+0.037 %), allowed 2.33181e-13 s
 PASS cell(sky130_fd_sc_hd__lpflow_inputiso1p_1)/pin(X)/timing(SLEEP)/timing_sense (timing_sense): written positive_unate, rerun positive_unate
-PASS cell(sky130_fd_sc_hd__lpflow_inputiso1p_1)/pin(X)/timing(SLEEP)/cell_fall[3][3] (time): written 2.83984e-10 s, rerun 2.83988e-10 s, error -4.20819e-15 s (-0.001 %), allowed 2.83988e-12 s
-PASS cell(sky130_fd_sc_hd__lpflow_inputiso1p_1)/pin(X)/timing(SLEEP)/fall_transition[3][3] (time): written 7.82736e-11 s, rerun 7.82701e-11 s, error 3.47395e-15 s (+0.004 %), allowed 7.82701e-13 s
-PASS cell(sky130_fd_sc_hd__lpflow_inputiso1p_1)/pin(X)/timing(A)/cell_fall[1][5] (time): written 4.32661e-10 s, rerun 4.32676e-10 s, error -1.48401e-14 s (-0.003 %), allowed 4.32676e-12 s
-PASS cell(sky130_fd_sc_hd__lpflow_inputiso1p_1)/pin(X)/timing(A)/fall_transition[1][5] (time): written 2.97028e-10 s, rerun 2.97028e-10 s, error -3.38495e-16 s (-0.000 %), allowed 2.97028e-12 s
-PASS cell(sky130_fd_sc_hd__lpflow_inputiso1p_1)/pin(X)/timing(SLEEP)/cell_rise[7][6] (time): written 1.29712e-09 s, rerun 1.29711e-09 s, error 5.68968e-15 s (+0.000 %), allowed 1.29711e-11 s
-PASS cell(sky130_fd_sc_hd__lpflow_inputiso1p_1)/pin(X)/timing(SLEEP)/rise_transition[7][6] (time): written 1.5201e-09 s, rerun 1.5201e-09 s, error -8.10876e-16 s (-0.000 %), allowed 1.5201e-11 s
 PASS cell(sky130_fd_sc_hd__lpflow_inputiso1p_1)/pin(X)/timing(SLEEP)/cell_fall[0][0] (time): written 1.89048e-10 s, rerun 1.89054e-10 s, error -6.30099e-15 s (-0.003 %), allowed 1.89054e-12 s
 PASS cell(sky130_fd_sc_hd__lpflow_inputiso1p_1)/pin(X)/timing(SLEEP)/fall_transition[0][0] (time): written 3.60056e-11 s, rerun 3.60034e-11 s, error 2.18529e-15 s (+0.006 %), allowed 3.60034e-13 s
+PASS cell(sky130_fd_sc_hd__lpflow_inputiso1p_1)/pin(X)/timing(SLEEP)/cell_rise[3][3] (time): written 1.63209e-10 s, rerun 1.63208e-10 s, error 1.06309e-15 s (+0.001 %), allowed 1.63208e-12 s
+PASS cell(sky130_fd_sc_hd__lpflow_inputiso1p_1)/pin(X)/timing(SLEEP)/rise_transition[3][3] (time): written 9.95366e-11 s, rerun 9.95354e-11 s, error 1.23373e-15 s (+0.001 %), allowed 9.95354e-13 s
+PASS cell(sky130_fd_sc_hd__lpflow_inputiso1p_1)/pin(X)/timing(SLEEP)/cell_fall[3][3] (time): written 2.83984e-10 s, rerun 2.83988e-10 s, error -4.20819e-15 s (-0.001 %), allowed 2.83988e-12 s
+PASS cell(sky130_fd_sc_hd__lpflow_inputiso1p_1)/pin(X)/timing(SLEEP)/fall_transition[3][3] (time): written 7.82736e-11 s, rerun 7.82701e-11 s, error 3.47395e-15 s (+0.004 %), allowed 7.82701e-13 s
+PASS cell(sky130_fd_sc_hd__lpflow_inputiso1p_1)/pin(X)/timing(SLEEP)/cell_fall[7][6] (time): written 1.1953e-09 s, rerun 1.1953e-09 s, error -4.78817e-15 s (-0.000 %), allowed 1.1953e-11 s
+PASS cell(sky130_fd_sc_hd__lpflow_inputiso1p_1)/pin(X)/timing(SLEEP)/fall_transition[7][6] (time): written 7.40825e-10 s, rerun 7.40827e-10 s, error -1.90156e-15 s (-0.000 %), allowed 7.40827e-12 s
+PASS cell(sky130_fd_sc_hd__lpflow_inputiso1p_1)/pin(X)/timing(SLEEP)/cell_rise[7][6] (time): written 1.29712e-09 s, rerun 1.29711e-09 s, error 5.68968e-15 s (+0.000 %), allowed 1.29711e-11 s
+PASS cell(sky130_fd_sc_hd__lpflow_inputiso1p_1)/pin(X)/timing(SLEEP)/rise_transition[7][6] (time): written 1.5201e-09 s, rerun 1.5201e-09 s, error -8.10876e-16 s (-0.000 %), allowed 1.5201e-11 s
+PASS cell(sky130_fd_sc_hd__lpflow_inputiso1p_1)/pin(X)/timing(SLEEP)/cell_fall[1][5] (time): written 4.49472e-10 s, rerun 4.49484e-10 s, error -1.16359e-14 s (-0.003 %), allowed 4.49484e-12 s
+PASS cell(sky130_fd_sc_hd__lpflow_inputiso1p_1)/pin(X)/timing(SLEEP)/fall_transition[1][5] (time): written 2.97069e-10 s, rerun 2.97069e-10 s, error -9.61321e-17 s (-0.000 %), allowed 2.97069e-12 s
+PASS cell(sky130_fd_sc_hd__lpflow_inputiso1p_1)/pin(X)/timing(SLEEP)/cell_rise[1][5] (time): written 4.67552e-10 s, rerun 4.67553e-10 s, error -7.47672e-16 s (-0.000 %), allowed 4.67553e-12 s
+PASS cell(sky130_fd_sc_hd__lpflow_inputiso1p_1)/pin(X)/timing(SLEEP)/rise_transition[1][5] (time): written 5.88204e-10 s, rerun 5.88203e-10 s, error 1.92533e-16 s (+0.000 %), allowed 5.88204e-12 s
+PASS cell(sky130_fd_sc_hd__lpflow_inputiso1p_1)/pin(X)/timing(SLEEP)/cell_fall[5][1] (time): written 3.95362e-10 s, rerun 3.95364e-10 s, error -2.57971e-15 s (-0.001 %), allowed 3.95364e-12 s
+PASS cell(sky130_fd_sc_hd__lpflow_inputiso1p_1)/pin(X)/timing(SLEEP)/fall_transition[5][1] (time): written 4.8718e-11 s, rerun 4.8717e-11 s, error 9.99811e-16 s (+0.002 %), allowed 4.8717e-13 s
+PASS cell(sky130_fd_sc_hd__lpflow_inputiso1p_1)/pin(X)/timing(SLEEP)/cell_rise[5][1] (time): written 1.96769e-10 s, rerun 1.96779e-10 s, error -9.48295e-15 s (-0.005 %), allowed 1.96779e-12 s
+PASS cell(sky130_fd_sc_hd__lpflow_inputiso1p_1)/pin(X)/timing(SLEEP)/rise_transition[5][1] (time): written 4.19395e-11 s, rerun 4.1927e-11 s, error 1.25282e-14 s (+0.030 %), allowed 4.1927e-13 s
 PASS cell(sky130_fd_sc_hd__lpflow_inputiso1p_1)/leakage(!A&!SLEEP)/VPB (power): written 1.41775e-12 W, rerun 1.41769e-12 W, error 6.71338e-17 W (+0.005 %), allowed 1.41769e-14 W
 PASS cell(sky130_fd_sc_hd__lpflow_inputiso1p_1)/leakage(!A&!SLEEP)/VPWR (power): written 8.62551e-13 W, rerun 8.62537e-13 W, error 1.43441e-17 W (+0.002 %), allowed 8.62537e-15 W
 PASS cell(sky130_fd_sc_hd__lpflow_inputiso1p_1)/leakage_current(!A&!SLEEP)/VGND (current): written -1.26284e-12 A, rerun -1.26284e-12 A, error -5.629e-21 A (-0.000 %), allowed 1.26284e-14 A
@@ -1037,8 +1047,6 @@ PASS cell(sky130_fd_sc_hd__lpflow_inputiso1p_1)/leakage_current(!A&!SLEEP)/VNB (
 PASS cell(sky130_fd_sc_hd__lpflow_inputiso1p_1)/leakage_current(!A&!SLEEP)/VPB (current): written 7.87641e-13 A, rerun 7.87603e-13 A, error 3.72965e-17 A (+0.005 %), allowed 7.87603e-15 A
 PASS cell(sky130_fd_sc_hd__lpflow_inputiso1p_1)/leakage_current(!A&!SLEEP)/VPWR (current): written 4.79195e-13 A, rerun 4.79187e-13 A, error 7.96892e-18 A (+0.002 %), allowed 4.79187e-15 A
 PASS cell(sky130_fd_sc_hd__lpflow_inputiso1p_1)/leakage(!A&!SLEEP) (power): written 2.2803e-12 W, rerun 2.28022e-12 W, error 8.14778e-17 W (+0.004 %), allowed 2.28022e-14 W
-PASS cell(sky130_fd_sc_hd__lpflow_inputiso1p_1)/pin(X)/timing(SLEEP)/cell_fall[7][6] (time): written 1.1953e-09 s, rerun 1.1953e-09 s, error -4.78817e-15 s (-0.000 %), allowed 1.1953e-11 s
-PASS cell(sky130_fd_sc_hd__lpflow_inputiso1p_1)/pin(X)/timing(SLEEP)/fall_transition[7][6] (time): written 7.40825e-10 s, rerun 7.40827e-10 s, error -1.90156e-15 s (-0.000 %), allowed 7.40827e-12 s
 PASS cell(sky130_fd_sc_hd__lpflow_inputiso1p_1)/leakage(!A&SLEEP)/VPB (power): written 3.0342e-13 W, rerun 3.03487e-13 W, error -6.71338e-17 W (-0.022 %), allowed 3.03487e-15 W
 PASS cell(sky130_fd_sc_hd__lpflow_inputiso1p_1)/leakage(!A&SLEEP)/VPWR (power): written 2.02782e-13 W, rerun 2.0281e-13 W, error -2.79426e-17 W (-0.014 %), allowed 2.0281e-15 W
 PASS cell(sky130_fd_sc_hd__lpflow_inputiso1p_1)/leakage_current(!A&SLEEP)/VGND (current): written -2.78765e-13 A, rerun -2.78765e-13 A, error -1.43939e-19 A (-0.000 %), allowed 2.78765e-15 A
@@ -1046,54 +1054,52 @@ PASS cell(sky130_fd_sc_hd__lpflow_inputiso1p_1)/leakage_current(!A&SLEEP)/VNB (c
 PASS cell(sky130_fd_sc_hd__lpflow_inputiso1p_1)/leakage_current(!A&SLEEP)/VPB (current): written 1.68567e-13 A, rerun 1.68604e-13 A, error -3.72966e-17 A (-0.022 %), allowed 1.68604e-15 A
 PASS cell(sky130_fd_sc_hd__lpflow_inputiso1p_1)/leakage_current(!A&SLEEP)/VPWR (current): written 1.12657e-13 A, rerun 1.12672e-13 A, error -1.55237e-17 A (-0.014 %), allowed 1.12672e-15 A
 PASS cell(sky130_fd_sc_hd__lpflow_inputiso1p_1)/leakage(!A&SLEEP) (power): written 5.06201e-13 W, rerun 5.06297e-13 W, error -9.50765e-17 W (-0.019 %), allowed 5.06297e-15 W
-PASS cell(sky130_fd_sc_hd__lpflow_inputiso1p_1)/pin(X)/timing(SLEEP)/cell_rise[5][1] (time): written 1.96769e-10 s, rerun 1.96779e-10 s, error -9.48295e-15 s (-0.005 %), allowed 1.96779e-12 s
-PASS cell(sky130_fd_sc_hd__lpflow_inputiso1p_1)/pin(X)/timing(SLEEP)/rise_transition[5][1] (time): written 4.19395e-11 s, rerun 4.1927e-11 s, error 1.25282e-14 s (+0.030 %), allowed 4.1927e-13 s
-PASS cell(sky130_fd_sc_hd__lpflow_inputiso1p_1)/pin(X)/timing(SLEEP)/cell_fall[5][1] (time): written 3.95362e-10 s, rerun 3.95364e-10 s, error -2.57971e-15 s (-0.001 %), allowed 3.95364e-12 s
-PASS cell(sky130_fd_sc_hd__lpflow_inputiso1p_1)/pin(X)/timing(SLEEP)/fall_transition[5][1] (time): written 4.8718e-11 s, rerun 4.8717e-11 s, error 9.99811e-16 s (+0.002 %), allowed 4.8717e-13 s
-PASS cell(sky130_fd_sc_hd__lpflow_inputiso1p_1)/pin(X)/timing(SLEEP)/cell_rise[1][5] (time): written 4.67552e-10 s, rerun 4.67553e-10 s, error -7.47672e-16 s (-0.000 %), allowed 4.67553e-12 s
-PASS cell(sky130_fd_sc_hd__lpflow_inputiso1p_1)/pin(X)/timing(SLEEP)/rise_transition[1][5] (time): written 5.88204e-10 s, rerun 5.88203e-10 s, error 1.92533e-16 s (+0.000 %), allowed 5.88204e-12 s
 PASS cell(sky130_fd_sc_hd__lpflow_inputiso1p_1)/pin(A)/rise_capacitance (capacitance): written 1.63635e-15 F, rerun 1.63634e-15 F, error 1.02624e-20 F (+0.001 %), allowed 1.63634e-17 F
 PASS cell(sky130_fd_sc_hd__lpflow_inputiso1p_1)/pin(A)/fall_capacitance (capacitance): written 1.37631e-15 F, rerun 1.37632e-15 F, error -1.55966e-20 F (-0.001 %), allowed 1.37632e-17 F
-PASS cell(sky130_fd_sc_hd__lpflow_inputiso1p_1)/pin(X)/timing(SLEEP)/cell_fall[1][5] (time): written 4.49472e-10 s, rerun 4.49484e-10 s, error -1.16359e-14 s (-0.003 %), allowed 4.49484e-12 s
-PASS cell(sky130_fd_sc_hd__lpflow_inputiso1p_1)/pin(X)/timing(SLEEP)/fall_transition[1][5] (time): written 2.97069e-10 s, rerun 2.97069e-10 s, error -9.61321e-17 s (-0.000 %), allowed 2.97069e-12 s
 PASS cell(sky130_fd_sc_hd__lpflow_inputiso1p_1)/pin(SLEEP)/rise_capacitance (capacitance): written 1.59884e-15 F, rerun 1.59885e-15 F, error -1.10562e-20 F (-0.001 %), allowed 1.59885e-17 F
 PASS cell(sky130_fd_sc_hd__lpflow_inputiso1p_1)/pin(SLEEP)/fall_capacitance (capacitance): written 1.40537e-15 F, rerun 1.40536e-15 F, error 1.13293e-20 F (+0.001 %), allowed 1.40536e-17 F
-PASS cell(sky130_fd_sc_hd__lpflow_isobufsrc_1)/pin(X)/timing(A)/cell_fall[3][3] (time): written 1.78323e-10 s, rerun 1.78324e-10 s, error -1.53502e-15 s (-0.001 %), allowed 1.78324e-12 s
-PASS cell(sky130_fd_sc_hd__lpflow_isobufsrc_1)/pin(X)/timing(A)/fall_transition[3][3] (time): written 5.00044e-11 s, rerun 4.99957e-11 s, error 8.7387e-15 s (+0.017 %), allowed 4.99957e-13 s
-PASS cell(sky130_fd_sc_hd__lpflow_isobufsrc_1)/pin(X)/timing(A)/cell_rise[3][3] (time): written 1.90566e-10 s, rerun 1.90565e-10 s, error 8.08306e-16 s (+0.000 %), allowed 1.90565e-12 s
-PASS cell(sky130_fd_sc_hd__lpflow_isobufsrc_1)/pin(X)/timing(A)/rise_transition[3][3] (time): written 1.49533e-10 s, rerun 1.49532e-10 s, error 8.60144e-16 s (+0.001 %), allowed 1.49532e-12 s
-PASS cell(sky130_fd_sc_hd__lpflow_isobufsrc_1)/pin(X)/timing(A)/cell_rise[8][6] (time): written 1.25291e-09 s, rerun 1.25291e-09 s, error -9.27542e-16 s (-0.000 %), allowed 1.25291e-11 s
-PASS cell(sky130_fd_sc_hd__lpflow_isobufsrc_1)/pin(X)/timing(A)/rise_transition[8][6] (time): written 1.46529e-09 s, rerun 1.46529e-09 s, error -2.75344e-16 s (-0.000 %), allowed 1.46529e-11 s
-PASS cell(sky130_fd_sc_hd__lpflow_isobufsrc_1)/pin(X)/timing(A)/cell_fall[0][0] (time): written 9.82869e-11 s, rerun 9.83083e-11 s, error -2.13843e-14 s (-0.022 %), allowed 9.83083e-13 s
-PASS cell(sky130_fd_sc_hd__lpflow_isobufsrc_1)/pin(X)/timing(A)/fall_transition[0][0] (time): written 2.38426e-11 s, rerun 2.38346e-11 s, error 8.02879e-15 s (+0.034 %), allowed 2.38346e-13 s
-PASS cell(sky130_fd_sc_hd__lpflow_isobufsrc_1)/pin(X)/timing(A)/cell_fall[8][6] (time): written 8.20085e-10 s, rerun 8.20087e-10 s, error -2.13014e-15 s (-0.000 %), allowed 8.20087e-12 s
-PASS cell(sky130_fd_sc_hd__lpflow_isobufsrc_1)/pin(X)/timing(A)/fall_transition[8][6] (time): written 3.86876e-10 s, rerun 3.86876e-10 s, error -1.50136e-16 s (-0.000 %), allowed 3.86876e-12 s
 PASS cell(sky130_fd_sc_hd__lpflow_isobufsrc_1)/pin(X)/timing(A)/cell_rise[0][0] (time): written 7.51139e-11 s, rerun 7.5125e-11 s, error -1.10641e-14 s (-0.015 %), allowed 7.5125e-13 s
 PASS cell(sky130_fd_sc_hd__lpflow_isobufsrc_1)/pin(X)/timing(A)/rise_transition[0][0] (time): written 4.65134e-11 s, rerun 4.65128e-11 s, error 6.45165e-16 s (+0.001 %), allowed 4.65128e-13 s
 PASS cell(sky130_fd_sc_hd__lpflow_isobufsrc_1)/pin(X)/timing(A)/timing_sense (timing_sense): written positive_unate, rerun positive_unate
-PASS cell(sky130_fd_sc_hd__lpflow_isobufsrc_1)/pin(X)/timing(A)/cell_rise[6][1] (time): written 1.92495e-10 s, rerun 1.92491e-10 s, error 4.17766e-15 s (+0.002 %), allowed 1.92491e-12 s
-PASS cell(sky130_fd_sc_hd__lpflow_isobufsrc_1)/pin(X)/timing(A)/rise_transition[6][1] (time): written 6.43151e-11 s, rerun 6.42892e-11 s, error 2.59213e-14 s (+0.040 %), allowed 6.42892e-13 s
-PASS cell(sky130_fd_sc_hd__lpflow_isobufsrc_1)/pin(X)/timing(A)/cell_fall[6][1] (time): written 3.27702e-10 s, rerun 3.27726e-10 s, error -2.38069e-14 s (-0.007 %), allowed 3.27726e-12 s
-PASS cell(sky130_fd_sc_hd__lpflow_isobufsrc_1)/pin(X)/timing(A)/fall_transition[6][1] (time): written 4.26132e-11 s, rerun 4.26137e-11 s, error -4.66871e-16 s (-0.001 %), allowed 4.26137e-13 s
+PASS cell(sky130_fd_sc_hd__lpflow_isobufsrc_1)/pin(X)/timing(A)/cell_fall[0][0] (time): written 9.82869e-11 s, rerun 9.83083e-11 s, error -2.13843e-14 s (-0.022 %), allowed 9.83083e-13 s
+PASS cell(sky130_fd_sc_hd__lpflow_isobufsrc_1)/pin(X)/timing(A)/fall_transition[0][0] (time): written 2.38426e-11 s, rerun 2.38346e-11 s, error 8.02879e-15 s (+0.034 %), allowed 2.38346e-13 s
+PASS cell(sky130_fd_sc_hd__lpflow_isobufsrc_1)/pin(X)/timing(A)/cell_rise[3][3] (time): written 1.90566e-10 s, rerun 1.90565e-10 s, error 8.08306e-16 s (+0.000 %), allowed 1.90565e-12 s
+PASS cell(sky130_fd_sc_hd__lpflow_isobufsrc_1)/pin(X)/timing(A)/rise_transition[3][3] (time): written 1.49533e-10 s, rerun 1.49532e-10 s, error 8.60144e-16 s (+0.001 %), allowed 1.49532e-12 s
+PASS cell(sky130_fd_sc_hd__lpflow_isobufsrc_1)/pin(X)/timing(A)/cell_fall[3][3] (time): written 1.78323e-10 s, rerun 1.78324e-10 s, error -1.53502e-15 s (-0.001 %), allowed 1.78324e-12 s
+PASS cell(sky130_fd_sc_hd__lpflow_isobufsrc_1)/pin(X)/timing(A)/fall_transition[3][3] (time): written 5.00044e-11 s, rerun 4.99957e-11 s, error 8.7387e-15 s (+0.017 %), allowed 4.99957e-13 s
+PASS cell(sky130_fd_sc_hd__lpflow_isobufsrc_1)/pin(X)/timing(A)/cell_fall[8][6] (time): written 8.20085e-10 s, rerun 8.20087e-10 s, error -2.13014e-15 s (-0.000 %), allowed 8.20087e-12 s
+PASS cell(sky130_fd_sc_hd__lpflow_isobufsrc_1)/pin(X)/timing(A)/fall_transition[8][6] (time): written 3.86876e-10 s, rerun 3.86876e-10 s, error -1.50136e-16 s (-0.000 %), allowed 3.86876e-12 s
+PASS cell(sky130_fd_sc_hd__lpflow_isobufsrc_1)/pin(X)/timing(A)/cell_rise[8][6] (time): written 1.25291e-09 s, rerun 1.25291e-09 s, error -9.27542e-16 s (-0.000 %), allowed 1.25291e-11 s
+PASS cell(sky130_fd_sc_hd__lpflow_isobufsrc_1)/pin(X)/timing(A)/rise_transition[8][6] (time): written 1.46529e-09 s, rerun 1.46529e-09 s, error -2.75344e-16 s (-0.000 %), allowed 1.46529e-11 s
 PASS cell(sky130_fd_sc_hd__lpflow_isobufsrc_1)/pin(X)/timing(A)/cell_rise[1][5] (time): written 5.21518e-10 s, rerun 5.21516e-10 s, error 1.43366e-15 s (+0.000 %), allowed 5.21516e-12 s
 PASS cell(sky130_fd_sc_hd__lpflow_isobufsrc_1)/pin(X)/timing(A)/rise_transition[1][5] (time): written 6.47713e-10 s, rerun 6.47712e-10 s, error 2.18108e-16 s (+0.000 %), allowed 6.47712e-12 s
 PASS cell(sky130_fd_sc_hd__lpflow_isobufsrc_1)/pin(X)/timing(A)/cell_fall[1][5] (time): written 2.38197e-10 s, rerun 2.38206e-10 s, error -8.96607e-15 s (-0.004 %), allowed 2.38206e-12 s
 PASS cell(sky130_fd_sc_hd__lpflow_isobufsrc_1)/pin(X)/timing(A)/fall_transition[1][5] (time): written 1.71763e-10 s, rerun 1.71761e-10 s, error 1.82395e-15 s (+0.001 %), allowed 1.71761e-12 s
-PASS cell(sky130_fd_sc_hd__lpflow_isobufsrc_1)/pin(X)/timing(SLEEP)/cell_fall[4][3] (time): written 8.1105e-11 s, rerun 8.11073e-11 s, error -2.33055e-15 s (-0.003 %), allowed 8.11073e-13 s
-PASS cell(sky130_fd_sc_hd__lpflow_isobufsrc_1)/pin(X)/timing(SLEEP)/fall_transition[4][3] (time): written 5.31488e-11 s, rerun 5.31444e-11 s, error 4.3714e-15 s (+0.008 %), allowed 5.31444e-13 s
-PASS cell(sky130_fd_sc_hd__lpflow_isobufsrc_1)/pin(X)/timing(SLEEP)/cell_rise[0][0] (time): written 5.94957e-11 s, rerun 5.95105e-11 s, error -1.47651e-14 s (-0.025 %), allowed 5.95105e-13 s
-PASS cell(sky130_fd_sc_hd__lpflow_isobufsrc_1)/pin(X)/timing(SLEEP)/rise_transition[0][0] (time): written 4.66084e-11 s, rerun 4.66086e-11 s, error -1.63255e-16 s (-0.000 %), allowed 4.66086e-13 s
-PASS cell(sky130_fd_sc_hd__lpflow_isobufsrc_1)/pin(X)/timing(SLEEP)/cell_rise[4][3] (time): written 1.76563e-10 s, rerun 1.76562e-10 s, error 2.07096e-16 s (+0.000 %), allowed 1.76562e-12 s
-PASS cell(sky130_fd_sc_hd__lpflow_isobufsrc_1)/pin(X)/timing(SLEEP)/rise_transition[4][3] (time): written 1.49686e-10 s, rerun 1.49685e-10 s, error 6.74281e-16 s (+0.000 %), allowed 1.49685e-12 s
+PASS cell(sky130_fd_sc_hd__lpflow_isobufsrc_1)/pin(X)/timing(A)/cell_rise[6][1] (time): written 1.92495e-10 s, rerun 1.92491e-10 s, error 4.17766e-15 s (+0.002 %), allowed 1.92491e-12 s
+PASS cell(sky130_fd_sc_hd__lpflow_isobufsrc_1)/pin(X)/timing(A)/rise_transition[6][1] (time): written 6.43151e-11 s, rerun 6.42892e-11 s, error 2.59213e-14 s (+0.040 %), allowed 6.42892e-13 s
+PASS cell(sky130_fd_sc_hd__lpflow_isobufsrc_1)/pin(X)/timing(A)/cell_fall[6][1] (time): written 3.27702e-10 s, rerun 3.27726e-10 s, error -2.38069e-14 s (-0.007 %), allowed 3.27726e-12 s
+PASS cell(sky130_fd_sc_hd__lpflow_isobufsrc_1)/pin(X)/timing(A)/fall_transition[6][1] (time): written 4.26132e-11 s, rerun 4.26137e-11 s, error -4.66871e-16 s (-0.001 %), allowed 4.26137e-13 s
 PASS cell(sky130_fd_sc_hd__lpflow_isobufsrc_1)/pin(X)/timing(SLEEP)/cell_fall[0][0] (time): written 1.90053e-11 s, rerun 1.9024e-11 s, error -1.87181e-14 s (-0.098 %), allowed 1.9024e-13 s
 PASS cell(sky130_fd_sc_hd__lpflow_isobufsrc_1)/pin(X)/timing(SLEEP)/fall_transition[0][0] (time): written 1.48648e-11 s, rerun 1.48667e-11 s, error -1.88579e-15 s (-0.013 %), allowed 1.48667e-13 s
 PASS cell(sky130_fd_sc_hd__lpflow_isobufsrc_1)/pin(X)/timing(SLEEP)/timing_sense (timing_sense): written negative_unate, rerun negative_unate
+PASS cell(sky130_fd_sc_hd__lpflow_isobufsrc_1)/pin(X)/timing(SLEEP)/cell_rise[0][0] (time): written 5.94957e-11 s, rerun 5.95105e-11 s, error -1.47651e-14 s (-0.025 %), allowed 5.95105e-13 s
+PASS cell(sky130_fd_sc_hd__lpflow_isobufsrc_1)/pin(X)/timing(SLEEP)/rise_transition[0][0] (time): written 4.66084e-11 s, rerun 4.66086e-11 s, error -1.63255e-16 s (-0.000 %), allowed 4.66086e-13 s
+PASS cell(sky130_fd_sc_hd__lpflow_isobufsrc_1)/pin(X)/timing(SLEEP)/cell_fall[4][3] (time): written 8.1105e-11 s, rerun 8.11073e-11 s, error -2.33055e-15 s (-0.003 %), allowed 8.11073e-13 s
+PASS cell(sky130_fd_sc_hd__lpflow_isobufsrc_1)/pin(X)/timing(SLEEP)/fall_transition[4][3] (time): written 5.31488e-11 s, rerun 5.31444e-11 s, error 4.3714e-15 s (+0.008 %), allowed 5.31444e-13 s
+PASS cell(sky130_fd_sc_hd__lpflow_isobufsrc_1)/pin(X)/timing(SLEEP)/cell_rise[4][3] (time): written 1.76563e-10 s, rerun 1.76562e-10 s, error 2.07096e-16 s (+0.000 %), allowed 1.76562e-12 s
+PASS cell(sky130_fd_sc_hd__lpflow_isobufsrc_1)/pin(X)/timing(SLEEP)/rise_transition[4][3] (time): written 1.49686e-10 s, rerun 1.49685e-10 s, error 6.74281e-16 s (+0.000 %), allowed 1.49685e-12 s
 PASS cell(sky130_fd_sc_hd__lpflow_isobufsrc_1)/pin(X)/timing(SLEEP)/cell_fall[10][6] (time): written 7.83023e-10 s, rerun 7.83022e-10 s, error 6.7872e-16 s (+0.000 %), allowed 7.83022e-12 s
 PASS cell(sky130_fd_sc_hd__lpflow_isobufsrc_1)/pin(X)/timing(SLEEP)/fall_transition[10][6] (time): written 6.02359e-10 s, rerun 6.02361e-10 s, error -1.82662e-15 s (-0.000 %), allowed 6.02361e-12 s
-PASS cell(sky130_fd_sc_hd__lpflow_isobufsrc_1)/pin(X)/timing(SLEEP)/cell_rise[8][1] (time): written 2.13527e-10 s, rerun 2.13535e-10 s, error -7.6268e-15 s (-0.004 %), allowed 2.13535e-12 s
-PASS cell(sky130_fd_sc_hd__lpflow_isobufsrc_1)/pin(X)/timing(SLEEP)/rise_transition[8][1] (time): written 1.29994e-10 s, rerun 1.29981e-10 s, error 1.32071e-14 s (+0.010 %), allowed 1.29981e-12 s
 PASS cell(sky130_fd_sc_hd__lpflow_isobufsrc_1)/pin(X)/timing(SLEEP)/cell_rise[10][6] (time): written 1.61633e-09 s, rerun 1.61633e-09 s, error 8.15027e-16 s (+0.000 %), allowed 1.61633e-11 s
 PASS cell(sky130_fd_sc_hd__lpflow_isobufsrc_1)/pin(X)/timing(SLEEP)/rise_transition[10][6] (time): written 1.48775e-09 s, rerun 1.48775e-09 s, error -6.34158e-16 s (-0.000 %), allowed 1.48775e-11 s
+PASS cell(sky130_fd_sc_hd__lpflow_isobufsrc_1)/pin(X)/timing(SLEEP)/cell_fall[1][5] (time): written 1.38501e-10 s, rerun 1.38505e-10 s, error -3.72086e-15 s (-0.003 %), allowed 1.38505e-12 s
+PASS cell(sky130_fd_sc_hd__lpflow_isobufsrc_1)/pin(X)/timing(SLEEP)/fall_transition[1][5] (time): written 1.61222e-10 s, rerun 1.61221e-10 s, error 1.4618e-15 s (+0.001 %), allowed 1.61221e-12 s
+PASS cell(sky130_fd_sc_hd__lpflow_isobufsrc_1)/pin(X)/timing(SLEEP)/cell_rise[1][5] (time): written 5.03223e-10 s, rerun 5.03225e-10 s, error -1.62826e-15 s (-0.000 %), allowed 5.03225e-12 s
+PASS cell(sky130_fd_sc_hd__lpflow_isobufsrc_1)/pin(X)/timing(SLEEP)/rise_transition[1][5] (time): written 6.47713e-10 s, rerun 6.47713e-10 s, error 2.03116e-16 s (+0.000 %), allowed 6.47713e-12 s
+PASS cell(sky130_fd_sc_hd__lpflow_isobufsrc_1)/pin(X)/timing(SLEEP)/cell_fall[8][1] (time): written 9.44136e-11 s, rerun 9.44163e-11 s, error -2.70433e-15 s (-0.003 %), allowed 9.44163e-13 s
+PASS cell(sky130_fd_sc_hd__lpflow_isobufsrc_1)/pin(X)/timing(SLEEP)/fall_transition[8][1] (time): written 9.53556e-11 s, rerun 9.53511e-11 s, error 4.4637e-15 s (+0.005 %), allowed 9.53511e-13 s
+PASS cell(sky130_fd_sc_hd__lpflow_isobufsrc_1)/pin(X)/timing(SLEEP)/cell_rise[8][1] (time): written 2.13527e-10 s, rerun 2.13535e-10 s, error -7.6268e-15 s (-0.004 %), allowed 2.13535e-12 s
+PASS cell(sky130_fd_sc_hd__lpflow_isobufsrc_1)/pin(X)/timing(SLEEP)/rise_transition[8][1] (time): written 1.29994e-10 s, rerun 1.29981e-10 s, error 1.32071e-14 s (+0.010 %), allowed 1.29981e-12 s
 PASS cell(sky130_fd_sc_hd__lpflow_isobufsrc_1)/leakage(!A&!SLEEP)/VPB (power): written 1.41767e-12 W, rerun 1.41765e-12 W, error 2.02963e-17 W (+0.001 %), allowed 1.41765e-14 W
 PASS cell(sky130_fd_sc_hd__lpflow_isobufsrc_1)/leakage(!A&!SLEEP)/VPWR (power): written 8.33773e-13 W, rerun 8.33789e-13 W, error -1.67834e-17 W (-0.002 %), allowed 8.33789e-15 W
 PASS cell(sky130_fd_sc_hd__lpflow_isobufsrc_1)/leakage_current(!A&!SLEEP)/VGND (current): written -1.24846e-12 A, rerun -1.24846e-12 A, error -6.245e-21 A (-0.000 %), allowed 1.24846e-14 A
@@ -1101,8 +1107,6 @@ PASS cell(sky130_fd_sc_hd__lpflow_isobufsrc_1)/leakage_current(!A&!SLEEP)/VNB (c
 PASS cell(sky130_fd_sc_hd__lpflow_isobufsrc_1)/leakage_current(!A&!SLEEP)/VPB (current): written 7.87592e-13 A, rerun 7.87581e-13 A, error 1.12757e-17 A (+0.001 %), allowed 7.87581e-15 A
 PASS cell(sky130_fd_sc_hd__lpflow_isobufsrc_1)/leakage_current(!A&!SLEEP)/VPWR (current): written 4.63207e-13 A, rerun 4.63216e-13 A, error -9.3241e-18 A (-0.002 %), allowed 4.63216e-15 A
 PASS cell(sky130_fd_sc_hd__lpflow_isobufsrc_1)/leakage(!A&!SLEEP) (power): written 2.25144e-12 W, rerun 2.25143e-12 W, error 3.51282e-18 W (+0.000 %), allowed 2.25143e-14 W
-PASS cell(sky130_fd_sc_hd__lpflow_isobufsrc_1)/pin(X)/timing(SLEEP)/cell_fall[1][5] (time): written 1.38501e-10 s, rerun 1.38505e-10 s, error -3.72086e-15 s (-0.003 %), allowed 1.38505e-12 s
-PASS cell(sky130_fd_sc_hd__lpflow_isobufsrc_1)/pin(X)/timing(SLEEP)/fall_transition[1][5] (time): written 1.61222e-10 s, rerun 1.61221e-10 s, error 1.4618e-15 s (+0.001 %), allowed 1.61221e-12 s
 PASS cell(sky130_fd_sc_hd__lpflow_isobufsrc_1)/leakage(!A&SLEEP)/VPB (power): written 1.41818e-12 W, rerun 1.41815e-12 W, error 2.498e-17 W (+0.002 %), allowed 1.41815e-14 W
 PASS cell(sky130_fd_sc_hd__lpflow_isobufsrc_1)/leakage(!A&SLEEP)/VPWR (power): written 8.37742e-14 W, rerun 8.37783e-14 W, error -4.09828e-18 W (-0.005 %), allowed 8.37783e-16 W
 PASS cell(sky130_fd_sc_hd__lpflow_isobufsrc_1)/leakage_current(!A&SLEEP)/VGND (current): written -8.32097e-13 A, rerun -8.32098e-13 A, error 8.4495e-19 A (+0.000 %), allowed 8.32098e-15 A
@@ -1117,14 +1121,10 @@ PASS cell(sky130_fd_sc_hd__lpflow_isobufsrc_1)/leakage_current(A&SLEEP)/VNB (cur
 PASS cell(sky130_fd_sc_hd__lpflow_isobufsrc_1)/leakage_current(A&SLEEP)/VPB (current): written 2.61741e-12 A, rerun 2.61743e-12 A, error -1.301e-17 A (-0.000 %), allowed 2.61743e-14 A
 PASS cell(sky130_fd_sc_hd__lpflow_isobufsrc_1)/leakage_current(A&SLEEP)/VPWR (current): written 3.73506e-13 A, rerun 3.73513e-13 A, error -6.49529e-18 A (-0.002 %), allowed 3.73513e-15 A
 PASS cell(sky130_fd_sc_hd__lpflow_isobufsrc_1)/leakage(A&SLEEP) (power): written 5.38366e-12 W, rerun 5.38369e-12 W, error -3.51103e-17 W (-0.001 %), allowed 5.38369e-14 W
-PASS cell(sky130_fd_sc_hd__lpflow_isobufsrc_1)/pin(X)/timing(SLEEP)/cell_fall[8][1] (time): written 9.44136e-11 s, rerun 9.44163e-11 s, error -2.70433e-15 s (-0.003 %), allowed 9.44163e-13 s
-PASS cell(sky130_fd_sc_hd__lpflow_isobufsrc_1)/pin(X)/timing(SLEEP)/fall_transition[8][1] (time): written 9.53556e-11 s, rerun 9.53511e-11 s, error 4.4637e-15 s (+0.005 %), allowed 9.53511e-13 s
-PASS cell(sky130_fd_sc_hd__lpflow_isobufsrc_1)/pin(X)/timing(SLEEP)/cell_rise[1][5] (time): written 5.03223e-10 s, rerun 5.03225e-10 s, error -1.62826e-15 s (-0.000 %), allowed 5.03225e-12 s
-PASS cell(sky130_fd_sc_hd__lpflow_isobufsrc_1)/pin(X)/timing(SLEEP)/rise_transition[1][5] (time): written 6.47713e-10 s, rerun 6.47713e-10 s, error 2.03116e-16 s (+0.000 %), allowed 6.47713e-12 s
-PASS cell(sky130_fd_sc_hd__lpflow_isobufsrc_1)/pin(A)/rise_capacitance (capacitance): written 1.63545e-15 F, rerun 1.63545e-15 F, error -4.90715e-21 F (-0.000 %), allowed 1.63545e-17 F
 PASS cell(sky130_fd_sc_hd__lpflow_isobufsrc_1)/pin(A)/fall_capacitance (capacitance): written 1.45464e-15 F, rerun 1.45465e-15 F, error -1.4683e-20 F (-0.001 %), allowed 1.45465e-17 F
-PASS cell(sky130_fd_sc_hd__lpflow_isobufsrc_1)/pin(SLEEP)/fall_capacitance (capacitance): written 2.32775e-15 F, rerun 2.32768e-15 F, error 7.03755e-20 F (+0.003 %), allowed 2.32768e-17 F
+PASS cell(sky130_fd_sc_hd__lpflow_isobufsrc_1)/pin(A)/rise_capacitance (capacitance): written 1.63545e-15 F, rerun 1.63545e-15 F, error -4.90715e-21 F (-0.000 %), allowed 1.63545e-17 F
 PASS cell(sky130_fd_sc_hd__lpflow_isobufsrc_1)/pin(SLEEP)/rise_capacitance (capacitance): written 2.47294e-15 F, rerun 2.47297e-15 F, error -3.15527e-20 F (-0.001 %), allowed 2.47297e-17 F
+PASS cell(sky130_fd_sc_hd__lpflow_isobufsrc_1)/pin(SLEEP)/fall_capacitance (capacitance): written 2.32775e-15 F, rerun 2.32768e-15 F, error 7.03755e-20 F (+0.003 %), allowed 2.32768e-17 F
 PASS cell(sky130_fd_sc_hd__lpflow_clkbufkapwr_1)/pin(A)/capacitance (capacitance): written 2.26503e-15 F, rerun 2.26499e-15 F, error 4.61148e-20 F (+0.002 %), allowed 2.26499e-17 F
 PASS cell(sky130_fd_sc_hd__lpflow_clkinvkapwr_1)/pin(A)/capacitance (capacitance): written 3.1425e-15 F, rerun 3.1423e-15 F, error 2.03885e-19 F (+0.006 %), allowed 3.1423e-17 F
 PASS cell(sky130_fd_sc_hd__lpflow_inputiso0p_1)/pin(A)/capacitance (capacitance): written 1.75213e-15 F, rerun 1.75217e-15 F, error -3.75923e-20 F (-0.002 %), allowed 1.75217e-17 F
@@ -1161,7 +1161,7 @@ GATE sta_leakage: PASS (11 of 11 states within 0.1 %, none below zero beyond 2e-
 ### timed_path
 
 Chain: sky130_fd_sc_hd__lpflow_clkbufkapwr_1, sky130_fd_sc_hd__lpflow_clkinvkapwr_1, sky130_fd_sc_hd__lpflow_clkbufkapwr_1, sky130_fd_sc_hd__lpflow_clkinvkapwr_1, sky130_fd_sc_hd__lpflow_clkbufkapwr_1, sky130_fd_sc_hd__lpflow_clkinvkapwr_1 (the specification's timed_path.cells).
-Side inputs held by set_case_analysis (SPICE: DC sources): none. Run folder /tmp/ci6.tE36/wulk/build/ci-run/timed_path.
+Side inputs held by set_case_analysis (SPICE: DC sources): none. Run folder /tmp/ci2.HS8z/wulk/build/ci-run/timed_path.
 
 | input edge | STA ns | ngspice ns | error % |
 |---|---|---|---|
@@ -1178,7 +1178,7 @@ GATE timed_path: PASS (2 of 2 paths within limit)
 ### timed_path_isolation
 
 Chain: sky130_fd_sc_hd__lpflow_clkbufkapwr_1, sky130_fd_sc_hd__lpflow_inputiso0p_1, sky130_fd_sc_hd__lpflow_clkinvkapwr_1, sky130_fd_sc_hd__lpflow_isobufsrc_1, sky130_fd_sc_hd__lpflow_clkbufkapwr_1 (the specification's timed_path_isolation.cells).
-Side inputs held by set_case_analysis (SPICE: DC sources): u2/SLEEP = 0, u4/SLEEP = 0. Run folder /tmp/ci6.tE36/wulk/build/ci-run/timed_path/timed_path_isolation.
+Side inputs held by set_case_analysis (SPICE: DC sources): u2/SLEEP = 0, u4/SLEEP = 0. Run folder /tmp/ci2.HS8z/wulk/build/ci-run/timed_path/timed_path_isolation.
 
 | input edge | STA ns | ngspice ns | error % |
 |---|---|---|---|
@@ -1198,10 +1198,10 @@ GATE timed_path: PASS (2 of 2 paths within limit)
 ```
 file: /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 tool    seconds  verdict  note
-wulk      0.481  PASS     428 cells (parse and read, in-process)
-sta       0.912  PASS     428 cells, 0.798 s inside sta (without start-up)
-yosys     0.514  PASS     428 cells
-wall time of sta and yosys includes their start-up; logs in /tmp/ci6.tE36/wulk/build/ci-run/parse_time
+wulk      0.362  PASS     428 cells (parse and read, in-process)
+sta       0.409  PASS     428 cells, 0.357 s inside sta (without start-up)
+yosys     0.290  PASS     428 cells
+wall time of sta and yosys includes their start-up; logs in /tmp/ci2.HS8z/wulk/build/ci-run/parse_time
 ```
 
 ## Unmet rows from this run

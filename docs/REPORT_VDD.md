@@ -1,23 +1,23 @@
-<!-- Committed copy of the report that `wulk vdd --measurements` wrote from the measurements of the CTest case vdd_run (build/ci-vdd/vdd_measurements.json) when .ci/run ran on a fresh clone of commit 2d6e268 with an empty HOME on 2026-12-17 on 6 cores (taskset -c 2-7, while a 2-core CI run used the other two; CI wall time 1283 s, 777 CTest cases passed, 0 failed). It was rebuilt with the build of the commit that adds this file, whose report keeps only what missed and each gate's summary of the unseen voltages (the points go to files of the run folder) and says 'left out one at a time' where 2d6e268's said 'held out'; every figure is the same. The plot is docs/vdd_plot.svg. Regenerate with: bash scripts/test.sh, then copy build/ci-vdd/vdd_report.md and vdd_plot.svg. -->
+<!-- Committed copy of build/ci-vdd/vdd_report.md, written by the CTest case vdd_run when .ci/run ran on a fresh clone of commit 686465b with an empty HOME on 2026-12-17 on 2 cores (taskset -c 0,1, nothing else running; CI wall time 2140 s, 777 CTest cases passed, 0 failed). The plot is docs/vdd_plot.svg. Regenerate with: bash scripts/test.sh, then copy build/ci-vdd/vdd_report.md and vdd_plot.svg. -->
 
 # Wulk VDD-fit report, ss_n40C (ss models, -40 degC), library at ss_n40C_1v50
 
-Made by `wulk vdd` into run folder `/tmp/vddrep` (from the measurements of the CI run named above), specification `/work/main/spec/spec.json`. Every figure below comes from that run's ngspice runs (measurements read from /tmp/ci6.tE36/wulk/build/ci-vdd/vdd_measurements.json).
+Made by `wulk vdd` into run folder `/tmp/ci2.HS8z/wulk/build/ci-vdd`, specification `/tmp/ci2.HS8z/wulk/spec/spec.json`. Every figure below comes from that run's ngspice runs.
 
 ## Runs
 
-- ngspice runs: 648, ngspice CPU 3674.6 s (model loading 113.2 s); measuring wall time 1084.0 s.
+- ngspice runs: 449, ngspice CPU 1732.5 s (model loading 52.4 s); measuring wall time 1578.8 s.
 
 | kind | runs | CPU s |
 |---|---|---|
-| common | 18 | 190.7 |
-| indep | 512 | 747.2 |
-| leakage | 5 | 1.1 |
-| nldm | 56 | 1724.5 |
-| pincap | 8 | 3.0 |
-| refine | 49 | 1008.1 |
+| common | 10 | 46.6 |
+| indep | 320 | 363.0 |
+| leakage | 5 | 0.8 |
+| nldm | 74 | 1008.8 |
+| pincap | 8 | 1.8 |
+| refine | 32 | 311.6 |
 
-Sample voltages: ss_n40C_1v28 (settle x6, largest step 4.0 ps) ss_n40C_1v44 (settle x4, largest step 3.0 ps) ss_n40C_1v60 (settle x3, largest step 2.0 ps) ss_n40C_1v76 (settle x2, largest step 2.0 ps); common grid: the kit grid of ss_n40C_1v44 with the breakpoints that its refinement at each of 1.28 V 1.76 V added.
+Sample voltages: ss_n40C_1v28 (settle x3, largest step 4.0 ps) ss_n40C_1v44 (settle x2, largest step 3.0 ps) ss_n40C_1v60 (settle x2, largest step 2.0 ps) ss_n40C_1v76 (settle x1.5, largest step 2.0 ps); common grid: the kit grid of ss_n40C_1v44 with the breakpoints that its refinement at each of 1.76 V added.
 
 ## Gate c at each sample voltage (extracted netlists, limit 10 %)
 
@@ -27,7 +27,7 @@ Sample voltages: ss_n40C_1v28 (settle x6, largest step 4.0 ps) ss_n40C_1v44 (set
 PASS sky130_fd_sc_hd__lpflow_clkbufkapwr_1/A->X cell_rise (extracted): median |err| 2.496 % (24.827 ps), worst -7.860 % at (index_1 0.01, index_2 0.0663857), worst -307.534 ps at (index_1 0.223607, index_2 0.0663857), 49 entries, limit 10.000 %
 PASS sky130_fd_sc_hd__lpflow_clkbufkapwr_1/A->X cell_fall (extracted): median |err| 0.556 % (3.004 ps), worst -2.764 % at (index_1 5, index_2 0.0005), worst -98.590 ps at (index_1 5, index_2 0.00576132), 49 entries, limit 10.000 %
 PASS sky130_fd_sc_hd__lpflow_clkbufkapwr_1/A->X rise_transition (extracted): median |err| 7.885 % (40.269 ps), worst -9.978 % at (index_1 0.0793701, index_2 0.0130129), worst -472.239 ps at (index_1 0.01, index_2 0.0663857), 49 entries, limit 10.000 %
-PASS sky130_fd_sc_hd__lpflow_clkbufkapwr_1/A->X fall_transition (extracted): median |err| 1.064 % (1.667 ps), worst +3.178 % at (index_1 1.77477, index_2 0.0005), worst +5.202 ps at (index_1 5, index_2 0.0293916), 49 entries, limit 10.000 %
+PASS sky130_fd_sc_hd__lpflow_clkbufkapwr_1/A->X fall_transition (extracted): median |err| 1.064 % (1.667 ps), worst +3.178 % at (index_1 1.77477, index_2 0.0005), worst +5.203 ps at (index_1 5, index_2 0.0293916), 49 entries, limit 10.000 %
 PASS sky130_fd_sc_hd__lpflow_clkinvkapwr_1/A->Y cell_rise (extracted): median |err| 5.269 % (50.462 ps), worst -8.873 % at (index_1 0.0281727, index_2 0.153361), worst -370.118 ps at (index_1 5, index_2 0.153361), 49 entries, limit 10.000 %
 PASS sky130_fd_sc_hd__lpflow_clkinvkapwr_1/A->Y cell_fall (extracted): median |err| 3.044 % (14.491 ps), worst -7.272 % at (index_1 0.0281727, index_2 0.153361), worst -211.453 ps at (index_1 5, index_2 0.153361), 49 entries, limit 10.000 %
 PASS sky130_fd_sc_hd__lpflow_clkinvkapwr_1/A->Y rise_transition (extracted): median |err| 7.471 % (25.574 ps), worst -9.968 % at (index_1 0.0281727, index_2 0.059055), worst -493.275 ps at (index_1 5, index_2 0.153361), 49 entries, limit 10.000 %
@@ -177,31 +177,31 @@ GATE kit_median: PASS (32 of 32 tables within limit)
 
 | form | table | left out | within | failed fits | median abs % | worst abs % | worst / limit | worst at |
 |---|---|---|---|---|---|---|---|---|
-| alpha_power | cell_fall | 352 | 352 | 30 | 0.227 | 2.424 | 0.485 | cell(sky130_fd_sc_hd__lpflow_clkbufkapwr_1)/pin(X)/timing(A)/cell_fall[4][1] left out at 1.44 V |
-| alpha_power | cell_rise | 346 | 346 | 33 | 0.223 | 2.509 | 0.502 | cell(sky130_fd_sc_hd__lpflow_clkinvkapwr_1)/pin(Y)/timing(A)/cell_rise[4][1] left out at 1.44 V |
-| alpha_power | fall_transition | 404 | 402 | 4 | 0.358 | 7.982 | 1.131 | cell(sky130_fd_sc_hd__lpflow_clkinvkapwr_1)/pin(Y)/timing(A)/fall_transition[3][1] left out at 1.44 V |
-| alpha_power | rise_transition | 404 | 386 | 4 | 0.370 | 13.431 | 2.270 | cell(sky130_fd_sc_hd__lpflow_clkinvkapwr_1)/pin(Y)/timing(A)/rise_transition[3][0] left out at 1.44 V |
-| exponential | cell_fall | 412 | 412 | 0 | 1.473 | 3.207 | 0.641 | cell(sky130_fd_sc_hd__lpflow_clkbufkapwr_1)/pin(X)/timing(A)/cell_fall[0][0] left out at 1.44 V |
-| exponential | cell_rise | 412 | 412 | 0 | 2.230 | 3.215 | 0.643 | cell(sky130_fd_sc_hd__lpflow_clkbufkapwr_1)/pin(X)/timing(A)/cell_rise[0][6] left out at 1.44 V |
-| exponential | fall_transition | 410 | 410 | 1 | 1.692 | 4.298 | 0.648 | cell(sky130_fd_sc_hd__lpflow_clkinvkapwr_1)/pin(Y)/timing(A)/fall_transition[8][3] left out at 1.44 V |
-| exponential | rise_transition | 410 | 408 | 1 | 2.645 | 9.405 | 1.881 | cell(sky130_fd_sc_hd__lpflow_clkinvkapwr_1)/pin(Y)/timing(A)/rise_transition[4][1] left out at 1.44 V |
-| inverse_overdrive | cell_fall | 412 | 412 | 0 | 0.222 | 2.329 | 0.466 | cell(sky130_fd_sc_hd__lpflow_clkbufkapwr_1)/pin(X)/timing(A)/cell_fall[4][1] left out at 1.44 V |
-| inverse_overdrive | cell_rise | 412 | 412 | 0 | 0.468 | 2.463 | 0.493 | cell(sky130_fd_sc_hd__lpflow_clkinvkapwr_1)/pin(Y)/timing(A)/cell_rise[4][1] left out at 1.44 V |
-| inverse_overdrive | fall_transition | 404 | 397 | 4 | 0.445 | 9.897 | 1.489 | cell(sky130_fd_sc_hd__lpflow_clkinvkapwr_1)/pin(Y)/timing(A)/fall_transition[5][2] left out at 1.44 V |
-| inverse_overdrive | rise_transition | 406 | 383 | 3 | 0.880 | 14.265 | 2.771 | cell(sky130_fd_sc_hd__lpflow_clkinvkapwr_1)/pin(Y)/timing(A)/rise_transition[4][1] left out at 1.44 V |
+| alpha_power | cell_fall | 312 | 312 | 27 | 0.228 | 2.424 | 0.485 | cell(sky130_fd_sc_hd__lpflow_clkbufkapwr_1)/pin(X)/timing(A)/cell_fall[4][1] left out at 1.44 V |
+| alpha_power | cell_rise | 308 | 308 | 29 | 0.226 | 2.509 | 0.502 | cell(sky130_fd_sc_hd__lpflow_clkinvkapwr_1)/pin(Y)/timing(A)/cell_rise[4][1] left out at 1.44 V |
+| alpha_power | fall_transition | 358 | 356 | 4 | 0.358 | 7.982 | 1.131 | cell(sky130_fd_sc_hd__lpflow_clkinvkapwr_1)/pin(Y)/timing(A)/fall_transition[3][1] left out at 1.44 V |
+| alpha_power | rise_transition | 358 | 344 | 4 | 0.368 | 13.431 | 2.270 | cell(sky130_fd_sc_hd__lpflow_clkinvkapwr_1)/pin(Y)/timing(A)/rise_transition[3][0] left out at 1.44 V |
+| exponential | cell_fall | 366 | 366 | 0 | 1.512 | 3.207 | 0.641 | cell(sky130_fd_sc_hd__lpflow_clkbufkapwr_1)/pin(X)/timing(A)/cell_fall[0][0] left out at 1.44 V |
+| exponential | cell_rise | 366 | 366 | 0 | 2.268 | 3.215 | 0.643 | cell(sky130_fd_sc_hd__lpflow_clkbufkapwr_1)/pin(X)/timing(A)/cell_rise[0][6] left out at 1.44 V |
+| exponential | fall_transition | 364 | 364 | 1 | 1.692 | 4.298 | 0.630 | cell(sky130_fd_sc_hd__lpflow_clkinvkapwr_1)/pin(Y)/timing(A)/fall_transition[4][1] left out at 1.44 V |
+| exponential | rise_transition | 364 | 362 | 1 | 2.645 | 9.405 | 1.881 | cell(sky130_fd_sc_hd__lpflow_clkinvkapwr_1)/pin(Y)/timing(A)/rise_transition[4][1] left out at 1.44 V |
+| inverse_overdrive | cell_fall | 366 | 366 | 0 | 0.236 | 2.329 | 0.466 | cell(sky130_fd_sc_hd__lpflow_clkbufkapwr_1)/pin(X)/timing(A)/cell_fall[4][1] left out at 1.44 V |
+| inverse_overdrive | cell_rise | 366 | 366 | 0 | 0.476 | 2.463 | 0.493 | cell(sky130_fd_sc_hd__lpflow_clkinvkapwr_1)/pin(Y)/timing(A)/cell_rise[4][1] left out at 1.44 V |
+| inverse_overdrive | fall_transition | 358 | 352 | 4 | 0.445 | 9.897 | 1.489 | cell(sky130_fd_sc_hd__lpflow_clkinvkapwr_1)/pin(Y)/timing(A)/fall_transition[5][2] left out at 1.44 V |
+| inverse_overdrive | rise_transition | 360 | 342 | 3 | 0.881 | 14.265 | 2.771 | cell(sky130_fd_sc_hd__lpflow_clkinvkapwr_1)/pin(Y)/timing(A)/rise_transition[4][1] left out at 1.44 V |
 
-Chosen: **exponential** (1642 of 1646 left-out points within the limit, 2 fits it could not make, worst judged point at 1.88 times the limit).
+Chosen: **exponential** (1458 of 1462 left-out points within the limit, 2 fits it could not make, worst judged point at 1.88 times the limit).
 
 Not left out one at a time (gate c left out sample voltages, so leaving one more out leaves fewer samples than parameters): sky130_fd_sc_hd__lpflow_inputiso0p_1/A->X (2 sample voltages); sky130_fd_sc_hd__lpflow_inputiso0p_1/SLEEP->X (3 sample voltages); sky130_fd_sc_hd__lpflow_inputiso1p_1/A->X (3 sample voltages); sky130_fd_sc_hd__lpflow_inputiso1p_1/SLEEP->X (3 sample voltages); sky130_fd_sc_hd__lpflow_isobufsrc_1/A->X (3 sample voltages); sky130_fd_sc_hd__lpflow_isobufsrc_1/SLEEP->X (3 sample voltages);
 
 - alpha_power cell_fall, first failed fit: cell(sky130_fd_sc_hd__lpflow_clkbufkapwr_1)/pin(X)/timing(A)/cell_fall[7][0], leaving out the sample at 1.44 V: alpha_power fit: not a converged fit: the best of 400 scan points lies on the end Vt = -8.32 V of the bracket Vt -8.32 .. 1.27952 V (samples 1.28 V: 2.52367452e-09 s, 1.6 V: 1.50847721e-09 s, 1.76 V: 1.14046537e-09 s)
 - alpha_power cell_rise, first failed fit: cell(sky130_fd_sc_hd__lpflow_clkbufkapwr_1)/pin(X)/timing(A)/cell_rise[6][0], leaving out the sample at 1.44 V: alpha_power fit: not a converged fit: the best of 400 scan points lies on the end Vt = -8.32 V of the bracket Vt -8.32 .. 1.27952 V (samples 1.28 V: 1.20075034e-09 s, 1.6 V: 6.55121204e-10 s, 1.76 V: 4.70544118e-10 s)
-- alpha_power fall_transition, first failed fit: cell(sky130_fd_sc_hd__lpflow_clkinvkapwr_1)/pin(Y)/timing(A)/fall_transition[11][0], leaving out the sample at 1.44 V: alpha_power fit: not a converged fit: the best of 400 scan points lies on the end Vt = -8.32 V of the bracket Vt -8.32 .. 1.27952 V (samples 1.28 V: 3.61184021e-10 s, 1.6 V: 3.39198289e-10 s, 1.76 V: 3.19609112e-10 s)
-- alpha_power rise_transition, first failed fit: cell(sky130_fd_sc_hd__lpflow_clkinvkapwr_1)/pin(Y)/timing(A)/rise_transition[11][0], leaving out the sample at 1.44 V: alpha_power fit: not a converged fit: the best of 400 scan points lies on the end Vt = -8.32 V of the bracket Vt -8.32 .. 1.27952 V (samples 1.28 V: 3.8639354e-10 s, 1.6 V: 3.75008319e-10 s, 1.76 V: 3.58674048e-10 s)
-- exponential fall_transition, first failed fit: cell(sky130_fd_sc_hd__lpflow_clkinvkapwr_1)/pin(Y)/timing(A)/fall_transition[9][1], leaving out the sample at 1.44 V: exponential fit: not a converged fit: the best of 400 scan points lies on the end beta = 48 V of the bracket beta 0.0048 .. 48 V (samples 1.28 V: 1.74512505e-10 s, 1.6 V: 1.67495436e-10 s, 1.76 V: 1.63993031e-10 s)
-- exponential rise_transition, first failed fit: cell(sky130_fd_sc_hd__lpflow_clkinvkapwr_1)/pin(Y)/timing(A)/rise_transition[7][0], leaving out the sample at 1.44 V: exponential fit: not a converged fit: the best of 400 scan points lies on the end beta = 0.0048 V of the bracket beta 0.0048 .. 48 V (samples 1.28 V: 7.58316149e-11 s, 1.6 V: 7.46619206e-11 s, 1.76 V: 7.46793846e-11 s)
-- inverse_overdrive fall_transition, first failed fit: cell(sky130_fd_sc_hd__lpflow_clkinvkapwr_1)/pin(Y)/timing(A)/fall_transition[7][0], leaving out the sample at 1.44 V: inverse_overdrive fit: not a converged fit: the best of 400 scan points lies on the end Vt = 11.36 V of the bracket Vt 1.76048 .. 11.36 V (samples 1.28 V: 6.9033287e-11 s, 1.6 V: 6.8010152e-11 s, 1.76 V: 6.74841118e-11 s)
-- inverse_overdrive rise_transition, first failed fit: cell(sky130_fd_sc_hd__lpflow_clkinvkapwr_1)/pin(Y)/timing(A)/rise_transition[7][0], leaving out the sample at 1.44 V: inverse_overdrive fit: not a converged fit: the best of 400 scan points lies on the end Vt = 1.27952 V of the bracket Vt -8.32 .. 1.27952 V (samples 1.28 V: 7.58316149e-11 s, 1.6 V: 7.46619206e-11 s, 1.76 V: 7.46793846e-11 s)
+- alpha_power fall_transition, first failed fit: cell(sky130_fd_sc_hd__lpflow_clkinvkapwr_1)/pin(Y)/timing(A)/fall_transition[10][0], leaving out the sample at 1.44 V: alpha_power fit: not a converged fit: the best of 400 scan points lies on the end Vt = -8.32 V of the bracket Vt -8.32 .. 1.27952 V (samples 1.28 V: 3.61184021e-10 s, 1.6 V: 3.39198289e-10 s, 1.76 V: 3.19609112e-10 s)
+- alpha_power rise_transition, first failed fit: cell(sky130_fd_sc_hd__lpflow_clkinvkapwr_1)/pin(Y)/timing(A)/rise_transition[10][0], leaving out the sample at 1.44 V: alpha_power fit: not a converged fit: the best of 400 scan points lies on the end Vt = -8.32 V of the bracket Vt -8.32 .. 1.27952 V (samples 1.28 V: 3.8639354e-10 s, 1.6 V: 3.75008319e-10 s, 1.76 V: 3.58674048e-10 s)
+- exponential fall_transition, first failed fit: cell(sky130_fd_sc_hd__lpflow_clkinvkapwr_1)/pin(Y)/timing(A)/fall_transition[8][1], leaving out the sample at 1.44 V: exponential fit: not a converged fit: the best of 400 scan points lies on the end beta = 48 V of the bracket beta 0.0048 .. 48 V (samples 1.28 V: 1.74509741e-10 s, 1.6 V: 1.67495436e-10 s, 1.76 V: 1.63993031e-10 s)
+- exponential rise_transition, first failed fit: cell(sky130_fd_sc_hd__lpflow_clkinvkapwr_1)/pin(Y)/timing(A)/rise_transition[6][0], leaving out the sample at 1.44 V: exponential fit: not a converged fit: the best of 400 scan points lies on the end beta = 0.0048 V of the bracket beta 0.0048 .. 48 V (samples 1.28 V: 7.58316149e-11 s, 1.6 V: 7.46619206e-11 s, 1.76 V: 7.46793846e-11 s)
+- inverse_overdrive fall_transition, first failed fit: cell(sky130_fd_sc_hd__lpflow_clkinvkapwr_1)/pin(Y)/timing(A)/fall_transition[6][0], leaving out the sample at 1.44 V: inverse_overdrive fit: not a converged fit: the best of 400 scan points lies on the end Vt = 11.36 V of the bracket Vt 1.76048 .. 11.36 V (samples 1.28 V: 6.9033287e-11 s, 1.6 V: 6.8010152e-11 s, 1.76 V: 6.74841118e-11 s)
+- inverse_overdrive rise_transition, first failed fit: cell(sky130_fd_sc_hd__lpflow_clkinvkapwr_1)/pin(Y)/timing(A)/rise_transition[6][0], leaving out the sample at 1.44 V: inverse_overdrive fit: not a converged fit: the best of 400 scan points lies on the end Vt = 1.27952 V of the bracket Vt -8.32 .. 1.27952 V (samples 1.28 V: 7.58316149e-11 s, 1.6 V: 7.46619206e-11 s, 1.76 V: 7.46793846e-11 s)
 
 ## Fit constraints
 
@@ -209,35 +209,35 @@ Not left out one at a time (gate c left out sample voltages, so leaving one more
 - sky130_fd_sc_hd__lpflow_isobufsrc_1/SLEEP->X: cell(sky130_fd_sc_hd__lpflow_isobufsrc_1)/pin(X)/timing(SLEEP)/rise_transition[9][0]: exponential fit: not a converged fit: the best of 400 scan points lies on the end beta = 0.0032 V of the bracket beta 0.0032 .. 32 V (samples 1.44 V: 2.27558559e-10 s, 1.6 V: 2.13533097e-10 s, 1.76 V: 2.13682378e-10 s)
 
 The delay samples fall strictly at every point fitted (a delay point that does not is an error above). Transition points whose samples do not fall all the way (fitted with the form's transition constraints, within the limit of its own samples): 2
-- cell(sky130_fd_sc_hd__lpflow_clkinvkapwr_1)/pin(Y)/timing(A)/rise_transition[7][0] rises from 1.60 to 1.76 V (74.66 to 74.68 ps)
+- cell(sky130_fd_sc_hd__lpflow_clkinvkapwr_1)/pin(Y)/timing(A)/rise_transition[6][0] rises from 1.60 to 1.76 V (74.66 to 74.68 ps)
 - cell(sky130_fd_sc_hd__lpflow_isobufsrc_1)/pin(X)/timing(SLEEP)/rise_transition[9][0] rises from 1.60 to 1.76 V (213.5 to 213.7 ps)
 
 ## Unseen voltages (direct runs of the independent path, off the grid in both axes)
 
-Worst point: sky130_fd_sc_hd__lpflow_clkbufkapwr_1/A->X fall_transition (extracted) at ss_n40C_1v36, (1.012 ns, 0.001905 pF): fit 0.0686 ns, direct 0.0668 ns (+2.71 %, 1.81 ps), 0.54 of the limit
+Worst point: sky130_fd_sc_hd__lpflow_clkinvkapwr_1/A->Y fall_transition (extracted) at ss_n40C_1v68, (0.1274 ns, 0.006746 pF): fit 0.0802 ns, direct 0.0786 ns (+2.14 %, 1.68 ps), 0.43 of the limit
 
 ### ss_n40C_1v36 (1.36 V, no kit corner)
 
 ```
-worst point: sky130_fd_sc_hd__lpflow_clkbufkapwr_1/A->X fall_transition (extracted) at (1.01156, 0.00190476): ours 0.0686167, direct 0.066808, error +1.809 ps (+2.707 %), allowed 3.340 ps, ratio 0.541
-GATE unseen_points: PASS (80 of 80 points within max(5.000 %, 2.000 ps))
-(80 points within the limit, each with its figures in unseen_ss_n40C_1v36.txt of the run folder)
+worst point: sky130_fd_sc_hd__lpflow_clkbufkapwr_1/A->X rise_transition (extracted) at (2.84985, 0.0774777): ours 3.83594, direct 3.75726, error +78.680 ps (+2.094 %), allowed 187.863 ps, ratio 0.419
+GATE unseen_points: PASS (48 of 48 points within max(5.000 %, 2.000 ps))
+(48 points within the limit, each with its figures in unseen_ss_n40C_1v36.txt of the run folder)
 ```
 
 ### ss_n40C_1v50 (1.50 V, no kit corner)
 
 ```
-worst point: sky130_fd_sc_hd__lpflow_isobufsrc_1/A->X fall_transition (extracted) at (1.01156, 0.00167798): ours 0.0623619, direct 0.060742, error +1.620 ps (+2.667 %), allowed 3.037 ps, ratio 0.533
-GATE unseen_points: PASS (240 of 240 points within max(5.000 %, 2.000 ps))
-(240 points within the limit, each with its figures in unseen_ss_n40C_1v50.txt of the run folder)
+worst point: sky130_fd_sc_hd__lpflow_clkinvkapwr_1/A->Y fall_transition (extracted) at (2.84985, 0.161168): ours 2.0402, direct 2.01252, error +27.683 ps (+1.376 %), allowed 100.626 ps, ratio 0.275
+GATE unseen_points: PASS (144 of 144 points within max(5.000 %, 2.000 ps))
+(144 points within the limit, each with its figures in unseen_ss_n40C_1v50.txt of the run folder)
 ```
 
 ### ss_n40C_1v68 (1.68 V, no kit corner)
 
 ```
-worst point: sky130_fd_sc_hd__lpflow_inputiso0p_1/SLEEP->X cell_rise (extracted) at (1.01156, 0.00210202): ours 0.807391, direct 0.826677, error -19.286 ps (-2.333 %), allowed 41.334 ps, ratio 0.467
-GATE unseen_points: PASS (240 of 240 points within max(5.000 %, 2.000 ps))
-(240 points within the limit, each with its figures in unseen_ss_n40C_1v68.txt of the run folder)
+worst point: sky130_fd_sc_hd__lpflow_clkinvkapwr_1/A->Y fall_transition (extracted) at (0.127449, 0.00674648): ours 0.0802389, direct 0.0785579, error +1.681 ps (+2.140 %), allowed 3.928 ps, ratio 0.428
+GATE unseen_points: PASS (144 of 144 points within max(5.000 %, 2.000 ps))
+(144 points within the limit, each with its figures in unseen_ss_n40C_1v68.txt of the run folder)
 ```
 
 ## Gate g at ss_n40C_1v50: leakage and pin capacitance against independent runs
@@ -261,8 +261,8 @@ PASS cell(sky130_fd_sc_hd__lpflow_clkbufkapwr_1)/leakage_current(A)/VNB (current
 PASS cell(sky130_fd_sc_hd__lpflow_clkbufkapwr_1)/leakage_current(A)/VPB (current): written 1.51615e-15 A, rerun 1.52309e-15 A, error -6.93889e-18 A (-0.456 %), allowed 1e-16 A
 PASS cell(sky130_fd_sc_hd__lpflow_clkbufkapwr_1)/leakage_current(A)/VPWR (current): written 0 A, rerun -0 A, error 0 A, allowed 1e-16 A
 PASS cell(sky130_fd_sc_hd__lpflow_clkbufkapwr_1)/leakage(A) (power): written 4.5247e-15 W, rerun 4.53934e-15 W, error -1.46367e-17 W (-0.322 %), allowed 2e-16 W
-PASS cell(sky130_fd_sc_hd__lpflow_clkbufkapwr_1)/pin(A)/rise_capacitance (capacitance): written 1.88638e-15 F, rerun 1.88633e-15 F, error 4.69485e-20 F (+0.002 %), allowed 1.88633e-17 F
-PASS cell(sky130_fd_sc_hd__lpflow_clkbufkapwr_1)/pin(A)/fall_capacitance (capacitance): written 1.73042e-15 F, rerun 1.7304e-15 F, error 2.29549e-20 F (+0.001 %), allowed 1.7304e-17 F
+PASS cell(sky130_fd_sc_hd__lpflow_clkbufkapwr_1)/pin(A)/rise_capacitance (capacitance): written 1.88638e-15 F, rerun 1.88628e-15 F, error 9.58374e-20 F (+0.005 %), allowed 1.88628e-17 F
+PASS cell(sky130_fd_sc_hd__lpflow_clkbufkapwr_1)/pin(A)/fall_capacitance (capacitance): written 1.73042e-15 F, rerun 1.7304e-15 F, error 2.18438e-20 F (+0.001 %), allowed 1.7304e-17 F
 PASS cell(sky130_fd_sc_hd__lpflow_clkinvkapwr_1)/leakage(!A)/KAPWR (power): written 2.2504e-15 W, rerun 2.17144e-15 W, error 7.8957e-17 W (+3.636 %), allowed 2e-16 W
 PASS cell(sky130_fd_sc_hd__lpflow_clkinvkapwr_1)/leakage(!A)/VPB (power): written 3.1225e-17 W, rerun 1.82146e-17 W, error 1.30104e-17 W (+71.429 %), allowed 2e-16 W
 PASS cell(sky130_fd_sc_hd__lpflow_clkinvkapwr_1)/leakage(!A)/VPWR (power): written 0 W, rerun -0 W, error 0 W, allowed 2e-16 W
@@ -281,8 +281,8 @@ PASS cell(sky130_fd_sc_hd__lpflow_clkinvkapwr_1)/leakage_current(A)/VNB (current
 PASS cell(sky130_fd_sc_hd__lpflow_clkinvkapwr_1)/leakage_current(A)/VPB (current): written 3.88925e-14 A, rerun 3.88934e-14 A, error -8.67363e-19 A (-0.002 %), allowed 3.88934e-16 A
 PASS cell(sky130_fd_sc_hd__lpflow_clkinvkapwr_1)/leakage_current(A)/VPWR (current): written 0 A, rerun -0 A, error 0 A, allowed 1e-16 A
 PASS cell(sky130_fd_sc_hd__lpflow_clkinvkapwr_1)/leakage(A) (power): written 5.83396e-14 W, rerun 5.83225e-14 W, error 1.71527e-17 W (+0.029 %), allowed 5.83225e-16 W
-PASS cell(sky130_fd_sc_hd__lpflow_clkinvkapwr_1)/pin(A)/rise_capacitance (capacitance): written 2.77705e-15 F, rerun 2.77699e-15 F, error 5.34424e-20 F (+0.002 %), allowed 2.77699e-17 F
-PASS cell(sky130_fd_sc_hd__lpflow_clkinvkapwr_1)/pin(A)/fall_capacitance (capacitance): written 2.66303e-15 F, rerun 2.66301e-15 F, error 1.42186e-20 F (+0.001 %), allowed 2.66301e-17 F
+PASS cell(sky130_fd_sc_hd__lpflow_clkinvkapwr_1)/pin(A)/rise_capacitance (capacitance): written 2.77705e-15 F, rerun 2.77701e-15 F, error 4.0109e-20 F (+0.001 %), allowed 2.77701e-17 F
+PASS cell(sky130_fd_sc_hd__lpflow_clkinvkapwr_1)/pin(A)/fall_capacitance (capacitance): written 2.66303e-15 F, rerun 2.6628e-15 F, error 2.26441e-19 F (+0.009 %), allowed 2.6628e-17 F
 PASS cell(sky130_fd_sc_hd__lpflow_inputiso0p_1)/leakage(!SLEEP&!A)/VPB (power): written 7.79481e-14 W, rerun 7.79285e-14 W, error 1.95156e-17 W (+0.025 %), allowed 7.79285e-16 W
 PASS cell(sky130_fd_sc_hd__lpflow_inputiso0p_1)/leakage(!SLEEP&!A)/VPWR (power): written 7.60425e-15 W, rerun 7.59679e-15 W, error 7.46067e-18 W (+0.098 %), allowed 2e-16 W
 PASS cell(sky130_fd_sc_hd__lpflow_inputiso0p_1)/leakage_current(!SLEEP&!A)/VGND (current): written -5.1919e-14 A, rerun -5.1919e-14 A, error -3.378e-23 A (-0.000 %), allowed 5.1919e-16 A
@@ -311,10 +311,10 @@ PASS cell(sky130_fd_sc_hd__lpflow_inputiso0p_1)/leakage_current(SLEEP&A)/VNB (cu
 PASS cell(sky130_fd_sc_hd__lpflow_inputiso0p_1)/leakage_current(SLEEP&A)/VPB (current): written 2.06259e-13 A, rerun 2.06241e-13 A, error 1.73472e-17 A (+0.008 %), allowed 2.06241e-15 A
 PASS cell(sky130_fd_sc_hd__lpflow_inputiso0p_1)/leakage_current(SLEEP&A)/VPWR (current): written 1.50051e-15 A, rerun 1.4975e-15 A, error 3.00866e-18 A (+0.201 %), allowed 1e-16 A
 PASS cell(sky130_fd_sc_hd__lpflow_inputiso0p_1)/leakage(SLEEP&A) (power): written 3.11639e-13 W, rerun 3.11608e-13 W, error 3.05338e-17 W (+0.010 %), allowed 3.11608e-15 W
-PASS cell(sky130_fd_sc_hd__lpflow_inputiso0p_1)/pin(A)/rise_capacitance (capacitance): written 1.53031e-15 F, rerun 1.53029e-15 F, error 1.79714e-20 F (+0.001 %), allowed 1.53029e-17 F
-PASS cell(sky130_fd_sc_hd__lpflow_inputiso0p_1)/pin(A)/fall_capacitance (capacitance): written 1.42868e-15 F, rerun 1.4287e-15 F, error -2.16664e-20 F (-0.002 %), allowed 1.4287e-17 F
-PASS cell(sky130_fd_sc_hd__lpflow_inputiso0p_1)/pin(SLEEP)/rise_capacitance (capacitance): written 1.44011e-15 F, rerun 1.44007e-15 F, error 4.76316e-20 F (+0.003 %), allowed 1.44007e-17 F
-PASS cell(sky130_fd_sc_hd__lpflow_inputiso0p_1)/pin(SLEEP)/fall_capacitance (capacitance): written 1.30704e-15 F, rerun 1.30702e-15 F, error 1.92084e-20 F (+0.001 %), allowed 1.30702e-17 F
+PASS cell(sky130_fd_sc_hd__lpflow_inputiso0p_1)/pin(A)/rise_capacitance (capacitance): written 1.53031e-15 F, rerun 1.53027e-15 F, error 4.13048e-20 F (+0.003 %), allowed 1.53027e-17 F
+PASS cell(sky130_fd_sc_hd__lpflow_inputiso0p_1)/pin(A)/fall_capacitance (capacitance): written 1.42868e-15 F, rerun 1.4286e-15 F, error 7.83336e-20 F (+0.005 %), allowed 1.4286e-17 F
+PASS cell(sky130_fd_sc_hd__lpflow_inputiso0p_1)/pin(SLEEP)/rise_capacitance (capacitance): written 1.44011e-15 F, rerun 1.44006e-15 F, error 5.42982e-20 F (+0.004 %), allowed 1.44006e-17 F
+PASS cell(sky130_fd_sc_hd__lpflow_inputiso0p_1)/pin(SLEEP)/fall_capacitance (capacitance): written 1.30704e-15 F, rerun 1.30706e-15 F, error -1.63472e-20 F (-0.001 %), allowed 1.30706e-17 F
 PASS cell(sky130_fd_sc_hd__lpflow_inputiso1p_1)/leakage(!A&!SLEEP)/VPB (power): written 7.79064e-14 W, rerun 7.79572e-14 W, error -5.07407e-17 W (-0.065 %), allowed 7.79572e-16 W
 PASS cell(sky130_fd_sc_hd__lpflow_inputiso1p_1)/leakage(!A&!SLEEP)/VPWR (power): written 4.50138e-15 W, rerun 4.4886e-15 W, error 1.27868e-17 W (+0.285 %), allowed 2e-16 W
 PASS cell(sky130_fd_sc_hd__lpflow_inputiso1p_1)/leakage_current(!A&!SLEEP)/VGND (current): written -5.19192e-14 A, rerun -5.19192e-14 A, error -4.584e-23 A (-0.000 %), allowed 5.19192e-16 A
@@ -343,10 +343,10 @@ PASS cell(sky130_fd_sc_hd__lpflow_inputiso1p_1)/leakage_current(A&SLEEP)/VNB (cu
 PASS cell(sky130_fd_sc_hd__lpflow_inputiso1p_1)/leakage_current(A&SLEEP)/VPB (current): written 1.54352e-13 A, rerun 1.54339e-13 A, error 1.30105e-17 A (+0.008 %), allowed 1.54339e-15 A
 PASS cell(sky130_fd_sc_hd__lpflow_inputiso1p_1)/leakage_current(A&SLEEP)/VPWR (current): written 1.50108e-15 A, rerun 1.50921e-15 A, error -8.13035e-18 A (-0.539 %), allowed 1e-16 A
 PASS cell(sky130_fd_sc_hd__lpflow_inputiso1p_1)/leakage(A&SLEEP) (power): written 2.3378e-13 W, rerun 2.33773e-13 W, error 7.32012e-18 W (+0.003 %), allowed 2.33773e-15 W
-PASS cell(sky130_fd_sc_hd__lpflow_inputiso1p_1)/pin(A)/rise_capacitance (capacitance): written 1.31417e-15 F, rerun 1.31416e-15 F, error 1.21197e-20 F (+0.001 %), allowed 1.31416e-17 F
-PASS cell(sky130_fd_sc_hd__lpflow_inputiso1p_1)/pin(A)/fall_capacitance (capacitance): written 1.2158e-15 F, rerun 1.21579e-15 F, error 2.26618e-21 F (+0.000 %), allowed 1.21579e-17 F
-PASS cell(sky130_fd_sc_hd__lpflow_inputiso1p_1)/pin(SLEEP)/rise_capacitance (capacitance): written 1.27327e-15 F, rerun 1.27323e-15 F, error 3.67758e-20 F (+0.003 %), allowed 1.27323e-17 F
-PASS cell(sky130_fd_sc_hd__lpflow_inputiso1p_1)/pin(SLEEP)/fall_capacitance (capacitance): written 1.20316e-15 F, rerun 1.20315e-15 F, error 9.78346e-21 F (+0.001 %), allowed 1.20315e-17 F
+PASS cell(sky130_fd_sc_hd__lpflow_inputiso1p_1)/pin(A)/rise_capacitance (capacitance): written 1.31417e-15 F, rerun 1.31413e-15 F, error 4.21197e-20 F (+0.003 %), allowed 1.31413e-17 F
+PASS cell(sky130_fd_sc_hd__lpflow_inputiso1p_1)/pin(A)/fall_capacitance (capacitance): written 1.2158e-15 F, rerun 1.21586e-15 F, error -6.77338e-20 F (-0.006 %), allowed 1.21586e-17 F
+PASS cell(sky130_fd_sc_hd__lpflow_inputiso1p_1)/pin(SLEEP)/rise_capacitance (capacitance): written 1.27327e-15 F, rerun 1.27331e-15 F, error -4.54464e-20 F (-0.004 %), allowed 1.27331e-17 F
+PASS cell(sky130_fd_sc_hd__lpflow_inputiso1p_1)/pin(SLEEP)/fall_capacitance (capacitance): written 1.20316e-15 F, rerun 1.20319e-15 F, error -2.79943e-20 F (-0.002 %), allowed 1.20319e-17 F
 PASS cell(sky130_fd_sc_hd__lpflow_isobufsrc_1)/leakage(!A&!SLEEP)/VPB (power): written 7.79116e-14 W, rerun 7.79637e-14 W, error -5.20417e-17 W (-0.067 %), allowed 7.79637e-16 W
 PASS cell(sky130_fd_sc_hd__lpflow_isobufsrc_1)/leakage(!A&!SLEEP)/VPWR (power): written 2.25076e-15 W, rerun 2.25731e-15 W, error -6.54587e-18 W (-0.290 %), allowed 2e-16 W
 PASS cell(sky130_fd_sc_hd__lpflow_isobufsrc_1)/leakage_current(!A&!SLEEP)/VGND (current): written -5.19188e-14 A, rerun -5.19188e-14 A, error -2.287e-23 A (-0.000 %), allowed 5.19188e-16 A
@@ -375,18 +375,18 @@ PASS cell(sky130_fd_sc_hd__lpflow_isobufsrc_1)/leakage_current(A&SLEEP)/VNB (cur
 PASS cell(sky130_fd_sc_hd__lpflow_isobufsrc_1)/leakage_current(A&SLEEP)/VPB (current): written 1.57912e-13 A, rerun 1.57945e-13 A, error -3.29598e-17 A (-0.021 %), allowed 1.57945e-15 A
 PASS cell(sky130_fd_sc_hd__lpflow_isobufsrc_1)/leakage_current(A&SLEEP)/VPWR (current): written 6.08327e-20 A, rerun 1.04083e-17 A, error -1.03475e-17 A (-99.416 %), allowed 1e-16 A
 PASS cell(sky130_fd_sc_hd__lpflow_isobufsrc_1)/leakage(A&SLEEP) (power): written 2.36868e-13 W, rerun 2.36933e-13 W, error -6.49609e-17 W (-0.027 %), allowed 2.36933e-15 W
-PASS cell(sky130_fd_sc_hd__lpflow_isobufsrc_1)/pin(A)/rise_capacitance (capacitance): written 1.30642e-15 F, rerun 1.30636e-15 F, error 5.55433e-20 F (+0.004 %), allowed 1.30636e-17 F
-PASS cell(sky130_fd_sc_hd__lpflow_isobufsrc_1)/pin(SLEEP)/rise_capacitance (capacitance): written 2.11699e-15 F, rerun 2.11695e-15 F, error 4.16242e-20 F (+0.002 %), allowed 2.11695e-17 F
-PASS cell(sky130_fd_sc_hd__lpflow_isobufsrc_1)/pin(A)/fall_capacitance (capacitance): written 1.23592e-15 F, rerun 1.23591e-15 F, error 1.021e-20 F (+0.001 %), allowed 1.23591e-17 F
-PASS cell(sky130_fd_sc_hd__lpflow_isobufsrc_1)/pin(SLEEP)/fall_capacitance (capacitance): written 2.04909e-15 F, rerun 2.04908e-15 F, error 1.86121e-20 F (+0.001 %), allowed 2.04908e-17 F
-PASS cell(sky130_fd_sc_hd__lpflow_clkbufkapwr_1)/pin(A)/capacitance (capacitance): written 1.8084e-15 F, rerun 1.80837e-15 F, error 3.49517e-20 F (+0.002 %), allowed 1.80837e-17 F
-PASS cell(sky130_fd_sc_hd__lpflow_clkinvkapwr_1)/pin(A)/capacitance (capacitance): written 2.72004e-15 F, rerun 2.72e-15 F, error 3.38305e-20 F (+0.001 %), allowed 2.72e-17 F
-PASS cell(sky130_fd_sc_hd__lpflow_inputiso0p_1)/pin(A)/capacitance (capacitance): written 1.4795e-15 F, rerun 1.4795e-15 F, error -1.84747e-21 F (-0.000 %), allowed 1.4795e-17 F
-PASS cell(sky130_fd_sc_hd__lpflow_inputiso0p_1)/pin(SLEEP)/capacitance (capacitance): written 1.37358e-15 F, rerun 1.37355e-15 F, error 3.342e-20 F (+0.002 %), allowed 1.37355e-17 F
-PASS cell(sky130_fd_sc_hd__lpflow_inputiso1p_1)/pin(A)/capacitance (capacitance): written 1.26499e-15 F, rerun 1.26498e-15 F, error 7.19294e-21 F (+0.001 %), allowed 1.26498e-17 F
-PASS cell(sky130_fd_sc_hd__lpflow_inputiso1p_1)/pin(SLEEP)/capacitance (capacitance): written 1.23822e-15 F, rerun 1.23819e-15 F, error 2.32796e-20 F (+0.002 %), allowed 1.23819e-17 F
-PASS cell(sky130_fd_sc_hd__lpflow_isobufsrc_1)/pin(A)/capacitance (capacitance): written 1.27117e-15 F, rerun 1.27114e-15 F, error 3.28767e-20 F (+0.003 %), allowed 1.27114e-17 F
-PASS cell(sky130_fd_sc_hd__lpflow_isobufsrc_1)/pin(SLEEP)/capacitance (capacitance): written 2.08304e-15 F, rerun 2.08301e-15 F, error 3.01182e-20 F (+0.001 %), allowed 2.08301e-17 F
+PASS cell(sky130_fd_sc_hd__lpflow_isobufsrc_1)/pin(A)/rise_capacitance (capacitance): written 1.30642e-15 F, rerun 1.30629e-15 F, error 1.23321e-19 F (+0.009 %), allowed 1.30629e-17 F
+PASS cell(sky130_fd_sc_hd__lpflow_isobufsrc_1)/pin(A)/fall_capacitance (capacitance): written 1.23592e-15 F, rerun 1.23598e-15 F, error -6.31233e-20 F (-0.005 %), allowed 1.23598e-17 F
+PASS cell(sky130_fd_sc_hd__lpflow_isobufsrc_1)/pin(SLEEP)/rise_capacitance (capacitance): written 2.11699e-15 F, rerun 2.11733e-15 F, error -3.36154e-19 F (-0.016 %), allowed 2.11733e-17 F
+PASS cell(sky130_fd_sc_hd__lpflow_isobufsrc_1)/pin(SLEEP)/fall_capacitance (capacitance): written 2.04909e-15 F, rerun 2.04894e-15 F, error 1.55279e-19 F (+0.008 %), allowed 2.04894e-17 F
+PASS cell(sky130_fd_sc_hd__lpflow_clkbufkapwr_1)/pin(A)/capacitance (capacitance): written 1.8084e-15 F, rerun 1.80834e-15 F, error 5.88406e-20 F (+0.003 %), allowed 1.80834e-17 F
+PASS cell(sky130_fd_sc_hd__lpflow_clkinvkapwr_1)/pin(A)/capacitance (capacitance): written 2.72004e-15 F, rerun 2.7199e-15 F, error 1.33275e-19 F (+0.005 %), allowed 2.7199e-17 F
+PASS cell(sky130_fd_sc_hd__lpflow_inputiso0p_1)/pin(A)/capacitance (capacitance): written 1.4795e-15 F, rerun 1.47944e-15 F, error 5.98192e-20 F (+0.004 %), allowed 1.47944e-17 F
+PASS cell(sky130_fd_sc_hd__lpflow_inputiso0p_1)/pin(SLEEP)/capacitance (capacitance): written 1.37358e-15 F, rerun 1.37356e-15 F, error 1.89755e-20 F (+0.001 %), allowed 1.37356e-17 F
+PASS cell(sky130_fd_sc_hd__lpflow_inputiso1p_1)/pin(A)/capacitance (capacitance): written 1.26499e-15 F, rerun 1.265e-15 F, error -1.28071e-20 F (-0.001 %), allowed 1.265e-17 F
+PASS cell(sky130_fd_sc_hd__lpflow_inputiso1p_1)/pin(SLEEP)/capacitance (capacitance): written 1.23822e-15 F, rerun 1.23825e-15 F, error -3.67204e-20 F (-0.003 %), allowed 1.23825e-17 F
+PASS cell(sky130_fd_sc_hd__lpflow_isobufsrc_1)/pin(A)/capacitance (capacitance): written 1.27117e-15 F, rerun 1.27114e-15 F, error 3.00989e-20 F (+0.002 %), allowed 1.27114e-17 F
+PASS cell(sky130_fd_sc_hd__lpflow_isobufsrc_1)/pin(SLEEP)/capacitance (capacitance): written 2.08304e-15 F, rerun 2.08313e-15 F, error -9.04374e-20 F (-0.004 %), allowed 2.08313e-17 F
 PASS cell(sky130_fd_sc_hd__lpflow_clkbufkapwr_1)/cell_leakage_power (power): written 4.52472e-15 W, rerun 4.53543e-15 W, error -1.07176e-17 W (-0.236 %), allowed 2e-16 W
 PASS cell(sky130_fd_sc_hd__lpflow_clkinvkapwr_1)/cell_leakage_power (power): written 3.03106e-14 W, rerun 3.02561e-14 W, error 5.45601e-17 W (+0.180 %), allowed 3.02561e-16 W
 PASS cell(sky130_fd_sc_hd__lpflow_inputiso0p_1)/cell_leakage_power (power): written 2.9408e-13 W, rerun 2.94037e-13 W, error 4.30056e-17 W (+0.015 %), allowed 2.94037e-15 W
@@ -399,7 +399,7 @@ GATE self_check: PASS (149 of 149 entries within tolerance)
 ## Timed path at ss_n40C_1v50
 
 ```
-PASS timed_path in rise -> out: sta 2.337, spice 2.54777, error -8.273 % (-210.775 ps), limit 10.000 %
+PASS timed_path in rise -> out: sta 2.335, spice 2.54777, error -8.351 % (-212.775 ps), limit 10.000 %
 PASS timed_path in fall -> out: sta 2.072, spice 2.2653, error -8.533 % (-193.297 ps), limit 10.000 %
 worst path: timed_path in fall -> out: sta 2.072, spice 2.2653, error -8.533 % (-193.297 ps), limit 10.000 %
 GATE timed_path: PASS (2 of 2 paths within limit)
